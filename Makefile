@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIG := signoff/faiplace.toml
+BUILD := build
+
+.PHONY: build test loop ring divider relock signoff crossings clean
+
+# BUILD
+build: $(BUILD)/rtl/faiplace_relock.vvp $(BUILD)/rtl/synth.log
+
+$(BUILD)/rtl/faiplace_relock.vvp: $(wildcard rtl/*.sv)
+	mkdir -p $(BUILD)/rtl
+	$(PYTHON) benches/cosim/build.py $(BUILD)/rtl
+
+$(BUILD)/rtl/synth.log: $(wildcard rtl/*.sv)
+	mkdir -p $(BUILD)/rtl
+	yosys -q -l $@ -p 'read_slang rtl/*.sv; synth -top faiplace_relock; check -assert'
+
+# TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+
+# BENCHES, ONE CORNER (CORNER=tt by default)
+CORNER ?= tt
+loop ring divider relock:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+# CROSSINGS OUTSIDE SIGN-OFF
+crossings:
+	for corner in ss_cold ff_hot_low; do \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_ring.py; \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_divider.py; \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_relock.py; \
+	done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,127 @@
+"""Decks of the whole loop: the top netlist with its lane loads, reference, supplies and relock control."""
+
+import re
+from pathlib import Path
+
+import spicerun
+
+ROOT = spicerun.ROOT
+TOP = ROOT / "spice" / "faiplace_pll.spice"
+BEHAVIOURAL = ROOT / "benches" / "behavioural" / "blocks.spice"
+LANE_LOAD = ROOT / "benches" / "fixtures" / "lane_load.spice"
+
+FREF = 125e6
+PERIOD = 1 / FREF
+EDGE = 30e-12          # reference edge, 10 to 90 %
+SOURCE_OHM = 50        # reference source impedance
+
+# blocks the fitted oscillator replaces in the fallback run
+RING_AND_DIVIDERS = ("ring_vco", "tap_buffer", "lane_buffer", "cml_div2", "cml_div23", "cml_to_cmos",
+                     "cmos_to_cml", "tspc_div23")
+
+
+def bits(value, width, signed=False):
+    """Bits of a code, MSB first, as 0/1; a signed code is two's complement."""
+    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
+    if not low <= value <= high:
+        raise ValueError(f"code {value} does not fit {width} bits")
+    value &= (1 << width) - 1
+    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
+
+
+def top_netlist(behavioural=(), fitted=False):
+    """The top netlist, with the named blocks swapped for their behavioural stand-ins.
+
+    With fitted, the ring, buffers and dividers give way to one fitted oscillator that drives fb.
+    """
+    logical = []
+    for line in TOP.read_text().splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+    out = []
+    for line in logical:
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            model = words[-1]
+            if fitted and model in RING_AND_DIVIDERS:
+                continue
+            if model in behavioural:
+                line = " ".join(words[:-1] + [f"{model}_beh"])
+        out.append(line)
+    text = "\n".join(out) + "\n"
+    if fitted:
+        text = text.replace(".ends faiplace_pll",
+                            "xfitted vctrl fb dvdd avss ring_divider_fitted n={n_divide} phase0={phase0}\n"
+                            ".ends faiplace_pll")
+        # the fitted oscillator leaves the lane outputs floating: tie them through a high resistance
+        text = text.replace(".ends faiplace_pll",
+                            "\n".join(f"rlane{index}_p lane{index}_p avdd 1meg\nrlane{index}_n lane{index}_n avdd 1meg"
+                                      for index in range(16)) + "\n.ends faiplace_pll")
+    return text
+
+
+def static_codes(codes):
+    """Register outputs that hold still during the run, tied to the logic supply or ground."""
+    pins = {}
+    pins.update({f"icp{6 - index}": bit for index, bit in enumerate(bits(codes["icp"], 7))})
+    pins.update({f"band{3 - index}": bit for index, bit in enumerate(bits(codes["band"], 4))})
+    pins.update({f"vr{6 - index}": bit for index, bit in enumerate(bits(codes["vr_code"], 7))})
+    m = codes["n"] // 2 - 8
+    if not 0 <= m <= 4:
+        raise ValueError(f"N = {codes['n']} is outside 16 to 24")
+    pins.update({"p0": m & 1, "p1": (m >> 1) & 1, "p2": (m >> 2) & 1})
+    pins.update({"bias_en": 1, "force_up": 0, "osc_en": 0})
+    return {name: ("dvdd" if bit else "0") for name, bit in pins.items()}
+
+
+def top_instance(codes, control):
+    """The faiplace_pll instance: static codes tied off, the others from the relock control."""
+    static = static_codes(codes)
+    order = TOP.read_text().split(".subckt faiplace_pll", 1)[1].split("\n\n", 1)[0]
+    ports = order.replace("\n+", " ").split()
+    nets = []
+    for port in ports:
+        if port in static:
+            nets.append(static[port])
+        elif port in control:
+            nets.append(control[port])
+        elif port == "avss":
+            nets.append("0")
+        else:
+            nets.append(port)
+    words = ["xpll"] + nets + ["faiplace_pll"]
+    lines, line = [], words[0]
+    for word in words[1:]:
+        if len(line) + len(word) > 110:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def reference_source(delay, stop, dvdd):
+    """125 MHz reference behind 50 Ohm, starting at delay."""
+    high = PERIOD / 2 - EDGE / 0.8
+    return (f"vrefsrc refsrc 0 pulse(0 {dvdd} {delay:.6e} {EDGE / 0.8:.3e} {EDGE / 0.8:.3e} {high:.6e} {PERIOD:.6e})\n"
+            f"rrefsrc refsrc ref_in {SOURCE_OHM}\n")
+
+
+def lane_loads():
+    return "".join(f"xload{index} lane{index}_p lane{index}_n vlane 0 lane_load\n" for index in range(16))
+
+
+def fitted_oscillator(vctrl, f_hz):
+    """Ring and divider chain as one phase integrator, its tuning curve fitted to the ring bench.
+
+    The phase of fb is kept in cycles on a 1 F node, so its current is the fb frequency.
+    """
+    table = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(vctrl, f_hz))
+    return (".subckt ring_divider_fitted vctrl fb dvdd avss n=20 phase0=0\n"
+            f"bfghz fghz avss v = pwl(v(vctrl), {table})\n"
+            "bfreq avss phase i = 1e9 * v(fghz) / n\n"
+            "cphase phase avss 1 ic = {phase0}\n"
+            "bfb fb avss v = v(dvdd) * 0.5 * (1 + tanh(25 * sin(2 * pi * v(phase))))\n"
+            ".ends ring_divider_fitted\n")

@@ -1,0 +1,183 @@
+// Relock sequencer that drives the filter preset, the state feedback and its handover ramp.
+`timescale 1ps / 1ps
+
+module faiplace_relock #(
+    parameter int SETTLE_CYCLES = 2   // cycles between the V_R retake and the ramp
+) (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       relock_req,
+    input  logic       vr_from_dac,
+    input  logic       wide,
+    input  logic [5:0] k1_preset,     // signed
+    input  logic [5:0] k2_preset,     // signed
+    input  logic [5:0] boost_preset,
+    input  logic [2:0] gear_step,
+    output logic       preset,
+    output logic       pfd_rst,
+    output logic       engage,
+    output logic       relock,
+    output logic       gear,
+    output logic       retake,
+    output logic       vr_sel,
+    output logic [5:0] k1,
+    output logic [5:0] k2,
+    output logic [5:0] boost,
+    output logic       locked,
+    output logic [2:0] state
+);
+
+  localparam logic [2:0] PRESET  = 3'd0;
+  localparam logic [2:0] RELOCK  = 3'd1;
+  localparam logic [2:0] RETAKE  = 3'd2;
+  localparam logic [2:0] SETTLE  = 3'd3;
+  localparam logic [2:0] RAMP    = 3'd4;
+  localparam logic [2:0] MONITOR = 3'd5;
+  localparam logic [2:0] LOST    = 3'd6;
+
+  logic [2:0] state_next;
+  logic [2:0] count, count_next;  // settle wait, then ramp step
+  logic       request_seen;
+  logic       request;
+  logic       found;
+  logic       lost;
+  logic       from_dac;
+  logic       active_next;
+  logic [5:0] k1_base, k2_base, boost_base;
+  logic [2:0] gear_base;
+
+  // RAMP SCALING
+  // Step i of the ramp holds (7 - i)/8 of the preset, truncated toward zero,
+  // so the last step is exactly zero for every code.
+  function automatic logic [5:0] scale_signed(input logic [5:0] code, input logic [2:0] step);
+    logic signed [9:0] product;
+    product = $signed(code) * $signed({1'b0, 3'd7 - step});
+    if (product < 0) product = product + 10'sd7;
+    return 6'(product >>> 3);
+  endfunction
+
+  function automatic logic [5:0] scale_unsigned(input logic [5:0] code, input logic [2:0] step);
+    logic [8:0] product;
+    product = code * (3'd7 - step);
+    return 6'(product >> 3);
+  endfunction
+
+  // LOCK DETECT
+  faiplace_lock_detect detect (
+      .ref_clk(ref_clk),
+      .rst_n  (rst_n),
+      .wide   (wide),
+      .hunt   (state == RELOCK),
+      .watch  (state == MONITOR),
+      .found  (found),
+      .lost   (lost)
+  );
+
+  // REQUEST EDGE
+  // A level request counts once, so a request held high does not restart the
+  // relock after lock.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) request_seen <= 1'b0;
+    else        request_seen <= relock_req;
+  end
+
+  assign request = relock_req && !request_seen;
+
+  // After a loss of lock the held V_C1 is not a lock voltage, so V_R is taken
+  // from the DAC whatever vr_from_dac says.
+  assign from_dac = vr_from_dac || state == LOST || (state == MONITOR && lost);
+
+  // NEXT STATE
+  always_comb begin
+    state_next = state;
+    count_next = count;
+    case (state)
+      PRESET: if (request) state_next = RELOCK;
+      RELOCK: if (found) state_next = RETAKE;
+      RETAKE: begin
+        count_next = 3'd0;
+        state_next = SETTLE_CYCLES == 0 ? RAMP : SETTLE;
+      end
+      SETTLE: begin
+        if (count == 3'(SETTLE_CYCLES - 1)) begin
+          state_next = RAMP;
+          count_next = 3'd0;
+        end else begin
+          count_next = count + 3'd1;
+        end
+      end
+      RAMP: begin
+        if (count == 3'd7) state_next = MONITOR;
+        else count_next = count + 3'd1;
+      end
+      MONITOR: begin
+        if (request) state_next = RELOCK;
+        else if (lost) state_next = LOST;
+      end
+      LOST: if (request) state_next = RELOCK;
+      default: state_next = PRESET;
+    endcase
+    if (state_next == RELOCK && state != RELOCK) count_next = 3'd0;
+  end
+
+  assign active_next = state_next == RELOCK || state_next == RETAKE ||
+                       state_next == SETTLE || state_next == RAMP;
+
+  // STATE AND CONTROLS
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state   <= PRESET;
+      count   <= 3'd0;
+      preset  <= 1'b1;
+      pfd_rst <= 1'b1;
+      engage  <= 1'b0;
+      relock  <= 1'b0;
+      gear    <= 1'b1;
+      retake  <= 1'b0;
+      vr_sel  <= 1'b1;
+      locked  <= 1'b0;
+    end else begin
+      state   <= state_next;
+      count   <= count_next;
+      preset  <= state_next == PRESET;
+      pfd_rst <= state_next == PRESET;
+      engage  <= active_next;
+      relock  <= active_next;
+      gear    <= state_next == PRESET || (active_next && !(state_next == RAMP && count_next >= gear_base));
+      retake  <= state_next == RETAKE;
+      locked  <= state_next == MONITOR;
+      if (state_next == RELOCK && state != RELOCK) vr_sel <= from_dac;
+      else if (state_next == RETAKE)               vr_sel <= 1'b0;
+    end
+  end
+
+  // CODES
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      k1_base    <= 6'd0;
+      k2_base    <= 6'd0;
+      boost_base <= 6'd0;
+      gear_base  <= 3'd0;
+      k1         <= 6'd0;
+      k2         <= 6'd0;
+      boost      <= 6'd0;
+    end else if (state_next == RELOCK && state != RELOCK) begin
+      k1_base    <= k1_preset;
+      k2_base    <= k2_preset;
+      boost_base <= boost_preset;
+      gear_base  <= gear_step;
+      k1         <= k1_preset;
+      k2         <= k2_preset;
+      boost      <= boost_preset;
+    end else if (state_next == RAMP) begin
+      k1         <= scale_signed(k1_base, count_next);
+      k2         <= scale_signed(k2_base, count_next);
+      boost      <= scale_unsigned(boost_base, count_next);
+    end else if (!active_next) begin
+      k1         <= 6'd0;
+      k2         <= 6'd0;
+      boost      <= 6'd0;
+    end
+  end
+
+endmodule

@@ -1,0 +1,172 @@
+.subckt ring_vco avdd avss vctrl band3 band2 band1 band0 ib ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+
+* BIAS REFERENCE
+xmref ib ib avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; 50 uA PTAT unit, pin near 0.9 V
+
+* LATCH CONTROL, FALLS WITH VCTRL
+xrp avdd sp avss rppd w=1u l=80u ; degeneration, latch current reaches zero near vctrl = 1.75 V
+xmp ilat vctrl sp avdd sg13_hv_pmos w=4u l=0.8u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; small gate keeps vctrl light
+xmld ilat ilat avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; latch mirror reference
+
+* TRACK CONTROL, RISES WITH VCTRL
+xrn sn avss avss rppd w=1u l=80u ; degeneration, current starts near vctrl = 0.75 V
+xmn itp vctrl sn avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; small gate keeps vctrl light
+xmtp itp itp avdd avdd sg13_hv_pmos w=8u l=0.8u ng=2 as=2.4e-12 ad=2.4e-12 ps=17.6e-6 pd=17.6e-6 ; fold up to the nmos side
+xmtq itn itp avdd avdd sg13_hv_pmos w=8u l=0.8u ng=2 as=2.4e-12 ad=2.4e-12 ps=17.6e-6 pd=17.6e-6 ; unity mirror
+xmtd itn itn avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; track mirror reference
+cw_ctl1 ilat avss 5f ; wire estimate, bias line to four stages
+cw_ctl2 itn avss 5f ; wire estimate, bias line to four stages
+cw_ctl3 ib avss 5f ; wire estimate, bias line to four stages
+
+* STAGE 0
+xrl0p avdd ph0 avss rppd w=2u l=3u ; load, swing is tail current times R
+xrl0n avdd ph4 avss rppd w=2u l=3u
+xqt0p ph4 ph7 et0 avss npn13G2 Nx=1 ; track pair
+xqt0n ph0 ph3 et0 avss npn13G2 Nx=1
+xql0p ph4 ph0 el0 avss npn13G2 Nx=1 ; latch pair, slows the stage as vctrl falls
+xql0n ph0 ph4 el0 avss npn13G2 Nx=1
+xmtf0 et0 ib avss avss sg13_hv_nmos w=64u l=0.9u ng=16 as=25.6e-12 ad=25.6e-12 ps=140.8e-6 pd=140.8e-6 ; fixed PTAT track tail
+xmta0 et0 itn avss avss sg13_hv_nmos w=20u l=0.9u ng=5 as=8.0e-12 ad=8.0e-12 ps=44.0e-6 pd=44.0e-6 ; track current added by vctrl
+xmlt0 el0 ilat avss avss sg13_hv_nmos w=28u l=0.9u ng=7 as=11.2e-12 ad=11.2e-12 ps=61.6e-6 pd=61.6e-6 ; latch tail
+cw0p ph0 avss 6f ; wire estimate, ring node and bank
+cw0n ph4 avss 6f
+cwe0 et0 avss 2f ; wire estimate
+cwl0 el0 avss 2f ; wire estimate
+
+* STAGE 1
+xrl1p avdd ph1 avss rppd w=2u l=3u ; load, swing is tail current times R
+xrl1n avdd ph5 avss rppd w=2u l=3u
+xqt1p ph5 ph0 et1 avss npn13G2 Nx=1 ; track pair
+xqt1n ph1 ph4 et1 avss npn13G2 Nx=1
+xql1p ph5 ph1 el1 avss npn13G2 Nx=1 ; latch pair, slows the stage as vctrl falls
+xql1n ph1 ph5 el1 avss npn13G2 Nx=1
+xmtf1 et1 ib avss avss sg13_hv_nmos w=64u l=0.9u ng=16 as=25.6e-12 ad=25.6e-12 ps=140.8e-6 pd=140.8e-6 ; fixed PTAT track tail
+xmta1 et1 itn avss avss sg13_hv_nmos w=20u l=0.9u ng=5 as=8.0e-12 ad=8.0e-12 ps=44.0e-6 pd=44.0e-6 ; track current added by vctrl
+xmlt1 el1 ilat avss avss sg13_hv_nmos w=28u l=0.9u ng=7 as=11.2e-12 ad=11.2e-12 ps=61.6e-6 pd=61.6e-6 ; latch tail
+cw1p ph1 avss 6f ; wire estimate, ring node and bank
+cw1n ph5 avss 6f
+cwe1 et1 avss 2f ; wire estimate
+cwl1 el1 avss 2f ; wire estimate
+
+* STAGE 2
+xrl2p avdd ph2 avss rppd w=2u l=3u ; load, swing is tail current times R
+xrl2n avdd ph6 avss rppd w=2u l=3u
+xqt2p ph6 ph1 et2 avss npn13G2 Nx=1 ; track pair
+xqt2n ph2 ph5 et2 avss npn13G2 Nx=1
+xql2p ph6 ph2 el2 avss npn13G2 Nx=1 ; latch pair, slows the stage as vctrl falls
+xql2n ph2 ph6 el2 avss npn13G2 Nx=1
+xmtf2 et2 ib avss avss sg13_hv_nmos w=64u l=0.9u ng=16 as=25.6e-12 ad=25.6e-12 ps=140.8e-6 pd=140.8e-6 ; fixed PTAT track tail
+xmta2 et2 itn avss avss sg13_hv_nmos w=20u l=0.9u ng=5 as=8.0e-12 ad=8.0e-12 ps=44.0e-6 pd=44.0e-6 ; track current added by vctrl
+xmlt2 el2 ilat avss avss sg13_hv_nmos w=28u l=0.9u ng=7 as=11.2e-12 ad=11.2e-12 ps=61.6e-6 pd=61.6e-6 ; latch tail
+cw2p ph2 avss 6f ; wire estimate, ring node and bank
+cw2n ph6 avss 6f
+cwe2 et2 avss 2f ; wire estimate
+cwl2 el2 avss 2f ; wire estimate
+
+* STAGE 3
+xrl3p avdd ph3 avss rppd w=2u l=3u ; load, swing is tail current times R
+xrl3n avdd ph7 avss rppd w=2u l=3u
+xqt3p ph7 ph2 et3 avss npn13G2 Nx=1 ; track pair
+xqt3n ph3 ph6 et3 avss npn13G2 Nx=1
+xql3p ph7 ph3 el3 avss npn13G2 Nx=1 ; latch pair, slows the stage as vctrl falls
+xql3n ph3 ph7 el3 avss npn13G2 Nx=1
+xmtf3 et3 ib avss avss sg13_hv_nmos w=64u l=0.9u ng=16 as=25.6e-12 ad=25.6e-12 ps=140.8e-6 pd=140.8e-6 ; fixed PTAT track tail
+xmta3 et3 itn avss avss sg13_hv_nmos w=20u l=0.9u ng=5 as=8.0e-12 ad=8.0e-12 ps=44.0e-6 pd=44.0e-6 ; track current added by vctrl
+xmlt3 el3 ilat avss avss sg13_hv_nmos w=28u l=0.9u ng=7 as=11.2e-12 ad=11.2e-12 ps=61.6e-6 pd=61.6e-6 ; latch tail
+cw3p ph3 avss 6f ; wire estimate, ring node and bank
+cw3n ph7 avss 6f
+cwe3 et3 avss 2f ; wire estimate
+cwl3 el3 avss 2f ; wire estimate
+
+* BAND DECODE
+* A low band code switches capacitance in, so band 15 is the fastest band.
+xbi0p bandb0 band0 avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6 ; static gate drive
+xbi0n bandb0 band0 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
+cwb0 bandb0 avss 4f ; wire estimate, gate line along eight nodes
+xbi1p bandb1 band1 avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+xbi1n bandb1 band1 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
+cwb1 bandb1 avss 6f
+xbi2p bandb2 band2 avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+xbi2n bandb2 band2 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
+cwb2 bandb2 avss 10f
+xbi3p bandb3 band3 avdd avdd sg13_hv_pmos w=1u l=0.4u as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
+xbi3n bandb3 band3 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2e-12 ad=0.2e-12 ps=1.8e-6 pd=1.8e-6
+cwb3 bandb3 avss 18f
+
+* FIXED CAPACITANCE
+xcf0 ph0 avss cap_cmim w=4.5u l=4.5u ; sets the top band with the bank switched out
+xcf1 ph1 avss cap_cmim w=4.5u l=4.5u
+xcf2 ph2 avss cap_cmim w=4.5u l=4.5u
+xcf3 ph3 avss cap_cmim w=4.5u l=4.5u
+xcf4 ph4 avss cap_cmim w=4.5u l=4.5u
+xcf5 ph5 avss cap_cmim w=4.5u l=4.5u
+xcf6 ph6 avss cap_cmim w=4.5u l=4.5u
+xcf7 ph7 avss cap_cmim w=4.5u l=4.5u
+
+* BAND BANK
+xcb0_0 ph0 x0_0 cap_cmim w=2.7u l=2.7u ; unit band capacitor
+xsb0_0 x0_0 bandb0 avss avss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.20e-12 ad=1.20e-12 ps=6.80e-6 pd=6.80e-6 ; minimum length for low on-resistance
+xcb0_1 ph0 x0_1 cap_cmim w=2.7u l=5.4u
+xsb0_1 x0_1 bandb1 avss avss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.40e-12 ad=2.40e-12 ps=13.60e-6 pd=13.60e-6
+xcb0_2 ph0 x0_2 cap_cmim w=2.7u l=10.8u
+xsb0_2 x0_2 bandb2 avss avss sg13_hv_nmos w=12u l=0.45u ng=4 as=4.80e-12 ad=4.80e-12 ps=27.20e-6 pd=27.20e-6
+xcb0_3 ph0 x0_3 cap_cmim w=2.7u l=21.6u
+xsb0_3 x0_3 bandb3 avss avss sg13_hv_nmos w=24u l=0.45u ng=8 as=9.60e-12 ad=9.60e-12 ps=54.40e-6 pd=54.40e-6
+xcb1_0 ph1 x1_0 cap_cmim w=2.7u l=2.7u
+xsb1_0 x1_0 bandb0 avss avss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.20e-12 ad=1.20e-12 ps=6.80e-6 pd=6.80e-6
+xcb1_1 ph1 x1_1 cap_cmim w=2.7u l=5.4u
+xsb1_1 x1_1 bandb1 avss avss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.40e-12 ad=2.40e-12 ps=13.60e-6 pd=13.60e-6
+xcb1_2 ph1 x1_2 cap_cmim w=2.7u l=10.8u
+xsb1_2 x1_2 bandb2 avss avss sg13_hv_nmos w=12u l=0.45u ng=4 as=4.80e-12 ad=4.80e-12 ps=27.20e-6 pd=27.20e-6
+xcb1_3 ph1 x1_3 cap_cmim w=2.7u l=21.6u
+xsb1_3 x1_3 bandb3 avss avss sg13_hv_nmos w=24u l=0.45u ng=8 as=9.60e-12 ad=9.60e-12 ps=54.40e-6 pd=54.40e-6
+xcb2_0 ph2 x2_0 cap_cmim w=2.7u l=2.7u
+xsb2_0 x2_0 bandb0 avss avss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.20e-12 ad=1.20e-12 ps=6.80e-6 pd=6.80e-6
+xcb2_1 ph2 x2_1 cap_cmim w=2.7u l=5.4u
+xsb2_1 x2_1 bandb1 avss avss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.40e-12 ad=2.40e-12 ps=13.60e-6 pd=13.60e-6
+xcb2_2 ph2 x2_2 cap_cmim w=2.7u l=10.8u
+xsb2_2 x2_2 bandb2 avss avss sg13_hv_nmos w=12u l=0.45u ng=4 as=4.80e-12 ad=4.80e-12 ps=27.20e-6 pd=27.20e-6
+xcb2_3 ph2 x2_3 cap_cmim w=2.7u l=21.6u
+xsb2_3 x2_3 bandb3 avss avss sg13_hv_nmos w=24u l=0.45u ng=8 as=9.60e-12 ad=9.60e-12 ps=54.40e-6 pd=54.40e-6
+xcb3_0 ph3 x3_0 cap_cmim w=2.7u l=2.7u
+xsb3_0 x3_0 bandb0 avss avss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.20e-12 ad=1.20e-12 ps=6.80e-6 pd=6.80e-6
+xcb3_1 ph3 x3_1 cap_cmim w=2.7u l=5.4u
+xsb3_1 x3_1 bandb1 avss avss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.40e-12 ad=2.40e-12 ps=13.60e-6 pd=13.60e-6
+xcb3_2 ph3 x3_2 cap_cmim w=2.7u l=10.8u
+xsb3_2 x3_2 bandb2 avss avss sg13_hv_nmos w=12u l=0.45u ng=4 as=4.80e-12 ad=4.80e-12 ps=27.20e-6 pd=27.20e-6
+xcb3_3 ph3 x3_3 cap_cmim w=2.7u l=21.6u
+xsb3_3 x3_3 bandb3 avss avss sg13_hv_nmos w=24u l=0.45u ng=8 as=9.60e-12 ad=9.60e-12 ps=54.40e-6 pd=54.40e-6
+xcb4_0 ph4 x4_0 cap_cmim w=2.7u l=2.7u
+xsb4_0 x4_0 bandb0 avss avss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.20e-12 ad=1.20e-12 ps=6.80e-6 pd=6.80e-6
+xcb4_1 ph4 x4_1 cap_cmim w=2.7u l=5.4u
+xsb4_1 x4_1 bandb1 avss avss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.40e-12 ad=2.40e-12 ps=13.60e-6 pd=13.60e-6
+xcb4_2 ph4 x4_2 cap_cmim w=2.7u l=10.8u
+xsb4_2 x4_2 bandb2 avss avss sg13_hv_nmos w=12u l=0.45u ng=4 as=4.80e-12 ad=4.80e-12 ps=27.20e-6 pd=27.20e-6
+xcb4_3 ph4 x4_3 cap_cmim w=2.7u l=21.6u
+xsb4_3 x4_3 bandb3 avss avss sg13_hv_nmos w=24u l=0.45u ng=8 as=9.60e-12 ad=9.60e-12 ps=54.40e-6 pd=54.40e-6
+xcb5_0 ph5 x5_0 cap_cmim w=2.7u l=2.7u
+xsb5_0 x5_0 bandb0 avss avss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.20e-12 ad=1.20e-12 ps=6.80e-6 pd=6.80e-6
+xcb5_1 ph5 x5_1 cap_cmim w=2.7u l=5.4u
+xsb5_1 x5_1 bandb1 avss avss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.40e-12 ad=2.40e-12 ps=13.60e-6 pd=13.60e-6
+xcb5_2 ph5 x5_2 cap_cmim w=2.7u l=10.8u
+xsb5_2 x5_2 bandb2 avss avss sg13_hv_nmos w=12u l=0.45u ng=4 as=4.80e-12 ad=4.80e-12 ps=27.20e-6 pd=27.20e-6
+xcb5_3 ph5 x5_3 cap_cmim w=2.7u l=21.6u
+xsb5_3 x5_3 bandb3 avss avss sg13_hv_nmos w=24u l=0.45u ng=8 as=9.60e-12 ad=9.60e-12 ps=54.40e-6 pd=54.40e-6
+xcb6_0 ph6 x6_0 cap_cmim w=2.7u l=2.7u
+xsb6_0 x6_0 bandb0 avss avss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.20e-12 ad=1.20e-12 ps=6.80e-6 pd=6.80e-6
+xcb6_1 ph6 x6_1 cap_cmim w=2.7u l=5.4u
+xsb6_1 x6_1 bandb1 avss avss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.40e-12 ad=2.40e-12 ps=13.60e-6 pd=13.60e-6
+xcb6_2 ph6 x6_2 cap_cmim w=2.7u l=10.8u
+xsb6_2 x6_2 bandb2 avss avss sg13_hv_nmos w=12u l=0.45u ng=4 as=4.80e-12 ad=4.80e-12 ps=27.20e-6 pd=27.20e-6
+xcb6_3 ph6 x6_3 cap_cmim w=2.7u l=21.6u
+xsb6_3 x6_3 bandb3 avss avss sg13_hv_nmos w=24u l=0.45u ng=8 as=9.60e-12 ad=9.60e-12 ps=54.40e-6 pd=54.40e-6
+xcb7_0 ph7 x7_0 cap_cmim w=2.7u l=2.7u
+xsb7_0 x7_0 bandb0 avss avss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.20e-12 ad=1.20e-12 ps=6.80e-6 pd=6.80e-6
+xcb7_1 ph7 x7_1 cap_cmim w=2.7u l=5.4u
+xsb7_1 x7_1 bandb1 avss avss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.40e-12 ad=2.40e-12 ps=13.60e-6 pd=13.60e-6
+xcb7_2 ph7 x7_2 cap_cmim w=2.7u l=10.8u
+xsb7_2 x7_2 bandb2 avss avss sg13_hv_nmos w=12u l=0.45u ng=4 as=4.80e-12 ad=4.80e-12 ps=27.20e-6 pd=27.20e-6
+xcb7_3 ph7 x7_3 cap_cmim w=2.7u l=21.6u
+xsb7_3 x7_3 bandb3 avss avss sg13_hv_nmos w=24u l=0.45u ng=8 as=9.60e-12 ad=9.60e-12 ps=54.40e-6 pd=54.40e-6
+
+.ends ring_vco
