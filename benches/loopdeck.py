@@ -102,7 +102,7 @@ def top_instance(codes, control):
     return "\n".join(lines) + "\n"
 
 
-def reference_source(delay, stop, dvdd):
+def reference_source(delay, dvdd):
     """125 MHz reference behind 50 Ohm, starting at delay."""
     high = PERIOD / 2 - EDGE / 0.8
     return (f"vrefsrc refsrc 0 pulse(0 {dvdd} {delay:.6e} {EDGE / 0.8:.3e} {EDGE / 0.8:.3e} {high:.6e} {PERIOD:.6e})\n"

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner: block benches, the sampled model, then the whole transistor deck.
+"""Closed loop at one corner: block benches, the sampled model, then the loop in ngspice.
 
-Prints residual_ps, settle_cycles, power_mw and agreement_pct as the limits define them, and the CPU
-time of the transistor run. With --fitted the ring and dividers are the fitted oscillator (the
-settling run of the two-run fallback).
+The whole loop on transistors takes hours a corner, so the specification's two runs take its place.
+The settling run keeps every block on transistors but the ring and dividers, which are the fitted
+oscillator, and runs the 90 degree relock through the handover. The short run has every block on
+transistors, starts in lock, and runs ten reference cycles.
 """
 
 import argparse
@@ -12,115 +13,188 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import loopdeck  # noqa: E402
 import loopblocks  # noqa: E402
+import loopdeck  # noqa: E402
 import spicerun  # noqa: E402
 from measure import edges, loop as phase, wave  # noqa: E402
 
 N = 20
 PRESET_CYCLES = 6           # reference cycles under preset before the relock request
-RUN_CYCLES = 64             # reference cycles from the step to the end
+RUN_CYCLES = 64             # reference cycles from the step to the end of the settling run
+SHORT_CYCLES = 10           # reference cycles of the short run after its release
+SHORT_PRESET_CYCLES = 3
 STEP_CYCLES = 0.25          # 90 degrees: ref_out leads fb by a quarter period at the step
+SHORT_OFFSET = 0.0125       # 100 ps: ref_out leads fb by this share of a period in the short run
 STEPS_PER_RING_CYCLE = 50
+FITTED_STEP = 20e-12        # no ring in the settling run: the step follows the detector's edges
+SUPPLY_RAMP = 1e-9
 
 SAVED = ["v(ref_in)", "v(fb)", "v(xpll.ref_out)", "v(xpll.vctrl)", "v(xpll.vc1)", "v(engage)", "v(relock)",
          "v(gear)", "v(retake)", "v(locked)", "v(wide)", "i(vavdd)", "i(vdvdd)"]
 
 
-def transient(deck_body, stop, ring_hz, name):
-    """Run the loop deck to stop (s); the time step follows the ring (or the reference when fitted)."""
-    step = 1 / ring_hz / STEPS_PER_RING_CYCLE
-    deck = (deck_body + ".options method=trap\n"
-            f".tran {step:.3e} {stop:.6e} 0 {step:.3e}\n"
+class LoopError(RuntimeError):
+    pass
+
+
+def transient(deck_body, stop, max_step, name, saved):
+    deck = (deck_body + ".options method=trap klu\n"
+            f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e} uic\n"
             ".control\nrun\n"
-            f"write {name}.raw {' '.join(SAVED)}\n"
+            f"write {name}.raw {' '.join(saved)}\n"
             ".endc\n.end\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spicerun.run(deck, spicerun.run_folder(name), timeout=4 * 3600)
+    folder = spicerun.run_folder(name)
+    spicerun.run(deck, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return wave.read(spicerun.run_folder(name) / f"{name}.raw"), cpu
+    return wave.read(folder / f"{name}.raw"), cpu
 
 
-def deck_body(codes, reference_delay, stop, fitted, dvdd, vdd, controller):
-    deck = "* Faiplace closed loop\n" + spicerun.header_text()
-    deck += spicerun.cells_text(loopblocks.CELLS)
-    deck += f".include {loopdeck.LANE_LOAD}\n"
+def deck_body(codes, reference_delay, fitted, supplies, controller):
+    vdd, dvdd = supplies
+    deck = "* Faiplace closed loop\n" + spicerun.header_text() + spicerun.cells_text(loopblocks.CELLS)
     deck += loopdeck.top_netlist(fitted=fitted)
     if fitted:
         deck += loopdeck.fitted_oscillator(codes["tuning_vctrl"], codes["tuning_hz"])
         deck += f".param n_divide={N} phase0={codes['phase0']}\n"
-    deck += f"vavdd avdd 0 {vdd}\nvdvdd dvdd 0 {dvdd}\nvlane vlane 0 {vdd}\n"
-    deck += loopdeck.reference_source(reference_delay, stop, dvdd)
+    else:
+        deck += f".include {loopdeck.LANE_LOAD}\n" + loopdeck.lane_loads()
+        # A short kick stands in for the noise that starts a real ring, which a symmetric
+        # ring in ngspice lacks.
+        deck += f"ikick 0 xpll.ph0 pulse(0 300u {2 * SUPPLY_RAMP:.3e} 10p 10p 60p)\n"
+    # supplies ramp up so that the run starts from zero with the bias start-up in it
+    deck += (f"vavdd avdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})\n"
+             f"vdvdd dvdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {dvdd})\n"
+             f"vlane vlane 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})\n")
+    deck += loopdeck.reference_source(reference_delay, dvdd)
     deck += controller
     deck += loopdeck.top_instance(codes, loopblocks.CONTROL_NETS)
-    if not fitted:
-        deck += loopdeck.lane_loads()
+    # the filter starts at its preset voltage, as the sequencer leaves it after calibration
+    deck += "".join(f".ic v(xpll.{node})={codes['v_dac']:.4f}\n" for node in ("vctrl", "vc1", "vdac"))
     return deck
+
+
+def place_reference(codes, fitted, supplies, controller, release, lead, max_step, name):
+    """Reference delay that puts ref_out lead (s) ahead of fb at the release, from a run under preset.
+
+    The ring and dividers run free under preset, so the short probe run tells where fb will be.
+    """
+    vdd, dvdd = supplies
+    stop = release + loopdeck.PERIOD / 2
+    waves, cpu = transient(deck_body(codes, 1e-9, fitted, supplies, controller), stop, max_step, name,
+                           ["v(ref_in)", "v(fb)", "v(xpll.ref_out)"])
+    fb_edges = edges.crossings(waves.time, waves["v(fb)"], dvdd / 2)
+    ref_in = edges.crossings(waves.time, waves["v(ref_in)"], dvdd / 2)
+    ref_out = edges.crossings(waves.time, waves["v(xpll.ref_out)"], dvdd / 2)
+    if len(fb_edges) < 3 or len(ref_out) < 2:
+        raise LoopError(f"{name}: fb or ref_out does not toggle under preset")
+    fb_period = float(np.median(np.diff(fb_edges[-3:])))
+    delay = float(ref_out[-1] - ref_in[ref_in <= ref_out[-1]][-1])
+    ahead = int(np.ceil((release + loopdeck.PERIOD / 2 - fb_edges[-1]) / fb_period))
+    next_fb = fb_edges[-1] + fb_period * max(ahead, 1)
+    first_ref_in = next_fb - lead - delay
+    return (first_ref_in - 1e-9) % loopdeck.PERIOD + 1e-9, delay, fb_period, cpu
+
+
+def settling_run(codes, supplies, cycles):
+    """90 degree relock through the handover, ring and dividers fitted."""
+    vdd, dvdd = supplies
+    release = PRESET_CYCLES * loopdeck.PERIOD
+    controller = loopblocks.controller(codes, dvdd, release)
+    max_step = FITTED_STEP
+    reference_delay, delay, _, cpu_probe = place_reference(
+        codes, True, supplies, controller, release, STEP_CYCLES * loopdeck.PERIOD, max_step, "settling_probe")
+    stop = reference_delay + (PRESET_CYCLES + cycles + 1) * loopdeck.PERIOD
+    waves, cpu = transient(deck_body(codes, reference_delay, True, supplies, controller), stop, max_step,
+                           "settling", SAVED)
+
+    reference = edges.crossings(waves.time, waves["v(ref_in)"], dvdd / 2)
+    feedback = edges.crossings(waves.time, waves["v(fb)"], dvdd / 2)
+    divided = phase.divided_phase(reference, feedback, lag=delay)
+    errors = divided.after(release)[:cycles]
+    if len(errors) < cycles:
+        raise LoopError(f"settling run: {len(errors)} cycles after the step, {cycles} expected")
+    return errors, cpu + cpu_probe
+
+
+def short_run(codes, supplies, cycles):
+    """Every block on transistors, started near lock with ref_out 100 ps ahead of fb."""
+    vdd, dvdd = supplies
+    release = SHORT_PRESET_CYCLES * loopdeck.PERIOD
+    quiet = dict(codes, k1=0, k2=0, boost=0)
+    controller = loopblocks.controller(quiet, dvdd, release)
+    max_step = 1 / (N * loopdeck.FREF) / STEPS_PER_RING_CYCLE
+    reference_delay, delay, _, cpu_probe = place_reference(
+        quiet, False, supplies, controller, release, SHORT_OFFSET * loopdeck.PERIOD, max_step, "short_probe")
+    stop = reference_delay + (SHORT_PRESET_CYCLES + cycles + 0.5) * loopdeck.PERIOD
+    waves, cpu = transient(deck_body(quiet, reference_delay, False, supplies, controller), stop, max_step,
+                           "short", SAVED + ["v(xpll.ph0)", "v(xpll.ph4)"])
+
+    # count of ring cycles in each fb period after the release
+    ring = edges.differential_crossings(waves.time, waves["v(xpll.ph0)"], waves["v(xpll.ph4)"], "rising")
+    feedback = edges.crossings(waves.time, waves["v(fb)"], dvdd / 2)
+    feedback = feedback[feedback > release]
+    counts = [int(np.sum((ring > start) & (ring <= end))) for start, end in zip(feedback[:-1], feedback[1:])]
+    if len(counts) < cycles - 2:
+        raise LoopError(f"short run: {len(counts)} fb periods after the release, {cycles - 2} expected")
+
+    # correction: fb lags ref_out at the start, so vctrl must rise and the lag must shrink
+    ref_out = edges.crossings(waves.time, waves["v(xpll.ref_out)"], dvdd / 2)
+    divided = phase.divided_phase(ref_out, feedback)
+    lag = divided.error
+    vctrl = waves["v(xpll.vctrl)"]
+    at = np.searchsorted(waves.time, [feedback[0], feedback[-1]])
+    right_sign = lag[0] > 0 and vctrl[at[1]] > vctrl[at[0]] and abs(lag[-1]) < abs(lag[0])
+    power = phase.average_power(waves.time, {"avdd": (vdd, waves["i(vavdd)"]), "dvdd": (dvdd, waves["i(vdvdd)"])},
+                                loopdeck.PERIOD, cycles=2)
+    return {"counts": counts, "lag_s": list(map(float, lag)), "right_sign": right_sign, "power_w": power}, cpu + cpu_probe
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--fitted", action="store_true", help="fitted oscillator in place of ring and dividers")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
+    parser.add_argument("--skip-short", action="store_true", help="settling run alone, while designing")
     arguments = parser.parse_args(argv)
     vdd, dvdd, _ = spicerun.supplies()
+    supplies = (vdd, dvdd)
 
     # BLOCKS AND MODEL
     blocks = loopblocks.measure(N)
     codes = loopblocks.codes(blocks, N)
-    controller = loopblocks.controller(codes, dvdd, release=PRESET_CYCLES * loopdeck.PERIOD)
-    ring_hz = N * loopdeck.FREF
 
-    # PRE-RUN FOR THE STEP
-    # The ring and dividers run free under preset, so one short run tells where fb will be at the
-    # release, and the reference is then placed a quarter period ahead of it.
-    release = PRESET_CYCLES * loopdeck.PERIOD
-    probe_stop = release + loopdeck.PERIOD / 2
-    waves, cpu_probe = transient(deck_body(codes, 1e-9, probe_stop, arguments.fitted, dvdd, vdd, controller),
-                                 probe_stop, ring_hz, "loop_probe")
-    fb_edges = edges.crossings(waves.time, waves["v(fb)"], dvdd / 2)
-    ref_in = edges.crossings(waves.time, waves["v(ref_in)"], dvdd / 2)
-    ref_out = edges.crossings(waves.time, waves["v(xpll.ref_out)"], dvdd / 2)
-    if len(fb_edges) < 3 or len(ref_out) < 3:
-        raise SystemExit("loop: fb or ref_out does not toggle under preset")
-    fb_period = float(fb_edges[-1] - fb_edges[-2])
-    delay = float(ref_out[-1] - ref_in[ref_in <= ref_out[-1]][-1])
-    next_fb = fb_edges[-1] + fb_period * max(1, round((release - fb_edges[-1]) / fb_period) + 1)
-    target_ref_out = next_fb - STEP_CYCLES * loopdeck.PERIOD
-    reference_delay = (target_ref_out - delay - 1e-9) % loopdeck.PERIOD + 1e-9
-
-    # RUN
-    stop = release + reference_delay + arguments.cycles * loopdeck.PERIOD
-    waves, cpu = transient(deck_body(codes, reference_delay, stop, arguments.fitted, dvdd, vdd, controller),
-                           stop, ring_hz, "loop")
-
-    # FIGURES
-    reference = edges.crossings(waves.time, waves["v(ref_in)"], dvdd / 2)
-    feedback = edges.crossings(waves.time, waves["v(fb)"], dvdd / 2)
-    divided = phase.divided_phase(reference, feedback, lag=delay)
-    start = release + reference_delay
-    errors = divided.after(start)[:arguments.cycles]
+    # SETTLING RUN
+    errors, cpu_settling = settling_run(codes, supplies, arguments.cycles)
     settle = phase.settle_cycles(errors)
     residual = phase.residual(errors)
-    power = phase.average_power(waves.time, {"avdd": (vdd, waves["i(vavdd)"]), "dvdd": (dvdd, waves["i(vdvdd)"])},
-                                loopdeck.PERIOD, cycles=8)
-    model_errors = loopblocks.model_response(blocks, codes, float(errors[0]), len(errors))
-    agreement = phase.agreement(model_errors, errors, STEP_CYCLES * loopdeck.PERIOD)
+    initial = float(errors[0] - np.mean(errors[-8:]))
+    model_errors = loopblocks.model_response(codes, -initial, len(errors))
+    agreement = phase.agreement(model_errors, errors, abs(initial))
+
+    # SHORT RUN
+    short, cpu_short = (None, 0.0) if arguments.skip_short else short_run(codes, supplies, SHORT_CYCLES)
 
     folder = spicerun.run_folder("loop")
-    (folder / "phase.json").write_text(json.dumps({"transistors_s": list(map(float, errors)),
-                                                   "model_s": list(map(float, model_errors)),
-                                                   "codes": {key: value for key, value in codes.items()
-                                                             if isinstance(value, (int, float))}}, indent=1))
+    record = {"codes": {key: value for key, value in codes.items() if isinstance(value, (int, float))},
+              "settling_phase_s": list(map(float, errors)), "model_phase_s": list(map(float, model_errors)),
+              "short": short, "cpu_s": {"settling": cpu_settling, "short": cpu_short}}
+    (folder / "loop.json").write_text(json.dumps(record, indent=1, default=str))
+
     print(f"residual_ps = {residual * 1e12:.3f}")
     print(f"settle_cycles = {settle}")
-    print(f"power_mw = {power * 1e3:.3f}")
     print(f"agreement_pct = {agreement:.2f}")
-    print(f"cpu_minutes = {(cpu + cpu_probe) / 60:.2f}")
+    print(f"settling_cpu_minutes = {cpu_settling / 60:.2f}")
+    if short is not None:
+        print(f"power_mw = {short['power_w'] * 1e3:.3f}")
+        print(f"count_min = {min(short['counts'])}")
+        print(f"count_max = {max(short['counts'])}")
+        print(f"correction_right_sign = {int(short['right_sign'])}")
+        print(f"short_cpu_minutes = {cpu_short / 60:.2f}")
     return 0
 
 

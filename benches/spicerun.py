@@ -82,20 +82,17 @@ def run_folder(name):
     return folder
 
 
-def run(deck, folder, timeout=3600):
+def run(deck, folder):
     """Run deck (text, with its title line) in folder; return the 'name = number' lines it printed.
 
-    Raises SpiceError on a non-zero exit, an ngspice error line, a time-out or a failed measure.
+    Raises SpiceError on a non-zero exit, an ngspice error line or a failed measure. The run's
+    length is bounded by the deck's own stop time, and signoff bounds the bench.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / "deck.spice").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"ngspice timed out in {folder}") from error
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:

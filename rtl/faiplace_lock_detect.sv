@@ -17,8 +17,8 @@ module faiplace_lock_detect (
   logic [3:0] wide_count;
 
   // WIDE SAMPLE
-  // The PFD updates wide at the rising reference edge, so it is taken half a
-  // cycle later on the falling edge, where it is stable.
+  // The PFD sets wide around the rising reference edge and clears it just after
+  // the falling edge, so it is taken on the falling edge.
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) wide_sampled <= 1'b0;
     else        wide_sampled <= wide;
@@ -28,9 +28,9 @@ module faiplace_lock_detect (
   assign found = hunt && !wide_sampled && low_count == 2'd3;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)                 low_count <= 2'd0;
+    if (!rst_n)                     low_count <= 2'd0;
     else if (!hunt || wide_sampled) low_count <= 2'd0;
-    else if (low_count != 2'd3) low_count <= low_count + 2'd1;
+    else if (low_count != 2'd3)     low_count <= low_count + 2'd1;
   end
 
   // THREE WIDE CYCLES IN ANY EIGHT

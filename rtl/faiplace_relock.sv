@@ -58,7 +58,7 @@ module faiplace_relock #(
 
   function automatic logic [5:0] scale_unsigned(input logic [5:0] code, input logic [2:0] step);
     logic [8:0] product;
-    product = code * (3'd7 - step);
+    product = {3'b0, code} * {6'b0, 3'd7 - step};
     return 6'(product >> 3);
   endfunction
 

@@ -4,17 +4,17 @@
 * Equal currents in Q1 and the eight-emitter Q2 put VT ln 8 across Rptat, so 50 uA flows in each branch.
 Xm1 vbe1 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u   ; mirror pair, long for matching
 Xm2 pg pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xq1 vbe1 vbe1 avss avss npn13G2 Nx=1
+Xq1 vbe1 vbe1 avss avss npn13G2 Nx=1                      ; unit emitter, diode
 Xq2 pg vbe1 e2 avss npn13G2 Nx=8                        ; emitter ratio 8
 Xrptat e2 avss avss rppd w=2u l=8.3u                  ; 1.08 kOhm, 54 mV at 50 uA
 
 * VBE OVER R
 * Mf holds the base of Q3 at the Vbe that its 20 uA collector current needs, so Rvbe carries Vbe/R.
 Xm3 c3 pg avdd avdd sg13_hv_pmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; 20 uA PTAT into Q3
-Xq3 c3 b3 avss avss npn13G2 Nx=1
-Xmf pc c3 b3 avss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xq3 c3 b3 avss avss npn13G2 Nx=1                        ; unit emitter like Q1
+Xmf pc c3 b3 avss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; carries Vbe/R and sits one Vgs above b3, which keeps Q3 out of saturation
 Xrvbe b3 avss avss rppd w=1u l=58.0u                  ; 15 kOhm, 50 uA at Vbe
-Xmpc pc pc avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
+Xmpc pc pc avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u   ; same size as m2, so the shares scale by width
 Xccomp c3 avss cap_cmim w=12u l=12u                     ; 0.2 pF keeps the Vbe loop stable
 
 * START-UP
@@ -27,14 +27,14 @@ Xmkick pg start kick avss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.
 Xmkick_en kick en avss avss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * ENABLE
-Xmoff_pg pg en avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xmoff_pg pg en avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; static switches, small
 Xmoff_pc pc en avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-Xmoff_c3 b3 enb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xmoff_b3 b3 enb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 Xmen_p enb en avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 Xmen_n enb en avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * PTAT OUTPUTS
-Xo_ib_ring ib_ring pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
+Xo_ib_ring ib_ring pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u   ; copy of m2, long for the 0.4 to 1.6 V load range
 Xo_ib_tap0 ib_tap0 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
 Xo_ib_tap1 ib_tap1 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
 Xo_ib_tap2 ib_tap2 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
@@ -61,8 +61,10 @@ Xo_ib_c2c ib_c2c pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u 
 Xo_ib_m2c ib_m2c pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
 
 * RESISTOR-REFERENCED OUTPUTS
-* PTAT and Vbe/R shares of 0.30 and 0.70 cancel each other's temperature slope.
-Xo_ib_cp_ptat ib_cp pg avdd avdd sg13_hv_pmos w=3u l=2u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+* The pump and state-feedback currents must not grow with temperature as a PTAT current would.
+* PTAT and Vbe/R shares of 0.30 and 0.70 cancel each other's slope, and both shares scale
+* as 1/R, so the spread of rppd remains and calibration trims it.
+Xo_ib_cp_ptat ib_cp pg avdd avdd sg13_hv_pmos w=3u l=2u as=1.2p ad=1.2p ps=6.8u pd=6.8u   ; width sets the PTAT share
 Xo_ib_cp_vbe ib_cp pc avdd avdd sg13_hv_pmos w=7u l=2u as=2.8p ad=2.8p ps=14.8u pd=14.8u
 Xo_ib_sf_ptat ib_sf pg avdd avdd sg13_hv_pmos w=3u l=2u as=1.2p ad=1.2p ps=6.8u pd=6.8u
 Xo_ib_sf_vbe ib_sf pc avdd avdd sg13_hv_pmos w=7u l=2u as=2.8p ad=2.8p ps=14.8u pd=14.8u

@@ -17,7 +17,6 @@ xls_retake dvdd avdd avss retake retake_h retake_hb level_shifter
 xls_vr_sel dvdd avdd avss vr_sel vr_sel_h vr_sel_hb level_shifter
 xls_relock dvdd avdd avss relock relock_h relock_hb level_shifter
 xls_p0 dvdd avdd avss p0 p0_h p0_hb level_shifter
-xls_sample dvdd avdd avss sample sample_h sample_hb level_shifter
 xls_k1_5 dvdd avdd avss k1_5 k1_5_h k1_5_hb level_shifter
 xls_k1_4 dvdd avdd avss k1_4 k1_4_h k1_4_hb level_shifter
 xls_k1_3 dvdd avdd avss k1_3 k1_3_h k1_3_hb level_shifter
@@ -69,7 +68,7 @@ xpfd dvdd avss ref_out fb up up_pfdb dn dn_pfdb wide force_up pfd_rst pfd
 xpump avdd avss up_h upb_h dn_h dnb_h icp6_h icp5_h icp4_h icp3_h icp2_h icp1_h icp0_h
 + boost5_h boost4_h boost3_h boost2_h boost1_h boost0_h relock_h vctrl vc1 ib_cp charge_pump
 xfilter vctrl vc1 vdac gear_h preset_h avdd avss loop_filter
-xfeedback vc1 vctrl vdac sample_h engage_h retake_h vr_sel_h
+xfeedback vc1 vctrl vdac sample engage_h retake_h vr_sel_h
 + k1_5_h k1_4_h k1_3_h k1_2_h k1_1_h k1_0_h k2_5_h k2_4_h k2_3_h k2_2_h k2_1_h k2_0_h
 + istarve ib_sf avdd dvdd avss state_feedback
 

@@ -7,8 +7,8 @@ xmtail tail ib avss avss sg13_hv_nmos w=32u l=0.9u ng=8 as=12.8e-12 ad=12.8e-12 
 * SWITCHING PAIR
 xq1 out_n in_p tail avss npn13G2 Nx=1
 xq2 out_p in_n tail avss npn13G2 Nx=1
-xrl1 avdd out_p avss rppd w=1u l=3.3u ; about 890 Ohm, 0.36 V swing at 0.4 mA
-xrl2 avdd out_n avss rppd w=1u l=3.3u
+xrl1 avdd out_p avss rppd w=1u l=3.9u ; about 1.05 kOhm, 0.42 V swing at 0.4 mA so that 0.3 V survives -40 C
+xrl2 avdd out_n avss rppd w=1u l=3.9u
 
 * WIRE ESTIMATES
 cw1 in_p avss 3f ; input stub from the tap line

@@ -13,9 +13,9 @@ Xup_mkn up_m up_mk dvss dvss sg13_lv_nmos w=0.2u l=0.6u as=0.06p ad=0.06p ps=1u 
 Xup_set1 up_qb up_m up_n2 dvss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 Xup_set2 up_n2 ref dvss dvss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u   ; the clock edge sets the flop
 Xup_clr up_qb rupb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; outruns the set stack while the master clears
-Xup_q_p up_q up_qb dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xup_q_p up_q up_qb dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; drives the output and error gates
 Xup_q_n up_q up_qb dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xup_qkp up_qb up_q dvdd dvdd sg13_lv_pmos w=0.2u l=0.6u as=0.06p ad=0.06p ps=1u pd=1u
+Xup_qkp up_qb up_q dvdd dvdd sg13_lv_pmos w=0.2u l=0.6u as=0.06p ad=0.06p ps=1u pd=1u   ; keeper, weak against set and clear
 Xup_qkn up_qb up_q dvss dvss sg13_lv_nmos w=0.2u l=0.6u as=0.06p ad=0.06p ps=1u pd=1u
 
 * DN FLIP-FLOP
@@ -35,22 +35,31 @@ Xdn_qkp dn_qb dn_q dvdd dvdd sg13_lv_pmos w=0.2u l=0.6u as=0.06p ad=0.06p ps=1u 
 Xdn_qkn dn_qb dn_q dvss dvss sg13_lv_nmos w=0.2u l=0.6u as=0.06p ad=0.06p ps=1u pd=1u
 
 * RESET WITH DELAY
-* Two inverters keep both outputs high for about 0.2 ns after the later edge, so the pump
-* switches always finish their turn-on and small errors still give their full charge.
-Xrand_pa rand_s up_qb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Six slow inverters keep both outputs high for about 0.85 ns after the later edge. Shorter pulses
+* leave the level shifter latch and the relock switch drivers unsettled, which makes the charge
+* grow faster than the phase error near zero.
+Xrand_pa rand_s up_qb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; high when both flip-flops are set
 Xrand_pb both dn_qb rand_s dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xrand_na both up_qb dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xrand_nb both dn_qb dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xrdly1_p both_1 both dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xrdly1_n both_1 both dvss dvss sg13_lv_nmos w=0.25u l=0.13u as=0.075p ad=0.075p ps=1.1u pd=1.1u
-Xrdly2_p both_d both_1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xrdly2_n both_d both_1 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xrdly1_p both_1 both dvdd dvdd sg13_lv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; 0.4 um channels set the reset length
+Xrdly1_n both_1 both dvss dvss sg13_lv_nmos w=0.25u l=0.4u as=0.075p ad=0.075p ps=1.1u pd=1.1u
+Xrdly2_p both_2 both_1 dvdd dvdd sg13_lv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xrdly2_n both_2 both_1 dvss dvss sg13_lv_nmos w=0.25u l=0.4u as=0.075p ad=0.075p ps=1.1u pd=1.1u
+Xrdly3_p both_3 both_2 dvdd dvdd sg13_lv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xrdly3_n both_3 both_2 dvss dvss sg13_lv_nmos w=0.25u l=0.4u as=0.075p ad=0.075p ps=1.1u pd=1.1u
+Xrdly4_p both_4 both_3 dvdd dvdd sg13_lv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xrdly4_n both_4 both_3 dvss dvss sg13_lv_nmos w=0.25u l=0.4u as=0.075p ad=0.075p ps=1.1u pd=1.1u
+Xrdly5_p both_5 both_4 dvdd dvdd sg13_lv_pmos w=0.5u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xrdly5_n both_5 both_4 dvss dvss sg13_lv_nmos w=0.25u l=0.4u as=0.075p ad=0.075p ps=1.1u pd=1.1u
+Xrdly6_p both_d both_5 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xrdly6_n both_d both_5 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xrupg_pa rupg_s1 both_d dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 Xrupg_pb rupg_s2 rst rupg_s1 dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-Xrupg_pc rupb dvss rupg_s2 dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+Xrupg_pc rupb force_up rupg_s2 dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 Xrupg_na rupb both_d dvss dvss sg13_lv_nmos w=0.7u l=0.13u as=0.21p ad=0.21p ps=2u pd=2u
 Xrupg_nb rupb rst dvss dvss sg13_lv_nmos w=0.7u l=0.13u as=0.21p ad=0.21p ps=2u pd=2u
-Xrupg_nc rupb dvss dvss dvss sg13_lv_nmos w=0.7u l=0.13u as=0.21p ad=0.21p ps=2u pd=2u
+Xrupg_nc rupb force_up dvss dvss sg13_lv_nmos w=0.7u l=0.13u as=0.21p ad=0.21p ps=2u pd=2u
 Xrupi_p rup rupb dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 Xrupi_n rup rupb dvss dvss sg13_lv_nmos w=0.75u l=0.13u as=0.225p ad=0.225p ps=2.1u pd=2.1u
 Xrdng_pa rdng_s1 both_d dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
@@ -64,7 +73,7 @@ Xrdni_n rdn rdnb dvss dvss sg13_lv_nmos w=0.75u l=0.13u as=0.225p ad=0.225p ps=2
 
 * OUTPUTS
 * Grounded gate inputs give the up and dn paths the same gates and loads.
-Xupo_pa upo_s up_q dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+Xupo_pa upo_s up_q dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u   ; wide pmos for equal rise and fall
 Xupo_pb upb force_up upo_s dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 Xupo_na upb up_q dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xupo_nb upb force_up dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -79,7 +88,8 @@ Xdnd_n dn dnb dvss dvss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd
 
 * WIDE ERROR DETECT
 * The error pulse is anded with a copy of itself delayed by the threshold. A flag set by the
-* overlap is held until a clear pulse that starts about 0.2 ns after the falling reference edge.
+* overlap is held until a clear pulse that starts 0.5 to 1 ns after the falling reference edge,
+* so the logic can sample it on that edge.
 Xeup_pa eup_s up_qb dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xeup_pb err_up dn_q eup_s dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xeup_na err_up up_qb dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -92,25 +102,25 @@ Xeor_pa eor_s err_up dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u
 Xeor_pb errb err_dn eor_s dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xeor_na errb err_up dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xeor_nb errb err_dn dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xedly1_p errb_1 errb dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xedly1_p errb_1 errb dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u   ; two stages set the threshold between 50 and 100 ps
 Xedly1_n errb_1 errb dvss dvss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 Xedly2_p errb_2 errb_1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 Xedly2_n errb_2 errb_1 dvss dvss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xeset_pa eset_s errb dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xeset_pb wide_set errb_2 eset_s dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xeset_na wide_set errb dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xeset_nb wide_set errb_2 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xwla_pa wla_s wide_set dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xwla_pb wide_a wide_b wla_s dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xwla_na wide_a wide_set dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xwla_nb wide_a wide_b dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xwlb_pa wlb_s wide_clr dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xwlb_pb wide_b wide_a wlb_s dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xeset_pa eset_s errb dvdd dvdd sg13_lv_pmos w=2.5u l=0.13u as=0.75p ad=0.75p ps=5.6u pd=5.6u   ; high while the error outlasts its delayed copy
+Xeset_pb wide_set errb_2 eset_s dvdd sg13_lv_pmos w=2.5u l=0.13u as=0.75p ad=0.75p ps=5.6u pd=5.6u
+Xeset_na wide_set errb dvss dvss sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+Xeset_nb wide_set errb_2 dvss dvss sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+Xwla_pa wla_s wide_set dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; strong so that a 50 ps set pulse latches at the slow corner
+Xwla_pb wide_a wide_b wla_s dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xwla_na wide_a wide_set dvss dvss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+Xwla_nb wide_a wide_b dvss dvss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+Xwlb_pa wlb_s wide_clr dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+Xwlb_pb wide_b wide_a wlb_s dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 Xwlb_na wide_b wide_clr dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xwlb_nb wide_b wide_a dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xwbuf_p wide wide_a dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xwbuf_n wide wide_a dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xcdly1_p ref_1 ref dvdd dvdd sg13_lv_pmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+Xcdly1_p ref_1 ref dvdd dvdd sg13_lv_pmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u   ; long channels set the clear timing
 Xcdly1_n ref_1 ref dvss dvss sg13_lv_nmos w=0.2u l=0.5u as=0.06p ad=0.06p ps=1u pd=1u
 Xcdly2_p ref_2 ref_1 dvdd dvdd sg13_lv_pmos w=0.4u l=0.5u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 Xcdly2_n ref_2 ref_1 dvss dvss sg13_lv_nmos w=0.2u l=0.5u as=0.06p ad=0.06p ps=1u pd=1u

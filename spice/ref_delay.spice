@@ -20,22 +20,44 @@ Xnc2p launch sel_osc dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 Xnc1n launch sel_ref nc1 dvss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xnc2n nc1 sel_osc dvss dvss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* STARVED STAGE
-* Both edges of launch are starved, by an nmos and a pmos copy of istarve, so ref_out keeps the
-* reference duty over the whole delay range.
+* STARVED STAGES
+* Three starved inverters, each with a ramp MIM and a restoring inverter. Both edges are starved,
+* by an nmos and a pmos copy of istarve, so ref_out keeps the reference duty. Three short ramps
+* instead of one long one let every ramp reach its rail within a half period at 4 ns of delay.
+* The mirror devices carry twice istarve and are 1 um long for low 1/f noise.
 Xmc pmirror istarve dvss dvss sg13_lv_nmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u   ; x1 copy for the pmos side
 Xpd pmirror pmirror dvdd dvdd sg13_lv_pmos w=12u l=1u ng=4 as=2.04p ad=2.04p ps=15.36u pd=15.36u
-Xpm head pmirror dvdd dvdd sg13_lv_pmos w=24u l=1u ng=8 as=4.08p ad=4.08p ps=30.72u pd=30.72u    ; x2, long for low 1/f noise
-Xsp ramp launch head dvdd sg13_lv_pmos w=12u l=0.13u ng=4 as=2.04p ad=2.04p ps=15.36u pd=15.36u  ; switch, small drop at 120 uA
-Xsn ramp launch tail dvss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=11.36u pd=11.36u   ; switch, small drop at 120 uA
-Xsm tail istarve dvss dvss sg13_lv_nmos w=8u l=1u ng=4 as=1.36p ad=1.36p ps=11.36u pd=11.36u     ; x2, long for low 1/f noise
-Xcr ramp dvss cap_cmim w=9.8u l=9.8u                                                           ; 144 fF sets the 2.2 ns ramp at 40 uA
 
-* RESTORE
-Xr1p rampb ramp dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xr1n rampb ramp dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xr2p fbk rampb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xr2n fbk rampb dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsp1 ramp1 launch head1 dvdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=8.68u pd=8.68u
+Xsn1 ramp1 launch tail1 dvss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+Xpm1 head1 pmirror dvdd dvdd sg13_lv_pmos w=24u l=1u ng=8 as=4.08p ad=4.08p ps=30.72u pd=30.72u
+Xsm1 tail1 istarve dvss dvss sg13_lv_nmos w=8u l=1u ng=4 as=1.36p ad=1.36p ps=11.36u pd=11.36u
+Xcr1 ramp1 dvss cap_cmim w=4.6u l=4.6u                                                          ; 32 fF, 0.7 ns a stage at 40 uA
+Xrp1 st1 ramp1 dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrn1 st1 ramp1 dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cw_ramp1 ramp1 dvss 3f
+
+Xsp2 ramp2 st1 head2 dvdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=8.68u pd=8.68u
+Xsn2 ramp2 st1 tail2 dvss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+Xpm2 head2 pmirror dvdd dvdd sg13_lv_pmos w=24u l=1u ng=8 as=4.08p ad=4.08p ps=30.72u pd=30.72u
+Xsm2 tail2 istarve dvss dvss sg13_lv_nmos w=8u l=1u ng=4 as=1.36p ad=1.36p ps=11.36u pd=11.36u
+Xcr2 ramp2 dvss cap_cmim w=4.6u l=4.6u                                                          ; 32 fF, 0.7 ns a stage at 40 uA
+Xrp2 st2 ramp2 dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrn2 st2 ramp2 dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cw_ramp2 ramp2 dvss 3f
+
+Xsp3 ramp3 st2 head3 dvdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=8.68u pd=8.68u
+Xsn3 ramp3 st2 tail3 dvss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+Xpm3 head3 pmirror dvdd dvdd sg13_lv_pmos w=24u l=1u ng=8 as=4.08p ad=4.08p ps=30.72u pd=30.72u
+Xsm3 tail3 istarve dvss dvss sg13_lv_nmos w=8u l=1u ng=4 as=1.36p ad=1.36p ps=11.36u pd=11.36u
+Xcr3 ramp3 dvss cap_cmim w=4.6u l=4.6u                                                          ; 32 fF, 0.7 ns a stage at 40 uA
+Xrp3 st3 ramp3 dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrn3 st3 ramp3 dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cw_ramp3 ramp3 dvss 3f
+
+* OUTPUT
+Xr2p fbk st3 dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xr2n fbk st3 dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xr3p ref_out fbk dvdd dvdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; drives the pfd and the sample chain
 Xr3n ref_out fbk dvss dvss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -49,14 +71,15 @@ Xoo3n osc_out oscn dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 
 * SAMPLE DELAY
 * Fixed RC delays in rppd and MIM, so the hold instant does not move with istarve or the duty.
-* sample rises about 1.5 ns after ref_out and falls 2.5 ns after it. The falling edge is the hold instant.
+* sample rises about 0.5 ns after ref_out and falls about 2.2 ns after it. Its falling edge, behind
+* the level shifter in state_feedback, is the hold instant near 2.5 ns.
 Xd0p d0 ref_out dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xd0n d0 ref_out dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xrd1 d0 rc1 dvss rppd w=0.5u l=36u b=0                                                         ; 19k
+Xrd1 d0 rc1 dvss rppd w=0.5u l=5u b=0                                                          ; 2.7k
 Xcd1 rc1 dvss cap_cmim w=7.5u l=7.5u                                                            ; 84 fF
 Xd1p d1 rc1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xd1n d1 rc1 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xrd2 d1 rc2 dvss rppd w=0.5u l=26u b=0                                                         ; 14k
+Xrd2 d1 rc2 dvss rppd w=0.5u l=40u b=0                                                         ; 21k
 Xcd2 rc2 dvss cap_cmim w=7.5u l=7.5u
 Xd2p d2 rc2 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xd2n d2 rc2 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -72,7 +95,6 @@ Xg3n sample sampleb dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 
 * WIRE ESTIMATES
 Cw_launch launch dvss 2f
-Cw_ramp ramp dvss 3f
 Cw_ref_out ref_out dvss 5f
 Cw_sample sample dvss 5f
 Cw_istarve istarve dvss 5f

@@ -17,6 +17,7 @@ xmtd itn itn avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 
 cw_ctl1 ilat avss 5f ; wire estimate, bias line to four stages
 cw_ctl2 itn avss 5f ; wire estimate, bias line to four stages
 cw_ctl3 ib avss 5f ; wire estimate, bias line to four stages
+cw_ctl4 vctrl avss 3f ; wire estimate, control line to the two gates
 
 * STAGE 0
 xrl0p avdd ph0 avss rppd w=2u l=3u ; load, swing is tail current times R
@@ -94,7 +95,7 @@ xbi3n bandb3 band3 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2e-12 ad=0.2e-12 p
 cwb3 bandb3 avss 18f
 
 * FIXED CAPACITANCE
-xcf0 ph0 avss cap_cmim w=4.5u l=4.5u ; sets the top band with the bank switched out
+xcf0 ph0 avss cap_cmim w=4.5u l=4.5u ; 30 fF, shrink it in layout to make room for the drawn wiring
 xcf1 ph1 avss cap_cmim w=4.5u l=4.5u
 xcf2 ph2 avss cap_cmim w=4.5u l=4.5u
 xcf3 ph3 avss cap_cmim w=4.5u l=4.5u
@@ -104,8 +105,8 @@ xcf6 ph6 avss cap_cmim w=4.5u l=4.5u
 xcf7 ph7 avss cap_cmim w=4.5u l=4.5u
 
 * BAND BANK
-xcb0_0 ph0 x0_0 cap_cmim w=2.7u l=2.7u ; unit band capacitor
-xsb0_0 x0_0 bandb0 avss avss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.20e-12 ad=1.20e-12 ps=6.80e-6 pd=6.80e-6 ; minimum length for low on-resistance
+xcb0_0 ph0 x0_0 cap_cmim w=2.7u l=2.7u ; 11 fF unit, binary weights by length
+xsb0_0 x0_0 bandb0 avss avss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.20e-12 ad=1.20e-12 ps=6.80e-6 pd=6.80e-6 ; minimum length, about 700 Ohm against 4.8 kOhm of the unit at 3 GHz
 xcb0_1 ph0 x0_1 cap_cmim w=2.7u l=5.4u
 xsb0_1 x0_1 bandb1 avss avss sg13_hv_nmos w=6u l=0.45u ng=2 as=2.40e-12 ad=2.40e-12 ps=13.60e-6 pd=13.60e-6
 xcb0_2 ph0 x0_2 cap_cmim w=2.7u l=10.8u

@@ -1,6 +1,6 @@
 .subckt tspc_div23 clk p mod_in mod_out out dvdd dvss
 
-* Dynamic TSPC stages hold their state on junction charge, so the cell needs a running clock (above about 50 MHz).
+* The TSPC stages hold their state on node charge, so the cell must be clocked continuously.
 
 * PROGRAM INPUT
 Xpinv_p pbar p dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -1,9 +1,6 @@
-* Ring with its real loads: four tap buffers, sixteen lane buffers, sixteen lane loads and a
-* divider input on every tap. The divider input is approximated by the two emitter-follower bases
-* of the divide-by-2 input, biased on tap 0 and unbiased on taps 1 to 3.
-* Every block has its own supply so that its current can be read: vring, vtap, vlanebuf, vdivin
-* and vlane (samplers, outside the IP). Needs .param ibias, set from the corner temperature.
-
+* DIVIDER INPUT
+* Stands in for the divide-by-2 input: its two emitter-follower bases with their 100 uA sinks.
+* Tap 0 drives a biased copy and taps 1 to 3 an unbiased one, as in the top netlist.
 .subckt divider_input in_p in_n sink avdd avss
 xqp avdd in_p e_p avss npn13G2 Nx=1
 xqn avdd in_n e_n avss npn13G2 Nx=1
@@ -14,6 +11,8 @@ cwn e_n avss 3f
 .ends divider_input
 
 * RING
+* Each block has its own supply (vring, vtap, vlanebuf, vdivin) so that its current can be read.
+* The samplers in the lane loads run from vlane, outside the IP. ibias comes from the bench.
 xring vring 0 vctrl band3 band2 band1 band0 ib_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_vco
 iring 0 ib_ring {ibias}
 

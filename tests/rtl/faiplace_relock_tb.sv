@@ -1,7 +1,9 @@
 // Self-checking testbench of the relock sequencer.
 `timescale 1ps / 1ps
 
-module faiplace_relock_tb;
+module faiplace_relock_tb #(
+    parameter int SETTLE_CYCLES = 2
+);
 
   localparam int PERIOD = 8000;  // 125 MHz reference
 
@@ -30,7 +32,7 @@ module faiplace_relock_tb;
   int passed = 0;
   int failed = 0;
 
-  faiplace_relock dut (.*);
+  faiplace_relock #(.SETTLE_CYCLES(SETTLE_CYCLES)) dut (.*);
 
   always #(PERIOD / 2) ref_clk = !ref_clk;
 
@@ -125,7 +127,7 @@ module faiplace_relock_tb;
     check({name, " lock detect cycle"}, cycle, want_detect_cycle);
     expect_outputs({name, " retake"}, RETAKE, 1'b1, 1'b1, 1'b0, k1_code, k2_code, boost_code);
 
-    for (int i = 0; i < 2; i++) begin
+    for (int i = 0; i < SETTLE_CYCLES; i++) begin
       tick(1'b0);
       expect_outputs({name, " settle"}, SETTLE, 1'b1, 1'b0, 1'b0, k1_code, k2_code, boost_code);
     end
@@ -245,6 +247,14 @@ module faiplace_relock_tb;
     monitor_pattern("level held", 64'h0, 10, -1);
     relock_req = 1'b0;
     tick(1'b0);
+
+    // a request on the cycle of a loss of lock also takes V_R from the DAC
+    wide = 1'b1;
+    tick(1'b1);
+    tick(1'b1);
+    expect_outputs("two wides", MONITOR, 1'b0, 1'b0, 1'b0, 6'd0, 6'd0, 6'd0);
+    request(1'b0, 6'd9, -6'sd9, 6'd20, 3'd2);
+    relock_sequence("loss and request", 6'd9, -6'sd9, 6'd20, 3'd2, 1'b1, 32'b0, 0, 4, 0, 0);
 
     // reset in the middle of the ramp
     request(1'b1, 6'd14, 6'd10, 6'd31, 3'd3);

@@ -1,0 +1,80 @@
+"""What the loop bench takes from the block benches, the model and the relock control."""
+
+import json
+
+import numpy as np
+
+import spicerun
+from cosim import build as cosim
+
+from model import loop as model_loop, transient
+from model.params import from_benches
+
+CELLS = ["bias", "vref_dac", "pfd", "level_shifter", "charge_pump", "loop_filter", "state_feedback",
+         "ref_delay", "ring_vco", "tap_buffer", "lane_buffer", "cml_div2", "cml_div23", "cml_to_cmos",
+         "cmos_to_cml", "tspc_div23"]
+
+# top-level ports driven by the relock control, by the controller's own node names
+CONTROL = ["preset", "pfd_rst", "engage", "relock", "gear", "retake", "vr_sel"]
+CONTROL += [f"k1_{bit}" for bit in range(6)] + [f"k2_{bit}" for bit in range(6)] + [f"boost{bit}" for bit in range(6)]
+CONTROL_NETS = {name: name for name in CONTROL}
+
+DAC_LOW, DAC_HIGH, DAC_CODES = 0.5, 2.0, 127
+TUNING_VCTRL = [0.5, 0.875, 1.25, 1.625, 2.0]
+
+
+def ring_parameters(target_hz):
+    """Band whose mid-range frequency is nearest the target, and its tuning curve there."""
+    import run_ring
+
+    guess = int(round(np.log(target_hz / run_ring.frequency_bounds(0)[0] / (1 / 0.75)) / np.log(1.066)))
+    bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 15]
+    middle = run_ring.run_points([(band, 1.25) for band in bands], "loop_ring_bands")
+    band = bands[int(np.argmin([abs(frequency - target_hz) for frequency, _ in middle]))]
+    curve = run_ring.run_points([(band, vctrl) for vctrl in TUNING_VCTRL], "loop_ring_curve")
+    frequencies = [frequency for frequency, _ in curve]
+    if np.any(np.diff(frequencies) <= 0):
+        raise spicerun.SpiceError(f"band {band}: tuning curve not monotonic {frequencies}")
+    return {"band": band, "tuning": {"vctrl_v": TUNING_VCTRL, "freq_hz": frequencies}}
+
+
+def measure(n):
+    """Block parameters at the corner, each from its own bench run here."""
+    import run_pump
+    import run_relock
+
+    folder = spicerun.run_folder("loop_blocks")
+    results = {"n": n}
+    results.update(ring_parameters(n * 125e6))
+    results.update(run_pump.loop_parameters(folder / "pump"))
+    results.update(run_relock.loop_parameters())
+    (folder / "blocks.json").write_text(json.dumps(results, indent=1))
+    return results
+
+
+def codes(blocks, n):
+    """Preset codes the calibration would give: band, DAC code, pump and feedback codes, gear step."""
+    params = from_benches(blocks)
+    _, found, gear = model_loop.design_point(params)
+    vr_code = round((params.v_lock_v - DAC_LOW) / (DAC_HIGH - DAC_LOW) * DAC_CODES)
+    return {
+        "n": n, "band": int(blocks["band"]), "vr_code": min(max(vr_code, 0), DAC_CODES),
+        "v_dac": DAC_LOW + (DAC_HIGH - DAC_LOW) * min(max(vr_code, 0), DAC_CODES) / DAC_CODES,
+        "icp": found.icp, "boost": found.boost, "k1": found.k1, "k2": found.k2, "gear_step": gear,
+        "v_lock": params.v_lock_v, "params": params, "model_codes": found,
+        "tuning_vctrl": blocks["tuning"]["vctrl_v"], "tuning_hz": blocks["tuning"]["freq_hz"],
+        "phase0": 0.0,
+    }
+
+
+def controller(codes, dvdd, release):
+    """The relock control in d_cosim, clocked by ref_out, requested at the release time."""
+    vvp = cosim.build(spicerun.run_folder("rtl"))
+    return cosim.controller_text(vvp, k1=codes["k1"], k2=codes["k2"], boost=codes["boost"],
+                                 gear_step=codes["gear_step"], vr_from_dac=1, dvdd=dvdd, ref="xpll.ref_out",
+                                 wide="wide", relock_req=None, request_at=release)
+
+
+def model_response(codes, step, cycles):
+    """The model's divided phase for the same step, relative to its nominal delay (s)."""
+    return transient.phase_response(codes["params"], codes["model_codes"], step, cycles)

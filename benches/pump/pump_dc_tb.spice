@@ -1,0 +1,22 @@
+* CHARGE PUMP DC CURRENTS AND VCTRL LOAD
+* vctrl is swept, and vc1 follows it through a unity VCVS whose current is the relock current.
+Va avdd 0 $vdd
+Ib avdd ib 50u
+Vup up 0 0
+Vupb upb 0 $vdd
+Vdn dn 0 0
+Vdnb dnb 0 $vdd
+$codes
+Vrl relock 0 $vdd
+Vc vctrl 0 dc 1.25 ac 1
+Ec1 vc1 0 vctrl 0 1
+X1 avdd 0 up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 boost5 boost4 boost3 boost2 boost1 boost0 relock vctrl vc1 ib charge_pump
+
+.control
+$sweeps
+alter Vrl dc=0
+ac lin 1 100meg 100meg
+let pump_vctrl_cap_f = abs(imag(i(Vc))) / (2 * 3.14159265 * 100e6)
+print pump_vctrl_cap_f
+.endc
+.end

@@ -1,0 +1,158 @@
+.subckt state_feedback vc1 vctrl vr sample engage retake vr_sel k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0 istarve ib avdd dvdd avss
+
+* BIAS
+Xbd ib ib avss avss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u    ; terminates the 50 uA ib, about 0.9 V
+Xbpn pbias ib avss avss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; 10 uA into the pmos reference
+Xbpd pbias pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; pmos unit, 10 uA
+Xbvb vb pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xvbd vb vb avss avss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u    ; vb about 0.7 V, the rest level of both summer inputs
+
+* CONTROL
+* rtrack is high while engage is low and during retake. While it is high the summer inputs are
+* reset and V_R follows its source, so V_R is the value at the falling edge of rtrack.
+Xiretp retakeb retake avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xiretn retakeb retake avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xnr1p rtrack engage avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnr2p rtrack retakeb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnr1n rtrack engage nr1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnr2n nr1 retakeb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xirtp rtrackb rtrack avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xirtn rtrackb rtrack avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xiselp vr_selb vr_sel avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xiseln vr_selb vr_sel avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* SAMPLE LEVEL SHIFT
+Xsi1p sampleb sample dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsi1n sampleb sample avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlsa lsb sample avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; wide, the gate sees only dvdd
+Xlsb lsa sampleb avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xlsc lsb lsa avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlsd lsa lsb avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xitk1p trackb lsa avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xitk1n trackb lsa avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xitk2p track trackb avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xitk2n track trackb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* V_R SOURCE
+Xsv1n vsrc vr_sel vr avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsv1p vsrc vr_selb vr avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xsv2n vsrc vr_selb vc1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsv2p vsrc vr_sel vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* INPUT COUPLING
+* The coupling MIMs hold V_R as charge on the floating b nodes, so b = vb + alpha (V - V_R)
+* follows the input with no switch on vctrl at the sample instant.
+Xa1in a1 rtrackb vc1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xa1ip a1 rtrack vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xa1rn a1 rtrack vsrc avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xa1rp a1 rtrackb vsrc avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xcr1 a1 b1 cap_cmim w=8.2u l=8.2u    ; 100 fF
+Xcb1 b1 avss cap_cmim w=7.5u l=7.5u    ; 84 fF, alpha about 0.5 so b1 stays in the pair's range
+Xrs1 b1 rtrack vb avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xa2in a2 rtrackb vctrl avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest, it loads vctrl
+Xa2ip a2 rtrack vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xa2rn a2 rtrack vsrc avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xa2rp a2 rtrackb vsrc avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xcr2 a2 b2 cap_cmim w=4.5u l=4.5u    ; 30 fF, about 8 fF in series on vctrl
+Xrs2 b2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* GM CELL 1
+Xt1a s1a pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4    ; 40 uA tails
+Xt1b s1b pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
+Xrd1 s1a s1b avss rppd w=1u l=16.7u b=0    ; 4.4k degeneration
+Xp1a d1a b1 s1a s1a sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; own well
+Xp1b d1b vb s1b s1b sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Xd1a d1a d1a avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=32    ; 32 units of 1.25 uA
+Xd1b d1b d1b avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=32
+
+* GM CELL 2
+Xt2a s2a pbias avdd avdd sg13_hv_pmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u    ; 6 uA tails
+Xt2b s2b pbias avdd avdd sg13_hv_pmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xrd2 s2a s2b avss rppd w=0.5u l=152u b=0    ; 79k degeneration
+Xp2a d2a b2 s2a s2a sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xp2b d2b vb s2b s2b sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xd2a d2a d2a avss avss sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=32    ; double units, so the LSB is 1/64
+Xd2b d2b d2b avss avss sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=32
+
+* CODE 1 BRANCHES
+* Bits 0 to 4 draw the a side from sum and the b side from sumr. The sign bit is crossed.
+Xm1a0 br1a0 d1a avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=1
+Xm1b0 br1b0 d1b avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=1
+Xs1a0 sum k1_0 br1a0 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs1b0 sumr k1_0 br1b0 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm1a1 br1a1 d1a avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=2
+Xm1b1 br1b1 d1b avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=2
+Xs1a1 sum k1_1 br1a1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs1b1 sumr k1_1 br1b1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm1a2 br1a2 d1a avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=4
+Xm1b2 br1b2 d1b avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=4
+Xs1a2 sum k1_2 br1a2 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs1b2 sumr k1_2 br1b2 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm1a3 br1a3 d1a avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=8
+Xm1b3 br1b3 d1b avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=8
+Xs1a3 sum k1_3 br1a3 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs1b3 sumr k1_3 br1b3 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm1a4 br1a4 d1a avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=16
+Xm1b4 br1b4 d1b avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=16
+Xs1a4 sum k1_4 br1a4 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs1b4 sumr k1_4 br1b4 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm1a5 br1a5 d1a avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=32
+Xm1b5 br1b5 d1b avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=32
+Xs1a5 sumr k1_5 br1a5 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs1b5 sum k1_5 br1b5 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* CODE 2 BRANCHES
+Xm2a0 br2a0 d2a avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
+Xm2b0 br2b0 d2b avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=1
+Xs2a0 sum k2_0 br2a0 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs2b0 sumr k2_0 br2b0 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm2a1 br2a1 d2a avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=2
+Xm2b1 br2b1 d2b avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=2
+Xs2a1 sum k2_1 br2a1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs2b1 sumr k2_1 br2b1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm2a2 br2a2 d2a avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=4
+Xm2b2 br2b2 d2b avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=4
+Xs2a2 sum k2_2 br2a2 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs2b2 sumr k2_2 br2b2 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm2a3 br2a3 d2a avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=8
+Xm2b3 br2b3 d2b avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=8
+Xs2a3 sum k2_3 br2a3 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs2b3 sumr k2_3 br2b3 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm2a4 br2a4 d2a avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=16
+Xm2b4 br2b4 d2b avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=16
+Xs2a4 sum k2_4 br2a4 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs2b4 sumr k2_4 br2b4 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xm2a5 br2a5 d2a avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=32
+Xm2b5 br2b5 d2b avss avss sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u m=32
+Xs2a5 sumr k2_5 br2a5 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xs2b5 sum k2_5 br2b5 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* SUMMING NODE
+Xmrd sumr sumr avdd avdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; returns the b sides into sum
+Xmro sum sumr avdd avdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Xmfx sum ib avss avss sg13_hv_nmos w=6.4u l=2u as=2.18p ad=2.18p ps=13.5u pd=13.5u    ; 32 uA, sets I0 with the output ratio
+Xmdd sum sum avdd avdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+
+* OUTPUT HOLD
+* istarve is held from the falling edge of sample to the next one, so the summer runs
+* continuously and the switch kicks only the summing node.
+Xhsn sum track hold avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xhsp sum trackb hold avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xch hold avdd cap_cmim w=6u l=6u    ; 54 fF, settles within the 2 ns track
+Xmo istarve hold avdd avdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; half of mdd
+Xmfl istarve pbias avdd avdd sg13_hv_pmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u    ; 3 uA floor keeps the delay finite at full code
+
+* WIRE ESTIMATES
+Cw_b1 b1 avss 2f
+Cw_b2 b2 avss 2f
+Cw_a2 a2 avss 1f
+Cw_sum sum avss 5f
+Cw_sumr sumr avss 5f
+Cw_hold hold avss 2f
+Cw_d1a d1a avss 3f
+Cw_d1b d1b avss 3f
+Cw_d2a d2a avss 3f
+Cw_d2b d2b avss 3f
+Cw_istarve istarve avss 5f
+
+.ends state_feedback

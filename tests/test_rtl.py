@@ -1,0 +1,109 @@
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+TESTBENCH = ROOT / "tests" / "rtl" / "faiplace_relock_tb.sv"
+
+# Loaded by path under its own name, because "build" is also the name of a PyPI package.
+_spec = importlib.util.spec_from_file_location("faiplace_cosim_build", ROOT / "benches" / "cosim" / "build.py")
+build = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(build)
+
+
+def run(command, **options):
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, **options)
+
+
+# TESTBENCH
+
+@pytest.mark.parametrize("settle_cycles", [2, 1])
+def test_testbench(tmp_path, settle_cycles):
+    compiled = tmp_path / "tb.vvp"
+    result = run(["iverilog", "-g2012", "-Wall", f"-Pfaiplace_relock_tb.SETTLE_CYCLES={settle_cycles}",
+                  "-o", str(compiled), *SOURCES, str(TESTBENCH)])
+    assert result.returncode == 0, result.stderr
+    assert "warning" not in result.stderr.lower(), result.stderr
+    result = run(["vvp", "-n", str(compiled)])
+    assert result.returncode == 0, result.stderr
+    closing = re.findall(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
+    assert len(closing) == 1, result.stdout
+    passed, failed = map(int, closing[0])
+    assert failed == 0, result.stdout
+    assert passed > 250, result.stdout
+
+
+# SYNTHESIS
+
+def test_synthesis_has_no_latch():
+    script = ("read_slang rtl/*.sv; synth -top faiplace_relock; check -assert; "
+              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*; "
+              "select -assert-min 60 t:$_DFF*")
+    result = run(["yosys", "-p", script])
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    assert "Latch inferred" not in result.stdout
+
+
+def test_lint():
+    result = run(["verilator", "--lint-only", "-Wall", "--top-module", "faiplace_relock", *SOURCES])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "%Warning" not in result.stderr, result.stderr
+
+
+# SNIPPET
+
+def test_snippet_ties_codes(tmp_path):
+    text = build.controller_text(tmp_path / "x.vvp", k1=-13, k2=5, boost=63, gear_step=1, vr_from_dac=0,
+                                 request_at=40e-9)
+    instance = next(line for line in text.splitlines() if line.startswith("arelock_ctl ["))
+    inputs = instance.split("[")[1].split("]")[0].split()
+    assert len(inputs) == len(build.INPUTS) == 26
+    tied = dict(zip(build.INPUTS, inputs))
+    assert [tied[f"k1_preset{bit}"] for bit in range(5, -1, -1)] == [
+        "relock_ctl_" + ("one" if bit == "1" else "zero") for bit in "110011"]
+    assert [tied[f"k2_preset{bit}"] for bit in range(5, -1, -1)] == [
+        "relock_ctl_" + ("one" if bit == "1" else "zero") for bit in "000101"]
+    assert {tied[f"boost_preset{bit}"] for bit in range(6)} == {"relock_ctl_one"}
+    assert {tied[f"gear_step{bit}"] for bit in range(3)} == {"relock_ctl_zero"}
+    assert tied["vr_from_dac"] == "relock_ctl_zero"
+    assert tied["ref_clk"] == "relock_ctl_d_ref_clk"
+    outputs = next(line for line in text.splitlines() if line.startswith("arelock_ctl_out"))
+    assert outputs.split("[")[2].split("]")[0].split()[:8] == [
+        "preset", "pfd_rst", "engage", "relock", "gear", "retake", "vr_sel", "k1_5"]
+
+
+@pytest.mark.parametrize("change", [dict(k1=32), dict(k2=-33), dict(boost=64), dict(boost=-1),
+                                    dict(gear_step=0), dict(gear_step=9)])
+def test_snippet_refuses_bad_codes(tmp_path, change):
+    arguments = dict(k1=0, k2=0, boost=0, gear_step=1, request_at=40e-9)
+    arguments.update(change)
+    with pytest.raises(ValueError):
+        build.controller_text(tmp_path / "x.vvp", **arguments)
+
+
+def test_snippet_needs_a_request(tmp_path):
+    with pytest.raises(ValueError):
+        build.controller_text(tmp_path / "x.vvp", k1=0, k2=0, boost=0, gear_step=1, relock_req=None)
+
+
+def test_snippet_request_after_reset(tmp_path):
+    with pytest.raises(ValueError):
+        build.controller_text(tmp_path / "x.vvp", k1=0, k2=0, boost=0, gear_step=1, relock_req=None,
+                              request_at=10e-9, reset_release=20e-9)
+    text = build.controller_text(tmp_path / "x.vvp", k1=0, k2=0, boost=0, gear_step=1, relock_req=None,
+                                 request_at=48e-9, reset_release=20e-9)
+    assert "vrelock_ctl_request relock_ctl_request 0 pwl(0 0 4.8e-08 0" in text
+    assert "vrelock_ctl_reset relock_ctl_reset 0 pwl(0 0 2e-08 0" in text
+
+
+# D_COSIM
+
+def test_cosim_sequence():
+    result = run([sys.executable, "benches/cosim/run_cosim.py"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "cosim_locked_cycle = 24" in result.stdout

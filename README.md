@@ -1,0 +1,60 @@
+# Faiplace
+
+Faiplace is an integer-N charge-pump PLL for the receiver macro of a four-lane serial link on IHP SG13G2.
+It multiplies a 125 MHz reference by N = 16 to 24, in steps of 2, to 2.0 to 3.0 GHz and hands eight
+phases, 45 degrees apart, to the samplers of the four lanes. The oscillator is a four-stage
+differential HBT CML ring with a switched MIM band bank. In lock the loop is a plain third-order
+charge-pump loop with a 6.25 MHz unity-gain bandwidth and 60 degrees of phase margin. On a rate change
+a deadbeat state feedback relocks it within a few reference cycles: a relock pump charges C1, a
+sample-and-hold takes V_C1 and V_C2 once per reference cycle, and a gm summer moves the reference edge
+that the detector sees through a current-starved delay. All three sampled poles sit at the origin, and
+the feedback codes ramp to zero over eight cycles once lock is detected.
+
+```
+ ref_in -> ref_delay -> pfd -> level_shifter -> charge_pump -+- narrow -> vctrl -+   loop_filter
+              ^          ^                                   +- relock -> vc1    |
+              |          fb <- tspc_div23 x2 <- cml_to_cmos <- cml_div23 <- cml_div2 <- tap_buffer 0
+              |                                 cmos_to_cml -> (modulus back to cml_div23)
+              +-- state_feedback (S/H of vc1 and vctrl, gm summer against V_R) <- vref_dac
+ vctrl -> ring_vco -> tap_buffer x4 -> lane_buffer x16 -> lanes
+ relock control (SystemVerilog): preset, engage, lock detect, V_R retake, code ramp, gear
+ bias -> currents for every analog block
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The main job is the closed loop at the typical corner, which sets up the block benches, runs the
+sampled model and then the loop in ngspice:
+
+    make loop CORNER=tt
+
+The tests (model, measurements, relock control) run with:
+
+    make test
+
+`.ci/run` installs what the project uses, builds the relock control, runs `make test`, then
+`signoff run` on each configuration in signoff/ and prints signoff/pending.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs
+the benches at the typical, slow and fast corners and holds each figure to the specification. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the list of open items in signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one leaf block a file, and the top level faiplace_pll.spice |
+| benches/ | ngspice benches and their runners, fixtures and behavioural stand-ins |
+| rtl/ | relock control in SystemVerilog |
+| model/ | sampled loop model (numpy, scipy, python-control) |
+| measure/ | edge, phase, settling and power measurements |
+| tests/ | pytest tests and the relock control's testbench |
+| signoff/ | sign-off configuration, the locked limits and the open items |
+| doc/ | datasheet, design review and design notes |

@@ -1,0 +1,17 @@
+# Ring tuning range of the first cut
+
+## What failed
+
+A hand run of the first ring_vco (schematic, tt, the ring alone with 20 fF on each node) gave a control range of 1.8 to 1 within one band, 3.8 to 7.0 GHz with the bank switched out. The gain was about 2 GHz/V against the 500 MHz/V the narrow loop is designed for.
+
+## Cause
+
+Each stage is a track pair and a cross-coupled latch pair sharing the loads. vctrl sets the latch tail (falling with vctrl) and an added track tail (rising with vctrl), and the fixed PTAT track tail carries the rest. In the first cut the 50 uA reference device had two fingers against the four-micron unit of the tails, so the fixed track tail was 0.3 mA instead of 0.6 mA. The two control currents, about 0.4 mA each at the ends of the range, then moved most of the stage current.
+
+## Fix
+
+- The reference is one 4 um unit, and the fixed track tail is 16 units (0.8 mA).
+- Both degeneration resistors doubled to 80 um of rppd (about 21 kOhm), which halves the control currents.
+- Latch tail ratio 7 and added track ratio 5, so the latch never carries more than about a quarter of the stage current.
+
+The band now spans about 1.3 to 1. With its real loads the ring bench at tt gives about 600 MHz/V in the middle band (schematic).

@@ -1,0 +1,18 @@
+# Wide flag missed at ss_hot
+
+## What failed
+
+At ss_hot, wide stays low for phase errors of plus and minus 100 ps, which must set it. It is correct at tt and ff_cold, where plus and minus 30 ps leave it low and plus and minus 100 ps set it (schematic, charge bench at each corner). At ss_hot the threshold lies between 100 ps and 200 ps.
+
+## Cause
+
+The flag is set by the overlap of the error pulse with a copy delayed through two inverters, and a nor latch holds it. At ss_hot (1.14 V, 125 C) the error pulse passes two nor levels before the overlap gate, and for a 100 ps error the set node only reaches 0.37 V (PFD with level shifter loads, ss_hot). The latch never sees a full set pulse.
+
+## What was tried
+
+- A stronger set gate and latch (pmos 2 um to 3 um, set nmos 1.5 um) did not raise the set pulse enough.
+- A pass gate in place of the inverter delay made the set pulse smaller (0.24 V), because its RC is slower than the two inverters.
+
+## Status
+
+Open. The flag errs towards declaring lock early at the slow corner, not towards missing lock. The fix should take the error pulse from the flip-flop outputs with one gate less and sample it with an edge instead of an overlap, for example a flip-flop clocked by the delayed leading edge that captures whether the lagging flip-flop has been set.
