@@ -21,6 +21,8 @@ CONTROL_NETS = {name: name for name in CONTROL}
 
 DAC_LOW, DAC_HIGH, DAC_CODES = 0.5, 2.0, 127
 TUNING_VCTRL = [0.5, 0.875, 1.25, 1.625, 2.0]
+K1_LSB_NOMINAL = 0.125e-9
+RING_VCTRL_F = 18e-15   # ring_vco's control input, from an AC run of the ring at tt with its wire estimate
 
 
 def ring_parameters(target_hz):
@@ -47,7 +49,13 @@ def measure(n):
     results = {"n": n}
     results.update(ring_parameters(n * 125e6))
     results.update(run_pump.loop_parameters(folder / "pump"))
-    results.update(run_relock.loop_parameters())
+    relock = run_relock.loop_parameters()
+    results.update(relock)
+    # The model takes the summer's k1 gain from the delay curve, as a share of the nominal k1 LSB.
+    # k2's LSB is given in those same commanded units, so that its own measured gain holds.
+    results["k2_lsb_s_per_v"] = relock["k2_s_per_v_per_lsb"] * K1_LSB_NOMINAL / relock["k1_s_per_v_per_lsb"]
+    # everything on vctrl: the filter's C2, the pump's output, the summer's input and the ring's gates
+    results["c2_f"] = relock["c2_f"] + results["vctrl_cap_f"] + relock["sf_c_vctrl_f"] + RING_VCTRL_F
     (folder / "blocks.json").write_text(json.dumps(results, indent=1))
     return results
 

@@ -10,7 +10,10 @@ import numpy as np
 
 import spicerun
 
-FREQUENCIES = (2.0e9, 3.0e9, 4.5e9)   # ring low, ring high, top of the highest band
+FREQUENCIES = (2.0e9, 3.0e9)          # ends of the output range
+# Top of the highest band (band 15, vctrl 2.0 V) from the ring bench at each corner, plus 5 %,
+# because band search can run the ring there.
+TOP_OF_BAND = {"tt": 5.7e9, "ss_hot": 4.6e9, "ff_cold": 7.0e9, "ss_cold": 5.0e9, "ff_hot_low": 6.0e9}
 MODULI = (8, 9, 10, 11, 12)
 FMAX_STEPS = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)   # GHz, searched upwards at the moduli that swallow
 FMAX_MODULI = (9, 11)
@@ -177,7 +180,8 @@ def main():
     parser.add_argument("--modulus", type=int, action="append", help="M from 8 to 12")
     parser.add_argument("--fmax", action="store_true", help="also search the highest input frequency that counts")
     args = parser.parse_args()
-    frequencies = [value * 1e9 for value in args.frequency] if args.frequency else FREQUENCIES
+    frequencies = ([value * 1e9 for value in args.frequency] if args.frequency
+                   else list(FREQUENCIES) + [TOP_OF_BAND[spicerun.corner_name()]])
     moduli = args.modulus or MODULI
 
     table = [measure(frequency, modulus) for frequency in frequencies for modulus in moduli]

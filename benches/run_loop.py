@@ -24,15 +24,18 @@ import spicerun  # noqa: E402
 from measure import edges, loop as phase, wave  # noqa: E402
 
 N = 20
-PRESET_CYCLES = 6           # reference cycles under preset before the relock request
+PRESET_CYCLES = 10          # reference cycles of preset from power-up: the DAC charges C1 to 1 %
 RUN_CYCLES = 64             # reference cycles from the step to the end of the settling run
 SHORT_CYCLES = 10           # reference cycles of the short run after its release
-SHORT_PRESET_CYCLES = 3
+SHORT_PRESET_CYCLES = 6
 STEP_CYCLES = 0.25          # 90 degrees: ref_out leads fb by a quarter period at the step
 SHORT_OFFSET = 0.0125       # 100 ps: ref_out leads fb by this share of a period in the short run
 STEPS_PER_RING_CYCLE = 50
 FITTED_STEP = 20e-12        # no ring in the settling run: the step follows the detector's edges
 SUPPLY_RAMP = 1e-9
+KICK = 2e-9                 # ring start-up kick, once the supplies are up
+
+BEHAVIOURAL = []            # blocks swapped for their stand-ins while a loop is being brought up
 
 SAVED = ["v(ref_in)", "v(fb)", "v(xpll.ref_out)", "v(xpll.vctrl)", "v(xpll.vc1)", "v(engage)", "v(relock)",
          "v(gear)", "v(retake)", "v(locked)", "v(wide)", "i(vavdd)", "i(vdvdd)"]
@@ -43,7 +46,7 @@ class LoopError(RuntimeError):
 
 
 def transient(deck_body, stop, max_step, name, saved):
-    deck = (deck_body + ".options method=trap klu\n"
+    deck = (deck_body + ".options method=trap klu rshunt=1e12\n"
             f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e} uic\n"
             ".control\nrun\n"
             f"write {name}.raw {' '.join(saved)}\n"
@@ -59,7 +62,9 @@ def transient(deck_body, stop, max_step, name, saved):
 def deck_body(codes, reference_delay, fitted, supplies, controller):
     vdd, dvdd = supplies
     deck = "* Faiplace closed loop\n" + spicerun.header_text() + spicerun.cells_text(loopblocks.CELLS)
-    deck += loopdeck.top_netlist(fitted=fitted)
+    if BEHAVIOURAL:
+        deck += f".include {loopdeck.BEHAVIOURAL}\n"
+    deck += loopdeck.top_netlist(behavioural=BEHAVIOURAL, fitted=fitted)
     if fitted:
         deck += loopdeck.fitted_oscillator(codes["tuning_vctrl"], codes["tuning_hz"])
         deck += f".param n_divide={N} phase0={codes['phase0']}\n"
@@ -67,16 +72,15 @@ def deck_body(codes, reference_delay, fitted, supplies, controller):
         deck += f".include {loopdeck.LANE_LOAD}\n" + loopdeck.lane_loads()
         # A short kick stands in for the noise that starts a real ring, which a symmetric
         # ring in ngspice lacks.
-        deck += f"ikick 0 xpll.ph0 pulse(0 300u {2 * SUPPLY_RAMP:.3e} 10p 10p 60p)\n"
-    # supplies ramp up so that the run starts from zero with the bias start-up in it
+        deck += f"ikick 0 xpll.ph0 pulse(0 300u {KICK:.3e} 10p 10p 60p)\n"
+    # Supplies ramp up from zero, and the preset lasts until the bias and the DAC have settled. An
+    # operating point of the whole deck does not converge.
     deck += (f"vavdd avdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})\n"
              f"vdvdd dvdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {dvdd})\n"
              f"vlane vlane 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})\n")
     deck += loopdeck.reference_source(reference_delay, dvdd)
     deck += controller
     deck += loopdeck.top_instance(codes, loopblocks.CONTROL_NETS)
-    # the filter starts at its preset voltage, as the sequencer leaves it after calibration
-    deck += "".join(f".ic v(xpll.{node})={codes['v_dac']:.4f}\n" for node in ("vctrl", "vc1", "vdac"))
     return deck
 
 
@@ -160,7 +164,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
     parser.add_argument("--skip-short", action="store_true", help="settling run alone, while designing")
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as stand-ins")
     arguments = parser.parse_args(argv)
+    BEHAVIOURAL[:] = [name for name in arguments.behavioural.split(",") if name]
     vdd, dvdd, _ = spicerun.supplies()
     supplies = (vdd, dvdd)
 

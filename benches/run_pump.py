@@ -21,7 +21,8 @@ ICP_CODE = 25
 BOOST_CODE = 31
 NARROW_ERRORS = [0.0, -200e-12, -100e-12, -50e-12, -30e-12, -10e-12, 10e-12, 30e-12, 50e-12,
                  100e-12, 200e-12]
-RELOCK_ERRORS = [0.0, -1e-9, -500e-12, -200e-12, 200e-12, 500e-12, 1e-9]
+RELOCK_ERRORS = [0.0, -1e-9, -500e-12, -200e-12, -100e-12, -50e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9]
+FIRST_RELOCK_ERRORS = [500e-12, 500e-12, 500e-12]
 WARMUP_CYCLES = 3
 
 
@@ -56,7 +57,7 @@ def run_bias(vdd):
     measures.append("print " + " ".join(m.split()[2] for m in measures))
     text = deck("bias_tb.spice", ["bias"], vdd=vdd, ports=" ".join(BIAS_OUTPUTS),
                 loads="\n".join(loads), measures="\n".join(measures))
-    values = spicerun.run(text, spicerun.run_folder("pump_bias"))
+    values = spicerun.run(text, spicerun.run_folder("pump2_bias"))
     ptat = [need(values, f"{name}_a") for name in PTAT_OUTPUTS]
     off = max(abs(need(values, f"{name}_off_a")) for name in BIAS_OUTPUTS)
     return {
@@ -77,17 +78,26 @@ def run_bias(vdd):
 def run_vref_dac(vdd):
     codes = "\n".join(f"Vcode{k} code{k} 0 pulse(0 {vdd} 10n 100p 100p 1u 2u)" for k in range(7))
     levels = []
-    for value in (0, 64, 127):
+    for value in range(128):
         levels += [f"alter Vcode{k} dc={vdd if (value >> k) & 1 else 0}" for k in range(7)]
-        levels += ["op", f"let dac_code{value}_v = v(vr)", f"print dac_code{value}_v"]
-    levels += ["let dac_supply_a = -i(Va)", "print dac_supply_a"]
+        levels += ["op", f"let dac_code{value}_v = v(vr)", f"let dac_code{value}_a = -i(Va)",
+                   f"print dac_code{value}_v dac_code{value}_a"]
     # 1 % of the full-scale step below the final level
     settle = 2.0 * vdd / 2.5 - 0.01 * 1.5 * vdd / 2.5
     text = deck("vref_dac_tb.spice", ["vref_dac"], vdd=vdd, codes=codes,
                 settle_level=f"{settle:.4f}", levels="\n".join(levels))
-    values = spicerun.run(text, spicerun.run_folder("pump_vref_dac"))
-    return {name: need(values, name) for name in
-            ("dac_code0_v", "dac_code64_v", "dac_code127_v", "dac_supply_a", "dac_settle_1pct_s")}
+    values = spicerun.run(text, spicerun.run_folder("pump2_vref_dac"))
+    volts = np.array([need(values, f"dac_code{value}_v") for value in range(128)])
+    amps = np.array([need(values, f"dac_code{value}_a") for value in range(128)])
+    lsb = (volts[-1] - volts[0]) / 127
+    steps = np.diff(volts) / lsb - 1
+    return {
+        "dac_code0_v": volts[0], "dac_code64_v": volts[64], "dac_code127_v": volts[127],
+        "dac_dnl_min_lsb": steps.min(), "dac_dnl_max_lsb": steps.max(),
+        "dac_inl_max_lsb": np.max(np.abs(volts - volts[0] - lsb * np.arange(128))) / lsb,
+        "dac_supply_a": amps.mean(), "dac_supply_max_a": amps.max(),
+        "dac_settle_1pct_s": need(values, "dac_settle_1pct_s"),
+    }
 
 
 # CHARGE PUMP CURRENTS
@@ -107,7 +117,7 @@ def compliance(volts, current, reference, tolerance=0.05):
 
 
 def run_pump_dc(vdd, folder=None):
-    folder = folder or spicerun.run_folder("pump_dc")
+    folder = folder or spicerun.run_folder("pump2_dc")
     codes = code_sources("icp", 7, ICP_CODE, vdd) + "\n" + code_sources("boost", 6, BOOST_CODE, vdd)
     sweeps = []
     for state, up, dn in (("up", 1, 0), ("dn", 0, 1)):
@@ -188,7 +198,17 @@ def level_points(windows, dvdd, start_high=False):
     return points
 
 
-def run_charge(vdd, dvdd, errors, relock, name):
+def relock_source(relock, relock_cycle, ref_edges, vdd):
+    """Constant relock level, or a rise 3 ns before the reference edge of relock_cycle."""
+    if not relock:
+        return "0"
+    if relock_cycle is None:
+        return f"{vdd}"
+    start = ref_edges[relock_cycle] - 3e-9
+    return pwl([(0.0, 0.0), (start, 0.0), (start + 100e-12, vdd)])
+
+
+def run_charge(vdd, dvdd, errors, relock, name, relock_cycle=None):
     cycles = WARMUP_CYCLES + len(errors) + 2
     ref_edges = [4e-9 + k * PERIOD for k in range(cycles)]
     error_of = [0.0] * WARMUP_CYCLES + list(errors) + [0.0, 0.0]
@@ -221,7 +241,7 @@ def run_charge(vdd, dvdd, errors, relock, name):
                 ref_pwl=pwl(clock_points(ref_edges, dvdd)), fb_pwl=pwl(clock_points(fb_edges, dvdd)),
                 rst_pwl=pwl(level_points([rst_window], dvdd, start_high=True)),
                 fup_pwl=pwl(level_points([fup_window], dvdd)),
-                codes=codes, relock=vdd if relock else 0, tstop=f"{ref_edges[-1] + 6e-9:.6e}",
+                codes=codes, relock=relock_source(relock, relock_cycle, ref_edges, vdd), tstop=f"{ref_edges[-1] + 6e-9:.6e}",
                 measures="\n".join(measures))
     values = spicerun.run(text, spicerun.run_folder(name))
     charge = [need(values, f"q{k}") for k in range(cycles)]
@@ -245,10 +265,14 @@ def charge_figures(run, prefix):
     figures[f"{prefix}_fit_residual_c"] = residual
     dead = [abs(e) for e, q in zip(errors, charge) if e != 0 and abs(q - offset) < 0.5 * abs(gain * e)]
     figures[f"{prefix}_dead_zone_s"] = max(dead) if dead else 0.0
-    small = (errors != 0) & (np.abs(errors) <= 10e-12)
+    small = (errors != 0) & (np.abs(errors) <= (100e-12 if prefix == "relock" else 10e-12))
     if small.sum() >= 2:
         slope = np.polyfit(errors[small], charge[small], 1)[0]
         figures[f"{prefix}_small_error_gain_ratio"] = slope / gain
+    figures[f"{prefix}_zero_error_charge_c"] = float(charge[errors == 0][0])
+    if prefix == "relock":
+        for e, q in zip(errors, charge):
+            figures[f"relock_charge_{'m' if e < 0 else 'p'}{abs(e) * 1e12:.0f}ps_c"] = q
     figures[f"{prefix}_rst_charge_c"] = run["rst_charge"] - offset
     figures[f"{prefix}_force_up_current_a"] = run["fup_charge"] / run["fup_seconds"]
     return figures
@@ -279,7 +303,7 @@ def main():
     figures.update(run_vref_dac(vdd))
     figures.update(run_pump_dc(vdd))
 
-    narrow = run_charge(vdd, dvdd, NARROW_ERRORS, False, "pump_charge_narrow")
+    narrow = run_charge(vdd, dvdd, NARROW_ERRORS, False, "pump2_charge_narrow")
     figures.update(charge_figures(narrow, "narrow"))
     figures.update(wide_figures(narrow, dvdd))
     values = narrow["values"]
@@ -293,9 +317,16 @@ def main():
     figures["pump_lock_avdd_w"] = -need(values, "avdd_a") * vdd
     figures["pump_lock_dvdd_w"] = -need(values, "dvdd_a") * dvdd
 
-    relock = run_charge(vdd, dvdd, RELOCK_ERRORS, True, "pump_charge_relock")
+    relock = run_charge(vdd, dvdd, RELOCK_ERRORS, True, "pump2_charge_relock")
     figures.update(charge_figures(relock, "relock"))
     figures["pump_relock_avdd_w"] = -need(relock["values"], "avdd_a") * vdd
+
+    # relock rises 3 ns before the first measured reference edge
+    first = run_charge(vdd, dvdd, FIRST_RELOCK_ERRORS, True, "pump2_charge_first_relock",
+                       relock_cycle=WARMUP_CYCLES)
+    steady = figures["relock_charge_per_s"] * FIRST_RELOCK_ERRORS[0] + figures["relock_charge_offset_c"]
+    for k in range(len(FIRST_RELOCK_ERRORS)):
+        figures[f"relock_first_cycle{k}_ratio"] = first["charge"][WARMUP_CYCLES + k] / steady
 
     figures["power_w"] = (figures["pump_lock_avdd_w"] + figures["pump_lock_dvdd_w"]
                           + figures["bias_supply_a"] * vdd + figures["dac_supply_a"] * vdd)

@@ -18,6 +18,7 @@ K2_STEPS = [-0.6, 0.0, 0.6]
 ISTARVE_UA = [10, 12, 14, 16, 18, 20, 22, 25, 30, 35, 40, 50, 60, 70]
 VCENTER = 1.25
 CYCLE = 8e-9
+RUN_PREFIX = "relock"
 
 
 def deck_from_file(name, cells):
@@ -103,6 +104,61 @@ def summer_deck(cases):
     return "\n".join(lines)
 
 
+def memory_deck(step=0.3, code=K1_NOMINAL):
+    """V_C1 - V_R steps between two samples, up in one pair and down in the other."""
+    lines = [
+        "* state_feedback hold memory, delay in the cycles after a step of V_C1",
+        spicerun.header_text() + spicerun.cells_text(["state_feedback", "ref_delay"]),
+        "* SUPPLIES AND CONTROLS",
+        "Vavdd avdd 0 {vdd}",
+        "Vdvdd dvdd 0 {dvdd}",
+        "Vlow low 0 0",
+        "Vhigh high 0 {vdd}",
+        "Vdlow dlow 0 0",
+        f"Vvr vr 0 {VCENTER}",
+        "Vengage engage 0 pwl(0 0 6n 0 6.1n {vdd})",
+        "* 125 MHz CMOS reference through 50 Ohm with 50 ps edges",
+        "Vref ref_src 0 pulse(0 {dvdd} 1n 50p 50p 3.95n 8n)",
+        "Rref ref_src ref_in 50", "",
+        "* STEPS",
+        "* The step lands at 40 ns, after the hold of the 33 ns reference edge and 1 ns ahead of",
+        "* the next edge, so the 49 ns edge is the first one that sees the new sample.",
+    ]
+    for tag, start in (("up", -step), ("down", step)):
+        lines += [
+            f"Vc1_{tag} vc1_{tag} 0 pwl(0 {VCENTER + start} 40n {VCENTER + start} 40.2n {VCENTER - start})",
+            f"Iib_{tag} 0 ib_{tag} 50u",
+            f"Xsf_{tag} vc1_{tag} vr vr smp_{tag} engage low high {code_pins(code)} {code_pins(0)} "
+            f"ist_{tag} ib_{tag} avdd dvdd 0 state_feedback",
+            f"Xrd_{tag} ref_in out_{tag} smp_{tag} ist_{tag} dlow osc_{tag} dvdd 0 ref_delay",
+            f"Xpfd_{tag} out_{tag} smp_{tag} dvdd 0 pfd_input_load",
+        ]
+    lines += ["", (BENCHES / "pfd_input_load.spice").read_text(),
+              ".options method=trap klu rshunt=1e12", ".control", "tran 20p 70n", "let half = 0.5*v(dvdd)[0]", ""]
+    for tag in ("up", "down"):
+        for index, edge in enumerate(range(5, 10)):
+            lines += [f"meas tran m_{tag}{index} trig v(ref_in) val=half rise={edge} targ v(out_{tag}) val=half rise={edge}",
+                      f'echo "memory_{tag}_{index} = $&m_{tag}{index}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_memory():
+    """Share of the step still missing in the first cycle after it, and delays around the step."""
+    values = spicerun.run(memory_deck(), spicerun.run_folder(f"{RUN_PREFIX}_memory"))
+    figures = {}
+    for tag in ("up", "down"):
+        before, first, second, third = (values[f"memory_{tag}_{index}"] for index in (1, 2, 3, 4))
+        figures[f"memory_{tag}_delay_before_s"] = before
+        figures[f"memory_{tag}_delay_first_s"] = first
+        figures[f"memory_{tag}_delay_second_s"] = second
+        figures[f"memory_{tag}_delay_third_s"] = third
+        figures[f"memory_{tag}_carried"] = (second - first) / (second - before)
+        figures[f"memory_{tag}_leak_before"] = (before - values[f"memory_{tag}_0"]) / (second - before)
+    figures["memory_carried_max"] = max(abs(figures["memory_up_carried"]), abs(figures["memory_down_carried"]))
+    return figures
+
+
 def slope(xs, ys, x0, x1):
     y0 = ys[xs.index(x0)]
     y1 = ys[xs.index(x1)]
@@ -110,8 +166,8 @@ def slope(xs, ys, x0, x1):
 
 
 def run_filter():
-    values = spicerun.run(deck_from_file("filter_ac", ["loop_filter"]), spicerun.run_folder("relock_filter"))
-    gear = spicerun.run(deck_from_file("gear_charge", ["loop_filter"]), spicerun.run_folder("relock_gear"))
+    values = spicerun.run(deck_from_file("filter_ac", ["loop_filter"]), spicerun.run_folder(f"{RUN_PREFIX}_filter"))
+    gear = spicerun.run(deck_from_file("gear_charge", ["loop_filter"]), spicerun.run_folder(f"{RUN_PREFIX}_gear"))
     values.update(gear)
     values["gear_q_vctrl_fc_max"] = max(abs(gear[f"gear_q_vctrl_{v}_fc"]) for v in ("050", "125", "200"))
     values["gear_q_vc1_fc_max"] = max(abs(gear[f"gear_q_vc1_{v}_fc"]) for v in ("050", "125", "200"))
@@ -119,7 +175,7 @@ def run_filter():
 
 
 def run_ref_delay():
-    values = spicerun.run(deck_from_file("ref_delay_sweep", ["ref_delay"]), spicerun.run_folder("relock_ref_delay"))
+    values = spicerun.run(deck_from_file("ref_delay_sweep", ["ref_delay"]), spicerun.run_folder(f"{RUN_PREFIX}_ref_delay"))
     delays = [values[f"delay_ist{current}u_s"] for current in ISTARVE_UA]
     values["delay_gain_s_per_a"] = slope(ISTARVE_UA, delays, 18, 22) * 1e6
     return values, delays
@@ -133,18 +189,14 @@ def run_summer():
               dict(tag="neg", dv1=0.2, dv2=0.0, k1=-K1_NOMINAL, k2=0),
               dict(tag="oscm", dv1=-0.2, dv2=0.0, k1=K1_NOMINAL, k2=0, osc=True),
               dict(tag="oscp", dv1=0.2, dv2=0.0, k1=K1_NOMINAL, k2=0, osc=True)]
-    values = spicerun.run(summer_deck(cases), spicerun.run_folder("relock_summer"))
+    values = spicerun.run(summer_deck(cases), spicerun.run_folder(f"{RUN_PREFIX}_summer"))
     values.update(spicerun.run(deck_from_file("sf_input_load", ["state_feedback"]),
-                               spicerun.run_folder("relock_sf_load")))
+                               spicerun.run_folder(f"{RUN_PREFIX}_sf_load")))
     return values
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--json", help="write the model parameters to this file")
-    parser.add_argument("--only", choices=["filter", "ref_delay", "summer"], action="append")
-    args = parser.parse_args()
-    parts = args.only or ["filter", "ref_delay", "summer"]
+def measure(parts=("filter", "ref_delay", "summer")):
+    """Printed figures and the model's parameters of the chosen parts."""
     figures = {}
     model = {"corner": spicerun.corner_name(), "source": "schematic (transistors)"}
 
@@ -201,10 +253,28 @@ def main():
             "sample_delay_s": summer["hold_delay_s"],
             "k1_s_per_v_per_lsb": k1_gain / K1_NOMINAL,
             "k2_s_per_v_per_lsb": k2_gain / K2_NOMINAL,
+            "sf_c_vctrl_f": summer["sf_c_vctrl_f"],
             "osc_period_s": {"dv_v": [-0.2, 0.2], "k1_code": K1_NOMINAL,
                              "period_s": [summer["period_oscm"], summer["period_oscp"]]},
         })
 
+    # HOLD MEMORY
+    if "memory" in parts:
+        figures.update(run_memory())
+
+    return figures, model
+
+
+def loop_parameters():
+    return measure()[1]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--json", help="write the model parameters to this file")
+    parser.add_argument("--only", choices=["filter", "ref_delay", "summer", "memory"], action="append")
+    args = parser.parse_args()
+    figures, model = measure(args.only or ["filter", "ref_delay", "summer", "memory"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.json:

@@ -129,7 +129,6 @@ module faiplace_relock #(
       state   <= PRESET;
       count   <= 3'd0;
       preset  <= 1'b1;
-      pfd_rst <= 1'b1;
       engage  <= 1'b0;
       relock  <= 1'b0;
       gear    <= 1'b1;
@@ -140,7 +139,6 @@ module faiplace_relock #(
       state   <= state_next;
       count   <= count_next;
       preset  <= state_next == PRESET;
-      pfd_rst <= state_next == PRESET;
       engage  <= active_next;
       relock  <= active_next;
       gear    <= state_next == PRESET || (active_next && !(state_next == RAMP && count_next >= gear_base));
@@ -149,6 +147,15 @@ module faiplace_relock #(
       if (state_next == RELOCK && state != RELOCK) vr_sel <= from_dac;
       else if (state_next == RETAKE)               vr_sel <= 1'b0;
     end
+  end
+
+  // DETECTOR RELEASE
+  // The detector leaves reset on the falling edge, half a cycle after the relock starts, so that
+  // whichever of ref and fb comes first in the next cycle is seen. Released on the rising edge, a
+  // reference that leads fb would let the fb edge through alone and pump the wrong way for a cycle.
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) pfd_rst <= 1'b1;
+    else        pfd_rst <= state == PRESET;
   end
 
   // CODES

@@ -19,12 +19,12 @@ Xccomp c3 avss cap_cmim w=12u l=12u                     ; 0.2 pF keeps the Vbe l
 
 * START-UP
 * A small PTAT copy lifts run once the core conducts. Until then start stays high and pulls pg down.
-Xmsense run pg avdd avdd sg13_hv_pmos w=1u l=2u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; 5 uA sense copy
+Xmsense run pg avdd avdd sg13_hv_pmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; 20 uA sense copy, so the kick ends soon after the core conducts
 Xmrunld run avdd avss avss sg13_hv_nmos w=0.3u l=20u as=0.12p ad=0.12p ps=1.4u pd=1.4u   ; about 1 uA pull-down
 Xminv_p start run avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 Xminv_n start run avss avss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xmkick pg start kick avss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; kick current well under the core current
-Xmkick_en kick en avss avss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+Xmkick pg start kick avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u   ; pulls the 3 pF of output gates on pg down within a few ns
+Xmkick_en kick en avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * ENABLE
 Xmoff_pg pg en avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; static switches, small

@@ -70,13 +70,44 @@ Xgp6_on gp6 icpb6 pb avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd
 Xgp6_off gp6 icp6 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 Xsrc6 sp gp6 avdd avdd sg13_hv_pmos w=128u l=2u ng=13 as=27.569p ad=27.569p ps=143.446u pd=143.446u
 
+* INPUT BUFFERS
+* Each of up, upb, dn and dnb sees one small inverter, so the two level shifters carry equal loads.
+* The vctrl switches follow upb and dnb, the latch nodes of the level shifters, which switch one
+* stage ahead of up and dn on both edges. Each vctrl switch therefore closes before its dump switch
+* opens, and the source and sink nodes never float into vctrl. The dn side needs one more inverter
+* for its polarity.
+Xbupb1_p upb_1 upb avdd avdd sg13_hv_pmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u   ; about 4 fF on the level shifter
+Xbupb1_n upb_1 upb avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+Xbupb2_p g_up upb_1 avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+Xbupb2_n g_up upb_1 avss avss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+Xbup1_p up_1 up avdd avdd sg13_hv_pmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+Xbup1_n up_1 up avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+Xbup2_p g_upd up_1 avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+Xbup2_n g_upd up_1 avss avss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+Xbdnb1_p dnb_1 dnb avdd avdd sg13_hv_pmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+Xbdnb1_n dnb_1 dnb avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+Xbdnb2_p dnb_2 dnb_1 avdd avdd sg13_hv_pmos w=2.4u l=0.45u as=0.96p ad=0.96p ps=5.6u pd=5.6u
+Xbdnb2_n dnb_2 dnb_1 avss avss sg13_hv_nmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+Xbdnb3_p g_dn dnb_2 avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+Xbdnb3_n g_dn dnb_2 avss avss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+Xbdn1_p dn_1 dn avdd avdd sg13_hv_pmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+Xbdn1_n dn_1 dn avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
+Xbdn2_p dn_2 dn_1 avdd avdd sg13_hv_pmos w=2.4u l=0.45u as=0.96p ad=0.96p ps=5.6u pd=5.6u
+Xbdn2_n dn_2 dn_1 avss avss sg13_hv_nmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+Xbdn3_p g_dnd dn_2 avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+Xbdn3_n g_dnd dn_2 avss avss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+
 * NARROW STEERING
 * Off-state current goes to the dump node, which an amplifier holds at vctrl, so the source
 * and sink nodes sit at the output voltage when they switch over and share no charge.
-Xsw_up vctrl upb sp avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u pd=10.8u   ; body effect leaves little overdrive near 2.0 V
-Xsw_upd dump up sp avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xsw_dn vctrl dn sn avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u   ; no wider, to keep the vctrl load under 30 fF
-Xsw_dnd dump dnb sn avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u
+Xsw_up vctrl g_up sp avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u pd=10.8u   ; body effect leaves little overdrive near 2.0 V
+Xsw_upd dump g_upd sp avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
+Xsw_dn vctrl g_dn sn avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u   ; no wider, to keep the vctrl load under 30 fF
+Xsw_dnd dump g_dnd sn avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u
+Xdm_up avss g_up avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u   ; gate load dummies
+Xdm_upd avss g_upd avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u
+Xdm_dn avdd g_dn avdd avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
+Xdm_dnd avdd g_dnd avdd avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
 
 * DUMP BUFFER
 * Complementary input pairs with their outputs tied cover 0.5 to 2.0 V. Whichever pair runs
@@ -92,6 +123,7 @@ Xbp_fb dump dump tp avdd sg13_hv_pmos w=4u l=0.5u as=1.6p ad=1.6p ps=8.8u pd=8.8
 Xbp_ld1 dp1 dp1 avss avss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; mirror load
 Xbp_ld2 dump dp1 avss avss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 Xcdump dump avss cap_cmim w=26u l=26u   ; 1 pF holds the dump node through a pump pulse
+
 
 * RELOCK CODE DECODE
 Xbst0_pa bstb0 boost0 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
@@ -170,49 +202,79 @@ Xgpr5_off gpr5 bst5 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8
 Xsrcr5 spr gpr5 avdd avdd sg13_hv_pmos w=1228.8u l=0.5u ng=123 as=247.758p ad=247.758p ps=1288.39u pd=1288.39u
 
 * RELOCK SWITCH DRIVERS
-* The relock pump dumps to the rails, so a vc1 switch and its dump switch must never be on together.
-* Each vc1 switch turns on one stage after its dump switch turns off, and turns off straight from the
-* early level shifter output, before the dump switch turns back on. While relock is low both vc1
-* switches stay open.
+* Both dumps of the relock pump go to rdump, which is held at vc1, so overlap of a vc1 switch and its
+* dump switch is harmless and a gap is not. Each vc1 switch follows the early latch node and each
+* dump switch the later output. While relock is low the vc1 switches stay open and the dumps closed.
 Xrlinv_p relockb relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 Xrlinv_n relockb relock avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xdrv_up1_pa up_s upb avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; nor, matched to the nand of the dn side
-Xdrv_up1_pb up_1 relockb up_s avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xdrv_up1_na up_1 upb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-Xdrv_up1_nb up_1 relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-Xdrv_up2_p up_2 up_1 avdd avdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
-Xdrv_up2_n up_2 up_1 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
-Xdrv_up3_p up_r up_2 avdd avdd sg13_hv_pmos w=16u l=0.45u ng=2 as=6.4p ad=3.2p ps=33.6u pd=16.8u   ; dump switch gate
-Xdrv_up3_n up_r up_2 avss avss sg13_hv_nmos w=8u l=0.45u ng=2 as=3.2p ad=1.6p ps=17.6u pd=8.8u
-Xdrv_upb_pa upb_r up_r avdd avdd sg13_hv_pmos w=16u l=0.45u ng=2 as=6.4p ad=3.2p ps=33.6u pd=16.8u   ; nand of up_r and up drives the vc1 switch gate
-Xdrv_upb_pb upb_r up avdd avdd sg13_hv_pmos w=16u l=0.45u ng=2 as=6.4p ad=3.2p ps=33.6u pd=16.8u
-Xdrv_upb_na upb_r up_r upb_s avss sg13_hv_nmos w=16u l=0.45u ng=2 as=6.4p ad=3.2p ps=33.6u pd=16.8u
-Xdrv_upb_nb upb_s up avss avss sg13_hv_nmos w=16u l=0.45u ng=2 as=6.4p ad=3.2p ps=33.6u pd=16.8u
-Xdrv_dn1_pa dn_1 dn avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; nand
-Xdrv_dn1_pb dn_1 relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xdrv_dn1_na dn_1 dn dn_s avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xdrv_dn1_nb dn_s relock avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xdrv_dn2_p dn_2 dn_1 avdd avdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
-Xdrv_dn2_n dn_2 dn_1 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
-Xdrv_dn3_p dnb_r dn_2 avdd avdd sg13_hv_pmos w=16u l=0.45u ng=2 as=6.4p ad=3.2p ps=33.6u pd=16.8u   ; dump switch gate
-Xdrv_dn3_n dnb_r dn_2 avss avss sg13_hv_nmos w=8u l=0.45u ng=2 as=3.2p ad=1.6p ps=17.6u pd=8.8u
-Xdrv_dnb_pa dnb_ps dnb_r avdd avdd sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=6.4p ps=50.4u pd=33.6u   ; nor of dnb_r and dnb drives the vc1 switch gate
-Xdrv_dnb_pb dn_r dnb dnb_ps avdd sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=6.4p ps=50.4u pd=33.6u
-Xdrv_dnb_na dn_r dnb_r avss avss sg13_hv_nmos w=8u l=0.45u ng=2 as=3.2p ad=1.6p ps=17.6u pd=8.8u
-Xdrv_dnb_nb dn_r dnb avss avss sg13_hv_nmos w=8u l=0.45u ng=2 as=3.2p ad=1.6p ps=17.6u pd=8.8u
+Xrup1_pa rup1_s g_up avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; first stage, equal on all four paths
+Xrup1_pb rup_1 relockb rup1_s avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xrup1_na rup_1 g_up avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xrup1_nb rup_1 relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xrup2_p rup_2 rup_1 avdd avdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+Xrup2_n rup_2 rup_1 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
+Xrup3_p rup_3 rup_2 avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xrup3_n rup_3 rup_2 avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xrup4_p rup_g rup_3 avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=48.8u pd=48.8u   ; drives the 160 um vc1 switch
+Xrup4_n rup_g rup_3 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+Xrupd1_pa rupd_1 g_upd avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xrupd1_pb rupd_1 relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xrupd1_na rupd_1 g_upd rupd1_s avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xrupd1_nb rupd1_s relock avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xrupd2_p rupd_2 rupd_1 avdd avdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+Xrupd2_n rupd_2 rupd_1 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
+Xrupd3_p rupd_3 rupd_2 avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xrupd3_n rupd_3 rupd_2 avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xrupd4_p rupd_g rupd_3 avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=48.8u pd=48.8u
+Xrupd4_n rupd_g rupd_3 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+Xrdn1_pa rdn_1 g_dn avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xrdn1_pb rdn_1 relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xrdn1_na rdn_1 g_dn rdn1_s avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xrdn1_nb rdn1_s relock avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xrdn2_p rdn_2 rdn_1 avdd avdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+Xrdn2_n rdn_2 rdn_1 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
+Xrdn3_p rdn_3 rdn_2 avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xrdn3_n rdn_3 rdn_2 avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xrdn4_p rdn_g rdn_3 avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=48.8u pd=48.8u   ; as large as the pmos side, so both edges line up
+Xrdn4_n rdn_g rdn_3 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+Xrdnd1_pa rdnd1_s g_dnd avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xrdnd1_pb rdnd_1 relockb rdnd1_s avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xrdnd1_na rdnd_1 g_dnd avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xrdnd1_nb rdnd_1 relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xrdnd2_p rdnd_2 rdnd_1 avdd avdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+Xrdnd2_n rdnd_2 rdnd_1 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
+Xrdnd3_p rdnd_3 rdnd_2 avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xrdnd3_n rdnd_3 rdnd_2 avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xrdnd4_p rdnd_g rdnd_3 avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=48.8u pd=48.8u
+Xrdnd4_n rdnd_g rdnd_3 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u
 
 * RELOCK STEERING
-* The dumps go to the rails, because no buffer can follow vc1 with 2 mA steps. The switch nodes
-* therefore share some charge with C1 every cycle, which acts as a fixed phase offset in relock.
-Xswr_up vc1 upb_r spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u   ; 2 mA within the 0.375 V headroom at 2.0 V
-Xswr_upd avss up_r spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u
-Xswr_dn vc1 dn_r snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
-Xswr_dnd avdd dnb_r snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
+Xswr_up vc1 rup_g spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u   ; 2 mA within the 0.375 V headroom at 2.0 V
+Xswr_upd rdump rupd_g spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u
+Xswr_dn vc1 rdn_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
+Xswr_dnd rdump rdnd_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
+
+* RELOCK DUMP BUFFER
+* Between pulses the source and sink currents meet at rdump and cancel, so the buffer only carries
+* their mismatch. During a phase error rdump takes the full current of one side, and its capacitor
+* keeps the step small enough for the buffer to restore it within the cycle.
+Xrn_tail rtn ib avss avss sg13_hv_nmos w=62.5u l=2u ng=7 as=25p ad=25p ps=131u pd=131u   ; 125 uA
+Xrn_in rdn1 vc1 rtn avss sg13_hv_nmos w=24u l=0.5u ng=3 as=9.6p ad=9.6p ps=50.4u pd=50.4u   ; wide for gm, the offset of rdump is the pump's offset
+Xrn_fb rdump rdump rtn avss sg13_hv_nmos w=24u l=0.5u ng=3 as=9.6p ad=9.6p ps=50.4u pd=50.4u
+Xrn_ld1 rdn1 rdn1 avdd avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u   ; mirror load
+Xrn_ld2 rdump rdn1 avdd avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xrp_tail rtp pb avdd avdd sg13_hv_pmos w=125u l=2u ng=13 as=50p ad=50p ps=260u pd=260u   ; 125 uA
+Xrp_in rdp1 vc1 rtp avdd sg13_hv_pmos w=48u l=0.5u ng=6 as=19.2p ad=19.2p ps=100.8u pd=100.8u
+Xrp_fb rdump rdump rtp avdd sg13_hv_pmos w=48u l=0.5u ng=6 as=19.2p ad=19.2p ps=100.8u pd=100.8u
+Xrp_ld1 rdp1 rdp1 avss avss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; mirror load
+Xrp_ld2 rdump rdp1 avss avss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xcrdump rdump avss cap_cmim w=52u l=52u   ; 4 pF
 
 * WIRE ESTIMATES
 Cw_sp sp avss 3f
 Cw_sn sn avss 3f
 Cw_dump dump avss 5f
+Cw_rdump rdump avss 10f
 Cw_spr spr avss 10f
 Cw_snr snr avss 10f
 Cw_vctrl vctrl avss 3f
@@ -221,4 +283,8 @@ Cw_ib ib avss 5f
 Cw_pb pb avss 5f
 Cw_pbr pbr avss 5f
 Cw_nbr nbr avss 5f
+Cw_up up avss 2f
+Cw_upb upb avss 2f
+Cw_dn dn avss 2f
+Cw_dnb dnb avss 2f
 .ends charge_pump

@@ -69,26 +69,21 @@ Xoo2n oo1 osc_en dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 Xoo3p osc_out oscn dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xoo3n osc_out oscn dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* SAMPLE DELAY
-* Fixed RC delays in rppd and MIM, so the hold instant does not move with istarve or the duty.
-* sample rises about 0.5 ns after ref_out and falls about 2.2 ns after it. Its falling edge, behind
-* the level shifter in state_feedback, is the hold instant near 2.5 ns.
-Xd0p d0 ref_out dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xd0n d0 ref_out dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xrd1 d0 rc1 dvss rppd w=0.5u l=5u b=0                                                          ; 2.7k
-Xcd1 rc1 dvss cap_cmim w=7.5u l=7.5u                                                            ; 84 fF
-Xd1p d1 rc1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xd1n d1 rc1 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xrd2 d1 rc2 dvss rppd w=0.5u l=40u b=0                                                         ; 21k
-Xcd2 rc2 dvss cap_cmim w=7.5u l=7.5u
-Xd2p d2 rc2 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xd2n d2 rc2 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
 * SAMPLE PULSE
-* d1 is ref_out delayed, d2 its inverse delayed further
-Xg1p sampleb d1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sample rises with ref_out and falls when the ramp on rc crosses the inverter threshold. The
+* ramp is one rppd and MIM time constant from dvdd, and the reset pmos recharges rc while ref_out
+* is low, so the hold instant depends neither on istarve nor on the reference duty.
+Xrcp rc ref_out dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; resets rc in 0.3 ns
+Xrcn rs ref_out dvss dvss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; well below the resistor
+Xrd rc rs dvss rppd w=0.5u l=50u b=0                                                        ; 26k
+Xcd rc dvss cap_cmim w=7.5u l=7.5u                                                              ; 84 fF
+Xd1p d1 rc dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xd1n d1 rc dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xd2p d2 d1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xd2n d2 d1 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xg1p sampleb ref_out dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xg2p sampleb d2 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xg1n sampleb d1 g1 dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xg1n sampleb ref_out g1 dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xg2n g1 d2 dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xg3p sample sampleb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xg3n sample sampleb dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -97,6 +92,7 @@ Xg3n sample sampleb dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 Cw_launch launch dvss 2f
 Cw_ref_out ref_out dvss 5f
 Cw_sample sample dvss 5f
+Cw_rc rc dvss 2f
 Cw_istarve istarve dvss 5f
 
 .ends ref_delay

@@ -28,8 +28,12 @@ Xlsa lsb sample avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u p
 Xlsb lsa sampleb avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xlsc lsb lsa avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xlsd lsa lsb avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xitk1p trackb lsa avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Track is also forced while rtrack is high, where the summer sits at I0 anyway. The hold node
+* then has a DC path at an operating point taken with engage low.
+Xitk1p tk1 lsa avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; series pair on the hold edge
+Xitk3p trackb rtrack tk1 avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xitk1n trackb lsa avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xitk3n trackb rtrack avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xitk2p track trackb avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xitk2n track trackb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -47,7 +51,7 @@ Xa1ip a1 rtrack vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd
 Xa1rn a1 rtrack vsrc avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xa1rp a1 rtrackb vsrc avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xcr1 a1 b1 cap_cmim w=8.2u l=8.2u    ; 100 fF
-Xcb1 b1 avss cap_cmim w=7.5u l=7.5u    ; 84 fF, alpha about 0.5 so b1 stays in the pair's range
+Xcb1 b1 avss cap_cmim w=6.1u l=6.1u    ; 56 fF, alpha about 0.6
 Xrs1 b1 rtrack vb avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xa2in a2 rtrackb vctrl avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest, it loads vctrl
 Xa2ip a2 rtrack vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -134,11 +138,14 @@ Xmfx sum ib avss avss sg13_hv_nmos w=6.4u l=2u as=2.18p ad=2.18p ps=13.5u pd=13.
 Xmdd sum sum avdd avdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 * OUTPUT HOLD
-* istarve is held from the falling edge of sample to the next one, so the summer runs
-* continuously and the switch kicks only the summing node.
-Xhsn sum track hold avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xhsp sum trackb hold avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xch hold avdd cap_cmim w=6u l=6u    ; 54 fF, settles within the 2 ns track
+* istarve is held from the falling edge of track to the next rising one, so the summer runs
+* continuously and the switch kicks only the summing node. The hold node must settle within the
+* 2 ns track window, or the held value carries part of the previous cycle.
+Xhsn sum track hold avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xhsp sum trackb hold avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xhdn hold trackb hold avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half-size dummies
+Xhdp hold track hold avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xch hold avdd cap_cmim w=4u l=4u    ; 24 fF, with the gate of mo
 Xmo istarve hold avdd avdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; half of mdd
 Xmfl istarve pbias avdd avdd sg13_hv_pmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u    ; 3 uA floor keeps the delay finite at full code
 

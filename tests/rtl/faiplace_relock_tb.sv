@@ -26,6 +26,7 @@ module faiplace_relock_tb #(
   logic [2:0] gear_step = 3'd0;
 
   logic       preset, pfd_rst, engage, relock, gear, retake, vr_sel, locked;
+  logic [2:0] last_state = 3'd0;  // state at the last checked cycle
   logic [5:0] k1, k2, boost;
   logic [2:0] state;
 
@@ -61,16 +62,20 @@ module faiplace_relock_tb #(
                                 input logic want_vr_sel, input logic [5:0] want_k1,
                                 input logic [5:0] want_k2, input logic [5:0] want_boost);
     logic active;
+    logic want_pfd_rst;
     logic [31:0] got, want;
     active = want_state == RELOCK || want_state == RETAKE || want_state == SETTLE ||
              want_state == RAMP;
+    // pfd_rst follows the state on the falling edge, so here it still shows the last cycle's
+    want_pfd_rst = want_state == PRESET || last_state == PRESET;
     got  = {preset, pfd_rst, engage, relock, gear, retake, vr_sel, locked, state, k1, k2, boost};
-    want = {want_state == PRESET, want_state == PRESET, active, active, want_gear, want_retake,
+    want = {want_state == PRESET, want_pfd_rst, active, active, want_gear, want_retake,
             want_vr_sel, want_state == MONITOR, want_state, want_k1, want_k2, want_boost};
     if ($isunknown(got)) begin
       failed++;
       $display("FAIL %s at %0t ps: unknown output %b", name, $time, got);
     end else check(name, got, want);
+    last_state = want_state;
   endtask
 
   // One reference cycle: the outputs of the new edge are read, then the PFD's

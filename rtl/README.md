@@ -39,7 +39,9 @@ The codes are latched from the presets at the start of each relock, so the input
 | MONITOR | 5 | 0 | 0 | 0 | 0 | 0 | 1 |
 | LOST | 6 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Reset puts the controller in PRESET. The gear is closed during the preset, so its switching charge is taken by the preset rather than by the filter at the start of the relock.
+Reset puts the controller in PRESET. pfd_rst follows preset half a cycle later, on the falling edge of the reference. Released on the rising edge, a reference that leads fb would let the next fb edge reach the detector alone, and the pumps would run the wrong way for most of a cycle.
+
+The gear is closed during the preset, so its switching charge is taken by the preset rather than by the filter at the start of the relock.
 
 A request moves PRESET, MONITOR or LOST to RELOCK at the next rising edge. Requests in the other states are ignored, because the register block holds writes during a relock and its handover. The request is edge-detected, so a level left high starts one relock only. It must come from the reference domain and meet the setup time of the rising edge.
 

@@ -1,0 +1,60 @@
+# Faiplace datasheet
+
+Faiplace is an integer-N charge-pump PLL on IHP SG13G2 that multiplies a 125 MHz reference by
+N = 16 to 24 to 2.0 to 3.0 GHz and drives eight phases, 45 degrees apart, into four lanes. A
+deadbeat state feedback relocks it within a few reference cycles after a rate change, and the loop
+then runs as a narrow third-order loop.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Analog supply avdd | 2.5 V plus or minus 5 % |
+| Logic supply dvdd | 1.2 V plus or minus 5 % |
+| Temperature | -40 to 125 C |
+| Reference | 125 MHz, 1.2 V CMOS |
+| N | 16 to 24 in steps of 2 (M = N/2 = 8 to 12) |
+| Narrow loop | 6.25 MHz unity gain, 60 degrees of phase margin, at N = 20 and 500 MHz/V |
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| avdd, dvdd, avss | supply | | analog and logic supplies, common ground |
+| ref_in | in | dvdd | reference clock |
+| fb | out | dvdd | divided clock to the logic |
+| wide | out | dvdd | detector error over 50 ps in this cycle, valid at the falling reference edge |
+| osc_out | out | dvdd | ref_delay oscillator for calibration |
+| bias_en | in | dvdd | bias enable |
+| preset, pfd_rst, force_up | in | dvdd | filter preset to V_R, detector reset, forced UP |
+| engage, relock, gear, retake, vr_sel | in | dvdd | state feedback, relock pump, gear switch, V_R retake, V_R source (1 = DAC) |
+| osc_en | in | dvdd | closes ref_delay into an oscillator |
+| p0, p1, p2 | in | dvdd | M - 8 |
+| k1_5..k1_0, k2_5..k2_0 | in | dvdd | feedback codes, two's complement |
+| boost5..boost0 | in | dvdd | relock pump, 64 uA a code |
+| icp6..icp0 | in | dvdd | narrow pump, 2 uA a code |
+| band3..band0 | in | dvdd | ring band, 15 is the fastest |
+| vr6..vr0 | in | dvdd | DAC code, 0.5 to 2.0 V |
+| lane0_p/n .. lane15_p/n | out | CML | lane clocks; lane 4k+l carries phase k (k = 0 to 3) |
+
+## Blocks
+
+| Block | Supply | Function |
+|---|---|---|
+| bias | avdd | PTAT currents for the CML blocks, Vbe-referenced currents for the pumps and the summer |
+| vref_dac | avdd | 7-bit R-2R DAC, 0.5 to 2.0 V, for V_R and the filter preset |
+| pfd | dvdd | tri-state detector with delayed reset and the wide flag |
+| level_shifter | both | dvdd to avdd levels for UP/DN and codes |
+| charge_pump | avdd | narrow steering pump into vctrl, relock pump into vc1 |
+| loop_filter | avdd | R1 = R1a + R1b in rppd, C1 and C2 in cap_cmim, gear and preset switches |
+| state_feedback | both | V_R hold, gm summer of V_C1 - V_R and V_C2 - V_R, held istarve |
+| ref_delay | dvdd | current-starved reference delay, fixed sample delay, calibration oscillator |
+| ring_vco | avdd | four-stage HBT CML ring, 4-bit MIM band bank, gate-input tuning |
+| tap_buffer, lane_buffer | avdd | CML phase buffers, four and sixteen |
+| cml_div2, cml_div23 | avdd | HBT CML divide-by-2 and the first divide-by-2/3 cell |
+| cml_to_cmos, cmos_to_cml | both | clock down to TSPC, modulus up to CML |
+| tspc_div23 | dvdd | second and third divide-by-2/3 cells |
+
+## Results
+
+RESULTS_TABLE
