@@ -24,14 +24,14 @@ import spicerun  # noqa: E402
 from measure import edges, loop as phase, wave  # noqa: E402
 
 N = 20
-PRESET_CYCLES = 10          # reference cycles of preset from power-up: the DAC charges C1 to 1 %
+PRESET_CYCLES = 6           # reference cycles of preset from power-up, bias and DAC settled
 RUN_CYCLES = 64             # reference cycles from the step to the end of the settling run
 SHORT_CYCLES = 10           # reference cycles of the short run after its release
-SHORT_PRESET_CYCLES = 6
+SHORT_PRESET_CYCLES = 12    # the controller's preset starts with the bias, then the DAC charges C1
+SIGN_FLOOR = 20e-12         # errors smaller than this are not judged for the sign of the correction
 STEP_CYCLES = 0.25          # 90 degrees: ref_out leads fb by a quarter period at the step
-SHORT_OFFSET = 0.0125       # 100 ps: ref_out leads fb by this share of a period in the short run
 STEPS_PER_RING_CYCLE = 50
-FITTED_STEP = 20e-12        # no ring in the settling run: the step follows the detector's edges
+FITTED_STEP = 40e-12        # no ring in the settling run: the step follows the detector's edges
 SUPPLY_RAMP = 1e-9
 KICK = 2e-9                 # ring start-up kick, once the supplies are up
 
@@ -73,8 +73,8 @@ def deck_body(codes, reference_delay, fitted, supplies, controller):
         # A short kick stands in for the noise that starts a real ring, which a symmetric
         # ring in ngspice lacks.
         deck += f"ikick 0 xpll.ph0 pulse(0 300u {KICK:.3e} 10p 10p 60p)\n"
-    # Supplies ramp up from zero, and the preset lasts until the bias and the DAC have settled. An
-    # operating point of the whole deck does not converge.
+    # An operating point of the whole deck does not converge, so the run starts from zero: the supplies
+    # ramp up and the preset lasts until the bias and the DAC have settled.
     deck += (f"vavdd avdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})\n"
              f"vdvdd dvdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {dvdd})\n"
              f"vlane vlane 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})\n")
@@ -128,36 +128,41 @@ def settling_run(codes, supplies, cycles):
 
 
 def short_run(codes, supplies, cycles):
-    """Every block on transistors, started near lock with ref_out 100 ps ahead of fb."""
+    """Every block on transistors, the narrow loop released after the preset, for ten cycles.
+
+    The reference keeps its own phase, so the first error is whatever the dividers leave at the
+    release. The run shows the count of every fb period and the direction of every correction.
+    """
     vdd, dvdd = supplies
     release = SHORT_PRESET_CYCLES * loopdeck.PERIOD
     quiet = dict(codes, k1=0, k2=0, boost=0)
     controller = loopblocks.controller(quiet, dvdd, release)
     max_step = 1 / (N * loopdeck.FREF) / STEPS_PER_RING_CYCLE
-    reference_delay, delay, _, cpu_probe = place_reference(
-        quiet, False, supplies, controller, release, SHORT_OFFSET * loopdeck.PERIOD, max_step, "short_probe")
-    stop = reference_delay + (SHORT_PRESET_CYCLES + cycles + 0.5) * loopdeck.PERIOD
-    waves, cpu = transient(deck_body(quiet, reference_delay, False, supplies, controller), stop, max_step,
-                           "short", SAVED + ["v(xpll.ph0)", "v(xpll.ph4)"])
+    stop = (SHORT_PRESET_CYCLES + cycles + 2) * loopdeck.PERIOD
+    waves, cpu = transient(deck_body(quiet, 1e-9, False, supplies, controller), stop, max_step, "short",
+                           SAVED + ["v(xpll.ph0)", "v(xpll.ph4)"])
 
     # count of ring cycles in each fb period after the release
     ring = edges.differential_crossings(waves.time, waves["v(xpll.ph0)"], waves["v(xpll.ph4)"], "rising")
     feedback = edges.crossings(waves.time, waves["v(fb)"], dvdd / 2)
     feedback = feedback[feedback > release]
     counts = [int(np.sum((ring > start) & (ring <= end))) for start, end in zip(feedback[:-1], feedback[1:])]
-    if len(counts) < cycles - 2:
-        raise LoopError(f"short run: {len(counts)} fb periods after the release, {cycles - 2} expected")
+    if len(counts) < cycles:
+        raise LoopError(f"short run: {len(counts)} fb periods after the release, {cycles} expected")
 
-    # correction: fb lags ref_out at the start, so vctrl must rise and the lag must shrink
+    # correction: over each cycle vctrl must move the way that shrinks the lag of fb behind ref_out
     ref_out = edges.crossings(waves.time, waves["v(xpll.ref_out)"], dvdd / 2)
-    divided = phase.divided_phase(ref_out, feedback)
-    lag = divided.error
-    vctrl = waves["v(xpll.vctrl)"]
-    at = np.searchsorted(waves.time, [feedback[0], feedback[-1]])
-    right_sign = lag[0] > 0 and vctrl[at[1]] > vctrl[at[0]] and abs(lag[-1]) < abs(lag[0])
+    lag = phase.divided_phase(ref_out[ref_out > release - loopdeck.PERIOD / 2], feedback).error
+    at = np.searchsorted(waves.time, feedback)
+    vctrl = waves["v(xpll.vctrl)"][np.minimum(at, len(waves.time) - 1)]
+    judged = [(error, step) for error, step in zip(lag[:-1], np.diff(vctrl)) if abs(error) > SIGN_FLOOR]
+    if len(judged) < 3:
+        raise LoopError(f"short run: {len(judged)} cycles with an error over {SIGN_FLOOR * 1e12:.0f} ps to judge")
+    right = sum(1 for error, step in judged if np.sign(step) == np.sign(error))
     power = phase.average_power(waves.time, {"avdd": (vdd, waves["i(vavdd)"]), "dvdd": (dvdd, waves["i(vdvdd)"])},
                                 loopdeck.PERIOD, cycles=2)
-    return {"counts": counts, "lag_s": list(map(float, lag)), "right_sign": right_sign, "power_w": power}, cpu + cpu_probe
+    return {"counts": counts, "lag_s": list(map(float, lag)), "right_share": right / len(judged),
+            "right_sign": right == len(judged), "power_w": power}, cpu
 
 
 def main(argv=None):

@@ -130,7 +130,7 @@ module faiplace_relock #(
       count   <= 3'd0;
       preset  <= 1'b1;
       engage  <= 1'b0;
-      relock  <= 1'b0;
+      relock  <= 1'b1;
       gear    <= 1'b1;
       retake  <= 1'b0;
       vr_sel  <= 1'b1;
@@ -140,7 +140,7 @@ module faiplace_relock #(
       count   <= count_next;
       preset  <= state_next == PRESET;
       engage  <= active_next;
-      relock  <= active_next;
+      relock  <= state_next == PRESET || active_next;  // warm through the preset
       gear    <= state_next == PRESET || (active_next && !(state_next == RAMP && count_next >= gear_base));
       retake  <= state_next == RETAKE;
       locked  <= state_next == MONITOR;

@@ -259,13 +259,13 @@ Xswr_dnd rdump rdnd_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=
 * their mismatch. During a phase error rdump takes the full current of one side, and its capacitor
 * keeps the step small enough for the buffer to restore it within the cycle.
 Xrn_tail rtn ib avss avss sg13_hv_nmos w=62.5u l=2u ng=7 as=25p ad=25p ps=131u pd=131u   ; 125 uA
-Xrn_in rdn1 vc1 rtn avss sg13_hv_nmos w=24u l=0.5u ng=3 as=9.6p ad=9.6p ps=50.4u pd=50.4u   ; wide for gm, the offset of rdump is the pump's offset
-Xrn_fb rdump rdump rtn avss sg13_hv_nmos w=24u l=0.5u ng=3 as=9.6p ad=9.6p ps=50.4u pd=50.4u
+Xrn_in rdn1 vc1 rtn avss sg13_hv_nmos w=8u l=0.5u as=3.2p ad=3.2p ps=16.8u pd=16.8u   ; about 60 fF on vc1 with the pmos pair
+Xrn_fb rdump rdump rtn avss sg13_hv_nmos w=8u l=0.5u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 Xrn_ld1 rdn1 rdn1 avdd avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u   ; mirror load
 Xrn_ld2 rdump rdn1 avdd avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 Xrp_tail rtp pb avdd avdd sg13_hv_pmos w=125u l=2u ng=13 as=50p ad=50p ps=260u pd=260u   ; 125 uA
-Xrp_in rdp1 vc1 rtp avdd sg13_hv_pmos w=48u l=0.5u ng=6 as=19.2p ad=19.2p ps=100.8u pd=100.8u
-Xrp_fb rdump rdump rtp avdd sg13_hv_pmos w=48u l=0.5u ng=6 as=19.2p ad=19.2p ps=100.8u pd=100.8u
+Xrp_in rdp1 vc1 rtp avdd sg13_hv_pmos w=16u l=0.5u ng=2 as=6.4p ad=6.4p ps=33.6u pd=33.6u
+Xrp_fb rdump rdump rtp avdd sg13_hv_pmos w=16u l=0.5u ng=2 as=6.4p ad=6.4p ps=33.6u pd=33.6u
 Xrp_ld1 rdp1 rdp1 avss avss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; mirror load
 Xrp_ld2 rdump rdp1 avss avss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 Xcrdump rdump avss cap_cmim w=52u l=52u   ; 4 pF

@@ -1,7 +1,7 @@
 .subckt ref_delay ref_in ref_out sample istarve osc_en osc_out dvdd dvss
 
 * ISTARVE TERMINATION
-Xmd istarve istarve dvss dvss sg13_lv_nmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u   ; diode, 0.4 to 0.6 V over the current range
+Xmd istarve istarve dvss dvss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u   ; diode, 0.4 to 0.6 V over the current range
 
 * INPUT SELECT
 * osc_en = 0 passes ref_in, osc_en = 1 closes the ring through fbk
@@ -24,14 +24,15 @@ Xnc2n nc1 sel_osc dvss dvss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 * Three starved inverters, each with a ramp MIM and a restoring inverter. Both edges are starved,
 * by an nmos and a pmos copy of istarve, so ref_out keeps the reference duty. Three short ramps
 * instead of one long one let every ramp reach its rail within a half period at 4 ns of delay.
-* The mirror devices carry twice istarve and are 1 um long for low 1/f noise.
-Xmc pmirror istarve dvss dvss sg13_lv_nmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u   ; x1 copy for the pmos side
-Xpd pmirror pmirror dvdd dvdd sg13_lv_pmos w=12u l=1u ng=4 as=2.04p ad=2.04p ps=15.36u pd=15.36u
+* The starving devices carry 2.5 times istarve. They are 0.5 um long so that istarve and pmirror settle
+* within the cycle after each hold, at the cost of more 1/f noise than a 1 um mirror.
+Xmc pmirror istarve dvss dvss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u   ; x1 copy for the pmos side
+Xpd pmirror pmirror dvdd dvdd sg13_lv_pmos w=6u l=0.5u ng=4 as=1.02p ad=1.02p ps=9.36u pd=9.36u
 
 Xsp1 ramp1 launch head1 dvdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=8.68u pd=8.68u
 Xsn1 ramp1 launch tail1 dvss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-Xpm1 head1 pmirror dvdd dvdd sg13_lv_pmos w=24u l=1u ng=8 as=4.08p ad=4.08p ps=30.72u pd=30.72u
-Xsm1 tail1 istarve dvss dvss sg13_lv_nmos w=8u l=1u ng=4 as=1.36p ad=1.36p ps=11.36u pd=11.36u
+Xpm1 head1 pmirror dvdd dvdd sg13_lv_pmos w=15u l=0.5u ng=8 as=2.55p ad=2.55p ps=21.75u pd=21.75u
+Xsm1 tail1 istarve dvss dvss sg13_lv_nmos w=5u l=0.5u ng=4 as=0.85p ad=0.85p ps=7.72u pd=7.72u
 Xcr1 ramp1 dvss cap_cmim w=4.6u l=4.6u                                                          ; 32 fF, 0.7 ns a stage at 40 uA
 Xrp1 st1 ramp1 dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrn1 st1 ramp1 dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -39,8 +40,8 @@ Cw_ramp1 ramp1 dvss 3f
 
 Xsp2 ramp2 st1 head2 dvdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=8.68u pd=8.68u
 Xsn2 ramp2 st1 tail2 dvss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-Xpm2 head2 pmirror dvdd dvdd sg13_lv_pmos w=24u l=1u ng=8 as=4.08p ad=4.08p ps=30.72u pd=30.72u
-Xsm2 tail2 istarve dvss dvss sg13_lv_nmos w=8u l=1u ng=4 as=1.36p ad=1.36p ps=11.36u pd=11.36u
+Xpm2 head2 pmirror dvdd dvdd sg13_lv_pmos w=15u l=0.5u ng=8 as=2.55p ad=2.55p ps=21.75u pd=21.75u
+Xsm2 tail2 istarve dvss dvss sg13_lv_nmos w=5u l=0.5u ng=4 as=0.85p ad=0.85p ps=7.72u pd=7.72u
 Xcr2 ramp2 dvss cap_cmim w=4.6u l=4.6u                                                          ; 32 fF, 0.7 ns a stage at 40 uA
 Xrp2 st2 ramp2 dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrn2 st2 ramp2 dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -48,8 +49,8 @@ Cw_ramp2 ramp2 dvss 3f
 
 Xsp3 ramp3 st2 head3 dvdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=8.68u pd=8.68u
 Xsn3 ramp3 st2 tail3 dvss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-Xpm3 head3 pmirror dvdd dvdd sg13_lv_pmos w=24u l=1u ng=8 as=4.08p ad=4.08p ps=30.72u pd=30.72u
-Xsm3 tail3 istarve dvss dvss sg13_lv_nmos w=8u l=1u ng=4 as=1.36p ad=1.36p ps=11.36u pd=11.36u
+Xpm3 head3 pmirror dvdd dvdd sg13_lv_pmos w=15u l=0.5u ng=8 as=2.55p ad=2.55p ps=21.75u pd=21.75u
+Xsm3 tail3 istarve dvss dvss sg13_lv_nmos w=5u l=0.5u ng=4 as=0.85p ad=0.85p ps=7.72u pd=7.72u
 Xcr3 ramp3 dvss cap_cmim w=4.6u l=4.6u                                                          ; 32 fF, 0.7 ns a stage at 40 uA
 Xrp3 st3 ramp3 dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrn3 st3 ramp3 dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -75,7 +76,7 @@ Xoo3n osc_out oscn dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 * is low, so the hold instant depends neither on istarve nor on the reference duty.
 Xrcp rc ref_out dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; resets rc in 0.3 ns
 Xrcn rs ref_out dvss dvss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; well below the resistor
-Xrd rc rs dvss rppd w=0.5u l=50u b=0                                                        ; 26k
+Xrd rc rs dvss rppd w=0.5u l=47.5u b=0                                                      ; 24.7k
 Xcd rc dvss cap_cmim w=7.5u l=7.5u                                                              ; 84 fF
 Xd1p d1 rc dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xd1n d1 rc dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

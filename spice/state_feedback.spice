@@ -6,6 +6,9 @@ Xbpn pbias ib avss avss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 Xbpd pbias pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; pmos unit, 10 uA
 Xbvb vb pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xvbd vb vb avss avss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u    ; vb about 0.7 V, the rest level of both summer inputs
+Xbcs vcas pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xvcd vcas vcas avss avss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u    ; output cascode gate, kept apart from vb
+Xccs vcas avss cap_cmim w=8.2u l=8.2u    ; 100 fF, absorbs the kicks from istarve
 
 * CONTROL
 * rtrack is high while engage is low and during retake. While it is high the summer inputs are
@@ -24,18 +27,21 @@ Xiseln vr_selb vr_sel avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps
 * SAMPLE LEVEL SHIFT
 Xsi1p sampleb sample dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsi1n sampleb sample avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlsa lsb sample avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; wide, the gate sees only dvdd
-Xlsb lsa sampleb avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xlsc lsb lsa avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlsd lsa lsb avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Track is also forced while rtrack is high, where the summer sits at I0 anyway. The hold node
-* then has a DC path at an operating point taken with engage low.
-Xitk1p tk1 lsa avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; series pair on the hold edge
-Xitk3p trackb rtrack tk1 avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xitk1n trackb lsa avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xitk3n trackb rtrack avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xitk2p track trackb avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xitk2n track trackb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xlsa lsb sample avss avss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; wide, the gate sees only dvdd, and lsa falling is the hold edge
+Xlsb lsa sampleb avss avss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Xlsc lsb lsa avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xlsd lsa lsb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* lsa falls on the hold edge and drives only a small inverter, so the weak pull-up of the level
+* shifter starts the track early. Track is also forced while rtrack is high, where the summer sits
+* at I0 anyway, which gives the hold node a DC path at an operating point taken with engage low.
+Xlbp lsab lsa avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xlbn lsab lsa avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xtkp1 track lsab avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xtkp2 track rtrackb avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xtkn1 track lsab tk1 avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; series pair on the hold edge
+Xtkn2 tk1 rtrackb avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xitk2p trackb track avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xitk2n trackb track avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * V_R SOURCE
 Xsv1n vsrc vr_sel vr avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -51,7 +57,7 @@ Xa1ip a1 rtrack vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd
 Xa1rn a1 rtrack vsrc avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xa1rp a1 rtrackb vsrc avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xcr1 a1 b1 cap_cmim w=8.2u l=8.2u    ; 100 fF
-Xcb1 b1 avss cap_cmim w=6.1u l=6.1u    ; 56 fF, alpha about 0.6
+Xcb1 b1 avss cap_cmim w=5.4u l=5.4u    ; 44 fF, alpha about 0.65
 Xrs1 b1 rtrack vb avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xa2in a2 rtrackb vctrl avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest, it loads vctrl
 Xa2ip a2 rtrack vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -132,10 +138,10 @@ Xs2a5 sumr k2_5 br2a5 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 Xs2b5 sum k2_5 br2b5 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SUMMING NODE
-Xmrd sumr sumr avdd avdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; returns the b sides into sum
-Xmro sum sumr avdd avdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Xmrd sumr sumr avdd avdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; returns the b sides into sum
+Xmro sum sumr avdd avdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xmfx sum ib avss avss sg13_hv_nmos w=6.4u l=2u as=2.18p ad=2.18p ps=13.5u pd=13.5u    ; 32 uA, sets I0 with the output ratio
-Xmdd sum sum avdd avdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+Xmdd sum sum avdd avdd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; short, so sum settles within the track window
 
 * OUTPUT HOLD
 * istarve is held from the falling edge of track to the next rising one, so the summer runs
@@ -146,7 +152,8 @@ Xhsp sum trackb hold avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u p
 Xhdn hold trackb hold avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half-size dummies
 Xhdp hold track hold avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xch hold avdd cap_cmim w=4u l=4u    ; 24 fF, with the gate of mo
-Xmo istarve hold avdd avdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; half of mdd
+Xmo om hold avdd avdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; half of mdd
+Xmoc istarve vcas om avdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; cascode, keeps the ref_delay switching off the hold node
 Xmfl istarve pbias avdd avdd sg13_hv_pmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u    ; 3 uA floor keeps the delay finite at full code
 
 * WIRE ESTIMATES
@@ -160,6 +167,7 @@ Cw_d1a d1a avss 3f
 Cw_d1b d1b avss 3f
 Cw_d2a d2a avss 3f
 Cw_d2b d2b avss 3f
+Cw_om om avss 2f
 Cw_istarve istarve avss 5f
 
 .ends state_feedback

@@ -1,25 +1,12 @@
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure import edges, wave
 from measure.wave import WaveError
 
-DECK = Path(__file__).parent / "cases" / "rc_sine.cir"
 PERIOD = 1e-9
 OFFSET = 0.1234e-9  # first rising zero crossing of the test sine
 STEP = 7.3e-12  # sample step, not a divisor of the period
-
-
-@pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rc_sine")
-    done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
 
 
 def sine_wave(amplitude=1.0, cycles=20):

@@ -1,6 +1,3 @@
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -8,18 +5,8 @@ from measure import loop, wave
 from measure.loop import PhaseError
 from measure.wave import WaveError
 
-DECK = Path(__file__).parent / "cases" / "rc_sine.cir"
 T = 8e-9  # reference period
 PS = 1e-12
-
-
-@pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rc_sine")
-    done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
 
 
 def reference_edges(count=40, first=10e-9):

@@ -1,25 +1,10 @@
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure import wave
 from measure.wave import WaveError
 
-DECK = Path(__file__).parent / "cases" / "rc_sine.cir"
 FREQUENCY = 100e6  # sine source of the deck
-
-
-# The deck writes every output format. It runs here rather than in the tree
-# because the project keeps no waveform files.
-@pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rc_sine")
-    done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
 
 
 def sine(time):

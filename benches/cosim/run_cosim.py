@@ -129,7 +129,7 @@ def main():
         want = {
             # pfd_rst follows the state on the falling edge, half a cycle later
             "preset": state == "preset", "pfd_rst": "preset" in (state, states[cycle - 1]), "engage": active,
-            "relock": active,
+            "relock": active or state == "preset",
             "gear": state in ("preset", "relock", "retake", "settle") or (state == "ramp" and step < GEAR_STEP - 1),
             "retake": state == "retake", "vr_sel": state in ("preset", "relock"), "locked": state == "monitor",
         }  # both relocks take V_R from the DAC, the second because it follows a loss of lock

@@ -69,7 +69,7 @@ module faiplace_relock_tb #(
     // pfd_rst follows the state on the falling edge, so here it still shows the last cycle's
     want_pfd_rst = want_state == PRESET || last_state == PRESET;
     got  = {preset, pfd_rst, engage, relock, gear, retake, vr_sel, locked, state, k1, k2, boost};
-    want = {want_state == PRESET, want_pfd_rst, active, active, want_gear, want_retake,
+    want = {want_state == PRESET, want_pfd_rst, active, active || want_state == PRESET, want_gear, want_retake,
             want_vr_sel, want_state == MONITOR, want_state, want_k1, want_k2, want_boost};
     if ($isunknown(got)) begin
       failed++;

@@ -31,7 +31,7 @@ The codes are latched from the presets at the start of each relock, so the input
 
 | state | code | preset, pfd_rst | engage, relock | gear | vr_sel | codes | locked |
 |---|---|---|---|---|---|---|---|
-| PRESET | 0 | 1 | 0 | 1 | 1 | 0 | 0 |
+| PRESET | 0 | 1 | 0, 1 | 1 | 1 | 0 | 0 |
 | RELOCK | 1 | 0 | 1 | 1 | vr_from_dac | presets | 0 |
 | RETAKE | 2 | 0 | 1 | 1 | 0 | presets | 0 |
 | SETTLE | 3 | 0 | 1 | 1 | 0 | presets | 0 |
@@ -40,6 +40,8 @@ The codes are latched from the presets at the start of each relock, so the input
 | LOST | 6 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Reset puts the controller in PRESET. pfd_rst follows preset half a cycle later, on the falling edge of the reference. Released on the rising edge, a reference that leads fb would let the next fb edge reach the detector alone, and the pumps would run the wrong way for most of a cycle.
+
+relock is also held high through the preset. The relock pump needs tens of nanoseconds after relock rises before it delivers its current, and the detector is held reset during the preset, so the pump is warm at the first relock cycle without pumping anything.
 
 The gear is closed during the preset, so its switching charge is taken by the preset rather than by the filter at the start of the relock.
 

@@ -12,4 +12,8 @@ Once the output switch was corrected to hold outside the sample pulse (it is ope
 
 ## Fix
 
-The relock benches that contain state_feedback run with `.options klu rshunt=1e12`. The 1 TOhm shunts change the held istarve by far less than the droop of the hold node over a cycle. A deck that contains state_feedback, the top-level loop included, needs the same options (KLU is unsuitable only for .noise). No element was added inside the block to give those nodes a DC path.
+The hold switch is now also closed while rtrack is high (engage low, or retake high). The summer then sits at I0, so tracking changes nothing, and at an operating point taken with engage low every node of state_feedback has a DC path. The coupling plates b1 and b2 are reset to vb, the hold node is tied to the summing node, and the off code branches sit at the drains of their conducting mirror devices.
+
+A resistor cannot do the same job. The hold node must droop by less than 1% over a 6 ns hold, which needs more than 10 MOhm on 65 fF, and the plates must keep V_R for the whole relock. rppd gives neither in a sensible area.
+
+The memory bench (two pairs, engage low at time zero) runs without rshunt under KLU and under the default solver, with the same delays as with rshunt (tt, schematic, runs relock2_noshunt_klu and relock2_noshunt_sparse). A deck that contains state_feedback therefore needs no rshunt as long as engage is low at its operating point. A deck that starts engaged still leaves b1, b2 and the hold node floating and needs `.options klu rshunt=1e12`. The block benches keep that option until they have been rerun without it at every corner.

@@ -16,3 +16,19 @@ The relock pump dumps its off current to the rails, because no buffer on this su
 - The vc1 switch drivers load the level shifter outputs unequally (up and dnb carry the large gates), so up reaches the pump 0.23 ns later than dn at tt. Only the dump switches see the late signals.
 
 A dump node held at vc1 by a class-AB buffer would remove the remaining offset.
+
+## Dump node held at vc1
+
+The remaining offset and the gain of 1.5 times the DC current near zero error both came from the rail dumps. The source and sink nodes moved by several hundred millivolts between the dump state and the vc1 state, and they share that charge with C1 at every switch-over. The break-before-make drivers then left the nodes floating in every gap.
+
+- Both dumps now go to one node, rdump, which a complementary buffer with 125 uA tails holds at vc1, with 4 pF on it. Between pulses the source and sink currents meet at rdump and cancel, so the buffer only carries their mismatch.
+- With rdump at the potential of vc1, overlap of a vc1 switch and its dump switch is harmless and a gap is not. Each vc1 switch follows the early latch node of its level shifter and each dump switch the later output, so the vc1 switch closes first.
+- Every driver chain is one nand or nor and three inverters, and the four level shifter outputs carry the same load.
+
+| corner | gain (mA) | fitted offset (fC) | zero-error charge (fC) | fit residual (fC) |
+|---|---|---|---|---|
+| tt | 1.86 | +29 | +62 | 167 |
+| ss_hot | 1.89 | +132 | +156 | 144 |
+| ff_cold | 1.84 | -52 | -8 | 195 |
+
+These come from the schematic, relock charge bench (pump2_charge_relock, errors from -1 ns to +1 ns, vc1 held at 1.25 V). At tt the offset is a seventh of the first cut's (-205 fC), and at ss_hot a third (-375 fC), but it is not zero, and the charge is not yet linear. Where UP leads, the gain is about 1.7 mA, and where DN leads about 2.05 mA. During an error rdump takes the whole current of one side and moves by up to 0.4 V, and when the lagging side then closes its vc1 switch its node shares that step with vc1. A faster buffer on rdump, or a larger capacitor on it, would shrink both effects.

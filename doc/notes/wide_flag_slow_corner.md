@@ -16,3 +16,14 @@ The flag is set by the overlap of the error pulse with a copy delayed through tw
 ## Status
 
 Open. The flag errs towards declaring lock early at the slow corner, not towards missing lock. The fix should take the error pulse from the flip-flop outputs with one gate less and sample it with an edge instead of an overlap, for example a flip-flop clocked by the delayed leading edge that captures whether the lagging flip-flop has been set.
+
+## Sampling flip-flop tried
+
+We built the suggested edge sampler as a dynamic single-phase flip-flop. Its data input was the nand of the two PFD flip-flops (low once both are set) and its clock was the first of them, delayed by one long-channel inverter. The clear pulse reset its output. The threshold is the clock delay minus the setup time, and it spread by more than a factor of three between ff_cold and ss_hot (schematic, PFD with two level shifters, delay inverter 0.3 um and 0.15 um wide):
+
+| delay channel | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0.48 um | +30 ps set | correct | plus and minus 30 ps set |
+| 0.55 um | correct | 100 ps missed | correct |
+
+No single delay put the threshold between 30 ps and 100 ps at all three corners, so the first design was kept. A threshold made from a delay and a setup time of the same kind of stage, for example a second sampler on the undelayed clock as a reference, should track better.

@@ -1,0 +1,26 @@
+# Hold instant spread over corners
+
+## What failed
+
+The hold instant (ref_out rising to the avdd-level track signal falling) was 2.03 ns at ff_cold, 2.66 ns at tt and 3.56 ns at ss_hot, where the model plans 2.5 ns plus or minus 0.5 ns (schematic, run_relock.py summer bench).
+
+## Cause
+
+The sample chain in ref_delay was two RC stages driven by minimum inverters. The first stage had 2.7 kOhm of rppd, which is comparable to the inverter's on-resistance, so its delay followed the transistor corner as well as the RC corner. In state_feedback the level shifter's 4 um nmos fought an always-on pmos, and the track inverters drove the hold switch behind it. At ss_hot, with a 1.14 V gate drive at 125 C, that path alone took 0.75 ns.
+
+## Fix
+
+- sample rises with ref_out, through a NAND of ref_out and the delayed edge. The delay is a single ramp, rc discharged through 24.7 kOhm of rppd into 84 fF and reset by a pmos while ref_out is low. Its time is set by the rppd and the MIM, and neither istarve nor the reference duty reaches it.
+- The level shifter nmos are 8 um and the track logic is a NAND behind a small inverter, so lsa falling (the hold edge) drives little load.
+
+## Result
+
+Schematic, run_relock.py ref_delay and summer benches (runs relock2_ref_delay and relock2_summer).
+
+| corner | sample falling after ref_out (ns) | hold instant (ns) |
+|---|---|---|
+| tt | 1.99 | 2.43 |
+| ss_hot | 2.50 | 3.17 |
+| ff_cold | 1.56 | 1.86 |
+
+The rppd and MIM corners alone move the RC product from 0.81 to 1.21 times typical, and the logic slows down in the same direction, so the instant cannot stay inside 2.0 to 3.0 ns with an on-chip RC. We centred it so that both ends miss by about the same amount. The model must take the measured instant per corner (sample_delay_s), which it already does.
