@@ -16,4 +16,4 @@ The hold switch is now also closed while rtrack is high (engage low, or retake h
 
 A resistor cannot do the same job. The hold node must droop by less than 1% over a 6 ns hold, which needs more than 10 MOhm on 65 fF, and the plates must keep V_R for the whole relock. rppd gives neither in a sensible area.
 
-The memory bench (two pairs, engage low at time zero) runs without rshunt under KLU and under the default solver, with the same delays as with rshunt (tt, schematic, runs relock2_noshunt_klu and relock2_noshunt_sparse). A deck that contains state_feedback therefore needs no rshunt as long as engage is low at its operating point. A deck that starts engaged still leaves b1, b2 and the hold node floating and needs `.options klu rshunt=1e12`. The block benches keep that option until they have been rerun without it at every corner.
+The memory bench (two pairs, engage low at time zero) runs without rshunt under KLU and under the default solver, with the same delays as with rshunt (tt, schematic, runs relock2_noshunt_klu and relock2_noshunt_sparse). So does a nine-pair summer deck under the default solver, whose delays agree with the rshunt run within 0.1 ps (tt, run relock2_noshunt_summer). A deck that contains state_feedback therefore needs no rshunt as long as engage is low at its operating point. A deck that starts engaged still leaves b1, b2 and the hold node floating and needs `.options klu rshunt=1e12`. The block benches keep that option until they have been rerun without it at every corner.
