@@ -29,10 +29,19 @@ def ring_parameters(target_hz):
     """Band whose mid-range frequency is nearest the target, and its tuning curve there."""
     import run_ring
 
-    guess = int(round(np.log(target_hz / run_ring.frequency_bounds(0)[0] / (1 / 0.75)) / np.log(1.066)))
-    bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 15]
-    middle = run_ring.run_points([(band, 1.25) for band in bands], "loop_ring_bands")
-    band = bands[int(np.argmin([abs(frequency - target_hz) for frequency, _ in middle]))]
+    # Walk from the guessed band towards the target until the mid-range frequency passes it, then
+    # take the nearer of the last two bands.
+    band = int(round(np.log(target_hz / run_ring.frequency_bounds(0)[0] / (1 / 0.75)) / np.log(1.066)))
+    band = min(max(band, 0), 15)
+    middle = {}
+    while True:
+        middle[band] = run_ring.run_points([(band, 1.25)], f"loop_ring_band{band:02d}")[0][0]
+        step = 1 if middle[band] < target_hz else -1
+        neighbour = band + step
+        if neighbour in middle or not 0 <= neighbour <= 15:
+            break
+        band = neighbour
+    band = min(middle, key=lambda key: abs(middle[key] - target_hz))
     curve = run_ring.run_points([(band, vctrl) for vctrl in TUNING_VCTRL], "loop_ring_curve")
     frequencies = [frequency for frequency, _ in curve]
     if np.any(np.diff(frequencies) <= 0):

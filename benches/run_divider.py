@@ -17,7 +17,7 @@ TOP_OF_BAND = {"tt": 5.7e9, "ss_hot": 4.6e9, "ff_cold": 7.0e9, "ss_cold": 5.0e9,
 MODULI = (8, 9, 10, 11, 12)
 FMAX_STEPS = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)   # GHz, searched upwards at the moduli that swallow
 FMAX_MODULI = (9, 11)
-SETTLE_PERIODS = 1
+SETTLE_PERIODS = 2      # fb periods thrown away after the supplies ramp up from zero
 COUNTED_PERIODS = 3
 SWING = 0.4   # single-ended, ring node
 IB = 50e-6
@@ -43,9 +43,10 @@ def deck_text(frequency, modulus):
         + spicerun.cells_text(CELLS)
         + f"""
 * SUPPLIES
-Vavdd avdd 0 {vdd}
-Vchain avdd_div 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+* They ramp up from zero: an operating point with self-heating in the tap pair can diverge.
+Vavdd avdd 0 pwl(0 0 1n {vdd})
+Vchain avdd_div 0 pwl(0 0 1n {vdd})
+Vdvdd dvdd 0 pwl(0 0 1n {dvdd})
 
 * RING PHASE AND TAP 0
 * A ring phase is close to a sine at these frequencies. Sine sources also keep the pulse breakpoints,
@@ -93,8 +94,8 @@ Xfbl_n fbl fb 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Cfb fb 0 5f
 
 * The operating point stalls in the tap pair without a shunt. 1 GOhm on every node is far below any signal current.
-.options rshunt=1e9
-.tran {step} {stop} 0 {step}
+.options rshunt=1e9 klu method=trap
+.tran {step} {stop} 0 {step} uic
 .control
 run
 let tap = v(tap_p) - v(tap_n)

@@ -29,6 +29,8 @@ RUN_CYCLES = 64             # reference cycles from the step to the end of the s
 SHORT_CYCLES = 10           # reference cycles of the short run after its release
 SHORT_PRESET_CYCLES = 12    # the controller's preset starts with the bias, then the DAC charges C1
 SIGN_FLOOR = 20e-12         # errors smaller than this are not judged for the sign of the correction
+PULSE_GUARD = 0.2e-9        # before and after a detector pulse
+PULSE_RESET = 1.5e-9        # the detector's reset width at the slowest corner, with margin
 STEP_CYCLES = 0.25          # 90 degrees: ref_out leads fb by a quarter period at the step
 STEPS_PER_RING_CYCLE = 50
 FITTED_STEP = 40e-12        # no ring in the settling run: the step follows the detector's edges
@@ -150,12 +152,20 @@ def short_run(codes, supplies, cycles):
     if len(counts) < cycles:
         raise LoopError(f"short run: {len(counts)} fb periods after the release, {cycles} expected")
 
-    # correction: over each cycle vctrl must move the way that shrinks the lag of fb behind ref_out
+    # correction: the pump's net charge in each comparison, the change of the filter's charge
+    # C1 V_C1 + C2 V_C2 across the UP or DN pulse, must have the sign of the lag of fb behind ref_out.
+    # vctrl alone is no guide, because it also moves as C1 and C2 share charge through R1.
     ref_out = edges.crossings(waves.time, waves["v(xpll.ref_out)"], dvdd / 2)
-    lag = phase.divided_phase(ref_out[ref_out > release - loopdeck.PERIOD / 2], feedback).error
-    at = np.searchsorted(waves.time, feedback)
-    vctrl = waves["v(xpll.vctrl)"][np.minimum(at, len(waves.time) - 1)]
-    judged = [(error, step) for error, step in zip(lag[:-1], np.diff(vctrl)) if abs(error) > SIGN_FLOOR]
+    divided = phase.divided_phase(ref_out[ref_out > release - loopdeck.PERIOD / 2], feedback)
+    params = codes["params"]
+    charge = params.c1_f * waves["v(xpll.vc1)"] + params.c2_f * waves["v(xpll.vctrl)"]
+    judged = []
+    for reference, error in zip(divided.reference, divided.error):
+        start = min(reference, reference + error) - PULSE_GUARD
+        end = max(reference, reference + error) + PULSE_GUARD + PULSE_RESET
+        if abs(error) > SIGN_FLOOR and end < waves.time[-1]:
+            judged.append((error, float(np.interp(end, waves.time, charge) - np.interp(start, waves.time, charge))))
+    lag = divided.error
     if len(judged) < 3:
         raise LoopError(f"short run: {len(judged)} cycles with an error over {SIGN_FLOOR * 1e12:.0f} ps to judge")
     right = sum(1 for error, step in judged if np.sign(step) == np.sign(error))

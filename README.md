@@ -23,7 +23,24 @@ the feedback codes ramp to zero over eight cycles once lock is detected.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors), or from the model where it says so. The
+runs are the benches of `signoff run signoff/faiplace.toml` at each corner (tt 27 C, ss_hot 125 C at
+2.375/1.14 V, ff_cold -40 C at 2.625/1.26 V), whose figures land in build/signoff/faiplace/report.json.
+The loop figures come from the two runs that stand in for the whole transistor loop (see
+doc/notes/loop_run_time.md). signoff/pending lists every row that is not met or not built.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.5 V | at most 2.0 GHz | 1.60 | 1.48 | 1.71 | ring bench |
+| Highest frequency, band 15 at 2.0 V | at least 3.0 GHz | 5.40 | 4.34 | 6.69 | ring bench |
+| Least band overlap | at least 15 % | 67.1 | 60.9 | 74.5 | ring bench |
+| Divider chain miscounts, M = 8 to 12 up to the top band | 0 | 0 | 0 | 0 | divider bench |
+| Gear charge into vctrl | under 1 fC | 0.49 | 0.65 | 0.62 | relock bench |
+| Gear charge into vc1 | under 10 fC | 1.82 | 1.68 | 2.47 | relock bench |
+LOOP_ROWS
+
+Rows that have no bench yet (phase spacing, jitter, reference spur, N step, firmware, logic bench and
+flow) stand in signoff/pending with their reasons.
 
 ## Running it
 
