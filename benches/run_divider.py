@@ -17,7 +17,7 @@ TOP_OF_BAND = {"tt": 5.7e9, "ss_hot": 4.6e9, "ff_cold": 7.0e9, "ss_cold": 5.0e9,
 MODULI = (8, 9, 10, 11, 12)
 FMAX_STEPS = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)   # GHz, searched upwards at the moduli that swallow
 FMAX_MODULI = (9, 11)
-SETTLE_PERIODS = 2      # fb periods thrown away after the supplies ramp up from zero
+SETTLE_PERIODS = 2      # fb periods thrown away after the start
 COUNTED_PERIODS = 3
 SWING = 0.4   # single-ended, ring node
 IB = 50e-6
@@ -30,23 +30,27 @@ def program(modulus):
     return step & 1, (step >> 1) & 1, (step >> 2) & 1
 
 
-def deck_text(frequency, modulus):
+def deck_text(frequency, modulus, ramp=False):
     vdd, dvdd, _ = spicerun.supplies()
     p0, p1, p2 = program(modulus)
     period = 1.0 / frequency
     fb_period = 2 * modulus * period
     stop = (SETTLE_PERIODS + COUNTED_PERIODS + 1.2) * fb_period
     step = period / 50
+    # The operating point with self-heating in the HBTs diverges for some moduli and corners, and a
+    # start from zero diverges for others, so a run that fails one way is run the other way.
+    if ramp:
+        supplies = (f"Vavdd avdd 0 pwl(0 0 1n {vdd})\nVchain avdd_div 0 pwl(0 0 1n {vdd})\n"
+                    f"Vdvdd dvdd 0 pwl(0 0 1n {dvdd})")
+    else:
+        supplies = f"Vavdd avdd 0 {vdd}\nVchain avdd_div 0 {vdd}\nVdvdd dvdd 0 {dvdd}"
     return (
         f"* divider chain at {frequency / 1e9:g} GHz, M = {modulus}\n"
         + spicerun.header_text()
         + spicerun.cells_text(CELLS)
         + f"""
 * SUPPLIES
-* They ramp up from zero: an operating point with self-heating in the tap pair can diverge.
-Vavdd avdd 0 pwl(0 0 1n {vdd})
-Vchain avdd_div 0 pwl(0 0 1n {vdd})
-Vdvdd dvdd 0 pwl(0 0 1n {dvdd})
+{supplies}
 
 * RING PHASE AND TAP 0
 * A ring phase is close to a sine at these frequencies. Sine sources also keep the pulse breakpoints,
@@ -95,7 +99,7 @@ Cfb fb 0 5f
 
 * The operating point stalls in the tap pair without a shunt. 1 GOhm on every node is far below any signal current.
 .options rshunt=1e9 klu method=trap
-.tran {step} {stop} 0 {step} uic
+.tran {step} {stop} 0 {step}{' uic' if ramp else ''}
 .control
 run
 let tap = v(tap_p) - v(tap_n)
@@ -125,7 +129,10 @@ def last_before(edges, moments):
 
 def measure(frequency, modulus):
     folder = spicerun.run_folder(f"divider_{frequency / 1e9:g}ghz_m{modulus}")
-    values = spicerun.run(deck_text(frequency, modulus), folder)
+    try:
+        values = spicerun.run(deck_text(frequency, modulus), folder)
+    except spicerun.SpiceError:
+        values = spicerun.run(deck_text(frequency, modulus, ramp=True), folder)
     data = np.loadtxt(folder / "waves.txt")
     time = data[:, 0]
     tap, div2, cell1, modin = data[:, 1], data[:, 3], data[:, 5], data[:, 7]

@@ -57,4 +57,19 @@ then runs as a narrow third-order loop.
 
 ## Results
 
-RESULTS_TABLE
+The measured rows, with the run behind each figure, are in the results table of the README, and every
+row that is not met or not built is in signoff/pending.
+
+## Relock sequence
+
+| Step | Reference cycles | What happens |
+|---|---|---|
+| Preset | from reset | filter held at the DAC's V_R, detector held reset, relock pump enabled but idle |
+| Relock | until lock | relock pump into vc1, gear closed, state feedback on with the preset codes |
+| Lock detect | 4 | four cycles in a row with wide low |
+| Retake | 1 | V_R retaken from the held V_C1 |
+| Settle | 2 | codes held |
+| Ramp | 8 | k1, k2 and the relock pump step to zero, the gear opens at the step the model gives |
+| Monitor | | narrow loop, loss of lock after three wide cycles in any eight |
+
+After a loss of lock the next relock takes V_R from the DAC, never from the held V_C1.
