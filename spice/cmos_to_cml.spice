@@ -4,7 +4,7 @@
 
 * BIAS
 Xref  ib   ib avss avss sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u             ; 50 uA reference, pin near 0.55 V
-Xtail tail ib avss avss sg13_lv_nmos w=4u l=0.5u m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u       ; 200 uA, matches the cml_div23 swing
+Xtail tail ib avss avss sg13_lv_nmos w=4u l=0.5u m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u       ; 200 uA, matches the swing of cell 1
 
 * CASCODE BIAS
 * The pair alone would see 2.2 V from collector to emitter, above the npn BVceo, so cascodes hold

@@ -37,7 +37,18 @@ doc/notes/loop_run_time.md). signoff/pending lists every row that is not met or 
 | Divider chain miscounts, M = 8 to 12 up to the top band | 0 | 0 | 0 | 0 | divider bench |
 | Gear charge into vctrl | under 1 fC | 0.49 | 0.65 | 0.62 | relock bench |
 | Gear charge into vc1 | under 10 fC | 1.82 | 1.68 | 2.47 | relock bench |
-LOOP_ROWS
+| Divided phase residual, last 8 cycles (lock) | at most 15 ps | 12.95 | not run by hand | not run by hand | loop bench, settling run |
+| Cycles to settle within 15 ps from 90 degrees | at most 24 | 56 | not run by hand | not run by hand | loop bench, settling run |
+| Model against transistors on the step | at most 20 % | 163 | not run by hand | not run by hand | loop bench, settling run and model |
+| Ring cycles per fb period, N = 20 | 20 | 20 | not run by hand | not run by hand | loop bench, short run |
+| Power, buffers and lane loads driven | at most 60 mW | 47.6 | | | loop bench, short run |
+
+The tt loop figures come from a hand run of benches/run_loop.py at tt (settling run with the fitted
+ring and dividers, schematic otherwise, and the short run with every block on transistors); the
+sign-off run at every corner is the one that counts, and its figures replace these where they differ.
+The relock at tt does not yet behave as a deadbeat: the relock pump's charge is not linear and the
+delay runs past its 4 ns range, so the phase rings for about 20 cycles before lock is detected, and
+the gear opening then leaves a 0.5 ns excursion that the narrow loop removes by cycle 56.
 
 Rows that have no bench yet (phase spacing, jitter, reference spur, N step, firmware, logic bench and
 flow) stand in signoff/pending with their reasons.
