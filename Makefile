@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/faiplace.toml
 BUILD := build
 
-.PHONY: build test loop ring divider relock signoff crossings clean
+.PHONY: build test loop ring divider relock signoff crossings short clean
 
 # BUILD
 build: $(BUILD)/rtl/faiplace_relock.vvp $(BUILD)/rtl/synth.log
@@ -26,6 +26,11 @@ loop ring divider relock:
 
 signoff:
 	signoff run $(CONFIG)
+
+# SHORT RUN AT ANY CORNER
+# Sign-off runs the short run, every block on transistors, at tt only.
+short:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --short
 
 # CROSSINGS OUTSIDE SIGN-OFF
 crossings:

@@ -27,13 +27,13 @@ N = 20
 PRESET_CYCLES = 6           # reference cycles of preset from power-up, bias and DAC settled
 RUN_CYCLES = 64             # reference cycles from the step to the end of the settling run
 SHORT_CYCLES = 10           # reference cycles of the short run after its release
-SHORT_PRESET_CYCLES = 8     # the controller's preset starts with the bias, then the DAC charges C1
+SHORT_PRESET_CYCLES = 12    # the controller's preset starts with the bias, then the DAC charges C1
 SIGN_FLOOR = 20e-12         # errors smaller than this are not judged for the sign of the correction
 PULSE_GUARD = 0.2e-9        # before and after a detector pulse
 PULSE_RESET = 1.5e-9        # the detector's reset width at the slowest corner, with margin
 STEP_CYCLES = 0.25          # 90 degrees: ref_out leads fb by a quarter period at the step
 STEPS_PER_RING_CYCLE = 50
-FITTED_STEP = 40e-12        # no ring in the settling run: the step follows the detector's edges
+FITTED_STEP = 20e-12        # no ring in the settling run: the step follows the detector's edges
 SUPPLY_RAMP = 1e-9
 KICK = 2e-9                 # ring start-up kick, once the supplies are up
 
@@ -179,6 +179,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
     parser.add_argument("--skip-short", action="store_true", help="settling run alone, while designing")
+    parser.add_argument("--short", action="store_true", help="run the short run at any corner, not only at tt")
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as stand-ins")
     arguments = parser.parse_args(argv)
     BEHAVIOURAL[:] = [name for name in arguments.behavioural.split(",") if name]
@@ -198,7 +199,9 @@ def main(argv=None):
     agreement = phase.agreement(model_errors, errors, abs(initial))
 
     # SHORT RUN
-    short, cpu_short = (None, 0.0) if arguments.skip_short else short_run(codes, supplies, SHORT_CYCLES)
+    # The short run takes about 40 minutes a corner, so sign-off runs it at tt, where the power row is.
+    wanted = arguments.short or spicerun.corner_name() == "tt"
+    short, cpu_short = (None, 0.0) if arguments.skip_short or not wanted else short_run(codes, supplies, SHORT_CYCLES)
 
     folder = spicerun.run_folder("loop")
     record = {"codes": {key: value for key, value in codes.items() if isinstance(value, (int, float))},

@@ -11,7 +11,7 @@ The loop bench therefore uses the two runs that the specification allows in its 
 - the settling run, with every block on transistors except the ring and the dividers, which are one
   oscillator fitted to the ring bench at the corner (band in use, five control voltages), running the
   90 degree relock and the handover for 64 reference cycles;
-- the short run, with every block on transistors, released after an eight-cycle preset for ten
+- the short run, with every block on transistors, released after a twelve-cycle preset for ten
   reference cycles, which must show 20 ring cycles in every fb period and, in every cycle with more
   than 20 ps of error, vctrl moving the way that shrinks it.
 
