@@ -40,12 +40,14 @@ doc/notes/loop_run_time.md). signoff/pending lists every row that is not met or 
 | Divided phase residual, last 8 cycles (lock) | at most 15 ps | 12.95 | not run by hand | not run by hand | loop bench, settling run |
 | Cycles to settle within 15 ps from 90 degrees | at most 24 | 56 | not run by hand | not run by hand | loop bench, settling run |
 | Model against transistors on the step | at most 20 % | 163 | not run by hand | not run by hand | loop bench, settling run and model |
-| Ring cycles per fb period, N = 20 | 20 | 20 | not run by hand | not run by hand | loop bench, short run |
-| Power, buffers and lane loads driven | at most 60 mW | 47.6 | | | loop bench, short run |
+| Ring cycles per fb period, N = 20 | 20 | 20 | not run | not run | loop bench, short run |
+| Power, buffers and lane loads driven | at most 60 mW | 47.7 | | | loop bench, short run |
 
-The tt loop figures come from a hand run of benches/run_loop.py at tt (settling run with the fitted
-ring and dividers, schematic otherwise, and the short run with every block on transistors); the
-sign-off run at every corner is the one that counts, and its figures replace these where they differ.
+The tt loop figures come from hand runs of the loop bench's two runs at tt: the settling run, with
+the ring and dividers as the oscillator fitted to the ring bench and every other block on transistors,
+and the short run, with every block on transistors, which sign-off runs at tt only. In the short run
+the lag of fb shrinks in every cycle, from 2.82 ns to 0.39 ns, but the bench's measure of the pump
+charge per comparison disagrees in half the cycles, so that row stands open.
 The relock at tt does not yet behave as a deadbeat: the relock pump's charge is not linear and the
 delay runs past its 4 ns range, so the phase rings for about 20 cycles before lock is detected, and
 the gear opening then leaves a 0.5 ns excursion that the narrow loop removes by cycle 56.
