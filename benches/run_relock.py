@@ -32,10 +32,9 @@ def code_pins(value):
     return " ".join("high" if (value >> bit) & 1 else "low" for bit in range(5, -1, -1))
 
 
-def summer_deck(cases):
-    """One state_feedback and ref_delay pair for each case, with V_R from the vr pin."""
-    lines = [
-        "* state_feedback into ref_delay, delay against summer input",
+def pair_preamble():
+    """Models, cells, supplies and controls shared by the decks of state_feedback into ref_delay."""
+    return [
         spicerun.header_text() + spicerun.cells_text(["state_feedback", "ref_delay"]),
         "* SUPPLIES AND CONTROLS",
         "Vavdd avdd 0 {vdd}",
@@ -45,6 +44,14 @@ def summer_deck(cases):
         "Vdlow dlow 0 0",
         f"Vvr vr 0 {VCENTER}",
         "Vengage engage 0 pwl(0 0 6n 0 6.1n {vdd})",
+    ]
+
+
+def summer_deck(cases):
+    """One state_feedback and ref_delay pair for each case, with V_R from the vr pin."""
+    lines = [
+        "* state_feedback into ref_delay, delay against summer input",
+        *pair_preamble(),
         "* The oscillator starts after the first samples have set the held istarve.",
         "Voscen oscen 0 pwl(0 0 12n 0 12.1n {dvdd})",
         "* 125 MHz CMOS reference through 50 Ohm with 50 ps edges",
@@ -110,15 +117,7 @@ def memory_deck(step=0.3, code=K1_NOMINAL):
     """V_C1 - V_R steps between two samples, up in one pair and down in the other."""
     lines = [
         "* state_feedback hold memory, delay in the cycles after a step of V_C1",
-        spicerun.header_text() + spicerun.cells_text(["state_feedback", "ref_delay"]),
-        "* SUPPLIES AND CONTROLS",
-        "Vavdd avdd 0 {vdd}",
-        "Vdvdd dvdd 0 {dvdd}",
-        "Vlow low 0 0",
-        "Vhigh high 0 {vdd}",
-        "Vdlow dlow 0 0",
-        f"Vvr vr 0 {VCENTER}",
-        "Vengage engage 0 pwl(0 0 6n 0 6.1n {vdd})",
+        *pair_preamble(),
         "* 125 MHz CMOS reference through 50 Ohm with 50 ps edges",
         "Vref ref_src 0 pulse(0 {dvdd} 1n 50p 50p 3.95n 8n)",
         "Rref ref_src ref_in 50", "",
