@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 import spicerun
+from cosim.build import bits
 
 ROOT = spicerun.ROOT
 TOP = ROOT / "spice" / "faiplace_pll.spice"
@@ -18,15 +19,6 @@ SOURCE_OHM = 50        # reference source impedance
 # blocks the fitted oscillator replaces in the fallback run
 RING_AND_DIVIDERS = ("ring_vco", "tap_buffer", "lane_buffer", "cml_div2", "cml_div23", "cml_to_cmos",
                      "cmos_to_cml", "tspc_div23")
-
-
-def bits(value, width, signed=False):
-    """Bits of a code, MSB first, as 0/1; a signed code is two's complement."""
-    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
-    if not low <= value <= high:
-        raise ValueError(f"code {value} does not fit {width} bits")
-    value &= (1 << width) - 1
-    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
 
 
 def top_netlist(behavioural=(), fitted=False):

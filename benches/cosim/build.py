@@ -40,7 +40,8 @@ def build(folder):
     return target
 
 
-def _bits(value, width, signed):
+def bits(value, width, signed=False):
+    """Bits of a code, MSB first; a signed code is two's complement."""
     low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
     if not low <= value <= high:
         raise ValueError(f"code {value} outside {low}..{high}")
@@ -66,10 +67,10 @@ def controller_text(vvp, k1, k2, boost, gear_step, vr_from_dac=1, dvdd=1.2, ref=
         raise ValueError(f"gear_step {gear_step} outside 1..8")
     one, zero = f"{prefix}_one", f"{prefix}_zero"
     tied = {}
-    for name, bits in (("k1_preset", _bits(k1, 6, True)), ("k2_preset", _bits(k2, 6, True)),
-                       ("boost_preset", _bits(boost, 6, False)), ("gear_step", _bits(gear_step - 1, 3, False))):
-        for position, bit in enumerate(bits):
-            tied[f"{name}{len(bits) - 1 - position}"] = one if bit else zero
+    for name, word in (("k1_preset", bits(k1, 6, True)), ("k2_preset", bits(k2, 6, True)),
+                       ("boost_preset", bits(boost, 6, False)), ("gear_step", bits(gear_step - 1, 3, False))):
+        for position, bit in enumerate(word):
+            tied[f"{name}{len(word) - 1 - position}"] = one if bit else zero
 
     lines = [f"* RELOCK CONTROL ({TOP} in Icarus through d_cosim)"]
     analog_inputs = {"ref_clk": ref, "wide": wide}
