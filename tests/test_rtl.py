@@ -98,7 +98,8 @@ def test_snippet_request_after_reset(tmp_path):
     text = build.controller_text(tmp_path / "x.vvp", k1=0, k2=0, boost=0, gear_step=1, relock_req=None,
                                  request_at=48e-9, reset_release=20e-9)
     assert "vrelock_ctl_request relock_ctl_request 0 pwl(0 0 4.8e-08 0" in text
-    assert "vrelock_ctl_reset relock_ctl_reset 0 pwl(0 0 2e-08 0" in text
+    # a falling edge of rst_n just after the start, then low until the release
+    assert "vrelock_ctl_reset relock_ctl_reset 0 pwl(0 0 5e-11 1.2 2.5e-10 1.2 3e-10 0 2e-08 0 2.005e-08 1.2)" in text
 
 
 # D_COSIM

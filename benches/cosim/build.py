@@ -11,6 +11,7 @@ PERIOD = 8e-9             # reference period (s)
 OUTPUT_DELAY = 150e-12    # clock to output of the controller
 INPUT_DELAY = 10e-12      # adc_bridge
 EDGE = 50e-12             # dac_bridge rise and fall
+RESET_PULSE = (50e-12, 250e-12)   # rst_n high between these, then low until the release
 
 # D_COSIM PORT ORDER
 # The ivlng shim maps the module's ports in declaration order, inputs and
@@ -84,9 +85,12 @@ def controller_text(vvp, k1, k2, boost, gear_step, vr_from_dac=1, dvdd=1.2, ref=
         relock_req = f"{prefix}_request"
         lines.append(f"v{prefix}_request {relock_req} 0 pwl(0 0 {request_at:.6g} 0 {request_at + EDGE:.6g} {dvdd})")
     if rst_n is None:
+        # Icarus resets its flip-flops on an edge of rst_n, and a reset that is low from time zero
+        # has none, so the negative-edge pfd_rst stayed unknown (0 V) until the first falling
+        # reference edge. A short high pulse at the start gives the falling edge that resets them all.
         rst_n = f"{prefix}_reset"
-        lines.append(f"v{prefix}_reset {rst_n} 0 pwl(0 0 {reset_release:.6g} 0 "
-                     f"{reset_release + EDGE:.6g} {dvdd})")
+        lines.append(f"v{prefix}_reset {rst_n} 0 pwl(0 0 {RESET_PULSE[0]:.6g} {dvdd} {RESET_PULSE[1]:.6g} {dvdd} "
+                     f"{RESET_PULSE[1] + EDGE:.6g} 0 {reset_release:.6g} 0 {reset_release + EDGE:.6g} {dvdd})")
     analog_inputs["relock_req"] = relock_req
     analog_inputs["rst_n"] = rst_n
     if isinstance(vr_from_dac, str):
