@@ -104,6 +104,7 @@ Xsw_up vctrl g_up sp avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u p
 Xsw_upd dump g_upd sp avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
 Xsw_dn vctrl g_dn sn avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u   ; no wider, to keep the vctrl load under 30 fF
 Xsw_dnd dump g_dnd sn avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u
+
 Xdm_up avss g_up avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u   ; gate load dummies
 Xdm_upd avss g_upd avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=10.8u pd=10.8u
 Xdm_dn avdd g_dn avdd avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
@@ -111,13 +112,15 @@ Xdm_dnd avdd g_dnd avdd avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6
 
 * DUMP BUFFER
 * Complementary input pairs with their outputs tied cover 0.5 to 2.0 V. Whichever pair runs
-* out of headroom only loses its share of the transconductance.
-Xbn_tail tn ib avss avss sg13_hv_nmos w=12u l=2u as=4.8p ad=4.8p ps=24.8u pd=24.8u   ; 24 uA, slews the dump node back within a few ns
+* out of headroom only loses its share of the transconductance. Each tail must outrun the whole
+* sink current, because below about 1 V the pmos dump switch no longer passes the source current
+* and the dump node would stay latched near ground.
+Xbn_tail tn ib avss avss sg13_hv_nmos w=36u l=2u ng=4 as=10.8p ad=7.2p ps=45.6u pd=28.8u   ; 72 uA, more than the whole sink at the loop's codes
 Xbn_in dn1 vctrl tn avss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; small, its gate loads vctrl
 Xbn_fb dump dump tn avss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 Xbn_ld1 dn1 dn1 avdd avdd sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; mirror load
 Xbn_ld2 dump dn1 avdd avdd sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xbp_tail tp pb avdd avdd sg13_hv_pmos w=24u l=2u as=9.6p ad=9.6p ps=48.8u pd=48.8u   ; 24 uA
+Xbp_tail tp pb avdd avdd sg13_hv_pmos w=72u l=2u ng=8 as=19.8p ad=14.4p ps=97.8u pd=57.6u   ; 72 uA
 Xbp_in dp1 vctrl tp avdd sg13_hv_pmos w=4u l=0.5u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; small, its gate loads vctrl
 Xbp_fb dump dump tp avdd sg13_hv_pmos w=4u l=0.5u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 Xbp_ld1 dp1 dp1 avss avss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; mirror load
@@ -253,6 +256,11 @@ Xswr_up vc1 rup_g spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps
 Xswr_upd rdump rupd_g spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u
 Xswr_dn vc1 rdn_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
 Xswr_dnd rdump rdnd_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
+* The pmos dump switch cannot pass the source current into an rdump below about 1 V, while the
+* nmos one still sinks, so rdump latched low at power-up. Each dump switch has a complement that is
+* on whenever its vc1 switch is off, so the two currents meet at rdump at any voltage.
+Xswr_upn rdump rup_g spr avss sg13_hv_nmos w=20u l=0.45u ng=2 as=8p ad=4p ps=21.6u pd=10.8u     ; passes 2 mA with rdump near ground
+Xswr_dnp rdump rdn_g snr avdd sg13_hv_pmos w=40u l=0.45u ng=4 as=12p ad=8p ps=31.6u pd=20u
 
 * RELOCK DUMP BUFFER
 * Between pulses the source and sink currents meet at rdump and cancel, so the buffer only carries
