@@ -86,6 +86,83 @@ def divided_phase(reference, feedback, lag=0.0):
     return DividedPhase(cycle, reference[cycle], feedback - reference[cycle])
 
 
+# RING CYCLES PER FB PERIOD
+
+def cycles_per_period(ring_edges, feedback_edges, start):
+    """Ring rising edges in every fb period that begins after start (s).
+
+    A period runs from one fb edge to the next. A ring edge that falls exactly
+    on an fb edge counts in the period that this edge closes.
+    """
+    ring = _edges(ring_edges, "ring")
+    feedback = _edges(feedback_edges, "fb")
+    feedback = feedback[feedback > start]
+    if len(feedback) < 2:
+        raise PhaseError(f"{len(feedback)} fb edges after {start:.4e} s, at least 2 needed")
+    if len(ring) == 0:
+        raise PhaseError("no ring edge")
+    return np.diff(np.searchsorted(ring, feedback, side="right")).astype(int)
+
+
+# CORRECTION SIGN
+
+@dataclass
+class Corrections:
+    reference: np.ndarray  # reference edge of each judged cycle (s)
+    errors: np.ndarray  # fb edge minus reference edge (s), positive when fb lags
+    charges: np.ndarray  # change of the filter's charge across the pulse (C)
+
+    @property
+    def right(self):
+        return np.sign(self.charges) == np.sign(self.errors)
+
+    @property
+    def right_share(self):
+        return float(np.mean(self.right))
+
+    @property
+    def all_right(self):
+        return bool(np.all(self.right))
+
+
+def correction_signs(reference, error, time, charge, floor, guard, reset):
+    """Change of the filter's charge across the detector pulse of every cycle.
+
+    reference and error are those of a DividedPhase, and charge (C) is
+    C1 V_C1 + C2 V_C2 on time. Use this charge rather than vctrl, because vctrl
+    also moves while C1 and C2 share charge through R1. The window of a cycle
+    opens guard (s) before the earlier of the two edges and closes guard plus
+    reset (s) after the later one. A cycle is judged when its error exceeds
+    floor (s) and its window lies inside the waveform, and it is
+    right when the charge moves with the sign of the error.
+    """
+    time = np.asarray(time, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)):
+        raise WaveError("time must be a finite one-dimensional waveform")
+    if charge.shape != time.shape:
+        raise WaveError(f"charge has {charge.size} points, time has {len(time)}")
+    if not np.all(np.isfinite(charge)):
+        raise WaveError("charge is not finite")
+    if np.any(np.diff(time) < 0):
+        raise WaveError("time goes backwards")
+    reference = _edges(reference, "reference")
+    error = np.asarray(error, dtype=float)
+    if error.shape != reference.shape or not np.all(np.isfinite(error)):
+        raise PhaseError("errors must be finite, one for each reference edge")
+
+    # Pulse windows
+    opens = np.minimum(reference, reference + error) - guard
+    closes = np.maximum(reference, reference + error) + guard + reset
+    judged = (np.abs(error) > floor) & (opens >= time[0]) & (closes < time[-1])
+    if np.count_nonzero(judged) < 3:
+        raise PhaseError(f"{np.count_nonzero(judged)} cycles with an error over "
+                         f"{floor * 1e12:.0f} ps to judge, at least 3 needed")
+
+    charges = np.interp(closes[judged], time, charge) - np.interp(opens[judged], time, charge)
+    return Corrections(reference[judged], error[judged], charges)
+
+
 # SETTLING AND RESIDUAL
 
 def _sequence(phase, final_cycles, least):

@@ -104,6 +104,173 @@ def test_unsorted_or_broken_edges():
         loop.divided_phase(reference, reference + 1e-6)
 
 
+# RING CYCLES PER FB PERIOD
+
+N_DIVIDE = 20
+
+
+def ring_and_feedback(periods=12, first=10e-9):
+    # Ring edges sit 0.4 ring periods away from every fb edge.
+    feedback = first + T * np.arange(periods + 1)
+    ring = first - 3.6 * T / N_DIVIDE + T / N_DIVIDE * np.arange((periods + 1) * N_DIVIDE + 6)
+    return ring, feedback
+
+
+def test_counts_of_a_locked_ring():
+    ring, feedback = ring_and_feedback()
+    counts = loop.cycles_per_period(ring, feedback, 0.0)
+    assert counts.dtype.kind == "i"
+    np.testing.assert_array_equal(counts, np.full(12, 20))
+
+
+@pytest.mark.parametrize("period, change", [(4, 1), (7, -1)])
+def test_counts_show_one_extra_or_missing_edge(period, change):
+    ring, feedback = ring_and_feedback()
+    inside = np.flatnonzero((ring > feedback[period]) & (ring <= feedback[period + 1]))
+    if change > 0:
+        ring = np.sort(np.append(ring, ring[inside[5]] + T / N_DIVIDE / 2))
+    else:
+        ring = np.delete(ring, inside[5])
+    expected = np.full(12, 20)
+    expected[period] += change
+    np.testing.assert_array_equal(loop.cycles_per_period(ring, feedback, 0.0), expected)
+
+
+def test_counts_start_after_start():
+    ring, feedback = ring_and_feedback()
+    ring = np.sort(np.append(ring, feedback[1] + 0.1 * T / N_DIVIDE))
+    counts = loop.cycles_per_period(ring, feedback, feedback[2] - PS)
+    np.testing.assert_array_equal(counts, np.full(10, 20))
+    assert len(loop.cycles_per_period(ring, feedback, feedback[2])) == 9
+    assert loop.cycles_per_period(ring, feedback, feedback[1] - PS)[0] == 21
+
+
+def test_edge_on_fb_edge_counts_in_the_period_it_closes():
+    feedback = np.array([0.0, 10.0, 20.0, 30.0]) * 1e-9
+    ring = np.array([2.0, 4.0, 10.0, 12.0, 20.0, 22.0, 24.0]) * 1e-9
+    np.testing.assert_array_equal(loop.cycles_per_period(ring, feedback, -1e-9), [3, 2, 2])
+
+
+def test_counts_reject_broken_edges():
+    ring, feedback = ring_and_feedback()
+    broken = ring.copy()
+    broken[30] = np.nan
+    with pytest.raises(WaveError, match="finite"):
+        loop.cycles_per_period(broken, feedback, 0.0)
+    with pytest.raises(WaveError, match="increasing"):
+        loop.cycles_per_period(ring, feedback[::-1], 0.0)
+    with pytest.raises(WaveError, match="one-dimensional"):
+        loop.cycles_per_period(ring.reshape(-1, 2), feedback, 0.0)
+    with pytest.raises(PhaseError, match="1 fb edges"):
+        loop.cycles_per_period(ring, feedback, feedback[-2])
+    with pytest.raises(PhaseError, match="0 fb edges"):
+        loop.cycles_per_period(ring, feedback, feedback[-1])
+    with pytest.raises(PhaseError, match="no ring edge"):
+        loop.cycles_per_period([], feedback, 0.0)
+
+
+# CORRECTION SIGN
+
+GUARD = 0.2e-9
+RESET = 1.5e-9
+FLOOR = 20 * PS
+PUMP = 50e-6  # A
+TAIL = 1.4e-9  # charge still arrives this long after the later edge
+ERRORS = np.array([600, -500, 150, -120, 90, -60, 45, -30, 10, -5]) * PS
+
+
+def charge_wave(steps, end=None):
+    """Filter charge that ramps by steps[k] from the earlier edge of cycle k to TAIL after the later one."""
+    reference = reference_edges(len(ERRORS))
+    corners, levels = [0.0], [2e-12]
+    for edge, error, step in zip(reference, ERRORS, steps):
+        corners += [min(edge, edge + error), max(edge, edge + error) + TAIL]
+        levels += [levels[-1], levels[-1] + step]
+    end = reference[-1] + T if end is None else end
+    time = np.linspace(0.0, end, int(round(end / (10 * PS))) + 1)
+    return reference, time, np.interp(time, corners, levels)
+
+
+def pump_steps():
+    # Cycles under the floor move the wrong way, which must not count.
+    steps = PUMP * ERRORS
+    steps[8:] *= -1
+    return steps
+
+
+def test_corrections_all_right():
+    steps = pump_steps()
+    reference, time, charge = charge_wave(steps)
+    corrections = loop.correction_signs(reference, ERRORS, time, charge, FLOOR, GUARD, RESET)
+    np.testing.assert_array_equal(corrections.reference, reference[:8])
+    np.testing.assert_array_equal(corrections.errors, ERRORS[:8])
+    np.testing.assert_allclose(corrections.charges, steps[:8], rtol=1e-9)
+    assert corrections.right.all()
+    assert corrections.all_right and corrections.right_share == 1.0
+
+
+def test_corrections_of_the_wrong_sign():
+    steps = pump_steps()
+    reference, time, charge = charge_wave(steps)
+    corrections = loop.correction_signs(reference, ERRORS, time, -charge, FLOOR, GUARD, RESET)
+    np.testing.assert_allclose(corrections.charges, -steps[:8], rtol=1e-9)
+    assert not corrections.right.any()
+    assert not corrections.all_right and corrections.right_share == 0.0
+
+
+def test_one_correction_of_the_wrong_sign():
+    steps = pump_steps()
+    steps[3] *= -1
+    reference, time, charge = charge_wave(steps)
+    corrections = loop.correction_signs(reference, ERRORS, time, charge, FLOOR, GUARD, RESET)
+    np.testing.assert_allclose(corrections.charges, steps[:8], rtol=1e-9)
+    np.testing.assert_array_equal(corrections.right, np.arange(8) != 3)
+    assert not corrections.all_right
+    assert corrections.right_share == pytest.approx(7 / 8, rel=1e-12)
+
+
+def test_corrections_under_the_floor_are_not_judged():
+    steps = pump_steps()
+    reference, time, charge = charge_wave(steps)
+    corrections = loop.correction_signs(reference, ERRORS, time, charge, 45 * PS, GUARD, RESET)
+    np.testing.assert_array_equal(corrections.errors, ERRORS[:6])
+    np.testing.assert_allclose(corrections.charges, steps[:6], rtol=1e-9)
+    with pytest.raises(PhaseError, match="2 cycles"):
+        loop.correction_signs(reference, ERRORS, time, charge, 200 * PS, GUARD, RESET)
+
+
+def test_correction_window_past_the_end_is_not_judged():
+    # The waveform stops after the charge of cycle 5 has arrived but before its window closes.
+    steps = pump_steps()
+    reference, time, charge = charge_wave(steps, end=reference_edges(10)[5] + 1.6e-9)
+    corrections = loop.correction_signs(reference, ERRORS, time, charge, FLOOR, GUARD, RESET)
+    np.testing.assert_array_equal(corrections.errors, ERRORS[:5])
+    np.testing.assert_allclose(corrections.charges, steps[:5], rtol=1e-9)
+    with pytest.raises(PhaseError, match="1 cycles"):
+        loop.correction_signs(reference, ERRORS, time[time < reference[1]], charge[time < reference[1]],
+                              FLOOR, GUARD, RESET)
+
+
+def test_corrections_reject_broken_waveforms():
+    reference, time, charge = charge_wave(pump_steps())
+    with pytest.raises(WaveError, match="points"):
+        loop.correction_signs(reference, ERRORS, time, charge[:-1], FLOOR, GUARD, RESET)
+    broken = charge.copy()
+    broken[100] = np.inf
+    with pytest.raises(WaveError, match="charge is not finite"):
+        loop.correction_signs(reference, ERRORS, time, broken, FLOOR, GUARD, RESET)
+    broken = time.copy()
+    broken[100] = np.nan
+    with pytest.raises(WaveError, match="finite"):
+        loop.correction_signs(reference, ERRORS, broken, charge, FLOOR, GUARD, RESET)
+    with pytest.raises(WaveError, match="backwards"):
+        loop.correction_signs(reference, ERRORS, time[::-1], charge, FLOOR, GUARD, RESET)
+    with pytest.raises(PhaseError, match="one for each"):
+        loop.correction_signs(reference, ERRORS[:-1], time, charge, FLOOR, GUARD, RESET)
+    with pytest.raises(WaveError, match="reference"):
+        loop.correction_signs(reference[::-1], ERRORS, time, charge, FLOOR, GUARD, RESET)
+
+
 # SETTLING
 
 def decaying(count=40, start=2e-9, ratio=0.5, final=3 * PS):
