@@ -1,6 +1,7 @@
 """What the loop bench takes from the block benches, the model and the relock control."""
 
 import json
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -50,16 +51,25 @@ def ring_parameters(target_hz):
 
 
 def measure(n):
-    """Block parameters at the corner, each from its own bench run here."""
+    """Block parameters at the corner, each from its own bench run here, four ngspice runs at a time."""
     import run_pump
     import run_relock
 
     folder = spicerun.run_folder("loop_blocks")
+    with ThreadPoolExecutor(4) as pool:
+        ring = pool.submit(ring_parameters, n * 125e6)
+        pump = pool.submit(run_pump.loop_parameters, folder / "pump")
+        parts = [pool.submit(run_relock.measure, (part,)) for part in ("filter", "ref_delay", "summer")]
     results = {"n": n}
-    results.update(ring_parameters(n * 125e6))
-    results.update(run_pump.loop_parameters(folder / "pump"))
-    relock = run_relock.loop_parameters()
+    results.update(ring.result())
+    results.update(pump.result())
+
+    # merged in the order that run_relock.measure takes its parts
+    relock = {}
+    for part in parts:
+        relock.update(part.result()[1])
     results.update(relock)
+
     # The model takes the summer's k1 gain from the delay curve, as a share of the nominal k1 LSB.
     # k2's LSB is given in those same commanded units, so that its own measured gain holds.
     results["k2_lsb_s_per_v"] = relock["k2_s_per_v_per_lsb"] * K1_LSB_NOMINAL / relock["k1_s_per_v_per_lsb"]
@@ -84,9 +94,8 @@ def codes(blocks, n):
     }
 
 
-def controller(codes, dvdd, release):
+def controller(codes, dvdd, release, vvp):
     """The relock control in d_cosim, clocked by ref_out, requested at the release time."""
-    vvp = cosim.build(spicerun.run_folder("rtl"))
     return cosim.controller_text(vvp, k1=codes["k1"], k2=codes["k2"], boost=codes["boost"],
                                  gear_step=codes["gear_step"], vr_from_dac=1, dvdd=dvdd, ref="xpll.ref_out",
                                  wide="wide", relock_req=None, request_at=release)

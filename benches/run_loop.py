@@ -9,8 +9,9 @@ transistors, starts in lock, and runs ten reference cycles.
 
 import argparse
 import json
-import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,13 +22,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loopblocks  # noqa: E402
 import loopdeck  # noqa: E402
 import spicerun  # noqa: E402
+from cosim import build as cosim  # noqa: E402
 from measure import edges, loop as phase, wave  # noqa: E402
 
 N = 20
-PRESET_CYCLES = 6           # reference cycles of preset from power-up, bias and DAC settled
+PRESET_CYCLES = 24          # power-up to release: the pump's pmos mirrors and C1 settle last
 RUN_CYCLES = 64             # reference cycles from the step to the end of the settling run
 SHORT_CYCLES = 10           # reference cycles of the short run after its release
-SHORT_PRESET_CYCLES = 12    # the controller's preset starts with the bias, then the DAC charges C1
+SHORT_PRESET_CYCLES = 20    # sign-off makes the short run at tt alone, where the pumps settle sooner
 SIGN_FLOOR = 20e-12         # errors smaller than this are not judged for the sign of the correction
 PULSE_GUARD = 0.2e-9        # before and after a detector pulse
 PULSE_RESET = 1.5e-9        # the detector's reset width at the slowest corner, with margin
@@ -48,16 +50,15 @@ class LoopError(RuntimeError):
 
 
 def transient(deck_body, stop, max_step, name, saved):
-    deck = (deck_body + ".options method=trap klu rshunt=1e12\n"
+    # reltol goes back to ngspice's default after the corner header's 1e-4. At 1e-4 the loop bench
+    # at tt did not finish within its limit in sign-off, and the hand runs were made at 1e-3.
+    deck = (deck_body + ".options method=trap klu rshunt=1e12 reltol=1e-3\n"
             f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e} uic\n"
             ".control\nrun\n"
             f"write {name}.raw {' '.join(saved)}\n"
             ".endc\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder = spicerun.run_folder(name)
-    spicerun.run(deck, folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    _, cpu = spicerun.run_timed(deck, folder)
     return wave.read(folder / f"{name}.raw"), cpu
 
 
@@ -108,11 +109,11 @@ def place_reference(codes, fitted, supplies, controller, release, lead, max_step
     return (first_ref_in - 1e-9) % loopdeck.PERIOD + 1e-9, delay, fb_period, cpu
 
 
-def settling_run(codes, supplies, cycles):
+def settling_run(codes, supplies, cycles, vvp):
     """90 degree relock through the handover, ring and dividers fitted."""
     vdd, dvdd = supplies
     release = PRESET_CYCLES * loopdeck.PERIOD
-    controller = loopblocks.controller(codes, dvdd, release)
+    controller = loopblocks.controller(codes, dvdd, release, vvp)
     max_step = FITTED_STEP
     reference_delay, delay, _, cpu_probe = place_reference(
         codes, True, supplies, controller, release, STEP_CYCLES * loopdeck.PERIOD, max_step, "settling_probe")
@@ -129,7 +130,7 @@ def settling_run(codes, supplies, cycles):
     return errors, cpu + cpu_probe
 
 
-def short_run(codes, supplies, cycles):
+def short_run(codes, supplies, cycles, vvp):
     """Every block on transistors, the narrow loop released after the preset, for ten cycles.
 
     The reference keeps its own phase, so the first error is whatever the dividers leave at the
@@ -138,7 +139,7 @@ def short_run(codes, supplies, cycles):
     vdd, dvdd = supplies
     release = SHORT_PRESET_CYCLES * loopdeck.PERIOD
     quiet = dict(codes, k1=0, k2=0, boost=0)
-    controller = loopblocks.controller(quiet, dvdd, release)
+    controller = loopblocks.controller(quiet, dvdd, release, vvp)
     max_step = 1 / (N * loopdeck.FREF) / STEPS_PER_RING_CYCLE
     stop = (SHORT_PRESET_CYCLES + cycles + 2) * loopdeck.PERIOD
     waves, cpu = transient(deck_body(quiet, 1e-9, False, supplies, controller), stop, max_step, "short",
@@ -148,31 +149,24 @@ def short_run(codes, supplies, cycles):
     ring = edges.differential_crossings(waves.time, waves["v(xpll.ph0)"], waves["v(xpll.ph4)"], "rising")
     feedback = edges.crossings(waves.time, waves["v(fb)"], dvdd / 2)
     feedback = feedback[feedback > release]
-    counts = [int(np.sum((ring > start) & (ring <= end))) for start, end in zip(feedback[:-1], feedback[1:])]
+    counts = list(phase.cycles_per_period(ring, feedback, release))
     if len(counts) < cycles:
         raise LoopError(f"short run: {len(counts)} fb periods after the release, {cycles} expected")
 
     # correction: the pump's net charge in each comparison, the change of the filter's charge
     # C1 V_C1 + C2 V_C2 across the UP or DN pulse, must have the sign of the lag of fb behind ref_out.
-    # vctrl alone is no guide, because it also moves as C1 and C2 share charge through R1.
     ref_out = edges.crossings(waves.time, waves["v(xpll.ref_out)"], dvdd / 2)
     divided = phase.divided_phase(ref_out[ref_out > release - loopdeck.PERIOD / 2], feedback)
     params = codes["params"]
     charge = params.c1_f * waves["v(xpll.vc1)"] + params.c2_f * waves["v(xpll.vctrl)"]
-    judged = []
-    for reference, error in zip(divided.reference, divided.error):
-        start = min(reference, reference + error) - PULSE_GUARD
-        end = max(reference, reference + error) + PULSE_GUARD + PULSE_RESET
-        if abs(error) > SIGN_FLOOR and end < waves.time[-1]:
-            judged.append((error, float(np.interp(end, waves.time, charge) - np.interp(start, waves.time, charge))))
+    corrections = phase.correction_signs(divided.reference, divided.error, waves.time, charge,
+                                         SIGN_FLOOR, PULSE_GUARD, PULSE_RESET)
     lag = divided.error
-    if len(judged) < 3:
-        raise LoopError(f"short run: {len(judged)} cycles with an error over {SIGN_FLOOR * 1e12:.0f} ps to judge")
-    right = sum(1 for error, step in judged if np.sign(step) == np.sign(error))
     power = phase.average_power(waves.time, {"avdd": (vdd, waves["i(vavdd)"]), "dvdd": (dvdd, waves["i(vdvdd)"])},
                                 loopdeck.PERIOD, cycles=2)
-    return {"counts": counts, "lag_s": list(map(float, lag)), "right_share": right / len(judged),
-            "right_sign": right == len(judged), "power_w": power}, cpu
+    return {"counts": [int(count) for count in counts], "lag_s": list(map(float, lag)),
+            "right_share": corrections.right_share, "right_sign": corrections.all_right,
+            "judged_charge_c": list(map(float, corrections.charges)), "power_w": power}, cpu
 
 
 def main(argv=None):
@@ -190,23 +184,28 @@ def main(argv=None):
     blocks = loopblocks.measure(N)
     codes = loopblocks.codes(blocks, N)
 
-    # SETTLING RUN
-    errors, cpu_settling = settling_run(codes, supplies, arguments.cycles)
+    # SETTLING AND SHORT RUNS, SIDE BY SIDE
+    # The short run takes about 40 minutes a corner, so sign-off runs it at tt, where the power row is.
+    wanted = not arguments.skip_short and (arguments.short or spicerun.corner_name() == "tt")
+    vvp = cosim.build(spicerun.run_folder("rtl"))
+    started = time.monotonic()
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settling_run, codes, supplies, arguments.cycles, vvp)
+        shorter = pool.submit(short_run, codes, supplies, SHORT_CYCLES, vvp) if wanted else None
+    errors, cpu_settling = settling.result()
+    short, cpu_short = shorter.result() if shorter else (None, 0.0)
+    wall = time.monotonic() - started
+
     settle = phase.settle_cycles(errors)
     residual = phase.residual(errors)
     initial = float(errors[0] - np.mean(errors[-8:]))
     model_errors = loopblocks.model_response(codes, -initial, len(errors))
     agreement = phase.agreement(model_errors, errors, abs(initial))
 
-    # SHORT RUN
-    # The short run takes about 40 minutes a corner, so sign-off runs it at tt, where the power row is.
-    wanted = arguments.short or spicerun.corner_name() == "tt"
-    short, cpu_short = (None, 0.0) if arguments.skip_short or not wanted else short_run(codes, supplies, SHORT_CYCLES)
-
     folder = spicerun.run_folder("loop")
     record = {"codes": {key: value for key, value in codes.items() if isinstance(value, (int, float))},
               "settling_phase_s": list(map(float, errors)), "model_phase_s": list(map(float, model_errors)),
-              "short": short, "cpu_s": {"settling": cpu_settling, "short": cpu_short}}
+              "short": short, "cpu_s": {"settling": cpu_settling, "short": cpu_short}, "wall_s": wall}
     (folder / "loop.json").write_text(json.dumps(record, indent=1, default=str))
 
     print(f"residual_ps = {residual * 1e12:.3f}")

@@ -53,6 +53,7 @@ def header_text(corner=None):
         f".lib {MODELS}/cornerCAP.lib cap_{corner['cap']}",
         f".lib {MODELS}/cornerHBT.lib hbt_{corner['hbt']}",
         f".lib {MODELS}/cornerDIO.lib dio_{corner['dio']}",
+        ".option seed=1 reltol=1e-4",    # as signoff's header, from the [spice] options
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
         f".param dvdd={corner['dvdd']}",
@@ -88,15 +89,29 @@ def run(deck, folder):
     Raises SpiceError on a non-zero exit, an ngspice error line or a failed measure. The run's
     length is bounded by the deck's own stop time, and signoff bounds the bench.
     """
+    return run_timed(deck, folder)[0]
+
+
+def run_timed(deck, folder):
+    """run(), and the CPU seconds of this ngspice process alone, so that runs side by side stay apart."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / "deck.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    # The two streams go to separate files, because ngspice's notes on stderr would otherwise split
+    # a printed figure in the middle of its line.
+    output, errors = folder / "ngspice.out", folder / "ngspice.err"
+    with open(output, "w") as stdout, open(errors, "w") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=stdout, stderr=stderr,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    log = output.read_text(errors="replace") + errors.read_text(errors="replace")
+    output.unlink()
+    errors.unlink()
     (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited {result.returncode} in {folder}")
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise SpiceError(f"ngspice exited {code} in {folder}")
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|failed|timestep too small|singular matrix", line, re.I)
            and "warning" not in line.lower()]
@@ -107,4 +122,4 @@ def run(deck, folder):
         match = FIGURE.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
-    return values
+    return values, usage.ru_utime + usage.ru_stime
