@@ -176,6 +176,12 @@ module faiplace_relock #(
       k1         <= k1_preset;
       k2         <= k2_preset;
       boost      <= boost_preset;
+    end else if (state_next == PRESET) begin
+      // The relock pump's mirror gates take tens of nanoseconds to charge once their code is
+      // applied, so the boost code is applied through the preset, while the detector is held reset.
+      k1         <= 6'd0;
+      k2         <= 6'd0;
+      boost      <= boost_preset;
     end else if (state_next == RAMP) begin
       k1         <= scale_signed(k1_base, count_next);
       k2         <= scale_signed(k2_base, count_next);

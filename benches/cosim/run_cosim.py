@@ -124,6 +124,8 @@ def main():
             codes = (ramp(K1, step), ramp(K2, step), ramp(BOOST, step))
         elif active:
             codes = (K1, K2, BOOST)
+        elif state == "preset":
+            codes = (0, 0, BOOST)
         else:
             codes = (0, 0, 0)
         want = {

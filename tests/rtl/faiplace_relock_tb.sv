@@ -221,9 +221,10 @@ module faiplace_relock_tb #(
     tick(1'b0);
     tick(1'b0);
     rst_n = 1'b1;
+    boost_preset = 6'd37;
     for (int i = 0; i < 3; i++) begin
       tick(1'b1);
-      expect_outputs("preset", PRESET, 1'b1, 1'b0, 1'b1, 6'd0, 6'd0, 6'd0);
+      expect_outputs("preset", PRESET, 1'b1, 1'b0, 1'b1, 6'd0, 6'd0, 6'd37);
     end
 
     // new N from preset, a run of three lows must not count
@@ -272,7 +273,7 @@ module faiplace_relock_tb #(
     tick(1'b0);
     rst_n = 1'b1;
     tick(1'b0);
-    expect_outputs("after reset", PRESET, 1'b1, 1'b0, 1'b1, 6'd0, 6'd0, 6'd0);
+    expect_outputs("after reset", PRESET, 1'b1, 1'b0, 1'b1, 6'd0, 6'd0, 6'd31);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -31,7 +31,7 @@ The codes are latched from the presets at the start of each relock, so the input
 
 | state | code | preset, pfd_rst | engage, relock | gear | vr_sel | codes | locked |
 |---|---|---|---|---|---|---|---|
-| PRESET | 0 | 1 | 0, 1 | 1 | 1 | 0 | 0 |
+| PRESET | 0 | 1 | 0, 1 | 1 | 1 | boost preset, k1 and k2 zero | 0 |
 | RELOCK | 1 | 0 | 1 | 1 | vr_from_dac | presets | 0 |
 | RETAKE | 2 | 0 | 1 | 1 | 0 | presets | 0 |
 | SETTLE | 3 | 0 | 1 | 1 | 0 | presets | 0 |
@@ -41,7 +41,7 @@ The codes are latched from the presets at the start of each relock, so the input
 
 Reset puts the controller in PRESET. pfd_rst follows preset half a cycle later, on the falling edge of the reference. Released on the rising edge, a reference that leads fb would let the next fb edge reach the detector alone, and the pumps would run the wrong way for most of a cycle.
 
-relock is also held high through the preset. The relock pump needs tens of nanoseconds after relock rises before it delivers its current, and the detector is held reset during the preset, so the pump is warm at the first relock cycle without pumping anything.
+relock is also held high through the preset, and boost follows boost_preset there. The relock pump's mirror gates take tens of nanoseconds to charge once relock and a boost code are applied, and the detector is held reset during the preset, so the pump is warm at the first relock cycle without pumping anything. The codes are still latched at the start of the relock.
 
 The gear is closed during the preset, so its switching charge is taken by the preset rather than by the filter at the start of the relock.
 
@@ -96,7 +96,7 @@ The inputs ref, wide and relock_req are analog nodes at dvdd levels, bridged at 
 - An X in Icarus does not reach the bridges as out_undef. With the reset released before the first edge, vr_sel stayed X in Icarus and showed 0 V in ngspice. Unknown outputs are therefore caught in the Icarus testbench, not in ngspice.
 - The controller output delay is 150 ps, the input bridges add 10 ps, and the outputs switch in 50 ps. All outputs switch at the same instant, so they share their breakpoints.
 
-The controller adds about 1.4 analog time points per reference cycle. The 41-cycle run below, with a 100 ps print step, has 4128 time points, and the same sources without the controller have 59 fewer. run_cosim.py prints this as cosim_added_points_per_cycle and fails above 4. Two hand runs of the same deck, which run_cosim.py does not repeat, checked the delay and step rejection. With a 1 ns maximum step, a 1 ps d_cosim delay gave the same sequence with 5% more time points than the 150 ps delay, and no warning, so the delay is chosen as a clock-to-output time and not for the solver. With a stiff diode load that rejected 10759 of 42541 time points, the sequence was unchanged and no warning was printed.
+The controller adds about 2 analog time points per reference cycle. The 41-cycle run below, with a 100 ps print step, has 4151 time points, and the same sources without the controller have 82 fewer. run_cosim.py prints this as cosim_added_points_per_cycle and fails above 4. Two hand runs of the same deck, which run_cosim.py does not repeat, checked the delay and step rejection. With a 1 ns maximum step, a 1 ps d_cosim delay gave the same sequence with 5% more time points than the 150 ps delay, and no warning, so the delay is chosen as a clock-to-output time and not for the solver. With a stiff diode load that rejected 10759 of 42541 time points, the sequence was unchanged and no warning was printed.
 
 run_cosim.py runs 41 reference cycles with two relocks and a loss of lock between them, decodes every output at the middle of each cycle and compares it with the state table above.
 
@@ -110,4 +110,4 @@ run_cosim.py runs 41 reference cycles with two relocks and a loss of lock betwee
 | cosim_lost_cycle | 31 |
 | cosim_relock_after_loss_vr_sel | 1 |
 | cosim_output_mismatches | 0 |
-| cosim_added_points_per_cycle | 1.44 |
+| cosim_added_points_per_cycle | 2 |
