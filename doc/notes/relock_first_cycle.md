@@ -10,4 +10,12 @@ The boost decode turns each relock source and sink off by switching its gate to 
 
 ## Status
 
-Open. Unless relock rises well before the first relock cycle, the deadbeat loses its first cycles. Keeping the sources on at all times would cost 5 mW in lock. A fast gate driver for the source and sink gates, or raising relock some cycles before the first relock cycle, would fix it.
+Partly mended. The relock control held relock high through the preset, but the boost code was zero
+there, so every source and sink gate still sat at its rail until the relock began. The control now
+applies boost_preset through the preset, and in the loop bench the pump is warm at the first relock
+cycle.
+
+A relock requested from MONITOR or LOST, a phase step while locked, still starts with a cold pump,
+because boost is zero in lock. Keeping the sources on at all times would cost about 8 mW in lock
+(pump_relock_avdd_w at tt). A fast gate driver for the source and sink gates would fix it without
+that cost. The same slow gates make each step of the code ramp late where a bit turns on.
