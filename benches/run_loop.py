@@ -27,7 +27,7 @@ from measure import edges, loop as phase, wave  # noqa: E402
 
 N = 20
 PRESET_CYCLES = 24          # power-up to release: the pump's pmos mirrors and C1 settle last
-RUN_CYCLES = 64             # reference cycles from the step to the end of the settling run
+RUN_CYCLES = 80             # from the step: relock, handover and the narrow loop's slow tail
 SHORT_CYCLES = 10           # reference cycles of the short run after its release
 SHORT_PRESET_CYCLES = 20    # sign-off makes the short run at tt alone, where the pumps settle sooner
 SIGN_FLOOR = 20e-12         # errors smaller than this are not judged for the sign of the correction

@@ -85,9 +85,9 @@ not built yet, the row says so and the item stands in signoff/pending.
      - The CI plan added up to 49 minutes, and the transistor loop had no margin at 25 minutes a
        corner.
      - medium
-     - Benches run side by side, the loop runs 64 reference cycles, and a corner over 20 minutes
-       switches to the two-run fallback.
-     - The loop bench prints the CPU time of its transistor run at each corner.
+     - Benches run side by side, and a corner over 20 minutes switches to the two-run fallback.
+       The loop bench runs its block benches four at a time and its two runs side by side.
+     - The loop bench prints the CPU time of each run at each corner.
    * - DR10
      - After a loss of lock the filter has drifted (the reference paused for 100 cycles and V_C1
        fell near 0 V). Taking V_R from the held V_C1 then asks for 1.6 ns of extra delay, beyond
