@@ -62,7 +62,7 @@ def transient(deck_body, stop, max_step, name, saved):
     return wave.read(folder / f"{name}.raw"), cpu
 
 
-def deck_body(codes, reference_delay, fitted, supplies, controller):
+def deck_body(codes, reference_delay, fitted, supplies, controller, control=None):
     vdd, dvdd = supplies
     deck = "* Faiplace closed loop\n" + spicerun.header_text() + spicerun.cells_text(loopblocks.CELLS)
     if BEHAVIOURAL:
@@ -83,7 +83,7 @@ def deck_body(codes, reference_delay, fitted, supplies, controller):
              f"vlane vlane 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})\n")
     deck += loopdeck.reference_source(reference_delay, dvdd)
     deck += controller
-    deck += loopdeck.top_instance(codes, loopblocks.CONTROL_NETS)
+    deck += loopdeck.top_instance(codes, control or loopblocks.CONTROL_NETS)
     return deck
 
 
@@ -121,7 +121,10 @@ def settling_run(codes, supplies, cycles, vvp):
     waves, cpu = transient(deck_body(codes, reference_delay, True, supplies, controller), stop, max_step,
                            "settling", SAVED)
 
+    # Under the preset fb runs free of the reference and may slip against it, so the pairing starts
+    # one cycle before the release.
     reference = edges.crossings(waves.time, waves["v(ref_in)"], dvdd / 2)
+    reference = reference[reference >= release - loopdeck.PERIOD]
     feedback = edges.crossings(waves.time, waves["v(fb)"], dvdd / 2)
     divided = phase.divided_phase(reference, feedback, lag=delay)
     errors = divided.after(release)[:cycles]
@@ -140,9 +143,17 @@ def short_run(codes, supplies, cycles, vvp):
     release = SHORT_PRESET_CYCLES * loopdeck.PERIOD
     quiet = dict(codes, k1=0, k2=0, boost=0)
     controller = loopblocks.controller(quiet, dvdd, release, vvp)
+
+    # The relock control leaves the preset at the release, and the loop then runs as it does in
+    # MONITOR: state feedback and relock pump off, gear open (it follows preset), codes zero.
+    # Left to the control, a relock with zero codes would keep the gear closed and the state
+    # feedback sampling for the whole run.
+    control = dict(loopblocks.CONTROL_NETS, engage="0", relock="0", retake="0", gear="preset")
+    control.update({name: "0" for name in loopblocks.CONTROL if name[:2] in ("k1", "k2", "bo")})
+
     max_step = 1 / (N * loopdeck.FREF) / STEPS_PER_RING_CYCLE
     stop = (SHORT_PRESET_CYCLES + cycles + 2) * loopdeck.PERIOD
-    waves, cpu = transient(deck_body(quiet, 1e-9, False, supplies, controller), stop, max_step, "short",
+    waves, cpu = transient(deck_body(quiet, 1e-9, False, supplies, controller, control), stop, max_step, "short",
                            SAVED + ["v(xpll.ph0)", "v(xpll.ph4)"])
 
     # count of ring cycles in each fb period after the release
@@ -185,7 +196,7 @@ def main(argv=None):
     codes = loopblocks.codes(blocks, N)
 
     # SETTLING AND SHORT RUNS, SIDE BY SIDE
-    # The short run takes about 40 minutes a corner, so sign-off runs it at tt, where the power row is.
+    # The short run takes about 45 CPU minutes a corner, so sign-off runs it at tt, where the power row is.
     wanted = not arguments.skip_short and (arguments.short or spicerun.corner_name() == "tt")
     vvp = cosim.build(spicerun.run_folder("rtl"))
     started = time.monotonic()

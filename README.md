@@ -37,20 +37,27 @@ doc/notes/loop_run_time.md). signoff/pending lists every row that is not met or 
 | Divider chain miscounts, M = 8 to 12 up to the top band | 0 | 0 | 0 | 0 | divider bench |
 | Gear charge into vctrl | under 1 fC | 0.49 | 0.65 | 0.62 | relock bench |
 | Gear charge into vc1 | under 10 fC | 1.82 | 1.68 | 2.47 | relock bench |
-| Divided phase residual, last 8 cycles (lock) | at most 15 ps | 12.95 | not run by hand | not run by hand | loop bench, settling run |
-| Cycles to settle within 15 ps from 90 degrees | at most 24 | 56 | not run by hand | not run by hand | loop bench, settling run |
-| Model against transistors on the step | at most 20 % | 163 | not run by hand | not run by hand | loop bench, settling run and model |
-| Ring cycles per fb period, N = 20 | 20 | 20 | not run | not run | loop bench, short run |
-| Power, buffers and lane loads driven | at most 60 mW | 47.7 | | | loop bench, short run |
+| Divided phase residual, last 8 of 80 cycles (lock) | at most 15 ps | 1.56 | 208 | 7.49 | loop bench, settling run |
+| Cycles to settle within 15 ps from 90 degrees | at most 24 | 61 | not settled | 70 | loop bench, settling run |
+| Model against transistors on the step | at most 20 % | 59.8 | 87.2 | 106 | loop bench, settling run and model |
+| Ring cycles per fb period, N = 20 | 20 | 20 | 20 (earlier short run) | not run | loop bench, short run |
+| Filter charge with the sign of the error | every cycle over 20 ps | 11 of 11 | not run | not run | loop bench, short run |
+| Power, buffers and lane loads driven | at most 60 mW | 47.0 | | | loop bench, short run |
 
-The tt loop figures come from hand runs of the loop bench's two runs at tt: the settling run, with
-the ring and dividers as the oscillator fitted to the ring bench and every other block on transistors,
-and the short run, with every block on transistors, which sign-off runs at tt only. In the short run
-the lag of fb shrinks in every cycle, from 2.82 ns to 0.39 ns, but the bench's measure of the pump
-charge per comparison disagrees in half the cycles, so that row stands open.
-The relock at tt does not yet behave as a deadbeat: the relock pump's charge is not linear and the
-delay runs past its 4 ns range, so the phase rings for about 20 cycles before lock is detected, and
-the gear opening then leaves a 0.5 ns excursion that the narrow loop removes by cycle 56.
+The loop figures come from hand runs of the loop bench's runs (benches/run_loop.py) with the block
+figures of a whole hand run of the bench at each corner. The settling run has the ring and dividers as
+the oscillator fitted to the ring bench and every other block on transistors, and runs 80 reference
+cycles after a 24-cycle preset. The short run has every block on transistors and is released after a
+20-cycle preset into the state the relock control holds in lock. Sign-off runs the short run at tt
+only. The ss_hot count comes from an earlier version of the short run, which released the loop into
+a relock with zero codes. The two runs take about 40 and 45 minutes of CPU at tt.
+
+The relock does not yet behave as a deadbeat. At tt it rings with a period of about five cycles,
+because the state feedback drives the delay to the top of its 4 ns range in the third cycle, and the
+code ramp then puts charge of the wrong sign into vc1, so the handover leaves a 0.5 ns excursion that
+the narrow loop removes by cycle 61. At ff_cold the same excursion is 2 ns. At ss_hot the relock pump's
+charge drains from vc1 within each cycle and the loop pulls in only at the narrow loop's rate (see the
+notes in doc/notes/).
 
 Rows that have no bench yet (phase spacing, jitter, reference spur, N step, firmware, logic bench and
 flow) stand in signoff/pending with their reasons.

@@ -64,7 +64,7 @@ row that is not met or not built is in signoff/pending.
 
 | Step | Reference cycles | What happens |
 |---|---|---|
-| Preset | from reset | filter held at the DAC's V_R, detector held reset, relock pump enabled but idle |
+| Preset | from reset, at least 24 after power-up | filter held at the DAC's V_R, detector held reset, relock pump at its boost code but idle |
 | Relock | until lock | relock pump into vc1, gear closed, state feedback on with the preset codes |
 | Lock detect | 4 | four cycles in a row with wide low |
 | Retake | 1 | V_R retaken from the held V_C1 |
@@ -73,3 +73,6 @@ row that is not met or not built is in signoff/pending.
 | Monitor | | narrow loop, loss of lock after three wide cycles in any eight |
 
 After a loss of lock the next relock takes V_R from the DAC, never from the held V_C1.
+
+After power-up the preset must last at least 24 reference cycles, because the pumps' pmos mirrors
+and C1 settle about 190 ns after the supplies at ss_hot.

@@ -11,7 +11,8 @@ The loop bench therefore uses the two runs that the specification allows in its 
 - the settling run, with every block on transistors except the ring and the dividers, which are one
   oscillator fitted to the ring bench at the corner (band in use, five control voltages), running the
   90 degree relock and the handover for 80 reference cycles after a 24-cycle preset;
-- the short run, with every block on transistors, released after a 20-cycle preset for ten
+- the short run, with every block on transistors, released after a 20-cycle preset into the state
+  that the relock control holds in lock (gear open, state feedback and relock pump off) for ten
   reference cycles, which must show 20 ring cycles in every fb period and, in every cycle with more
   than 20 ps of error, the filter charge C1 V_C1 + C2 V_C2 moving the way that shrinks it.
 
