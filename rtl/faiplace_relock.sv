@@ -23,6 +23,7 @@ module faiplace_relock #(
     output logic [5:0] k1,
     output logic [5:0] k2,
     output logic [5:0] boost,
+    output logic [2:0] ramp,          // relock pump at (8 - ramp)/8 of its reference
     output logic       locked,
     output logic [2:0] state
 );
@@ -43,23 +44,19 @@ module faiplace_relock #(
   logic       lost;
   logic       from_dac;
   logic       active_next;
-  logic [5:0] k1_base, k2_base, boost_base;
+  logic [5:0] k1_base, k2_base;
   logic [2:0] gear_base;
 
   // RAMP SCALING
-  // Step i of the ramp holds (7 - i)/8 of the preset, truncated toward zero,
-  // so the last step is exactly zero for every code.
+  // Step i of the ramp holds (7 - i)/8 of the feedback codes, truncated toward
+  // zero, so the last step is exactly zero for every code. The relock pump keeps
+  // its code and steps its reference current instead, because a bit switched on
+  // in mid-ramp starts cold and puts its mirror's mismatch into vc1.
   function automatic logic [5:0] scale_signed(input logic [5:0] code, input logic [2:0] step);
     logic signed [9:0] product;
     product = $signed(code) * $signed({1'b0, 3'd7 - step});
     if (product < 0) product = product + 10'sd7;
     return 6'(product >>> 3);
-  endfunction
-
-  function automatic logic [5:0] scale_unsigned(input logic [5:0] code, input logic [2:0] step);
-    logic [8:0] product;
-    product = {3'b0, code} * {6'b0, 3'd7 - step};
-    return 6'(product >> 3);
   endfunction
 
   // LOCK DETECT
@@ -140,7 +137,8 @@ module faiplace_relock #(
       count   <= count_next;
       preset  <= state_next == PRESET;
       engage  <= active_next;
-      relock  <= state_next == PRESET || active_next;  // warm through the preset
+      // warm through the preset, off at the last ramp step
+      relock  <= state_next == PRESET || (active_next && !(state_next == RAMP && count_next == 3'd7));
       gear    <= state_next == PRESET || (active_next && !(state_next == RAMP && count_next >= gear_base));
       retake  <= state_next == RETAKE;
       locked  <= state_next == MONITOR;
@@ -163,33 +161,35 @@ module faiplace_relock #(
     if (!rst_n) begin
       k1_base    <= 6'd0;
       k2_base    <= 6'd0;
-      boost_base <= 6'd0;
       gear_base  <= 3'd0;
       k1         <= 6'd0;
       k2         <= 6'd0;
       boost      <= 6'd0;
+      ramp       <= 3'd0;
     end else if (state_next == RELOCK && state != RELOCK) begin
       k1_base    <= k1_preset;
       k2_base    <= k2_preset;
-      boost_base <= boost_preset;
       gear_base  <= gear_step;
       k1         <= k1_preset;
       k2         <= k2_preset;
       boost      <= boost_preset;
+      ramp       <= 3'd0;
     end else if (state_next == PRESET) begin
       // The relock pump's mirror gates take tens of nanoseconds to charge once their code is
       // applied, so the boost code is applied through the preset, while the detector is held reset.
       k1         <= 6'd0;
       k2         <= 6'd0;
       boost      <= boost_preset;
+      ramp       <= 3'd0;
     end else if (state_next == RAMP) begin
       k1         <= scale_signed(k1_base, count_next);
       k2         <= scale_signed(k2_base, count_next);
-      boost      <= scale_unsigned(boost_base, count_next);
+      ramp       <= count_next == 3'd7 ? 3'd7 : count_next + 3'd1;
     end else if (!active_next) begin
       k1         <= 6'd0;
       k2         <= 6'd0;
       boost      <= 6'd0;
+      ramp       <= 3'd0;
     end
   end
 

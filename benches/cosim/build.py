@@ -25,6 +25,7 @@ OUTPUTS = (["preset", "pfd_rst", "engage", "relock", "gear", "retake", "vr_sel"]
            + [f"k1_{bit}" for bit in range(5, -1, -1)]
            + [f"k2_{bit}" for bit in range(5, -1, -1)]
            + [f"boost{bit}" for bit in range(5, -1, -1)]
+           + [f"ramp{bit}" for bit in range(2, -1, -1)]
            + ["locked"]
            + [f"state{bit}" for bit in range(2, -1, -1)])
 

@@ -120,25 +120,27 @@ def main():
         state, sample = states[cycle], samples[cycle]
         active = state in ("relock", "retake", "settle", "ramp")
         step = step + 1 if state == "ramp" and states[cycle - 1] == "ramp" else 0
+        # the relock pump keeps its code through the ramp and steps its reference instead
         if state == "ramp":
-            codes = (ramp(K1, step), ramp(K2, step), ramp(BOOST, step))
+            codes = (ramp(K1, step), ramp(K2, step), BOOST, min(step + 1, 7))
         elif active:
-            codes = (K1, K2, BOOST)
+            codes = (K1, K2, BOOST, 0)
         elif state == "preset":
-            codes = (0, 0, BOOST)
+            codes = (0, 0, BOOST, 0)
         else:
-            codes = (0, 0, 0)
+            codes = (0, 0, 0, 0)
         want = {
             # pfd_rst follows the state on the falling edge, half a cycle later
             "preset": state == "preset", "pfd_rst": "preset" in (state, states[cycle - 1]), "engage": active,
-            "relock": active or state == "preset",
+            "relock": (active and not (state == "ramp" and step == 7)) or state == "preset",
             "gear": state in ("preset", "relock", "retake", "settle") or (state == "ramp" and step < GEAR_STEP - 1),
             "retake": state == "retake", "vr_sel": state in ("preset", "relock"), "locked": state == "monitor",
         }  # both relocks take V_R from the DAC, the second because it follows a loss of lock
         got = {name: sample[name] > dvdd / 2 for name in want}
         got_codes = (code(sample, [f"k1_{bit}" for bit in range(5, -1, -1)], dvdd, True),
                      code(sample, [f"k2_{bit}" for bit in range(5, -1, -1)], dvdd, True),
-                     code(sample, [f"boost{bit}" for bit in range(5, -1, -1)], dvdd, False))
+                     code(sample, [f"boost{bit}" for bit in range(5, -1, -1)], dvdd, False),
+                     code(sample, [f"ramp{bit}" for bit in range(2, -1, -1)], dvdd, False))
         if got != want or got_codes != codes:
             mismatches += 1
             print(f"cycle {cycle} ({state}): outputs {got} codes {got_codes}, expected {want} {codes}",

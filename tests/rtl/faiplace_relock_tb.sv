@@ -28,6 +28,7 @@ module faiplace_relock_tb #(
   logic       preset, pfd_rst, engage, relock, gear, retake, vr_sel, locked;
   logic [2:0] last_state = 3'd0;  // state at the last checked cycle
   logic [5:0] k1, k2, boost;
+  logic [2:0] ramp;
   logic [2:0] state;
 
   int passed = 0;
@@ -47,8 +48,8 @@ module faiplace_relock_tb #(
   endtask
 
   task automatic check_known(input string name);
-    logic [28:0] outputs;
-    outputs = {preset, pfd_rst, engage, relock, gear, retake, vr_sel, k1, k2, boost, locked, state};
+    logic [31:0] outputs;
+    outputs = {preset, pfd_rst, engage, relock, gear, retake, vr_sel, k1, k2, boost, ramp, locked, state};
     if (!$isunknown(outputs)) passed++;
     else begin
       failed++;
@@ -60,21 +61,27 @@ module faiplace_relock_tb #(
   task automatic expect_outputs(input string name, input logic [2:0] want_state,
                                 input logic want_gear, input logic want_retake,
                                 input logic want_vr_sel, input logic [5:0] want_k1,
-                                input logic [5:0] want_k2, input logic [5:0] want_boost);
+                                input logic [5:0] want_k2, input logic [5:0] want_boost,
+                                input logic [2:0] want_ramp = 3'd0, input logic want_last_step = 1'b0);
     logic active;
     logic want_pfd_rst;
-    logic [31:0] got, want;
+    logic [34:0] got, want;
     active = want_state == RELOCK || want_state == RETAKE || want_state == SETTLE ||
              want_state == RAMP;
     // pfd_rst follows the state on the falling edge, so here it still shows the last cycle's
     want_pfd_rst = want_state == PRESET || last_state == PRESET;
-    got  = {preset, pfd_rst, engage, relock, gear, retake, vr_sel, locked, state, k1, k2, boost};
-    want = {want_state == PRESET, want_pfd_rst, active, active || want_state == PRESET, want_gear, want_retake,
-            want_vr_sel, want_state == MONITOR, want_state, want_k1, want_k2, want_boost};
+    got  = {preset, pfd_rst, engage, relock, gear, retake, vr_sel, locked, state, k1, k2, boost, ramp};
+    want = {want_state == PRESET, want_pfd_rst, active, (active && !want_last_step) || want_state == PRESET,
+            want_gear, want_retake, want_vr_sel, want_state == MONITOR, want_state, want_k1, want_k2,
+            want_boost, want_ramp};
     if ($isunknown(got)) begin
       failed++;
       $display("FAIL %s at %0t ps: unknown output %b", name, $time, got);
-    end else check(name, got, want);
+    end else if (got === want) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s at %0t ps: got %0h, expected %0h", name, $time, got, want);
+    end
     last_state = want_state;
   endtask
 
@@ -139,9 +146,10 @@ module faiplace_relock_tb #(
 
     for (int step = 0; step < 8; step++) begin
       tick(1'b0);
+      // the pump keeps its code and steps its reference, and relock drops at the last step
       expect_outputs($sformatf("%s ramp step %0d", name, step), RAMP, step < gear_code, 1'b0, 1'b0,
-                     ramp_code(k1_code, step, 1), ramp_code(k2_code, step, 1),
-                     ramp_code(boost_code, step, 0));
+                     ramp_code(k1_code, step, 1), ramp_code(k2_code, step, 1), boost_code,
+                     3'(step == 7 ? 7 : step + 1), step == 7);
     end
 
     tick(1'b0);
@@ -183,14 +191,14 @@ module faiplace_relock_tb #(
 
   // RAMP RECORD
   logic [5:0] ramp_k1[8];
-  logic [5:0] ramp_boost[8];
+  logic [2:0] ramp_reference[8];
   int ramp_index = 0;
 
   always @(posedge ref_clk) begin
     #1;
     if (state == RAMP && ramp_index < 8) begin
       ramp_k1[ramp_index] = k1;
-      ramp_boost[ramp_index] = boost;
+      ramp_reference[ramp_index] = ramp;
       ramp_index++;
     end else if (state != RAMP) ramp_index = 0;
   end
@@ -210,7 +218,7 @@ module faiplace_relock_tb #(
 
   // SCENARIOS
   int k1_table[8] = '{-11, -9, -8, -6, -4, -3, -1, 0};      // -13 through the ramp
-  int boost_table[8] = '{55, 47, 39, 31, 23, 15, 7, 0};     // 63 through the ramp
+  int reference_table[8] = '{1, 2, 3, 4, 5, 6, 7, 7};      // relock pump at (8 - ramp)/8, off at the last
 
   initial begin
     // asynchronous reset before any clock edge
@@ -239,7 +247,7 @@ module faiplace_relock_tb #(
     relock_sequence("after loss", -6'sd13, -6'sd32, 6'd63, 3'd0, 1'b1, 32'b1, 1, 5, 0, 0);
     for (int i = 0; i < 8; i++) begin
       check($sformatf("k1 table step %0d", i), {26'd0, ramp_k1[i]}, {26'd0, 6'(k1_table[i])});
-      check($sformatf("boost table step %0d", i), {26'd0, ramp_boost[i]}, {26'd0, 6'(boost_table[i])});
+      check($sformatf("ramp table step %0d", i), {29'd0, ramp_reference[i]}, {29'd0, 3'(reference_table[i])});
     end
     monitor_pattern("quiet", 64'h0, 12, -1);
 
