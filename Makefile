@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/faiplace.toml
 BUILD := build
 
-.PHONY: build test loop ring divider relock signoff crossings short clean
+.PHONY: build test loop ring divider relock pump signoff crossings short settling clean
 
 # BUILD
 build: $(BUILD)/rtl/faiplace_relock.vvp $(BUILD)/rtl/synth.log
@@ -21,16 +21,18 @@ test:
 
 # BENCHES, ONE CORNER (CORNER=tt by default)
 CORNER ?= tt
-loop ring divider relock:
+loop ring divider relock pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff:
 	signoff run $(CONFIG)
 
-# SHORT RUN AT ANY CORNER
-# Sign-off runs the short run, every block on transistors, at tt only.
+# LOOP RUNS ALONE, ONE CORNER
 short:
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --short
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --skip-settling
+
+settling:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --skip-short
 
 # CROSSINGS OUTSIDE SIGN-OFF
 crossings:
@@ -38,6 +40,7 @@ crossings:
 	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_ring.py; \
 	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_divider.py; \
 	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_relock.py; \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_pump.py; \
 	done
 
 clean:

@@ -90,15 +90,19 @@ def codes(blocks, n):
         "icp": found.icp, "boost": found.boost, "k1": found.k1, "k2": found.k2, "gear_step": gear,
         "v_lock": params.v_lock_v, "params": params, "model_codes": found,
         "tuning_vctrl": blocks["tuning"]["vctrl_v"], "tuning_hz": blocks["tuning"]["freq_hz"],
-        "phase0": 0.0,
+        "delay_s": params.delay_nominal_s,
     }
 
 
-def controller(codes, dvdd, release, vvp):
-    """The relock control in d_cosim, clocked by ref_out, requested at the release time."""
+def controller(codes, dvdd, release, vvp, reset_release):
+    """The relock control in d_cosim, clocked by ref_out, requested at the release time.
+
+    vvp is a loop_bench build, so the bench's reference clock runs beside it on refclk_src.
+    """
     return cosim.controller_text(vvp, k1=codes["k1"], k2=codes["k2"], boost=codes["boost"],
                                  gear_step=codes["gear_step"], vr_from_dac=1, dvdd=dvdd, ref="xpll.ref_out",
-                                 wide="wide", relock_req=None, request_at=release)
+                                 wide="wide", relock_req=None, request_at=release, reset_release=reset_release,
+                                 clock=("fb", "refclk_src"))
 
 
 def model_response(codes, step, cycles):

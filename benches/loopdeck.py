@@ -10,6 +10,7 @@ ROOT = spicerun.ROOT
 TOP = ROOT / "spice" / "faiplace_pll.spice"
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "blocks.spice"
 LANE_LOAD = ROOT / "benches" / "fixtures" / "lane_load.spice"
+START_PHASE = 0.75     # fitted oscillator's phase at the start, in cycles, where fb is low
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -45,7 +46,7 @@ def top_netlist(behavioural=(), fitted=False):
     text = "\n".join(out) + "\n"
     if fitted:
         text = text.replace(".ends faiplace_pll",
-                            "xfitted vctrl fb dvdd avss ring_divider_fitted n={n_divide} phase0={phase0}\n"
+                            "xfitted vctrl fb dvdd avss ring_divider_fitted n={n_divide}\n"
                             ".ends faiplace_pll")
         # the fitted oscillator leaves the lane outputs floating: tie them through a high resistance
         text = text.replace(".ends faiplace_pll",
@@ -94,26 +95,36 @@ def top_instance(codes, control):
     return "\n".join(lines) + "\n"
 
 
-def reference_source(delay, dvdd):
-    """125 MHz reference behind 50 Ohm, starting at delay."""
-    high = PERIOD / 2 - EDGE / 0.8
-    return (f"vrefsrc refsrc 0 pulse(0 {dvdd} {delay:.6e} {EDGE / 0.8:.3e} {EDGE / 0.8:.3e} {high:.6e} {PERIOD:.6e})\n"
-            f"rrefsrc refsrc ref_in {SOURCE_OHM}\n")
+def reference_source(node):
+    """The bench clock's output behind the reference source impedance."""
+    return f"rrefsrc {node} ref_in {SOURCE_OHM}\n"
+
+
+def clock_parameters(sync_after, lag, steps=()):
+    """The bench clock's parameters: sync time, lag of fb, and up to two phase steps (edge, seconds)."""
+    steps = list(steps) + [(1000, 0.0)] * (2 - len(steps))
+    if len(steps) != 2:
+        raise ValueError("the bench clock takes two phase steps at most")
+    picoseconds = lambda value: int(round(value * 1e12))  # noqa: E731
+    return {"PERIOD": picoseconds(PERIOD), "SYNC_AFTER": picoseconds(sync_after), "LAG": picoseconds(lag),
+            "STEP_CYCLE": steps[0][0], "STEP": picoseconds(steps[0][1]),
+            "SECOND_CYCLE": steps[1][0], "SECOND": picoseconds(steps[1][1])}
 
 
 def lane_loads():
     return "".join(f"xload{index} lane{index}_p lane{index}_n vlane 0 lane_load\n" for index in range(16))
 
 
-def fitted_oscillator(vctrl, f_hz):
+def fitted_oscillator(vctrl, f_hz, frozen=False):
     """Ring and divider chain as one phase integrator, its tuning curve fitted to the ring bench.
 
-    The phase of fb is kept in cycles on a 1 F node, so its current is the fb frequency.
+    The phase of fb is kept in cycles on a 1 F node, so its current is the fb frequency. The frozen
+    copy holds the phase where fb is low, for the operating point that the runs start from.
     """
     table = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(vctrl, f_hz))
-    return (".subckt ring_divider_fitted vctrl fb dvdd avss n=20 phase0=0\n"
-            f"bfghz fghz avss v = pwl(v(vctrl), {table})\n"
-            "bfreq avss phase i = 1e9 * v(fghz) / n\n"
-            "cphase phase avss 1 ic = {phase0}\n"
+    phase = (f"vphase phase avss {START_PHASE}\n" if frozen
+             else "bfreq avss phase i = 1e9 * v(fghz) / n\ncphase phase avss 1\n")
+    return (".subckt ring_divider_fitted vctrl fb dvdd avss n=20\n"
+            f"bfghz fghz avss v = pwl(v(vctrl), {table})\n" + phase +
             "bfb fb avss v = v(dvdd) * 0.5 * (1 + tanh(25 * sin(2 * pi * v(phase))))\n"
             ".ends ring_divider_fitted\n")

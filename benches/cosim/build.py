@@ -6,6 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "faiplace_relock"
+BENCH_TOP = "loop_bench"
+BENCH_SOURCES = [ROOT / "benches" / "cosim" / "reference_clock.sv", ROOT / "benches" / "cosim" / "loop_bench.sv"]
 
 PERIOD = 8e-9             # reference period (s)
 OUTPUT_DELAY = 150e-12    # clock to output of the controller
@@ -30,12 +32,23 @@ OUTPUTS = (["preset", "pfd_rst", "engage", "relock", "gear", "retake", "vr_sel"]
            + [f"state{bit}" for bit in range(2, -1, -1)])
 
 
-def build(folder):
-    """Compile rtl/*.sv with Icarus into folder and return the path of the .vvp."""
+def build(folder, clock=None):
+    """Compile rtl/*.sv with Icarus into folder and return the path of the .vvp.
+
+    With clock, a dict of the bench clock's parameters (PERIOD, SYNC_AFTER, LAG, STEP_CYCLE, STEP,
+    SECOND_CYCLE, SECOND in ps and edges), the relock control is built inside loop_bench beside the
+    bench's reference clock. The d_cosim shim runs one Icarus simulation in an ngspice process, so
+    the two share it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / f"{TOP}.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(target), *map(str, SOURCES)],
+    top, sources, options = TOP, list(map(str, SOURCES)), []
+    if clock is not None:
+        top = BENCH_TOP
+        sources += [str(path) for path in BENCH_SOURCES]
+        options = [f"-P{BENCH_TOP}.{name}={int(value)}" for name, value in clock.items()]
+    target = folder / f"{top}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, *options, "-o", str(target), *sources],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
@@ -52,7 +65,7 @@ def bits(value, width, signed=False):
 
 def controller_text(vvp, k1, k2, boost, gear_step, vr_from_dac=1, dvdd=1.2, ref="ref", wide="wide",
                     relock_req="relock_req", request_at=None, rst_n=None, reset_release=2.5 * PERIOD,
-                    prefix="relock_ctl"):
+                    prefix="relock_ctl", clock=None):
     """SPICE lines of the controller with its bridges.
 
     k1 and k2 are signed codes, boost unsigned. gear_step is the ramp step at
@@ -60,6 +73,9 @@ def controller_text(vvp, k1, k2, boost, gear_step, vr_from_dac=1, dvdd=1.2, ref=
     is 0, 1 or the name of an analog node. The outputs are analog nodes at dvdd
     levels named as the block ports (preset, pfd_rst, ..., k1_5, ..., boost0,
     locked), and the state is on {prefix}_state2..0.
+
+    With clock, a pair of analog node names (fb, reference), vvp is a loop_bench
+    build, whose bench clock takes fb and drives the reference node.
 
     With relock_req None the request is a level that rises at request_at. With
     rst_n None the reset is released at reset_release, which must leave at
@@ -94,6 +110,11 @@ def controller_text(vvp, k1, k2, boost, gear_step, vr_from_dac=1, dvdd=1.2, ref=
                      f"{RESET_PULSE[1] + EDGE:.6g} 0 {reset_release:.6g} 0 {reset_release + EDGE:.6g} {dvdd})")
     analog_inputs["relock_req"] = relock_req
     analog_inputs["rst_n"] = rst_n
+    inputs_order, outputs_order = list(INPUTS), list(OUTPUTS)
+    if clock is not None:
+        analog_inputs["fb"] = clock[0]
+        inputs_order.append("fb")
+        outputs_order.append("reference")
     if isinstance(vr_from_dac, str):
         analog_inputs["vr_from_dac"] = vr_from_dac
     else:
@@ -111,12 +132,14 @@ def controller_text(vvp, k1, k2, boost, gear_step, vr_from_dac=1, dvdd=1.2, ref=
     digital.update(tied)
 
     # controller
-    inputs = " ".join(digital[name] for name in INPUTS)
-    outputs = " ".join(f"{prefix}_d_{name}" for name in OUTPUTS)
+    inputs = " ".join(digital[name] for name in inputs_order)
+    outputs = " ".join(f"{prefix}_d_{name}" for name in outputs_order)
     lines.append(f"a{prefix} [{inputs}] [{outputs}] null {prefix}_cosim")
 
     # output bridges
     analog_outputs = [f"{prefix}_{name}" if name.startswith("state") else name for name in OUTPUTS]
+    if clock is not None:
+        analog_outputs.append(clock[1])
     lines.append(f"a{prefix}_out [{outputs}] [{' '.join(analog_outputs)}] {prefix}_dac")
 
     lines += [
