@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+from measure import ring
+from measure.wave import WaveError
+
+STEP = 3.1e-12  # not a divisor of any period below
+
+
+def sine(frequency, stop, amplitude=0.4, start=0.0):
+    time = np.arange(0.0, stop, STEP)
+    values = amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+    values[time < start] *= 1e-3
+    return time, values
+
+
+# FREQUENCY FROM EDGES
+
+def test_frequency_of_a_sine():
+    time, values = sine(2.5e9, 10e-9)
+    edges = ring.period_edges(time, values)
+    assert ring.frequency(edges, 6) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_frequency_is_not_the_period_or_twice_it():
+    time, values = sine(3.0e9, 6e-9)
+    found = ring.frequency(ring.period_edges(time, values), 4)
+    assert found == pytest.approx(3.0e9, rel=1e-4)
+    assert abs(found - 1.5e9) > 1e9 and abs(found - 6.0e9) > 1e9
+
+
+def test_falling_edges_are_not_counted():
+    time, values = sine(2.0e9, 5e-9)
+    edges = ring.period_edges(time, values)
+    assert np.all(np.diff(edges) == pytest.approx(0.5e-9, rel=1e-3))
+    assert values[np.searchsorted(time, edges[0]) + 5] > 0
+
+
+def test_frequency_takes_the_last_cycles():
+    slow_time, slow = sine(2.0e9, 5e-9)
+    fast_time, fast = sine(2.2e9, 5e-9)
+    edges = np.concatenate([ring.period_edges(slow_time, slow),
+                            5e-9 + ring.period_edges(fast_time, fast)])
+    assert ring.frequency(edges, 4) == pytest.approx(2.2e9, rel=1e-4)
+
+
+def test_unsettled_frequency_raises():
+    # periods of 400 ps and then 440 ps: 2.5 GHz before 2.27 GHz
+    edges = np.cumsum([400e-12] * 8 + [440e-12] * 2)
+    with pytest.raises(WaveError, match="not settled"):
+        ring.frequency(edges, 4, tolerance=1e-3)
+    steady = np.arange(6) * 400e-12
+    assert ring.frequency(steady, 4, tolerance=1e-3) == pytest.approx(2.5e9)
+    assert ring.frequency(edges, 2, tolerance=1e-3) == pytest.approx(1 / 440e-12)
+
+
+def test_too_few_or_garbled_edges_raise():
+    with pytest.raises(WaveError):
+        ring.frequency([0.0, 1e-9, 2e-9], 4)
+    with pytest.raises(WaveError):
+        ring.frequency([0.0, 2e-9, 1e-9, 3e-9, 4e-9, 5e-9], 3)
+    with pytest.raises(WaveError):
+        ring.frequency([0.0, np.nan, 1e-9, 2e-9, 3e-9], 3)
+
+
+# SPAN AND OVERLAP
+
+def test_span():
+    assert ring.span((2.0e9, 2.6e9)) == pytest.approx(0.6e9)
+
+
+def test_overlap_of_two_bands():
+    # 2.0-2.6 and 2.3-3.0 GHz share 0.3 GHz; the wider span is 0.7 GHz.
+    shares = ring.overlaps([(2.0e9, 2.6e9), (2.3e9, 3.0e9)])
+    assert shares == [pytest.approx(0.3 / 0.7)]
+
+
+def test_overlap_does_not_depend_on_which_band_is_wider():
+    assert ring.overlaps([(2.3e9, 3.0e9), (2.0e9, 2.6e9)]) == [pytest.approx(0.3 / 0.7)]
+
+
+def test_bands_that_do_not_meet_give_a_negative_overlap():
+    shares = ring.overlaps([(2.0e9, 2.4e9), (2.5e9, 3.0e9)])
+    assert shares == [pytest.approx(-0.1 / 0.5)]
+
+
+def test_least_overlap_in_both_orders():
+    table = [(2.0e9, 2.6e9), (2.4e9, 3.0e9), (2.5e9, 3.1e9)]     # 0.2 / 0.6, then 0.5 / 0.6
+    assert ring.least_overlap(table) == pytest.approx(0.2 / 0.6)
+    assert ring.least_overlap(list(reversed(table))) == pytest.approx(0.2 / 0.6)
+
+
+def test_overlap_uses_the_shared_part_not_the_union():
+    # Nested bands: the union would be 1.0 and the shared part 0.5 of the wider span.
+    assert ring.least_overlap([(2.0e9, 3.0e9), (2.2e9, 2.7e9)]) == pytest.approx(0.5)
+
+
+def test_a_band_that_does_not_tune_up_raises():
+    with pytest.raises(WaveError):
+        ring.overlaps([(2.0e9, 2.6e9), (2.9e9, 2.3e9)])
+    with pytest.raises(WaveError):
+        ring.overlaps([(2.0e9, 2.6e9)])
+
+
+def test_monotonic():
+    assert ring.monotonic([1.0, 1.2, 1.3])
+    assert not ring.monotonic([1.0, 1.3, 1.2])
+    assert not ring.monotonic([1.0, 1.0, 1.2])
+    with pytest.raises(WaveError):
+        ring.monotonic([1.0])
+
+
+# SATURATION MARGIN
+
+def test_base_collector_max_has_the_right_sign():
+    base = np.array([2.5, 2.1, 2.5])
+    collector = np.array([2.1, 2.5, 2.2])
+    assert ring.base_collector_max(base, collector) == pytest.approx(0.4)
+    assert ring.base_collector_max(collector, base) == pytest.approx(0.4)
+    assert ring.base_collector_max(base, base + 0.2) == pytest.approx(-0.2)
+
+
+def test_saturation_margin_picks_the_worst_device_in_both_orders():
+    devices = {"ring": 0.30, "lane": 0.42, "tap": 0.35}
+    assert ring.saturation_margin(devices, 0.45) == (pytest.approx(0.03), "lane")
+    reordered = dict(reversed(list(devices.items())))
+    assert ring.saturation_margin(reordered, 0.45) == (pytest.approx(0.03), "lane")
+
+
+def test_saturation_margin_without_devices_raises():
+    with pytest.raises(WaveError):
+        ring.saturation_margin({}, 0.45)
+    with pytest.raises(WaveError):
+        ring.base_collector_max([1.0, 2.0], [1.0])
+
+
+# START-UP
+
+def test_start_time_of_a_growing_ring():
+    time, values = sine(2.0e9, 20e-9, start=8e-9)
+    started = ring.start_time(time, values, 0.2)
+    assert 7.5e-9 < started <= 8e-9
+
+
+def test_a_ring_that_never_starts_or_stops_raises():
+    time, values = sine(2.0e9, 20e-9, start=30e-9)
+    with pytest.raises(WaveError):
+        ring.start_time(time, values, 0.2)
+    time, values = sine(2.0e9, 20e-9)
+    values[time > 15e-9] *= 1e-3
+    with pytest.raises(WaveError):
+        ring.start_time(time, values, 0.2)
