@@ -1,14 +1,15 @@
 .subckt lane_buffer in_p in_n out_p out_n ib avdd avss
 
-* BIAS
-xmref ib ib avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; 50 uA PTAT unit, twice minimum length
-xmtail tail ib avss avss sg13_hv_nmos w=32u l=0.9u ng=8 as=12.8e-12 ad=12.8e-12 ps=70.4e-6 pd=70.4e-6 ; 8 units, 0.4 mA
+* BIAS TERMINATION
+* The tail is a resistor, so nothing mirrors ib. The diode only ends the bias block's output.
+xmref ib ib avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; 50 uA, pin near 0.9 V
 
 * SWITCHING PAIR
 xq1 out_n in_p tail avss npn13G2 Nx=1
 xq2 out_p in_n tail avss npn13G2 Nx=1
-xrl1 avdd out_p avss rppd w=1u l=3.9u ; about 1.05 kOhm, 0.42 V swing at 0.4 mA so that 0.3 V survives -40 C
-xrl2 avdd out_n avss rppd w=1u l=3.9u
+xrt tail avss avss rppd w=1u l=15.6u ; about 4.1 kOhm for 0.4 mA at 27 C, and the swing holds over temperature because (avdd - Vbe)/R tracks the loads
+xrl1 avdd out_p avss rppd w=1u l=3.4u ; about 920 Ohm, 0.37 V swing, 0.31 V at the far end at 3 GHz at ss_cold
+xrl2 avdd out_n avss rppd w=1u l=3.4u
 
 * WIRE ESTIMATES
 cw1 in_p avss 3f ; input stub from the tap line
