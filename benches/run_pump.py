@@ -2,6 +2,7 @@
 import argparse
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -9,9 +10,16 @@ import numpy as np
 
 import spicerun
 
+sys.path.insert(0, str(spicerun.ROOT))
+from measure import pump as measure  # noqa: E402
+
 HERE = Path(__file__).resolve().parent / "pump"
 PERIOD = 8e-9
 EDGE = 30e-12
+FIRST_EDGE = 4e-9
+WINDOW = (3e-9, 5e-9)  # a cycle's charge window, before and after its reference edge
+RAMP_DELAY = 150e-12  # the relock control's clock to output after the reference edge
+PARALLEL = 2  # ngspice processes at once
 
 PTAT_OUTPUTS = (["ib_ring"] + [f"ib_tap{k}" for k in range(4)] + [f"ib_lane{k}" for k in range(16)]
                 + ["ib_div2", "ib_div23", "ib_c2c", "ib_m2c"])
@@ -19,11 +27,16 @@ BIAS_OUTPUTS = PTAT_OUTPUTS + ["ib_cp", "ib_sf"]
 
 ICP_CODE = 25
 BOOST_CODE = 31
-NARROW_ERRORS = [0.0, -200e-12, -100e-12, -50e-12, -30e-12, -10e-12, 10e-12, 30e-12, 50e-12,
-                 100e-12, 200e-12]
+BOOST_MAX = 63
+ENDS = (0.5, 2.0)
+MIDDLE = 1.25
+NARROW_STEP = 200e-12
+RELOCK_STEP = 500e-12
+WARMUP = [0.0, 0.0]
+NARROW_ERRORS = [0.0, -200e-12, -100e-12, -50e-12, -30e-12, -10e-12, 10e-12, 30e-12, 50e-12, 100e-12, 200e-12]
 RELOCK_ERRORS = [0.0, -1e-9, -500e-12, -200e-12, -100e-12, -50e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9]
+END_ERRORS = [0.0, 1.0, -1.0]  # times the step of the pump
 FIRST_RELOCK_ERRORS = [500e-12, 500e-12, 500e-12]
-WARMUP_CYCLES = 3
 
 
 def deck(template, cells, **fields):
@@ -42,6 +55,25 @@ def need(values, name):
     return values[name]
 
 
+def tag(volts):
+    return f"{volts:.2f}".replace(".", "p")
+
+
+class Clock:
+    """CPU seconds of every ngspice process of the bench."""
+
+    def __init__(self):
+        self.seconds = 0.0
+
+    def run(self, text, folder):
+        values, seconds = spicerun.run_timed(text, folder)
+        self.seconds += seconds
+        return values
+
+
+CLOCK = Clock()
+
+
 # BIAS
 
 def run_bias(vdd):
@@ -57,7 +89,7 @@ def run_bias(vdd):
     measures.append("print " + " ".join(m.split()[2] for m in measures))
     text = deck("bias_tb.spice", ["bias"], vdd=vdd, ports=" ".join(BIAS_OUTPUTS),
                 loads="\n".join(loads), measures="\n".join(measures))
-    values = spicerun.run(text, spicerun.run_folder("pump2_bias"))
+    values = CLOCK.run(text, spicerun.run_folder("pump2_bias"))
     ptat = [need(values, f"{name}_a") for name in PTAT_OUTPUTS]
     off = max(abs(need(values, f"{name}_off_a")) for name in BIAS_OUTPUTS)
     return {
@@ -86,7 +118,7 @@ def run_vref_dac(vdd):
     settle = 2.0 * vdd / 2.5 - 0.01 * 1.5 * vdd / 2.5
     text = deck("vref_dac_tb.spice", ["vref_dac"], vdd=vdd, codes=codes,
                 settle_level=f"{settle:.4f}", levels="\n".join(levels))
-    values = spicerun.run(text, spicerun.run_folder("pump2_vref_dac"))
+    values = CLOCK.run(text, spicerun.run_folder("pump2_vref_dac"))
     volts = np.array([need(values, f"dac_code{value}_v") for value in range(128)])
     amps = np.array([need(values, f"dac_code{value}_a") for value in range(128)])
     lsb = (volts[-1] - volts[0]) / 127
@@ -102,21 +134,7 @@ def run_vref_dac(vdd):
 
 # CHARGE PUMP CURRENTS
 
-def compliance(volts, current, reference, tolerance=0.05):
-    """Output range around 1.25 V over which the current stays within tolerance of reference."""
-    inside = np.abs(current - reference) <= tolerance * abs(reference)
-    middle = int(np.argmin(np.abs(volts - 1.25)))
-    if not inside[middle]:
-        raise spicerun.SpiceError("pump current out of tolerance at 1.25 V")
-    low = high = middle
-    while low > 0 and inside[low - 1]:
-        low -= 1
-    while high < len(volts) - 1 and inside[high + 1]:
-        high += 1
-    return float(volts[low]), float(volts[high])
-
-
-def run_pump_dc(vdd, folder=None):
+def run_pump_dc(vdd, folder=None, clock=CLOCK):
     folder = folder or spicerun.run_folder("pump2_dc")
     codes = code_sources("icp", 7, ICP_CODE, vdd) + "\n" + code_sources("boost", 6, BOOST_CODE, vdd)
     sweeps = []
@@ -124,23 +142,22 @@ def run_pump_dc(vdd, folder=None):
         sweeps += [f"alter Vup dc={vdd * up}", f"alter Vupb dc={vdd * (1 - up)}",
                    f"alter Vdn dc={vdd * dn}", f"alter Vdnb dc={vdd * (1 - dn)}",
                    f"dc Vc 0.2 {vdd - 0.2:.3f} 0.05", f"wrdata sweep_{state}.txt i(Vc) i(Ec1)"]
-        for volts in (0.5, 1.25, 2.0):
-            tag = f"{state}_{volts:.2f}".replace(".", "p")
-            sweeps += [f"meas dc narrow_{tag} find i(Vc) at={volts}",
-                       f"meas dc relock_{tag} find i(Ec1) at={volts}",
-                       f"print narrow_{tag} relock_{tag}"]
+        for volts in (ENDS[0], MIDDLE, ENDS[1]):
+            name = f"{state}_{tag(volts)}"
+            sweeps += [f"meas dc narrow_{name} find i(Vc) at={volts}",
+                       f"meas dc relock_{name} find i(Ec1) at={volts}",
+                       f"print narrow_{name} relock_{name}"]
     sweeps += [f"alter Vup dc=0", f"alter Vupb dc={vdd}", f"alter Vdn dc=0", f"alter Vdnb dc={vdd}"]
     text = deck("pump_dc_tb.spice", ["charge_pump"], vdd=vdd, codes=codes, sweeps="\n".join(sweeps))
-    values = spicerun.run(text, folder)
+    values = clock.run(text, folder)
     result = {}
     for pump in ("narrow", "relock"):
         mismatch = []
-        for volts in (0.5, 1.25, 2.0):
-            tag = f"{volts:.2f}".replace(".", "p")
-            source = need(values, f"{pump}_up_{tag}")
-            sink = -need(values, f"{pump}_dn_{tag}")
-            result[f"cp_{pump}_source_{tag}_a"] = source
-            result[f"cp_{pump}_sink_{tag}_a"] = sink
+        for volts in (ENDS[0], MIDDLE, ENDS[1]):
+            source = need(values, f"{pump}_up_{tag(volts)}")
+            sink = -need(values, f"{pump}_dn_{tag(volts)}")
+            result[f"cp_{pump}_source_{tag(volts)}_a"] = source
+            result[f"cp_{pump}_sink_{tag(volts)}_a"] = sink
             mismatch.append(200.0 * abs(source - sink) / (source + sink))
         result[f"cp_{pump}_mismatch_pct"] = max(mismatch)
     result["cp_vctrl_cap_f"] = need(values, "pump_vctrl_cap_f")
@@ -150,8 +167,11 @@ def run_pump_dc(vdd, folder=None):
     dn = np.loadtxt(Path(folder) / "sweep_dn.txt")
     for pump, column in (("narrow", 1), ("relock", 3)):
         source, sink = up[:, column], -dn[:, column]
-        low_source, high_source = compliance(up[:, 0], source, result[f"cp_{pump}_source_1p25_a"])
-        low_sink, high_sink = compliance(dn[:, 0], sink, result[f"cp_{pump}_sink_1p25_a"])
+        try:
+            low_source, high_source = measure.compliance(up[:, 0], source, result[f"cp_{pump}_source_1p25_a"])
+            low_sink, high_sink = measure.compliance(dn[:, 0], sink, result[f"cp_{pump}_sink_1p25_a"])
+        except measure.ChargeError as error:
+            raise spicerun.SpiceError(f"{pump} pump: {error}") from error
         result[f"cp_{pump}_compliance_low_v"] = max(low_source, low_sink)
         result[f"cp_{pump}_compliance_high_v"] = min(high_source, high_sink)
     return result
@@ -160,7 +180,7 @@ def run_pump_dc(vdd, folder=None):
 def loop_parameters(folder):
     """Pump figures the loop model needs, from the DC bench alone."""
     vdd, _, _ = spicerun.supplies()
-    figures = run_pump_dc(vdd, Path(folder))
+    figures = run_pump_dc(vdd, Path(folder), clock=Clock())
     return model_keys(figures)
 
 
@@ -198,98 +218,172 @@ def level_points(windows, dvdd, start_high=False):
     return points
 
 
-def relock_source(relock, relock_cycle, ref_edges, vdd):
-    """Constant relock level, or a rise 3 ns before the reference edge of relock_cycle."""
-    if not relock:
-        return "0"
-    if relock_cycle is None:
-        return f"{vdd}"
-    start = ref_edges[relock_cycle] - 3e-9
-    return pwl([(0.0, 0.0), (start, 0.0), (start + 100e-12, vdd)])
+def ramp_points(steps, edges, dvdd, bit):
+    """Level of one ramp bit: step k applies from the pulse at edges[k] and is set just after edges[k - 1]."""
+    level = lambda step: dvdd if (step >> bit) & 1 else 0.0
+    points = [(0.0, level(steps[0]))]
+    for k in range(1, len(steps)):
+        if level(steps[k]) != level(steps[k - 1]):
+            t = edges[k - 1] + RAMP_DELAY
+            points += [(t, level(steps[k - 1])), (t + 100e-12, level(steps[k]))]
+    return points
 
 
-def run_charge(vdd, dvdd, errors, relock, name, relock_cycle=None):
-    cycles = WARMUP_CYCLES + len(errors) + 2
-    ref_edges = [4e-9 + k * PERIOD for k in range(cycles)]
-    error_of = [0.0] * WARMUP_CYCLES + list(errors) + [0.0, 0.0]
-    fb_edges = [t + e for t, e in zip(ref_edges, error_of)]
-    rst_cycle, fup_cycle = cycles - 2, cycles - 1
-    rst_window = (ref_edges[rst_cycle] - 2e-9, ref_edges[rst_cycle] + 3e-9)
-    fup_window = (ref_edges[fup_cycle] - 1e-9, ref_edges[fup_cycle] + 5e-9)
-    source = "Vhold1" if relock else "Vhold"
-    measures = []
-    for k in range(cycles):
-        start, stop = ref_edges[k] - 3e-9, ref_edges[k] + 5e-9
-        measures.append(f"meas tran q{k} integ i({source}) from={start:.6e} to={stop:.6e}")
-        measures.append(f"meas tran wide{k} find v(wide) at={ref_edges[k] + PERIOD / 2 + EDGE / 2:.6e}")
-    zero = ref_edges[WARMUP_CYCLES] - 1e-9
-    half_d, half_a = dvdd / 2, vdd / 2
-    for path in ("up", "dn"):
-        measures += [
-            f"meas tran {path}_width trig v({path}_l) val={half_d} rise=1 td={zero:.6e} "
-            f"targ v({path}_l) val={half_d} fall=1 td={zero:.6e}",
-            f"meas tran {path}_rise trig v({path}_l) val={half_d} rise=1 td={zero:.6e} "
-            f"targ v({path}) val={half_a} rise=1 td={zero:.6e}",
-            f"meas tran {path}_fall trig v({path}_l) val={half_d} fall=1 td={zero:.6e} "
-            f"targ v({path}) val={half_a} fall=1 td={zero:.6e}",
-        ]
-    window = f"from={ref_edges[WARMUP_CYCLES] - 3e-9:.6e} to={ref_edges[WARMUP_CYCLES] + 5e-9:.6e}"
-    measures += [f"meas tran avdd_a avg i(Va) {window}", f"meas tran dvdd_a avg i(Vd) {window}"]
-    measures.append("print " + " ".join(m.split()[2] for m in measures))
-    codes = code_sources("icp", 7, ICP_CODE, vdd) + "\n" + code_sources("boost", 6, BOOST_CODE, vdd)
-    text = deck("charge_tb.spice", ["pfd", "level_shifter", "charge_pump"], vdd=vdd, dvdd=dvdd,
-                ref_pwl=pwl(clock_points(ref_edges, dvdd)), fb_pwl=pwl(clock_points(fb_edges, dvdd)),
-                rst_pwl=pwl(level_points([rst_window], dvdd, start_high=True)),
-                fup_pwl=pwl(level_points([fup_window], dvdd)),
-                codes=codes, relock=relock_source(relock, relock_cycle, ref_edges, vdd), tstop=f"{ref_edges[-1] + 6e-9:.6e}",
-                measures="\n".join(measures))
-    values = spicerun.run(text, spicerun.run_folder(name))
-    charge = [need(values, f"q{k}") for k in range(cycles)]
-    wide = [need(values, f"wide{k}") for k in range(cycles)]
-    return {
-        "errors": error_of, "charge": charge, "wide": wide,
-        "rst_charge": charge[rst_cycle], "fup_charge": charge[fup_cycle],
-        "fup_seconds": fup_window[1] - fup_window[0],
-        "values": values,
-    }
+class Case:
+    """One transient run: a phase error per reference cycle with the filter nodes held."""
+
+    def __init__(self, name, errors, vctrl=MIDDLE, vc1=MIDDLE, relock=False, boost=BOOST_CODE,
+                 steps=None, reset_cycles=False, relock_cycle=None):
+        self.name, self.vctrl, self.vc1, self.relock, self.boost = name, vctrl, vc1, relock, boost
+        self.relock_cycle = relock_cycle
+        self.errors = list(WARMUP) + list(errors) + ([0.0, 0.0] if reset_cycles else [])
+        self.measured = slice(len(WARMUP), len(WARMUP) + len(errors))
+        self.reset_cycles = reset_cycles
+        self.steps = [0] * len(self.errors) if steps is None else [0] * len(WARMUP) + list(steps)
+        if len(self.steps) != len(self.errors):
+            raise ValueError("one ramp step per cycle")
+        self.edges = [FIRST_EDGE + k * PERIOD for k in range(len(self.errors))]
+
+    def relock_level(self, vdd):
+        if not self.relock:
+            return "0"
+        if self.relock_cycle is None:
+            return f"{vdd}"
+        start = self.edges[len(WARMUP) + self.relock_cycle] - 3e-9
+        return pwl([(0.0, 0.0), (start, 0.0), (start + 100e-12, vdd)])
+
+    def text(self, vdd, dvdd):
+        edges = self.edges
+        fb_edges = [t + e for t, e in zip(edges, self.errors)]
+        resets, forced = [], []
+        if self.reset_cycles:
+            rst_edge, fup_edge = edges[-2], edges[-1]
+            resets = [(rst_edge - 2e-9, rst_edge + 3e-9)]
+            forced = [(fup_edge - 1e-9, fup_edge + 5e-9)]
+            self.fup_seconds = 6e-9
+        zero = edges[len(WARMUP)] - 1e-9
+        half_d, half_a = dvdd / 2, vdd / 2
+        measures = []
+        for path in ("up", "dn"):
+            measures += [
+                f"meas tran {path}_width trig v({path}_l) val={half_d} rise=1 td={zero:.6e} "
+                f"targ v({path}_l) val={half_d} fall=1 td={zero:.6e}",
+                f"meas tran {path}_rise trig v({path}_l) val={half_d} rise=1 td={zero:.6e} "
+                f"targ v({path}) val={half_a} rise=1 td={zero:.6e}",
+                f"meas tran {path}_fall trig v({path}_l) val={half_d} fall=1 td={zero:.6e} "
+                f"targ v({path}) val={half_a} fall=1 td={zero:.6e}",
+            ]
+        measures.append("print " + " ".join(m.split()[2] for m in measures))
+        codes = (code_sources("icp", 7, ICP_CODE, vdd) + "\n" + code_sources("boost", 6, self.boost, vdd))
+        ramps = {f"ramp{bit}_pwl": pwl(ramp_points(self.steps, edges, dvdd, bit)) for bit in range(3)}
+        return deck("charge_tb.spice", ["pfd", "level_shifter", "charge_pump"], vdd=vdd, dvdd=dvdd,
+                    ref_pwl=pwl(clock_points(edges, dvdd)), fb_pwl=pwl(clock_points(fb_edges, dvdd)),
+                    rst_pwl=pwl(level_points(resets, dvdd, start_high=True)),
+                    fup_pwl=pwl(level_points(forced, dvdd)), codes=codes, **ramps,
+                    relock=self.relock_level(vdd), vctrl=self.vctrl, vc1=self.vc1,
+                    step="5p", max_step="20p", tstop=f"{edges[-1] + WINDOW[1] + 1e-9:.6e}",
+                    measures="\n".join(measures))
+
+    def run(self, vdd, dvdd):
+        folder = spicerun.run_folder(self.name)
+        values = CLOCK.run(self.text(vdd, dvdd), folder)
+        data = np.loadtxt(folder / "charge.txt")
+        time = data[:, 0]
+        starts = [t - WINDOW[0] for t in self.edges]
+        stops = [t + WINDOW[1] for t in self.edges]
+        self.narrow = measure.cycle_charges(time, data[:, 1], starts, stops)
+        self.charge = measure.cycle_charges(time, data[:, 3], starts, stops)
+        self.wide = np.interp([t + PERIOD / 2 + EDGE / 2 for t in self.edges], time, data[:, 5])
+        first, last = starts[len(WARMUP)], stops[len(WARMUP)]
+        inside = (time >= first) & (time <= last)
+        self.avdd_a = -np.mean(np.interp(np.linspace(first, last, 2001), time, data[:, 7]))
+        self.dvdd_a = -np.mean(np.interp(np.linspace(first, last, 2001), time, data[:, 9]))
+        if not np.any(inside):
+            raise spicerun.SpiceError(f"{self.name}: no time points in the first measured cycle")
+        self.values = values
+        return self
+
+    def measured_errors(self):
+        return np.array(self.errors[self.measured])
+
+    def pump_charges(self, pump):
+        return (self.narrow if pump == "narrow" else self.charge)[self.measured]
 
 
-def charge_figures(run, prefix):
-    errors = np.array(run["errors"][WARMUP_CYCLES:-2])
-    charge = np.array(run["charge"][WARMUP_CYCLES:-2])
-    large = np.abs(errors) >= 30e-12
-    gain, offset = np.polyfit(errors[large], charge[large], 1)
-    figures = {f"{prefix}_charge_per_s": gain, f"{prefix}_charge_offset_c": offset,
-               f"{prefix}_static_offset_s": -offset / gain}
-    residual = np.max(np.abs(charge[large] - (gain * errors[large] + offset)))
-    figures[f"{prefix}_fit_residual_c"] = residual
-    dead = [abs(e) for e, q in zip(errors, charge) if e != 0 and abs(q - offset) < 0.5 * abs(gain * e)]
-    figures[f"{prefix}_dead_zone_s"] = max(dead) if dead else 0.0
-    small = (errors != 0) & (np.abs(errors) <= (100e-12 if prefix == "relock" else 10e-12))
-    if small.sum() >= 2:
-        slope = np.polyfit(errors[small], charge[small], 1)[0]
-        figures[f"{prefix}_small_error_gain_ratio"] = slope / gain
-    figures[f"{prefix}_zero_error_charge_c"] = float(charge[errors == 0][0])
-    if prefix == "relock":
-        for e, q in zip(errors, charge):
+def detail_figures(case, pump, small):
+    errors, charges = case.measured_errors(), case.pump_charges(pump)
+    fit = measure.linear_fit(errors, charges, smallest=30e-12)
+    figures = {f"{pump}_charge_per_s": fit.gain, f"{pump}_charge_offset_c": fit.offset,
+               f"{pump}_static_offset_s": fit.static_offset, f"{pump}_fit_residual_c": fit.residual,
+               f"{pump}_dead_zone_s": measure.dead_zone(errors, charges, fit),
+               f"{pump}_small_error_gain_ratio": measure.small_error_gain_ratio(errors, charges, fit, small),
+               f"{pump}_zero_error_charge_c": measure.zero_charge(errors, charges)}
+    if pump == "relock":
+        for e, q in zip(errors, charges):
             figures[f"relock_charge_{'m' if e < 0 else 'p'}{abs(e) * 1e12:.0f}ps_c"] = q
-    figures[f"{prefix}_rst_charge_c"] = run["rst_charge"] - offset
-    figures[f"{prefix}_force_up_current_a"] = run["fup_charge"] / run["fup_seconds"]
+    whole = (case.narrow if pump == "narrow" else case.charge)
+    figures[f"{pump}_rst_charge_c"] = whole[-2] - fit.offset
+    figures[f"{pump}_force_up_current_a"] = whole[-1] / case.fup_seconds
     return figures
 
 
-def wide_figures(run, dvdd):
-    figures, correct = {}, True
-    for e, level in zip(run["errors"][WARMUP_CYCLES:-2], run["wide"][WARMUP_CYCLES:-2]):
-        flag = level > dvdd / 2
-        tag = f"{'m' if e < 0 else 'p'}{abs(e) * 1e12:.0f}ps"
-        figures[f"wide_{tag}"] = float(flag)
-        if abs(e) <= 30e-12 + 1e-15 and flag:
-            correct = False
-        if abs(e) >= 100e-12 - 1e-15 and not flag:
-            correct = False
-    figures["wide_correct"] = float(correct)
+def end_figures(cases, pump, step):
+    """Zero-error charge and UP and DN gains at every held voltage, and the worst of each."""
+    figures, zero, deviation = {}, [], []
+    for code in sorted({case.boost for case in cases}):
+        gains = {}
+        for case in (c for c in cases if c.boost == code):
+            volts = case.vc1 if pump == "relock" else case.vctrl
+            errors, charges = case.measured_errors(), case.pump_charges(pump)
+            near = (errors == 0) | (np.abs(np.abs(errors) - step) < 1e-15)
+            gains[volts] = measure.side_gains(errors[near], charges[near])
+            name = f"{pump}{code}_{tag(volts)}" if pump == "relock" else f"{pump}_{tag(volts)}"
+            figures[f"{name}_up_gain_a"], figures[f"{name}_dn_gain_a"] = gains[volts]
+            if pump == "narrow" or code == BOOST_CODE:
+                figures[f"{name}_zero_fc"] = measure.zero_charge(errors, charges) * 1e15
+                zero.append(figures[f"{name}_zero_fc"])
+        for side in (0, 1):
+            deviation.append(measure.gain_deviation([gains[v][side] for v in ENDS], gains[MIDDLE][side]))
+    figures[f"{pump}_gain_dev_pct"] = 100 * measure.worst(deviation)
+    figures[f"{pump}_zero_charge_fc"] = measure.worst(zero)
     return figures
+
+
+def ramp_figures(zero_case, step_case):
+    steps = np.array(zero_case.steps[zero_case.measured])
+    zero = zero_case.pump_charges("relock")
+    gains = (step_case.pump_charges("relock") - zero) / RELOCK_STEP
+    errors = measure.ramp_errors(gains, steps)
+    figures = {}
+    for step, charge, error in zip(steps, zero, errors):
+        figures[f"ramp{step}_zero_fc"] = charge * 1e15
+        figures[f"ramp{step}_gain_error_pct"] = 100 * error
+    figures["ramp_gain_error_pct"] = 100 * measure.worst(errors)
+    figures["ramp_zero_charge_fc"] = 1e15 * measure.worst(zero)
+    return figures
+
+
+def wide_figures(case, dvdd):
+    errors = case.measured_errors()
+    flags = case.wide[case.measured] > dvdd / 2
+    figures = {f"wide_{'m' if e < 0 else 'p'}{abs(e) * 1e12:.0f}ps": float(flag) for e, flag in zip(errors, flags)}
+    figures["wide_correct"] = float(measure.wide_flag_correct(errors, flags))
+    return figures
+
+
+def cases():
+    narrow = [Case("pump2_narrow_1p25", NARROW_ERRORS, reset_cycles=True)]
+    narrow += [Case(f"pump2_narrow_{tag(v)}", [e * NARROW_STEP for e in END_ERRORS], vctrl=v) for v in ENDS]
+    relock = [Case("pump2_relock31_1p25", RELOCK_ERRORS, relock=True, reset_cycles=True)]
+    for code in (BOOST_CODE, BOOST_MAX):
+        for volts in (ENDS[0], MIDDLE, ENDS[1]) if code == BOOST_MAX else ENDS:
+            relock.append(Case(f"pump2_relock{code}_{tag(volts)}", [e * RELOCK_STEP for e in END_ERRORS],
+                               vctrl=volts, vc1=volts, relock=True, boost=code))
+    steps = list(range(8))
+    ramp = [Case("pump2_ramp_zero", [0.0] * 8, relock=True, steps=steps),
+            Case("pump2_ramp_step", [RELOCK_STEP] * 8, relock=True, steps=steps)]
+    first = Case("pump2_first_relock", FIRST_RELOCK_ERRORS, relock=True, relock_cycle=0)
+    return narrow, relock, ramp, first
 
 
 def main():
@@ -298,15 +392,20 @@ def main():
     args = parser.parse_args()
     vdd, dvdd, temp = spicerun.supplies()
 
-    figures = {}
-    figures.update(run_bias(vdd))
-    figures.update(run_vref_dac(vdd))
-    figures.update(run_pump_dc(vdd))
+    narrow, relock, ramp, first = cases()
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        blocks = [pool.submit(run_bias, vdd), pool.submit(run_vref_dac, vdd), pool.submit(run_pump_dc, vdd)]
+        runs = [pool.submit(case.run, vdd, dvdd) for case in narrow + relock + ramp + [first]]
+        figures = {}
+        for block in blocks:
+            figures.update(block.result())
+        for run in runs:
+            run.result()
 
-    narrow = run_charge(vdd, dvdd, NARROW_ERRORS, False, "pump2_charge_narrow")
-    figures.update(charge_figures(narrow, "narrow"))
-    figures.update(wide_figures(narrow, dvdd))
-    values = narrow["values"]
+    middle_narrow, middle_relock = narrow[0], relock[0]
+    figures.update(detail_figures(middle_narrow, "narrow", 10e-12))
+    figures.update(wide_figures(middle_narrow, dvdd))
+    values = middle_narrow.values
     figures["pfd_reset_s"] = need(values, "up_width")
     figures["pfd_reset_dn_s"] = need(values, "dn_width")
     for path in ("up", "dn"):
@@ -314,22 +413,23 @@ def main():
         figures[f"ls_{path}_fall_s"] = need(values, f"{path}_fall")
     figures["ls_updn_skew_s"] = max(abs(figures["ls_up_rise_s"] - figures["ls_dn_rise_s"]),
                                     abs(figures["ls_up_fall_s"] - figures["ls_dn_fall_s"]))
-    figures["pump_lock_avdd_w"] = -need(values, "avdd_a") * vdd
-    figures["pump_lock_dvdd_w"] = -need(values, "dvdd_a") * dvdd
+    figures["pump_lock_avdd_w"] = middle_narrow.avdd_a * vdd
+    figures["pump_lock_avdd_a"] = middle_narrow.avdd_a
+    figures["pump_lock_dvdd_w"] = middle_narrow.dvdd_a * dvdd
+    figures.update(end_figures(narrow, "narrow", NARROW_STEP))
 
-    relock = run_charge(vdd, dvdd, RELOCK_ERRORS, True, "pump2_charge_relock")
-    figures.update(charge_figures(relock, "relock"))
-    figures["pump_relock_avdd_w"] = -need(relock["values"], "avdd_a") * vdd
+    figures.update(detail_figures(middle_relock, "relock", 100e-12))
+    figures["pump_relock_avdd_w"] = middle_relock.avdd_a * vdd
+    figures.update(end_figures(relock, "relock", RELOCK_STEP))
+    figures.update(ramp_figures(*ramp))
 
-    # relock rises 3 ns before the first measured reference edge
-    first = run_charge(vdd, dvdd, FIRST_RELOCK_ERRORS, True, "pump2_charge_first_relock",
-                       relock_cycle=WARMUP_CYCLES)
     steady = figures["relock_charge_per_s"] * FIRST_RELOCK_ERRORS[0] + figures["relock_charge_offset_c"]
-    for k in range(len(FIRST_RELOCK_ERRORS)):
-        figures[f"relock_first_cycle{k}_ratio"] = first["charge"][WARMUP_CYCLES + k] / steady
+    for k, charge in enumerate(first.pump_charges("relock")):
+        figures[f"relock_first_cycle{k}_ratio"] = charge / steady
 
     figures["power_w"] = (figures["pump_lock_avdd_w"] + figures["pump_lock_dvdd_w"]
                           + figures["bias_supply_a"] * vdd + figures["dac_supply_a"] * vdd)
+    figures["bench_cpu_s"] = CLOCK.seconds
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -347,10 +447,10 @@ def main():
             "dead_zone_s": figures["narrow_dead_zone_s"],
             "bias_currents": {name: figures[name] for name in figures if name.startswith("bias_")},
             "vref_dac": {name: figures[name] for name in figures if name.startswith("dac_")},
-            "charge_narrow": {"error_s": narrow["errors"][WARMUP_CYCLES:-2],
-                              "charge_c": narrow["charge"][WARMUP_CYCLES:-2]},
-            "charge_relock": {"error_s": relock["errors"][WARMUP_CYCLES:-2],
-                              "charge_c": relock["charge"][WARMUP_CYCLES:-2]},
+            "charge_narrow": {"error_s": list(middle_narrow.measured_errors()),
+                              "charge_c": list(middle_narrow.pump_charges("narrow"))},
+            "charge_relock": {"error_s": list(middle_relock.measured_errors()),
+                              "charge_c": list(middle_relock.pump_charges("relock"))},
             "figures": figures,
         })
         args.json.parent.mkdir(parents=True, exist_ok=True)
@@ -359,4 +459,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spicerun.SpiceError, measure.ChargeError) as error:
+        print(f"run_pump: {error}", file=sys.stderr)
+        sys.exit(1)

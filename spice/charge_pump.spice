@@ -1,13 +1,9 @@
-.subckt charge_pump avdd avss up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 boost5 boost4 boost3 boost2 boost1 boost0 relock vctrl vc1 ib
+.subckt charge_pump avdd avss up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 boost5 boost4 boost3 boost2 boost1 boost0 ramp2 ramp1 ramp0 relock vctrl vc1 ib
 
 * REFERENCE BRANCHES
 Xref ib ib avss avss sg13_hv_nmos w=25u l=2u ng=5 as=6p ad=6p ps=32.4u pd=32.4u   ; 25 units of the 2 uA cell
 Xmirp pb ib avss avss sg13_hv_nmos w=25u l=2u ng=5 as=6p ad=6p ps=32.4u pd=32.4u   ; 50 uA into the pmos reference
 Xrefp pb pb avdd avdd sg13_hv_pmos w=50u l=2u ng=5 as=12p ad=12p ps=62.4u pd=62.4u   ; 25 units of the 2 uA source cell
-Xmirr pbr ib avss avss sg13_hv_nmos w=25u l=2u ng=5 as=6p ad=6p ps=32.4u pd=32.4u   ; 50 uA into the relock source reference
-Xrefpr pbr pbr avdd avdd sg13_hv_pmos w=30u l=0.5u ng=3 as=8p ad=8p ps=41.6u pd=41.6u   ; relock source reference, 50 uA
-Xmirnr nbr pb avdd avdd sg13_hv_pmos w=50u l=2u ng=5 as=12p ad=12p ps=62.4u pd=62.4u   ; 50 uA into the relock sink reference
-Xrefnr nbr nbr avss avss sg13_hv_nmos w=20u l=1u ng=2 as=8p ad=4p ps=41.6u pd=20.8u   ; relock sink reference, 50 uA
 
 * NARROW CODE DECODE
 Xicpinv0_p icpb0 icp0 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u   ; static, minimum size
@@ -111,98 +107,91 @@ Xdm_dn avdd g_dn avdd avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u 
 Xdm_dnd avdd g_dnd avdd avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
 
 * DUMP BUFFER
-* Complementary input pairs with their outputs tied cover 0.5 to 2.0 V. Whichever pair runs
-* out of headroom only loses its share of the transconductance. Each tail must outrun the whole
-* sink current, because below about 1 V the pmos dump switch no longer passes the source current
-* and the dump node would stay latched near ground.
-Xbn_tail tn ib avss avss sg13_hv_nmos w=36u l=2u ng=4 as=10.8p ad=7.2p ps=45.6u pd=28.8u   ; 72 uA, more than the whole sink at the loop's codes
+* Complementary input pairs with their outputs tied cover 0.5 to 2.0 V. Whichever pair runs out of
+* headroom only loses its share of the transconductance. The long mirror loads keep both sides of
+* each mirror equal at any dump voltage, which the first cut with 1 um loads did not above 1.6 V.
+Xbn_tail tn ib avss avss sg13_hv_nmos w=36u l=2u ng=4 as=10.8p ad=7.2p ps=45.6u pd=28.8u   ; 72 uA
 Xbn_in dn1 vctrl tn avss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; small, its gate loads vctrl
 Xbn_fb dump dump tn avss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xbn_ld1 dn1 dn1 avdd avdd sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; mirror load
-Xbn_ld2 dump dn1 avdd avdd sg13_hv_pmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xbn_ld1 dn1 dn1 avdd avdd sg13_hv_pmos w=24u l=2u ng=2 as=9.6p ad=4.8p ps=49.6u pd=24.8u   ; mirror load
+Xbn_ld2 dump dn1 avdd avdd sg13_hv_pmos w=24u l=2u ng=2 as=9.6p ad=4.8p ps=49.6u pd=24.8u
 Xbp_tail tp pb avdd avdd sg13_hv_pmos w=72u l=2u ng=8 as=19.8p ad=14.4p ps=97.8u pd=57.6u   ; 72 uA
 Xbp_in dp1 vctrl tp avdd sg13_hv_pmos w=4u l=0.5u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; small, its gate loads vctrl
 Xbp_fb dump dump tp avdd sg13_hv_pmos w=4u l=0.5u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xbp_ld1 dp1 dp1 avss avss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; mirror load
-Xbp_ld2 dump dp1 avss avss sg13_hv_nmos w=1u l=1u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xbp_ld1 dp1 dp1 avss avss sg13_hv_nmos w=6u l=2u as=2.4p ad=2.4p ps=12.8u pd=12.8u   ; mirror load
+Xbp_ld2 dump dp1 avss avss sg13_hv_nmos w=6u l=2u as=2.4p ad=2.4p ps=12.8u pd=12.8u
 Xcdump dump avss cap_cmim w=26u l=26u   ; 1 pF holds the dump node through a pump pulse
 
+* RELOCK ENABLE AND DAC
+* The boost bits switch the drains of small mirrors of ib, 8 uA per LSB, and relock gates their
+* common gate line. The DAC current is an eighth of the pump current.
+Xgd_on gd relock ib avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xgd_off gd relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xdac0 dd0 gd avss avss sg13_hv_nmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; 8 uA
+Xdac1 dd1 gd avss avss sg13_hv_nmos w=8u l=2u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xdac2 dd2 gd avss avss sg13_hv_nmos w=16u l=2u ng=2 as=6.4p ad=3.2p ps=33.6u pd=16.8u
+Xdac3 dd3 gd avss avss sg13_hv_nmos w=32u l=2u ng=2 as=12.8p ad=6.4p ps=65.6u pd=32.8u
+Xdac4 dd4 gd avss avss sg13_hv_nmos w=64u l=2u ng=4 as=19.2p ad=12.8p ps=98.4u pd=65.6u
+Xdac5 dd5 gd avss avss sg13_hv_nmos w=128u l=2u ng=8 as=32p ad=25.6p ps=164u pd=131.2u   ; 256 uA
+Xdsw0 nd boost0 dd0 avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xdsw1 nd boost1 dd1 avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xdsw2 nd boost2 dd2 avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xdsw3 nd boost3 dd3 avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xdsw4 nd boost4 dd4 avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xdsw5 nd boost5 dd5 avss sg13_hv_nmos w=16u l=0.45u ng=2 as=6.4p ad=3.2p ps=33.6u pd=16.8u
 
-* RELOCK CODE DECODE
-Xbst0_pa bstb0 boost0 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst0_pb bstb0 relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst0_na bstb0 boost0 bst0_s avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst0_nb bst0_s relock avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst0_ip bst0 bstb0 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst0_in bst0 bstb0 avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xbst1_pa bstb1 boost1 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst1_pb bstb1 relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst1_na bstb1 boost1 bst1_s avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst1_nb bst1_s relock avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst1_ip bst1 bstb1 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst1_in bst1 bstb1 avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xbst2_pa bstb2 boost2 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst2_pb bstb2 relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst2_na bstb2 boost2 bst2_s avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst2_nb bst2_s relock avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst2_ip bst2 bstb2 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst2_in bst2 bstb2 avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xbst3_pa bstb3 boost3 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst3_pb bstb3 relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst3_na bstb3 boost3 bst3_s avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst3_nb bst3_s relock avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst3_ip bst3 bstb3 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst3_in bst3 bstb3 avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xbst4_pa bstb4 boost4 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst4_pb bstb4 relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst4_na bstb4 boost4 bst4_s avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst4_nb bst4_s relock avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst4_ip bst4 bstb4 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst4_in bst4 bstb4 avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xbst5_pa bstb5 boost5 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst5_pb bstb5 relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst5_na bstb5 boost5 bst5_s avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst5_nb bst5_s relock avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbst5_ip bst5 bstb5 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xbst5_in bst5 bstb5 avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+* RAMP SPLITTER
+* Eight equal common-gate units share the DAC current. The ramp bits steer one, two and four of
+* them into avdd, so the source diode takes (8 - r)/8 of it and no output device switches.
+Xramp0_p ramp0b ramp0 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+Xramp0_n ramp0b ramp0 avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+Xramp1_p ramp1b ramp1 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+Xramp1_n ramp1b ramp1 avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+Xramp2_p ramp2b ramp2 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+Xramp2_n ramp2b ramp2 avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+Xseg_f gp gp nd avss sg13_hv_nmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u   ; one unit, always to the diode
+Xseg_0 sg0 gp nd avss sg13_hv_nmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xseg_1 sg1 gp nd avss sg13_hv_nmos w=16u l=1u ng=2 as=6.4p ad=3.2p ps=33.6u pd=16.8u
+Xseg_2 sg2 gp nd avss sg13_hv_nmos w=32u l=1u ng=4 as=9.6p ad=6.4p ps=50.4u pd=33.6u
+Xsg0_on gp ramp0b sg0 avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xsg0_off avdd ramp0 sg0 avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xsg1_on gp ramp1b sg1 avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xsg1_off avdd ramp1 sg1 avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xsg2_on gp ramp2b sg2 avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xsg2_off avdd ramp2 sg2 avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 
-* RELOCK SINKS AND SOURCES
-Xgnr0_on gnr0 bst0 nbr avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgnr0_off gnr0 bstb0 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsinkr0 snr gnr0 avss avss sg13_hv_nmos w=25.6u l=1u ng=3 as=6.827p ad=6.827p ps=35.733u pd=35.733u   ; 64 uA
-Xgpr0_on gpr0 bstb0 pbr avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgpr0_off gpr0 bst0 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsrcr0 spr gpr0 avdd avdd sg13_hv_pmos w=38.4u l=0.5u ng=4 as=11.52p ad=7.68p ps=60u pd=40u   ; wide for the 0.375 V headroom at 2.0 V
-Xgnr1_on gnr1 bst1 nbr avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgnr1_off gnr1 bstb1 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsinkr1 snr gnr1 avss avss sg13_hv_nmos w=51.2u l=1u ng=6 as=13.653p ad=10.24p ps=71.467u pd=53.6u   ; 128 uA
-Xgpr1_on gpr1 bstb1 pbr avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgpr1_off gpr1 bst1 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsrcr1 spr gpr1 avdd avdd sg13_hv_pmos w=76.8u l=0.5u ng=8 as=19.2p ad=15.36p ps=100u pd=80u
-Xgnr2_on gnr2 bst2 nbr avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgnr2_off gnr2 bstb2 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsinkr2 snr gnr2 avss avss sg13_hv_nmos w=102.4u l=1u ng=11 as=22.342p ad=22.342p ps=116.509u pd=116.509u   ; 256 uA
-Xgpr2_on gpr2 bstb2 pbr avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgpr2_off gpr2 bst2 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsrcr2 spr gpr2 avdd avdd sg13_hv_pmos w=153.6u l=0.5u ng=16 as=34.56p ad=30.72p ps=180u pd=160u
-Xgnr3_on gnr3 bst3 nbr avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgnr3_off gnr3 bstb3 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsinkr3 snr gnr3 avss avss sg13_hv_nmos w=204.8u l=1u ng=21 as=42.91p ad=42.91p ps=223.352u pd=223.352u   ; 512 uA
-Xgpr3_on gpr3 bstb3 pbr avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgpr3_off gpr3 bst3 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsrcr3 spr gpr3 avdd avdd sg13_hv_pmos w=307.2u l=0.5u ng=31 as=63.422p ad=63.422p ps=329.91u pd=329.91u
-Xgnr4_on gnr4 bst4 nbr avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgnr4_off gnr4 bstb4 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsinkr4 snr gnr4 avss avss sg13_hv_nmos w=409.6u l=1u ng=41 as=83.918p ad=83.918p ps=436.39u pd=436.39u   ; 1024 uA
-Xgpr4_on gpr4 bstb4 pbr avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgpr4_off gpr4 bst4 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsrcr4 spr gpr4 avdd avdd sg13_hv_pmos w=614.4u l=0.5u ng=62 as=126.844p ad=122.88p ps=659.819u pd=639.2u
-Xgnr5_on gnr5 bst5 nbr avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgnr5_off gnr5 bstb5 avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsinkr5 snr gnr5 avss avss sg13_hv_nmos w=819.2u l=1u ng=82 as=167.836p ad=163.84p ps=872.78u pd=852u   ; 2048 uA
-Xgpr5_on gpr5 bstb5 pbr avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xgpr5_off gpr5 bst5 avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xsrcr5 spr gpr5 avdd avdd sg13_hv_pmos w=1228.8u l=0.5u ng=123 as=247.758p ad=247.758p ps=1288.39u pd=1288.39u
+* RELOCK SOURCE
+* The diode and the replica that feeds the sink diode are eighths of the source. An amplifier holds
+* both their drains at the source's own drain voltage, so the ratio holds at any vc1 and any current.
+Xmpd yd gp avdd avdd sg13_hv_pmos w=320u l=0.5u ng=32 as=68p ad=64p ps=353.6u pd=332.8u
+Xmpd_sw yd2 avss yd avdd sg13_hv_pmos w=20u l=0.45u ng=2 as=8p ad=4p ps=41.6u pd=20.8u   ; an eighth of the vc1 switch
+Xmpc gp vs yd2 yd2 sg13_hv_pmos w=480u l=0.45u ng=48 as=100p ad=96p ps=541.6u pd=499.2u   ; as the replica follower, so both drains sit at one level
+Xmps spr gp avdd avdd sg13_hv_pmos w=2560u l=0.5u ng=256 as=516p ad=512p ps=2683u pd=2662u   ; 4 mA at code 63
+Xmpr yr gp avdd avdd sg13_hv_pmos w=320u l=0.5u ng=32 as=68p ad=64p ps=353.6u pd=332.8u
+Xmpr_sw yr2 avss yr avdd sg13_hv_pmos w=20u l=0.45u ng=2 as=8p ad=4p ps=41.6u pd=20.8u
+Xmpc1 gn vs yr2 yr2 sg13_hv_pmos w=480u l=0.45u ng=48 as=100p ad=96p ps=541.6u pd=499.2u
+
+* RELOCK SINK
+Xmncd gn vcn gnb avss sg13_hv_nmos w=160u l=1u ng=16 as=36p ad=32p ps=187.2u pd=166.4u
+Xmnd gnb gn avss avss sg13_hv_nmos w=160u l=0.5u ng=16 as=36p ad=32p ps=187.2u pd=166.4u
+Xmns snb gn avss avss sg13_hv_nmos w=1280u l=0.5u ng=128 as=260p ad=256p ps=1352u pd=1331u
+Xmnsc snr vcn snb avss sg13_hv_nmos w=1280u l=1u ng=128 as=260p ad=256p ps=1352u pd=1331u   ; cascode, holds the sink at low vc1
+Xvcn_p vcn pb avdd avdd sg13_hv_pmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; 8 uA, independent of the pump current
+Xvcn_n vcn vcn avss avss sg13_hv_nmos w=1u l=2u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* DRAIN AMPLIFIER
+* Two nmos followers shift yr2 and vc1 down into the range of a pmos pair, whose output can then
+* take vs to ground. Below about 0.9 V the replica's drain stays above vc1, vs sits at ground and
+* the source is far from its knee.
+Xsh_r ar yr2 avdd avss sg13_hv_nmos w=8u l=0.5u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xsh_c ac vc1 avdd avss sg13_hv_nmos w=8u l=0.5u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xshb_r ar gn avss avss sg13_hv_nmos w=5u l=0.5u as=2p ad=2p ps=10.8u pd=10.8u   ; 15 uA at code 31
+Xshb_c ac gn avss avss sg13_hv_nmos w=5u l=0.5u as=2p ad=2p ps=10.8u pd=10.8u
+Xota_t ot gp avdd avdd sg13_hv_pmos w=20u l=0.5u ng=2 as=8p ad=4p ps=41.6u pd=20.8u   ; 16 uA at code 31
+Xota_1 o1 ac ot avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xota_2 vs ar ot avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+Xota_l1 o1 o1 avss avss sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xota_l2 vs o1 avss avss sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * RELOCK SWITCH DRIVERS
 * Both dumps of the relock pump go to rdump, which is held at vc1, so overlap of a vc1 switch and its
@@ -263,20 +252,22 @@ Xswr_upn rdump rup_g spr avss sg13_hv_nmos w=20u l=0.45u ng=2 as=8p ad=4p ps=21.
 Xswr_dnp rdump rdn_g snr avdd sg13_hv_pmos w=40u l=0.45u ng=4 as=12p ad=8p ps=31.6u pd=20u
 
 * RELOCK DUMP BUFFER
-* Between pulses the source and sink currents meet at rdump and cancel, so the buffer only carries
-* their mismatch. During a phase error rdump takes the full current of one side, and its capacitor
-* keeps the step small enough for the buffer to restore it within the cycle.
-Xrn_tail rtn ib avss avss sg13_hv_nmos w=62.5u l=2u ng=7 as=25p ad=25p ps=131u pd=131u   ; 125 uA
-Xrn_in rdn1 vc1 rtn avss sg13_hv_nmos w=8u l=0.5u as=3.2p ad=3.2p ps=16.8u pd=16.8u   ; about 60 fF on vc1 with the pmos pair
-Xrn_fb rdump rdump rtn avss sg13_hv_nmos w=8u l=0.5u as=3.2p ad=3.2p ps=16.8u pd=16.8u
-Xrn_ld1 rdn1 rdn1 avdd avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u   ; mirror load
-Xrn_ld2 rdump rdn1 avdd avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
-Xrp_tail rtp pb avdd avdd sg13_hv_pmos w=125u l=2u ng=13 as=50p ad=50p ps=260u pd=260u   ; 125 uA
-Xrp_in rdp1 vc1 rtp avdd sg13_hv_pmos w=16u l=0.5u ng=2 as=6.4p ad=6.4p ps=33.6u pd=33.6u
-Xrp_fb rdump rdump rtp avdd sg13_hv_pmos w=16u l=0.5u ng=2 as=6.4p ad=6.4p ps=33.6u pd=33.6u
-Xrp_ld1 rdp1 rdp1 avss avss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; mirror load
-Xrp_ld2 rdump rdp1 avss avss sg13_hv_nmos w=4u l=1u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xcrdump rdump avss cap_cmim w=52u l=52u   ; 4 pF
+* The narrow pump's buffer, scaled. Its tails are quarters of the pump current, from the pump's own
+* gates, so they scale with the code and the ramp and are off while relock is low. During a phase
+* error rdump carries the whole current of the lagging side, and the 8 pF keep its step small until
+* the buffer restores it.
+Xrn_tail rtn gn avss avss sg13_hv_nmos w=320u l=0.5u ng=32 as=68p ad=64p ps=353.6u pd=332.8u   ; 500 uA at code 31
+Xrn_in rdn1 vc1 rtn avss sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=8p ps=62.4u pd=41.6u
+Xrn_fb rdump rdump rtn avss sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=8p ps=62.4u pd=41.6u
+Xrn_ld1 rdn1 rdn1 avdd avdd sg13_hv_pmos w=160u l=1.5u ng=16 as=36p ad=32p ps=187.2u pd=166.4u   ; mirror load
+Xrn_ld2 rdump rdn1 avdd avdd sg13_hv_pmos w=160u l=1.5u ng=16 as=36p ad=32p ps=187.2u pd=166.4u
+Xrp_tail rtp gp avdd avdd sg13_hv_pmos w=640u l=0.5u ng=64 as=132p ad=128p ps=675.2u pd=654.4u   ; 500 uA at code 31
+Xrp_in rdp1 vc1 rtp avdd sg13_hv_pmos w=80u l=0.5u ng=8 as=20p ad=16p ps=104u pd=83.2u
+Xrp_fb rdump rdump rtp avdd sg13_hv_pmos w=80u l=0.5u ng=8 as=20p ad=16p ps=104u pd=83.2u
+Xrp_ld1 rdp1 rdp1 avss avss sg13_hv_nmos w=80u l=2u ng=8 as=20p ad=16p ps=104u pd=83.2u   ; mirror load
+Xrp_ld2 rdump rdp1 avss avss sg13_hv_nmos w=80u l=2u ng=8 as=20p ad=16p ps=104u pd=83.2u
+Xcrdump1 rdump avss cap_cmim w=52u l=52u   ; 4 pF each
+Xcrdump2 rdump avss cap_cmim w=52u l=52u
 
 * WIRE ESTIMATES
 Cw_sp sp avss 3f
@@ -285,12 +276,12 @@ Cw_dump dump avss 5f
 Cw_rdump rdump avss 10f
 Cw_spr spr avss 10f
 Cw_snr snr avss 10f
+Cw_gp gp avss 10f
+Cw_gn gn avss 10f
 Cw_vctrl vctrl avss 3f
 Cw_vc1 vc1 avss 5f
 Cw_ib ib avss 5f
 Cw_pb pb avss 5f
-Cw_pbr pbr avss 5f
-Cw_nbr nbr avss 5f
 Cw_up up avss 2f
 Cw_upb upb avss 2f
 Cw_dn dn avss 2f

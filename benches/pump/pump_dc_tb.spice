@@ -7,10 +7,13 @@ Vupb upb 0 $vdd
 Vdn dn 0 0
 Vdnb dnb 0 $vdd
 $codes
+Vramp2 ramp2 0 0
+Vramp1 ramp1 0 0
+Vramp0 ramp0 0 0
 Vrl relock 0 $vdd
 Vc vctrl 0 dc 1.25 ac 1
 Ec1 vc1 0 vctrl 0 1
-X1 avdd 0 up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 boost5 boost4 boost3 boost2 boost1 boost0 relock vctrl vc1 ib charge_pump
+X1 avdd 0 up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 boost5 boost4 boost3 boost2 boost1 boost0 ramp2 ramp1 ramp0 relock vctrl vc1 ib charge_pump
 
 .control
 $sweeps

@@ -1,0 +1,193 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .wave import WaveError
+
+RAMP_STEPS = 8  # the relock pump runs at (RAMP_STEPS - r) / RAMP_STEPS of its current at ramp r
+
+
+class ChargeError(ValueError):
+    pass
+
+
+def _vector(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise ChargeError(f"{name} must be a non-empty one-dimensional list")
+    if not np.all(np.isfinite(values)):
+        raise ChargeError(f"{name} contains a value that is not finite")
+    return values
+
+
+def _pairs(errors, charges):
+    errors = _vector(errors, "errors")
+    charges = _vector(charges, "charges")
+    if errors.shape != charges.shape:
+        raise ChargeError(f"{len(errors)} errors against {len(charges)} charges")
+    return errors, charges
+
+
+# CHARGE PER CYCLE
+
+def cycle_charges(time, current, starts, stops):
+    """Charge (C) of current (A) over each window [start, stop] (s), by the trapezoid rule.
+
+    The window ends are interpolated, so the result does not depend on where the simulator put
+    its time points. A window outside the waveform raises WaveError.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
+        raise WaveError("time and current must be one-dimensional, of equal length, two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise WaveError("time or current is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveError("time does not increase")
+    starts, stops = np.atleast_1d(np.asarray(starts, dtype=float)), np.atleast_1d(np.asarray(stops, dtype=float))
+    if starts.shape != stops.shape:
+        raise WaveError("windows need as many starts as stops")
+    charges = []
+    for start, stop in zip(starts, stops):
+        if not start < stop:
+            raise WaveError(f"window {start:.4g} to {stop:.4g} s is empty")
+        if start < time[0] or stop > time[-1]:
+            raise WaveError(f"window {start:.4g} to {stop:.4g} s lies outside the run "
+                            f"({time[0]:.4g} to {time[-1]:.4g} s)")
+        inside = (time > start) & (time < stop)
+        t = np.concatenate(([start], time[inside], [stop]))
+        i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+        charges.append(float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2))
+    return np.array(charges)
+
+
+# CHARGE AGAINST PHASE ERROR
+
+@dataclass
+class Fit:
+    gain: float  # charge per second of phase error (A)
+    offset: float  # charge at zero error (C)
+    residual: float  # largest distance of a fitted point from the line (C)
+
+    @property
+    def static_offset(self):
+        """Phase error (s) at which the fitted charge is zero."""
+        return -self.offset / self.gain
+
+
+def linear_fit(errors, charges, smallest=0.0):
+    """Straight line through the charges of the cycles whose error is at least smallest in magnitude."""
+    errors, charges = _pairs(errors, charges)
+    used = np.abs(errors) >= smallest
+    if len(np.unique(errors[used])) < 2:
+        raise ChargeError("a fit needs two different errors")
+    gain, offset = np.polyfit(errors[used], charges[used], 1)
+    if gain == 0:
+        raise ChargeError("charge does not change with the phase error")
+    residual = float(np.max(np.abs(charges[used] - (gain * errors[used] + offset))))
+    return Fit(float(gain), float(offset), residual)
+
+
+def zero_charge(errors, charges):
+    """Charge of the last cycle without phase error."""
+    errors, charges = _pairs(errors, charges)
+    zero = np.flatnonzero(errors == 0)
+    if len(zero) == 0:
+        raise ChargeError("no cycle without phase error")
+    return float(charges[zero[-1]])
+
+
+def side_gains(errors, charges):
+    """Charge per second of pulse for UP (error > 0) and DN (error < 0), each against the zero-error charge."""
+    errors, charges = _pairs(errors, charges)
+    zero = zero_charge(errors, charges)
+    gains = []
+    for side in (errors > 0, errors < 0):
+        if not np.any(side):
+            raise ChargeError("a gain needs cycles of both signs of error")
+        gains.append(float(np.mean((charges[side] - zero) / errors[side])))
+    return gains[0], gains[1]
+
+
+def dead_zone(errors, charges, fit):
+    """Largest error whose charge moved by less than half of what the fit predicts."""
+    errors, charges = _pairs(errors, charges)
+    dead = [abs(e) for e, q in zip(errors, charges)
+            if e != 0 and abs(q - fit.offset) < 0.5 * abs(fit.gain * e)]
+    return max(dead) if dead else 0.0
+
+
+def small_error_gain_ratio(errors, charges, fit, largest):
+    """Slope through the nonzero errors up to largest in magnitude, against the fitted gain."""
+    errors, charges = _pairs(errors, charges)
+    small = (errors != 0) & (np.abs(errors) <= largest)
+    if len(np.unique(errors[small])) < 2:
+        raise ChargeError("the small-error slope needs two different errors")
+    return float(np.polyfit(errors[small], charges[small], 1)[0] / fit.gain)
+
+
+# WORST CASES
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = _vector(values, "values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def gain_deviation(gains, reference):
+    """Relative deviation of the gain of largest magnitude from the reference gain, with its sign."""
+    gains = _vector(gains, "gains")
+    if not np.isfinite(reference) or reference == 0:
+        raise ChargeError("the reference gain must be finite and nonzero")
+    return worst(gains / reference - 1)
+
+
+def ramp_errors(gains, steps):
+    """Gain at each ramp step against (8 - r)/8 of the gain at r = 0, as a share of that full-scale gain.
+
+    gains and steps are in the same order, and steps must hold 0.
+    """
+    gains, steps = _pairs(gains, steps)
+    if np.any(steps != np.round(steps)) or np.any((steps < 0) | (steps >= RAMP_STEPS)):
+        raise ChargeError(f"ramp steps must be whole numbers from 0 to {RAMP_STEPS - 1}")
+    full = gains[steps == 0]
+    if len(full) != 1 or full[0] == 0:
+        raise ChargeError("the ramp needs exactly one nonzero gain at step 0")
+    return gains / full[0] - (RAMP_STEPS - steps) / RAMP_STEPS
+
+
+# OUTPUT RANGE
+
+def compliance(volts, current, reference, tolerance=0.05, middle=1.25):
+    """Range of output voltage around middle over which current stays within tolerance of reference."""
+    volts, current = _pairs(volts, current)
+    if np.any(np.diff(volts) <= 0):
+        raise ChargeError("the sweep voltage must increase")
+    if not np.isfinite(reference) or reference == 0:
+        raise ChargeError("the reference current must be finite and nonzero")
+    inside = np.abs(current - reference) <= tolerance * abs(reference)
+    centre = int(np.argmin(np.abs(volts - middle)))
+    if not inside[centre]:
+        raise ChargeError(f"current out of tolerance at {volts[centre]:.3g} V")
+    low = high = centre
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    while high < len(volts) - 1 and inside[high + 1]:
+        high += 1
+    return float(volts[low]), float(volts[high])
+
+
+# LOCK WINDOW FLAG
+
+def wide_flag_correct(errors, flags, narrow=30e-12, wide=100e-12):
+    """True when the flag is low for every error up to narrow and high for every error from wide."""
+    errors = _vector(errors, "errors")
+    flags = np.asarray(flags)
+    if flags.shape != errors.shape:
+        raise ChargeError(f"{len(errors)} errors against {len(flags)} flags")
+    tolerance = 1e-15
+    low = np.abs(errors) <= narrow + tolerance
+    high = np.abs(errors) >= wide - tolerance
+    if not (np.any(low) and np.any(high)):
+        raise ChargeError("the flag needs errors on both sides of its window")
+    return bool(not np.any(flags[low]) and np.all(flags[high]))
