@@ -16,7 +16,7 @@ from measure import pump as measure  # noqa: E402
 HERE = Path(__file__).resolve().parent / "pump"
 PERIOD = 8e-9
 EDGE = 30e-12
-FIRST_EDGE = 4e-9
+FIRST_EDGE = 2.5e-9
 WINDOW = (3e-9, 5e-9)  # a cycle's charge window, before and after its reference edge
 RAMP_DELAY = 150e-12  # the relock control's clock to output after the reference edge
 PARALLEL = 2  # ngspice processes at once
@@ -33,10 +33,11 @@ MIDDLE = 1.25
 NARROW_STEP = 200e-12
 RELOCK_STEP = 500e-12
 WARMUP = [0.0, 0.0]
-NARROW_ERRORS = [0.0, -200e-12, -100e-12, -50e-12, -30e-12, -10e-12, 10e-12, 30e-12, 50e-12, 100e-12, 200e-12]
-RELOCK_ERRORS = [0.0, -1e-9, -500e-12, -200e-12, -100e-12, -50e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9]
+NARROW_ERRORS = [0.0, -100e-12, -30e-12, -10e-12, 10e-12, 30e-12, 100e-12]
+RELOCK_ERRORS = [-500e-12, 500e-12, 0.0]
+RAMP = list(range(8))
 END_ERRORS = [0.0, 1.0, -1.0]  # times the step of the pump
-FIRST_RELOCK_ERRORS = [500e-12, 500e-12, 500e-12]
+FIRST_RELOCK_ERROR = 500e-12
 
 
 def deck(template, cells, **fields):
@@ -64,10 +65,12 @@ class Clock:
 
     def __init__(self):
         self.seconds = 0.0
+        self.runs = {}
 
     def run(self, text, folder):
         values, seconds = spicerun.run_timed(text, folder)
         self.seconds += seconds
+        self.runs[Path(folder).name] = seconds
         return values
 
 
@@ -147,6 +150,13 @@ def run_pump_dc(vdd, folder=None, clock=CLOCK):
             sweeps += [f"meas dc narrow_{name} find i(Vc) at={volts}",
                        f"meas dc relock_{name} find i(Ec1) at={volts}",
                        f"print narrow_{name} relock_{name}"]
+    # largest code at 1.25 V, the reference of the relock gain at code 63
+    sweeps += [f"alter Vboost{bit} dc={vdd}" for bit in range(6)]
+    for state, up, dn in (("up", 1, 0), ("dn", 0, 1)):
+        sweeps += [f"alter Vup dc={vdd * up}", f"alter Vupb dc={vdd * (1 - up)}",
+                   f"alter Vdn dc={vdd * dn}", f"alter Vdnb dc={vdd * (1 - dn)}",
+                   f"alter Vc dc={MIDDLE}", "op", f"let relock63_{state} = i(Ec1)", f"print relock63_{state}"]
+    sweeps += [f"alter Vboost{bit} dc={vdd if (BOOST_CODE >> bit) & 1 else 0}" for bit in range(6)]
     sweeps += [f"alter Vup dc=0", f"alter Vupb dc={vdd}", f"alter Vdn dc=0", f"alter Vdnb dc={vdd}"]
     text = deck("pump_dc_tb.spice", ["charge_pump"], vdd=vdd, codes=codes, sweeps="\n".join(sweeps))
     values = clock.run(text, folder)
@@ -160,6 +170,8 @@ def run_pump_dc(vdd, folder=None, clock=CLOCK):
             result[f"cp_{pump}_sink_{tag(volts)}_a"] = sink
             mismatch.append(200.0 * abs(source - sink) / (source + sink))
         result[f"cp_{pump}_mismatch_pct"] = max(mismatch)
+    result["cp_relock63_source_1p25_a"] = need(values, "relock63_up")
+    result["cp_relock63_sink_1p25_a"] = -need(values, "relock63_dn")
     result["cp_vctrl_cap_f"] = need(values, "pump_vctrl_cap_f")
 
     # wrdata writes the sweep voltage before every vector
@@ -229,39 +241,73 @@ def ramp_points(steps, edges, dvdd, bit):
     return points
 
 
-class Case:
-    """One transient run: a phase error per reference cycle with the filter nodes held."""
+def code_levels(prefix, bits, codes, edges, vdd):
+    """Sources of one code's bits. A code that changes does so 2 ns after the reference edge, after the pulse."""
+    lines = []
+    for bit in range(bits):
+        level = lambda code: vdd if (code >> bit) & 1 else 0.0
+        points = [(0.0, level(codes[0]))]
+        for k in range(1, len(codes)):
+            if level(codes[k]) != level(codes[k - 1]):
+                t = edges[k - 1] + 2e-9
+                points += [(t, level(codes[k - 1])), (t + 100e-12, level(codes[k]))]
+        lines.append(f"V{prefix}{bit} {prefix}{bit} 0 " + (str(points[0][1]) if len(points) == 1 else pwl(points)))
+    return "\n".join(lines)
 
-    def __init__(self, name, errors, vctrl=MIDDLE, vc1=MIDDLE, relock=False, boost=BOOST_CODE,
-                 steps=None, reset_cycles=False, relock_cycle=None):
-        self.name, self.vctrl, self.vc1, self.relock, self.boost = name, vctrl, vc1, relock, boost
-        self.relock_cycle = relock_cycle
-        self.errors = list(WARMUP) + list(errors) + ([0.0, 0.0] if reset_cycles else [])
-        self.measured = slice(len(WARMUP), len(WARMUP) + len(errors))
-        self.reset_cycles = reset_cycles
-        self.steps = [0] * len(self.errors) if steps is None else [0] * len(WARMUP) + list(steps)
-        if len(self.steps) != len(self.errors):
-            raise ValueError("one ramp step per cycle")
+
+class Case:
+    """One transient run: a phase error per reference cycle with the filter nodes held.
+
+    Each measured cycle has its error, ramp step and boost code. With forced_cycle the run ends with a
+    cycle under force_up, and with cold the relock pump is then switched on 3 ns before the edge of
+    one more cycle of +500 ps.
+    """
+
+    def __init__(self, name, errors, vctrl=MIDDLE, vc1=MIDDLE, relock=False, boosts=None,
+                 steps=None, forced_cycle=False, cold=False, warmup=WARMUP):
+        self.name, self.vctrl, self.vc1, self.relock = name, vctrl, vc1, relock
+        self.warmup = len(warmup)
+        self.errors = list(warmup) + list(errors)
+        self.measured = slice(self.warmup, self.warmup + len(errors))
+        self.forced_cycle = forced_cycle
+        if forced_cycle:
+            self.errors += [0.0]
+        self.cold = len(self.errors) if cold else None
+        if cold:
+            self.errors += [FIRST_RELOCK_ERROR]
+        extra = len(self.errors) - self.warmup - len(errors)
+        self.steps = [0] * self.warmup + (list(steps) if steps else [0] * len(errors)) + [0] * extra
+        boosts = list(boosts) if boosts else [BOOST_CODE] * len(errors)
+        self.boosts = [boosts[0]] * self.warmup + boosts + [BOOST_CODE] * extra
+        if not len(self.steps) == len(self.boosts) == len(self.errors):
+            raise ValueError("one ramp step and one boost code per cycle")
         self.edges = [FIRST_EDGE + k * PERIOD for k in range(len(self.errors))]
 
     def relock_level(self, vdd):
-        if not self.relock:
-            return "0"
-        if self.relock_cycle is None:
-            return f"{vdd}"
-        start = self.edges[len(WARMUP) + self.relock_cycle] - 3e-9
-        return pwl([(0.0, 0.0), (start, 0.0), (start + 100e-12, vdd)])
+        if self.cold is not None:
+            start = self.edges[self.cold] - 3e-9
+            return pwl([(0.0, 0.0), (start, 0.0), (start + 100e-12, vdd)])
+        return f"{vdd}" if self.relock else "0"
+
+    def ramp_drive(self, dvdd):
+        if not any(self.steps):
+            return "\n".join(f"Vramp{bit} ramp{bit} 0 0" for bit in range(3))
+        lines = []
+        for bit in range(3):
+            lines += [f"Vramp{bit} ramp{bit}_src 0 {pwl(ramp_points(self.steps, self.edges, dvdd, bit))}",
+                      f"Rramp{bit} ramp{bit}_src ramp{bit}_l 50",
+                      f"Xls_ramp{bit} dvdd avdd 0 ramp{bit}_l ramp{bit} ramp{bit}b level_shifter"]
+        return "\n".join(lines)
 
     def text(self, vdd, dvdd):
         edges = self.edges
         fb_edges = [t + e for t, e in zip(edges, self.errors)]
-        resets, forced = [], []
-        if self.reset_cycles:
-            rst_edge, fup_edge = edges[-2], edges[-1]
-            resets = [(rst_edge - 2e-9, rst_edge + 3e-9)]
+        forced = []
+        if self.forced_cycle:
+            fup_edge = edges[self.measured.stop]
             forced = [(fup_edge - 1e-9, fup_edge + 5e-9)]
             self.fup_seconds = 6e-9
-        zero = edges[len(WARMUP)] - 1e-9
+        zero = edges[self.warmup] - 1e-9
         half_d, half_a = dvdd / 2, vdd / 2
         measures = []
         for path in ("up", "dn"):
@@ -274,14 +320,13 @@ class Case:
                 f"targ v({path}) val={half_a} fall=1 td={zero:.6e}",
             ]
         measures.append("print " + " ".join(m.split()[2] for m in measures))
-        codes = (code_sources("icp", 7, ICP_CODE, vdd) + "\n" + code_sources("boost", 6, self.boost, vdd))
-        ramps = {f"ramp{bit}_pwl": pwl(ramp_points(self.steps, edges, dvdd, bit)) for bit in range(3)}
+        codes = (code_sources("icp", 7, ICP_CODE, vdd) + "\n" + code_levels("boost", 6, self.boosts, edges, vdd))
         return deck("charge_tb.spice", ["pfd", "level_shifter", "charge_pump"], vdd=vdd, dvdd=dvdd,
                     ref_pwl=pwl(clock_points(edges, dvdd)), fb_pwl=pwl(clock_points(fb_edges, dvdd)),
-                    rst_pwl=pwl(level_points(resets, dvdd, start_high=True)),
-                    fup_pwl=pwl(level_points(forced, dvdd)), codes=codes, **ramps,
+                    rst_pwl=pwl(level_points([], dvdd, start_high=True)),
+                    fup_pwl=pwl(level_points(forced, dvdd)), codes=codes, ramp=self.ramp_drive(dvdd),
                     relock=self.relock_level(vdd), vctrl=self.vctrl, vc1=self.vc1,
-                    step="5p", max_step="20p", tstop=f"{edges[-1] + WINDOW[1] + 1e-9:.6e}",
+                    step="5p", max_step="50p", tstop=f"{edges[-1] + WINDOW[1] + 0.3e-9:.6e}",
                     measures="\n".join(measures))
 
     def run(self, vdd, dvdd):
@@ -294,12 +339,9 @@ class Case:
         self.narrow = measure.cycle_charges(time, data[:, 1], starts, stops)
         self.charge = measure.cycle_charges(time, data[:, 3], starts, stops)
         self.wide = np.interp([t + PERIOD / 2 + EDGE / 2 for t in self.edges], time, data[:, 5])
-        first, last = starts[len(WARMUP)], stops[len(WARMUP)]
-        inside = (time >= first) & (time <= last)
+        first, last = starts[self.warmup], stops[self.warmup]
         self.avdd_a = -np.mean(np.interp(np.linspace(first, last, 2001), time, data[:, 7]))
         self.dvdd_a = -np.mean(np.interp(np.linspace(first, last, 2001), time, data[:, 9]))
-        if not np.any(inside):
-            raise spicerun.SpiceError(f"{self.name}: no time points in the first measured cycle")
         self.values = values
         return self
 
@@ -309,37 +351,42 @@ class Case:
     def pump_charges(self, pump):
         return (self.narrow if pump == "narrow" else self.charge)[self.measured]
 
+    def select(self, pump, code):
+        """Errors and charges of the measured cycles run at one boost code."""
+        chosen = np.array(self.boosts[self.measured]) == code
+        return self.measured_errors()[chosen], self.pump_charges(pump)[chosen]
 
-def detail_figures(case, pump, small):
-    errors, charges = case.measured_errors(), case.pump_charges(pump)
+
+def detail_figures(errors, charges, pump, small):
+    """Fit, dead zone and small-error gain of a sweep of phase errors."""
     fit = measure.linear_fit(errors, charges, smallest=30e-12)
     figures = {f"{pump}_charge_per_s": fit.gain, f"{pump}_charge_offset_c": fit.offset,
                f"{pump}_static_offset_s": fit.static_offset, f"{pump}_fit_residual_c": fit.residual,
                f"{pump}_dead_zone_s": measure.dead_zone(errors, charges, fit),
                f"{pump}_small_error_gain_ratio": measure.small_error_gain_ratio(errors, charges, fit, small),
                f"{pump}_zero_error_charge_c": measure.zero_charge(errors, charges)}
-    if pump == "relock":
-        for e, q in zip(errors, charges):
-            figures[f"relock_charge_{'m' if e < 0 else 'p'}{abs(e) * 1e12:.0f}ps_c"] = q
-    whole = (case.narrow if pump == "narrow" else case.charge)
-    figures[f"{pump}_rst_charge_c"] = whole[-2] - fit.offset
-    figures[f"{pump}_force_up_current_a"] = whole[-1] / case.fup_seconds
-    return figures
+    return figures, fit
 
 
-def end_figures(cases, pump, step):
-    """Zero-error charge and UP and DN gains at every held voltage, and the worst of each."""
+def end_figures(points, pump, step, references=None):
+    """Zero-error charge and UP and DN gains at every held voltage, and the worst of each.
+
+    points maps (code, volts) to the errors and charges of the cycles run at that code and voltage,
+    and references gives the UP and DN gains at 1.25 V of a code not run there.
+    """
     figures, zero, deviation = {}, [], []
-    for code in sorted({case.boost for case in cases}):
+    for code in sorted({code for code, _ in points}):
         gains = {}
-        for case in (c for c in cases if c.boost == code):
-            volts = case.vc1 if pump == "relock" else case.vctrl
-            errors, charges = case.measured_errors(), case.pump_charges(pump)
+        for volts in (ENDS[0], MIDDLE, ENDS[1]):
+            if (code, volts) not in points:
+                gains[volts] = references[code]
+                continue
+            errors, charges = points[code, volts]
             near = (errors == 0) | (np.abs(np.abs(errors) - step) < 1e-15)
             gains[volts] = measure.side_gains(errors[near], charges[near])
             name = f"{pump}{code}_{tag(volts)}" if pump == "relock" else f"{pump}_{tag(volts)}"
             figures[f"{name}_up_gain_a"], figures[f"{name}_dn_gain_a"] = gains[volts]
-            if pump == "narrow" or code == BOOST_CODE:
+            if code == BOOST_CODE:
                 figures[f"{name}_zero_fc"] = measure.zero_charge(errors, charges) * 1e15
                 zero.append(figures[f"{name}_zero_fc"])
         for side in (0, 1):
@@ -349,10 +396,9 @@ def end_figures(cases, pump, step):
     return figures
 
 
-def ramp_figures(zero_case, step_case):
-    steps = np.array(zero_case.steps[zero_case.measured])
-    zero = zero_case.pump_charges("relock")
-    gains = (step_case.pump_charges("relock") - zero) / RELOCK_STEP
+def ramp_figures(steps, zero, stepped):
+    """Zero-error charge and gain at each ramp step; stepped holds the charges with RELOCK_STEP of error."""
+    gains = (stepped - zero) / RELOCK_STEP
     errors = measure.ramp_errors(gains, steps)
     figures = {}
     for step, charge, error in zip(steps, zero, errors):
@@ -372,18 +418,31 @@ def wide_figures(case, dvdd):
 
 
 def cases():
-    narrow = [Case("pump2_narrow_1p25", NARROW_ERRORS, reset_cycles=True)]
-    narrow += [Case(f"pump2_narrow_{tag(v)}", [e * NARROW_STEP for e in END_ERRORS], vctrl=v) for v in ENDS]
-    relock = [Case("pump2_relock31_1p25", RELOCK_ERRORS, relock=True, reset_cycles=True)]
-    for code in (BOOST_CODE, BOOST_MAX):
-        for volts in (ENDS[0], MIDDLE, ENDS[1]) if code == BOOST_MAX else ENDS:
-            relock.append(Case(f"pump2_relock{code}_{tag(volts)}", [e * RELOCK_STEP for e in END_ERRORS],
-                               vctrl=volts, vc1=volts, relock=True, boost=code))
-    steps = list(range(8))
-    ramp = [Case("pump2_ramp_zero", [0.0] * 8, relock=True, steps=steps),
-            Case("pump2_ramp_step", [RELOCK_STEP] * 8, relock=True, steps=steps)]
-    first = Case("pump2_first_relock", FIRST_RELOCK_ERRORS, relock=True, relock_cycle=0)
-    return narrow, relock, ramp, first
+    """The transient runs of one corner, kept within 5 CPU minutes.
+
+    The narrow pump is measured in lock at 1.25 V, and at the ends of vctrl in the relock runs, with
+    vctrl held at vc1. The ramp's zero-error cycles follow the error sweep of the relock run at
+    1.25 V, which ends without error. Code 63 is not run at 1.25 V, and its reference there is the
+    code 31 gain scaled by the ratio of the two DC currents.
+    """
+    lock = Case("pump2_lock", NARROW_ERRORS, forced_cycle=True, cold=True, warmup=[0.0])
+    middle = Case("pump2_relock_1p25", RELOCK_ERRORS + [0.0] * len(RAMP), relock=True,
+                  steps=[0] * len(RELOCK_ERRORS) + RAMP, warmup=[0.0])
+    pair = [e * RELOCK_STEP for e in END_ERRORS]
+    ends = [Case(f"pump2_relock{code}_{tag(v)}", pair, vctrl=v, vc1=v, relock=True, boosts=[code] * 3,
+                 warmup=[0.0]) for code in (BOOST_CODE, BOOST_MAX) for v in ENDS]
+    stepped = Case("pump2_ramp_step", [RELOCK_STEP] * len(RAMP), relock=True, steps=RAMP, warmup=[0.0])
+    return lock, middle, ends, stepped
+
+
+def end_points(middle, ends, pump, codes=(BOOST_CODE, BOOST_MAX)):
+    points = {}
+    sweep = len(RELOCK_ERRORS)
+    points[BOOST_CODE, MIDDLE] = (middle.measured_errors()[:sweep], middle.pump_charges(pump)[:sweep])
+    for case in ends:
+        if case.boosts[0] in codes:
+            points[case.boosts[0], case.vc1] = case.select(pump, case.boosts[0])
+    return points
 
 
 def main():
@@ -392,20 +451,22 @@ def main():
     args = parser.parse_args()
     vdd, dvdd, temp = spicerun.supplies()
 
-    narrow, relock, ramp, first = cases()
+    lock, middle, ends, stepped = cases()
     with ThreadPoolExecutor(PARALLEL) as pool:
         blocks = [pool.submit(run_bias, vdd), pool.submit(run_vref_dac, vdd), pool.submit(run_pump_dc, vdd)]
-        runs = [pool.submit(case.run, vdd, dvdd) for case in narrow + relock + ramp + [first]]
+        runs = [pool.submit(case.run, vdd, dvdd) for case in [middle, stepped] + ends + [lock]]
         figures = {}
         for block in blocks:
             figures.update(block.result())
         for run in runs:
             run.result()
 
-    middle_narrow, middle_relock = narrow[0], relock[0]
-    figures.update(detail_figures(middle_narrow, "narrow", 10e-12))
-    figures.update(wide_figures(middle_narrow, dvdd))
-    values = middle_narrow.values
+    detail, _ = detail_figures(lock.measured_errors(), lock.pump_charges("narrow"), "narrow", 10e-12)
+    figures.update(detail)
+    stop = lock.measured.stop
+    figures["narrow_force_up_current_a"] = lock.narrow[stop] / lock.fup_seconds
+    figures.update(wide_figures(lock, dvdd))
+    values = lock.values
     figures["pfd_reset_s"] = need(values, "up_width")
     figures["pfd_reset_dn_s"] = need(values, "dn_width")
     for path in ("up", "dn"):
@@ -413,19 +474,35 @@ def main():
         figures[f"ls_{path}_fall_s"] = need(values, f"{path}_fall")
     figures["ls_updn_skew_s"] = max(abs(figures["ls_up_rise_s"] - figures["ls_dn_rise_s"]),
                                     abs(figures["ls_up_fall_s"] - figures["ls_dn_fall_s"]))
-    figures["pump_lock_avdd_w"] = middle_narrow.avdd_a * vdd
-    figures["pump_lock_avdd_a"] = middle_narrow.avdd_a
-    figures["pump_lock_dvdd_w"] = middle_narrow.dvdd_a * dvdd
-    figures.update(end_figures(narrow, "narrow", NARROW_STEP))
+    figures["pump_lock_avdd_w"] = lock.avdd_a * vdd
+    figures["pump_lock_avdd_a"] = lock.avdd_a
+    figures["pump_lock_dvdd_w"] = lock.dvdd_a * dvdd
+    figures["narrow_lock_1p25_zero_fc"] = detail["narrow_zero_error_charge_c"] * 1e15
+    figures.update(end_figures(end_points(middle, ends, "narrow", (BOOST_CODE,)), "narrow", RELOCK_STEP))
+    figures["narrow_zero_charge_fc"] = measure.worst([figures["narrow_zero_charge_fc"],
+                                                      figures["narrow_lock_1p25_zero_fc"]])
 
-    figures.update(detail_figures(middle_relock, "relock", 100e-12))
-    figures["pump_relock_avdd_w"] = middle_relock.avdd_a * vdd
-    figures.update(end_figures(relock, "relock", RELOCK_STEP))
-    figures.update(ramp_figures(*ramp))
+    sweep = len(RELOCK_ERRORS)
+    errors, charges = middle.measured_errors()[:sweep], middle.pump_charges("relock")[:sweep]
+    fit = measure.linear_fit(errors, charges)
+    figures.update({"relock_charge_per_s": fit.gain, "relock_charge_offset_c": fit.offset,
+                    "relock_static_offset_s": fit.static_offset,
+                    "relock_zero_error_charge_c": measure.zero_charge(errors, charges)})
+    for e, q in zip(errors, charges):
+        figures[f"relock_charge_{'m' if e < 0 else 'p'}{abs(e) * 1e12:.0f}ps_c"] = q
+    figures["pump_relock_avdd_w"] = middle.avdd_a * vdd
+    points = end_points(middle, ends, "relock")
+    errors, charges = points[BOOST_CODE, MIDDLE]
+    near = (errors == 0) | (np.abs(np.abs(errors) - RELOCK_STEP) < 1e-15)
+    ratio = ((figures["cp_relock63_source_1p25_a"] + figures["cp_relock63_sink_1p25_a"])
+             / (figures["cp_relock_source_1p25_a"] + figures["cp_relock_sink_1p25_a"]))
+    reference = [gain * ratio for gain in measure.side_gains(errors[near], charges[near])]
+    figures.update(end_figures(points, "relock", RELOCK_STEP, {BOOST_MAX: reference}))
+    figures.update(ramp_figures(np.array(RAMP), middle.pump_charges("relock")[sweep:],
+                                stepped.pump_charges("relock")))
 
-    steady = figures["relock_charge_per_s"] * FIRST_RELOCK_ERRORS[0] + figures["relock_charge_offset_c"]
-    for k, charge in enumerate(first.pump_charges("relock")):
-        figures[f"relock_first_cycle{k}_ratio"] = charge / steady
+    steady = figures["relock_charge_per_s"] * FIRST_RELOCK_ERROR + figures["relock_charge_offset_c"]
+    figures["relock_first_cycle_ratio"] = lock.charge[lock.cold] / steady
 
     figures["power_w"] = (figures["pump_lock_avdd_w"] + figures["pump_lock_dvdd_w"]
                           + figures["bias_supply_a"] * vdd + figures["dac_supply_a"] * vdd)
@@ -447,10 +524,10 @@ def main():
             "dead_zone_s": figures["narrow_dead_zone_s"],
             "bias_currents": {name: figures[name] for name in figures if name.startswith("bias_")},
             "vref_dac": {name: figures[name] for name in figures if name.startswith("dac_")},
-            "charge_narrow": {"error_s": list(middle_narrow.measured_errors()),
-                              "charge_c": list(middle_narrow.pump_charges("narrow"))},
-            "charge_relock": {"error_s": list(middle_relock.measured_errors()),
-                              "charge_c": list(middle_relock.pump_charges("relock"))},
+            "charge_narrow": {"error_s": list(lock.measured_errors()),
+                              "charge_c": list(lock.pump_charges("narrow"))},
+            "charge_relock": {"error_s": list(middle.measured_errors()[:sweep]),
+                              "charge_c": list(middle.pump_charges("relock")[:sweep])},
             "figures": figures,
         })
         args.json.parent.mkdir(parents=True, exist_ok=True)

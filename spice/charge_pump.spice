@@ -192,6 +192,11 @@ Xota_1 o1 ac ot avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 Xota_2 vs ar ot avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 Xota_l1 o1 o1 avss avss sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 Xota_l2 vs o1 avss avss sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xota_off vs relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; holds vs while relock is low
+* With relock low and no current anywhere the gate lines only rested on leakage, and the operating
+* point failed at -40 C. They are held at the rails instead.
+Xgp_off gp relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+Xgn_off gn relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * RELOCK SWITCH DRIVERS
 * Both dumps of the relock pump go to rdump, which is held at vc1, so overlap of a vc1 switch and its
@@ -266,6 +271,10 @@ Xrp_in rdp1 vc1 rtp avdd sg13_hv_pmos w=80u l=0.5u ng=8 as=20p ad=16p ps=104u pd
 Xrp_fb rdump rdump rtp avdd sg13_hv_pmos w=80u l=0.5u ng=8 as=20p ad=16p ps=104u pd=83.2u
 Xrp_ld1 rdp1 rdp1 avss avss sg13_hv_nmos w=80u l=2u ng=8 as=20p ad=16p ps=104u pd=83.2u   ; mirror load
 Xrp_ld2 rdump rdp1 avss avss sg13_hv_nmos w=80u l=2u ng=8 as=20p ad=16p ps=104u pd=83.2u
+* While relock is low the pump carries no current and rdump rests on vc1, so the first relock
+* cycle starts with both at one level.
+Xrdz_n rdump relockb vc1 avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xrdz_p rdump relock vc1 avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 Xcrdump1 rdump avss cap_cmim w=52u l=52u   ; 4 pF each
 Xcrdump2 rdump avss cap_cmim w=52u l=52u
 

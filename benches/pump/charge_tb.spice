@@ -1,8 +1,8 @@
 * PFD, LEVEL SHIFTERS AND PUMP INTO HELD FILTER VOLTAGES
 * ref and fb come through 50 Ohm with 30 ps edges. rst holds the PFD for the first 2 ns so the
-* operating point starts with both pulses off. The ramp bits reach the pump through level shifters,
-* as from the relock control. The filter nodes are held, so each cycle's charge is the integral of
-* the holding source current.
+* operating point starts with both pulses off. Where the ramp steps, its bits reach the pump through
+* level shifters, as from the relock control. The filter nodes are held, so each cycle's charge is
+* the integral of the holding source current.
 Vd dvdd 0 $dvdd
 Va avdd 0 $vdd
 Vref ref_src 0 $ref_pwl
@@ -13,12 +13,7 @@ Vrst rst 0 $rst_pwl
 Vfup force_up 0 $fup_pwl
 Ib avdd ib 50u
 $codes
-Vramp2 ramp2_src 0 $ramp2_pwl
-Vramp1 ramp1_src 0 $ramp1_pwl
-Vramp0 ramp0_src 0 $ramp0_pwl
-Rramp2 ramp2_src ramp2_l 50
-Rramp1 ramp1_src ramp1_l 50
-Rramp0 ramp0_src ramp0_l 50
+$ramp
 Vrl relock 0 $relock
 Vhold vctrl 0 $vctrl
 Vhold1 vc1 0 $vc1
@@ -26,9 +21,6 @@ Vhold1 vc1 0 $vc1
 Xpfd dvdd 0 ref fb up_l upb_l dn_l dnb_l wide force_up rst pfd
 Xls_up dvdd avdd 0 up_l up upb level_shifter
 Xls_dn dvdd avdd 0 dn_l dn dnb level_shifter
-Xls_ramp2 dvdd avdd 0 ramp2_l ramp2 ramp2b level_shifter
-Xls_ramp1 dvdd avdd 0 ramp1_l ramp1 ramp1b level_shifter
-Xls_ramp0 dvdd avdd 0 ramp0_l ramp0 ramp0b level_shifter
 Cwide wide 0 5f
 Xcp avdd 0 up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 boost5 boost4 boost3 boost2 boost1 boost0
 + ramp2 ramp1 ramp0 relock vctrl vc1 ib charge_pump
