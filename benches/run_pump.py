@@ -12,11 +12,12 @@ import spicerun
 
 sys.path.insert(0, str(spicerun.ROOT))
 from measure import pump as measure  # noqa: E402
+from measure.wave import WaveError  # noqa: E402
 
 HERE = Path(__file__).resolve().parent / "pump"
 PERIOD = 8e-9
 EDGE = 30e-12
-FIRST_EDGE = 2.5e-9
+FIRST_EDGE = 3e-9
 WINDOW = (3e-9, 5e-9)  # a cycle's charge window, before and after its reference edge
 RAMP_DELAY = 150e-12  # the relock control's clock to output after the reference edge
 PARALLEL = 2  # ngspice processes at once
@@ -30,7 +31,6 @@ BOOST_CODE = 31
 BOOST_MAX = 63
 ENDS = (0.5, 2.0)
 MIDDLE = 1.25
-NARROW_STEP = 200e-12
 RELOCK_STEP = 500e-12
 WARMUP = [0.0, 0.0]
 NARROW_ERRORS = [0.0, -100e-12, -30e-12, -10e-12, 10e-12, 30e-12, 100e-12]
@@ -65,12 +65,10 @@ class Clock:
 
     def __init__(self):
         self.seconds = 0.0
-        self.runs = {}
 
     def run(self, text, folder):
         values, seconds = spicerun.run_timed(text, folder)
         self.seconds += seconds
-        self.runs[Path(folder).name] = seconds
         return values
 
 
@@ -538,6 +536,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spicerun.SpiceError, measure.ChargeError) as error:
+    except (spicerun.SpiceError, measure.ChargeError, WaveError) as error:
         print(f"run_pump: {error}", file=sys.stderr)
         sys.exit(1)

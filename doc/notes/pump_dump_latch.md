@@ -26,3 +26,9 @@ the sinks pulled the dump node down, the sources could then not push it back, an
 - Relock pump: a tail above its 2 mA is out of the question, so each dump switch has a complement
   that is on whenever its vc1 switch is off, an nmos beside the source's pmos dump switch and a pmos
   beside the sink's nmos one. The source and sink currents then meet at rdump at any voltage.
+
+## Since then
+
+The narrow dump buffer's mirror loads were lengthened to 2 um, which removed its starvation above
+1.6 V (see the note on the narrow dump buffer). The relock pump keeps its complement dump switches.
+While relock is low, rdump now rests on vc1 through a transmission gate.

@@ -32,3 +32,11 @@ The remaining offset and the gain of 1.5 times the DC current near zero error bo
 | ff_cold | 1.84 | -52 | -8 | 195 |
 
 These come from the schematic, relock charge bench (pump2_charge_relock, errors from -1 ns to +1 ns, vc1 held at 1.25 V). At tt the offset is a seventh of the first cut's (-205 fC), and at ss_hot a third (-375 fC), but it is not zero, and the charge is not yet linear. Where UP leads, the gain is about 1.7 mA, and where DN leads about 2.05 mA. During an error rdump takes the whole current of one side and moves by up to 0.4 V, and when the lagging side then closes its vc1 switch its node shares that step with vc1. A faster buffer on rdump, or a larger capacitor on it, would shrink both effects.
+
+## Reference and buffer since then
+
+The relock pump's sources and sinks were replaced by one source and one cascoded sink biased from a
+reference DAC (see the note on the ramp), and the rdump buffer's tails went from 125 uA to a quarter
+of the pump current with 1.5 um and 2 um mirror loads and 8 pF on rdump. The switches and their
+drivers are those described above. The zero-error charge and the gain at 0.5 V are in the note on
+the relock pump's zero-error charge.

@@ -19,3 +19,11 @@ A relock requested from MONITOR or LOST, a phase step while locked, still starts
 because boost is zero in lock. Keeping the sources on at all times would cost about 8 mW in lock
 (pump_relock_avdd_w at tt). A fast gate driver for the source and sink gates would fix it without
 that cost. The same slow gates make each step of the code ramp late where a bit turns on.
+
+## With the pump ramped by its reference
+
+The relock pump no longer switches its output devices with the boost bits, but while relock is low
+its gate lines are held at the rails and the DAC draws nothing, so relock still starts it cold. In
+the pump bench relock rises 3 ns before a reference edge with 500 ps of error, after the lock sweep,
+and the first cycle delivers between -7 % and -2 % of the charge of a warm pump (schematic, run pump2_lock,
+figure relock_first_cycle_ratio at the five corners). This case is reported and not required.

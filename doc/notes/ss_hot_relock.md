@@ -22,3 +22,13 @@ leave vc1's potential, and the idle vc1 switches (160 um pmos and 60 um nmos) le
 
 Probe rdump, spr and snr against vc1 in the ss_hot deck, and size the rdump buffer for the mismatch
 of the largest boost code at ss_hot.
+
+## Relock pump since the ramp by reference
+
+The relock pump now has one source and one cascoded sink whose ratio a replica amplifier holds
+at vc1, and its rdump buffer takes a quarter of the pump current for each tail, from the pump's own
+gate lines. In DC, at ss_hot, the source and sink match within 1 % from 0.5 to 2.0 V, and rdump
+stays within 5 mV of vc1 at 1.25 V and within 50 mV at the ends (schematic, operating point of the
+pump alone, code 31). The relock pump's charge in a cycle without error is still far from zero at
+the ends of vc1 (see the note on the relock pump's zero-error charge). Whether this moves the ss_hot
+relock has not been run, because the loop bench needs the new ramp ports in the top level.

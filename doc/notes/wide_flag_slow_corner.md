@@ -27,3 +27,13 @@ We built the suggested edge sampler as a dynamic single-phase flip-flop. Its dat
 | 0.55 um | correct | 100 ps missed | correct |
 
 No single delay put the threshold between 30 ps and 100 ps at all three corners, so the first design was kept. A threshold made from a delay and a setup time of the same kind of stage, for example a second sampler on the undelayed clock as a reference, should track better.
+
+## Second delay stage made stronger
+
+A second delay inverter three times as wide (2 um pmos, 1 um nmos) was meant to shorten the delay
+and so widen the set pulse at ss_hot. It loaded the first stage instead: ss_hot still missed plus
+and minus 100 ps, and tt lost them as well (schematic, PFD with two level shifters, errors of 30 to
+100 ps). It was not kept.
+
+The flag is also missed at ss_cold (plus and minus 100 ps stay low), and correct at tt, ff_cold and
+ff_hot_low (schematic, pump bench, run pump2_lock at each corner).
