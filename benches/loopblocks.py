@@ -18,6 +18,7 @@ CELLS = ["bias", "vref_dac", "pfd", "level_shifter", "charge_pump", "loop_filter
 # top-level ports driven by the relock control, by the controller's own node names
 CONTROL = ["preset", "pfd_rst", "engage", "relock", "gear", "retake", "vr_sel"]
 CONTROL += [f"k1_{bit}" for bit in range(6)] + [f"k2_{bit}" for bit in range(6)] + [f"boost{bit}" for bit in range(6)]
+CONTROL += [f"ramp{bit}" for bit in range(3)]
 CONTROL_NETS = {name: name for name in CONTROL}
 
 DAC_LOW, DAC_HIGH, DAC_CODES = 0.5, 2.0, 127

@@ -32,7 +32,7 @@ SYNC_AFTER = 1.0 * PERIOD   # the bench clock takes its phase from the first fb 
 RELEASE = 2.75 * PERIOD     # end of the preset: the relock request, or the short run's release
 RUN_CYCLES = 40             # settling run, from the step: relock, handover and eight settled cycles
 SHORT_CYCLES = 10           # short run, from the release
-SHORT_ERROR = 250.4e-12       # short run: fb lags ref_out by this, then leads by it
+SHORT_ERROR = 250e-12       # short run: fb lags ref_out by this, then leads by it
 SHORT_STEP_CYCLE = 5        # cycles after the release at which the reference steps
 SIGN_FLOOR = 20e-12         # errors smaller than this are not judged for the sign of the correction
 PULSE_GUARD = 0.2e-9        # before and after a detector pulse
@@ -124,7 +124,7 @@ def transient(body, initial, stop, max_step, name, saved):
     """A run whose operating point holds the given node voltages."""
     # reltol goes back to ngspice's default after the corner header's 1e-4. At 1e-4 the loop bench
     # at tt did not finish within its limit in sign-off.
-    deck = (body + initial + ".options method=trap klu rshunt=1e12 reltol=1e-3 itl4=50\n"
+    deck = (body + initial + ".options method=trap klu rshunt=1e12 reltol=1e-3 minbreak=1e-13\n"
             f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}\n"
             ".control\nrun\n"
             f"write {name}.raw {' '.join(saved)}\n"

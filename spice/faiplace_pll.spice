@@ -1,7 +1,7 @@
 .subckt faiplace_pll avdd dvdd avss ref_in fb wide osc_out
 + bias_en preset pfd_rst force_up engage relock gear retake vr_sel osc_en p0 p1 p2
 + k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0
-+ boost5 boost4 boost3 boost2 boost1 boost0 icp6 icp5 icp4 icp3 icp2 icp1 icp0
++ boost5 boost4 boost3 boost2 boost1 boost0 ramp2 ramp1 ramp0 icp6 icp5 icp4 icp3 icp2 icp1 icp0
 + band3 band2 band1 band0 vr6 vr5 vr4 vr3 vr2 vr1 vr0
 + lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n
 + lane4_p lane4_n lane5_p lane5_n lane6_p lane6_n lane7_p lane7_n
@@ -35,6 +35,9 @@ xls_boost3 dvdd avdd avss boost3 boost3_h boost3_hb level_shifter
 xls_boost2 dvdd avdd avss boost2 boost2_h boost2_hb level_shifter
 xls_boost1 dvdd avdd avss boost1 boost1_h boost1_hb level_shifter
 xls_boost0 dvdd avdd avss boost0 boost0_h boost0_hb level_shifter
+xls_ramp2 dvdd avdd avss ramp2 ramp2_h ramp2_hb level_shifter
+xls_ramp1 dvdd avdd avss ramp1 ramp1_h ramp1_hb level_shifter
+xls_ramp0 dvdd avdd avss ramp0 ramp0_h ramp0_hb level_shifter
 xls_icp6 dvdd avdd avss icp6 icp6_h icp6_hb level_shifter
 xls_icp5 dvdd avdd avss icp5 icp5_h icp5_hb level_shifter
 xls_icp4 dvdd avdd avss icp4 icp4_h icp4_hb level_shifter
@@ -66,7 +69,7 @@ xpfd dvdd avss ref_out fb up up_pfdb dn dn_pfdb wide force_up pfd_rst pfd
 
 * PUMP, FILTER, STATE FEEDBACK
 xpump avdd avss up_h upb_h dn_h dnb_h icp6_h icp5_h icp4_h icp3_h icp2_h icp1_h icp0_h
-+ boost5_h boost4_h boost3_h boost2_h boost1_h boost0_h relock_h vctrl vc1 ib_cp charge_pump
++ boost5_h boost4_h boost3_h boost2_h boost1_h boost0_h ramp2_h ramp1_h ramp0_h relock_h vctrl vc1 ib_cp charge_pump
 xfilter vctrl vc1 vdac gear_h preset_h avdd avss loop_filter
 xfeedback vc1 vctrl vdac sample engage_h retake_h vr_sel_h
 + k1_5_h k1_4_h k1_3_h k1_2_h k1_1_h k1_0_h k2_5_h k2_4_h k2_3_h k2_2_h k2_1_h k2_0_h

@@ -81,13 +81,14 @@ bdnb dnb dvss v = v(dvdd) - v(dn)
 
 * CHARGE PUMP
 .subckt charge_pump_beh avdd avss up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0
-+ boost5 boost4 boost3 boost2 boost1 boost0 relock vctrl vc1 ib
++ boost5 boost4 boost3 boost2 boost1 boost0 ramp2 ramp1 ramp0 relock vctrl vc1 ib
 .param half = 1.25
 bnarrow avdd vctrl i = 2u * (64 * (v(icp6) > half) + 32 * (v(icp5) > half) + 16 * (v(icp4) > half)
 + + 8 * (v(icp3) > half) + 4 * (v(icp2) > half) + 2 * (v(icp1) > half) + (v(icp0) > half))
 + * (v(up) - v(dn)) / v(avdd) * 0.5 * (1 + tanh(20 * (v(vctrl) - 0.3))) * 0.5 * (1 + tanh(20 * (v(avdd) - 0.3 - v(vctrl))))
 brelock avdd vc1 i = 64u * (32 * (v(boost5) > half) + 16 * (v(boost4) > half) + 8 * (v(boost3) > half)
 + + 4 * (v(boost2) > half) + 2 * (v(boost1) > half) + (v(boost0) > half))
++ * (8 - 4 * (v(ramp2) > half) - 2 * (v(ramp1) > half) - (v(ramp0) > half)) / 8
 + * (v(relock) > half) * (v(up) - v(dn)) / v(avdd) * 0.5 * (1 + tanh(20 * (v(vc1) - 0.3))) * 0.5 * (1 + tanh(20 * (v(avdd) - 0.3 - v(vc1))))
 rib ib avss 10k
 .ends charge_pump_beh
