@@ -33,6 +33,7 @@ class LoopParams:
     compliance_low_v: float = 0.5
     compliance_high_v: float = 2.0
     compliance_knee_v: float = 0.2
+    relock_dead_zone_s: float = 0.0  # the relock pump conducts only for the part of a pulse beyond this
     gear_charge_vctrl_c: float = 1e-15
     gear_charge_vc1_c: float = 10e-15
     k1_lsb_s_per_v: float = 0.125e-9
@@ -120,6 +121,8 @@ def check(params):
         raise ParameterError("r1a_ohm must be less than r1_ohm")
     if not params.compliance_low_v < params.compliance_high_v:
         raise ParameterError("pump compliance range is empty")
+    if not (np.isfinite(params.relock_dead_zone_s) and params.relock_dead_zone_s >= 0):
+        raise ParameterError(f"relock_dead_zone_s must be zero or more, got {params.relock_dead_zone_s}")
     if not params.delay_min_s < params.delay_max_s:
         raise ParameterError("delay range is empty")
     command = np.asarray(params.delay_command_s, dtype=float)
@@ -168,6 +171,7 @@ OPTIONAL = {
     "compliance_low_v": "lowest output voltage at full pump current (V), pump bench",
     "compliance_high_v": "highest output voltage at full pump current (V), pump bench",
     "compliance_knee_v": "span over which the current falls to zero beyond compliance (V)",
+    "relock_dead_zone_s": "pulse width below which the relock pump moves no charge (s), pump bench",
     "delay_min_s": "shortest delay (s), relock bench",
     "delay_max_s": "longest delay (s), relock bench",
     "gear_charge_vctrl_c": "net charge into vctrl when the gear opens (C), relock bench",

@@ -136,6 +136,7 @@ class Simulator:
         params = self.params
         period = params.period_s
         nominal = params.delay_nominal_s
+        dead_zone = params.relock_dead_zone_s
         v_lock = params.v_lock_v if v_lock is None else v_lock
         v1 = v_lock if vc1 is None else vc1
         v2 = v_lock if vctrl is None else vctrl
@@ -229,7 +230,8 @@ class Simulator:
             events.sort()
 
             # PFD AND PUMP
-            up_time = down_time = 0.0
+            # The relock pump conducts only once a pulse is longer than its dead zone.
+            up_time = down_time = relock_up = relock_down = 0.0
             mark = time
             for when, kind in events:
                 # The trapezoid can put a crossing a hair before this step, so the
@@ -237,8 +239,10 @@ class Simulator:
                 clamped = min(max(when, time), end)
                 if up_since is not None:
                     up_time += clamped - mark
+                    relock_up += max(0.0, clamped - max(mark, up_since + dead_zone))
                 if down_since is not None:
                     down_time += clamped - mark
+                    relock_down += max(0.0, clamped - max(mark, down_since + dead_zone))
                 mark = clamped
                 if kind == "ref":
                     if down_since is not None:
@@ -253,12 +257,14 @@ class Simulator:
                         down_since = when
             if up_since is not None:
                 up_time += end - mark
+                relock_up += max(0.0, end - max(mark, up_since + dead_zone))
             if down_since is not None:
                 down_time += end - mark
+                relock_down += max(0.0, end - max(mark, down_since + dead_zone))
 
             relock_a = scale * self.relock_a
-            charge_vc1 = relock_a * (up_time * _headroom(v1, 1, params)
-                                     - down_time * _headroom(v1, -1, params))
+            charge_vc1 = relock_a * (relock_up * _headroom(v1, 1, params)
+                                     - relock_down * _headroom(v1, -1, params))
             charge_vctrl = self.narrow_a * (up_time * _headroom(v2, 1, params)
                                             - down_time * _headroom(v2, -1, params))
 

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -43,6 +45,35 @@ def test_phase_step_first_pulse(params, step):
         # the UP pulse speeds the ring up before fb arrives, so fb comes early
         assert 0.5 * -size < error[0] < -size - 50e-12
     assert result.final_phase_s == pytest.approx(params.delay_nominal_s, abs=5e-12)
+
+
+# RELOCK PUMP DEAD ZONE
+
+def first_relock_charge(params, codes, step_s):
+    """Charge the relock pump adds to C1 by the first sample, against the same run without it."""
+    def held(run_codes):
+        trajectory = transient.Simulator(params, run_codes).run(2, reference_step_s=step_s)
+        return trajectory.held_vc1[0]
+    return params.c1_f * (held(codes) - held(replace(codes, boost=0)))
+
+
+@pytest.mark.parametrize("step_s", [300e-12, -300e-12])
+def test_dead_zone_shortens_relock_pulse(params, point, step_s):
+    _, codes, _ = point
+    full = first_relock_charge(params, codes, step_s)
+    gated = first_relock_charge(params.scaled(relock_dead_zone_s=100e-12), codes, step_s)
+    # 300 ps of pulse less 100 ps of dead zone leaves two thirds of the charge, of the same sign
+    assert gated == pytest.approx(full * 2 / 3, rel=0.03)
+
+
+def test_dead_zone_wider_than_pulse_leaves_no_relock_charge(params, point):
+    _, codes, _ = point
+    assert abs(first_relock_charge(params.scaled(relock_dead_zone_s=400e-12), codes, 300e-12)) < 1e-16
+
+
+def test_negative_dead_zone_is_refused(params):
+    with pytest.raises(ValueError, match="relock_dead_zone_s"):
+        params.scaled(relock_dead_zone_s=-1e-12)
 
 
 def test_handover_sequence(step, point):
