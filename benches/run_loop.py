@@ -41,7 +41,6 @@ STEP_LEAD = 0.25 * PERIOD   # 90 degrees: ref_out leads fb by a quarter period a
 STEPS_PER_RING_CYCLE = 50
 FITTED_STEP = 50e-12        # no ring in the settling run: 160 steps a reference cycle at most
 KICK = 0.2e-9               # ring start-up kick
-LANE_RAMP = 1e-9
 
 BEHAVIOURAL = []            # blocks swapped for their stand-ins while a loop is being brought up
 
@@ -74,10 +73,7 @@ def deck_body(codes, fitted, supplies, stimulus, control, frozen=False):
             # A short kick stands in for the noise that starts a real ring, which a symmetric ring
             # in ngspice lacks.
             deck += f"ikick 0 xpll.ph0 pulse(0 300u {KICK:.3e} 10p 10p 60p)\n"
-    # The lanes' own supply ramps up from zero, because with it up ngspice finds no operating point
-    # of the lane loads' bipolar samplers.
-    deck += (f"vavdd avdd 0 {vdd}\nvdvdd dvdd 0 {dvdd}\n"
-             f"vlane vlane 0 pwl(0 0 {LANE_RAMP:.3e} {vdd})\n")
+    deck += f"vavdd avdd 0 {vdd}\nvdvdd dvdd 0 {dvdd}\nvlane vlane 0 {vdd}\n"
     deck += stimulus
     deck += loopdeck.top_instance(codes, control)
     return deck
@@ -98,8 +94,12 @@ def preset_stimulus(codes, control, dvdd):
 
 
 def operating_point(body, name):
-    """Node voltages of the deck's operating point, internal device nodes left out."""
-    deck = body + ".options klu rshunt=1e12\n.control\nop\nwrite op.raw all\n.endc\n.end\n"
+    """Node voltages of the deck's operating point, internal device nodes left out.
+
+    The divider chain's latches and dynamic TSPC nodes leave Newton wandering between states, and 1 GOhm
+    on every node lets it converge. The run that starts from these voltages has its own 1 TOhm.
+    """
+    deck = body + ".options klu rshunt=1e9\n.control\nop\nwrite op.raw all\n.endc\n.end\n"
     folder = spicerun.run_folder(name)
     _, cpu = spicerun.run_timed(deck, folder)
     point = wave.read(folder / "op.raw")

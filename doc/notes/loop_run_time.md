@@ -29,3 +29,29 @@ corner header carries reltol=1e-4 from the project's [spice] options, while the 
 ngspice's default of 1e-3, and the block benches, the settling run and the short run ran one after
 another. The loop decks now set reltol=1e-3 themselves, the block benches run four at a time, and the
 settling and short runs run side by side. The hand runs use the same corner header as sign-off.
+
+## Preset and reference placing
+
+The 24- and 20-cycle presets were the power-up of the deck from zero, and the short run could not
+place the reference against fb without a probe run of the same cost. Both runs now start from the
+preset operating point (see the note on the loop's initial conditions), and the reference comes from a
+bench clock in d_cosim that takes its phase from the first fb edge after 8 ns and then runs free at
+8 ns. The d_cosim shim runs one Icarus simulation in an ngspice process, so the bench clock is built
+beside the relock control in one bench module (benches/cosim/loop_bench.sv). The relock or the short
+run's release comes at 22 ns, 2.75 reference cycles after the start.
+
+- The settling run places ref_out a quarter period ahead of fb, the 90 degree step, and runs 40
+  reference cycles after the step with a largest time step of 50 ps (160 steps a reference cycle).
+- The short run places fb 250 ps behind ref_out and moves the reference 500 ps later five cycles
+  after the release, so fb leads for the rest of the run. Both signs of error are judged.
+
+Hand runs at tt (schematic, run_loop.py with the block figures of the tt loop bench): the settling run
+took 10.9 CPU minutes for 40 cycles and the short run 16.0 CPU minutes for ten cycles after its 22 ns
+preset, against 40 and 45 minutes before.
+
+A first short run stopped with "timestep too small" at 66.95 ns, 12 ps into an edge of the bench
+clock, naming a lane buffer HBT. The same run with the reference step 1 ps longer ran to the end, so
+the edge's breakpoints met a step that the solver could not take. The runs now set minbreak to
+0.1 ps, so that breakpoints closer than that are merged. The failing case could not be run again with
+it, because the ring and pump had changed by then, so it is not shown that this alone avoids the
+failure.
