@@ -11,18 +11,12 @@ Xtail_mm tail_mm ib avss avss sg13_hv_nmos w=4u l=1u m=4 as=1.2p ad=1.2p ps=8.6u
 Xtail_ms tail_ms ib avss avss sg13_hv_nmos w=4u l=1u m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 Xsink_p  ck_p   ib avss avss sg13_hv_nmos w=4u l=1u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; 100 uA follower
 Xsink_n  ck_n   ib avss avss sg13_hv_nmos w=4u l=1u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-Xsink_r  vref   ib avss avss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u        ; 12.5 uA replica
+Xsink_r  vref   ib avss avss sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u        ; one unit, as the reference, so the ratio holds at every corner
 
 * REFERENCE LEVEL
-* vref sits half a swing below avdd: a sixteenth of the latch current through eight load units.
+* vref sits half a swing below avdd: a quarter of the latch current through two load units.
 Xr_ref1 avdd  vref1 avss rppd w=1u l=5.4u
-Xr_ref2 vref1 vref2 avss rppd w=1u l=5.4u
-Xr_ref3 vref2 vref3 avss rppd w=1u l=5.4u
-Xr_ref4 vref3 vref4 avss rppd w=1u l=5.4u
-Xr_ref5 vref4 vref5 avss rppd w=1u l=5.4u
-Xr_ref6 vref5 vref6 avss rppd w=1u l=5.4u
-Xr_ref7 vref6 vref7 avss rppd w=1u l=5.4u
-Xr_ref8 vref7 vref  avss rppd w=1u l=5.4u
+Xr_ref2 vref1 vref  avss rppd w=1u l=5.4u
 Xc_ref  avdd  vref  cap_cmim w=8u l=8u                                                      ; holds vref against emitter kicks
 
 * PROGRAM LEVEL
