@@ -9,21 +9,28 @@ Xtail tail ib avss avss sg13_lv_nmos w=4u l=0.5u m=4 as=1.2p ad=1.2p ps=8.6u pd=
 * CASCODE BIAS
 * The pair alone would see 2.2 V from collector to emitter, above the npn BVceo, so cascodes hold
 * its collectors near 1 V. Their bases sit at three quarters of avdd.
+* The capacitors divide in the same ratio as the resistors, so cas follows avdd as it ramps. With a
+* cap to avss alone, cas lagged by a few ns at power-up and the cascodes saw over 2 V.
 Xrb_up avdd cas  avss rppd w=0.5u l=50u
 Xrb_dn cas  avss avss rppd w=0.5u l=150u
-Xcb    cas  avss cap_cmim w=6u l=6u
+Xcb_up avdd cas  cap_cmim w=6u l=9u                                                        ; three times Xcb_dn, as Xrb_dn is three times Xrb_up
+Xcb_dn cas  avss cap_cmim w=6u l=3u
 
 * COMPLEMENT
 Xinv_p inb in dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xinv_n inb in avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * PAIR
+* Bleeds hold each cascode on, so the emitter on the off side never floats. The outputs both sit
+* 15 mV lower for it, and the swing is unchanged.
 Xq_p  col_n in  tail avss npn13G2 Nx=1
 Xq_n  col_p inb tail avss npn13G2 Nx=1
 Xc_p  out_n cas col_n avss npn13G2 Nx=1
 Xc_n  out_p cas col_p avss npn13G2 Nx=1
 Xrl_p avdd out_p avss rppd w=1u l=5.4u                                                      ; same load unit as cml_div23, so vref sits mid-swing
 Xrl_n avdd out_n avss rppd w=1u l=5.4u
+Xbl_p col_p avss avss rppd w=0.5u l=200u                                                    ; about 10 uA, so the cascode on the off side keeps conducting
+Xbl_n col_n avss avss rppd w=0.5u l=200u
 
 * WIRE ESTIMATES
 Cw_inb  inb  avss 1f
