@@ -1,28 +1,53 @@
 #!/usr/bin/env python3
-"""Divider chain bench: tap level in, fb out, counted input cycles per fb period at every M."""
+"""Divider chain bench: input cycles per fb period at every M, and the saturation margin of its HBTs."""
 
 import argparse
 import json
+import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-import spicerun
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spicerun  # noqa: E402
+from measure import divider, edges, wave  # noqa: E402
 
 FREQUENCIES = (2.0e9, 3.0e9)          # ends of the output range
 # Top of the highest band (band 15, vctrl 2.0 V) from the ring bench at each corner, plus 5 %,
 # because band search can run the ring there.
 TOP_OF_BAND = {"tt": 5.7e9, "ss_hot": 4.6e9, "ff_cold": 7.0e9, "ss_cold": 5.0e9, "ff_hot_low": 6.0e9}
-MODULI = (8, 9, 10, 11, 12)
-FMAX_STEPS = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)   # GHz, searched upwards at the moduli that swallow
-FMAX_MODULI = (9, 11)
-SETTLE_PERIODS = 2      # fb periods thrown away after the start
-COUNTED_PERIODS = 3
-SWING = 0.4   # single-ended, ring node
-IB = 50e-6
+MODULI = (12, 8, 9, 11, 10)   # one program bit changes at a time
+FMAX_STEPS = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)   # GHz, searched upwards
 
-CELLS = ["tap_buffer", "lane_buffer", "cml_div2", "cml_div23", "cml_to_cmos", "cmos_to_cml", "tspc_div23"]
+RAMP = 1e-9                 # supply ramp
+PROGRAM_SETTLE = 0.5e-9     # program bit edge through its driver and the cell's level
+SETTLE_PERIODS = 1      # whole periods left out after a program change
+COUNTED_PERIODS = 1
+WINDOW_MARGIN = 0.1     # periods
+STEPS_PER_CYCLE = 32
+MAX_STEP = 12.5e-12         # runs at 2 GHz stopped more often with longer steps
+# ngspice now and then stops a run on a NaN from a device model (see the note on the divider
+# bench start), so a run that stops is rerun with a shorter step, twice at most.
+RERUN_STEPS = (1.0, 0.9, 0.8)
+SWING = 0.4                 # single-ended, ring node
+RING_LOAD = 420             # ohm, the ring stage's load resistor
+PROGRAM_DRIVER = 1e3        # ohm
+ONSET_CURRENT = 200e-6      # latch tail
+
+CELLS = ["bias", "tap_buffer", "lane_buffer", "cml_div2", "cml_div23", "cml_to_cmos", "cmos_to_cml",
+         "tspc_div23"]
+CML_INSTANCES = {   # instance: (cell, connections)
+    "xdiv2": ("cml_div2", "tap_p tap_n c1_p c1_n ib_div2 avdd_div 0"),
+    "xcell1": ("cml_div23", "c1_p c1_n p0 mod1_p mod1_n mod1 o1_p o1_n ib_div23 avdd_div 0"),
+    "xc2c": ("cml_to_cmos", "o1_p o1_n ck2 ib_c2c avdd_div dvdd 0"),
+    "xm2c": ("cmos_to_cml", "mod2 mod1_p mod1_n ib_m2c avdd_div dvdd 0"),
+}
+BIAS_OUTPUTS = (["ib_ring"] + [f"ib_tap{index}" for index in range(4)] + [f"ib_lane{index}" for index in range(16)]
+                + ["ib_div2", "ib_div23", "ib_c2c", "ib_m2c", "ib_cp", "ib_sf"])
+BIAS_USED = {"ib_tap0", "ib_lane0", "ib_lane1", "ib_lane2", "ib_lane3", "ib_div2", "ib_div23", "ib_c2c", "ib_m2c"}
 
 
 def program(modulus):
@@ -30,66 +55,139 @@ def program(modulus):
     return step & 1, (step >> 1) & 1, (step >> 2) & 1
 
 
-def deck_text(frequency, modulus, ramp=False):
+def start_time():
+    """Counting starts once the bias block has come up from the supply ramp.
+
+    The chain's first right period begins at 13 to 26 ns at 27 C and below, 32 ns at
+    ff_hot_low and 37 to 41 ns at ss_hot, because the bias block comes up more slowly when hot.
+    The settling period that follows start_time is not counted either.
+    """
+    _, _, temp = spicerun.supplies()
+    return 36e-9 if temp > 85 else 22e-9
+
+
+def schedule(frequency, moduli):
+    """Time at which each modulus is programmed, and the end of the run.
+
+    The period cut by a change can run as long as the modulus that the old and new program bits
+    give together (11 to 12 can give one period of M = 15), so each window allows for that.
+    """
+    times, moment = [], 0.0
+    for index, modulus in enumerate(moduli):
+        times.append(moment)
+        if index == 0:
+            moment, mixed = start_time(), modulus
+        else:
+            bits = [old | new for old, new in zip(program(moduli[index - 1]), program(modulus))]
+            mixed = 8 + bits[0] + 2 * bits[1] + 4 * bits[2]
+        periods = SETTLE_PERIODS + COUNTED_PERIODS + WINDOW_MARGIN
+        moment += PROGRAM_SETTLE + 2 * (mixed + periods * modulus) / frequency
+    return times, moment
+
+
+# HBT NODES
+
+def hbt_nodes(instance, cell, connections):
+    """(device, collector, base, emitter) of every npn of one chain instance, as top-level nodes."""
+    text = (spicerun.ROOT / "spice" / f"{cell}.spice").read_text()
+    ports = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I).group(1).split()
+    if len(ports) != len(connections.split()):
+        raise RuntimeError(f"{cell} has {len(ports)} ports, the bench connects {len(connections.split())}")
+    mapping = dict(zip(ports, connections.split()))
+    devices = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[5].lower() == "npn13g2":
+            nodes = [mapping.get(node, f"{instance}.{node}").lower() for node in fields[1:4]]
+            devices.append((f"{instance}.{fields[0]}".lower(), *nodes))
+    return devices
+
+
+def voltage(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+# DECK
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def program_sources(times, moduli, vdd, dvdd):
+    """Program bits with 100 ps edges at each modulus change; p0 is on the avdd level."""
+    lines = []
+    for bit, level in enumerate((vdd, dvdd, dvdd)):
+        previous = program(moduli[0])[bit]
+        points = [(0.0, 0.0), (RAMP, previous * level)]
+        for moment, modulus in zip(times[1:], moduli[1:]):
+            value = program(modulus)[bit]
+            if value != previous:
+                points += [(moment, previous * level), (moment + 100e-12, value * level)]
+                previous = value
+        lines.append(f"Vp{bit} p{bit}_drive 0 {pwl(points)}")
+        lines.append(f"Rp{bit} p{bit}_drive p{bit} {PROGRAM_DRIVER:g}")
+    return "\n".join(lines)
+
+
+def deck_text(frequency, moduli, junctions, shorten=1.0):
     vdd, dvdd, _ = spicerun.supplies()
-    p0, p1, p2 = program(modulus)
-    period = 1.0 / frequency
-    fb_period = 2 * modulus * period
-    stop = (SETTLE_PERIODS + COUNTED_PERIODS + 1.2) * fb_period
-    step = period / 50
-    # The operating point with self-heating in the HBTs diverges for some moduli and corners, and a
-    # start from zero diverges for others, so a run that fails one way is run the other way.
-    if ramp:
-        supplies = (f"Vavdd avdd 0 pwl(0 0 1n {vdd})\nVchain avdd_div 0 pwl(0 0 1n {vdd})\n"
-                    f"Vdvdd dvdd 0 pwl(0 0 1n {dvdd})")
-    else:
-        supplies = f"Vavdd avdd 0 {vdd}\nVchain avdd_div 0 {vdd}\nVdvdd dvdd 0 {dvdd}"
+    times, stop = schedule(frequency, moduli)
+    step = min(1.0 / frequency / STEPS_PER_CYCLE, MAX_STEP) * shorten
+    bias_pins = " ".join(name if name in BIAS_USED else "0" for name in BIAS_OUTPUTS)
+
+    # Base-collector voltage while counting, collector-emitter voltage from power-up on
+    junction_lines = []
+    for device, collector, base, emitter in junctions:
+        name = device.replace(".", "_")
+        junction_lines += [
+            f"let vbc_{name} = vecmax(({voltage(base)} - {voltage(collector)}) * late - 10 * (1 - late))",
+            f"let vce_{name} = vecmax({voltage(collector)} - {voltage(emitter)})",
+            f"print vbc_{name}",
+            f"print vce_{name}",
+        ]
+    junction_lines = "\n".join(junction_lines)
+
     return (
-        f"* divider chain at {frequency / 1e9:g} GHz, M = {modulus}\n"
+        f"* divider chain at {frequency / 1e9:g} GHz, M = {', '.join(map(str, moduli))} in turn\n"
         + spicerun.header_text()
         + spicerun.cells_text(CELLS)
         + f"""
 * SUPPLIES
-{supplies}
+* The run starts from zero with every source ramping with its supply, as the chip powers up.
+Vavdd avdd 0 pwl(0 0 {RAMP:g} {vdd})
+Vchain avdd_div 0 pwl(0 0 {RAMP:g} {vdd})
+Vdvdd dvdd 0 pwl(0 0 {RAMP:g} {dvdd})
+
+* BIAS
+* Outputs that feed blocks outside this bench run into avss.
+Ren avdd en 10k
+Xbias avdd 0 en {bias_pins} bias
 
 * RING PHASE AND TAP 0
-* A ring phase is close to a sine at these frequencies. Sine sources also keep the pulse breakpoints,
-* which stalled the time step, out of the run. They start at a peak so the operating point is not balanced.
-Vsrc_p src_p 0 sin({vdd - SWING / 2} {SWING / 2} {frequency} 0 0 90)
-Vsrc_n src_n 0 sin({vdd - SWING / 2} {-SWING / 2} {frequency} 0 0 90)
-Rsrc_p src_p ring_p 50
-Rsrc_n src_n ring_n 50
-Xtap ring_p ring_n tap_p tap_n ib_tap avdd 0 tap_buffer
-Iib_tap avdd ib_tap {IB}
+* The ring phase rides on avdd behind the ring's load resistance. A phase held at its full level
+* while avdd was still at zero forward-biased the tap pair's collectors by 2 V in the first steps.
+Vsrc_p src_p avdd sin({-SWING / 2} {SWING / 2} {frequency} 0 0 90)
+Vsrc_n src_n avdd sin({-SWING / 2} {-SWING / 2} {frequency} 0 0 90)
+Rsrc_p src_p ring_p {RING_LOAD}
+Rsrc_n src_n ring_n {RING_LOAD}
+Xtap ring_p ring_n tap_p tap_n ib_tap0 avdd 0 tap_buffer
 
 * LANE BUFFERS ON TAP 0
 Xlane0 tap_p tap_n lane0_p lane0_n ib_lane0 avdd 0 lane_buffer
 Xlane1 tap_p tap_n lane1_p lane1_n ib_lane1 avdd 0 lane_buffer
 Xlane2 tap_p tap_n lane2_p lane2_n ib_lane2 avdd 0 lane_buffer
 Xlane3 tap_p tap_n lane3_p lane3_n ib_lane3 avdd 0 lane_buffer
-Iib_lane0 avdd ib_lane0 {IB}
-Iib_lane1 avdd ib_lane1 {IB}
-Iib_lane2 avdd ib_lane2 {IB}
-Iib_lane3 avdd ib_lane3 {IB}
-
-* BIAS CURRENTS
-Iib_div2  avdd ib_div2  {IB}
-Iib_div23 avdd ib_div23 {IB}
-Iib_c2c   avdd ib_c2c   {IB}
-Iib_m2c   avdd ib_m2c   {IB}
 
 * PROGRAM
-Vp0 p0 0 {vdd * p0}
-Vp1 p1 0 {dvdd * p1}
-Vp2 p2 0 {dvdd * p2}
+{program_sources(times, moduli, vdd, dvdd)}
 
 * CHAIN
-Xdiv2  tap_p tap_n c1_p c1_n ib_div2 avdd_div 0 cml_div2
-Xcell1 c1_p c1_n p0 mod1_p mod1_n mod1 o1_p o1_n ib_div23 avdd_div 0 cml_div23
-Xc2c   o1_p o1_n ck2 ib_c2c avdd_div dvdd 0 cml_to_cmos
+Xdiv2  {CML_INSTANCES['xdiv2'][1]} cml_div2
+Xcell1 {CML_INSTANCES['xcell1'][1]} cml_div23
+Xc2c   {CML_INSTANCES['xc2c'][1]} cml_to_cmos
 Xcell2 ck2 p1 mod3 mod2 o2 dvdd 0 tspc_div23
 Xcell3 o2 p2 dvdd mod3 fb dvdd 0 tspc_div23
-Xm2c   mod2 mod1_p mod1_n ib_m2c avdd_div dvdd 0 cmos_to_cml
+Xm2c   {CML_INSTANCES['xm2c'][1]} cmos_to_cml
 
 * FB LOAD
 * The pfd input is an lv inverter and a few fF of route.
@@ -97,117 +195,179 @@ Xfbl_p fbl fb dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6
 Xfbl_n fbl fb 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Cfb fb 0 5f
 
-* The operating point stalls in the tap pair without a shunt. 1 GOhm on every node is far below any signal current.
-.options rshunt=1e9 klu method=trap
-.tran {step} {stop} 0 {step}{' uic' if ramp else ''}
+* reltol goes back to ngspice's default after the corner header's 1e-4, which cost 60 % more CPU
+* and moved no count, delay or junction voltage by more than 0.1 ps or 1 mV at tt. Gear rather
+* than trap, because trap stopped on a NaN at ff_hot_low in four of five step counts.
+.options klu method=gear reltol=1e-3
+.tran {step:.4e} {stop:.4e} 0 {step:.4e} uic
 .control
 run
+set wr_singlescale
+set wr_vecnames
 let tap = v(tap_p) - v(tap_n)
 let div2 = v(c1_p) - v(c1_n)
 let cell1 = v(o1_p) - v(o1_n)
 let modin = v(mod1_p) - v(mod1_n)
-let chain_avdd = -mean(i(vchain))
-let chain_dvdd = -mean(i(vdvdd))
-print chain_avdd chain_dvdd
 wrdata waves.txt tap div2 cell1 modin v(ck2) v(mod2) v(fb)
+let late = time ge {start_time():.4e}
+let chain_avdd = -mean(i(vchain) * late) / mean(late)
+let chain_dvdd = -mean(i(vdvdd) * late) / mean(late)
+print chain_avdd
+print chain_dvdd
+{junction_lines}
 .endc
 .end
 """)
 
 
-def crossings(time, signal, level, rising=True):
-    above = signal > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def onset_deck():
+    """One npn at the latch current, its collector swept down past its base."""
+    return (
+        "* npn13G2 saturation onset\n"
+        + spicerun.header_text()
+        + f"""
+Vb b 0 2.0
+Vc c 0 2.0
+Ie e 0 {ONSET_CURRENT}
+Xq c b e 0 npn13G2 Nx=1
+.control
+dc vc 2.1 1.0 -0.002
+set wr_singlescale
+set wr_vecnames
+let vbc = 2.0 - v(c)
+let collector = -i(vc)
+wrdata onset.txt vbc collector
+.endc
+.end
+""")
 
 
-def last_before(edges, moments):
-    position = np.searchsorted(edges, moments) - 1
-    return np.where(position >= 0, edges[np.clip(position, 0, None)], np.nan)
+# MEASUREMENTS
 
-
-def measure(frequency, modulus):
-    folder = spicerun.run_folder(f"divider_{frequency / 1e9:g}ghz_m{modulus}")
-    try:
-        values = spicerun.run(deck_text(frequency, modulus), folder)
-    except spicerun.SpiceError:
-        values = spicerun.run(deck_text(frequency, modulus, ramp=True), folder)
-    data = np.loadtxt(folder / "waves.txt")
-    time = data[:, 0]
-    tap, div2, cell1, modin = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    clock2, mod2, fb = data[:, 9], data[:, 11], data[:, 13]
+def measure_run(frequency, moduli, junctions):
+    folder = spicerun.run_folder(f"divider_{frequency / 1e9:g}ghz")
+    for attempt, shorten in enumerate(RERUN_STEPS):
+        try:
+            values = spicerun.run(deck_text(frequency, moduli, junctions, shorten), folder)
+            break
+        except spicerun.SpiceError as error:
+            if attempt == len(RERUN_STEPS) - 1:
+                raise
+            print(f"rerun with the step times {RERUN_STEPS[attempt + 1]} after: {error}", file=sys.stderr)
+    waves = wave.read_wrdata(folder / "waves.txt")
+    time = waves.time
     _, dvdd, _ = spicerun.supplies()
 
-    tap_edges = crossings(time, tap, 0.0)
-    div2_edges = crossings(time, div2, 0.0)
-    cell1_edges = crossings(time, cell1, 0.0)
-    clock2_edges = crossings(time, clock2, dvdd / 2)
-    fb_edges = crossings(time, fb, dvdd / 2)
-    counted = fb_edges[SETTLE_PERIODS:]
-    counts = [int(np.count_nonzero((tap_edges > start) & (tap_edges <= end)))
-              for start, end in zip(counted[:-1], counted[1:])][:COUNTED_PERIODS]
-    if len(counts) < 2:
-        counts.append(0)   # a chain that stopped is an error, not a short table
+    def differential(name):
+        return edges.crossings(time, waves[name], 0.0, "rising", hysteresis=0.05)
 
-    # Input to fb, stage by stage, each stage from the input edge just before its output edge
-    delay = np.nan
-    if len(fb_edges) >= 2:
-        edge = fb_edges[-1]
-        total = 0.0
-        for source in (clock2_edges, cell1_edges, div2_edges, tap_edges):
-            before = last_before(source, np.array([edge]))[0]
-            total += edge - before
-            edge = before
-        delay = total
+    def logic(name):
+        return edges.crossings(time, waves[name], dvdd / 2, "rising", hysteresis=0.1 * dvdd)
 
-    # Modulus setup slack at cell 1: from the mod_in crossing to the clock edge that samples it
-    mod_edges = crossings(time, modin, 0.0)
-    slack = np.nan
-    if len(mod_edges):
-        fall_of_a = cell1_edges[np.searchsorted(cell1_edges, mod_edges).clip(max=len(cell1_edges) - 1)]
-        sample = last_before(div2_edges, fall_of_a)
-        valid = fall_of_a > mod_edges
-        if np.any(valid):
-            slack = float(np.min(sample[valid] - mod_edges[valid]))
+    tap, div2, cell1, modin = (differential(name) for name in ("tap", "div2", "cell1", "modin"))
+    clock2, fb = logic("v(ck2)"), logic("v(fb)")
 
-    return dict(frequency_ghz=frequency / 1e9, modulus=modulus, counts=counts,
-                chain_avdd_ma=values["chain_avdd"] * 1e3 + 4 * IB * 1e3,
-                chain_dvdd_ma=values["chain_dvdd"] * 1e3,
-                delay_ps=picoseconds(delay), mod_slack_ps=picoseconds(slack))
+    times, stop = schedule(frequency, moduli)
+    cases = []
+    for index, modulus in enumerate(moduli):
+        start = start_time() if index == 0 else times[index] + PROGRAM_SETTLE
+        end = times[index + 1] if index + 1 < len(moduli) else stop
+        periods = divider.cycles_per_period(tap, fb, start, end)
+        counts = periods[SETTLE_PERIODS:]
+        inside = fb[(fb >= start) & (fb <= end)]
+        delay = slack = None
+        if len(inside):
+            delay = divider.chain_delay(inside[-1], [clock2, cell1, div2, tap])
+            slack = divider.setup_slack(modin[(modin >= start) & (modin <= end)], cell1, div2)
+        cases.append(dict(frequency_ghz=frequency / 1e9, modulus=modulus, attempt=attempt + 1,
+                          counts=counts.tolist(), settling=periods[:SETTLE_PERIODS].tolist(),
+                          errors=divider.count_errors(counts, modulus, COUNTED_PERIODS),
+                          delay_ps=picoseconds(delay), mod_slack_ps=picoseconds(slack),
+                          chain_avdd_ma=values["chain_avdd"] * 1e3, chain_dvdd_ma=values["chain_dvdd"] * 1e3))
+
+    vbc = {device: values[f"vbc_{device.replace('.', '_')}"] for device, *_ in junctions}
+    vce = {device: values[f"vce_{device.replace('.', '_')}"] for device, *_ in junctions}
+    return cases, vbc, vce, attempt
+
+
+def measure_onset():
+    folder = spicerun.run_folder("divider_onset")
+    spicerun.run(onset_deck(), folder)
+    sweep = wave.read_wrdata(folder / "onset.txt")
+    return divider.saturation_onset(sweep["vbc"], sweep["collector"])
+
+
+def cpu_seconds():
+    """CPU time of every ngspice process this bench has run, failed ones included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def picoseconds(value):
-    return None if np.isnan(value) else round(float(value) * 1e12, 1)
+    return None if value is None or not np.isfinite(value) else round(float(value) * 1e12, 1)
+
+
+def worst(tables):
+    """Highest value of every device over several {device: value} tables."""
+    merged = {}
+    for table in tables:
+        for device, value in table.items():
+            merged[device] = max(merged.get(device, -np.inf), value)
+    return dict(sorted(merged.items(), key=lambda item: -item[1]))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--json", help="write the table of counts, currents and delays here")
+    parser.add_argument("--json", help="write the cases, junction voltages and delays here")
     parser.add_argument("--frequency", type=float, action="append", help="ring frequency in GHz")
     parser.add_argument("--modulus", type=int, action="append", help="M from 8 to 12")
     parser.add_argument("--fmax", action="store_true", help="also search the highest input frequency that counts")
     args = parser.parse_args()
     frequencies = ([value * 1e9 for value in args.frequency] if args.frequency
                    else list(FREQUENCIES) + [TOP_OF_BAND[spicerun.corner_name()]])
-    moduli = args.modulus or MODULI
+    moduli = tuple(sorted(args.modulus)) if args.modulus else MODULI
+    junctions = [device for instance, (cell, connections) in CML_INSTANCES.items()
+                 for device in hbt_nodes(instance, cell, connections)]
 
-    table = [measure(frequency, modulus) for frequency in frequencies for modulus in moduli]
-    errors = sum(any(count != 2 * row["modulus"] for count in row["counts"]) for row in table)
+    onset = measure_onset()
+    table, vbc_runs, vce_runs, reruns = [], [], [], 0
+    for frequency in frequencies:
+        cases, vbc, vce, retried = measure_run(frequency, moduli, junctions)
+        table += cases
+        vbc_runs.append(vbc)
+        vce_runs.append(vce)
+        reruns += retried
+    vbc, vce = worst(vbc_runs), worst(vce_runs)
+
+    errors = sum(case["errors"] > 0 for case in table)
+    least, margin = divider.saturation_margin(vbc, onset)
+    stressed, vce_max = divider.highest(vce)
+    slacks = [case["mod_slack_ps"] for case in table if case["mod_slack_ps"] is not None]
     print(f"count_errors = {errors}")
+    print(f"mod_slack_min_ps = {min(slacks) if slacks else float('nan')}")
+    print(f"vbc_max_v = {vbc[least]:.4f}")
+    print(f"saturation_onset_v = {onset:.4f}")
+    print(f"saturation_margin_v = {margin:.4f}")
+    print(f"vce_max_v = {vce_max:.4f}")
+    print(f"reruns = {reruns}")
+    print(f"least saturation margin in {least}, highest vce in {stressed}", file=sys.stderr)
 
     if args.fmax:
         passed = 0.0
         for frequency in FMAX_STEPS:
-            rows = [measure(frequency * 1e9, modulus) for modulus in FMAX_MODULI]
-            table += rows
-            if any(count != 2 * row["modulus"] for row in rows for count in row["counts"]):
+            cases, *_ = measure_run(frequency * 1e9, moduli, junctions)
+            table += cases
+            if any(case["errors"] for case in cases):
                 break
             passed = frequency
         print(f"fmax_ghz = {passed}")
+    cpu = cpu_seconds()
+    print(f"cpu_minutes = {cpu / 60:.2f}")
+
     if args.json:
-        Path(args.json).write_text(json.dumps(dict(corner=spicerun.corner_name(), source="schematic",
-                                                   cases=table), indent=1) + "\n")
+        Path(args.json).write_text(json.dumps(dict(
+            corner=spicerun.corner_name(), source="schematic", cpu_minutes=round(cpu / 60, 2), cases=table,
+            saturation_onset_v=onset, vbc_max_v=vbc, vce_max_v=vce), indent=1) + "\n")
     return 0
 
 

@@ -89,4 +89,5 @@ Cw_mp_n mp_n avss 2f
 Cw_out_p out_p avss 4f
 Cw_out_n out_n avss 4f
 Cw_vref vref avss 3f
+Cw_vref1 vref1 avss 1f
 .ends cml_div23
