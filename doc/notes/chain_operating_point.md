@@ -11,3 +11,7 @@ The deck holds four CML latches, two TSPC cells and the converters, with no DC p
 ## Fix
 
 The bench sets `.options rshunt=1e9`. One gigaohm on every node is negligible against the smallest signal current in the chain (tens of microamps), and with it every case at every corner reaches its operating point. The blocks carry no change.
+
+## Later
+
+The divider bench no longer asks for an operating point. With the bias block in the deck the operating point converged at four of the five corners, and which corner failed changed with small changes to the cells, so every run now starts from zero with a supply ramp and rshunt is gone (see the note on the divider bench start).

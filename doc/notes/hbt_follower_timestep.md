@@ -12,3 +12,7 @@ Both decks drove the input from `pulse` sources whose period is not a round numb
 
 - The block checks cap the step at 5 ps, which ran cml_div2 from 1.5 to 7.5 GHz at tt, ss_hot and ff_cold.
 - The chain bench drives the ring phase from `sin` sources (0.4 V single-ended, through 50 Ohm into tap_buffer), which have no breakpoints. A ring phase is close to a sine at these frequencies anyway.
+
+## Later
+
+The chain bench's sine sources now sit in series with avdd, so the ring phase ramps with the supply, and the step is capped at a thirty-second of the input period and 12.5 ps, with gear integration (see the notes on the divider bench start and run time).
