@@ -23,3 +23,7 @@ Each column is one run of `SIGNOFF_CORNER=CORNER python3 benches/run_divider.py`
 The chain currents are averaged from the start of counting to the end of each run, so they differ between the three runs of a corner, most at the hot corners, where the bias block is still coming up (see the note on the divider bench run time). The dvdd current grows with the input frequency.
 
 Every one of the 75 cases also counted 2M in its settling period.
+
+## Settling after a program change
+
+The program bits change asynchronously to fb, as a register write would. In an earlier run at ff_hot_low, 3 GHz (gear, 32 steps a cycle, M stepped from 8 to 12), the change from 11 to 12 gave two fb periods of 13 input cycles after the period it cut. An odd count means fb had a runt edge, so a change of the program bits can disturb more than the period it falls in, and the bench leaves one more period out before it counts. We have not traced the runt to a stage of the TSPC cells.
