@@ -14,13 +14,13 @@ Xc2 vctrl avss cap_cmim w=9.1u l=9.1u      ; 0.13 pF device, the rest of C2 is p
 * into C1 while it still conducts, so the vc1 side carries the half-size dummy units and the tap
 * side carries only small trim dummies. The trim sizes null the charge through R1a into vctrl
 * over the 0.5 to 2.0 V range.
-Xgn tap gn vc1 avss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; about 1.5k at mid-range
-Xgp tap gp vc1 avdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; equal overlap to the nmos, so the gate kicks cancel
-Xdn1 vc1 gp vc1 avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; half-size dummy unit
-Xdn2 vc1 gp vc1 avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; quarter unit, nulls the nmos charge at 0.5 V
-Xdp1 vc1 gn vc1 avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; half-size dummy unit
-Xdt1 tap gp tap avss sg13_hv_nmos w=1.4u l=0.45u as=0.48p ad=0.48p ps=3.48u pd=3.48u     ; tap trim
-Xdt2 tap gn tap avdd sg13_hv_pmos w=2.8u l=0.45u as=0.95p ad=0.95p ps=6.28u pd=6.28u     ; tap trim
+Xgn tap gn vc1 avss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; about 2k at mid-range, narrow enough to keep the charge under 1 fC at the crossings
+Xgp tap gp vc1 avdd sg13_hv_pmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; equal overlap to the nmos, so the gate kicks cancel
+Xdn1 vc1 gp vc1 avss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u       ; half-size dummy unit
+Xdn2 vc1 gp vc1 avss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; quarter unit, nulls the nmos charge at 0.5 V
+Xdp1 vc1 gn vc1 avdd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u       ; half-size dummy unit
+Xdt1 tap gp tap avss sg13_hv_nmos w=1.05u l=0.45u as=0.36p ad=0.36p ps=3.0u pd=3.0u      ; tap trim
+Xdt2 tap gn tap avdd sg13_hv_pmos w=2.1u l=0.45u as=0.71p ad=0.71p ps=4.88u pd=4.88u     ; tap trim
 
 * GEAR EDGE SHAPING
 * Starved inverters give both gates a ramp of some tens of ns, so the channel empties into vc1

@@ -32,14 +32,12 @@ Xlsb lsa sampleb avss avss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u 
 Xlsc lsb lsa avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xlsd lsa lsb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * lsa falls on the hold edge and drives only a small inverter, so the weak pull-up of the level
-* shifter starts the track early. Track is also forced while rtrack is high, where the summer sits
-* at I0 anyway, which gives the hold node a DC path at an operating point taken with engage low.
+* shifter starts the track early. The hold samples in every cycle, engaged or not, so that its
+* pedestal does not change when engage falls at the end of the handover.
 Xlbp lsab lsa avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xlbn lsab lsa avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xtkp1 track lsab avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xtkp2 track rtrackb avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xtkn1 track lsab tk1 avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; series pair on the hold edge
-Xtkn2 tk1 rtrackb avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xtkn1 track lsab avss avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xitk2p trackb track avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xitk2n trackb track avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -57,7 +55,7 @@ Xa1ip a1 rtrack vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd
 Xa1rn a1 rtrack vsrc avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xa1rp a1 rtrackb vsrc avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xcr1 a1 b1 cap_cmim w=8.2u l=8.2u    ; 100 fF
-Xcb1 b1 avss cap_cmim w=5.4u l=5.4u    ; 44 fF, alpha about 0.65
+Xcb1 b1 avss cap_cmim w=2.8u l=2.8u    ; 12 fF, alpha about 0.8
 Xrs1 b1 rtrack vb avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xa2in a2 rtrackb vctrl avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest, it loads vctrl
 Xa2ip a2 rtrack vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -66,21 +64,30 @@ Xa2rp a2 rtrackb vsrc avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.
 Xcr2 a2 b2 cap_cmim w=4.5u l=4.5u    ; 30 fF, about 8 fF in series on vctrl
 Xrs2 b2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* REFERENCE PLATES
+* The other gate of each pair sits on a copy of its b node, reset by a copy of its switch, so the
+* reset charge and the leakage of the floating plates are common to both sides of the pair.
+Xcz1 z1 avss cap_cmim w=8.2u l=8.2u    ; copy of cr1
+Xcbz1 z1 avss cap_cmim w=2.8u l=2.8u    ; copy of cb1
+Xrz1 z1 rtrack vb avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xcz2 z2 avss cap_cmim w=4.5u l=4.5u    ; copy of cr2
+Xrz2 z2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * GM CELL 1
-Xt1a s1a pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4    ; 40 uA tails
-Xt1b s1b pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=4
-Xrd1 s1a s1b avss rppd w=1u l=16.7u b=0    ; 4.4k degeneration
-Xp1a d1a b1 s1a s1a sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; own well
-Xp1b d1b vb s1b s1b sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-Xd1a d1a d1a avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=32    ; 32 units of 1.25 uA
+Xt1a s1a pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6    ; 60 uA tails, so the pair stays linear over the input range
+Xt1b s1b pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6
+Xrd1 s1a s1b avss rppd w=1u l=14.3u b=0    ; 3.8k degeneration
+Xp1a d1a z1 s1a s1a sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; own well
+Xp1b d1b b1 s1b s1b sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Xd1a d1a d1a avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=32    ; 32 units of 1.9 uA
 Xd1b d1b d1b avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=32
 
 * GM CELL 2
 Xt2a s2a pbias avdd avdd sg13_hv_pmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u    ; 6 uA tails
 Xt2b s2b pbias avdd avdd sg13_hv_pmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 Xrd2 s2a s2b avss rppd w=0.5u l=152u b=0    ; 79k degeneration
-Xp2a d2a b2 s2a s2a sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xp2b d2b vb s2b s2b sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xp2a d2a z2 s2a s2a sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xp2b d2b b2 s2b s2b sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xd2a d2a d2a avss avss sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=32    ; double units, so the LSB is 1/64
 Xd2b d2b d2b avss avss sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=32
 
@@ -138,35 +145,71 @@ Xs2a5 sumr k2_5 br2a5 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 Xs2b5 sum k2_5 br2b5 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SUMMING NODE
-Xmrd sumr sumr avdd avdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; returns the b sides into sum
-Xmro sum sumr avdd avdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmrd sumr sumr avdd avdd sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u    ; returns the b sides into sum, wide so sumr sits near sum
+Xmro sum sumr avdd avdd sg13_hv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=19.4u pd=19.4u
 Xmfx sum ib avss avss sg13_hv_nmos w=6.4u l=2u as=2.18p ad=2.18p ps=13.5u pd=13.5u    ; 32 uA, sets I0 with the output ratio
 Xmdd sum sum avdd avdd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; short, so sum settles within the track window
 
+* SUMMER COPY AND LIMIT
+* The copy's diode sits on a current source of the limit. Below the limit the source is a small
+* degeneration, which the held device carries too. Above it both saturate, and the held current
+* stops at the limit, which sets the longest delay.
+Xmc sn sum avdd avdd sg13_hv_pmos w=3.05u l=0.5u as=1.04p ad=1.04p ps=6.98u pd=6.98u    ; sets the share of I0 in the held current, and the delay at zero input
+Xsn sn sn snl avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xsl snl ib avss avss sg13_hv_nmos w=4.5u l=2u as=1.53p ad=1.53p ps=9.68u pd=9.68u    ; 22.5 uA limit
+
 * OUTPUT HOLD
-* istarve is held from the falling edge of track to the next rising one, so the summer runs
-* continuously and the switch kicks only the summing node. The hold node must settle within the
-* 2 ns track window, or the held value carries part of the previous cycle.
-Xhsn sum track hold avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xhsp sum trackb hold avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xhdn hold trackb hold avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half-size dummies
-Xhdp hold track hold avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xch hold avdd cap_cmim w=4u l=4u    ; 24 fF, with the gate of mo
-Xmo om hold avdd avdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; half of mdd
-Xmoc istarve vcas om avdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; cascode, keeps the ref_delay switching off the hold node
-Xmfl istarve pbias avdd avdd sg13_hv_pmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u    ; 3 uA floor keeps the delay finite at full code
+* The summer current is held from the falling edge of track to the next rising one, so the summer
+* runs continuously and the switch kicks only sn. The hold node must settle within the 2 ns track
+* window, or the held value carries part of the previous cycle. The held device is an nmos, so a
+* hold node without charge at an operating point leaves the reciprocal cell off.
+Xhsn sn track hold avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xhdn hold trackb hold avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; half-size dummy
+Xch hold avss cap_cmim w=4u l=4u    ; 24 fF, with the gate of mo
+Xmo x1 hold mol avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; copy of sn
+Xmol mol ib avss avss sg13_hv_nmos w=4.5u l=2u as=1.53p ad=1.53p ps=9.68u pd=9.68u    ; copy of sl
+
+* RECIPROCAL
+* ref_delay goes as 1/istarve, so istarve is made the reciprocal of the held current,
+* I(q3) = I_T I_fix / (I_fix + I_held). The delay is then linear in the summer input, and it is
+* bounded where the held current is zero (short) and at the summer limit (long).
+* Small emitter resistors stretch the long end a little, which cancels the compression of the gm
+* pair and of ref_delay's own curve there.
+Xd1 avdd avdd e1 avss npn13G2 Nx=1
+Xd2 avdd avdd e2 avss npn13G2 Nx=1
+Xre1 e1 x1 avss rppd w=2u l=1.8u b=0    ; 230 Ohm
+Xre2 e2 x2 avss rppd w=2u l=1.8u b=0
+Xfix x2 ib avss avss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; I_fix, 10 uA
+Xq3 po x1 ge avss npn13G2 Nx=1
+Xkeep x1 ib avss avss sg13_hv_nmos w=0.4u l=4u as=0.14p ad=0.14p ps=1.5u pd=1.5u    ; about 1 uA, keeps d1 on at zero held current
+Xq4 avdd x2 ge avss npn13G2 Nx=1
+Xtail ge ib avss avss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u    ; I_T, 50 uA
+
+* OUTPUT
+Xpo po po avdd avdd sg13_hv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=38.7u pd=38.7u    ; wide, so q3's collector stays near its base
+Xpout om po avdd avdd sg13_hv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=38.7u pd=38.7u
+Xmoc istarve vcas om avdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; cascode, keeps the ref_delay switching off po
 
 * WIRE ESTIMATES
 Cw_b1 b1 avss 2f
 Cw_b2 b2 avss 2f
+Cw_z1 z1 avss 2f
+Cw_z2 z2 avss 2f
 Cw_a2 a2 avss 1f
 Cw_sum sum avss 5f
 Cw_sumr sumr avss 5f
+Cw_snl snl avss 1f
+Cw_mol mol avss 1f
+Cw_sn sn avss 2f
 Cw_hold hold avss 2f
 Cw_d1a d1a avss 3f
 Cw_d1b d1b avss 3f
 Cw_d2a d2a avss 3f
 Cw_d2b d2b avss 3f
+Cw_x1 x1 avss 2f
+Cw_x2 x2 avss 2f
+Cw_ge ge avss 2f
+Cw_po po avss 2f
 Cw_om om avss 2f
 Cw_istarve istarve avss 5f
 
