@@ -26,8 +26,8 @@ Xnc2n nc1 sel_osc dvss dvss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 * instead of one long one let every ramp reach its rail within a half period at 4 ns of delay.
 * The starving devices carry 2.5 times istarve. They are 0.5 um long so that istarve and pmirror settle
 * within the cycle after each hold, at the cost of more 1/f noise than a 1 um mirror.
-Xmc pmirror istarve dvss dvss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u   ; x1 copy for the pmos side
-Xpd pmirror pmirror dvdd dvdd sg13_lv_pmos w=6u l=0.5u ng=4 as=1.02p ad=1.02p ps=9.36u pd=9.36u
+Xmc pmirror istarve dvss dvss sg13_lv_nmos w=5u l=0.5u ng=4 as=0.85p ad=0.85p ps=7.72u pd=7.72u   ; x2.5 copy for the pmos side, so pmirror settles within a cycle
+Xpd pmirror pmirror dvdd dvdd sg13_lv_pmos w=15u l=0.5u ng=8 as=2.55p ad=2.55p ps=21.75u pd=21.75u    ; x1 to the starving pmos
 
 Xsp1 ramp1 launch head1 dvdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=8.68u pd=8.68u
 Xsn1 ramp1 launch tail1 dvss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u

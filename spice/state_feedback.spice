@@ -21,6 +21,12 @@ Xnr1n rtrack engage nr1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68
 Xnr2n nr1 retakeb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xirtp rtrackb rtrack avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xirtn rtrackb rtrack avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The input plates a1 and a2 change over about 0.5 ns after the b and z plates are released, so
+* their switching kick returns once they settle and leaves no charge on the floating plates.
+Xdl1p rtdb rtrack avdd avdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdl1n rtdb rtrack avss avss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+Xdl2p rtd rtdb avdd avdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdl2n rtd rtdb avss avss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 Xiselp vr_selb vr_sel avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xiseln vr_selb vr_sel avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -50,17 +56,17 @@ Xsv2p vsrc vr_sel vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u 
 * INPUT COUPLING
 * The coupling MIMs hold V_R as charge on the floating b nodes, so b = vb + alpha (V - V_R)
 * follows the input with no switch on vctrl at the sample instant.
-Xa1in a1 rtrackb vc1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xa1ip a1 rtrack vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xa1rn a1 rtrack vsrc avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xa1rp a1 rtrackb vsrc avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xa1in a1 rtdb vc1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xa1ip a1 rtd vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xa1rn a1 rtd vsrc avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xa1rp a1 rtdb vsrc avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xcr1 a1 b1 cap_cmim w=8.2u l=8.2u    ; 100 fF
 Xcb1 b1 avss cap_cmim w=2.8u l=2.8u    ; 12 fF, alpha about 0.8
-Xrs1 b1 rtrack vb avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xa2in a2 rtrackb vctrl avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest, it loads vctrl
-Xa2ip a2 rtrack vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xa2rn a2 rtrack vsrc avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xa2rp a2 rtrackb vsrc avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xrs1 b1 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest, its reset charge sets the offset
+Xa2in a2 rtdb vctrl avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest, it loads vctrl
+Xa2ip a2 rtd vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xa2rn a2 rtd vsrc avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xa2rp a2 rtdb vsrc avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xcr2 a2 b2 cap_cmim w=4.5u l=4.5u    ; 30 fF, about 8 fF in series on vctrl
 Xrs2 b2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -69,14 +75,14 @@ Xrs2 b2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u 
 * reset charge and the leakage of the floating plates are common to both sides of the pair.
 Xcz1 z1 avss cap_cmim w=8.2u l=8.2u    ; copy of cr1
 Xcbz1 z1 avss cap_cmim w=2.8u l=2.8u    ; copy of cb1
-Xrz1 z1 rtrack vb avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrz1 z1 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xcz2 z2 avss cap_cmim w=4.5u l=4.5u    ; copy of cr2
 Xrz2 z2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * GM CELL 1
 Xt1a s1a pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6    ; 60 uA tails, so the pair stays linear over the input range
 Xt1b s1b pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6
-Xrd1 s1a s1b avss rppd w=1u l=14.3u b=0    ; 3.8k degeneration
+Xrd1 s1a s1b avss rppd w=1u l=12u b=0    ; 3.2k degeneration
 Xp1a d1a z1 s1a s1a sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; own well
 Xp1b d1b b1 s1b s1b sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 Xd1a d1a d1a avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=32    ; 32 units of 1.9 uA
@@ -85,11 +91,11 @@ Xd1b d1b d1b avss avss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=
 * GM CELL 2
 Xt2a s2a pbias avdd avdd sg13_hv_pmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u    ; 6 uA tails
 Xt2b s2b pbias avdd avdd sg13_hv_pmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xrd2 s2a s2b avss rppd w=0.5u l=152u b=0    ; 79k degeneration
+Xrd2 s2a s2b avss rppd w=0.5u l=100u b=0    ; 52k degeneration
 Xp2a d2a z2 s2a s2a sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xp2b d2b b2 s2b s2b sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xd2a d2a d2a avss avss sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=32    ; double units, so the LSB is 1/64
-Xd2b d2b d2b avss avss sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=32
+Xd2a d2a d2a avss avss sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=23    ; 23 double units, so the LSB is 1/46
+Xd2b d2b d2b avss avss sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u m=23
 
 * CODE 1 BRANCHES
 * Bits 0 to 4 draw the a side from sum and the b side from sumr. The sign bit is crossed.
@@ -153,21 +159,27 @@ Xmdd sum sum avdd avdd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16
 * SUMMER COPY AND LIMIT
 * The copy's diode sits on a current source of the limit. Below the limit the source is a small
 * degeneration, which the held device carries too. Above it both saturate, and the held current
-* stops at the limit, which sets the longest delay.
-Xmc sn sum avdd avdd sg13_hv_pmos w=3.05u l=0.5u as=1.04p ad=1.04p ps=6.98u pd=6.98u    ; sets the share of I0 in the held current, and the delay at zero input
-Xsn sn sn snl avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xsl snl ib avss avss sg13_hv_nmos w=4.5u l=2u as=1.53p ad=1.53p ps=9.68u pd=9.68u    ; 22.5 uA limit
+* stops at the limit, which sets the longest delay. Only the copy side has the overflow diode,
+* which pins sn above the limit instead of letting the excess charge it over several cycles.
+Xmc sn sum avdd avdd sg13_hv_pmos w=5.6u l=0.5u ng=2 as=0.95p ad=0.95p ps=7.68u pd=7.68u    ; sets the share of I0 in the held current, and the delay at zero input
+Xsn sn sn snl avss sg13_hv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u    ; twice mo, so sn is stiff enough to settle the hold in the track window
+Xsl snl vlim avss avss sg13_hv_nmos w=40u l=1u ng=4 as=6.8p ad=6.8p ps=47.4u pd=47.4u    ; twice mol, low Vdsat, so sn settles fast below the limit
+Xovf snl snl avss avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; thin oxide, snl stays under 0.5 V, takes the excess above the limit so sn stops at once
+Xlp vlim pbias avdd avdd sg13_hv_pmos w=9u l=2u as=3.06p ad=3.06p ps=18.7u pd=18.7u    ; 22.5 uA, the limit
+Xld vlim vlim avss avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=24.7u pd=24.7u    ; replica of mol
 
 * OUTPUT HOLD
 * The summer current is held from the falling edge of track to the next rising one, so the summer
 * runs continuously and the switch kicks only sn. The hold node must settle within the 2 ns track
 * window, or the held value carries part of the previous cycle. The held device is an nmos, so a
 * hold node without charge at an operating point leaves the reciprocal cell off.
-Xhsn sn track hold avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xhdn hold trackb hold avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; half-size dummy
-Xch hold avss cap_cmim w=4u l=4u    ; 24 fF, with the gate of mo
-Xmo x1 hold mol avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; copy of sn
-Xmol mol ib avss avss sg13_hv_nmos w=4.5u l=2u as=1.53p ad=1.53p ps=9.68u pd=9.68u    ; copy of sl
+Xhsn sn track hold avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xhsp sn trackb hold avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; passes hold above 1.2 V, where the nmos is weak
+Xhdn hold trackb hold avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half-size dummies
+Xhdp hold track hold avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xch hold avss cap_cmim w=3.2u l=3.2u    ; 16 fF, with the gate of mo
+Xmo x1 hold mol avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; half of sn
+Xmol mol vlim avss avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=24.7u pd=24.7u    ; half of sl
 
 * RECIPROCAL
 * ref_delay goes as 1/istarve, so istarve is made the reciprocal of the held current,
@@ -199,6 +211,7 @@ Cw_a2 a2 avss 1f
 Cw_sum sum avss 5f
 Cw_sumr sumr avss 5f
 Cw_snl snl avss 1f
+Cw_vlim vlim avss 2f
 Cw_mol mol avss 1f
 Cw_sn sn avss 2f
 Cw_hold hold avss 2f
