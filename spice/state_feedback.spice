@@ -23,10 +23,10 @@ Xirtp rtrackb rtrack avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=
 Xirtn rtrackb rtrack avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * The input plates a1 and a2 change over about 0.5 ns after the b and z plates are released, so
 * their switching kick returns once they settle and leaves no charge on the floating plates.
-Xdl1p rtdb rtrack avdd avdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdl1n rtdb rtrack avss avss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-Xdl2p rtd rtdb avdd avdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdl2n rtd rtdb avss avss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+Xdl1p rtdb rtrack avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdl1n rtdb rtrack avss avss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+Xdl2p rtd rtdb avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdl2n rtd rtdb avss avss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 Xiselp vr_selb vr_sel avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xiseln vr_selb vr_sel avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -163,10 +163,13 @@ Xmdd sum sum avdd avdd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16
 * which pins sn above the limit instead of letting the excess charge it over several cycles.
 Xmc sn sum avdd avdd sg13_hv_pmos w=5.6u l=0.5u ng=2 as=0.95p ad=0.95p ps=7.68u pd=7.68u    ; sets the share of I0 in the held current, and the delay at zero input
 Xsn sn sn snl avss sg13_hv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u    ; twice mo, so sn is stiff enough to settle the hold in the track window
-Xsl snl vlim avss avss sg13_hv_nmos w=40u l=1u ng=4 as=6.8p ad=6.8p ps=47.4u pd=47.4u    ; twice mol, low Vdsat, so sn settles fast below the limit
+Xsl snl vlim avss avss sg13_hv_nmos w=42u l=1u ng=4 as=7.14p ad=7.14p ps=49.6u pd=49.6u    ; 0.95 of twice mol, so the copy side reaches the limit first and the held current stops sharply
 Xovf snl snl avss avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; thin oxide, snl stays under 0.5 V, takes the excess above the limit so sn stops at once
 Xlp vlim pbias avdd avdd sg13_hv_pmos w=9u l=2u as=3.06p ad=3.06p ps=18.7u pd=18.7u    ; 22.5 uA, the limit
 Xld vlim vlim avss avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=24.7u pd=24.7u    ; replica of mol
+Xcnp vcn pbias avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; 10 uA into two diodes, vcn about 1.8 V
+Xcn1 vcn vcn cn1 avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xcn2 cn1 cn1 avss avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * OUTPUT HOLD
 * The summer current is held from the falling edge of track to the next rising one, so the summer
@@ -178,7 +181,8 @@ Xhsp sn trackb hold avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd
 Xhdn hold trackb hold avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half-size dummies
 Xhdp hold track hold avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xch hold avss cap_cmim w=3.2u l=3.2u    ; 16 fF, with the gate of mo
-Xmo x1 hold mol avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; half of sn
+Xmo mod hold mol avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; half of sn
+Xmoc2 x1 vcn mod avss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; cascode, holds mo's drain near sn so the copy stays exact up to the limit
 Xmol mol vlim avss avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=24.7u pd=24.7u    ; half of sl
 
 * RECIPROCAL
@@ -189,8 +193,8 @@ Xmol mol vlim avss avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=24.7u pd
 * pair and of ref_delay's own curve there.
 Xd1 avdd avdd e1 avss npn13G2 Nx=1
 Xd2 avdd avdd e2 avss npn13G2 Nx=1
-Xre1 e1 x1 avss rppd w=2u l=1.8u b=0    ; 230 Ohm
-Xre2 e2 x2 avss rppd w=2u l=1.8u b=0
+Xre1 e1 x1 avss rppd w=2u l=1u b=0    ; 130 Ohm
+Xre2 e2 x2 avss rppd w=2u l=1u b=0
 Xfix x2 ib avss avss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; I_fix, 10 uA
 Xq3 po x1 ge avss npn13G2 Nx=1
 Xkeep x1 ib avss avss sg13_hv_nmos w=0.4u l=4u as=0.14p ad=0.14p ps=1.5u pd=1.5u    ; about 1 uA, keeps d1 on at zero held current
@@ -213,6 +217,7 @@ Cw_sumr sumr avss 5f
 Cw_snl snl avss 1f
 Cw_vlim vlim avss 2f
 Cw_mol mol avss 1f
+Cw_mod mod avss 1f
 Cw_sn sn avss 2f
 Cw_hold hold avss 2f
 Cw_d1a d1a avss 3f

@@ -21,12 +21,9 @@ Xload2 out2 smp2 dvdd 0 pfd_input_load
 Ist3 dvdd ist3 22u
 Xdut3 ref_in out3 smp3 ist3 low osc3 dvdd 0 ref_delay
 Xload3 out3 smp3 dvdd 0 pfd_input_load
-Ist4 dvdd ist4 35u
+Ist4 dvdd ist4 50u
 Xdut4 ref_in out4 smp4 ist4 low osc4 dvdd 0 ref_delay
 Xload4 out4 smp4 dvdd 0 pfd_input_load
-Ist5 dvdd ist5 50u
-Xdut5 ref_in out5 smp5 ist5 low osc5 dvdd 0 ref_delay
-Xload5 out5 smp5 dvdd 0 pfd_input_load
 
 * OSCILLATOR AT TWO CURRENTS
 Isto0 dvdd isto0 18u
@@ -51,9 +48,7 @@ echo "delay_ist18u_s = $&d2"
 meas tran d3 trig v(ref_in) val=half rise=2 targ v(out3) val=half rise=2
 echo "delay_ist22u_s = $&d3"
 meas tran d4 trig v(ref_in) val=half rise=2 targ v(out4) val=half rise=2
-echo "delay_ist35u_s = $&d4"
-meas tran d5 trig v(ref_in) val=half rise=2 targ v(out5) val=half rise=2
-echo "delay_ist50u_s = $&d5"
+echo "delay_ist50u_s = $&d4"
 
 * SAMPLE EDGES AT 18 UA
 meas tran srise trig v(out2) val=half rise=2 targ v(smp2) val=half rise=2
