@@ -27,6 +27,11 @@ RUN_PREFIX = "relock"
 # One ngspice time step bound for every transient here. Delays moved by under 1 ps against 20 ps.
 STEP = "50p"
 
+# The decks of summer pairs loosen reltol from the corner header's 1e-4 to 3e-4, which halves their CPU
+# time. On six pairs at ff_cold the delays moved by 13 ps at most, the slopes either side of zero by
+# 1 % and the summer offset by 0.2 ps. At 1e-3 the delays moved by up to 40 ps.
+PAIR_OPTIONS = ".options method=trap klu rshunt=1e12 reltol=3e-4"
+
 # SUMMER DECK TIMING
 # engage rises before the first reference edge. The hold starts empty, and the fourth edge (25 ns)
 # runs on the third sample, within about 2 ps of the settled delay. The oscillator starts after the
@@ -118,7 +123,7 @@ def summer_deck(cases):
     for case in cases:
         lines += pair_lines(case)
     lines += ["", (BENCHES / "pfd_input_load.spice").read_text(), *hold_start(cases),
-              ".options method=trap klu rshunt=1e12", ".control", f"tran {STEP} {SUMMER_STOP:g}",
+              PAIR_OPTIONS, ".control", f"tran {STEP} {SUMMER_STOP:g}",
               "let half = 0.5*v(dvdd)[0]", ""]
     for case in cases:
         tag = case["tag"]
@@ -174,7 +179,7 @@ def memory_deck(step=0.3, code=K1_NOMINAL):
         body[0] = f"Vc1_{tag} vc1_{tag} 0 pwl(0 {VCENTER + start:g} 24n {VCENTER + start:g} 24.2n {VCENTER - start:g})"
         lines += body
     lines += ["", (BENCHES / "pfd_input_load.spice").read_text(), *hold_start(cases),
-              ".options method=trap klu rshunt=1e12", ".control", f"tran {STEP} 45.5n", "let half = 0.5*v(dvdd)[0]", ""]
+              PAIR_OPTIONS, ".control", f"tran {STEP} 45.5n", "let half = 0.5*v(dvdd)[0]", ""]
     for tag in ("up", "down"):
         for index, edge in enumerate(range(3, 7)):
             lines += [f"meas tran m_{tag}{index} trig v(ref_in) val=half rise={edge} targ v(out_{tag}) val=half rise={edge}",

@@ -157,13 +157,13 @@ Xmfx sum ib avss avss sg13_hv_nmos w=6.4u l=2u as=2.18p ad=2.18p ps=13.5u pd=13.
 Xmdd sum sum avdd avdd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; short, so sum settles within the track window
 
 * SUMMER COPY AND LIMIT
-* The copy's diode sits on a current source of the limit. Below the limit the source is a small
-* degeneration, which the held device carries too. Above it both saturate, and the held current
-* stops at the limit, which sets the longest delay. Only the copy side has the overflow diode,
-* which pins sn above the limit instead of letting the excess charge it over several cycles.
+* The copy's diode sits on a current source, and the held device on a half-size copy of it (mol).
+* Below the limit both are a small degeneration. Above it mol saturates and the held current stops,
+* which sets the longest delay. Only the copy side has the overflow diode, which pins sn above the
+* limit instead of letting the excess charge it over several cycles.
 Xmc sn sum avdd avdd sg13_hv_pmos w=5.6u l=0.5u ng=2 as=0.95p ad=0.95p ps=7.68u pd=7.68u    ; sets the share of I0 in the held current, and the delay at zero input
 Xsn sn sn snl avss sg13_hv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u    ; twice mo, so sn is stiff enough to settle the hold in the track window
-Xsl snl vlim avss avss sg13_hv_nmos w=42u l=1u ng=4 as=7.14p ad=7.14p ps=49.6u pd=49.6u    ; 0.95 of twice mol, so the copy side reaches the limit first and the held current stops sharply
+Xsl snl vlim avss avss sg13_hv_nmos w=42u l=1u ng=4 as=7.14p ad=7.14p ps=49.6u pd=49.6u    ; a little over twice mol, so mol sets the limit
 Xovf snl snl avss avss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; thin oxide, snl stays under 0.5 V, takes the excess above the limit so sn stops at once
 Xlp vlim pbias avdd avdd sg13_hv_pmos w=9u l=2u as=3.06p ad=3.06p ps=18.7u pd=18.7u    ; 22.5 uA, the limit
 Xld vlim vlim avss avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=24.7u pd=24.7u    ; replica of mol

@@ -1,0 +1,114 @@
+import math
+
+import pytest
+
+from measure import relock
+from measure.relock import RelockError
+
+
+# CODES
+
+def test_code_pins_msb_first():
+    # k1 = 14 is 001110: the pins run k1_5 .. k1_0
+    assert relock.code_pins(14) == ["low", "low", "high", "high", "high", "low"]
+    assert relock.code_pins(1) == ["low"] * 5 + ["high"]
+
+
+def test_code_pins_twos_complement():
+    assert relock.code_pins(-32) == ["high"] + ["low"] * 5
+    assert relock.code_pins(-1) == ["high"] * 6
+    assert relock.code_pins(31) == ["low"] + ["high"] * 5
+
+
+def test_code_pins_levels_and_range():
+    assert relock.code_pins(2, high="1", low="0") == ["0", "0", "0", "0", "1", "0"]
+    with pytest.raises(ValueError):
+        relock.code_pins(32)
+    with pytest.raises(ValueError):
+        relock.code_pins(-33)
+
+
+# GEAR CHARGE
+
+def test_worst_magnitude_keeps_the_sign():
+    assert relock.worst_magnitude([0.2, -1.01, 0.4]) == -1.01
+    assert relock.worst_magnitude([-0.3, 0.9, 0.1]) == 0.9
+
+
+def test_worst_magnitude_either_order():
+    assert relock.worst_magnitude([-0.7, 0.5]) == -0.7
+    assert relock.worst_magnitude([0.5, -0.7]) == -0.7
+
+
+@pytest.mark.parametrize("charges", [[], [0.1, float("nan")], [0.1, "x"], None])
+def test_worst_magnitude_bad_input(charges):
+    with pytest.raises(RelockError):
+        relock.worst_magnitude(charges)
+
+
+# DELAY CURVE
+
+def test_side_slopes_known_curve():
+    below, above = relock.side_slopes([-0.4, 0.0, 0.4], [1.6e-9, 2.3e-9, 2.9e-9])
+    assert below == pytest.approx(1.75e-9, rel=1e-9)
+    assert above == pytest.approx(1.5e-9, rel=1e-9)
+
+
+def test_side_slopes_any_order_and_inner_points():
+    below, above = relock.side_slopes([0.4, -0.2, 0.0, -0.4, 0.1], [2.9e-9, 1.9e-9, 2.3e-9, 1.6e-9, 2.5e-9])
+    assert below == pytest.approx(1.75e-9, rel=1e-9)
+    assert above == pytest.approx(1.5e-9, rel=1e-9)
+
+
+def test_side_slopes_falling_curve_is_negative():
+    below, above = relock.side_slopes([-0.5, 0.0, 0.5], [3.0e-9, 2.5e-9, 2.0e-9])
+    assert below == pytest.approx(-1e-9) and above == pytest.approx(-1e-9)
+
+
+@pytest.mark.parametrize("inputs, delays", [
+    ([-0.4, 0.1, 0.4], [1.6e-9, 2.3e-9, 2.9e-9]),       # no zero
+    ([0.0, 0.2, 0.4], [2.3e-9, 2.6e-9, 2.9e-9]),        # one side only
+    ([-0.4, 0.0], [1.6e-9, 2.3e-9, 2.9e-9]),            # lengths differ
+    ([-0.4, 0.0, 0.4], [1.6e-9, float("inf"), 2.9e-9]),
+    ([-0.4, 0.0, 0.4], [1.6e-9, None, 2.9e-9]),
+])
+def test_side_slopes_bad_input(inputs, delays):
+    with pytest.raises(RelockError):
+        relock.side_slopes(inputs, delays)
+
+
+def test_mismatch_either_order():
+    assert relock.mismatch(1.75e-9, 1.5e-9) == pytest.approx(1 / 6)
+    assert relock.mismatch(1.5e-9, 1.75e-9) == pytest.approx(1 / 6)
+    assert relock.mismatch(-2e-9, -1e-9) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(1e-9, -1e-9), (0.0, 1e-9), (1e-9, float("nan"))])
+def test_mismatch_broken_curve(first, second):
+    with pytest.raises(RelockError):
+        relock.mismatch(first, second)
+
+
+def test_limits_either_order():
+    assert relock.limits([3.1e-9, 1.36e-9, 1.37e-9, 3.0e-9]) == (1.36e-9, 3.1e-9)
+    assert relock.limits([1.37e-9, 3.0e-9, 3.1e-9, 1.36e-9]) == (1.36e-9, 3.1e-9)
+
+
+@pytest.mark.parametrize("delays", [[], [1e-9, 0.0], [1e-9, -2e-9], [1e-9, float("nan")], [object()]])
+def test_limits_bad_input(delays):
+    with pytest.raises(RelockError):
+        relock.limits(delays)
+
+
+# SUMMER OFFSET
+
+def test_offset_volts_sign_and_scale():
+    # 1.75 ps longer engaged at 1.75 ns/V is +1 mV
+    assert relock.offset_volts(2.30175e-9, 2.3e-9, 1.75e-9) == pytest.approx(1e-3, rel=1e-6)
+    assert relock.offset_volts(2.3e-9, 2.30175e-9, 1.75e-9) == pytest.approx(-1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [0.0, -1.75e-9, math.nan])
+def test_offset_volts_bad_gain(gain):
+    with pytest.raises(RelockError):
+        relock.offset_volts(2.3e-9, 2.3e-9, gain)

@@ -24,3 +24,22 @@ Schematic, run_relock.py ref_delay and summer benches (runs relock2_ref_delay an
 | ff_cold | 1.56 | 1.86 |
 
 The rppd and MIM corners alone move the RC product from 0.81 to 1.21 times typical, and the logic slows down in the same direction, so the instant cannot stay inside 2.0 to 3.0 ns with an on-chip RC. We centred it so that both ends miss by about the same amount. The model must take the measured instant per corner (sample_delay_s), which it already does.
+
+## Crossings
+
+With the reciprocal cell the track logic lost its rtrack gate (summer_offset_handover), which
+shortened the path from sample to track by one gate. The hold instant is now (schematic, relock
+bench, final runs relock_summer):
+
+| Corner | Hold instant (ns) |
+|---|---|
+| tt | 2.41 |
+| ss_hot | 3.15 |
+| ff_cold | 1.85 |
+| ss_cold | 3.27 |
+| ff_hot_low | 2.04 |
+
+ff_hot_low moved from 1.61 to 2.04 ns, but ss_hot, ss_cold and ff_cold stay outside 2.0 to 3.0 ns.
+The spread is still the rppd and MIM ramp and the logic after it, which move in the same direction
+over the corners. No other change to the sample chain was tried here, and the model keeps taking the
+measured instant at each corner (sample_delay_s).

@@ -29,3 +29,34 @@ Share of the step missing in the first cycle after it (schematic, run_relock.py 
 | ff_cold | 11.3% | 2.5% |
 
 The second cycle is within 1% of the third at tt. The delay of the edge before the sample moves by about 0.5% of the step or less, so the step does not leak through the hold. The remaining carry is largest when the step lowers istarve, where the diode in ref_delay is slowest. It acts as a pole near z = 0.1 in the sampled loop and should be added to the model.
+
+## Reciprocal cell
+
+With the reciprocal cell (relock_delay_limits) the held device is an nmos copy of the summer current,
+and at first the hold carried 26 % of a step into the next cycle, and the delay still moved by 0.6 ns
+between the third and fourth cycles after engage (schematic, tt, hand runs of one pair).
+
+- The copy's diode carried the same current as the held device and sat on the limit's current source,
+  so the source's degeneration slowed sn, and the hold node shared its charge with sn at each track.
+  The copy's diode now carries twice the held current on a source of twice the size, with a low
+  Vdsat, and the hold MIM is 16 fF.
+- When the summer asked for more than the limit, sn crept up over several cycles. A thin-oxide
+  overflow diode on the copy side now takes the excess.
+- The pmos side copy in ref_delay is 2.5 times istarve and pmirror's diode is the size of one starving
+  device, so pmirror settles faster after each hold.
+
+The memory bench now engages at 0.5 ns, starts the hold at 0.9 V and steps V_C1 - V_R by 0.6 V at
+24 ns. Share of the step missing in the first cycle after it (schematic, relock bench, final runs
+relock_memory):
+
+| Corner | Step up | Step down |
+|---|---|---|
+| tt | 9.0 % | 3.7 % |
+| ss_hot | 11.9 % | 9.1 % |
+| ff_cold | 10.9 % | 3.3 % |
+| ss_cold | 6.3 % | 1.5 % |
+| ff_hot_low | 13.8 % | 9.5 % |
+
+This is close to the first cut's 10.9 % (tt), 12.6 % (ss_hot) and
+11.3 % (ff_cold). The remaining carry acts as a pole near z = 0.1 in the sampled loop and should be
+added to the model.

@@ -17,3 +17,14 @@ The hold switch is now also closed while rtrack is high (engage low, or retake h
 A resistor cannot do the same job. The hold node must droop by less than 1% over a 6 ns hold, which needs more than 10 MOhm on 65 fF, and the plates must keep V_R for the whole relock. rppd gives neither in a sensible area.
 
 The memory bench (two pairs, engage low at time zero) runs without rshunt under KLU and under the default solver, with the same delays as with rshunt (tt, schematic, runs relock2_noshunt_klu and relock2_noshunt_sparse). So does a nine-pair summer deck under the default solver, whose delays agree with the rshunt run within 0.1 ps (tt, run relock2_noshunt_summer). A deck that contains state_feedback therefore needs no rshunt as long as engage is low at its operating point. A deck that starts engaged still leaves b1, b2 and the hold node floating and needs `.options klu rshunt=1e12`. The block benches keep that option until they have been rerun without it at every corner.
+
+## Hold sampled in every cycle
+
+The hold is no longer forced to track while rtrack is high (summer_offset_handover), so at an
+operating point the hold node floats again, and with the reciprocal cell a deck of twelve summer
+pairs did not converge even with rshunt. The relock bench now starts each hold node at 0.9 V with
+`.ic`, which fixes it for the operating point and releases it at time zero. The input-load deck
+engages the block after its operating point and measures the charge that a 10 mV ramp on vctrl or vc1
+draws 10 ns later, because an operating point taken engaged also leaves the b and z plates floating
+(ss_hot and ff_hot_low did not converge). At tt it gives 7.0 fF on vctrl where the earlier AC
+analysis gave 7.5 fF. The loop deck starts from zero with `uic` and takes no operating point.

@@ -30,3 +30,6 @@ Schematic, run_relock.py summer bench (runs relock2_summer at each corner).
 At ss_hot the k1 LSB stays 4% under 0.125 ns/V. The spread over corners went from 0.068 to 0.110 ns/V before the fix to 0.120 to 0.156 ns/V after it. The model's 1.68 ns/V at tt is then code 12, and twice that at ff_cold is code 22.
 
 The model still takes the measured gains per corner, because calibration measures the delay gain through the summer.
+
+The summer output now drives a reciprocal cell and a held-current limit (relock_delay_limits), and
+its gains are in relock_results. The figures above belong to the first cut.
