@@ -91,7 +91,18 @@ class LoopParams:
         return value - float(np.interp(self.v_lock_v, vctrl, freq))
 
     def delay(self, command_s):
-        value = float(np.interp(command_s, self.delay_command_s, self.delay_s))
+        """ref_in to ref_out for a commanded move, held at the delay's own limits.
+
+        Past the measured points the curve goes on along its end slopes, because the bench
+        measures a few points near zero and the limits apart.
+        """
+        command, delay = self.delay_command_s, self.delay_s
+        if command_s < command[0]:
+            value = delay[0] + (command_s - command[0]) * (delay[1] - delay[0]) / (command[1] - command[0])
+        elif command_s > command[-1]:
+            value = delay[-1] + (command_s - command[-1]) * (delay[-1] - delay[-2]) / (command[-1] - command[-2])
+        else:
+            value = float(np.interp(command_s, command, delay))
         return min(max(value, self.delay_min_s), self.delay_max_s)
 
     def scaled(self, **changes):

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from model import params as model_params
-from model.params import LoopParams, ParameterError, from_benches
+from model.params import LoopParams, ParameterError, from_benches, nominal
 
 CASES = Path(__file__).parent / "cases"
 BENCHES = [CASES / "model_pump.json", CASES / "model_ring.json", CASES / "model_relock.json"]
@@ -39,6 +39,17 @@ def test_bench_files():
     # 8 codes of 0.125 ns/V is 1 ns/V, so 0.1 V of dv is 100 ps of command
     assert params.delay_command_s[-1] == pytest.approx(0.6e-9, rel=1e-9)
     assert "v_lock_v" not in params.defaulted and "gear_charge_vc1_c" in params.defaulted
+
+
+def test_delay_goes_on_along_its_end_slopes_to_the_limits():
+    params = nominal(delay_command_s=(-0.2e-9, 0.0, 0.3e-9), delay_s=(2.0e-9, 2.4e-9, 2.7e-9),
+                     delay_min_s=1.3e-9, delay_max_s=3.2e-9)
+    # low end slope 2, high end slope 1
+    assert params.delay(-0.4e-9) == pytest.approx(1.6e-9, abs=1e-15)
+    assert params.delay(0.6e-9) == pytest.approx(3.0e-9, abs=1e-15)
+    assert params.delay(0.1e-9) == pytest.approx(2.5e-9, abs=1e-15)
+    assert params.delay(-1e-9) == params.delay_min_s
+    assert params.delay(1e-9) == params.delay_max_s
 
 
 def test_later_source_wins():
