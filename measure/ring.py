@@ -1,4 +1,7 @@
+from dataclasses import dataclass
+
 import numpy as np
+from scipy.optimize import least_squares
 
 from .edges import crossings
 from .wave import WaveError
@@ -112,3 +115,121 @@ def start_time(time, signal, threshold, hold_cycles=3):
     if len(large) - first < hold_cycles:
         raise WaveError(f"only {len(large) - first} cycles above {threshold:.3g} V at the end")
     return float(edges[first])
+
+
+# CONTROL STEP
+
+@dataclass
+class ControlStep:
+    start_hz: float  # mean frequency before the step
+    final_hz: float  # mean frequency over the last cycles of the window
+    tau_s: float  # time constant of a single pole fitted to the phase
+    settle_s: float  # from the step until the frequency, period by period, stays within 10 % of the change
+    tail: float  # change still to come after tail_from, as a share of the whole change (nan if not asked)
+
+
+def period_frequencies(edges, share=0.5):
+    """Frequency over each whole period of a list of edges that are `share` of a cycle apart,
+    sliding by one edge. Returns (middle of each period in s, frequency in Hz)."""
+    edges = np.asarray(edges, dtype=float)
+    step = round(1 / share)
+    if abs(step * share - 1) > 1e-9 or step < 1:
+        raise ValueError("share must be 1 over a whole number")
+    if edges.ndim != 1 or len(edges) < step + 1:
+        raise WaveError(f"{len(edges)} edges, at least {step + 1} needed")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise WaveError("edge times are not finite and increasing")
+    return 0.5 * (edges[step:] + edges[:-step]), 1 / (edges[step:] - edges[:-step])
+
+
+def _phase(time, step_time, start, final, tau):
+    """Cycles run since step_time by a frequency that moves from start to final with one pole."""
+    after = np.maximum(time - step_time, 0.0)
+    return (start * np.minimum(time - step_time, 0.0) + final * after
+            + (start - final) * tau * -np.expm1(-after / tau))
+
+
+def control_response(edges, step_time, stop, share=0.5, before=1.5e-9, cycles=3, tail_from=None,
+                     least_change=0.01):
+    """Response of an oscillator's frequency to a control step at step_time, from the edges of
+    its output up to stop. Edges are `share` of a cycle apart (0.5 for both edges of a
+    differential output).
+
+    The start is the mean frequency over the `before` window ahead of the step, the final value
+    the mean over the last `cycles` periods. The settling time is read period by period and
+    interpolated between the middles of the periods on either side of the 10 % line. The time
+    constant comes from a single pole fitted to every interval's share of a cycle, with the
+    start and final frequencies free within a fifth of the change. With tail_from, tail is the change between the `cycles`
+    periods from step_time + tail_from and the final value, as a share of the step.
+
+    A window whose final periods begin before the fitted pole has come within 10 % raises
+    WaveError, because its final value is not final.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise WaveError("edge times are not finite and increasing")
+    if not step_time < stop:
+        raise ValueError("the step must come before the end of the window")
+    edges = edges[(edges >= step_time - before) & (edges <= stop)]
+    per_cycle = round(1 / share)
+    ahead = edges[edges < step_time]
+    if len(ahead) < per_cycle + 1:
+        raise WaveError(f"{len(ahead)} edges before the step, at least {per_cycle + 1} needed")
+    if len(edges[edges > step_time]) < per_cycle * (cycles + 2):
+        raise WaveError("too few periods after the step")
+    start = (len(ahead) - 1) * share / (ahead[-1] - ahead[0])
+    last = edges[-(per_cycle * cycles + 1):]
+    if last[0] <= step_time:
+        raise WaveError("the final periods reach back to the step")
+    final = cycles / (last[-1] - last[0])
+    change = final - start
+    if abs(change) < least_change * start:
+        raise WaveError(f"the frequency moved by {change:.4g} Hz, too little to judge")
+
+    # settling, period by period
+    middles, frequencies = period_frequencies(edges, share)
+    outside = np.abs((frequencies - final) / change) > 0.1
+    index = np.flatnonzero(outside)[-1]
+    if middles[index] >= last[0]:
+        raise WaveError("the frequency is not within 10 % of its change before the final periods")
+    high = abs((frequencies[index] - final) / change) - 0.1
+    low = abs((frequencies[index + 1] - final) / change) - 0.1
+    settled = middles[index] + (middles[index + 1] - middles[index]) * high / (high - low)
+    settle = max(settled - step_time, 0.0)
+
+    # single pole fitted to the phase
+    def residual(parameters):
+        first, second, tau = parameters
+        return (_phase(edges[1:], step_time, first, second, tau)
+                - _phase(edges[:-1], step_time, first, second, tau)) / share - 1.0
+
+    # The ends may move by a fifth of the change, so that a slow tail cannot pass for a ramp.
+    guess = max(settle / np.log(10), 1e-12)
+    room = 0.2 * abs(change)
+    fitted = least_squares(residual, [start, final, guess], x_scale=[room, room, guess],
+                           bounds=([start - room, final - room, 1e-13], [start + room, final + room, 1e-6]))
+    if not fitted.success:
+        raise WaveError(f"the single-pole fit failed: {fitted.message}")
+    tau = fitted.x[2]
+    if np.exp(-(last[0] - step_time) / tau) > 0.1:
+        raise WaveError(f"a {tau:.3g} s pole has not settled before the final periods")
+
+    tail = float("nan")
+    if tail_from is not None:
+        early = edges[edges >= step_time + tail_from][:per_cycle * cycles + 1]
+        if len(early) < per_cycle * cycles + 1 or early[-1] > last[0]:
+            raise WaveError("the window is too short for the tail")
+        tail = (final - cycles / (early[-1] - early[0])) / change
+    return ControlStep(float(start), float(final), float(tau), float(settle), float(tail))
+
+
+def slowest_step(steps):
+    """Worst figures over named control steps: (largest tau_s and its name, longest settle_s and
+    its name, largest tail by magnitude). Steps without a tail are left out of the last."""
+    if not steps:
+        raise WaveError("no control steps")
+    tau = max(steps, key=lambda name: steps[name].tau_s)
+    settle = max(steps, key=lambda name: steps[name].settle_s)
+    tails = [step.tail for step in steps.values() if np.isfinite(step.tail)]
+    tail = max(tails, key=abs) if tails else float("nan")
+    return (steps[tau].tau_s, tau), (steps[settle].settle_s, settle), tail

@@ -150,3 +150,90 @@ def test_a_ring_that_never_starts_or_stops_raises():
     values[time > 15e-9] *= 1e-3
     with pytest.raises(WaveError):
         ring.start_time(time, values, 0.2)
+
+
+# CONTROL STEP
+
+def stepped_edges(start, final, tau, step_time, stop, slow_share=0.0, slow_tau=5e-9):
+    """Both zero crossings of an output whose frequency moves from start to final at step_time,
+    with one pole and an optional slow share."""
+    time = np.arange(0.0, stop, 0.2e-12)
+    after = np.maximum(time - step_time, 0.0)
+    frequency = np.where(time < step_time, start,
+                         final + (start - final) * ((1 - slow_share) * np.exp(-after / tau)
+                                                    + slow_share * np.exp(-after / slow_tau)))
+    phase = np.concatenate([[0.1], 0.1 + np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    halves = np.arange(1, int(2 * phase[-1])) * 0.5
+    return np.interp(halves, phase, time)
+
+
+def test_period_frequencies_of_steady_edges():
+    middles, frequencies = ring.period_frequencies(np.arange(10) * 0.2e-9, 0.5)
+    assert frequencies == pytest.approx(np.full(8, 2.5e9))
+    assert middles[0] == pytest.approx(0.2e-9)
+    _, rising = ring.period_frequencies(np.arange(10) * 0.4e-9, 1.0)
+    assert rising == pytest.approx(np.full(9, 2.5e9))
+
+
+def test_control_step_up_gives_its_pole():
+    edges = stepped_edges(2.0e9, 2.5e9, 0.3e-9, 3e-9, 8e-9)
+    found = ring.control_response(edges, 3e-9, 8e-9)
+    assert found.start_hz == pytest.approx(2.0e9, rel=1e-3)
+    assert found.final_hz == pytest.approx(2.5e9, rel=1e-3)
+    assert found.tau_s == pytest.approx(0.3e-9, rel=0.03)
+    assert found.settle_s == pytest.approx(0.3e-9 * np.log(10), abs=0.08e-9)
+
+
+def test_control_step_down_keeps_its_sign():
+    edges = stepped_edges(2.5e9, 2.0e9, 0.3e-9, 3e-9, 8e-9)
+    found = ring.control_response(edges, 3e-9, 8e-9)
+    assert found.final_hz < found.start_hz
+    assert found.final_hz == pytest.approx(2.0e9, rel=1e-3)
+    assert found.tau_s == pytest.approx(0.3e-9, rel=0.03)
+
+
+def test_control_step_tells_twice_the_pole():
+    slow = ring.control_response(stepped_edges(2.0e9, 2.5e9, 0.6e-9, 3e-9, 9e-9), 3e-9, 9e-9)
+    assert slow.tau_s == pytest.approx(0.6e-9, rel=0.03)
+    assert slow.settle_s == pytest.approx(0.6e-9 * np.log(10), abs=0.08e-9)
+
+
+def test_control_step_slow_tail():
+    # 5 % with a 5 ns pole: from 1.5 ns on, 5 % of e^-0.3 is still to come, less the final window's own
+    edges = stepped_edges(2.0e9, 2.5e9, 0.3e-9, 3e-9, 11e-9, slow_share=0.05)
+    found = ring.control_response(edges, 3e-9, 11e-9, tail_from=1.5e-9)
+    assert 0.02 < found.tail < 0.04
+    clean = ring.control_response(stepped_edges(2.0e9, 2.5e9, 0.3e-9, 3e-9, 11e-9), 3e-9, 11e-9,
+                                  tail_from=1.5e-9)
+    assert abs(clean.tail) < 2e-3
+    assert np.isnan(ring.control_response(edges, 3e-9, 11e-9).tail)
+
+
+def test_control_step_bad_input_raises():
+    edges = stepped_edges(2.0e9, 2.5e9, 0.3e-9, 3e-9, 8e-9)
+    with pytest.raises(WaveError):
+        ring.control_response(edges[::-1], 3e-9, 8e-9)
+    with pytest.raises(WaveError):
+        ring.control_response(edges[edges > 2.8e-9], 3e-9, 8e-9)
+    with pytest.raises(WaveError):
+        ring.control_response(stepped_edges(2.0e9, 2.001e9, 0.3e-9, 3e-9, 8e-9), 3e-9, 8e-9)
+    with pytest.raises(WaveError, match="not settled|not within"):
+        ring.control_response(stepped_edges(2.0e9, 2.5e9, 3e-9, 3e-9, 8e-9), 3e-9, 8e-9)
+    with pytest.raises(WaveError):
+        ring.control_response(edges, 3e-9, 4e-9)
+    with pytest.raises(WaveError):
+        ring.control_response(edges, 3e-9, 8e-9, tail_from=3e-9)
+
+
+def test_slowest_step_in_both_orders():
+    quick = ring.ControlStep(2.0e9, 2.5e9, 0.2e-9, 0.6e-9, 0.01)
+    slow = ring.ControlStep(2.5e9, 2.0e9, 0.3e-9, 0.5e-9, float("nan"))
+    late = ring.ControlStep(2.0e9, 2.2e9, 0.25e-9, 0.7e-9, -0.02)
+    steps = {"quick": quick, "slow": slow, "late": late}
+    for order in (steps, dict(reversed(list(steps.items())))):
+        (tau, tau_name), (settle, settle_name), tail = ring.slowest_step(order)
+        assert (tau, tau_name) == (0.3e-9, "slow")
+        assert (settle, settle_name) == (0.7e-9, "late")
+        assert tail == -0.02
+    with pytest.raises(WaveError):
+        ring.slowest_step({})
