@@ -1,4 +1,4 @@
-.subckt bias avdd avss en ib_ring ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_lane0 ib_lane1 ib_lane2 ib_lane3 ib_lane4 ib_lane5 ib_lane6 ib_lane7 ib_lane8 ib_lane9 ib_lane10 ib_lane11 ib_lane12 ib_lane13 ib_lane14 ib_lane15 ib_div2 ib_div23 ib_c2c ib_m2c ib_cp ib_sf
+.subckt bias avdd avss en ib_ring ib_div2 ib_div23 ib_c2c ib_m2c ib_cp ib_sf
 
 * PTAT CORE
 * Equal currents in Q1 and the eight-emitter Q2 put VT ln 8 across Rptat, so 50 uA flows in each branch.
@@ -23,7 +23,7 @@ Xmsense run pg avdd avdd sg13_hv_pmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u 
 Xmrunld run avdd avss avss sg13_hv_nmos w=0.3u l=20u as=0.12p ad=0.12p ps=1.4u pd=1.4u   ; about 1 uA pull-down
 Xminv_p start run avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 Xminv_n start run avss avss sg13_hv_nmos w=0.5u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xmkick pg start kick avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u   ; pulls the 3 pF of output gates on pg down within a few ns
+Xmkick pg start kick avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u   ; pulls the 0.8 pF of gates on pg down within a few ns
 Xmkick_en kick en avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * ENABLE
@@ -34,40 +34,22 @@ Xmen_p enb en avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1
 Xmen_n enb en avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * PTAT OUTPUTS
-Xo_ib_ring ib_ring pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u   ; copy of m2, long for the 0.4 to 1.6 V load range
-Xo_ib_tap0 ib_tap0 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_tap1 ib_tap1 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_tap2 ib_tap2 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_tap3 ib_tap3 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane0 ib_lane0 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane1 ib_lane1 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane2 ib_lane2 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane3 ib_lane3 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane4 ib_lane4 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane5 ib_lane5 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane6 ib_lane6 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane7 ib_lane7 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane8 ib_lane8 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane9 ib_lane9 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane10 ib_lane10 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane11 ib_lane11 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane12 ib_lane12 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane13 ib_lane13 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane14 ib_lane14 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_lane15 ib_lane15 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
-Xo_ib_div2 ib_div2 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
+Xo_ib_div2 ib_div2 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u   ; copy of m2, long for the 0.4 to 1.6 V load range
 Xo_ib_div23 ib_div23 pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
 Xo_ib_c2c ib_c2c pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
 Xo_ib_m2c ib_m2c pg avdd avdd sg13_hv_pmos w=10u l=2u ng=2 as=4p ad=2p ps=21.6u pd=10.8u
 
 * RESISTOR-REFERENCED OUTPUTS
-* The pump and state-feedback currents must not grow with temperature as a PTAT current would.
-* PTAT and Vbe/R shares of 0.30 and 0.70 cancel each other's slope, and both shares scale
-* as 1/R, so the spread of rppd remains and calibration trims it.
+* The pump and state-feedback currents must not grow with temperature as a PTAT current would,
+* and neither must the ring's standing control currents, which would compress its tuning curve
+* when hot. PTAT and Vbe/R shares of 0.30 and 0.70 cancel each other's slope, and both shares
+* scale as 1/R, so the spread of rppd remains and calibration trims it.
 Xo_ib_cp_ptat ib_cp pg avdd avdd sg13_hv_pmos w=3u l=2u as=1.2p ad=1.2p ps=6.8u pd=6.8u   ; width sets the PTAT share
 Xo_ib_cp_vbe ib_cp pc avdd avdd sg13_hv_pmos w=7u l=2u as=2.8p ad=2.8p ps=14.8u pd=14.8u
 Xo_ib_sf_ptat ib_sf pg avdd avdd sg13_hv_pmos w=3u l=2u as=1.2p ad=1.2p ps=6.8u pd=6.8u
 Xo_ib_sf_vbe ib_sf pc avdd avdd sg13_hv_pmos w=7u l=2u as=2.8p ad=2.8p ps=14.8u pd=14.8u
+Xo_ib_ring_ptat ib_ring pg avdd avdd sg13_hv_pmos w=3u l=2u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+Xo_ib_ring_vbe ib_ring pc avdd avdd sg13_hv_pmos w=7u l=2u as=2.8p ad=2.8p ps=14.8u pd=14.8u
 
 * WIRE ESTIMATES
 Cw_pg pg avss 30f

@@ -57,7 +57,7 @@ xls_up dvdd avdd avss up up_h upb_h level_shifter
 xls_dn dvdd avdd avss dn dn_h dnb_h level_shifter
 
 * BIAS AND REFERENCE
-xbias avdd avss bias_en_h ib_ring ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_lane0 ib_lane1 ib_lane2 ib_lane3 ib_lane4 ib_lane5 ib_lane6 ib_lane7 ib_lane8 ib_lane9 ib_lane10 ib_lane11 ib_lane12 ib_lane13 ib_lane14 ib_lane15 ib_div2 ib_div23 ib_c2c ib_m2c ib_cp ib_sf bias
+xbias avdd avss bias_en_h ib_ring ib_div2 ib_div23 ib_c2c ib_m2c ib_cp ib_sf bias
 xdac avdd avss vr6_h vr5_h vr4_h vr3_h vr2_h vr1_h vr0_h vdac vref_dac
 
 * REFERENCE PATH AND DETECTOR
@@ -74,26 +74,26 @@ xfeedback vc1 vctrl vdac sample engage_h retake_h vr_sel_h
 
 * RING AND PHASE BUFFERS
 xring avdd avss vctrl band3_h band2_h band1_h band0_h ib_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_vco
-xtap0 ph0 ph4 tap0_p tap0_n ib_tap0 avdd avss tap_buffer
-xtap1 ph1 ph5 tap1_p tap1_n ib_tap1 avdd avss tap_buffer
-xtap2 ph2 ph6 tap2_p tap2_n ib_tap2 avdd avss tap_buffer
-xtap3 ph3 ph7 tap3_p tap3_n ib_tap3 avdd avss tap_buffer
-xlane0 tap0_p tap0_n lane0_p lane0_n ib_lane0 avdd avss lane_buffer
-xlane1 tap0_p tap0_n lane1_p lane1_n ib_lane1 avdd avss lane_buffer
-xlane2 tap0_p tap0_n lane2_p lane2_n ib_lane2 avdd avss lane_buffer
-xlane3 tap0_p tap0_n lane3_p lane3_n ib_lane3 avdd avss lane_buffer
-xlane4 tap1_p tap1_n lane4_p lane4_n ib_lane4 avdd avss lane_buffer
-xlane5 tap1_p tap1_n lane5_p lane5_n ib_lane5 avdd avss lane_buffer
-xlane6 tap1_p tap1_n lane6_p lane6_n ib_lane6 avdd avss lane_buffer
-xlane7 tap1_p tap1_n lane7_p lane7_n ib_lane7 avdd avss lane_buffer
-xlane8 tap2_p tap2_n lane8_p lane8_n ib_lane8 avdd avss lane_buffer
-xlane9 tap2_p tap2_n lane9_p lane9_n ib_lane9 avdd avss lane_buffer
-xlane10 tap2_p tap2_n lane10_p lane10_n ib_lane10 avdd avss lane_buffer
-xlane11 tap2_p tap2_n lane11_p lane11_n ib_lane11 avdd avss lane_buffer
-xlane12 tap3_p tap3_n lane12_p lane12_n ib_lane12 avdd avss lane_buffer
-xlane13 tap3_p tap3_n lane13_p lane13_n ib_lane13 avdd avss lane_buffer
-xlane14 tap3_p tap3_n lane14_p lane14_n ib_lane14 avdd avss lane_buffer
-xlane15 tap3_p tap3_n lane15_p lane15_n ib_lane15 avdd avss lane_buffer
+xtap0 ph0 ph4 tap0_p tap0_n avdd avss tap_buffer
+xtap1 ph1 ph5 tap1_p tap1_n avdd avss tap_buffer
+xtap2 ph2 ph6 tap2_p tap2_n avdd avss tap_buffer
+xtap3 ph3 ph7 tap3_p tap3_n avdd avss tap_buffer
+xlane0 tap0_p tap0_n lane0_p lane0_n avdd avss lane_buffer
+xlane1 tap0_p tap0_n lane1_p lane1_n avdd avss lane_buffer
+xlane2 tap0_p tap0_n lane2_p lane2_n avdd avss lane_buffer
+xlane3 tap0_p tap0_n lane3_p lane3_n avdd avss lane_buffer
+xlane4 tap1_p tap1_n lane4_p lane4_n avdd avss lane_buffer
+xlane5 tap1_p tap1_n lane5_p lane5_n avdd avss lane_buffer
+xlane6 tap1_p tap1_n lane6_p lane6_n avdd avss lane_buffer
+xlane7 tap1_p tap1_n lane7_p lane7_n avdd avss lane_buffer
+xlane8 tap2_p tap2_n lane8_p lane8_n avdd avss lane_buffer
+xlane9 tap2_p tap2_n lane9_p lane9_n avdd avss lane_buffer
+xlane10 tap2_p tap2_n lane10_p lane10_n avdd avss lane_buffer
+xlane11 tap2_p tap2_n lane11_p lane11_n avdd avss lane_buffer
+xlane12 tap3_p tap3_n lane12_p lane12_n avdd avss lane_buffer
+xlane13 tap3_p tap3_n lane13_p lane13_n avdd avss lane_buffer
+xlane14 tap3_p tap3_n lane14_p lane14_n avdd avss lane_buffer
+xlane15 tap3_p tap3_n lane15_p lane15_n avdd avss lane_buffer
 
 * DIVIDER CHAIN
 * Taps 1 to 3 carry an unbiased divider so that every phase sees the same load.

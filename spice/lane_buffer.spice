@@ -1,8 +1,4 @@
-.subckt lane_buffer in_p in_n out_p out_n ib avdd avss
-
-* BIAS TERMINATION
-* The tail is a resistor, so nothing mirrors ib. The diode only ends the bias block's output.
-xmref ib ib avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; 50 uA, pin near 0.9 V
+.subckt lane_buffer in_p in_n out_p out_n avdd avss
 
 * SWITCHING PAIR
 xq1 out_n in_p tail avss npn13G2 Nx=1
@@ -17,6 +13,5 @@ cw2 in_n avss 3f
 cw3 out_p avss 3f ; output stub, the lane wire is outside the block
 cw4 out_n avss 3f
 cw5 tail avss 2f
-cw6 ib avss 3f
 
 .ends lane_buffer
