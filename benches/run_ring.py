@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
-from measure import ring as measure_ring, wave  # noqa: E402
+from measure import edges as measure_edges, ring as measure_ring, wave  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent / "ring"
 CELLS = ["ring_vco", "tap_buffer", "lane_buffer", "cml_div2", "bias"]
@@ -37,6 +37,18 @@ STARTUP_STOP = 12e-9
 STARTUP_RAMP = 5e-9
 VBC_LIMIT = 0.45         # base-collector forward voltage allowed on any HBT, see doc/notes/cml_swing_hot.md
 
+# CONTROL STEPS
+# vctrl steps through a source resistance, as the loop filter's R1 and C2 drive it. Each step
+# waits STEP_SETTLE before the plateau's cycles are averaged. In the lock band the last plateau is
+# longer, so that the change still to come after STEP_SETTLE (the HBTs' self-heating) can be read.
+STEP_LEVELS = [0.5, 1.25, 2.0, 1.25, 0.5]
+STEP_NAMES = ["up_low", "up_high", "down_high", "down_low"]
+STEP_SOURCE_OHM = 1e3
+STEP_EDGE = 20e-12
+STEP_SETTLE = 1.5e-9
+VCTRL_CAP_AT = [0.5, 1.25, 2.0]
+VCTRL_CAP_HZ = 100e6
+
 CPU_SECONDS = {}         # run name to CPU seconds of its ngspice processes
 
 SUPPLIES = ["vring", "vtap", "vlanebuf", "vdiv", "vbias", "vlane"]
@@ -51,10 +63,10 @@ def frequency_bounds(band, vctrl=1.25):
     moves between them in a straight line.
     """
     share = (vctrl - VCTRL_ENDS[0]) / (VCTRL_ENDS[1] - VCTRL_ENDS[0])
-    top = 1 / 3.78e9 + share * (1 / 4.97e9 - 1 / 3.78e9)         # band 15
-    unit = (1 / 1.52e9 - 1 / 3.78e9) / 15 + share * ((1 / 2.12e9 - 1 / 4.97e9) - (1 / 1.52e9 - 1 / 3.78e9)) / 15
+    top = 1 / 3.54e9 + share * (1 / 4.75e9 - 1 / 3.54e9)         # band 15
+    unit = (1 / 1.46e9 - 1 / 3.54e9) / 15 + share * ((1 / 2.05e9 - 1 / 4.75e9) - (1 / 1.46e9 - 1 / 3.54e9)) / 15
     typical = 1 / (top + unit * (BANDS[-1] - band))
-    return 0.74 * typical, 1.4 * typical
+    return 0.78 * typical, 1.32 * typical
 
 
 # NETLIST
@@ -115,6 +127,28 @@ def noise_source(seed=1):
     return "inoise ph0 ph4 pwl(" + " ".join(f"{a:.4e} {b:.4e}" for a, b in zip(times, values)) + ")"
 
 
+def deck_head(startup=False):
+    return ["* ring_vco with its bias, tap, lane and divider loads",
+            (mismatch_header() if startup else spicerun.header_text()).rstrip(),
+            cells_text().rstrip(),
+            f".include {BENCH.parent / 'fixtures' / 'lane_load.spice'}",
+            f".include {BENCH / 'ring_loaded.spice'}",
+            ""]
+
+
+def saved_vectors():
+    """Supply currents and the nodes of every HBT, for wrdata."""
+    nets = sorted({net for _, _, base, collector in hbts() for net in (base, collector) if net != "0"})
+    saved = " ".join(f"v({net})" for net in dict.fromkeys(list(SWINGS.values()) + nets))
+    currents = " ".join(f"i({name})" for name in SUPPLIES)
+    return f"{currents} {saved}"
+
+
+def save_line(vectors):
+    """Keep only what is written out, which saves a quarter of the CPU time of a run."""
+    return ".save v(ph0) v(ph4) " + vectors
+
+
 def deck_text(points, guesses, startup=False):
     """One ngspice deck that runs each (band, vctrl) point in turn and writes its waveforms.
 
@@ -122,12 +156,7 @@ def deck_text(points, guesses, startup=False):
     run instead ramps the supplies from zero with one mismatch sample and no noise.
     """
     vdd, _, _ = spicerun.supplies()
-    lines = ["* ring_vco with its bias, tap, lane and divider loads",
-             (mismatch_header() if startup else spicerun.header_text()).rstrip(),
-             cells_text().rstrip(),
-             f".include {BENCH.parent / 'fixtures' / 'lane_load.spice'}",
-             f".include {BENCH / 'ring_loaded.spice'}",
-             ""]
+    lines = deck_head(startup)
 
     # SUPPLIES AND CONTROLS
     band, vctrl = points[0]
@@ -140,10 +169,8 @@ def deck_text(points, guesses, startup=False):
     if not startup:
         lines.append(noise_source())
     lines.append(".option method=trap klu")
+    lines.append(save_line("" if startup else saved_vectors()))
 
-    nets = sorted({net for _, _, base, collector in hbts() for net in (base, collector) if net != "0"})
-    saved = " ".join(f"v({net})" for net in dict.fromkeys(list(SWINGS.values()) + nets))
-    currents = " ".join(f"i({name})" for name in SUPPLIES)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, ((band, vctrl), (slowest, fastest)) in enumerate(zip(points, guesses)):
         if startup:
@@ -159,8 +186,59 @@ def deck_text(points, guesses, startup=False):
                 lines.append(f"alter vband{bit} dc={vdd if (band >> bit) & 1 else 0}")
             lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
             lines.append("let diff = v(ph0) - v(ph4)")
-            lines.append(f"wrdata point{index}.txt diff {currents} {saved}")
+            lines.append(f"wrdata point{index}.txt diff {saved_vectors()}")
         lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_deck_text(band, schedule, fastest):
+    """One run of vctrl steps in one band. schedule lists (time, level): the run starts from its
+    operating point at the first level, and vctrl then steps to each level in turn. The last
+    entry's time is the end of the run."""
+    vdd, _, _ = spicerun.supplies()
+    lines = deck_head()
+    for name in SUPPLIES:
+        lines.append(f"{name} {name} 0 {vdd}")
+    corners = [f"0 {schedule[0][1]}"]
+    for (time, level), (_, before) in zip(schedule[1:-1], schedule[:-2]):
+        corners += [f"{time:.4e} {before}", f"{time + STEP_EDGE:.4e} {level}"]
+    lines.append("vstep vsource 0 pwl(" + " ".join(corners) + ")")
+    lines.append(f"rsource vsource vctrl {STEP_SOURCE_OHM:g}")
+    for bit in range(4):
+        lines.append(f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}")
+    lines.append(noise_source())
+    lines.append(".option method=trap klu")
+    lines.append(save_line(saved_vectors()))
+    step = 1.0 / fastest / STEPS_PER_CYCLE
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.4e} {schedule[-1][0]:.4e} 0 {step:.4e}",
+              "let diff = v(ph0) - v(ph4)",
+              f"wrdata steps.txt diff {saved_vectors()}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vctrl_deck_text():
+    """Operating point and AC of the ring with its bias block at each control voltage."""
+    vdd, _, _ = spicerun.supplies()
+    lines = ["* ring_vco control input",
+             spicerun.header_text().rstrip(),
+             cells_text().rstrip(),
+             f"vdd avdd 0 {vdd}",
+             f"vctl vctrl 0 dc {VCTRL_CAP_AT[0]} ac 1",
+             "xbias avdd 0 avdd ib_ring ib_div2 ib_div23 ib_c2c ib_m2c ib_cp ib_sf bias"]
+    for name in ("ib_div2", "ib_div23", "ib_c2c", "ib_m2c", "ib_cp", "ib_sf"):
+        lines.append(f"xr{name} {name} {name} 0 0 sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u")
+    band = BANDS[len(BANDS) // 2]
+    for bit in range(4):
+        lines.append(f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}")
+    lines.append("xring avdd 0 vctrl band3 band2 band1 band0 ib_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_vco")
+    lines.append(".control")
+    for level in VCTRL_CAP_AT:
+        name = f"vctrl_cap_{round(level * 100)}"
+        lines += [f"alter vctl dc={level}", f"ac lin 1 {VCTRL_CAP_HZ:g} {VCTRL_CAP_HZ:g}",
+                  f"let {name} = -imag(i(vctl)) / (2 * pi * {VCTRL_CAP_HZ:g})", f"print {name}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -170,14 +248,19 @@ def deck_text(points, guesses, startup=False):
 def analyse(path):
     """Frequency, supply currents, swings and base-collector voltages of one point, over the
     last cycles of its run."""
-    waves = wave.read_wrdata(path)
+    return analyse_waves(wave.read_wrdata(path))
+
+
+def analyse_waves(waves, begin=0.0, end=np.inf):
+    """analyse() over the last cycles that end by `end`, counting edges from `begin` on."""
     time, diff = waves.time, waves["diff"]
     edges = measure_ring.period_edges(time, diff)
+    edges = edges[(edges >= begin) & (edges <= end)]
     frequency = measure_ring.frequency(edges, AVERAGE_CYCLES, tolerance=SETTLED)
     start, stop = edges[-1 - AVERAGE_CYCLES], edges[-1]
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 0.98 * STEPS_PER_CYCLE * AVERAGE_CYCLES:
-        raise wave.WaveError(f"{path}: fewer than {STEPS_PER_CYCLE} time steps a cycle")
+        raise wave.WaveError(f"{waves.source}: fewer than {STEPS_PER_CYCLE} time steps a cycle")
     values = {"f_hz": frequency, "swing_diff": float(np.ptp(diff[window]))}
     span = time[window][-1] - time[window][0]
     for name in SUPPLIES:
@@ -236,22 +319,111 @@ def gain_at(band, vctrl, delta=0.05, expected_hz=None, name="ring_gain"):
 # RUNS
 
 def run_chain(bands):
-    """Ends of each band in turn. A band's run is sized from the band before it, so that its
-    time step and stop time fit the real period at any corner."""
+    """Ends of each band in turn, and the control steps of the first. A band's run is sized from
+    the band before it, so that its time step and stop time fit the real period at any corner.
+    The first band's steps pass through both ends and the middle of its range."""
     ends = {}
     previous = None
     for band in bands:
         points = [(band, vctrl) for vctrl in VCTRL_ENDS]
         name = f"ring_band{band:02d}"
         if previous is None:
-            results = run_points(points, name)
+            plateaus, steps = run_steps_checked(band, name)
+            ends.update(plateaus)
+            results = [plateaus[point] for point in points]
         else:
             low, high = (0.98, 1.1) if band > previous_band else (0.91, 1.02)
             results = run_checked(points, name, [(low * f, high * f) for f in previous])
-        ends.update(zip(points, results))
+            ends.update(zip(points, results))
         previous = [result[0] for result in results]
         previous_band = band
-    return ends
+    return ends, {bands[0]: steps}
+
+
+def step_schedule(guesses, tail=False):
+    """(time, level) of each step and the end of the run, from the slowest frequency expected
+    at each level. The first plateau starts the ring. With tail, the last is long enough for the
+    change that comes after STEP_SETTLE."""
+    schedule = [(0.0, STEP_LEVELS[0])]
+    time = NOISE_STOP + (START_CYCLES + AVERAGE_CYCLES + 1) / guesses[STEP_LEVELS[0]][0]
+    for index, level in enumerate(STEP_LEVELS[1:], start=1):
+        schedule.append((time, level))
+        cycles = AVERAGE_CYCLES + 1
+        if tail and index == len(STEP_LEVELS) - 1:
+            cycles += AVERAGE_CYCLES + 1
+        time += STEP_SETTLE + cycles / guesses[level][0]
+    schedule.append((time, None))
+    return schedule
+
+
+def run_steps(band, name, guesses=None, tail=False):
+    """vctrl steps through STEP_LEVELS in one band. Returns the plateaus as {(band, vctrl):
+    (frequency, values)} and the steps as {name: ControlStep}. guesses maps each level to the
+    (slowest, fastest) frequency expected there."""
+    if guesses is None:
+        guesses = {level: frequency_bounds(band, level) for level in set(STEP_LEVELS)}
+    schedule = step_schedule(guesses, tail)
+    fastest = max(high for _, high in guesses.values())
+    folder = spicerun.run_folder(name)
+    _, seconds = spicerun.run_timed(step_deck_text(band, schedule, fastest), folder)
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + seconds
+    waves = wave.read_wrdata(folder / "steps.txt")
+
+    # PLATEAUS
+    plateaus, measured = {}, []
+    for index, ((time, level), (end, _)) in enumerate(zip(schedule[:-1], schedule[1:])):
+        begin = time + STEP_SETTLE if index else 0.0
+        values = analyse_waves(waves, begin, end)
+        measured.append(values["f_hz"])
+        # A level met again is kept under its index, so that its HBT voltages still count.
+        key = (band, level) if (band, level) not in plateaus else (band, level, index)
+        plateaus[key] = (values["f_hz"], values)
+
+    # STEPS
+    both = measure_edges.crossings(waves.time, waves["diff"], 0.0, "both", 0.05)
+    steps = {}
+    for index, step_name in enumerate(STEP_NAMES, start=1):
+        time, end = schedule[index][0], schedule[index + 1][0]
+        last = index == len(STEP_NAMES)
+        steps[step_name] = measure_ring.control_response(
+            both, time, end, before=(AVERAGE_CYCLES + 0.5) / measured[index - 1], cycles=AVERAGE_CYCLES,
+            tail_from=STEP_SETTLE if tail and last else None)
+    return plateaus, steps
+
+
+def run_steps_checked(band, name, guesses=None, tail=False):
+    """run_steps, and once more with the wide bounds if the run was too short or too coarse."""
+    try:
+        return run_steps(band, name, guesses, tail)
+    except (spicerun.SpiceError, wave.WaveError) as error:
+        if guesses is None:
+            raise
+        print(f"{name}: {error}; run again with wide bounds", file=sys.stderr)
+        return run_steps(band, name, None, tail)
+
+
+def band_guesses(table, band):
+    """(slowest, fastest) at each step level, from a band's measured ends."""
+    low, high = table[band]
+    guesses = {}
+    for level in set(STEP_LEVELS):
+        expected = low + (high - low) * (level - VCTRL_ENDS[0]) / (VCTRL_ENDS[1] - VCTRL_ENDS[0])
+        guesses[level] = (0.98 * expected, 1.03 * high)
+    return guesses
+
+
+def control_step(band, name="ring_control", table=None):
+    """Slowest single-pole time constant (s) of the ring's frequency after a vctrl step, over the
+    steps of STEP_LEVELS in one band. With the band's measured ends in table, the run is sized
+    from them."""
+    _, steps = run_steps_checked(band, name, None if table is None else band_guesses(table, band))
+    return max(step.tau_s for step in steps.values())
+
+
+def run_vctrl_cap():
+    """Capacitance (F) of the ring's control input at each of VCTRL_CAP_AT."""
+    values = spicerun.run(vctrl_deck_text(), spicerun.run_folder("ring_vctrl_cap"))
+    return {level: values[f"vctrl_cap_{round(level * 100)}"] for level in VCTRL_CAP_AT}
 
 
 def run_curves(points, name, table):
@@ -295,27 +467,30 @@ def main():
     args = parser.parse_args()
 
     # ENDS OF EVERY BAND
-    ends = {}
+    ends, steps = {}, {}
     with ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
-        for part in pool.map(run_chain, CHAINS):
-            ends.update(part)
+        for part_ends, part_steps in pool.map(run_chain, CHAINS):
+            ends.update(part_ends)
+            steps.update(part_steps)
     table = [(ends[(band, VCTRL_ENDS[0])][0], ends[(band, VCTRL_ENDS[1])][0]) for band in BANDS]
 
-    # TUNING CURVES AND START-UP
-    # The whole curve is run in the band where the loop locks at N = 20, and the middle point in
-    # the end bands, so that the bands with the most and the least bank capacitance are covered.
+    # TUNING CURVES, CONTROL STEPS AND START-UP
+    # The whole curve is run in the band where the loop locks at N = 20. The end bands have their
+    # middle point from their control steps, and the lock band runs the same steps.
     lock = lock_band(table, LOCK_HZ)
     curve_bands = sorted({0, lock, BANDS[-1]})
-    inner = [(lock, vctrl) for vctrl in VCTRL_CURVE[1:-1]]
-    middles = [(band, VCTRL_CURVE[2]) for band in curve_bands if band != lock]
+    inner = [(lock, vctrl) for vctrl in (VCTRL_CURVE[1], VCTRL_CURVE[3])]
     bottom = ends[(0, VCTRL_ENDS[0])][1]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(run_curves, inner, "ring_curve_lock", table)
+        stepped = pool.submit(run_steps_checked, lock, "ring_steps_lock", band_guesses(table, lock), True)
         startup = pool.submit(run_startup, bottom["f_hz"], bottom["swing_diff"])
-        ends.update(first.result())
-        second = pool.submit(run_curves, middles, "ring_curve_ends", table)
+        curve = pool.submit(run_curves, inner, "ring_curve_lock", table)
+        capacitance = pool.submit(run_vctrl_cap)
+        plateaus, steps[lock] = stepped.result()
+        ends.update({key: value for key, value in plateaus.items() if key not in ends})
+        ends.update(curve.result())
         started = startup.result()
-        ends.update(second.result())
+        vctrl_cap = capacitance.result()
 
     # RANGE, SPANS AND OVERLAP
     spans = [measure_ring.span(band) for band in table]
@@ -337,6 +512,15 @@ def main():
     print(f"lock_band = {lock}")
     print(f"gain_mhz_per_v = {gain / 1e6:.1f}")
 
+    # CONTROL STEPS
+    named = {f"band{band:02d}_{name}": step for band in steps for name, step in steps[band].items()}
+    (tau, tau_at), (settle, settle_at), tail = measure_ring.slowest_step(named)
+    print(f"control_tau_ns = {tau * 1e9:.3f}")
+    print(f"control_settle_ns = {settle * 1e9:.3f}")
+    print(f"control_tail_pct = {100 * tail:.2f}")
+    print(f"vctrl_cap_ff = {max(vctrl_cap.values()) * 1e15:.1f}")
+    print(f"control_tau_at = {tau_at}, control_settle_at = {settle_at}", file=sys.stderr)
+
     # START-UP
     print(f"start_ns = {started * 1e9:.2f}")
 
@@ -357,6 +541,7 @@ def main():
     print(f"ring_ma = {middle['vring'] * 1e3:.3f}")
     print(f"tap_ma = {middle['vtap'] * 1e3:.3f}")
     print(f"lane_ma = {middle['vlanebuf'] * 1e3:.3f}")
+    print(f"bias_ma = {middle['vbias'] * 1e3:.3f}")
     near = min(ends, key=lambda key: abs(ends[key][0] - RANGE_HZ[1]))
     print(f"lane_swing_3ghz_v = {ends[near][1]['swing_lane_far_end']:.3f}")
     print(f"cpu_minutes = {sum(CPU_SECONDS.values()) / 60:.2f}")
@@ -392,6 +577,12 @@ def main():
             "swing_v": {name: middle[f"swing_{name}"] for name in SWINGS},
             "vbc_max_v": worst,
             "start_s": started,
+            "control_tau_s": tau,
+            "control_settle_s": settle,
+            "control": {band: {name: {"start_hz": step.start_hz, "final_hz": step.final_hz, "tau_s": step.tau_s,
+                                      "settle_s": step.settle_s, "tail": None if np.isnan(step.tail) else step.tail}
+                               for name, step in steps[band].items()} for band in sorted(steps)},
+            "vctrl_cap_f": {str(level): value for level, value in vctrl_cap.items()},
             "cpu_s": CPU_SECONDS,
         }
         Path(args.json).write_text(json.dumps(report, indent=1) + "\n")

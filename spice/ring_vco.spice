@@ -1,24 +1,30 @@
 .subckt ring_vco avdd avss vctrl band3 band2 band1 band0 ib ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
-* BIAS TERMINATION
-* The fixed tails are resistors, so no tail mirrors ib. The diode only ends the bias block's output.
-xmref ib ib avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; 50 uA, pin near 0.9 V
+* STANDING CURRENTS
+* Small fixed currents from ib keep both control mirrors conducting at the ends of the vctrl range.
+* A mirror that turns off recovers only at its diode's weak-inversion rate, which took nanoseconds.
+xmref ib ib avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; 50 uA from the bias block
+xmst itp ib avss avss sg13_hv_nmos w=0.6u l=0.9u as=0.24e-12 ad=0.24e-12 ps=2.0e-6 pd=2.0e-6 ; about 9 uA through the track fold
+xmsl isl ib avss avss sg13_hv_nmos w=0.35u l=0.9u as=0.14e-12 ad=0.14e-12 ps=1.5e-6 pd=1.5e-6 ; about 4 uA for the latch mirror
+xmsd isl isl avdd avdd sg13_hv_pmos w=2u l=0.9u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4.8e-6
+xmsq ilat isl avdd avdd sg13_hv_pmos w=2u l=0.9u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4.8e-6
 
 * LATCH CONTROL, FALLS WITH VCTRL
-xrp avdd sp avss rppd w=1u l=80u ; degeneration, latch current reaches zero near vctrl = 1.75 V
-xmp ilat vctrl sp avdd sg13_hv_pmos w=4u l=0.8u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; small gate keeps vctrl light
-xmld ilat ilat avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; latch mirror reference
+xrp avdd sp avss rppd w=1u l=9u ; degeneration, about 2.4 kOhm, latch current falls to the standing current near vctrl = 1.9 V
+xmp ilat vctrl sp avdd sg13_hv_pmos w=6u l=0.4u ng=2 as=1.8e-12 ad=1.2e-12 ps=7.8e-6 pd=3.4e-6 ; short, so that it carries the whole latch current on a small gate
+xmld ilat ilat avss avss sg13_hv_nmos w=3u l=0.45u as=1.2e-12 ad=1.2e-12 ps=6.8e-6 pd=6.8e-6 ; unity mirror, the reference gm sets the control pole
 
 * TRACK CONTROL, RISES WITH VCTRL
-xrn sn avss avss rppd w=1u l=80u ; degeneration, current starts near vctrl = 0.75 V
-xmn itp vctrl sn avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; small gate keeps vctrl light
-xmtp itp itp avdd avdd sg13_hv_pmos w=8u l=0.8u ng=2 as=2.4e-12 ad=2.4e-12 ps=17.6e-6 pd=17.6e-6 ; fold up to the nmos side
-xmtq itn itp avdd avdd sg13_hv_pmos w=8u l=0.8u ng=2 as=2.4e-12 ad=2.4e-12 ps=17.6e-6 pd=17.6e-6 ; unity mirror
-xmtd itn itn avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; track mirror reference
+xrn sn avss avss rppd w=1u l=34u ; degeneration, about 8.9 kOhm, track current starts near vctrl = 0.6 V
+xmn itp vctrl sn avss sg13_hv_nmos w=4u l=0.45u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; small gate keeps vctrl light
+xmtp itp itp avdd avdd sg13_hv_pmos w=6u l=0.4u ng=2 as=1.8e-12 ad=1.2e-12 ps=7.8e-6 pd=3.4e-6 ; fold up to the nmos side, wide for xmn's drain headroom at 2.0 V
+xmtq itn itp avdd avdd sg13_hv_pmos w=12u l=0.4u ng=4 as=3.0e-12 ad=2.4e-12 ps=13.0e-6 pd=6.8e-6 ; gain of 2 in the fold
+xmtd itn itn avss avss sg13_hv_nmos w=2.5u l=0.45u as=1.0e-12 ad=1.0e-12 ps=5.8e-6 pd=5.8e-6 ; unity mirror into the track tails
 cw_ctl1 ilat avss 5f ; wire estimate, bias line to four stages
 cw_ctl2 itn avss 5f ; wire estimate, bias line to four stages
 cw_ctl3 ib avss 5f ; wire estimate, line from the bias block
 cw_ctl4 vctrl avss 3f ; wire estimate, control line to the two gates
+cw_ctl5 itp avss 2f ; wire estimate
 
 * STAGE 0
 xrl0p avdd ph0 avss rppd w=2u l=3u ; load, swing is tail current times R
@@ -27,9 +33,9 @@ xqt0p ph4 ph7 et0 avss npn13G2 Nx=1 ; track pair
 xqt0n ph0 ph3 et0 avss npn13G2 Nx=1
 xql0p ph4 ph0 el0 avss npn13G2 Nx=1 ; latch pair, slows the stage as vctrl falls
 xql0n ph0 ph4 el0 avss npn13G2 Nx=1
-xrtf0 et0 avss avss rppd w=2u l=15u ; fixed track tail, about 2 kOhm, (avdd - Vbe)/R holds the swing over temperature
-xmta0 et0 itn avss avss sg13_hv_nmos w=20u l=0.9u ng=5 as=8.0e-12 ad=8.0e-12 ps=44.0e-6 pd=44.0e-6 ; track current added by vctrl
-xmlt0 el0 ilat avss avss sg13_hv_nmos w=28u l=0.9u ng=7 as=11.2e-12 ad=11.2e-12 ps=61.6e-6 pd=61.6e-6 ; latch tail
+xrtf0 et0 avss avss rppd w=2u l=15.5u ; fixed track tail, about 2.1 kOhm, (avdd - Vbe)/R holds the swing over temperature
+xmta0 et0 itn avss avss sg13_hv_nmos w=2.5u l=0.45u as=1.0e-12 ad=1.0e-12 ps=5.8e-6 pd=5.8e-6 ; track current added by vctrl
+xmlt0 el0 ilat avss avss sg13_hv_nmos w=3u l=0.45u as=1.2e-12 ad=1.2e-12 ps=6.8e-6 pd=6.8e-6 ; latch tail
 cw0p ph0 avss 14f ; wire estimate, stage wiring, route to the bank, tap stub and MIM top plates
 cw0n ph4 avss 14f
 cwe0 et0 avss 2f ; wire estimate
@@ -42,9 +48,9 @@ xqt1p ph5 ph0 et1 avss npn13G2 Nx=1 ; track pair
 xqt1n ph1 ph4 et1 avss npn13G2 Nx=1
 xql1p ph5 ph1 el1 avss npn13G2 Nx=1 ; latch pair, slows the stage as vctrl falls
 xql1n ph1 ph5 el1 avss npn13G2 Nx=1
-xrtf1 et1 avss avss rppd w=2u l=15u ; fixed track tail
-xmta1 et1 itn avss avss sg13_hv_nmos w=20u l=0.9u ng=5 as=8.0e-12 ad=8.0e-12 ps=44.0e-6 pd=44.0e-6 ; track current added by vctrl
-xmlt1 el1 ilat avss avss sg13_hv_nmos w=28u l=0.9u ng=7 as=11.2e-12 ad=11.2e-12 ps=61.6e-6 pd=61.6e-6 ; latch tail
+xrtf1 et1 avss avss rppd w=2u l=15.5u ; fixed track tail
+xmta1 et1 itn avss avss sg13_hv_nmos w=2.5u l=0.45u as=1.0e-12 ad=1.0e-12 ps=5.8e-6 pd=5.8e-6
+xmlt1 el1 ilat avss avss sg13_hv_nmos w=3u l=0.45u as=1.2e-12 ad=1.2e-12 ps=6.8e-6 pd=6.8e-6
 cw1p ph1 avss 14f ; wire estimate, as stage 0
 cw1n ph5 avss 14f
 cwe1 et1 avss 2f ; wire estimate
@@ -57,9 +63,9 @@ xqt2p ph6 ph1 et2 avss npn13G2 Nx=1 ; track pair
 xqt2n ph2 ph5 et2 avss npn13G2 Nx=1
 xql2p ph6 ph2 el2 avss npn13G2 Nx=1 ; latch pair, slows the stage as vctrl falls
 xql2n ph2 ph6 el2 avss npn13G2 Nx=1
-xrtf2 et2 avss avss rppd w=2u l=15u ; fixed track tail
-xmta2 et2 itn avss avss sg13_hv_nmos w=20u l=0.9u ng=5 as=8.0e-12 ad=8.0e-12 ps=44.0e-6 pd=44.0e-6 ; track current added by vctrl
-xmlt2 el2 ilat avss avss sg13_hv_nmos w=28u l=0.9u ng=7 as=11.2e-12 ad=11.2e-12 ps=61.6e-6 pd=61.6e-6 ; latch tail
+xrtf2 et2 avss avss rppd w=2u l=15.5u ; fixed track tail
+xmta2 et2 itn avss avss sg13_hv_nmos w=2.5u l=0.45u as=1.0e-12 ad=1.0e-12 ps=5.8e-6 pd=5.8e-6
+xmlt2 el2 ilat avss avss sg13_hv_nmos w=3u l=0.45u as=1.2e-12 ad=1.2e-12 ps=6.8e-6 pd=6.8e-6
 cw2p ph2 avss 14f ; wire estimate, as stage 0
 cw2n ph6 avss 14f
 cwe2 et2 avss 2f ; wire estimate
@@ -72,9 +78,9 @@ xqt3p ph7 ph2 et3 avss npn13G2 Nx=1 ; track pair
 xqt3n ph3 ph6 et3 avss npn13G2 Nx=1
 xql3p ph7 ph3 el3 avss npn13G2 Nx=1 ; latch pair, slows the stage as vctrl falls
 xql3n ph3 ph7 el3 avss npn13G2 Nx=1
-xrtf3 et3 avss avss rppd w=2u l=15u ; fixed track tail
-xmta3 et3 itn avss avss sg13_hv_nmos w=20u l=0.9u ng=5 as=8.0e-12 ad=8.0e-12 ps=44.0e-6 pd=44.0e-6 ; track current added by vctrl
-xmlt3 el3 ilat avss avss sg13_hv_nmos w=28u l=0.9u ng=7 as=11.2e-12 ad=11.2e-12 ps=61.6e-6 pd=61.6e-6 ; latch tail
+xrtf3 et3 avss avss rppd w=2u l=15.5u ; fixed track tail
+xmta3 et3 itn avss avss sg13_hv_nmos w=2.5u l=0.45u as=1.0e-12 ad=1.0e-12 ps=5.8e-6 pd=5.8e-6
+xmlt3 el3 ilat avss avss sg13_hv_nmos w=3u l=0.45u as=1.2e-12 ad=1.2e-12 ps=6.8e-6 pd=6.8e-6
 cw3p ph3 avss 14f ; wire estimate, as stage 0
 cw3n ph7 avss 14f
 cwe3 et3 avss 2f ; wire estimate
