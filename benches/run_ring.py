@@ -39,13 +39,15 @@ VBC_LIMIT = 0.45         # base-collector forward voltage allowed on any HBT, se
 
 # CONTROL STEPS
 # vctrl steps through a source resistance, as the loop filter's R1 and C2 drive it. Each step
-# waits STEP_SETTLE before the plateau's cycles are averaged. In the lock band the last plateau is
-# longer, so that the change still to come after STEP_SETTLE (the HBTs' self-heating) can be read.
-STEP_LEVELS = [0.5, 1.25, 2.0, 1.25, 0.5]
-STEP_NAMES = ["up_low", "up_high", "down_high", "down_low"]
+# waits STEP_SETTLE before the plateau's cycles are averaged. The lock band steps both halves of
+# the range both ways, and its last plateau is longer, so that a slow tail after STEP_SETTLE (the
+# HBTs' self-heating, for one) can be read. The end bands step up by halves and come down in one
+# step, which keeps the bench inside its CPU time.
+LOCK_LEVELS = [0.5, 1.25, 2.0, 1.25, 0.5]
+END_LEVELS = [0.5, 1.25, 2.0, 0.5]
 STEP_SOURCE_OHM = 1e3
 STEP_EDGE = 20e-12
-STEP_SETTLE = 1.5e-9
+STEP_SETTLE = 1.25e-9
 VCTRL_CAP_AT = [0.5, 1.25, 2.0]
 VCTRL_CAP_HZ = 100e6
 
@@ -66,7 +68,7 @@ def frequency_bounds(band, vctrl=1.25):
     top = 1 / 3.54e9 + share * (1 / 4.75e9 - 1 / 3.54e9)         # band 15
     unit = (1 / 1.46e9 - 1 / 3.54e9) / 15 + share * ((1 / 2.05e9 - 1 / 4.75e9) - (1 / 1.46e9 - 1 / 3.54e9)) / 15
     typical = 1 / (top + unit * (BANDS[-1] - band))
-    return 0.78 * typical, 1.32 * typical
+    return 0.8 * typical, 1.28 * typical
 
 
 # NETLIST
@@ -328,7 +330,7 @@ def run_chain(bands):
         points = [(band, vctrl) for vctrl in VCTRL_ENDS]
         name = f"ring_band{band:02d}"
         if previous is None:
-            plateaus, steps = run_steps_checked(band, name)
+            plateaus, steps = run_steps_checked(band, name, END_LEVELS)
             ends.update(plateaus)
             results = [plateaus[point] for point in points]
         else:
@@ -340,29 +342,33 @@ def run_chain(bands):
     return ends, {bands[0]: steps}
 
 
-def step_schedule(guesses, tail=False):
+def step_name(before, after):
+    return f"{'up' if after > before else 'down'} {before:.2f} to {after:.2f} V"
+
+
+def step_schedule(levels, guesses, tail=False):
     """(time, level) of each step and the end of the run, from the slowest frequency expected
     at each level. The first plateau starts the ring. With tail, the last is long enough for the
     change that comes after STEP_SETTLE."""
-    schedule = [(0.0, STEP_LEVELS[0])]
-    time = NOISE_STOP + (START_CYCLES + AVERAGE_CYCLES + 1) / guesses[STEP_LEVELS[0]][0]
-    for index, level in enumerate(STEP_LEVELS[1:], start=1):
+    schedule = [(0.0, levels[0])]
+    time = NOISE_STOP + (START_CYCLES + AVERAGE_CYCLES + 1) / guesses[levels[0]][0]
+    for index, level in enumerate(levels[1:], start=1):
         schedule.append((time, level))
         cycles = AVERAGE_CYCLES + 1
-        if tail and index == len(STEP_LEVELS) - 1:
+        if tail and index == len(levels) - 1:
             cycles += AVERAGE_CYCLES + 1
         time += STEP_SETTLE + cycles / guesses[level][0]
     schedule.append((time, None))
     return schedule
 
 
-def run_steps(band, name, guesses=None, tail=False):
-    """vctrl steps through STEP_LEVELS in one band. Returns the plateaus as {(band, vctrl):
+def run_steps(band, name, levels, guesses=None, tail=False):
+    """vctrl steps through levels in one band. Returns the plateaus as {(band, vctrl):
     (frequency, values)} and the steps as {name: ControlStep}. guesses maps each level to the
     (slowest, fastest) frequency expected there."""
     if guesses is None:
-        guesses = {level: frequency_bounds(band, level) for level in set(STEP_LEVELS)}
-    schedule = step_schedule(guesses, tail)
+        guesses = {level: frequency_bounds(band, level) for level in set(levels)}
+    schedule = step_schedule(levels, guesses, tail)
     fastest = max(high for _, high in guesses.values())
     folder = spicerun.run_folder(name)
     _, seconds = spicerun.run_timed(step_deck_text(band, schedule, fastest), folder)
@@ -382,41 +388,44 @@ def run_steps(band, name, guesses=None, tail=False):
     # STEPS
     both = measure_edges.crossings(waves.time, waves["diff"], 0.0, "both", 0.05)
     steps = {}
-    for index, step_name in enumerate(STEP_NAMES, start=1):
+    for index in range(1, len(levels)):
         time, end = schedule[index][0], schedule[index + 1][0]
-        last = index == len(STEP_NAMES)
-        steps[step_name] = measure_ring.control_response(
+        last = index == len(levels) - 1
+        steps[step_name(levels[index - 1], levels[index])] = measure_ring.control_response(
             both, time, end, before=(AVERAGE_CYCLES + 0.5) / measured[index - 1], cycles=AVERAGE_CYCLES,
             tail_from=STEP_SETTLE if tail and last else None)
     return plateaus, steps
 
 
-def run_steps_checked(band, name, guesses=None, tail=False):
-    """run_steps, and once more with the wide bounds if the run was too short or too coarse."""
+def run_steps_checked(band, name, levels, guesses=None, tail=False):
+    """run_steps, and once more with wider bounds if the run was too short or too coarse."""
     try:
-        return run_steps(band, name, guesses, tail)
+        return run_steps(band, name, levels, guesses, tail)
     except (spicerun.SpiceError, wave.WaveError) as error:
-        if guesses is None:
-            raise
-        print(f"{name}: {error}; run again with wide bounds", file=sys.stderr)
-        return run_steps(band, name, None, tail)
+        wider = {}
+        for level in set(levels):
+            low, high = frequency_bounds(band, level)
+            wider[level] = (low, high) if guesses is not None else (0.8 * low, 1.25 * high)
+        print(f"{name}: {error}; run again with wider bounds", file=sys.stderr)
+        return run_steps(band, name, levels, wider, tail)
 
 
 def band_guesses(table, band):
     """(slowest, fastest) at each step level, from a band's measured ends."""
     low, high = table[band]
     guesses = {}
-    for level in set(STEP_LEVELS):
+    for level in set(LOCK_LEVELS):
         expected = low + (high - low) * (level - VCTRL_ENDS[0]) / (VCTRL_ENDS[1] - VCTRL_ENDS[0])
         guesses[level] = (0.98 * expected, 1.03 * high)
     return guesses
 
 
-def control_step(band, name="ring_control", table=None):
-    """Slowest single-pole time constant (s) of the ring's frequency after a vctrl step, over the
-    steps of STEP_LEVELS in one band. With the band's measured ends in table, the run is sized
-    from them."""
-    _, steps = run_steps_checked(band, name, None if table is None else band_guesses(table, band))
+def control_step(band, name="ring_control", ends_hz=None):
+    """Slowest single-pole time constant (s) of the ring's frequency after a vctrl step, over
+    the steps of LOCK_LEVELS in one band. ends_hz, the band's frequencies at 0.5 and 2.0 V when
+    known, size the run."""
+    guesses = None if ends_hz is None else band_guesses({band: ends_hz}, band)
+    _, steps = run_steps_checked(band, name, LOCK_LEVELS, guesses)
     return max(step.tau_s for step in steps.values())
 
 
@@ -482,7 +491,7 @@ def main():
     inner = [(lock, vctrl) for vctrl in (VCTRL_CURVE[1], VCTRL_CURVE[3])]
     bottom = ends[(0, VCTRL_ENDS[0])][1]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        stepped = pool.submit(run_steps_checked, lock, "ring_steps_lock", band_guesses(table, lock), True)
+        stepped = pool.submit(run_steps_checked, lock, "ring_steps_lock", LOCK_LEVELS, band_guesses(table, lock), True)
         startup = pool.submit(run_startup, bottom["f_hz"], bottom["swing_diff"])
         curve = pool.submit(run_curves, inner, "ring_curve_lock", table)
         capacitance = pool.submit(run_vctrl_cap)
