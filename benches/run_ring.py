@@ -431,7 +431,8 @@ def control_step(band, name="ring_control", ends_hz=None):
 
 def run_vctrl_cap():
     """Capacitance (F) of the ring's control input at each of VCTRL_CAP_AT."""
-    values = spicerun.run(vctrl_deck_text(), spicerun.run_folder("ring_vctrl_cap"))
+    values, seconds = spicerun.run_timed(vctrl_deck_text(), spicerun.run_folder("ring_vctrl_cap"))
+    CPU_SECONDS["ring_vctrl_cap"] = seconds
     return {level: values[f"vctrl_cap_{round(level * 100)}"] for level in VCTRL_CAP_AT}
 
 

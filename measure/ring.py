@@ -159,8 +159,9 @@ def control_response(edges, step_time, stop, share=0.5, before=1.5e-9, cycles=3,
     the mean over the last `cycles` periods. The settling time is read period by period and
     interpolated between the middles of the periods on either side of the 10 % line. The time
     constant comes from a single pole fitted to every interval's share of a cycle, with the
-    start and final frequencies free within a fifth of the change. With tail_from, tail is the change between the `cycles`
-    periods from step_time + tail_from and the final value, as a share of the step.
+    start and final frequencies free within a fifth of the change. With tail_from, tail is the
+    change between the `cycles` periods from step_time + tail_from and the final value, as a
+    share of the step.
 
     A window whose final periods begin before the fitted pole has come within 10 % raises
     WaveError, because its final value is not final.
@@ -188,8 +189,10 @@ def control_response(edges, step_time, stop, share=0.5, before=1.5e-9, cycles=3,
 
     # settling, period by period
     middles, frequencies = period_frequencies(edges, share)
-    outside = np.abs((frequencies - final) / change) > 0.1
-    index = np.flatnonzero(outside)[-1]
+    outside = np.flatnonzero(np.abs((frequencies - final) / change) > 0.1)
+    if len(outside) == 0:
+        raise WaveError("no period before the step")
+    index = outside[-1]
     if middles[index] >= last[0]:
         raise WaveError("the frequency is not within 10 % of its change before the final periods")
     high = abs((frequencies[index] - final) / change) - 0.1

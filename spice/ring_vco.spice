@@ -4,8 +4,8 @@
 * Small fixed currents from ib keep both control mirrors conducting at the ends of the vctrl range.
 * A mirror that turns off recovers only at its diode's weak-inversion rate, which took nanoseconds.
 xmref ib ib avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; 50 uA from the bias block
-xmst itp ib avss avss sg13_hv_nmos w=0.6u l=0.9u as=0.24e-12 ad=0.24e-12 ps=2.0e-6 pd=2.0e-6 ; about 9 uA through the track fold
-xmsl isl ib avss avss sg13_hv_nmos w=0.35u l=0.9u as=0.14e-12 ad=0.14e-12 ps=1.5e-6 pd=1.5e-6 ; about 4 uA for the latch mirror
+xmst itp ib avss avss sg13_hv_nmos w=0.6u l=0.9u as=0.24e-12 ad=0.24e-12 ps=2.0e-6 pd=2.0e-6 ; about 10 uA through the track fold
+xmsl isl ib avss avss sg13_hv_nmos w=0.35u l=0.9u as=0.14e-12 ad=0.14e-12 ps=1.5e-6 pd=1.5e-6 ; about 5 uA for the latch mirror
 xmsd isl isl avdd avdd sg13_hv_pmos w=2u l=0.9u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4.8e-6
 xmsq ilat isl avdd avdd sg13_hv_pmos w=2u l=0.9u as=0.8e-12 ad=0.8e-12 ps=4.8e-6 pd=4.8e-6
 
@@ -33,7 +33,7 @@ xqt0p ph4 ph7 et0 avss npn13G2 Nx=1 ; track pair
 xqt0n ph0 ph3 et0 avss npn13G2 Nx=1
 xql0p ph4 ph0 el0 avss npn13G2 Nx=1 ; latch pair, slows the stage as vctrl falls
 xql0n ph0 ph4 el0 avss npn13G2 Nx=1
-xrtf0 et0 avss avss rppd w=2u l=15.5u ; fixed track tail, about 2.1 kOhm, (avdd - Vbe)/R holds the swing over temperature
+xrtf0 et0 avss avss rppd w=2u l=15.5u ; fixed track tail, about 2.05 kOhm, (avdd - Vbe)/R holds the swing over temperature
 xmta0 et0 itn avss avss sg13_hv_nmos w=2.5u l=0.45u as=1.0e-12 ad=1.0e-12 ps=5.8e-6 pd=5.8e-6 ; track current added by vctrl
 xmlt0 el0 ilat avss avss sg13_hv_nmos w=3u l=0.45u as=1.2e-12 ad=1.2e-12 ps=6.8e-6 pd=6.8e-6 ; latch tail
 cw0p ph0 avss 14f ; wire estimate, stage wiring, route to the bank, tap stub and MIM top plates

@@ -31,7 +31,7 @@ We hold every HBT in the ring, taps and lanes to at most 0.45 V from base to col
 
 Every fixed CML tail in these blocks is now an rppd resistor: the ring's fixed track tail (2 kOhm), the tap tail (2 kOhm) and the lane tail (4.1 kOhm). The tail current is (avdd - Vbe)/R, and the swing is (avdd - Vbe) times the ratio of load to tail resistor. The rppd spread cancels within the block, so over the corners the swing moves only with avdd - Vbe, from about 1.4 V at ss_cold to about 1.7 V at ff_cold and ff_hot_low. That is a ratio of about 1.2 against 1.71 for a PTAT tail, and the lane pair's worst base-collector voltage in the table below spans 0.341 to 0.405 V. The tail currents themselves still follow the rppd corner. The lane load went from 1.05 kOhm to 920 Ohm, which sets 0.31 V at the far end at 3 GHz at ss_cold, the corner with the least swing.
 
-The blocks' ib ports are unchanged. Each still ends in its reference diode, but no tail mirrors it, so the bias block's PTAT outputs for the ring, taps and lanes (21 of them, about 1 mA at tt) now only bias those diodes.
+With no tail mirroring them, the tap and lane buffers' ib ports and the bias block's 20 outputs for them (about 1 mA at tt) have since been removed. The ring's ib now feeds the standing currents of its control mirrors (see the note on the ring's control bandwidth).
 
 A resistor tail also moves the tail current with avdd. In the ring this works against the latch control, whose current falls as avdd drops, and the ring's supply pushing halved. Band 8 at vctrl = 1.25 V at tt moves by -254 MHz/V of avdd against -494 MHz/V with the PTAT tail (hand runs at 2.50 and 2.45 V, schematic).
 
@@ -48,3 +48,5 @@ Ring bench, worst base-collector voltage over all 37 band and control points (sc
 | ff_hot_low | 0.354 V | 0.305 V | 0.374 V | 0.076 V | 0.402 V | 0.360 V |
 
 The worst margin at a hot corner is now 0.076 V (ff_hot_low), where the onset is nearest. The least margin of all, 0.045 V, is at ff_cold, where the junction stays off until above 0.7 V.
+
+With the ring's rebuilt control section (see the note on the ring's control bandwidth) the ring's worst base-collector voltage is up to 0.010 V lower than above, the taps' and lanes' are within 0.002 V, and the margin is the same within 0.001 V. Those figures are in the note on the ring at the corners.

@@ -54,3 +54,5 @@ Ring bench (schematic, `SIGNOFF_CORNER=CORNER python3 benches/run_ring.py`, runs
 The only span under 450 MHz is that of band 0 at ss_hot (436 MHz, 1.28 to 1.72 GHz), which lies wholly below 2.0 GHz. Every band that reaches into 2.0 to 3.0 GHz spans at least 518 MHz, and adjacent bands overlap by at least 66 % of the wider span.
 
 The frequencies are read 1.5 to 3 ns after each point starts, before the HBTs have reached their operating temperature. Runs of 40 ns at tt (band 0 at 0.5 V) and ss_hot (band 13 at 0.5 V) settle 0.5 to 0.7 % above the value read at 2 ns (schematic).
+
+The control section has since been rebuilt for bandwidth (see the note on the ring's control bandwidth), and the current figures are in the note on the ring at the corners. Band 15 at 2.0 V at ss_hot is now 3.78 GHz. Scaling the table of extra node load above by 3.78/3.92, which assumes that the added load slows the new ring in the same proportion (not rerun), the drawn ring reaches 3.0 GHz at ss_hot with up to about 25 fF a node beyond the estimates, against about 30 fF before.

@@ -18,16 +18,24 @@ The first ring bench took over two minutes of CPU for each band and control poin
 - The whole tuning curve runs only in the band nearest 2.5 GHz at 1.25 V, and the middle point in bands 0 and 15. The start-up run stops at 12 ns.
 - At most two ngspice processes run at once, each with one thread.
 
+## Control steps
+
+The control steps (see the note on the ring's control bandwidth) added three long runs, which first took the bench to 6.4 CPU minutes at ff_cold. Three changes brought it back.
+
+- Each deck saves only the vectors it writes (`.save`). A band's run took 8.3 instead of 11.1 CPU seconds at tt, with the same figures to every digit (hand runs build/runs/tt/scratch_save and scratch_nosave, side by side).
+- The first band of each chain runs its control steps in place of its point run, and their plateaus give that band's ends and middle, so the run of middle points is gone. The end bands step up by halves and come down in one step, and only the lock band steps both halves both ways.
+- The bounds of frequency_bounds() are 0.8 and 1.28 times the typical corner's frequency, which still covers every corner's band ends by at least 3 %.
+
 ## Result
 
-CPU time of the ring bench, summed over its 19 ngspice processes, with five other workers sharing the eight cores (runs build/runs/CORNER/ring_*):
+CPU time of the ring bench, summed over its 20 ngspice processes, with other workers sharing the eight cores (runs build/runs/CORNER/ring_*, load average 3 to 6):
 
-| Corner | CPU minutes | Wall minutes |
-|---|---|---|
-| tt | 3.69 | 2.0 |
-| ss_hot | 3.51 | 2.0 |
-| ff_cold | 5.09 | 2.7 |
-| ss_cold | 4.71 | 2.6 |
-| ff_hot_low | 3.92 | 2.1 |
+| Corner | CPU minutes |
+|---|---|
+| tt | 3.56 |
+| ss_hot | 3.00 |
+| ff_cold | 4.81 |
+| ss_cold | 4.79 |
+| ff_hot_low | 3.78 |
 
-The CPU time of one ngspice process rises with the load on the machine. An ff_cold run just before this one, with wider bounds on the curve points, took 4.29 CPU minutes at a load average of 4.9, and this one 5.09 at 6.6.
+The CPU time of one ngspice process rises with the load on the machine. The point runs at ff_cold took 8 to 10 CPU seconds each in one run of the bench and 13 to 16 seconds in another an hour later, and the same netlist took 4.53 and 4.81 minutes at ff_cold in two runs.

@@ -30,10 +30,12 @@ Start-up run of the ring bench (schematic, one mismatch sample, runs build/runs/
 
 | Corner | Start |
 |---|---|
-| tt | 4.62 ns |
-| ss_hot | 4.36 ns |
-| ff_cold | 4.61 ns |
-| ss_cold | 4.27 ns |
-| ff_hot_low | 4.62 ns |
+| tt | 3.56 ns |
+| ss_hot | 3.88 ns |
+| ff_cold | 3.74 ns |
+| ss_cold | 3.84 ns |
+| ff_hot_low | 3.75 ns |
+
+These are from the ring with its rebuilt control section (see the note on the ring's control bandwidth). The first cut started at 4.27 to 4.62 ns.
 
 The ring starts as the supplies reach their final value, before the bias block has settled, because its tails are resistors (see the note on the CML swing at 125 C). With about 20 time steps a cycle the self-heating model returned NaN in a lane load's sampler at 24.5 ns (tt, the earlier ring with PTAT tails) and the run stopped. The start-up run therefore uses 50 steps a cycle and repeats once with half the step if ngspice stops.

@@ -17,3 +17,5 @@ Each stage is a track pair and a cross-coupled latch pair sharing the loads. vct
 The band now spans about 1.3 to 1. With its real loads the ring bench at tt gives about 600 MHz/V in the middle band (schematic).
 
 The fixed track tail has since become a 2 kOhm rppd, which keeps the span of a band between 1.27 and 1.48 to 1 at every corner (see the notes on the band bank and on the CML swing at 125 C). The gain between 0.875 and 1.625 V in the band nearest 2.5 GHz is 501 to 678 MHz/V over the five corners (ring bench, runs ring_curve_lock).
+
+The control mirrors have since been rebuilt as unity mirrors at minimum length with standing currents, because the ones above gave the control path a 3.4 ns pole (see the note on the ring's control bandwidth). The gain between 0.875 and 1.625 V in the band nearest 2.5 GHz is now 477 to 738 MHz/V over the five corners (ring bench, runs ring_curve_lock).
