@@ -24,7 +24,6 @@ CONTROL_NETS = {name: name for name in CONTROL}
 DAC_LOW, DAC_HIGH, DAC_CODES = 0.5, 2.0, 127
 TUNING_VCTRL = [0.5, 0.875, 1.25, 1.625, 2.0]
 K1_LSB_NOMINAL = 0.125e-9
-RING_VCTRL_F = 18e-15   # ring_vco's control input, from an AC run of the ring at tt with its wire estimate
 
 
 def ring_parameters(target_hz):
@@ -33,8 +32,7 @@ def ring_parameters(target_hz):
 
     # Walk from the guessed band towards the target until the mid-range frequency passes it, then
     # take the nearer of the last two bands.
-    band = int(round(np.log(target_hz / run_ring.frequency_bounds(0)[0] / (1 / 0.75)) / np.log(1.066)))
-    band = min(max(band, 0), 15)
+    band = min(range(16), key=lambda guess: abs(run_ring.typical_frequency(guess) - target_hz))
     middle = {}
     while True:
         middle[band] = run_ring.run_points([(band, 1.25)], f"loop_ring_band{band:02d}")[0][0]
@@ -48,7 +46,10 @@ def ring_parameters(target_hz):
     frequencies = [frequency for frequency, _ in curve]
     if np.any(np.diff(frequencies) <= 0):
         raise spicerun.SpiceError(f"band {band}: tuning curve not monotonic {frequencies}")
-    return {"band": band, "tuning": {"vctrl_v": TUNING_VCTRL, "freq_hz": frequencies}}
+    tau = run_ring.control_step(band, "loop_ring_control", (frequencies[0], frequencies[-1]))
+    vctrl_cap = max(run_ring.run_vctrl_cap().values())
+    return {"band": band, "tuning": {"vctrl_v": TUNING_VCTRL, "freq_hz": frequencies},
+            "ring_control_tau_s": tau, "ring_vctrl_cap_f": vctrl_cap}
 
 
 def measure(n):
@@ -75,7 +76,7 @@ def measure(n):
     # k2's LSB is given in those same commanded units, so that its own measured gain holds.
     results["k2_lsb_s_per_v"] = relock["k2_s_per_v_per_lsb"] * K1_LSB_NOMINAL / relock["k1_s_per_v_per_lsb"]
     # everything on vctrl: the filter's C2, the pump's output, the summer's input and the ring's gates
-    results["c2_f"] = relock["c2_f"] + results["vctrl_cap_f"] + relock["sf_c_vctrl_f"] + RING_VCTRL_F
+    results["c2_f"] = relock["c2_f"] + results["vctrl_cap_f"] + relock["sf_c_vctrl_f"] + results["ring_vctrl_cap_f"]
     (folder / "blocks.json").write_text(json.dumps(results, indent=1))
     return results
 
@@ -91,7 +92,7 @@ def codes(blocks, n):
         "icp": found.icp, "boost": found.boost, "k1": found.k1, "k2": found.k2, "gear_step": gear,
         "v_lock": params.v_lock_v, "params": params, "model_codes": found,
         "tuning_vctrl": blocks["tuning"]["vctrl_v"], "tuning_hz": blocks["tuning"]["freq_hz"],
-        "delay_s": params.delay_nominal_s,
+        "ring_tau_s": blocks["ring_control_tau_s"], "delay_s": params.delay_nominal_s,
     }
 
 

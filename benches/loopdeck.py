@@ -115,16 +115,21 @@ def lane_loads():
     return "".join(f"xload{index} lane{index}_p lane{index}_n vlane 0 lane_load\n" for index in range(16))
 
 
-def fitted_oscillator(vctrl, f_hz, frozen=False):
-    """Ring and divider chain as one phase integrator, its tuning curve fitted to the ring bench.
+def fitted_oscillator(vctrl, f_hz, tau_s, frozen=False):
+    """Ring and divider chain as one phase integrator, fitted to the ring bench.
 
-    The phase of fb is kept in cycles on a 1 F node, so its current is the fb frequency. The frozen
-    copy holds the phase where fb is low, for the operating point that the runs start from.
+    The tuning curve is the ring bench's for the band in use, and the frequency follows vctrl
+    through the single pole tau_s that the bench measures after a vctrl step. The phase of fb is
+    kept in cycles on a 1 F node, so its current is the fb frequency. The frozen copy holds the
+    phase where fb is low, for the operating point that the runs start from.
     """
     table = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(vctrl, f_hz))
     phase = (f"vphase phase avss {START_PHASE}\n" if frozen
              else "bfreq avss phase i = 1e9 * v(fghz) / n\ncphase phase avss 1\n")
     return (".subckt ring_divider_fitted vctrl fb dvdd avss n=20\n"
-            f"bfghz fghz avss v = pwl(v(vctrl), {table})\n" + phase +
+            "elag follow avss vctrl avss 1\n"
+            "rlag follow lagged 1k\n"
+            f"clag lagged avss {tau_s / 1e3:.4e}\n"
+            f"bfghz fghz avss v = pwl(v(lagged), {table})\n" + phase +
             "bfb fb avss v = v(dvdd) * 0.5 * (1 + tanh(25 * sin(2 * pi * v(phase))))\n"
             ".ends ring_divider_fitted\n")

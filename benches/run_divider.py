@@ -45,9 +45,8 @@ CML_INSTANCES = {   # instance: (cell, connections)
     "xc2c": ("cml_to_cmos", "o1_p o1_n ck2 ib_c2c avdd_div dvdd 0"),
     "xm2c": ("cmos_to_cml", "mod2 mod1_p mod1_n ib_m2c avdd_div dvdd 0"),
 }
-BIAS_OUTPUTS = (["ib_ring"] + [f"ib_tap{index}" for index in range(4)] + [f"ib_lane{index}" for index in range(16)]
-                + ["ib_div2", "ib_div23", "ib_c2c", "ib_m2c", "ib_cp", "ib_sf"])
-BIAS_USED = {"ib_tap0", "ib_lane0", "ib_lane1", "ib_lane2", "ib_lane3", "ib_div2", "ib_div23", "ib_c2c", "ib_m2c"}
+BIAS_OUTPUTS = ["ib_ring", "ib_div2", "ib_div23", "ib_c2c", "ib_m2c", "ib_cp", "ib_sf"]
+BIAS_USED = {"ib_div2", "ib_div23", "ib_c2c", "ib_m2c"}
 
 
 def program(modulus):
@@ -170,13 +169,13 @@ Vsrc_p src_p avdd sin({-SWING / 2} {SWING / 2} {frequency} 0 0 90)
 Vsrc_n src_n avdd sin({-SWING / 2} {-SWING / 2} {frequency} 0 0 90)
 Rsrc_p src_p ring_p {RING_LOAD}
 Rsrc_n src_n ring_n {RING_LOAD}
-Xtap ring_p ring_n tap_p tap_n ib_tap0 avdd 0 tap_buffer
+Xtap ring_p ring_n tap_p tap_n avdd 0 tap_buffer
 
 * LANE BUFFERS ON TAP 0
-Xlane0 tap_p tap_n lane0_p lane0_n ib_lane0 avdd 0 lane_buffer
-Xlane1 tap_p tap_n lane1_p lane1_n ib_lane1 avdd 0 lane_buffer
-Xlane2 tap_p tap_n lane2_p lane2_n ib_lane2 avdd 0 lane_buffer
-Xlane3 tap_p tap_n lane3_p lane3_n ib_lane3 avdd 0 lane_buffer
+Xlane0 tap_p tap_n lane0_p lane0_n avdd 0 lane_buffer
+Xlane1 tap_p tap_n lane1_p lane1_n avdd 0 lane_buffer
+Xlane2 tap_p tap_n lane2_p lane2_n avdd 0 lane_buffer
+Xlane3 tap_p tap_n lane3_p lane3_n avdd 0 lane_buffer
 
 * PROGRAM
 {program_sources(times, moduli, vdd, dvdd)}

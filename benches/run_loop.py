@@ -65,7 +65,8 @@ def deck_body(codes, fitted, supplies, stimulus, control, frozen=False):
         deck += f".include {loopdeck.BEHAVIOURAL}\n"
     deck += loopdeck.top_netlist(behavioural=BEHAVIOURAL, fitted=fitted)
     if fitted:
-        deck += loopdeck.fitted_oscillator(codes["tuning_vctrl"], codes["tuning_hz"], frozen=frozen)
+        deck += loopdeck.fitted_oscillator(codes["tuning_vctrl"], codes["tuning_hz"], codes["ring_tau_s"],
+                                           frozen=frozen)
         deck += f".param n_divide={N}\n"
     else:
         deck += f".include {loopdeck.LANE_LOAD}\n" + loopdeck.lane_loads()

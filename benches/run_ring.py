@@ -64,11 +64,16 @@ def frequency_bounds(band, vctrl=1.25):
     number of units (15 - band). Its ends are the typical corner's, and the control voltage
     moves between them in a straight line.
     """
+    typical = typical_frequency(band, vctrl)
+    return 0.8 * typical, 1.28 * typical
+
+
+def typical_frequency(band, vctrl=1.25):
+    """A band's frequency at the typical corner, from the straight line of 1/f in bank units."""
     share = (vctrl - VCTRL_ENDS[0]) / (VCTRL_ENDS[1] - VCTRL_ENDS[0])
     top = 1 / 3.54e9 + share * (1 / 4.75e9 - 1 / 3.54e9)         # band 15
     unit = (1 / 1.46e9 - 1 / 3.54e9) / 15 + share * ((1 / 2.05e9 - 1 / 4.75e9) - (1 / 1.46e9 - 1 / 3.54e9)) / 15
-    typical = 1 / (top + unit * (BANDS[-1] - band))
-    return 0.8 * typical, 1.28 * typical
+    return 1 / (top + unit * (BANDS[-1] - band))
 
 
 # NETLIST

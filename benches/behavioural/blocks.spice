@@ -7,31 +7,8 @@ boutb outb avss v = v(avdd) - v(out, avss)
 .ends level_shifter_beh
 
 * BIAS
-.subckt bias_beh avdd avss en ib_ring ib_tap0 ib_tap1 ib_tap2 ib_tap3
-+ ib_lane0 ib_lane1 ib_lane2 ib_lane3 ib_lane4 ib_lane5 ib_lane6 ib_lane7
-+ ib_lane8 ib_lane9 ib_lane10 ib_lane11 ib_lane12 ib_lane13 ib_lane14 ib_lane15
-+ ib_div2 ib_div23 ib_c2c ib_m2c ib_cp ib_sf
+.subckt bias_beh avdd avss en ib_ring ib_div2 ib_div23 ib_c2c ib_m2c ib_cp ib_sf
 iring avdd ib_ring 50u
-itap0 avdd ib_tap0 50u
-itap1 avdd ib_tap1 50u
-itap2 avdd ib_tap2 50u
-itap3 avdd ib_tap3 50u
-ilane0 avdd ib_lane0 50u
-ilane1 avdd ib_lane1 50u
-ilane2 avdd ib_lane2 50u
-ilane3 avdd ib_lane3 50u
-ilane4 avdd ib_lane4 50u
-ilane5 avdd ib_lane5 50u
-ilane6 avdd ib_lane6 50u
-ilane7 avdd ib_lane7 50u
-ilane8 avdd ib_lane8 50u
-ilane9 avdd ib_lane9 50u
-ilane10 avdd ib_lane10 50u
-ilane11 avdd ib_lane11 50u
-ilane12 avdd ib_lane12 50u
-ilane13 avdd ib_lane13 50u
-ilane14 avdd ib_lane14 50u
-ilane15 avdd ib_lane15 50u
 idiv2 avdd ib_div2 50u
 idiv23 avdd ib_div23 50u
 ic2c avdd ib_c2c 50u
