@@ -44,7 +44,7 @@ KICK = 0.2e-9               # ring start-up kick
 
 BEHAVIOURAL = []            # blocks swapped for their stand-ins while a loop is being brought up
 
-SAVED = ["v(ref_in)", "v(fb)", "v(xpll.ref_out)", "v(xpll.vctrl)", "v(xpll.vc1)", "v(engage)", "v(relock)",
+SAVED = ["v(ref_in)", "v(fb)", "v(xpll.ref_out)", "v(xpll.vctrl)", "v(xpll.vc1)", "v(pfd_rst)", "v(engage)", "v(relock)",
          "v(gear)", "v(retake)", "v(locked)", "v(wide)", "i(vavdd)", "i(vdvdd)"]
 
 # Levels that the relock control holds in its preset, for the operating point the runs start from.
@@ -228,8 +228,13 @@ def short_run(codes, supplies, cycles):
 
     # correction: the pump's net charge in each comparison, the change of the filter's charge
     # C1 V_C1 + C2 V_C2 across the UP or DN pulse, must have the sign of the lag of fb behind ref_out.
+    # The detector leaves its reset on a falling edge after the release, so the comparisons start there.
+    released = edges.crossings(waves.time, waves["v(pfd_rst)"], dvdd / 2, "falling")
+    released = released[released > RELEASE]
+    if len(released) == 0:
+        raise LoopError("short run: the detector never left its reset")
     ref_out = edges.crossings(waves.time, waves["v(xpll.ref_out)"], dvdd / 2)
-    divided = phase.divided_phase(ref_out[ref_out > RELEASE - PERIOD / 2], feedback)
+    divided = phase.divided_phase(ref_out[ref_out > released[0]], feedback)
     params = codes["params"]
     charge = params.c1_f * waves["v(xpll.vc1)"] + params.c2_f * waves["v(xpll.vctrl)"]
     corrections = phase.correction_signs(divided.reference, divided.error, waves.time, charge,
