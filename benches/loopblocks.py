@@ -62,9 +62,11 @@ def measure(n):
         ring = pool.submit(ring_parameters, n * 125e6)
         pump = pool.submit(run_pump.loop_parameters, folder / "pump")
         parts = [pool.submit(run_relock.measure, (part,)) for part in ("filter", "ref_delay", "summer")]
+        dac = pool.submit(run_pump.run_vref_dac, spicerun.supplies()[0])
     results = {"n": n}
     results.update(ring.result())
     results.update(pump.result())
+    results.update({key: float(dac.result()[key]) for key in ("dac_code0_v", "dac_code127_v")})
 
     # merged in the order that run_relock.measure takes its parts
     relock = {}
@@ -85,10 +87,16 @@ def codes(blocks, n):
     """Preset codes the calibration would give: band, DAC code, pump and feedback codes, gear step."""
     params = from_benches(blocks)
     _, found, gear = model_loop.design_point(params)
-    vr_code = round((params.v_lock_v - DAC_LOW) / (DAC_HIGH - DAC_LOW) * DAC_CODES)
+
+    # The DAC's string hangs from avdd, so its ends move with the supply. Calibration finds the code
+    # from counts, which comes to the same as reading the measured ends.
+    scale = spicerun.supplies()[0] / 2.5
+    low = blocks.get("dac_code0_v", DAC_LOW * scale)
+    high = blocks.get("dac_code127_v", DAC_HIGH * scale)
+    vr_code = min(max(round((params.v_lock_v - low) / (high - low) * DAC_CODES), 0), DAC_CODES)
     return {
-        "n": n, "band": int(blocks["band"]), "vr_code": min(max(vr_code, 0), DAC_CODES),
-        "v_dac": DAC_LOW + (DAC_HIGH - DAC_LOW) * min(max(vr_code, 0), DAC_CODES) / DAC_CODES,
+        "n": n, "band": int(blocks["band"]), "vr_code": vr_code,
+        "v_dac": low + (high - low) * vr_code / DAC_CODES,
         "icp": found.icp, "boost": found.boost, "k1": found.k1, "k2": found.k2, "gear_step": gear,
         "v_lock": params.v_lock_v, "params": params, "model_codes": found,
         "tuning_vctrl": blocks["tuning"]["vctrl_v"], "tuning_hz": blocks["tuning"]["freq_hz"],

@@ -9,6 +9,8 @@ transistors, starts in lock, and runs ten reference cycles with a reference step
 
 import argparse
 import json
+import math
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -41,11 +43,13 @@ STEP_LEAD = 0.25 * PERIOD   # 90 degrees: ref_out leads fb by a quarter period a
 STEPS_PER_RING_CYCLE = 50
 FITTED_STEP = 50e-12        # no ring in the settling run: 160 steps a reference cycle at most
 KICK = 0.2e-9               # ring start-up kick
+ROOM = 27                   # operating point carried from here when it fails at the corner
+TEMPERATURE_STEP = 7.0
 
 BEHAVIOURAL = []            # blocks swapped for their stand-ins while a loop is being brought up
 
 SAVED = ["v(ref_in)", "v(fb)", "v(xpll.ref_out)", "v(xpll.vctrl)", "v(xpll.vc1)", "v(pfd_rst)", "v(engage)", "v(relock)",
-         "v(gear)", "v(retake)", "v(locked)", "v(wide)", "i(vavdd)", "i(vdvdd)"]
+         "v(gear)", "v(retake)", "v(locked)", "v(wide)", "v(xpll.vdac)", "i(vavdd)", "i(vdvdd)"]
 
 # Levels that the relock control holds in its preset, for the operating point the runs start from.
 PRESET_LEVELS = {"preset": 1, "pfd_rst": 1, "engage": 0, "relock": 1, "gear": 1, "retake": 0, "vr_sel": 1}
@@ -100,16 +104,25 @@ def operating_point(body, name):
     The divider chain's latches and dynamic TSPC nodes leave Newton wandering between states, and 1 GOhm
     on every node lets it converge. The run that starts from these voltages has its own 1 TOhm.
     """
-    deck = body + ".options klu rshunt=1e9\n.control\nop\nwrite op.raw all\n.endc\n.end\n"
     folder = spicerun.run_folder(name)
-    _, cpu = spicerun.run_timed(deck, folder)
+    deck = body + ".options klu rshunt=1e9\n.control\nop\nwrite op.raw all\n.endc\n.end\n"
+    try:
+        _, cpu = spicerun.run_timed(deck, folder)
+    except spicerun.SpiceError:
+        # At -40 C the first Newton step of the lane loads' HBTs ends in NaN from any start, so the
+        # point is carried down from room temperature in steps of at most 7 K instead.
+        _, _, temperature = spicerun.supplies()
+        steps = max(1, math.ceil(abs(temperature - ROOM) / TEMPERATURE_STEP))
+        sweep = f"dc temp {ROOM} {temperature} {(temperature - ROOM) / steps:.6g}"
+        deck = body + f".options klu rshunt=1e9\n.control\n{sweep}\nwrite op.raw all\n.endc\n.end\n"
+        _, cpu = spicerun.run_timed(deck, folder)
     point = wave.read(folder / "op.raw")
     voltages = {}
     for vector in point.names:
         key = wave.vector_key(vector)
         if key.endswith("#branch") or "#" in key:
             continue
-        voltages[key] = float(point[vector][0])
+        voltages[key] = float(point[vector][-1])
     if not voltages:
         raise LoopError(f"{name}: the operating point holds no node voltage")
     return voltages, cpu
@@ -184,7 +197,13 @@ def settling_run(codes, supplies, cycles):
     errors = divided.after(RELEASE)[:cycles]
     if len(errors) < cycles:
         raise LoopError(f"settling run: {len(errors)} cycles after the step, {cycles} expected")
-    return errors, cpu
+    return errors, preset_error(waves), cpu
+
+
+def preset_error(waves):
+    """Distance of vc1 from V_R when the preset ends."""
+    offset = waves["v(xpll.vc1)"] - waves["v(xpll.vdac)"]
+    return abs(float(np.interp(RELEASE, waves.time, offset)))
 
 
 # SHORT RUN
@@ -244,7 +263,8 @@ def short_run(codes, supplies, cycles):
     return {"counts": [int(count) for count in counts], "lag_s": list(map(float, divided.error)),
             "right_share": corrections.right_share, "right_sign": corrections.all_right,
             "judged_lag_s": list(map(float, corrections.errors)),
-            "judged_charge_c": list(map(float, corrections.charges)), "power_w": power}, cpu
+            "judged_charge_c": list(map(float, corrections.charges)), "power_w": power,
+            "preset_error_v": preset_error(waves)}, cpu
 
 
 def main(argv=None):
@@ -260,15 +280,16 @@ def main(argv=None):
     supplies = (vdd, dvdd)
 
     # BLOCKS AND MODEL
+    started = time.monotonic()
     blocks = json.loads(arguments.blocks.read_text()) if arguments.blocks else loopblocks.measure(N)
+    (spicerun.run_folder("loop") / "blocks.json").write_text(json.dumps(blocks, indent=1, default=str))
     codes = loopblocks.codes(blocks, N)
 
     # SETTLING AND SHORT RUNS, SIDE BY SIDE
-    started = time.monotonic()
     with ThreadPoolExecutor(2) as pool:
         settling = None if arguments.skip_settling else pool.submit(settling_run, codes, supplies, arguments.cycles)
         shorter = None if arguments.skip_short else pool.submit(short_run, codes, supplies, SHORT_CYCLES)
-    errors, cpu_settling = settling.result() if settling else (None, 0.0)
+    errors, settling_preset, cpu_settling = settling.result() if settling else (None, None, 0.0)
     short, cpu_short = shorter.result() if shorter else (None, 0.0)
     wall = time.monotonic() - started
 
@@ -297,6 +318,11 @@ def main(argv=None):
         print(f"judged_leading = {leading}")
         print(f"judged_each_sign_min = {min(lagging, leading)}")
         print(f"short_cpu_minutes = {cpu_short / 60:.2f}")
+    presets = [error for error in (settling_preset, short and short["preset_error_v"]) if error is not None]
+    print(f"preset_error_mv = {max(presets) * 1e3:.3f}")
+    print(f"wall_minutes = {wall / 60:.2f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
     (spicerun.run_folder("loop") / "loop.json").write_text(json.dumps(record, indent=1, default=str))
     return 0
 

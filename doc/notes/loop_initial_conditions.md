@@ -35,3 +35,17 @@ reset and the placing of the reference.
 The ring then starts from a 300 uA kick 0.2 ns into the run. A hand run of the short run at tt
 (first cut ring and pump) gave its first fb edge at 5.1 ns and 20 ring cycles in every fb period
 from the second.
+
+## Operating point at -40 C
+
+In CI the short run stopped at ff_cold in its operating point (sign-off run of the landed commit,
+build/signoff/faiplace/spec/loop/ff_cold/short_op). The first Newton step gave NaN in the lane loads'
+HBTs ("the temperature limiting function received NaN"), and gmin stepping, source stepping and the
+transient operating point all failed from there. The same deck converged at 27 C with the ff models in
+12 s, and a .nodeset of every node from that point still gave NaN at -40 C in the first step (hand
+runs, schematic).
+
+A DC sweep of the temperature from 27 C to -40 C in steps of 6.7 K carries the solution down and
+converged in 29 s (hand run). The bench now takes the plain operating point first and falls back to
+that sweep when ngspice fails, taking the sweep's last point. tt and ss_hot converge at the first
+try, so their runs are unchanged.
