@@ -35,13 +35,22 @@ settling:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --skip-short
 
 # CROSSINGS OUTSIDE SIGN-OFF
+# Each bench's figures go to build/crossings/CORNER/BLOCK.txt. A bench that fails does not stop the
+# others, but the target fails at the end. BLOCKS picks some of them (make crossings BLOCKS=ring).
+CROSSING_CORNERS := ss_cold ff_hot_low
+BLOCKS ?= ring divider relock pump
 crossings:
-	for corner in ss_cold ff_hot_low; do \
-	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_ring.py; \
-	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_divider.py; \
-	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_relock.py; \
-	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_pump.py; \
-	done
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  mkdir -p $(BUILD)/crossings/$$corner; \
+	  for block in $(BLOCKS); do \
+	    echo "== $$block at $$corner"; \
+	    SIGNOFF_CORNER=$$corner $(PYTHON) benches/run_$$block.py > $(BUILD)/crossings/$$corner/$$block.txt \
+	      || { echo "$$block bench failed at $$corner"; status=1; }; \
+	    cat $(BUILD)/crossings/$$corner/$$block.txt; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -18,7 +18,7 @@ from measure import divider, edges, wave  # noqa: E402
 FREQUENCIES = (2.0e9, 3.0e9)          # ends of the output range
 # Top of the highest band (band 15, vctrl 2.0 V) from the ring bench at each corner, plus 5 %,
 # because band search can run the ring there.
-TOP_OF_BAND = {"tt": 5.7e9, "ss_hot": 4.6e9, "ff_cold": 7.0e9, "ss_cold": 5.0e9, "ff_hot_low": 6.0e9}
+TOP_OF_BAND = {"tt": 5.01e9, "ss_hot": 3.97e9, "ff_cold": 6.16e9, "ss_cold": 4.41e9, "ff_hot_low": 5.52e9}
 MODULI = (12, 8, 9, 11, 10)   # one program bit changes at a time
 FMAX_STEPS = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)   # GHz, searched upwards
 
