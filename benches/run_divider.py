@@ -8,12 +8,10 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
-from measure import divider, edges, wave  # noqa: E402
+from measure import devices as measure_devices, divider, edges, wave  # noqa: E402
 
 FREQUENCIES = (2.0e9, 3.0e9)          # ends of the output range
 # Top of the highest band (band 15, vctrl 2.0 V) from the ring bench at each corner, plus 5 %,
@@ -281,7 +279,7 @@ def measure_run(frequency, moduli, junctions):
         cases.append(dict(frequency_ghz=frequency / 1e9, modulus=modulus, attempt=attempt + 1,
                           counts=counts.tolist(), settling=periods[:SETTLE_PERIODS].tolist(),
                           errors=divider.count_errors(counts, modulus, COUNTED_PERIODS),
-                          delay_ps=picoseconds(delay), mod_slack_ps=picoseconds(slack),
+                          delay_ps=divider.picoseconds(delay), mod_slack_ps=divider.picoseconds(slack),
                           chain_avdd_ma=values["chain_avdd"] * 1e3, chain_dvdd_ma=values["chain_dvdd"] * 1e3))
 
     vbc = {device: values[f"vbc_{device.replace('.', '_')}"] for device, *_ in junctions}
@@ -300,19 +298,6 @@ def cpu_seconds():
     """CPU time of every ngspice process this bench has run, failed ones included."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def picoseconds(value):
-    return None if value is None or not np.isfinite(value) else round(float(value) * 1e12, 1)
-
-
-def worst(tables):
-    """Highest value of every device over several {device: value} tables."""
-    merged = {}
-    for table in tables:
-        for device, value in table.items():
-            merged[device] = max(merged.get(device, -np.inf), value)
-    return dict(sorted(merged.items(), key=lambda item: -item[1]))
 
 
 def main():
@@ -336,14 +321,13 @@ def main():
         vbc_runs.append(vbc)
         vce_runs.append(vce)
         reruns += retried
-    vbc, vce = worst(vbc_runs), worst(vce_runs)
+    vbc, vce = measure_devices.highest_by_device(vbc_runs), measure_devices.highest_by_device(vce_runs)
 
-    errors = sum(case["errors"] > 0 for case in table)
+    errors = divider.failing_cases([case["errors"] for case in table])
     least, margin = divider.saturation_margin(vbc, onset)
     stressed, vce_max = divider.highest(vce)
-    slacks = [case["mod_slack_ps"] for case in table if case["mod_slack_ps"] is not None]
     print(f"count_errors = {errors}")
-    print(f"mod_slack_min_ps = {min(slacks) if slacks else float('nan')}")
+    print(f"mod_slack_min_ps = {divider.least_slack([case['mod_slack_ps'] for case in table])}")
     print(f"vbc_max_v = {vbc[least]:.4f}")
     print(f"saturation_onset_v = {onset:.4f}")
     print(f"saturation_margin_v = {margin:.4f}")

@@ -220,9 +220,9 @@ def run_filter(runs):
     gear = runs.run(deck_from_file("gear_charge", ["loop_filter"]), "gear")
     values.update(gear)
     for pin in ("vctrl", "vc1"):
-        worst = relock.worst_magnitude([gear[f"gear_q_{pin}_{level}_fc"] for level in ("050", "125", "200")])
-        values[f"gear_q_{pin}_fc_worst"] = worst
-        values[f"gear_q_{pin}_fc_max"] = abs(worst)
+        charges = [gear[f"gear_q_{pin}_{level}_fc"] for level in ("050", "125", "200")]
+        values[f"gear_q_{pin}_fc_worst"] = relock.worst_magnitude(charges)
+        values[f"gear_q_{pin}_fc_max"] = relock.largest_magnitude(charges)
     return values
 
 
@@ -245,8 +245,8 @@ def summer_figures(summer):
     k2_delays = [summer["delay_a1"] if dv == 0.0 else summer[f"delay_b{index}"] for index, dv in enumerate(K2_STEPS)]
     k1_below, k1_above = relock.side_slopes(K1_STEPS, k1_delays)
     k2_below, k2_above = relock.side_slopes(K2_STEPS, k2_delays)
-    k1_gain = (k1_delays[-1] - k1_delays[0]) / (K1_STEPS[-1] - K1_STEPS[0])
-    k2_gain = (k2_delays[-1] - k2_delays[0]) / (K2_STEPS[-1] - K2_STEPS[0])
+    k1_gain = relock.end_slope(K1_STEPS, k1_delays)
+    k2_gain = relock.end_slope(K2_STEPS, k2_delays)
     limit_tags = [f"l{sign}{end}" for sign in LIMIT_CODES for end in "hl"]
     delay_min, delay_max = relock.limits([summer[f"delay_{tag}"] for tag in limit_tags])
     zero = k1_delays[K1_STEPS.index(0.0)]
@@ -269,7 +269,7 @@ def summer_figures(summer):
         "k2_s_per_v_per_lsb": k2_gain / K2_SWEEP,
         "osc_period_dv_minus_s": summer["period_o0"],
         "osc_period_dv_plus_s": summer["period_o1"],
-        "osc_period_change_s": summer["period_o1"] - summer["period_o0"],
+        "osc_period_change_s": relock.period_change(OSC_STEPS, [summer["period_o0"], summer["period_o1"]]),
     })
     for key in ("sh_pedestal_a", "sh_droop_a", "sh_droop_cycle_v", "sh_kick_vctrl_fc", "istarve_nominal_a",
                 "hold_delay_s", "sf_c_vctrl_f", "sf_c_vc1_f"):

@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
-from measure import edges as measure_edges, ring as measure_ring, wave  # noqa: E402
+from measure import devices as measure_devices, edges as measure_edges, ring as measure_ring, wave  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent / "ring"
 CELLS = ["ring_vco", "tap_buffer", "lane_buffer", "cml_div2", "bias"]
@@ -471,11 +471,6 @@ def run_startup(frequency, swing):
     return measure_ring.start_time(waves.time, waves["diff"], 0.5 * swing)
 
 
-def lock_band(table, target):
-    """Band whose mid-range frequency, read off the line through its ends, is nearest the target."""
-    return min(range(len(table)), key=lambda band: abs(0.5 * (table[band][0] + table[band][1]) - target))
-
-
 def main():
     parser = argparse.ArgumentParser(description="Band and control sweep of ring_vco with its loads.")
     parser.add_argument("--json", help="write the tuning table here")
@@ -492,7 +487,7 @@ def main():
     # TUNING CURVES, CONTROL STEPS AND START-UP
     # The whole curve is run in the band where the loop locks at N = 20. The end bands have their
     # middle point from their control steps, and the lock band runs the same steps.
-    lock = lock_band(table, LOCK_HZ)
+    lock = measure_ring.nearest_band(table, LOCK_HZ)
     curve_bands = sorted({0, lock, BANDS[-1]})
     inner = [(lock, vctrl) for vctrl in (VCTRL_CURVE[1], VCTRL_CURVE[3])]
     bottom = ends[(0, VCTRL_ENDS[0])][1]
@@ -509,20 +504,18 @@ def main():
 
     # RANGE, SPANS AND OVERLAP
     spans = [measure_ring.span(band) for band in table]
-    used = [band for band in BANDS if table[band][1] >= RANGE_HZ[0] and table[band][0] <= RANGE_HZ[1]]
-    print(f"f_low_ghz = {table[0][0] / 1e9:.4f}")
-    print(f"f_high_ghz = {table[-1][1] / 1e9:.4f}")
+    lowest, highest = measure_ring.range_ends(table)
+    print(f"f_low_ghz = {lowest / 1e9:.4f}")
+    print(f"f_high_ghz = {highest / 1e9:.4f}")
     print(f"overlap_min_pct = {100 * measure_ring.least_overlap(table):.2f}")
     print(f"span_min_mhz = {min(spans) / 1e6:.1f}")
-    print(f"span_min_used_mhz = {min(spans[band] for band in used) / 1e6:.1f}")
+    print(f"span_min_used_mhz = {measure_ring.least_used_span(table, *RANGE_HZ) / 1e6:.1f}")
 
     # TUNING CURVES AND GAIN
     curves = {band: [ends[(band, vctrl)][0] for vctrl in VCTRL_CURVE if (band, vctrl) in ends]
               for band in curve_bands}
-    rising = all(measure_ring.monotonic(curve) for curve in curves.values())
-    rising = rising and all(high > low for low, high in table)
-    step = VCTRL_CURVE[3] - VCTRL_CURVE[1]
-    gain = (ends[(lock, VCTRL_CURVE[3])][0] - ends[(lock, VCTRL_CURVE[1])][0]) / step
+    rising = measure_ring.tuning_rises(curves.values(), table)
+    gain = measure_ring.secant_gain(*[(vctrl, ends[(lock, vctrl)][0]) for vctrl in (VCTRL_CURVE[1], VCTRL_CURVE[3])])
     print(f"monotonic = {int(rising)}")
     print(f"lock_band = {lock}")
     print(f"gain_mhz_per_v = {gain / 1e6:.1f}")
@@ -540,9 +533,7 @@ def main():
     print(f"start_ns = {started * 1e9:.2f}")
 
     # SATURATION MARGIN
-    worst = {}
-    for device, cell, _, _ in hbts():
-        worst[device] = max(values["vbc"][device] for _, values in ends.values())
+    worst = measure_devices.highest_by_device(values["vbc"] for _, values in ends.values())
     for cell in BLOCKS + ["cml_div2"]:
         group = {device: worst[device] for device, owner, _, _ in hbts() if owner == cell}
         print(f"vbc_{cell}_v = {max(group.values()):.3f}")
@@ -557,7 +548,7 @@ def main():
     print(f"tap_ma = {middle['vtap'] * 1e3:.3f}")
     print(f"lane_ma = {middle['vlanebuf'] * 1e3:.3f}")
     print(f"bias_ma = {middle['vbias'] * 1e3:.3f}")
-    near = min(ends, key=lambda key: abs(ends[key][0] - RANGE_HZ[1]))
+    near = measure_ring.nearest_point(ends, RANGE_HZ[1])
     print(f"lane_swing_3ghz_v = {ends[near][1]['swing_lane_far_end']:.3f}")
     print(f"cpu_minutes = {sum(CPU_SECONDS.values()) / 60:.2f}")
 

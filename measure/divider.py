@@ -61,6 +61,16 @@ def count_errors(counts, modulus, least=2):
     return int(np.count_nonzero(counts != 2 * modulus)) + max(0, least - len(counts))
 
 
+def failing_cases(errors):
+    """Number of cases with one or more count errors, from each case's count_errors()."""
+    errors = np.asarray(errors)
+    if errors.ndim != 1 or len(errors) == 0:
+        raise DividerError("no cases")
+    if not np.issubdtype(errors.dtype, np.integer) or np.any(errors < 0):
+        raise DividerError("count errors must be whole numbers, zero or more")
+    return int(np.count_nonzero(errors > 0))
+
+
 # SATURATION MARGIN
 
 def saturation_onset(vbc, collector, drop=ONSET_DROP):
@@ -148,3 +158,17 @@ def setup_slack(data_edges, output_edges, clock_edges):
         if len(after):
             slacks.append(_last_before(clock, after[0]) - moment)
     return float(min(slacks)) if slacks else None
+
+
+def least_slack(slacks):
+    """Least of the cases' slacks, where None marks a case that had none. nan when no case had one,
+    which fails any limit."""
+    known = [value for value in slacks if value is not None]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in known):
+        raise DividerError("a slack is not a number")
+    return min(known) if known else float("nan")
+
+
+def picoseconds(value):
+    """Seconds to picoseconds, rounded to 0.1 ps; None or a value that is not finite gives None."""
+    return None if value is None or not np.isfinite(value) else round(float(value) * 1e12, 1)

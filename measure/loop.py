@@ -104,6 +104,16 @@ def cycles_per_period(ring_edges, feedback_edges, start):
     return np.diff(np.searchsorted(ring, feedback, side="right")).astype(int)
 
 
+def count_range(counts):
+    """Fewest and most ring cycles over the fb periods."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or len(counts) == 0:
+        raise PhaseError("no fb period counted")
+    if not np.issubdtype(counts.dtype, np.integer):
+        raise PhaseError("counts must be whole numbers")
+    return int(np.min(counts)), int(np.max(counts))
+
+
 # CORRECTION SIGN
 
 @dataclass
@@ -123,6 +133,28 @@ class Corrections:
     @property
     def all_right(self):
         return bool(np.all(self.right))
+
+
+def judged_signs(errors):
+    """Judged cycles with fb lagging, with fb leading, and the fewer of the two, from the errors
+    (s) of the judged cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise PhaseError("judged errors must be a finite one-dimensional list")
+    lagging = int(np.count_nonzero(errors > 0))
+    leading = int(np.count_nonzero(errors < 0))
+    return lagging, leading, min(lagging, leading)
+
+
+def filter_charge(c1, vc1, c2, vctrl):
+    """Charge (C) held by the loop filter, C1 V_C1 + C2 V_C2, on each time point."""
+    if not (np.isfinite(c1) and np.isfinite(c2)) or c1 <= 0 or c2 <= 0:
+        raise ValueError("C1 and C2 must be positive")
+    vc1 = np.asarray(vc1, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if vc1.shape != vctrl.shape:
+        raise WaveError(f"vc1 has {vc1.size} points, vctrl {vctrl.size}")
+    return c1 * vc1 + c2 * vctrl
 
 
 def correction_signs(reference, error, time, charge, floor, guard, reset):

@@ -39,6 +39,11 @@ def worst_magnitude(charges):
     return max(numbers, key=abs)
 
 
+def largest_magnitude(charges):
+    """Magnitude of the charge of largest magnitude, which the gear charge rows hold."""
+    return abs(worst_magnitude(charges))
+
+
 # DELAY CURVE
 
 def side_slopes(inputs, delays):
@@ -59,6 +64,18 @@ def side_slopes(inputs, delays):
     below = (centre - delays[inputs.index(low)]) / (0.0 - low)
     above = (delays[inputs.index(high)] - centre) / high
     return below, above
+
+
+def end_slope(inputs, delays):
+    """Secant slope (s/V) from the delay at the lowest input to the delay at the highest."""
+    inputs = _finite(inputs, "inputs")
+    delays = _finite(delays, "delays")
+    if len(inputs) != len(delays):
+        raise RelockError("inputs and delays differ in length")
+    low, high = inputs.index(min(inputs)), inputs.index(max(inputs))
+    if inputs[high] == inputs[low]:
+        raise RelockError("every input is the same")
+    return (delays[high] - delays[low]) / (inputs[high] - inputs[low])
 
 
 def mismatch(first, second):
@@ -83,3 +100,19 @@ def offset_volts(delay_engaged, delay_released, gain_s_per_v):
     if gain <= 0:
         raise RelockError("the delay gain must be positive")
     return (delay_engaged - delay_released) / gain
+
+
+# DELAY OSCILLATOR
+
+def period_change(inputs, periods):
+    """Oscillator period at the highest summer input less the period at the lowest (s)."""
+    inputs = _finite(inputs, "inputs")
+    periods = _finite(periods, "periods")
+    if len(inputs) != len(periods) or len(inputs) < 2:
+        raise RelockError("an oscillator period is needed at two inputs or more, one for each")
+    if min(periods) <= 0:
+        raise RelockError("a period is not positive")
+    low, high = inputs.index(min(inputs)), inputs.index(max(inputs))
+    if inputs[high] == inputs[low]:
+        raise RelockError("every input is the same")
+    return periods[high] - periods[low]

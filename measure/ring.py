@@ -65,12 +65,57 @@ def least_overlap(table):
     return min(overlaps(table))
 
 
+def range_ends(table):
+    """Lowest frequency, the first band at its low control end, and highest frequency, the last
+    band at its high end. table lists (low, high) for each band in band order."""
+    if len(table) < 1:
+        raise WaveError("no bands")
+    for band, (low, high) in enumerate(table):
+        if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
+            raise WaveError(f"band {band}: high end {high:.6g} not above low end {low:.6g}")
+    return table[0][0], table[-1][1]
+
+
+def least_used_span(table, bottom, top):
+    """Least span of the bands whose range meets bottom to top (Hz), which are the bands that
+    band search can pick for an output in that range."""
+    used = [band for band in range(len(table)) if table[band][1] >= bottom and table[band][0] <= top]
+    if not used:
+        raise WaveError(f"no band reaches {bottom:.6g} to {top:.6g} Hz")
+    spans = [span(band) for band in table]
+    return min(spans[band] for band in used)
+
+
+def nearest_band(table, target):
+    """Band whose mid-range frequency, read off the line through its ends, is nearest target (Hz)."""
+    if len(table) < 1:
+        raise WaveError("no bands")
+    return min(range(len(table)), key=lambda band: abs(0.5 * (table[band][0] + table[band][1]) - target))
+
+
+def secant_gain(low, high):
+    """Slope (Hz/V) between two (vctrl, frequency) points of one band."""
+    (v_low, f_low), (v_high, f_high) = low, high
+    if not all(np.isfinite(value) for value in (v_low, f_low, v_high, f_high)):
+        raise WaveError("a point of the gain is not finite")
+    if v_high == v_low:
+        raise WaveError("the two points of the gain share one control voltage")
+    return (f_high - f_low) / (v_high - v_low)
+
+
 def monotonic(values):
     """True when every value is above the one before it."""
     values = np.asarray(values, dtype=float)
     if len(values) < 2 or not np.all(np.isfinite(values)):
         raise WaveError("a tuning curve needs two or more finite points")
     return bool(np.all(np.diff(values) > 0))
+
+
+def tuning_rises(curves, table):
+    """True when every tuning curve rises with vctrl and every band's high end is above its
+    low end."""
+    rising = all(monotonic(curve) for curve in curves)
+    return rising and all(high > low for low, high in table)
 
 
 def base_collector_max(base, collector):
@@ -91,6 +136,14 @@ def saturation_margin(vbc, limit):
         raise WaveError("no devices")
     worst = max(vbc, key=lambda name: vbc[name])
     return limit - vbc[worst], worst
+
+
+def nearest_point(points, target):
+    """Key of the point whose frequency is nearest target (Hz). points maps a key to a tuple
+    whose first entry is the frequency."""
+    if not points:
+        raise WaveError("no points")
+    return min(points, key=lambda key: abs(points[key][0] - target))
 
 
 def start_time(time, signal, threshold, hold_cycles=3):

@@ -162,3 +162,37 @@ def test_setup_slack_without_a_sampled_edge():
     assert divider.setup_slack([5.0], [3.0], [2.5]) is None
     with pytest.raises(DividerError):
         divider.setup_slack([1.0, np.nan], [3.0], [2.5])
+
+
+# CASES AND UNITS
+
+def test_failing_cases_counts_cases_not_errors():
+    assert divider.failing_cases([0, 2, 0, 1, 0]) == 2
+    assert divider.failing_cases([0, 0, 0]) == 0
+    assert divider.failing_cases(np.array([3])) == 1
+
+
+@pytest.mark.parametrize("errors", [[], [0, -1], [0.5, 0], [[0, 1]]])
+def test_failing_cases_bad_input(errors):
+    with pytest.raises(DividerError):
+        divider.failing_cases(errors)
+
+
+def test_least_slack_in_both_orders():
+    assert divider.least_slack([267.0, None, 198.4, 253.1]) == 198.4
+    assert divider.least_slack([253.1, 198.4, None, 267.0]) == 198.4
+    assert divider.least_slack([-12.5, 40.0]) == -12.5
+
+
+def test_least_slack_without_a_case_is_not_a_number():
+    assert np.isnan(divider.least_slack([None, None]))
+    assert np.isnan(divider.least_slack([]))
+    with pytest.raises(DividerError):
+        divider.least_slack([12.0, "12"])
+
+
+def test_picoseconds():
+    assert divider.picoseconds(198.44e-12) == 198.4
+    assert divider.picoseconds(-3.06e-12) == -3.1
+    assert divider.picoseconds(None) is None
+    assert divider.picoseconds(float("nan")) is None

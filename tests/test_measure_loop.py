@@ -169,6 +169,18 @@ def test_counts_reject_broken_edges():
         loop.cycles_per_period([], feedback, 0.0)
 
 
+def test_count_range_in_both_orders():
+    assert loop.count_range([20, 21, 19, 20]) == (19, 21)
+    assert loop.count_range([21, 20, 20, 19]) == (19, 21)
+    assert loop.count_range(np.full(10, 20)) == (20, 20)
+
+
+@pytest.mark.parametrize("counts", [[], [20.0, 21.0], [[20, 20]]])
+def test_count_range_bad_input(counts):
+    with pytest.raises(PhaseError):
+        loop.count_range(counts)
+
+
 # CORRECTION SIGN
 
 GUARD = 0.2e-9
@@ -269,6 +281,38 @@ def test_corrections_reject_broken_waveforms():
         loop.correction_signs(reference, ERRORS[:-1], time, charge, FLOOR, GUARD, RESET)
     with pytest.raises(WaveError, match="reference"):
         loop.correction_signs(reference[::-1], ERRORS, time, charge, FLOOR, GUARD, RESET)
+
+
+def test_judged_signs_in_both_orders():
+    errors = np.array([250, 240, -480, -470, -465, -30, 35]) * PS
+    assert loop.judged_signs(errors) == (3, 4, 3)
+    assert loop.judged_signs(-errors) == (4, 3, 3)
+    assert loop.judged_signs(errors[::-1]) == (3, 4, 3)
+    assert loop.judged_signs(ERRORS[:8]) == (4, 4, 4)
+    assert loop.judged_signs(np.array([250, 240, 30]) * PS) == (3, 0, 0)
+
+
+def test_judged_signs_bad_input():
+    with pytest.raises(PhaseError):
+        loop.judged_signs([250 * PS, np.nan])
+    with pytest.raises(PhaseError):
+        loop.judged_signs([[250 * PS]])
+
+
+def test_filter_charge_known_answer():
+    # C1 = 40 pF and C2 = 4 pF: a 100 mV rise of vc1 is ten times a 100 mV rise of vctrl
+    charge = loop.filter_charge(40e-12, [1.0, 1.1, 1.1], 4e-12, [1.2, 1.2, 1.3])
+    np.testing.assert_allclose(charge, [44.8e-12, 48.8e-12, 49.2e-12], rtol=1e-12)
+    np.testing.assert_allclose(np.diff(charge), [4.0e-12, 0.4e-12], rtol=1e-9)
+
+
+def test_filter_charge_bad_input():
+    with pytest.raises(WaveError):
+        loop.filter_charge(40e-12, [1.0, 1.1], 4e-12, [1.2])
+    with pytest.raises(ValueError):
+        loop.filter_charge(-40e-12, [1.0], 4e-12, [1.2])
+    with pytest.raises(ValueError):
+        loop.filter_charge(40e-12, [1.0], float("nan"), [1.2])
 
 
 # SETTLING

@@ -46,6 +46,14 @@ def test_worst_magnitude_bad_input(charges):
         relock.worst_magnitude(charges)
 
 
+def test_largest_magnitude_of_a_negative_charge():
+    assert relock.largest_magnitude([0.2, -1.01, 0.4]) == pytest.approx(1.01)
+    assert relock.largest_magnitude([0.4, -1.01, 0.2]) == pytest.approx(1.01)
+    assert relock.largest_magnitude([-0.3, 0.9, 0.1]) == pytest.approx(0.9)
+    with pytest.raises(RelockError):
+        relock.largest_magnitude([])
+
+
 # DELAY CURVE
 
 def test_side_slopes_known_curve():
@@ -77,10 +85,29 @@ def test_side_slopes_bad_input(inputs, delays):
         relock.side_slopes(inputs, delays)
 
 
+def test_end_slope_known_answer():
+    # 1.3 ns over 0.7 V, whatever the order of the points
+    assert relock.end_slope([-0.35, 0.0, 0.35], [1.6e-9, 2.3e-9, 2.9e-9]) == pytest.approx(1.3e-9 / 0.7, rel=1e-12)
+    assert relock.end_slope([0.35, -0.35, 0.0], [2.9e-9, 1.6e-9, 2.3e-9]) == pytest.approx(1.3e-9 / 0.7, rel=1e-12)
+    assert relock.end_slope([-0.75, 0.75], [2.9e-9, 2.6e-9]) == pytest.approx(-0.2e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("inputs, delays", [
+    ([0.2, 0.2], [1e-9, 2e-9]),
+    ([-0.35, 0.35], [1e-9]),
+    ([-0.35, 0.35], [1e-9, float("nan")]),
+    ([], []),
+])
+def test_end_slope_bad_input(inputs, delays):
+    with pytest.raises(RelockError):
+        relock.end_slope(inputs, delays)
+
+
 def test_mismatch_either_order():
     assert relock.mismatch(1.75e-9, 1.5e-9) == pytest.approx(1 / 6)
     assert relock.mismatch(1.5e-9, 1.75e-9) == pytest.approx(1 / 6)
     assert relock.mismatch(-2e-9, -1e-9) == pytest.approx(1.0)
+    assert relock.mismatch(1e-9, 1e-9) == 0.0
 
 
 @pytest.mark.parametrize("first, second", [(1e-9, -1e-9), (0.0, 1e-9), (1e-9, float("nan"))])
@@ -112,3 +139,23 @@ def test_offset_volts_sign_and_scale():
 def test_offset_volts_bad_gain(gain):
     with pytest.raises(RelockError):
         relock.offset_volts(2.3e-9, 2.3e-9, gain)
+
+
+# DELAY OSCILLATOR
+
+def test_period_change_is_high_input_less_low():
+    assert relock.period_change([-0.2, 0.2], [9.1e-9, 10.3e-9]) == pytest.approx(1.2e-9, rel=1e-12)
+    assert relock.period_change([0.2, -0.2], [10.3e-9, 9.1e-9]) == pytest.approx(1.2e-9, rel=1e-12)
+    assert relock.period_change([-0.2, 0.2], [10.3e-9, 9.1e-9]) == pytest.approx(-1.2e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("inputs, periods", [
+    ([-0.2], [9.1e-9]),
+    ([-0.2, 0.2], [9.1e-9]),
+    ([0.2, 0.2], [9.1e-9, 10.3e-9]),
+    ([-0.2, 0.2], [0.0, 10.3e-9]),
+    ([-0.2, 0.2], [9.1e-9, None]),
+])
+def test_period_change_bad_input(inputs, periods):
+    with pytest.raises(RelockError):
+        relock.period_change(inputs, periods)

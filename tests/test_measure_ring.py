@@ -102,6 +102,80 @@ def test_a_band_that_does_not_tune_up_raises():
         ring.overlaps([(2.0e9, 2.6e9)])
 
 
+# RANGE, SPANS AND GAIN
+
+BANDS = [(1.70e9, 1.90e9), (1.80e9, 2.40e9), (2.20e9, 3.10e9), (2.90e9, 3.20e9), (3.10e9, 3.35e9)]
+
+
+def test_range_ends_are_the_outer_ends():
+    assert ring.range_ends(BANDS) == (1.70e9, 3.35e9)
+    assert ring.range_ends([(2.0e9, 2.6e9)]) == (2.0e9, 2.6e9)
+
+
+def test_range_ends_reject_a_band_that_does_not_tune_up():
+    with pytest.raises(WaveError):
+        ring.range_ends([(2.0e9, 2.6e9), (2.9e9, 2.3e9)])
+    with pytest.raises(WaveError):
+        ring.range_ends([(2.0e9, float("nan"))])
+    with pytest.raises(WaveError):
+        ring.range_ends([])
+
+
+def test_least_used_span_leaves_out_bands_outside_the_range():
+    # bands 0 and 4 miss 2.0 to 3.0 GHz and have the smallest spans; band 3 sets the least used span
+    assert ring.least_used_span(BANDS, 2.0e9, 3.0e9) == pytest.approx(0.3e9)
+    assert ring.least_used_span(BANDS[::-1], 2.0e9, 3.0e9) == pytest.approx(0.3e9)
+
+
+def test_a_band_that_touches_the_range_is_used():
+    assert ring.least_used_span([(1.8e9, 2.0e9), (1.9e9, 3.1e9)], 2.0e9, 3.0e9) == pytest.approx(0.2e9)
+
+
+def test_least_used_span_without_a_band_in_range_raises():
+    with pytest.raises(WaveError):
+        ring.least_used_span([(1.0e9, 1.5e9), (3.2e9, 3.6e9)], 2.0e9, 3.0e9)
+
+
+def test_nearest_band_in_both_orders():
+    # mid-range: 1.80, 2.10, 2.65, 3.05, 3.225 GHz
+    assert ring.nearest_band(BANDS, 2.5e9) == 2
+    assert ring.nearest_band(BANDS[::-1], 2.5e9) == 2
+    assert ring.nearest_band(BANDS, 2.0e9) == 1
+    with pytest.raises(WaveError):
+        ring.nearest_band([], 2.5e9)
+
+
+def test_secant_gain_known_answer():
+    # 450 MHz over 0.75 V
+    assert ring.secant_gain((0.875, 2.30e9), (1.625, 2.75e9)) == pytest.approx(600e6, rel=1e-12)
+    assert ring.secant_gain((1.625, 2.75e9), (0.875, 2.30e9)) == pytest.approx(600e6, rel=1e-12)
+    assert ring.secant_gain((0.875, 2.75e9), (1.625, 2.30e9)) == pytest.approx(-600e6, rel=1e-12)
+
+
+def test_secant_gain_bad_points_raise():
+    with pytest.raises(WaveError):
+        ring.secant_gain((1.25, 2.3e9), (1.25, 2.4e9))
+    with pytest.raises(WaveError):
+        ring.secant_gain((0.875, float("nan")), (1.625, 2.4e9))
+
+
+def test_tuning_rises_needs_every_curve_and_every_band():
+    rising = [[1.0e9, 1.2e9, 1.3e9], [2.0e9, 2.1e9]]
+    assert ring.tuning_rises(rising, BANDS)
+    assert not ring.tuning_rises(rising + [[2.0e9, 1.9e9]], BANDS)
+    assert not ring.tuning_rises([[2.0e9, 1.9e9]] + rising, BANDS)
+    assert not ring.tuning_rises(rising, BANDS + [(3.3e9, 3.3e9)])
+    assert not ring.tuning_rises(rising, [(3.3e9, 3.2e9)] + BANDS)
+
+
+def test_nearest_point_in_both_orders():
+    points = {(0, 2.0): (3.4e9, "a"), (7, 1.25): (2.9e9, "b"), (7, 2.0): (3.2e9, "c"), (0, 0.5): (1.5e9, "d")}
+    assert ring.nearest_point(points, 3.0e9) == (7, 1.25)
+    assert ring.nearest_point(dict(reversed(list(points.items()))), 3.0e9) == (7, 1.25)
+    with pytest.raises(WaveError):
+        ring.nearest_point({}, 3.0e9)
+
+
 def test_monotonic():
     assert ring.monotonic([1.0, 1.2, 1.3])
     assert not ring.monotonic([1.0, 1.3, 1.2])
@@ -118,6 +192,7 @@ def test_base_collector_max_has_the_right_sign():
     assert ring.base_collector_max(base, collector) == pytest.approx(0.4)
     assert ring.base_collector_max(collector, base) == pytest.approx(0.4)
     assert ring.base_collector_max(base, base + 0.2) == pytest.approx(-0.2)
+    assert ring.base_collector_max(base + 0.1, collector) == pytest.approx(0.5)
 
 
 def test_saturation_margin_picks_the_worst_device_in_both_orders():
