@@ -94,8 +94,11 @@ def limits(delays):
     return min(numbers), max(numbers)
 
 
-def offset_volts(delay_engaged, delay_released, gain_s_per_v):
-    """Delay change from engage low to engage high at zero input, referred to the summer input (V)."""
+def offset_volts(*, delay_engaged, delay_released, gain_s_per_v):
+    """Delay change from engage low to engage high at zero input, referred to the summer input (V).
+
+    The arguments are named at every call, because two delays in the wrong order give an offset
+    of the wrong sign that the symmetric limit would not show."""
     delay_engaged, delay_released, gain = _finite([delay_engaged, delay_released, gain_s_per_v], "offset inputs")
     if gain <= 0:
         raise RelockError("the delay gain must be positive")

@@ -131,14 +131,21 @@ def test_limits_bad_input(delays):
 
 def test_offset_volts_sign_and_scale():
     # 1.75 ps longer engaged at 1.75 ns/V is +1 mV
-    assert relock.offset_volts(2.30175e-9, 2.3e-9, 1.75e-9) == pytest.approx(1e-3, rel=1e-6)
-    assert relock.offset_volts(2.3e-9, 2.30175e-9, 1.75e-9) == pytest.approx(-1e-3, rel=1e-6)
+    assert relock.offset_volts(delay_engaged=2.30175e-9, delay_released=2.3e-9,
+                               gain_s_per_v=1.75e-9) == pytest.approx(1e-3, rel=1e-6)
+    assert relock.offset_volts(delay_engaged=2.3e-9, delay_released=2.30175e-9,
+                               gain_s_per_v=1.75e-9) == pytest.approx(-1e-3, rel=1e-6)
+
+
+def test_offset_volts_takes_named_delays_only():
+    with pytest.raises(TypeError):
+        relock.offset_volts(2.30175e-9, 2.3e-9, 1.75e-9)
 
 
 @pytest.mark.parametrize("gain", [0.0, -1.75e-9, math.nan])
 def test_offset_volts_bad_gain(gain):
     with pytest.raises(RelockError):
-        relock.offset_volts(2.3e-9, 2.3e-9, gain)
+        relock.offset_volts(delay_engaged=2.3e-9, delay_released=2.3e-9, gain_s_per_v=gain)
 
 
 # DELAY OSCILLATOR
