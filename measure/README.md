@@ -1,6 +1,44 @@
 # Measurement code
 
-The benches turn ngspice output into figures with this package. It reads `wrdata` text and raw files (binary or ascii), finds threshold crossings, and reduces the divided phase and the supply currents to the loop figures. Every quantity is in SI units (seconds, volts, amperes, watts) until the figure is printed.
+The benches turn ngspice output into figures with this package. It reads `wrdata` text and raw files (binary or ascii), finds threshold crossings (`edges`, the edge finder of every bench that reads waveforms), and reduces waveforms and ngspice's printed values to the figures that the sign-off rows judge. Every quantity is in SI units (seconds, volts, amperes, watts) until the figure is printed. A bench keeps its decks, its run schedule and its printing, and everything that turns numbers into a figure lives here with a test.
+
+## Ring figures
+
+| figure | function | definition |
+|---|---|---|
+| `ring.f_low_ghz`, `ring.f_high_ghz` | `ring.range_ends` | band 0 at vctrl = 0.5 V, and band 15 at 2.0 V |
+| `ring.overlap_min_pct` | `ring.least_overlap` | least frequency range shared by adjacent bands, as a share of the wider band's span |
+| `ring.span_min_used_mhz` | `ring.least_used_span` | least span (0.5 to 2.0 V) of the bands whose range meets 2.0 to 3.0 GHz, a band touching either end included |
+| `ring.monotonic` | `ring.tuning_rises`, `ring.monotonic` | 1 when every curve that was run rises at each point and every band's high end is above its low end |
+| `ring.gain_mhz_per_v` | `ring.nearest_band`, `ring.secant_gain` | secant from 0.875 to 1.625 V in the band whose mid-range frequency is nearest 2.5 GHz |
+| `ring.start_ns` | `ring.start_time` | first rising edge from which every cycle swings more than half the settled swing, with at least three such cycles |
+| `ring.saturation_margin_v` | `devices.highest_by_device`, `ring.base_collector_max`, `ring.saturation_margin` | 0.45 V less the most forward base-collector voltage of any HBT in the ring, tap and lane buffers over every point run |
+| `ring.lane_swing_3ghz_v` | `ring.nearest_point` | peak-to-peak swing at the far end of lane load 0, at the point whose frequency is nearest 3.0 GHz |
+
+A frequency is the mean over the last three periods of the rising zero crossings of ph0 - ph4 (`ring.period_edges`, `ring.frequency`), and a point whose first and last of those periods differ by more than 0.5 % raises an error.
+
+## Divider chain figures
+
+| figure | function | definition |
+|---|---|---|
+| `divider.count_errors` | `divider.cycles_per_period`, `divider.count_errors`, `divider.failing_cases` | cases (frequency and M) in which a counted fb period does not hold exactly 2M tap cycles, or fewer periods than asked were counted |
+| `divider.mod_slack_min_ps` | `divider.setup_slack`, `divider.least_slack`, `divider.picoseconds` | least time from a modulus edge at cell 1's input to the clock edge that samples it, over every case; nan when no case had one |
+| `divider.saturation_margin_v` | `divider.saturation_onset`, `devices.highest_by_device`, `divider.saturation_margin` | base-collector voltage at which the collector current of one npn at 200 uA has fallen by 1 %, less the most forward base-collector voltage of any HBT while counting |
+| `divider.vce_max_v` | `devices.highest_by_device`, `divider.highest` | highest collector-emitter voltage of any HBT in the chain, power-up included |
+
+The fb edges are shifted by one amount that puts them halfway between tap edges, so an fb edge that falls on a tap edge can't move a count by one.
+
+## Relock delay path figures
+
+| figure | function | definition |
+|---|---|---|
+| `relock.gear_q_vctrl_fc_max`, `relock.gear_q_vc1_fc_max` | `relock.largest_magnitude` | magnitude of the largest net charge into the pin when the gear opens, over vctrl at 0.5, 1.25 and 2.0 V (the deck integrates the charge) |
+| `relock.delay_min_s`, `relock.delay_max_s` | `relock.limits` | shortest and longest ref_in to ref_out delay of the four cases at the largest codes of either sign |
+| `relock.k1_slope_mismatch`, `relock.k2_slope_mismatch` | `relock.side_slopes`, `relock.mismatch` | larger over smaller of the secant slopes below and above zero input, less one |
+| `relock.summer_offset_v` | `relock.end_slope`, `relock.offset_volts` | delay engaged less delay released at zero input, over the k1 sweep's slope from its lowest to its highest input |
+| `relock.osc_period_change_s` | `relock.period_change` | period of the delay oscillator at +0.2 V summer input less its period at -0.2 V |
+
+The codes reach the state_feedback pins MSB first in two's complement (`relock.code_pins`).
 
 ## Loop figures
 
@@ -10,8 +48,9 @@ The benches turn ngspice output into figures with this package. It reads `wrdata
 | `loop.residual_ps` | `loop.residual` | worst deviation of the divided phase from its final value over the last eight reference cycles |
 | `loop.power_mw` | `loop.average_power` | power delivered by the supplies, averaged over a whole number of reference cycles |
 | `loop.agreement_pct` | `loop.agreement` | largest per-cycle difference of the model and transistor step responses, as a share of the step |
-| `loop.count_min`, `loop.count_max` | `loop.cycles_per_period` | fewest and most ring rising edges in one fb period after the release, an edge on an fb edge counting in the period it closes |
-| `loop.correction_right_sign` | `loop.correction_signs` | 1 when, in every cycle with more than 20 ps of error, the filter's charge C1 V_C1 + C2 V_C2 moves across the detector pulse with the sign of the error |
+| `loop.count_min`, `loop.count_max` | `loop.cycles_per_period`, `loop.count_range` | fewest and most ring rising edges in one fb period after the release, an edge on an fb edge counting in the period it closes |
+| `loop.correction_right_sign` | `loop.filter_charge`, `loop.correction_signs` | 1 when, in every cycle with more than 20 ps of error, the filter's charge C1 V_C1 + C2 V_C2 moves across the detector pulse with the sign of the error |
+| `loop.judged_each_sign_min` | `loop.judged_signs` | the fewer of the judged cycles with fb lagging and with fb leading |
 
 The final value is the mean of the last eight reference cycles. A run whose last eight cycles are not all inside the 15 ps band has not settled, and `settle_cycles` then returns 1000 plus the number of cycles, so it fails any limit while still showing the run length. Fewer than 16 cycles raise an error.
 
@@ -20,6 +59,74 @@ The divided phase of a cycle is the fb rising edge minus its reference edge, so 
 The correction window opens 0.2 ns before the earlier of ref_out and fb and closes 0.2 ns plus the detector's reset width (1.5 ns, the slowest corner's with margin) after the later one. Only windows that lie inside the run are judged, and fewer than three judged cycles raise an error.
 
 For `agreement`, each response is taken relative to its own final value by default, so a static phase offset of the transistors does not count.
+
+The loop bench does not call `count_range`, `filter_charge` and `judged_signs` yet. It computes the same three things inline, so the tests below cover the functions but not the bench's own lines.
+
+## Slips the tests catch
+
+Each slip was planted as a one-line patch in a copy of the repository, and `python3 -m pytest -q tests` was run there. "Before" is the tree before these functions moved out of the benches, "now" is the tree with the moved code and its tests. A slip that was in a bench before is planted in the same way in the function that took its place.
+
+| figure | measurement function | test that catches the slip | slip tried | before | now |
+|---|---|---|---|---|---|
+| `ring.overlap_min_pct` | `ring.overlaps` | `test_overlap_of_two_bands` | min and max swapped in the shared range | caught | caught |
+| `ring.overlap_min_pct` | `ring.overlaps` | `test_overlap_of_two_bands` | divided by the narrower span | caught | caught |
+| `ring.overlap_min_pct` | `ring.least_overlap` | `test_least_overlap_in_both_orders` | most overlap for least | caught | caught |
+| `ring.f_low_ghz` | `ring.range_ends` | `test_range_ends_are_the_outer_ends` | band 0 at its high end | passed | caught |
+| `ring.f_high_ghz` | `ring.range_ends` | `test_range_ends_are_the_outer_ends` | band 15 at its low end | passed | caught |
+| `ring.f_low_ghz` | `ring.frequency` | `test_frequency_of_a_sine` | one period too many over the window | caught | caught |
+| `ring.f_low_ghz` | `ring.period_edges` | `test_frequency_of_a_sine` | both edges counted (a factor of 2) | caught | caught |
+| `ring.span_min_used_mhz` | `ring.least_used_span` | `test_least_used_span_leaves_out_bands_outside_the_range` | max for min | passed | caught |
+| `ring.span_min_used_mhz` | `ring.least_used_span` | `test_least_used_span_leaves_out_bands_outside_the_range` | only bands wholly inside 2.0 to 3.0 GHz | passed | caught |
+| `ring.monotonic` | `ring.monotonic` | `test_monotonic` | any rise for every rise | caught | caught |
+| `ring.monotonic` | `ring.tuning_rises` | `test_tuning_rises_needs_every_curve_and_every_band` | or for and between curves and band ends | passed | caught |
+| `ring.gain_mhz_per_v` | `ring.secant_gain` | `test_secant_gain_known_answer` | half the voltage step (a factor of 2) | passed | caught |
+| `ring.gain_mhz_per_v` | `ring.secant_gain` | `test_secant_gain_known_answer` | points swapped (sign) | passed | caught |
+| `ring.gain_mhz_per_v` | `ring.nearest_band` | `test_nearest_band_in_both_orders` | farthest band for nearest | passed | caught |
+| `ring.start_ns` | `ring.start_time` | `test_start_time_of_a_growing_ring` | one edge late | caught | caught |
+| `ring.saturation_margin_v` | `ring.saturation_margin` | `test_saturation_margin_picks_the_worst_device_in_both_orders` | least forward device for most | caught | caught |
+| `ring.saturation_margin_v` | `ring.saturation_margin` | `test_saturation_margin_picks_the_worst_device_in_both_orders` | sign of the margin | caught | caught |
+| `ring.saturation_margin_v` | `ring.base_collector_max` | `test_base_collector_max_has_the_right_sign` | collector less base | caught | caught |
+| `ring.saturation_margin_v` | `devices.highest_by_device` | `test_highest_of_each_device_over_runs` | lowest over the points for highest | passed | caught |
+| `ring.lane_swing_3ghz_v` | `ring.nearest_point` | `test_nearest_point_in_both_orders` | point farthest from 3 GHz | passed | caught |
+| `divider.count_errors` | `divider.count_errors` | `test_every_modulus_counts_2m` | M for 2M | caught | caught |
+| `divider.count_errors` | `divider.count_errors` | `test_missing_periods_count_as_errors` | periods not counted go unreported | caught | caught |
+| `divider.count_errors` | `divider.cycles_per_period` | `test_every_modulus_counts_2m` | period bounds on the fb edges, not between tap edges | caught | caught |
+| `divider.count_errors` | `divider.failing_cases` | `test_failing_cases_counts_cases_not_errors` | cases below zero errors for above | passed | caught |
+| `divider.mod_slack_min_ps` | `divider.setup_slack` | `test_setup_slack_takes_the_least` | max for min within a case | caught | caught |
+| `divider.mod_slack_min_ps` | `divider.least_slack` | `test_least_slack_in_both_orders` | max for min over the cases | passed | caught |
+| `divider.mod_slack_min_ps` | `divider.picoseconds` | `test_picoseconds` | nanoseconds for picoseconds | passed | caught |
+| `divider.saturation_margin_v` | `divider.saturation_margin` | `test_margin_is_onset_minus_worst` | sign of the margin | caught | caught |
+| `divider.saturation_margin_v` | `divider.saturation_onset` | `test_onset_known_answer` | twice the current drop | caught | caught |
+| `divider.saturation_margin_v` | `devices.highest_by_device` | `test_highest_of_each_device_over_runs` | lowest over the runs for highest | passed | caught |
+| `divider.vce_max_v` | `divider.highest` | `test_highest_in_both_orders` | min for max | caught | caught |
+| `relock.gear_q_*_fc_max` | `relock.largest_magnitude` | `test_largest_magnitude_of_a_negative_charge` | abs() dropped | passed | caught |
+| `relock.gear_q_*_fc_max` | `relock.worst_magnitude` | `test_worst_magnitude_keeps_the_sign` | smallest magnitude for largest | caught | caught |
+| `relock.k1_slope_mismatch`, `relock.summer_offset_v` | `relock.code_pins` | `test_code_pins_msb_first` | code bits LSB first (a factor of 2 and a sign in k1) | caught | caught |
+| same | `bits` in benches/cosim/build.py | `test_code_pins_msb_first` | the same reversal where the bits are made | caught | caught |
+| `relock.delay_min_s`, `relock.delay_max_s` | `relock.limits` | `test_limits_either_order` | min and max swapped | caught | caught |
+| `relock.k1_slope_mismatch` | `relock.side_slopes` | `test_side_slopes_known_curve` | sign of the lower slope's run | caught | caught |
+| `relock.k1_slope_mismatch` | `relock.mismatch` | `test_mismatch_either_order` | smaller over larger | caught | caught |
+| `relock.summer_offset_v` | `relock.offset_volts` | `test_offset_volts_sign_and_scale` | engaged and released swapped inside | caught | caught |
+| `relock.summer_offset_v` | `relock.end_slope` | `test_end_slope_known_answer` | slope over half the input span | passed | caught |
+| `relock.summer_offset_v` | `relock.offset_volts` | none (see below) | engaged and released swapped at the call | passed | passed |
+| `relock.osc_period_change_s` | `relock.period_change` | `test_period_change_is_high_input_less_low` | low input less high | passed | caught |
+| `loop.correction_right_sign` | `loop.Corrections.right` | `test_corrections_all_right` | correction judged right against the error's sign | caught | caught |
+| `loop.correction_right_sign` | `loop.filter_charge` | `test_filter_charge_known_answer` | sign of the filter charge | passed | caught in the function |
+| `loop.correction_right_sign` | `loop.divided_phase` | `test_loop_figures` | reference less fb | caught | caught |
+| `loop.judged_each_sign_min` | `loop.correction_signs` | `test_corrections_all_right` | only lagging cycles judged | caught | caught |
+| `loop.judged_each_sign_min` | `loop.judged_signs` | `test_judged_signs_in_both_orders` | lagging counted twice, leading never | passed | caught in the function |
+| `loop.judged_each_sign_min` | `loop.judged_signs` | `test_judged_signs_in_both_orders` | max for min | passed | caught in the function |
+| `loop.count_min` | `loop.count_range` | `test_count_range_in_both_orders` | max for min | passed | caught in the function |
+| `loop.count_min`, `loop.count_max` | `loop.cycles_per_period` | `test_edge_on_fb_edge_counts_in_the_period_it_closes` | an edge on an fb edge counted in the next period | caught | caught |
+| `loop.residual_ps` | `loop.residual` | `test_residual_picks_worst_in_either_order` | abs() dropped | caught | caught |
+| `loop.settle_cycles` | `loop.settle_cycles` | `test_loop_figures` | one cycle early | caught | caught |
+| `loop.agreement_pct` | `loop.agreement` | `test_loop_figures` | abs() dropped | caught | caught |
+| `loop.power_mw` | `loop.average_power` | `test_loop_figures` | sign of -V I | caught | caught |
+| `loop.power_mw` | `loop.average_power` | `test_loop_figures` | trapezoid without its half (a factor of 2) | caught | caught |
+
+The summer offset row is symmetric (plus or minus 1 mV), so a sign slip can't change its verdict, but the model takes the offset with its sign. A swap at the call can't be caught by a test, so `offset_volts` takes both delays by name and a positional call raises.
+
+"Caught in the function" marks the loop figures whose functions the loop bench does not call yet. In the bench itself those slips still pass every test.
 
 ## Conventions
 
