@@ -2,6 +2,8 @@
 
 The benches turn ngspice output into figures with this package. It reads `wrdata` text and raw files (binary or ascii), finds threshold crossings (`edges`, the edge finder of every bench that reads waveforms), and reduces waveforms and ngspice's printed values to the figures that the sign-off rows judge. Every quantity is in SI units (seconds, volts, amperes, watts) until the figure is printed. A bench keeps its decks, its run schedule and its printing, and everything that turns numbers into a figure lives here with a test.
 
+The ring, divider and relock benches printed the same names and values after their measurements moved here as before (one run of each at tt, schematic, compared line by line). Only their CPU times differed.
+
 ## Ring figures
 
 | figure | function | definition |
