@@ -130,6 +130,8 @@ The summer offset row is symmetric (plus or minus 1 mV), so a sign slip can't ch
 
 "Caught in the function" marks the loop figures whose functions the loop bench does not call yet. In the bench itself those slips still pass every test.
 
+The rows of the spacing, model, logic and flow benches have no bench yet, so there is no measurement code of theirs to check.
+
 ## Conventions
 
 - ngspice reports a source current as positive when it flows into the source's + terminal. A supply that delivers power therefore shows a negative current, and `average_power` sums -V I.
