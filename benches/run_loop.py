@@ -255,7 +255,7 @@ def short_run(codes, supplies, cycles):
     ref_out = edges.crossings(waves.time, waves["v(xpll.ref_out)"], dvdd / 2)
     divided = phase.divided_phase(ref_out[ref_out > released[0]], feedback)
     params = codes["params"]
-    charge = params.c1_f * waves["v(xpll.vc1)"] + params.c2_f * waves["v(xpll.vctrl)"]
+    charge = phase.filter_charge(params.c1_f, waves["v(xpll.vc1)"], params.c2_f, waves["v(xpll.vctrl)"])
     corrections = phase.correction_signs(divided.reference, divided.error, waves.time, charge,
                                          SIGN_FLOOR, PULSE_GUARD, PULSE_RESET)
     power = phase.average_power(waves.time, {"avdd": (vdd, waves["i(vavdd)"]), "dvdd": (dvdd, waves["i(vdvdd)"])},
@@ -309,14 +309,14 @@ def main(argv=None):
         print(f"settling_cpu_minutes = {cpu_settling / 60:.2f}")
     if short is not None:
         print(f"power_mw = {short['power_w'] * 1e3:.3f}")
-        print(f"count_min = {min(short['counts'])}")
-        print(f"count_max = {max(short['counts'])}")
+        fewest, most = phase.count_range(short["counts"])
+        print(f"count_min = {fewest}")
+        print(f"count_max = {most}")
         print(f"correction_right_sign = {int(short['right_sign'])}")
-        lagging = sum(1 for lag in short["judged_lag_s"] if lag > 0)
-        leading = sum(1 for lag in short["judged_lag_s"] if lag < 0)
+        lagging, leading, fewer = phase.judged_signs(short["judged_lag_s"])
         print(f"judged_lagging = {lagging}")
         print(f"judged_leading = {leading}")
-        print(f"judged_each_sign_min = {min(lagging, leading)}")
+        print(f"judged_each_sign_min = {fewer}")
         print(f"short_cpu_minutes = {cpu_short / 60:.2f}")
     presets = [error for error in (settling_preset, short and short["preset_error_v"]) if error is not None]
     print(f"preset_error_mv = {max(presets) * 1e3:.3f}")
