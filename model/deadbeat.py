@@ -1,4 +1,5 @@
 import numpy as np
+from control import acker as control_acker, ctrb as control_ctrb
 
 RANK_TOLERANCE = 1e-9  # least singular value of the scaled controllability matrix
 
@@ -42,24 +43,31 @@ def _monic(coefficients, name):
 def controllability_matrix(state, control):
     """[G, F G, ..., F^(n-1) G] for x[k+1] = F x[k] + G u[k]."""
     state, control = _system(state, control)
-    columns = [control]
-    for _ in range(state.shape[0] - 1):
-        columns.append(state @ columns[-1])
-    return np.column_stack(columns)
+    return control_ctrb(state, control[:, None])
 
 
 def controllability_determinant(state, control):
     return float(np.linalg.det(controllability_matrix(state, control)))
 
 
-def is_controllable(state, control, tolerance=RANK_TOLERANCE):
-    # Rows are scaled to unit norm first, because the states of the physical loop
-    # differ by nine decades (volts against seconds).
-    matrix = controllability_matrix(state, control)
-    norms = np.linalg.norm(matrix, axis=1)
+def _balance(state, control):
+    """Diagonal D that brings the rows of the controllability matrix to unit norm.
+
+    The states of the physical loop differ by nine decades (volts against
+    seconds), so rank tests and Ackermann's solve run on x' = D x.
+    """
+    norms = np.linalg.norm(controllability_matrix(state, control), axis=1)
     if np.any(norms == 0):
+        return None
+    return np.diag(1.0 / norms)
+
+
+def is_controllable(state, control, tolerance=RANK_TOLERANCE):
+    state, control = _system(state, control)
+    scale = _balance(state, control)
+    if scale is None:
         return False
-    singular = np.linalg.svd(matrix / norms[:, None], compute_uv=False)
+    singular = np.linalg.svd(scale @ controllability_matrix(state, control), compute_uv=False)
     return bool(singular[-1] > tolerance * singular[0])
 
 
@@ -130,15 +138,13 @@ def ackermann(state, control, poles=None):
     if not is_controllable(state, control):
         raise UncontrollableError("plant is not controllable, its poles cannot all be placed")
 
-    # alpha(F) by Horner's rule
-    characteristic = np.zeros_like(state)
-    for coefficient in desired:
-        characteristic = characteristic @ state + coefficient * np.eye(order)
-
-    last = np.zeros(order)
-    last[-1] = 1.0
-    matrix = controllability_matrix(state, control)
-    return np.linalg.solve(matrix.T, last) @ characteristic
+    # Ackermann on the balanced plant, K = K' D
+    scale = _balance(state, control)
+    balanced_state = scale @ state @ np.linalg.inv(scale)
+    balanced_control = scale @ control
+    gains = np.asarray(control_acker(balanced_state, balanced_control[:, None], np.atleast_1d(poles)),
+                       dtype=float)
+    return gains.reshape(order) @ scale
 
 
 def canonical_gains(denominator, poles=None):
