@@ -1,4 +1,5 @@
 import json
+import re
 from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
@@ -34,6 +35,14 @@ class LoopParams:
     compliance_high_v: float = 2.0
     compliance_knee_v: float = 0.2
     relock_dead_zone_s: float = 0.0  # the relock pump conducts only for the part of a pulse beyond this
+    relock_gain_vc1_v: tuple = ()  # relock pump per sign against vc1, at boost_code, when measured
+    relock_up_gain_a: tuple = ()
+    relock_dn_gain_a: tuple = ()
+    narrow_gain_vctrl_v: tuple = ()  # narrow pump per sign against vctrl, at icp_code, when measured
+    narrow_up_gain_a: tuple = ()
+    narrow_dn_gain_a: tuple = ()
+    hold_carry_up: float = 0.0  # pole of the held delay after a step that lengthens it
+    hold_carry_down: float = 0.0  # and after one that shortens it
     gear_charge_vctrl_c: float = 1e-15
     gear_charge_vc1_c: float = 10e-15
     k1_lsb_s_per_v: float = 0.125e-9
@@ -105,8 +114,28 @@ class LoopParams:
             value = float(np.interp(command_s, command, delay))
         return min(max(value, self.delay_min_s), self.delay_max_s)
 
+    def relock_gains(self, vc1):
+        """UP and DN charge per second of pulse of the relock pump at boost_code (A)."""
+        return _pump_gains(self.icp_relock_a, self.relock_gain_vc1_v, self.relock_up_gain_a,
+                           self.relock_dn_gain_a, vc1)
+
+    def narrow_gains(self, vctrl):
+        """UP and DN charge per second of pulse of the narrow pump at icp_code (A)."""
+        return _pump_gains(self.icp_narrow_a, self.narrow_gain_vctrl_v, self.narrow_up_gain_a,
+                           self.narrow_dn_gain_a, vctrl)
+
+    def hold_carry(self, rising):
+        return self.hold_carry_up if rising else self.hold_carry_down
+
     def scaled(self, **changes):
         return replace(self, **changes)
+
+
+def _pump_gains(design_a, voltages, up, down, voltage):
+    # Held at the end values past the measured points, where compliance takes over.
+    if not voltages:
+        return design_a, design_a
+    return float(np.interp(voltage, voltages, up)), float(np.interp(voltage, voltages, down))
 
 
 def starved_delay_curve(nominal_s, spacing_s=10e-12):
@@ -146,6 +175,19 @@ def check(params):
         raise ParameterError("delay curve must rise with the command")
     if not command[0] < 0 < command[-1]:
         raise ParameterError("delay curve must span zero command")
+    for carry in ("hold_carry_up", "hold_carry_down"):
+        value = getattr(params, carry)
+        if not (np.isfinite(value) and -1 < value < 1):
+            raise ParameterError(f"{carry} must lie between -1 and 1, got {value}")
+    for pump in ("relock", "narrow"):
+        voltages = getattr(params, "relock_gain_vc1_v" if pump == "relock" else "narrow_gain_vctrl_v")
+        up, down = getattr(params, f"{pump}_up_gain_a"), getattr(params, f"{pump}_dn_gain_a")
+        if not (len(voltages) == len(up) == len(down)):
+            raise ParameterError(f"{pump} pump gains need one UP and one DN value a voltage")
+        values = np.asarray(tuple(voltages) + tuple(up) + tuple(down), dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(np.diff(voltages) <= 0) \
+                or np.any(np.asarray(up) <= 0) or np.any(np.asarray(down) <= 0):
+            raise ParameterError(f"{pump} pump gains must be positive at rising voltages")
     if params.tuning_v:
         vctrl = np.asarray(params.tuning_v, dtype=float)
         freq = np.asarray(params.tuning_hz, dtype=float)
@@ -210,6 +252,8 @@ def load(sources):
 
 
 def _number(data, key):
+    if key not in data:
+        raise ParameterError(f"bench results lack {key}")
     value = data[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
         raise ParameterError(f"{key} must be a finite number, got {value!r}")
@@ -273,6 +317,70 @@ def delay_from_bench(table):
     return dv * gain, delay
 
 
+PER_SIGN = {
+    "relock pump per sign": "relock_up_gain_a and relock_dn_gain_a at the lock voltage, or the pump "
+                            "bench's relockCODE_V_up_gain_a and _dn_gain_a at boost_code (A)",
+    "narrow pump per sign": "narrow_up_gain_a and narrow_dn_gain_a at the lock voltage, or the pump "
+                            "bench's narrow_V_up_gain_a and _dn_gain_a (A)",
+    "hold memory": "hold_carry_up and hold_carry_down, or the relock bench's memory_up_carried and "
+                   "memory_down_carried",
+}
+VOLTAGE_TAG = re.compile(r"^(\d+)p(\d+)$")
+
+
+def _figures(data):
+    """Top-level keys, over the pump bench's own figures where its JSON nests them."""
+    figures = dict(data.get("figures", {})) if isinstance(data.get("figures"), dict) else {}
+    figures.update(data)
+    return figures
+
+
+def pump_per_sign(data, pump, code, v_lock):
+    """(voltages, UP gains, DN gains) of one pump from the bench figures, or None.
+
+    A single pair of gains at the lock voltage wins over the pump bench's gains at its
+    held voltages, which are read at the code the model's current was measured at.
+    """
+    figures = _figures(data)
+    if f"{pump}_up_gain_a" in figures or f"{pump}_dn_gain_a" in figures:
+        return (v_lock,), (_number(figures, f"{pump}_up_gain_a"),), (_number(figures, f"{pump}_dn_gain_a"),)
+    prefix = f"relock{code}_" if pump == "relock" else "narrow_"
+    points = {}
+    for key in figures:
+        if not (key.startswith(prefix) and key.endswith("_up_gain_a")):
+            continue
+        match = VOLTAGE_TAG.match(key[len(prefix):-len("_up_gain_a")])
+        if not match:
+            continue
+        down = key[:-len("_up_gain_a")] + "_dn_gain_a"
+        if down not in figures:
+            raise ParameterError(f"{key} has no {down}")
+        volts = float(f"{match.group(1)}.{match.group(2)}")
+        points[volts] = (_number(figures, key), _number(figures, down))
+    if not points:
+        return None
+    voltages = sorted(points)
+    return tuple(voltages), tuple(points[v][0] for v in voltages), tuple(points[v][1] for v in voltages)
+
+
+def hold_carries(data):
+    """Poles of the held delay for a rising and a falling step, or None.
+
+    The memory bench gives the share c of a step still missing in the first cycle that sees it,
+    taken against the second cycle. A held value that follows x[k] = (1 - p) u[k] + p x[k-1]
+    misses p of the step in the first cycle and p^2 in the second, so c = p / (1 + p).
+    """
+    figures = _figures(data)
+    if "hold_carry_up" in figures or "hold_carry_down" in figures:
+        return _number(figures, "hold_carry_up"), _number(figures, "hold_carry_down")
+    if "memory_up_carried" in figures or "memory_down_carried" in figures:
+        shares = [_number(figures, f"memory_{tag}_carried") for tag in ("up", "down")]
+        if not all(-0.5 < share < 0.5 for share in shares):
+            raise ParameterError(f"hold memory shares {shares} are outside -0.5 to 0.5")
+        return tuple(share / (1 - share) for share in shares)
+    return None
+
+
 def from_benches(*sources):
     """Loop parameters from block bench results; missing required keys raise."""
     data = load(sources)
@@ -316,6 +424,21 @@ def from_benches(*sources):
             defaulted.remove("v_lock_v")
     else:
         values["kvco_hz_per_v"] = _number(data, "kvco_hz_per_v")
+
+    # Pumps per sign and the hold's memory
+    v_lock = values.get("v_lock_v", LoopParams.v_lock_v)
+    for pump, volts_key, code in (("relock", "relock_gain_vc1_v", values.get("boost_code", LoopParams.boost_code)),
+                                  ("narrow", "narrow_gain_vctrl_v", values.get("icp_code", LoopParams.icp_code))):
+        gains = pump_per_sign(data, pump, int(code), v_lock)
+        if gains is None:
+            defaulted.append(f"{pump} pump per sign")
+        else:
+            values[volts_key], values[f"{pump}_up_gain_a"], values[f"{pump}_dn_gain_a"] = gains
+    carries = hold_carries(data)
+    if carries is None:
+        defaulted.append("hold memory")
+    else:
+        values["hold_carry_up"], values["hold_carry_down"] = carries
 
     return LoopParams(**values, defaulted=tuple(defaulted))
 

@@ -117,6 +117,8 @@ class Simulator:
             self.summer_k1 = k1 / params.delay_gain
             self.summer_k2 = k2 / params.delay_gain
         self.half_step = {closed: self._filter_step(closed) for closed in (True, False)}
+        self.relock_per_sign = bool(params.relock_gain_vc1_v)
+        self.narrow_per_sign = bool(params.narrow_gain_vctrl_v)
 
     def _filter_step(self, gear_closed):
         state, _ = loop.continuous(self.params, 0.0, 0.0, gear_closed)
@@ -152,6 +154,9 @@ class Simulator:
 
         record = Trajectory()
         held = (v1, v2)
+        delay = nominal
+        relock_design = (params.icp_relock_a, params.icp_relock_a)
+        narrow_design = (params.icp_narrow_a, params.icp_narrow_a)
         scale = 1.0 if engaged else 0.0
         gear_closed = engaged
         up_since = None  # ref_out edge waiting for its fb edge
@@ -207,8 +212,13 @@ class Simulator:
                     if ramp_step == loop.RAMP_STEPS:
                         state = "narrow"
 
+                # Held delay, with the part of the last one that the hold carries over
                 command = scale * (self.summer_k1 * (held[0] - v_r) + self.summer_k2 * (held[1] - v_r))
-                delay = params.delay(self.delay_gain_error * command) if scale > 0 else nominal
+                if scale > 0:
+                    target = params.delay(self.delay_gain_error * command)
+                    delay = target + params.hold_carry(target > delay) * (delay - target)
+                else:
+                    delay = nominal
                 reference_out = next_in + delay
                 pending_out.append(reference_out)
                 pending_sample.append(reference_out + self.sample_delay)
@@ -262,11 +272,15 @@ class Simulator:
                 down_time += end - mark
                 relock_down += max(0.0, end - max(mark, down_since + dead_zone))
 
-            relock_a = scale * self.relock_a
-            charge_vc1 = relock_a * (relock_up * _headroom(v1, 1, params)
-                                     - relock_down * _headroom(v1, -1, params))
-            charge_vctrl = self.narrow_a * (up_time * _headroom(v2, 1, params)
-                                            - down_time * _headroom(v2, -1, params))
+            # Each pump's own gain per sign at its output voltage, over the gain the codes assume
+            relock_gain_up, relock_gain_down = params.relock_gains(v1) if self.relock_per_sign else relock_design
+            narrow_gain_up, narrow_gain_down = params.narrow_gains(v2) if self.narrow_per_sign else narrow_design
+            relock_share = scale * self.relock_a / params.icp_relock_a
+            narrow_share = self.narrow_a / params.icp_narrow_a
+            charge_vc1 = relock_share * (relock_up * relock_gain_up * _headroom(v1, 1, params)
+                                         - relock_down * relock_gain_down * _headroom(v1, -1, params))
+            charge_vctrl = narrow_share * (up_time * narrow_gain_up * _headroom(v2, 1, params)
+                                           - down_time * narrow_gain_down * _headroom(v2, -1, params))
 
             # FILTER, CHARGE AT MID-STEP
             half = self.half_step[gear_closed]

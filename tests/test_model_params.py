@@ -121,3 +121,87 @@ def test_ring_curve():
     assert measured.ring_offset_hz(-0.25) == pytest.approx(-131.25e6, rel=1e-9)
     # past the table along the end slope of 375 MHz/V
     assert measured.ring_offset_hz(0.85) == pytest.approx(318.75e6 + 0.1 * 375e6, rel=1e-9)
+
+
+# LOOP BENCH BLOCK FIGURES
+
+BLOCKS_TT = CASES / "model_blocks_tt.json"
+
+
+def test_loop_bench_blocks_clip_at_the_printed_limits():
+    params = from_benches(BLOCKS_TT)
+    # relock bench at tt: 1.36353, 2.18029 and 3.00839 ns
+    assert params.delay(-1e-6) == pytest.approx(1.36353e-9, abs=1e-15)
+    assert params.delay(1e-6) == pytest.approx(3.00839e-9, abs=1e-15)
+    assert params.delay_nominal_s == pytest.approx(2.18029e-9, abs=1e-15)
+    assert params.sample_delay_s == pytest.approx(2.41334e-9, abs=1e-15)
+    # k1 = 14 on 0.35 V is 0.6125 ns of command, which moved the delay by 0.58513 ns
+    assert params.delay(0.6125e-9) == pytest.approx(2.76542e-9, abs=1e-15)
+    # slope at zero is the mean of the two secants, (2.76542 - 1.61903) / 2 / 0.6125
+    assert params.delay_gain == pytest.approx(0.935828, rel=1e-5)
+    for name in ("relock pump per sign", "narrow pump per sign", "hold memory", "relock_dead_zone_s"):
+        assert name in params.defaulted
+    assert params.relock_gains(1.25) == (params.icp_relock_a, params.icp_relock_a)
+    assert params.hold_carry(True) == params.hold_carry(False) == 0.0
+
+
+def pump_figures(up, down, code=31):
+    figures = {}
+    for volts, tag in ((0.5, "0p50"), (1.25, "1p25"), (2.0, "2p00")):
+        figures[f"relock{code}_{tag}_up_gain_a"] = up[volts]
+        figures[f"relock{code}_{tag}_dn_gain_a"] = down[volts]
+    return figures
+
+
+def test_relock_gains_per_sign_from_pump_bench():
+    up = {0.5: 1.2e-3, 1.25: 2.0e-3, 2.0: 2.1e-3}
+    down = {0.5: 2.2e-3, 1.25: 1.9e-3, 2.0: 1.5e-3}
+    data = merged()
+    data.update(pump_figures(up, down))
+    data.update(pump_figures(down, up, code=63))  # another code, not the one in use
+    params = from_benches(data)
+    assert params.relock_gains(1.25) == pytest.approx((2.0e-3, 1.9e-3))
+    # halfway from 0.5 to 1.25 V, then held past the ends
+    assert params.relock_gains(0.875) == pytest.approx((1.6e-3, 2.05e-3))
+    assert params.relock_gains(0.1) == pytest.approx((1.2e-3, 2.2e-3))
+    assert params.relock_gains(2.4) == pytest.approx((2.1e-3, 1.5e-3))
+    assert "relock pump per sign" not in params.defaulted
+    assert "narrow pump per sign" in params.defaulted
+
+
+def test_pump_gains_at_the_lock_voltage_win():
+    data = merged()
+    data.update(pump_figures({0.5: 1e-3, 1.25: 1e-3, 2.0: 1e-3}, {0.5: 1e-3, 1.25: 1e-3, 2.0: 1e-3}))
+    data.update({"relock_up_gain_a": 2.1e-3, "relock_dn_gain_a": 1.8e-3,
+                 "figures": {"narrow_up_gain_a": 48e-6, "narrow_dn_gain_a": 53e-6}})
+    params = from_benches(data)
+    assert params.relock_gains(0.6) == pytest.approx((2.1e-3, 1.8e-3))
+    assert params.narrow_gains(1.9) == pytest.approx((48e-6, 53e-6))
+
+
+def test_hold_memory_from_relock_bench():
+    data = merged()
+    data.update({"memory_up_carried": 0.2, "memory_down_carried": 1 / 11})
+    params = from_benches(data)
+    # c = p / (1 + p)
+    assert params.hold_carry(True) == pytest.approx(0.25)
+    assert params.hold_carry(False) == pytest.approx(0.1)
+    data.update({"hold_carry_up": 0.05, "hold_carry_down": 0.15})
+    params = from_benches(data)
+    assert (params.hold_carry(True), params.hold_carry(False)) == pytest.approx((0.05, 0.15))
+
+
+@pytest.mark.parametrize("change", [
+    {"relock31_1p25_up_gain_a": 2e-3},  # no DN partner
+    {"relock_up_gain_a": 2e-3},  # no DN gain
+    {"relock_up_gain_a": 2e-3, "relock_dn_gain_a": -2e-3},
+    {"narrow_up_gain_a": "50u", "narrow_dn_gain_a": 5e-5},
+    {"memory_up_carried": 0.7, "memory_down_carried": 0.1},
+    {"memory_up_carried": 0.1},
+    {"hold_carry_up": 1.0, "hold_carry_down": 0.0},
+])
+def test_garbled_per_sign_figures_raise(change):
+    data = merged()
+    data.update(change)
+    with pytest.raises(ParameterError):
+        from_benches(data)

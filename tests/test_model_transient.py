@@ -2,6 +2,7 @@ from dataclasses import replace
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
 
 from model import loop, transient
 from model.params import LoopParams
@@ -76,6 +77,73 @@ def test_negative_dead_zone_is_refused(params):
         params.scaled(relock_dead_zone_s=-1e-12)
 
 
+# PUMP GAINS PER SIGN
+
+def per_sign(params, pump, up, down):
+    design = params.icp_relock_a if pump == "relock" else params.icp_narrow_a
+    volts = "relock_gain_vc1_v" if pump == "relock" else "narrow_gain_vctrl_v"
+    return params.scaled(**{volts: (0.3, 2.2), f"{pump}_up_gain_a": (up * design,) * 2,
+                            f"{pump}_dn_gain_a": (down * design,) * 2})
+
+
+@pytest.mark.parametrize("step_s, share", [(-300e-12, 1.25), (300e-12, 0.6)], ids=["up", "down"])
+def test_relock_pump_gain_per_sign(params, point, step_s, share):
+    _, codes, _ = point
+    full = first_relock_charge(params, codes, step_s)
+    # UP runs at 1.25 and DN at 0.6 of the design current, then the other way round
+    assert first_relock_charge(per_sign(params, "relock", 1.25, 0.6), codes, step_s) == \
+        pytest.approx(share * full, rel=0.02)
+    assert first_relock_charge(per_sign(params, "relock", 0.6, 1.25), codes, step_s) == \
+        pytest.approx((1.85 - share) * full, rel=0.02)
+
+
+@pytest.mark.parametrize("step_s, share", [(-300e-12, 1.25), (300e-12, 0.6)], ids=["up", "down"])
+def test_narrow_pump_gain_per_sign(params, point, step_s, share):
+    _, codes, _ = point
+    quiet = replace(codes, boost=0)
+
+    def moved(run_params):
+        trajectory = transient.Simulator(run_params, quiet).run(2, reference_step_s=step_s)
+        return trajectory.held_vctrl[0] - run_params.v_lock_v
+
+    full = moved(params)
+    assert np.sign(full) == -np.sign(step_s)
+    assert moved(per_sign(params, "narrow", 1.25, 0.6)) == pytest.approx(share * full, rel=0.02)
+    assert moved(per_sign(params, "narrow", 0.6, 1.25)) == pytest.approx((1.85 - share) * full, rel=0.02)
+
+
+# HOLD MEMORY
+
+@pytest.mark.parametrize("carry_up, carry_down", [(0.3, 0.1), (0.1, 0.3)])
+def test_hold_carries_part_of_the_last_delay(params, point, carry_up, carry_down):
+    _, codes, gear = point
+    memory = params.scaled(hold_carry_up=carry_up, hold_carry_down=carry_down)
+    simulator = transient.Simulator(memory, codes, gear_step=gear)
+    trajectory = simulator.run(10, reference_step_s=-2e-9)
+    delay = np.array(trajectory.reference_out) - np.array(trajectory.reference_in[:len(trajectory.reference_out)])
+    assert delay[0] == pytest.approx(params.delay_nominal_s, abs=1e-15)
+
+    rising = falling = 0
+    for cycle in range(1, 8):
+        command = (simulator.summer_k1 * (trajectory.held_vc1[cycle - 1] - params.v_lock_v)
+                   + simulator.summer_k2 * (trajectory.held_vctrl[cycle - 1] - params.v_lock_v))
+        target = params.delay(command)
+        carry = carry_up if target > delay[cycle - 1] else carry_down
+        assert delay[cycle] == pytest.approx(target + carry * (delay[cycle - 1] - target), abs=1e-15)
+        assert abs(delay[cycle] - target) > 1e-13 or abs(delay[cycle - 1] - target) < 1e-12
+        rising += target > delay[cycle - 1]
+        falling += target < delay[cycle - 1]
+    assert rising and falling
+
+
+def test_hold_memory_slows_the_relock_but_it_settles(params, point):
+    _, codes, _ = point
+    plain = transient.phase_step(params, codes, 2e-9)
+    memory = transient.phase_step(params.scaled(hold_carry_up=0.1, hold_carry_down=0.04), codes, 2e-9)
+    assert not np.allclose(plain.trajectory.phase[:6], memory.trajectory.phase[:6], rtol=0, atol=1e-12)
+    assert memory.settle_cycles <= 24
+
+
 def test_handover_sequence(step, point):
     _, result = step
     _, _, gear = point
@@ -120,6 +188,31 @@ def test_small_step_follows_sampled_model(params, point):
     assert np.allclose(trajectory.pfd_error[:6], expected, rtol=0, atol=0.02 * size)
     assert expected[1] == pytest.approx(size, rel=0.05)
     assert np.all(np.abs(expected[3:]) < 1e-3 * size)
+
+
+@pytest.mark.parametrize("instant", [1.5e-9, 2.5e-9, 3.2e-9])
+def test_sample_taken_at_its_instant_after_ref_out(params, point, instant):
+    _, codes, gear = point
+    trajectory = transient.Simulator(params, codes, sample_delay_s=instant, gear_step=gear).run(
+        2, reference_step_s=-20e-12)
+    width = trajectory.pfd_error[0]
+    assert width == pytest.approx(20e-12, rel=0.05)
+
+    # The UP pulse starts at ref_out, and C1 and C2 then share its charge through R1a.
+    relock_a = codes.boost * params.boost_lsb_a
+    narrow_a = codes.icp * params.icp_lsb_a
+    state, control = loop.continuous(params, relock_a, narrow_a)
+    expected = (expm(state * instant) @ control * width)[:2]
+    held = np.array([trajectory.held_vc1[0], trajectory.held_vctrl[0]]) - params.v_lock_v
+    assert held == pytest.approx(expected, rel=0.02)
+
+
+def test_sample_instant_moves_the_held_vctrl(params, point):
+    _, codes, gear = point
+    held = [transient.Simulator(params, codes, sample_delay_s=instant, gear_step=gear)
+            .run(2, reference_step_s=-20e-12).held_vctrl[0] - params.v_lock_v for instant in (1.5e-9, 3.2e-9)]
+    # vctrl follows vc1 up through R1a between the two instants
+    assert held[1] > 1.15 * held[0] > 0
 
 
 def test_step_beyond_half_period_raises(params, point):
