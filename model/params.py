@@ -1,3 +1,4 @@
+import bisect
 import json
 import re
 from dataclasses import dataclass, field, fields, replace
@@ -89,15 +90,8 @@ class LoopParams:
         """
         if not self.tuning_v:
             return self.kvco_hz_per_v * offset_v
-        vctrl, freq = self.tuning_v, self.tuning_hz
-        voltage = self.v_lock_v + offset_v
-        if voltage < vctrl[0]:
-            value = freq[0] + (voltage - vctrl[0]) * (freq[1] - freq[0]) / (vctrl[1] - vctrl[0])
-        elif voltage > vctrl[-1]:
-            value = freq[-1] + (voltage - vctrl[-1]) * (freq[-1] - freq[-2]) / (vctrl[-1] - vctrl[-2])
-        else:
-            value = float(np.interp(voltage, vctrl, freq))
-        return value - float(np.interp(self.v_lock_v, vctrl, freq))
+        return _along(self.tuning_v, self.tuning_hz, self.v_lock_v + offset_v) \
+            - _along(self.tuning_v, self.tuning_hz, self.v_lock_v)
 
     def delay(self, command_s):
         """ref_in to ref_out for a commanded move, held at the delay's own limits.
@@ -129,6 +123,15 @@ class LoopParams:
 
     def scaled(self, **changes):
         return replace(self, **changes)
+
+
+def _along(x, y, value):
+    """Piecewise-linear y(value), extended along the end segments.
+
+    Written with bisect on tuples, because the simulator calls it twice a time step.
+    """
+    index = min(max(bisect.bisect(x, value), 1), len(x) - 1)
+    return y[index - 1] + (value - x[index - 1]) * (y[index] - y[index - 1]) / (x[index] - x[index - 1])
 
 
 def _pump_gains(design_a, voltages, up, down, voltage):

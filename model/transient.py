@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.linalg import expm
 
+from measure import model as model_figures
+
 from . import loop
 
 LOCK_WINDOW_S = 50e-12  # PFD wide threshold
@@ -163,6 +165,7 @@ class Simulator:
         down_since = None  # fb edge waiting for its ref_out edge
         pending_out = []
         pending_sample = []
+        widths = []  # detector pulses closed since the last ref_in edge (s)
         lock_run = 0
         state = "relock" if engaged else "narrow"
         ramp_step = 0
@@ -180,10 +183,12 @@ class Simulator:
                 record.divide.append(divide)
                 if cycle == cycles:
                     break
-                error = None
-                if cycle > 0 and len(record.feedback) >= cycle:
-                    error = record.feedback[cycle - 1] - record.reference_out[cycle - 1]
-                wide = error is None or abs(error) > LOCK_WINDOW_S
+                # The detector flags wide on a pulse over the window, and on a cycle whose
+                # comparison has not closed, which is how a cycle slip shows.
+                opened = up_since if up_since is not None else down_since
+                wide = (not widths or max(widths) > LOCK_WINDOW_S
+                        or (opened is not None and next_in - opened > LOCK_WINDOW_S))
+                widths = []
 
                 if state == "relock":
                     lock_run = 0 if wide else lock_run + 1
@@ -256,14 +261,16 @@ class Simulator:
                 mark = clamped
                 if kind == "ref":
                     if down_since is not None:
+                        widths.append(when - down_since)
                         down_since = None
-                    else:
+                    elif up_since is None:
                         up_since = when
                 else:
                     record.feedback.append(when)
                     if up_since is not None:
+                        widths.append(when - up_since)
                         up_since = None
-                    else:
+                    elif down_since is None:
                         down_since = when
             if up_since is not None:
                 up_time += end - mark
@@ -361,8 +368,7 @@ def n_step(params, n_from=20, n_to=22, cycles=64, lock_error_v=0.01, steps_per_c
     trajectory = simulator.run(cycles, vc1=predicted, vctrl=predicted, v_r=predicted,
                                v_lock=predicted + lock_error_v)
     frequency = trajectory.frequency()
-    final = n_to * params.fref_hz
-    step = (n_to - n_from) * params.fref_hz
-    settle = loop.settle_index(frequency, FREQUENCY_TOLERANCE * abs(step))
-    overshoot = max(0.0, float(np.max((frequency - final) * np.sign(step)))) / abs(step) * 100
+    start, final = n_from * params.fref_hz, n_to * params.fref_hz
+    settle = model_figures.frequency_settle_cycles(frequency, start, final, FREQUENCY_TOLERANCE)
+    overshoot = model_figures.overshoot_pct(frequency, start, final)
     return FrequencyStepResult(trajectory, frequency, settle, overshoot)

@@ -59,3 +59,29 @@ def test_count_gain_error():
     # 8 DAC steps either side is 0.0945 V, 38.7 fb counts apart in 1024 cycles
     assert sweeps.count_gain_error(LoopParams(), 8) == pytest.approx(2 / 38.698, rel=1e-3)
     assert sweeps.count_gain_error(LoopParams(), 16) == pytest.approx(1 / 38.698, rel=1e-3)
+
+
+def test_accuracy_scan_finds_each_edge():
+    # passes from -23 % to +31 %, in 1 % steps after a 5 % scan
+    assert sweeps._reach(lambda error: -0.23 - 1e-9 <= error <= 0.31 + 1e-9) == pytest.approx([-0.23, 0.31])
+    assert sweeps._reach(lambda error: -0.04 - 1e-9 <= error <= 0.5 + 1e-9) == pytest.approx([-0.04, 0.5])
+    assert sweeps._reach(lambda error: False) == [0.0, 0.0]
+
+
+def test_dr7_sweep(capsys):
+    assert sweeps.main(["dr7"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["radius_delay_gain_100pct"] < 1e-4
+    assert values["radius_delay_gain_130pct"] > values["radius_delay_gain_120pct"] > 0.5
+    assert values["settle_cycles_delay_gain_100pct"] <= 24
+    assert values["settle_cycles_delay_gain_130pct"] > 24
+
+
+def test_dr3_sweep(capsys):
+    assert sweeps.main(["dr3"]) == 0
+    values = figures(capsys.readouterr().out)
+    # one count in 1024 cycles at N = 22 is 5.37 mV, and half a DAC step 5.91 mV
+    assert values["nstep_up_preset_error_mv"] == pytest.approx(11.28, abs=0.01)
+    assert values["nstep_up_settle_cycles"] <= 16 and values["nstep_down_settle_cycles"] <= 16
+    assert abs(values["nstep_up_lock_high_error_mhz_00"]) < 10
+    assert values["lost_lock_cycle"] > 0
