@@ -173,24 +173,29 @@ def from_twos_complement(word, bits=CODE_BITS):
     return word - (1 << bits) if word >> (bits - 1) else word
 
 
-def _round(value, lsb, low, high, name):
+def _round(value, lsb, low, high, name, clamp=False):
     if not np.isfinite(value):
         raise ValueError(f"{name} is not finite")
     code = int(np.floor(value / lsb + 0.5))
+    if clamp:
+        code = min(max(code, low), high)
     if not low <= code <= high:
         raise ValueError(f"{name} = {value:.4g} needs code {code}, outside {low} to {high}")
     return code
 
 
-def gains_to_codes(params, k1_s_per_v, k2_s_per_v, relock_a, narrow_a):
-    """Nearest codes. k1 and k2 are divided by the delay gain that calibration measures."""
+def gains_to_codes(params, k1_s_per_v, k2_s_per_v, relock_a, narrow_a, clamp=False):
+    """Nearest codes. k1 and k2 are divided by the delay gain that calibration measures.
+
+    A code out of its range raises, or with clamp is held at the end of the range.
+    """
     signed = 1 << (CODE_BITS - 1)
     gain = params.delay_gain
     return Codes(
-        k1=_round(k1_s_per_v / gain, params.k1_lsb_s_per_v, -signed, signed - 1, "k1"),
-        k2=_round(k2_s_per_v / gain, params.k2_lsb_s_per_v, -signed, signed - 1, "k2"),
-        boost=_round(relock_a, params.boost_lsb_a, 0, 63, "relock pump"),
-        icp=_round(narrow_a, params.icp_lsb_a, 0, 127, "narrow pump"),
+        k1=_round(k1_s_per_v / gain, params.k1_lsb_s_per_v, -signed, signed - 1, "k1", clamp),
+        k2=_round(k2_s_per_v / gain, params.k2_lsb_s_per_v, -signed, signed - 1, "k2", clamp),
+        boost=_round(relock_a, params.boost_lsb_a, 0, 63, "relock pump", clamp),
+        icp=_round(narrow_a, params.icp_lsb_a, 0, 127, "narrow pump", clamp),
     )
 
 
@@ -206,10 +211,10 @@ def code_radius(params, codes, **options):
     return relock_radius(params, k1, k2, relock_a, narrow_a, **options)
 
 
-def best_codes(params, design):
+def best_codes(params, design, clamp=False):
     """Codes within one LSB of the nearest ones that give the least pole radius."""
     nearest = gains_to_codes(params, design.k1_s_per_v, design.k2_s_per_v, design.relock_a,
-                             design.narrow_a)
+                             design.narrow_a, clamp)
     best, radius = nearest, code_radius(params, nearest)
     for step_k1 in (-1, 0, 1):
         for step_k2 in (-1, 0, 1):
@@ -280,9 +285,9 @@ def settle_index(values, tolerance, final_cycles=8):
     return first
 
 
-def design_point(params=None):
+def design_point(params=None, clamp=False):
     """Design, codes and gear step of a parameter set, the nominal one by default."""
     params = params if params is not None else LoopParams()
     design = design_relock(params)
-    codes = best_codes(params, design)
+    codes = best_codes(params, design, clamp)
     return design, codes, gear_step(params, codes)

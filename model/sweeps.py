@@ -18,9 +18,9 @@ DELAY_GAIN_ERRORS = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
 LOCK_VOLTAGES = (0.6, 0.9, 1.25, 1.6, 1.9)
 DIVIDES = (16, 18, 20, 22, 24)
 SHOWN_CYCLES = 16
-ACCURACY_STEP = 0.01
-ACCURACY_COARSE = 0.05
-ACCURACY_LARGEST = 0.5
+ACCURACY_STEP = 0.02
+ACCURACY_COARSE = 0.1
+ACCURACY_LARGEST = 0.4
 ACCURACY_CYCLES = 64
 LOSS_OFFSET_V = -0.1  # filter below the lock voltage when loss of lock is declared
 LOSS_PHASE_S = 1e-9
@@ -83,12 +83,22 @@ def loop_gain(params, errors=LOOP_GAIN_ERRORS, preset_codes=calibration.PRESET_C
 def lock_voltage(params, voltages=LOCK_VOLTAGES, divides=DIVIDES):
     """Worst 90 degree settling over lock voltage, N and step sign, each case with its own codes."""
     figures = {}
+    clamped = 0
     for divide in divides:
         for voltage in voltages:
+            tag = f"n{divide}_v{voltage * 1000:.0f}mv"
             case = at_lock(params, divide, voltage)
-            _, codes, gear = loop.design_point(case)
-            figures[f"settle_cycles_n{divide}_v{voltage * 1000:.0f}mv"] = relock_settle(case, codes, gear)
-    figures["settle_cycles_max"] = max(figures.values())
+            _, codes, gear = loop.design_point(case, clamp=True)
+            figures[f"settle_cycles_{tag}"] = relock_settle(case, codes, gear)
+            # a case whose gains need a code past its range runs at the end of the range
+            design = loop.design_relock(case)
+            try:
+                loop.gains_to_codes(case, design.k1_s_per_v, design.k2_s_per_v, design.relock_a, design.narrow_a)
+            except ValueError:
+                figures[f"codes_clamped_{tag}"] = 1
+                clamped += 1
+    figures["settle_cycles_max"] = max(value for name, value in figures.items() if name.startswith("settle"))
+    figures["codes_clamped_cases"] = clamped
     return figures
 
 
@@ -251,7 +261,8 @@ def _reach(settles, coarse=ACCURACY_COARSE, fine=ACCURACY_STEP, largest=ACCURACY
 def accuracy(params, cycles=ACCURACY_CYCLES):
     """Calibration accuracy of the loop gain and the delay gain for a 90 degree relock within 24 cycles.
 
-    Each gain alone is scanned outward from its design value. The joint bound is the largest
+    Each gain alone is scanned outward from its design value in steps of 10 %, refined to 2 %
+    where a step fails. The joint bound is the largest
     error e for which every corner of loop gain and delay gain at 1 - e, 1 and 1 + e still settles.
     """
     _, codes, gear = loop.design_point(params)

@@ -63,8 +63,11 @@ def test_count_gain_error():
 
 def test_accuracy_scan_finds_each_edge():
     # passes from -23 % to +31 %, in 1 % steps after a 5 % scan
-    assert sweeps._reach(lambda error: -0.23 - 1e-9 <= error <= 0.31 + 1e-9) == pytest.approx([-0.23, 0.31])
-    assert sweeps._reach(lambda error: -0.04 - 1e-9 <= error <= 0.5 + 1e-9) == pytest.approx([-0.04, 0.5])
+    def window(low, high):
+        return lambda error: low - 1e-9 <= error <= high + 1e-9
+    assert sweeps._reach(window(-0.23, 0.31), 0.05, 0.01, 0.5) == pytest.approx([-0.23, 0.31])
+    assert sweeps._reach(window(-0.04, 0.5), 0.05, 0.01, 0.5) == pytest.approx([-0.04, 0.5])
+    assert sweeps._reach(window(-0.27, 0.13), 0.1, 0.02, 0.4) == pytest.approx([-0.26, 0.12])
     assert sweeps._reach(lambda error: False) == [0.0, 0.0]
 
 

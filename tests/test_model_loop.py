@@ -155,3 +155,14 @@ def test_settle_index():
         loop.settle_index([0.0] * 19 + [float("nan")], 0.5)
     with pytest.raises(ValueError):
         loop.settle_index([0.0] * 5, 0.5)
+
+
+def test_codes_past_their_range_raise_or_clamp():
+    params = LoopParams()
+    # 4.3 mA needs boost 67 at 64 uA a code, and -5 ns/V needs k1 -40
+    with pytest.raises(ValueError, match="relock pump"):
+        loop.gains_to_codes(params, 1.6e-9, 0.13e-9, 4.3e-3, 50e-6)
+    codes = loop.gains_to_codes(params, -5e-9, 0.13e-9, 4.3e-3, 50e-6, clamp=True)
+    assert (codes.k1, codes.k2, codes.boost, codes.icp) == (-32, 10, 63, 25)
+    codes = loop.gains_to_codes(params, 5e-9, -1e-9, 0.0, 50e-6, clamp=True)
+    assert (codes.k1, codes.k2, codes.boost) == (31, -32, 0)
