@@ -49,7 +49,7 @@ clean:
 # MODEL SWEEPS
 # Design-review sweeps on the model, nominal parameters or BLOCKS=blocks.json of a model bench run
 BLOCKS ?=
-MODEL_SWEEPS := model-dr1 model-dr2 model-dr3 model-dr6 model-dr7 model-dr10 model-accuracy
+MODEL_SWEEPS := model-dr1 model-dr2 model-dr3 model-dr6 model-dr7 model-dr10 model-accuracy model-grid
 .PHONY: model-sweeps $(MODEL_SWEEPS)
 
 model-sweeps: $(MODEL_SWEEPS)

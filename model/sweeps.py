@@ -22,6 +22,7 @@ ACCURACY_STEP = 0.02
 ACCURACY_COARSE = 0.1
 ACCURACY_LARGEST = 0.4
 ACCURACY_CYCLES = 64
+GRID_VALUES = (0.8, 0.85, 0.9, 1.0, 1.1, 1.15, 1.2)
 LOSS_OFFSET_V = -0.1  # filter below the lock voltage when loss of lock is declared
 LOSS_PHASE_S = 1e-9
 PAUSE_PHASES_S = (-3e-9, -1.5e-9, 0.0, 1.5e-9, 3e-9)  # fb against ref_out when the reference returns
@@ -208,6 +209,7 @@ def reference_pause(params, cycles=PAUSE_CYCLES):
     Through the pause fb keeps coming and the detector holds DN, so the narrow pump drains the
     filter until its current runs out at compliance_low_v less the knee. The review's case, the
     filter at 0 V, is run as well. The reference comes back at a phase of its own against fb.
+    The drained case is run once more with V_R from the held V_C1.
     """
     _, codes, gear = loop.design_point(params)
     drained = max(params.compliance_low_v - params.compliance_knee_v, 0.0)
@@ -228,6 +230,12 @@ def reference_pause(params, cycles=PAUSE_CYCLES):
                     worst, worst_frequency = settle, trajectory.frequency()
         figures[f"pause_{start_tag}_settle_cycles"] = model_figures.worst(settles)
     figures["pause_settle_cycles_max"] = worst
+
+    # V_R from the held V_C1, which the first plan used after a loss of lock as well
+    figures["pause_held_vr_settle_cycles"] = model_figures.worst([
+        loop.settle_index(transient.Simulator(params, codes, gear_step=gear).run(
+            cycles, vc1=drained, vctrl=drained, v_r=drained, phase_offset_s=phase).phase,
+            transient.PHASE_TOLERANCE_S) for phase in PAUSE_PHASES_S])
     _frequency_errors(figures, "pause_worst", worst_frequency, final, 24)
     return figures
 
@@ -286,6 +294,18 @@ def accuracy(params, cycles=ACCURACY_CYCLES):
     return figures
 
 
+def gain_grid(params, values=GRID_VALUES):
+    """Worst 90 degree relock over a grid of loop gain and delay gain, both off at once."""
+    _, codes, gear = loop.design_point(params)
+    figures = {}
+    for loop_value in values:
+        for delay_value in values:
+            figures[f"settle_cycles_loop_{_pct(loop_value)}_delay_{_pct(delay_value)}"] = relock_settle(
+                params, codes, gear, loop_gain_error=loop_value, delay_gain_error=delay_value)
+    figures["settle_cycles_max"] = max(figures.values())
+    return figures
+
+
 SWEEPS = {
     "dr1": loop_gain,
     "dr2": lock_voltage,
@@ -294,6 +314,7 @@ SWEEPS = {
     "dr7": delay_gain,
     "dr10": reference_pause,
     "accuracy": accuracy,
+    "grid": gain_grid,
 }
 
 

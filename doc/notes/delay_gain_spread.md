@@ -20,3 +20,12 @@ The delay converts both feedback codes into the control input, so its gain scale
 ## Fix
 
 The codes are computed from the delay gain that is measured, not from the nominal LSB. The model divides k1 and k2 by the slope of the measured delay curve at zero command (`gains_to_codes`), which is what calibration does with its two-point measurement on the delay oscillator. After calibration the delay gain must stay within about 20% of the value the codes assume, so the two summer inputs of that measurement should lie close on either side of the operating point.
+
+## With the block figures of each corner
+
+The sweeps now run at the codes in use, on the nominal point and on the blocks that the model bench
+measured at tt, ss_hot and ff_cold (model, `make model-dr7` and `make model-accuracy`, with
+BLOCKS for the corners). A delay gain 30 % high gives 35, 12, 28 and 10 cycles on the four sets, and
+the first failure lies at +26 % (nominal and ss_hot), +32 % (tt) and +34 % (ff_cold). A delay gain
+40 % low still settles on every set. With the loop gain off as well, both must stay within 20 %,
+which is the accuracy that calibration is held to (see Model sweeps, Calibration accuracy).
