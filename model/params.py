@@ -42,6 +42,10 @@ class LoopParams:
     narrow_gain_vctrl_v: tuple = ()  # narrow pump per sign against vctrl, at icp_code, when measured
     narrow_up_gain_a: tuple = ()
     narrow_dn_gain_a: tuple = ()
+    relock_zero_vc1_v: tuple = ()  # relock pump's net charge a cycle at zero error against vc1
+    relock_zero_charge_c: tuple = ()
+    narrow_zero_vctrl_v: tuple = ()  # narrow pump's net charge a cycle at zero error against vctrl
+    narrow_zero_charge_c: tuple = ()
     hold_carry_up: float = 0.0  # pole of the held delay after a step that lengthens it
     hold_carry_down: float = 0.0  # and after one that shortens it
     gear_charge_vctrl_c: float = 1e-15
@@ -118,6 +122,16 @@ class LoopParams:
         return _pump_gains(self.icp_narrow_a, self.narrow_gain_vctrl_v, self.narrow_up_gain_a,
                            self.narrow_dn_gain_a, vctrl)
 
+    def relock_zero_charge(self, vc1):
+        """Net charge the relock pump puts into vc1 in a cycle without phase error (C)."""
+        return float(np.interp(vc1, self.relock_zero_vc1_v, self.relock_zero_charge_c)) \
+            if self.relock_zero_vc1_v else 0.0
+
+    def narrow_zero_charge(self, vctrl):
+        """Net charge the narrow pump puts into vctrl in a cycle without phase error (C)."""
+        return float(np.interp(vctrl, self.narrow_zero_vctrl_v, self.narrow_zero_charge_c)) \
+            if self.narrow_zero_vctrl_v else 0.0
+
     def hold_carry(self, rising):
         return self.hold_carry_up if rising else self.hold_carry_down
 
@@ -182,6 +196,11 @@ def check(params):
         value = getattr(params, carry)
         if not (np.isfinite(value) and -1 < value < 1):
             raise ParameterError(f"{carry} must lie between -1 and 1, got {value}")
+    for pump, volts in (("relock", "relock_zero_vc1_v"), ("narrow", "narrow_zero_vctrl_v")):
+        voltages, charges = getattr(params, volts), getattr(params, f"{pump}_zero_charge_c")
+        if len(voltages) != len(charges) or np.any(np.diff(voltages) <= 0) \
+                or not np.all(np.isfinite(np.asarray(tuple(voltages) + tuple(charges), dtype=float))):
+            raise ParameterError(f"{pump} pump zero-error charge needs one finite value a rising voltage")
     for pump in ("relock", "narrow"):
         voltages = getattr(params, "relock_gain_vc1_v" if pump == "relock" else "narrow_gain_vctrl_v")
         up, down = getattr(params, f"{pump}_up_gain_a"), getattr(params, f"{pump}_dn_gain_a")
@@ -327,6 +346,8 @@ PER_SIGN = {
                             "bench's narrow_V_up_gain_a and _dn_gain_a (A)",
     "hold memory": "hold_carry_up and hold_carry_down, or the relock bench's memory_up_carried and "
                    "memory_down_carried",
+    "relock pump zero-error charge": "relock_zero_charge_c, or the pump bench's relockCODE_V_zero_fc",
+    "narrow pump zero-error charge": "narrow_zero_charge_c, or the pump bench's narrow_V_zero_fc",
 }
 VOLTAGE_TAG = re.compile(r"^(\d+)p(\d+)$")
 
@@ -366,6 +387,28 @@ def pump_per_sign(data, pump, code, v_lock):
     return tuple(voltages), tuple(points[v][0] for v in voltages), tuple(points[v][1] for v in voltages)
 
 
+def pump_zero_charge(data, pump, code, v_lock):
+    """(voltages, charges) of one pump's net charge a cycle at zero error, or None.
+
+    relock_zero_charge_c or narrow_zero_charge_c holds at the lock voltage. Otherwise the pump
+    bench's relockCODE_V_zero_fc or narrow_V_zero_fc at its held voltages are read, in fC.
+    """
+    figures = _figures(data)
+    if f"{pump}_zero_charge_c" in figures:
+        return (v_lock,), (_number(figures, f"{pump}_zero_charge_c"),)
+    prefix = f"relock{code}_" if pump == "relock" else "narrow_"
+    points = {}
+    for key in figures:
+        if key.startswith(prefix) and key.endswith("_zero_fc"):
+            match = VOLTAGE_TAG.match(key[len(prefix):-len("_zero_fc")])
+            if match:
+                points[float(f"{match.group(1)}.{match.group(2)}")] = _number(figures, key) * 1e-15
+    if not points:
+        return None
+    voltages = sorted(points)
+    return tuple(voltages), tuple(points[v] for v in voltages)
+
+
 def hold_carries(data):
     """Poles of the held delay for a rising and a falling step, or None.
 
@@ -393,11 +436,13 @@ def from_benches(*sources):
     if missing:
         raise ParameterError("bench results lack " + ", ".join(missing))
 
+    # The pump bench nests its printed figures, relock_dead_zone_s among them.
     values = {}
     defaulted = []
+    figures = _figures(data)
     for key in OPTIONAL:
-        if key in data:
-            values[key] = _number(data, key)
+        if key in figures:
+            values[key] = _number(figures, key)
         else:
             defaulted.append(key)
     for key in ("n", "icp_code", "boost_code"):
@@ -437,6 +482,13 @@ def from_benches(*sources):
             defaulted.append(f"{pump} pump per sign")
         else:
             values[volts_key], values[f"{pump}_up_gain_a"], values[f"{pump}_dn_gain_a"] = gains
+    for pump, volts_key, code in (("relock", "relock_zero_vc1_v", values.get("boost_code", LoopParams.boost_code)),
+                                  ("narrow", "narrow_zero_vctrl_v", 0)):
+        charges = pump_zero_charge(data, pump, int(code), v_lock)
+        if charges is None:
+            defaulted.append(f"{pump} pump zero-error charge")
+        else:
+            values[volts_key], values[f"{pump}_zero_charge_c"] = charges
     carries = hold_carries(data)
     if carries is None:
         defaulted.append("hold memory")

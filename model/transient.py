@@ -247,6 +247,7 @@ class Simulator:
             # PFD AND PUMP
             # The relock pump conducts only once a pulse is longer than its dead zone.
             up_time = down_time = relock_up = relock_down = 0.0
+            zero_vc1 = zero_vctrl = 0.0
             mark = time
             for when, kind in events:
                 # The trapezoid can put a crossing a hair before this step, so the
@@ -260,6 +261,10 @@ class Simulator:
                     relock_down += max(0.0, clamped - max(mark, down_since + dead_zone))
                 mark = clamped
                 if kind == "ref":
+                    # Charge that each pump nets in a comparison whatever the error
+                    if scale > 0:
+                        zero_vc1 += scale * params.relock_zero_charge(v1)
+                    zero_vctrl += params.narrow_zero_charge(v2)
                     if down_since is not None:
                         widths.append(when - down_since)
                         down_since = None
@@ -288,6 +293,8 @@ class Simulator:
                                          - relock_down * relock_gain_down * _headroom(v1, -1, params))
             charge_vctrl = narrow_share * (up_time * narrow_gain_up * _headroom(v2, 1, params)
                                            - down_time * narrow_gain_down * _headroom(v2, -1, params))
+            charge_vc1 += zero_vc1
+            charge_vctrl += zero_vctrl
 
             # FILTER, CHARGE AT MID-STEP
             half = self.half_step[gear_closed]

@@ -205,3 +205,42 @@ def test_garbled_per_sign_figures_raise(change):
     data.update(change)
     with pytest.raises(ParameterError):
         from_benches(data)
+
+
+def test_zero_error_charge_from_pump_bench():
+    data = merged()
+    data.update({"relock31_0p50_zero_fc": -827.0, "relock31_1p25_zero_fc": 50.0, "relock31_2p00_zero_fc": 345.0,
+                 "relock63_1p25_zero_fc": 900.0, "narrow_0p50_zero_fc": 0.4, "narrow_2p00_zero_fc": -0.2})
+    params = from_benches(data)
+    assert params.relock_zero_charge(1.25) == pytest.approx(50e-15)
+    assert params.relock_zero_charge(0.875) == pytest.approx(-388.5e-15)
+    assert params.relock_zero_charge(2.4) == pytest.approx(345e-15)
+    assert params.narrow_zero_charge(1.25) == pytest.approx(0.1e-15)
+    assert LoopParams().relock_zero_charge(1.25) == 0.0
+
+
+def test_zero_error_charge_at_the_lock_voltage_wins():
+    data = merged()
+    data.update({"relock31_1p25_zero_fc": 50.0, "relock_zero_charge_c": -3e-15, "figures": {"narrow_zero_charge_c": 2e-16}})
+    params = from_benches(data)
+    assert params.relock_zero_charge(0.5) == pytest.approx(-3e-15)
+    assert params.narrow_zero_charge(2.0) == pytest.approx(2e-16)
+
+
+def test_dead_zone_read_from_the_pump_bench_figures():
+    data = merged()
+    data["figures"] = {"relock_dead_zone_s": 30e-12}
+    assert from_benches(data).relock_dead_zone_s == 30e-12
+    data["relock_dead_zone_s"] = 10e-12
+    assert from_benches(data).relock_dead_zone_s == 10e-12
+
+
+@pytest.mark.parametrize("change", [
+    {"relock31_1p25_zero_fc": "50"},
+    {"narrow_zero_charge_c": float("inf")},
+])
+def test_garbled_zero_error_charge_raises(change):
+    data = merged()
+    data.update(change)
+    with pytest.raises(ParameterError):
+        from_benches(data)

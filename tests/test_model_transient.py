@@ -112,6 +112,29 @@ def test_narrow_pump_gain_per_sign(params, point, step_s, share):
     assert moved(per_sign(params, "narrow", 0.6, 1.25)) == pytest.approx((1.85 - share) * full, rel=0.02)
 
 
+# CHARGE AT ZERO ERROR
+
+@pytest.mark.parametrize("pump, charge", [("relock", 10e-15), ("relock", -4e-15), ("narrow", 0.5e-15)])
+def test_zero_error_charge_lands_once_a_cycle(params, point, pump, charge):
+    _, codes, gear = point
+    volts = "relock_zero_vc1_v" if pump == "relock" else "narrow_zero_vctrl_v"
+    offset = params.scaled(**{volts: (0.3, 2.2), f"{pump}_zero_charge_c": (charge, charge)})
+    trajectory = transient.Simulator(offset, codes, gear_step=gear).run(2)
+    # fb meets ref_out exactly, so only the zero-error charge moves the filter before the sample
+    state, _ = loop.continuous(params, 0.0, 0.0)
+    start = np.array([charge / params.c1_f, 0.0]) if pump == "relock" else np.array([0.0, charge / params.c2_f])
+    expected = expm(state[:2, :2] * params.sample_delay_s) @ start
+    held = np.array([trajectory.held_vc1[0], trajectory.held_vctrl[0]]) - params.v_lock_v
+    assert held == pytest.approx(expected, rel=0.03, abs=1e-3 * abs(expected).max())
+
+
+def test_relock_zero_charge_only_while_engaged(params, point):
+    _, codes, gear = point
+    offset = params.scaled(relock_zero_vc1_v=(0.3, 2.2), relock_zero_charge_c=(10e-15, 10e-15))
+    trajectory = transient.Simulator(offset, codes, gear_step=gear).run(2, engaged=False)
+    assert abs(trajectory.held_vc1[0] - params.v_lock_v) < 1e-6
+
+
 # HOLD MEMORY
 
 @pytest.mark.parametrize("carry_up, carry_down", [(0.3, 0.1), (0.1, 0.3)])
