@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loopblocks  # noqa: E402
 import spicerun  # noqa: E402
 from measure import model as model_figures  # noqa: E402
-from model import calibration, loop, transient  # noqa: E402
+from model import loop, transient  # noqa: E402
 from model.params import ParameterError  # noqa: E402
 
 N = 20
@@ -53,20 +53,6 @@ def relock(params, codes):
     results = [transient.phase_step(params, codes["model_codes"], step, CYCLES, gear_step=codes["gear_step"])
                for step in PHASE_STEPS_S]
     return int(model_figures.worst([result.settle_cycles for result in results])), results
-
-
-def n_step(params):
-    """N from 20 to 22 with the band and filter preset to the calibration's lock voltage.
-
-    The preset misses the true lock voltage by up to one count of the calibration window and
-    half a DAC step, so the step is run with that error of each sign and the worst is kept.
-    """
-    start, end = N_STEP
-    error_v = calibration.lock_voltage_error_v(params.scaled(n=end))
-    results = [transient.n_step(params, start, end, CYCLES, lock_error_v=sign * error_v) for sign in (1, -1)]
-    settle = int(model_figures.worst([result.settle_cycles for result in results]))
-    overshoot = model_figures.worst([result.overshoot_pct for result in results])
-    return settle, overshoot, error_v, results
 
 
 # ESTIMATES THAT FOLLOW
@@ -108,7 +94,8 @@ def main(argv=None):
 
     # MODEL
     relock_settle, relock_results = relock(params, codes)
-    nstep_settle, nstep_overshoot, preset_error_v, nstep_results = n_step(params)
+    nstep_settle, nstep_overshoot, preset_error_v, nstep_results = transient.calibrated_n_step(
+        params, *N_STEP, CYCLES)
     nstep_codes = loop.best_codes(params.scaled(n=N_STEP[1]), loop.design_relock(params.scaled(n=N_STEP[1])))
     cpu = cpu_seconds()
 

@@ -18,7 +18,8 @@ def figures(params, cycles=64, steps_per_cycle=200):
     results = [transient.phase_step(params, codes, step, cycles, steps_per_cycle)
                for step in (PHASE_STEP_S, -PHASE_STEP_S)]
     radius_codes = loop.code_radius(params, codes)
-    nstep = transient.n_step(params, cycles=cycles, steps_per_cycle=steps_per_cycle)
+    nstep_settle, nstep_overshoot, _, _ = transient.calibrated_n_step(params, 20, 22, cycles,
+                                                                      steps_per_cycle=steps_per_cycle)
 
     values = {
         "k1_ns_per_v": design.k1_s_per_v * 1e9,
@@ -36,8 +37,8 @@ def figures(params, cycles=64, steps_per_cycle=200):
         "relock_settle_cycles": max(result.settle_cycles for result in results),
         "relock_settle_cycles_ref_late": results[0].settle_cycles,
         "relock_settle_cycles_ref_early": results[1].settle_cycles,
-        "nstep_settle_cycles": nstep.settle_cycles,
-        "nstep_overshoot_pct": nstep.overshoot_pct,
+        "nstep_settle_cycles": nstep_settle,
+        "nstep_overshoot_pct": nstep_overshoot,
     }
     return values, results[0].trajectory
 

@@ -6,7 +6,6 @@ import numpy as np
 from measure import model as model_figures
 
 from . import calibration, loop, transient
-from .calibration import count_gain_error  # noqa: F401  (used by the tests and the firmware comparison)
 from .params import LoopParams, ParameterError, from_benches
 
 PHASE_STEPS_S = (2e-9, -2e-9)  # 90 degrees of the 125 MHz reference, both signs
@@ -110,8 +109,7 @@ def _frequency_errors(figures, name, frequency, final_hz, shown=SHOWN_CYCLES):
         figures[f"{name}_error_mhz_{cycle:02d}"] = float(frequency[cycle] - final_hz) / 1e6
 
 
-def loss_of_lock(params, offset_v=LOSS_OFFSET_V, phase_s=LOSS_PHASE_S, lock_error_v=0.0,
-                 cycles=64):
+def loss_of_lock(params, offset_v=LOSS_OFFSET_V, phase_s=LOSS_PHASE_S, lock_error_v=0.0, cycles=64):
     """Relock with the filter offset_v from lock, fb phase_s off, V_R from the DAC's code."""
     _, codes, gear = loop.design_point(params)
     _, v_r = calibration.preset(params, lock_error_v)
@@ -122,8 +120,10 @@ def loss_of_lock(params, offset_v=LOSS_OFFSET_V, phase_s=LOSS_PHASE_S, lock_erro
 
 
 def n_steps(params, cycles=64):
-    """N steps 20 to 22 and back with the calibration's worst preset error of each sign,
-    and a relock from loss of lock, with the frequency error of the first cycles (MHz)."""
+    """N steps 20 to 22 and back, and a relock from loss of lock, with the frequency error by cycle.
+
+    Each N step runs with the calibration's worst preset error of each sign, and the worse counts.
+    """
     figures = {}
     for name, (start, end) in {"up": (20, 22), "down": (22, 20)}.items():
         origin = params.scaled(n=start)

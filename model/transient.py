@@ -5,7 +5,7 @@ from scipy.linalg import expm
 
 from measure import model as model_figures
 
-from . import loop
+from . import calibration, loop
 
 LOCK_WINDOW_S = 50e-12  # PFD wide threshold
 LOCK_CYCLES = 4
@@ -379,3 +379,15 @@ def n_step(params, n_from=20, n_to=22, cycles=64, lock_error_v=0.01, steps_per_c
     settle = model_figures.frequency_settle_cycles(frequency, start, final, FREQUENCY_TOLERANCE)
     overshoot = model_figures.overshoot_pct(frequency, start, final)
     return FrequencyStepResult(trajectory, frequency, settle, overshoot)
+
+
+def calibrated_n_step(params, n_from=20, n_to=22, cycles=64, **options):
+    """N step with the preset missing the lock voltage by calibration's worst error of each sign.
+
+    Returns the worse settling and overshoot, the preset error (V) and both results.
+    """
+    error_v = calibration.lock_voltage_error_v(params.scaled(n=n_to))
+    results = [n_step(params, n_from, n_to, cycles, lock_error_v=sign * error_v, **options) for sign in (1, -1)]
+    settle = int(model_figures.worst([result.settle_cycles for result in results]))
+    overshoot = model_figures.worst([result.overshoot_pct for result in results])
+    return settle, overshoot, error_v, results

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from model import run, sweeps
+from model import calibration, run, sweeps
 
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$")
 CASES = Path(__file__).parent / "cases"
@@ -57,8 +57,8 @@ def test_run_with_missing_key_fails(tmp_path, capsys):
 def test_count_gain_error():
     from model.params import LoopParams
     # 8 DAC steps either side is 0.0945 V, 38.7 fb counts apart in 1024 cycles
-    assert sweeps.count_gain_error(LoopParams(), 8) == pytest.approx(2 / 38.698, rel=1e-3)
-    assert sweeps.count_gain_error(LoopParams(), 16) == pytest.approx(1 / 38.698, rel=1e-3)
+    assert calibration.count_gain_error(LoopParams(), 8) == pytest.approx(2 / 38.698, rel=1e-3)
+    assert calibration.count_gain_error(LoopParams(), 16) == pytest.approx(1 / 38.698, rel=1e-3)
 
 
 def test_accuracy_scan_finds_each_edge():
