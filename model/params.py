@@ -256,15 +256,36 @@ OPTIONAL = {
 }
 
 
+PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def _printed(text, source):
+    """Figures a bench printed as "name = number", one a line."""
+    data = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = PRINTED.match(line)
+        try:
+            data[match.group(1)] = float(match.group(2))
+        except (AttributeError, ValueError):
+            raise ParameterError(f"bench results {source}: {line.strip()!r} is not a figure") from None
+    return data
+
+
 def load(sources):
-    """Merge bench results given as dicts or JSON file paths, later ones winning."""
+    """Merge bench results, later ones winning.
+
+    A source is a dict, a JSON file, or a .txt file of the figures a bench printed.
+    """
     merged = {}
     for source in sources:
         if isinstance(source, dict):
             data = source
         else:
             try:
-                data = json.loads(Path(source).read_text())
+                text = Path(source).read_text()
+                data = _printed(text, source) if Path(source).suffix == ".txt" else json.loads(text)
             except (OSError, json.JSONDecodeError) as error:
                 raise ParameterError(f"cannot read bench results {source}: {error}") from error
         if not isinstance(data, dict):

@@ -244,3 +244,16 @@ def test_garbled_zero_error_charge_raises(change):
     data.update(change)
     with pytest.raises(ParameterError):
         from_benches(data)
+
+
+def test_printed_figures_as_a_source(tmp_path):
+    printed = tmp_path / "memory.txt"
+    printed.write_text("memory_up_carried = 0.2\n\nmemory_down_carried = 0.0909091\ncpu_memory_s = 25.4\n")
+    params = from_benches(*BENCHES, printed)
+    assert (params.hold_carry(True), params.hold_carry(False)) == pytest.approx((0.25, 0.1), rel=1e-5)
+    printed.write_text("memory_up_carried = 0.2\nngspice stopped\n")
+    with pytest.raises(ParameterError, match="ngspice stopped"):
+        from_benches(*BENCHES, printed)
+    printed.write_text("memory_up_carried = 2e-1x\n")
+    with pytest.raises(ParameterError):
+        from_benches(*BENCHES, printed)
