@@ -5,11 +5,11 @@ holds the relock pump into vc1, the narrow pump into vctrl, the R1-C1-C2 filter 
 sample-and-hold at its measured instant after ref_out, the summer and the delay curve with its
 limits, and the relock control's lock detect, V_R retake, three hold cycles, eight-step code ramp
 and gear opening. The codes are those that calibration would write: the deadbeat gains from
-Ackermann's formula on the sampled plant, rounded to the nearest codes and then moved by at most
-one LSB each to the least pole radius.
+Ackermann's formula on the sampled plant, rounded to the nearest codes and then moved by at most one
+LSB each to the least pole radius.
 
-Every figure in this document comes from the model. The block figures that the model reads come
-from the schematic, measured by the model bench (`SIGNOFF_CORNER=CORNER python3 benches/run_model.py
+Every figure in this document comes from the model. The block figures that the model reads come from
+the schematic, measured by the model bench (`SIGNOFF_CORNER=CORNER python3 benches/run_model.py
 --spice-jobs 2`, which writes build/runs/CORNER/model/blocks.json).
 
 ## What the model takes from the benches
@@ -20,16 +20,19 @@ from the schematic, measured by the model bench (`SIGNOFF_CORNER=CORNER python3 
 | Sample instant after ref_out | sample_delay_s (relock bench) | required |
 | Relock pump gain for UP and for DN against vc1 | relock_up_gain_a and relock_dn_gain_a at the lock voltage, or the pump bench's relockCODE_V_up_gain_a and _dn_gain_a at the boost code in use | both signs at icp_relock_a |
 | Narrow pump gain for UP and for DN against vctrl, on through the relock | narrow_up_gain_a and narrow_dn_gain_a, or narrow_V_up_gain_a and _dn_gain_a | both signs at icp_narrow_a |
+| Each pump's net charge a cycle at zero error | relock_zero_charge_c and narrow_zero_charge_c at the lock voltage, or the pump bench's relockCODE_V_zero_fc and narrow_V_zero_fc | none |
 | Relock pump dead zone | relock_dead_zone_s (pump bench) | none |
 | Hold memory, for a step that lengthens and one that shortens the delay | hold_carry_up and hold_carry_down, or memory_up_carried and memory_down_carried (relock bench) | none |
 | Pump compliance | compliance_low_v, compliance_high_v (pump bench) | 0.5 and 2.0 V |
 
-The memory bench gives the share c of a step still missing in the first cycle. The model holds
-the delay as x[k] = (1 - p) u[k] + p x[k-1], one pole p per direction, and takes p = c / (1 - c).
+The memory bench gives the share c of a step still missing in the first cycle. The model holds the
+delay as x[k] = (1 - p) u[k] + p x[k-1], one pole p per direction, and takes p = c / (1 - c).
 
 The loop bench's block stage, which the model bench shares, runs only the pump bench's DC part and
-leaves out the relock bench's memory part. The per-sign gains, the dead zone and the hold memory
-therefore stay at their defaults in every figure below, and the model bench lists them on stderr.
+leaves out the relock bench's memory part. The per-sign gains, the zero-error charges, the dead zone
+and the hold memory therefore stay at their defaults in the figures below, except where the memory
+is added by hand (With the hold's memory), and the model bench lists them on stderr. The model reads
+JSON files and the figures a bench printed (a .txt file of "name = number" lines).
 
 ## Runs
 
@@ -41,7 +44,7 @@ BLOCKS:
 
 `make model-sweeps` runs all eight. The blocks are those of the hand runs of the model bench at tt,
 ss_hot and ff_cold listed under Results of the model bench. The longest sweep, model-accuracy at
-ff_cold, took 41 CPU seconds, and the others 2 to 25.
+ff_cold, took 42 CPU seconds, and the others 2 to 30.
 
 The relock figure is the first reference cycle from which the divided phase stays within 15 ps of
 its final value, the worse of a 90 degree step with the reference late and one with it early, in a
@@ -77,10 +80,10 @@ slope of the measured tuning curve of the band in use.
 | Cases whose relock pump needs a code above 63 | 0 | 2 | 7 | 0 |
 
 The tuning curve flattens towards 2.0 V (211 MHz/V between 1.625 and 2.0 V at tt, band 7), so the
-deadbeat needs more relock pump current than the boost code reaches. Those cases run with boost
-at 63, and their poles leave the origin. At ss_hot every case at 1.9 V and those at 1.6 V with
-N = 22 and 24 are clamped, and the worst, N = 24 at 1.9 V, takes 16 cycles (note on the relock pump
-code range).
+deadbeat needs more relock pump current than the boost code reaches. Those cases run with boost at
+63, and their poles leave the origin. At ss_hot every case at 1.9 V and those at 1.6 V with N = 22
+and 24 are clamped, and the worst, N = 24 at 1.9 V, takes 16 cycles (see the note Relock pump code
+runs out at high lock voltages).
 
 ## DR3, N steps and loss of lock
 
@@ -109,8 +112,8 @@ Frequency error by reference cycle at tt (MHz), N steps with the lock voltage ab
 | Loss of lock | 139 | 234 | 21.1 | -46.1 | -2.74 | 1.20 | 0.06 | 0.00 | -0.32 | -0.18 | 0.02 | 0.78 | -0.16 | -0.59 | -0.49 | -0.18 |
 
 The error of cycles 4 and 5 is the V_R retake at lock detect, which moves the reference edge by
-(k1 + k2) times the preset error. It stays under 5 MHz, and the step settles by cycle 6, well inside
-the specification's 16 cycles. The handover ramp adds under 1 MHz from cycle 7 on.
+(k1 + k2) times the preset error. It stays under 5 MHz, and the step settles by cycle 6, well inside the
+specification's 16 cycles. The handover ramp adds under 1 MHz from cycle 7 on.
 
 ## DR6, sample instant
 
@@ -143,10 +146,9 @@ A delay gain 30 % high misses the 24 cycles at the nominal point and at ss_hot.
 ## DR10, relock after a reference pause
 
 `make model-dr10`. While the reference pauses for 100 cycles, fb keeps coming and the detector
-holds DN, so the narrow pump drains the filter until its current runs out at the low compliance
-less the knee. The relock then starts from there, and from 0 V as in the review's case, with V_R
-from the DAC's code (preset error of each sign) and the reference back at fb -3, -1.5, 0, +1.5 and
-+3 ns.
+holds DN, so the narrow pump drains the filter until its current runs out at the low compliance less
+the knee. The relock then starts from there, and from 0 V as in the review's case, with V_R from the
+DAC's code (preset error of each sign) and the reference back at fb -3, -1.5, 0, +1.5 and +3 ns.
 
 | Figure | nominal | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -164,9 +166,9 @@ does not settle within the 96 cycles run at any of the five phases, on any param
 ## Calibration accuracy
 
 `make model-accuracy`. Each gain alone is scanned outward from its design value in 10 % steps,
-refined to 2 % where a step fails, up to 40 %. The joint figure is the largest error e for which
-the relock still settles in 24 cycles at every corner of loop gain and delay gain at 1 - e, 1 and
-1 + e. Both are the ratio of the true gain to the one the codes assume.
+refined to 2 % where a step fails, up to 40 %. The joint figure is the largest error e for which the
+relock still settles in 24 cycles at every corner of loop gain and delay gain at 1 - e, 1 and 1 + e.
+Both are the ratio of the true gain to the one the codes assume.
 
 | Figure | nominal | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -181,19 +183,44 @@ Its worst relock is 17 cycles at the nominal point (both gains at 1.2), 12 at tt
 Calibration must therefore measure the loop gain and the delay gain each within 20 % of their true
 values, both at once, and the logic is held to that. The delay gain is the binding one. On every
 parameter set the first failure is a true delay gain above the one the codes assume, so the codes
-over-correct (see the note on relock settling with the delay gain off). The 1024-cycle counts give
-a loop gain error of up to 10 % with presets 4 DAC steps either side of the lock point, and under
-3 % with 16.
+over-correct (see the note Relock settling with the delay gain off). The 1024-cycle counts give a
+loop gain error of up to 10 % with presets 4 DAC steps either side of the lock point, and under 3 %
+with 16.
+
+## With the hold's memory
+
+The memory part of the relock bench runs in 23 to 27 CPU seconds a corner, apart from the model
+bench. We ran it at each corner and gave its printed figures to the model with the blocks:
+
+    SIGNOFF_CORNER=tt python3 benches/run_relock.py --only memory > build/runs/tt/model/memory.txt
+    make model-dr7 BLOCKS="build/runs/tt/model/blocks.json build/runs/tt/model/memory.txt"
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Share of a step missing in the first cycle, up / down (%) | 9.0 / 3.7 | 11.9 / 9.1 | 10.9 / 3.3 |
+| Relock, 90 degrees (cycles), `python3 -m model.run --print` | 9 | 10 | 11 |
+| N 20 to 22, settling (cycles) / overshoot (%) | 6 / 1.8 | 6 / 1.3 | 6 / 1.8 |
+| Relock, delay gain 0.7 to 1.3, worst (cycles) | 13 | 18 | 13 |
+| Delay gain alone (%) | -40 to +40 | -40 to +40 | -40 to +40 |
+| Both gains at once (%) | 32 | 20 | 38 |
+| Grid of both gains within 20 %, worst (cycles) | 13 | 20 | 13 |
+| Relock after the reference pause, worst (cycles) | 18 | 18 | 19 |
+
+The memory adds three to four cycles to the relock, because the held delay reaches its value a cycle
+late, but it also damps the over-correction of a high delay gain. The joint bound at ss_hot stays at
+20 %, so the accuracy stated above holds with the memory as well.
 
 ## How far these figures go
 
-The model relocks in 5 to 7 cycles at the three corners, while the loop bench's settling run took
-61 cycles at tt on the first transistor loop (README, Results). The model has none of the relock
-pump's charge at zero error, which the pump bench puts at tens to hundreds of fC a cycle (note on
-the relock pump charge at zero error), and none of the summer offset. Its figures are what the
-loop can reach with the blocks as measured, not a prediction of the transistor loop, until the
-pump bench's per-sign gains, dead zone and zero-error charge and the relock bench's memory reach
-the model bench.
+The model relocks in 5 to 7 cycles at the three corners, while the loop bench's settling run took 61
+cycles at tt on the first transistor loop (README, Results). The model has none of the relock pump's
+charge at zero error in these runs, which the pump bench puts at tens to hundreds of fC a cycle (see
+the note Relock pump charge at zero error and gain at low vc1), and none of the summer offset. The
+model reads that charge, the per-sign gains and the dead zone from the pump bench's figures
+(relockCODE_V_zero_fc and the others above), but the pump bench as it stands here stops in its bias
+deck (pump2_bias: too many parameters for subcircuit bias), so no run gave them. Its figures are
+what the loop can reach with the blocks as measured, not a prediction of the transistor loop, until
+those figures reach the model bench.
 
 ## Results of the model bench
 
