@@ -360,17 +360,9 @@ def delay_from_bench(table):
     return dv * gain, delay
 
 
-PER_SIGN = {
-    "relock pump per sign": "relock_up_gain_a and relock_dn_gain_a at the lock voltage, or the pump "
-                            "bench's relockCODE_V_up_gain_a and _dn_gain_a at boost_code (A)",
-    "narrow pump per sign": "narrow_up_gain_a and narrow_dn_gain_a at the lock voltage, or the pump "
-                            "bench's narrow_V_up_gain_a and _dn_gain_a (A)",
-    "hold memory": "hold_carry_up and hold_carry_down, or the relock bench's memory_up_carried and "
-                   "memory_down_carried",
-    "relock pump zero-error charge": "relock_zero_charge_c, or the pump bench's relockCODE_V_zero_fc",
-    "narrow pump zero-error charge": "narrow_zero_charge_c, or the pump bench's narrow_V_zero_fc",
-}
-VOLTAGE_TAG = re.compile(r"^(\d+)p(\d+)$")
+# PUMPS AND HOLD FROM THE BENCHES' OWN FIGURES
+
+VOLTAGE_TAG = re.compile(r"^(\d+)p(\d+)$")  # 1p25 is 1.25 V
 
 
 def _figures(data):

@@ -9,8 +9,9 @@ Ackermann's formula on the sampled plant, rounded to the nearest codes and then 
 LSB each to the least pole radius.
 
 Every figure in this document comes from the model. The block figures that the model reads come from
-the schematic, measured by the model bench (`SIGNOFF_CORNER=CORNER python3 benches/run_model.py
---spice-jobs 2`, which writes build/runs/CORNER/model/blocks.json).
+the schematic, measured by the model bench, which writes build/runs/CORNER/model/blocks.json:
+
+    SIGNOFF_CORNER=tt python3 benches/run_model.py --spice-jobs 2
 
 ## What the model takes from the benches
 
