@@ -3,7 +3,9 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.linalg import expm
 
-from . import loop
+from measure import model as model_figures
+
+from . import calibration, loop
 
 LOCK_WINDOW_S = 50e-12  # PFD wide threshold
 LOCK_CYCLES = 4
@@ -117,6 +119,8 @@ class Simulator:
             self.summer_k1 = k1 / params.delay_gain
             self.summer_k2 = k2 / params.delay_gain
         self.half_step = {closed: self._filter_step(closed) for closed in (True, False)}
+        self.relock_per_sign = bool(params.relock_gain_vc1_v)
+        self.narrow_per_sign = bool(params.narrow_gain_vctrl_v)
 
     def _filter_step(self, gear_closed):
         state, _ = loop.continuous(self.params, 0.0, 0.0, gear_closed)
@@ -152,12 +156,16 @@ class Simulator:
 
         record = Trajectory()
         held = (v1, v2)
+        delay = nominal
+        relock_design = (params.icp_relock_a, params.icp_relock_a)
+        narrow_design = (params.icp_narrow_a, params.icp_narrow_a)
         scale = 1.0 if engaged else 0.0
         gear_closed = engaged
         up_since = None  # ref_out edge waiting for its fb edge
         down_since = None  # fb edge waiting for its ref_out edge
         pending_out = []
         pending_sample = []
+        widths = []  # detector pulses closed since the last ref_in edge (s)
         lock_run = 0
         state = "relock" if engaged else "narrow"
         ramp_step = 0
@@ -175,10 +183,12 @@ class Simulator:
                 record.divide.append(divide)
                 if cycle == cycles:
                     break
-                error = None
-                if cycle > 0 and len(record.feedback) >= cycle:
-                    error = record.feedback[cycle - 1] - record.reference_out[cycle - 1]
-                wide = error is None or abs(error) > LOCK_WINDOW_S
+                # The detector flags wide on a pulse over the window, and on a cycle whose
+                # comparison has not closed, which is how a cycle slip shows.
+                opened = up_since if up_since is not None else down_since
+                wide = (not widths or max(widths) > LOCK_WINDOW_S
+                        or (opened is not None and next_in - opened > LOCK_WINDOW_S))
+                widths = []
 
                 if state == "relock":
                     lock_run = 0 if wide else lock_run + 1
@@ -207,8 +217,13 @@ class Simulator:
                     if ramp_step == loop.RAMP_STEPS:
                         state = "narrow"
 
+                # Held delay, with the part of the last one that the hold carries over
                 command = scale * (self.summer_k1 * (held[0] - v_r) + self.summer_k2 * (held[1] - v_r))
-                delay = params.delay(self.delay_gain_error * command) if scale > 0 else nominal
+                if scale > 0:
+                    target = params.delay(self.delay_gain_error * command)
+                    delay = target + params.hold_carry(target > delay) * (delay - target)
+                else:
+                    delay = nominal
                 reference_out = next_in + delay
                 pending_out.append(reference_out)
                 pending_sample.append(reference_out + self.sample_delay)
@@ -232,6 +247,7 @@ class Simulator:
             # PFD AND PUMP
             # The relock pump conducts only once a pulse is longer than its dead zone.
             up_time = down_time = relock_up = relock_down = 0.0
+            zero_vc1 = zero_vctrl = 0.0
             mark = time
             for when, kind in events:
                 # The trapezoid can put a crossing a hair before this step, so the
@@ -245,15 +261,21 @@ class Simulator:
                     relock_down += max(0.0, clamped - max(mark, down_since + dead_zone))
                 mark = clamped
                 if kind == "ref":
+                    # Charge that each pump nets in a comparison whatever the error
+                    if scale > 0:
+                        zero_vc1 += scale * params.relock_zero_charge(v1)
+                    zero_vctrl += params.narrow_zero_charge(v2)
                     if down_since is not None:
+                        widths.append(when - down_since)
                         down_since = None
-                    else:
+                    elif up_since is None:
                         up_since = when
                 else:
                     record.feedback.append(when)
                     if up_since is not None:
+                        widths.append(when - up_since)
                         up_since = None
-                    else:
+                    elif down_since is None:
                         down_since = when
             if up_since is not None:
                 up_time += end - mark
@@ -262,11 +284,17 @@ class Simulator:
                 down_time += end - mark
                 relock_down += max(0.0, end - max(mark, down_since + dead_zone))
 
-            relock_a = scale * self.relock_a
-            charge_vc1 = relock_a * (relock_up * _headroom(v1, 1, params)
-                                     - relock_down * _headroom(v1, -1, params))
-            charge_vctrl = self.narrow_a * (up_time * _headroom(v2, 1, params)
-                                            - down_time * _headroom(v2, -1, params))
+            # Each pump's own gain per sign at its output voltage, over the gain the codes assume
+            relock_gain_up, relock_gain_down = params.relock_gains(v1) if self.relock_per_sign else relock_design
+            narrow_gain_up, narrow_gain_down = params.narrow_gains(v2) if self.narrow_per_sign else narrow_design
+            relock_share = scale * self.relock_a / params.icp_relock_a
+            narrow_share = self.narrow_a / params.icp_narrow_a
+            charge_vc1 = relock_share * (relock_up * relock_gain_up * _headroom(v1, 1, params)
+                                         - relock_down * relock_gain_down * _headroom(v1, -1, params))
+            charge_vctrl = narrow_share * (up_time * narrow_gain_up * _headroom(v2, 1, params)
+                                           - down_time * narrow_gain_down * _headroom(v2, -1, params))
+            charge_vc1 += zero_vc1
+            charge_vctrl += zero_vctrl
 
             # FILTER, CHARGE AT MID-STEP
             half = self.half_step[gear_closed]
@@ -347,8 +375,19 @@ def n_step(params, n_from=20, n_to=22, cycles=64, lock_error_v=0.01, steps_per_c
     trajectory = simulator.run(cycles, vc1=predicted, vctrl=predicted, v_r=predicted,
                                v_lock=predicted + lock_error_v)
     frequency = trajectory.frequency()
-    final = n_to * params.fref_hz
-    step = (n_to - n_from) * params.fref_hz
-    settle = loop.settle_index(frequency, FREQUENCY_TOLERANCE * abs(step))
-    overshoot = max(0.0, float(np.max((frequency - final) * np.sign(step)))) / abs(step) * 100
+    start, final = n_from * params.fref_hz, n_to * params.fref_hz
+    settle = model_figures.frequency_settle_cycles(frequency, start, final, FREQUENCY_TOLERANCE)
+    overshoot = model_figures.overshoot_pct(frequency, start, final)
     return FrequencyStepResult(trajectory, frequency, settle, overshoot)
+
+
+def calibrated_n_step(params, n_from=20, n_to=22, cycles=64, **options):
+    """N step with the preset missing the lock voltage by calibration's worst error of each sign.
+
+    Returns the worse settling and overshoot, the preset error (V) and both results.
+    """
+    error_v = calibration.lock_voltage_error_v(params.scaled(n=n_to))
+    results = [n_step(params, n_from, n_to, cycles, lock_error_v=sign * error_v, **options) for sign in (1, -1)]
+    settle = int(model_figures.worst([result.settle_cycles for result in results]))
+    overshoot = model_figures.worst([result.overshoot_pct for result in results])
+    return settle, overshoot, error_v, results
