@@ -56,12 +56,12 @@ clean:
 	rm -rf $(BUILD)
 
 # MODEL SWEEPS
-# Design-review sweeps on the model, nominal parameters or BLOCKS=blocks.json of a model bench run
-BLOCKS ?=
+# Design-review sweeps on the model, nominal parameters or PARAMS=blocks.json of a model bench run
+PARAMS ?=
 MODEL_SWEEPS := model-dr1 model-dr2 model-dr3 model-dr6 model-dr7 model-dr10 model-accuracy model-grid
 .PHONY: model-sweeps $(MODEL_SWEEPS)
 
 model-sweeps: $(MODEL_SWEEPS)
 
 $(MODEL_SWEEPS):
-	$(PYTHON) -m model.sweeps $(patsubst model-%,%,$@) $(if $(BLOCKS),--params $(BLOCKS))
+	$(PYTHON) -m model.sweeps $(patsubst model-%,%,$@) $(if $(PARAMS),--params $(PARAMS))

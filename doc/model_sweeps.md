@@ -41,7 +41,7 @@ Each sweep is a make target on the nominal design point, or on a model bench's b
 BLOCKS:
 
     make model-dr1
-    make model-dr1 BLOCKS=build/runs/tt/model/blocks.json
+    make model-dr1 PARAMS=build/runs/tt/model/blocks.json
 
 `make model-sweeps` runs all eight. The blocks are those of the hand runs of the model bench at tt,
 ss_hot and ff_cold listed under Results of the model bench. The longest sweep, model-accuracy at
@@ -194,7 +194,7 @@ The memory part of the relock bench runs in 23 to 27 CPU seconds a corner, apart
 bench. We ran it at each corner and gave its printed figures to the model with the blocks:
 
     SIGNOFF_CORNER=tt python3 benches/run_relock.py --only memory > build/runs/tt/model/memory.txt
-    make model-dr7 BLOCKS="build/runs/tt/model/blocks.json build/runs/tt/model/memory.txt"
+    make model-dr7 PARAMS="build/runs/tt/model/blocks.json build/runs/tt/model/memory.txt"
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
