@@ -63,6 +63,7 @@ def measure(n):
         pump = pool.submit(run_pump.loop_parameters, folder / "pump")
         parts = [pool.submit(run_relock.measure, (part,)) for part in ("filter", "ref_delay", "summer")]
         dac = pool.submit(run_pump.run_vref_dac, spicerun.supplies()[0])
+        memory = pool.submit(run_relock.measure, ("memory",))
     results = {"n": n}
     results.update(ring.result())
     results.update(pump.result())
@@ -73,6 +74,8 @@ def measure(n):
     for part in parts:
         relock.update(part.result()[1])
     results.update(relock)
+    carried = memory.result()[0]
+    results.update({key: float(carried[key]) for key in ("memory_up_carried", "memory_down_carried")})
 
     # The model takes the summer's k1 gain from the delay curve, as a share of the nominal k1 LSB.
     # k2's LSB is given in those same commanded units, so that its own measured gain holds.

@@ -38,7 +38,7 @@ JSON files and the figures a bench printed (a .txt file of "name = number" lines
 ## Runs
 
 Each sweep is a make target on the nominal design point, or on a model bench's block figures with
-BLOCKS:
+PARAMS:
 
     make model-dr1
     make model-dr1 PARAMS=build/runs/tt/model/blocks.json
