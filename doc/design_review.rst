@@ -25,24 +25,27 @@ not built yet, the row says so and the item stands in signoff/pending.
      - Relock charge goes into vc1 (poles within \|z\| = 0.33 for 20% error). Calibration counts
        1024 cycles at three presets around the lock point and measures the loop gain with forced
        pump periods. The pumps take a resistor-referenced current.
-     - Model sweep of the loop-gain error from 0.8 to 1.2 printing the pole radius. Calibration
-       and its integer counts are not built yet (pending).
+     - Model sweep of the loop-gain error from 0.8 to 1.2 with integer counts at presets 4 and 16
+       DAC steps from the lock point (make model-dr1, doc/model_sweeps.md). The calibration logic
+       is not built yet (pending).
    * - DR2
      - With the charge into vctrl, C2 reaches the pump's compliance after about 80 ps of pulse, so a
        90 degree step slews for 11 to 38 cycles.
      - high
      - Relock pump into vc1, where C1 keeps the deadbeat linear up to about 1 ns of pulse. Narrow
        pump 50 uA, relock pump 2.0 mA. The model holds compliance and delay range.
-     - Loop bench at each corner (90 degree step on transistors). The sweep of lock voltage and N
-       in the model is not built yet (pending).
+     - Loop bench at each corner (90 degree step on transistors). Model sweep of plus and minus
+       90 degree steps at lock voltages 0.6 to 1.9 V and N 16 to 24 (make model-dr2). The transistor
+       relock at the sweep's worst case is not run yet (pending).
    * - DR3
      - Retaking V_R at lock detect moves the reference edge by the offset it was meant to remove,
        about 100 ps on an N step, so the N step misses 1% in 16 cycles.
      - high
      - V_R is the held V_C1 for a relock at the same N and the DAC's predicted lock voltage for a
        new N. The retake then trims only the prediction error.
-     - The relock control implements both sources of V_R. The model's N step runs are not built
-       yet (pending).
+     - The relock control implements both sources of V_R. Model N steps 20 to 22 and 22 to 20 and a
+       relock from loss of lock (make model-dr3), and the model bench's row nstep_settle at every
+       corner.
    * - DR4
      - Opening the gear switch after the ramp puts 20 to 80 fC into the filter, and each fC on C2
        moves the divided phase by about 2.6 ps.
@@ -72,8 +75,9 @@ not built yet, the row says so and the item stands in signoff/pending.
      - medium
      - Delay centred at 2.5 ns with a 1.0 to 4.0 ns range, the model uses the measured curve, and
        calibration measures the gain through the delay's oscillator.
-     - Relock bench gives delay against summer input at each corner. The model run at 0.7 and 1.3
-       times the gain and the calibration are not built yet (pending).
+     - Relock bench gives delay against summer input at each corner. Model runs at 0.7 and 1.3
+       times the gain (make model-dr7), and the calibration accuracy that follows from them
+       (make model-accuracy). The calibration logic is not built yet (pending).
    * - DR8
      - A rate change needs six register writes with no commit, so the loop can drift at the old N
        or the gains can change inside the deadbeat.
@@ -95,8 +99,8 @@ not built yet, the row says so and the item stands in signoff/pending.
      - high
      - After a loss of lock V_R comes from the DAC at the calibrated lock code. The held V_C1 serves
        only a relock requested while the loop is still locked.
-     - The relock control's testbench checks the source of V_R after a loss of lock. A transistor or
-       model run of the paused reference is not built yet (pending).
+     - The relock control's testbench checks the source of V_R after a loss of lock. Model run of
+       the paused reference (make model-dr10). A transistor run is not built yet (pending).
    * - DR11
      - The firmware must recompute the codes for a new N from the calibration results, but the
        register map offered one count per band. The presets, the loop gain and the delay gain had no
@@ -106,3 +110,128 @@ not built yet, the row says so and the item stands in signoff/pending.
        band, the forced-pump result and both delay-oscillator counts. The firmware comparison takes
        its inputs only through the register map.
      - Register block and firmware are not built yet (pending).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop locked at tt but relocked in 61 cycles at tt and 70 at ff_cold, did not lock
+at ss_hot, and its model disagreed with the transistors by 60 to 106 %. Its netlists, benches and model
+were read against the plan and the specification, with short block runs at tt and ss_hot. The sampled
+plant itself (states, signs, sample instant) matched the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR12
+     - Nothing held the delay at 4 ns: ref_delay followed about 0.63 + 33/I(uA) ns and reached
+       11.6 ns, and the summer's gain was 1.57 ns/V below zero and 2.36 above.
+     - high
+     - A reciprocal HBT cell between the summer and the starved stages makes the delay linear in the
+       summer input and clips it at both ends (1.36 to 3.01 ns at tt, 1.17 to 3.83 ns over the
+       corners and crossings). The model clips at the measured limits.
+     - Relock bench at every corner: rows delay_low_limit, delay_high_limit, k1_symmetry and
+       k2_symmetry.
+   * - DR13
+     - The handover ramp stepped boost by (7 - i)/8 and switched cold bits on, which put 150 to
+       300 fC into vc1 each ramp cycle.
+     - high
+     - The relock pump ramps by its reference current through the ramp code (ramp2 to ramp0), so its
+       output devices stay on.
+     - Pump bench: gain and zero-error charge at each ramp step, every corner.
+   * - DR14
+     - The relock pump's gain was 1.34, 1.86 and 1.75 mA at vc1 = 0.5, 1.25 and 2.0 V, and it
+       netted -150 fC (tt) and -297 fC (ss_hot) a cycle at zero error.
+     - high
+     - New reference, replica amplifier and cascoded sink for the currents; the pump is gated by the
+       detector's difference so that a cycle without error moves no charge.
+     - Pump bench at vc1 0.5, 1.25 and 2.0 V, codes 31 and 63, every corner.
+   * - DR15
+     - The narrow pump's dump buffer starved above vctrl = 1.6 V and put -21 fC (tt) and -42 fC
+       (ss_hot) into vctrl a cycle at 2.0 V.
+     - high
+     - A dump buffer that follows vctrl from 0.5 to 2.0 V.
+     - Pump bench at vctrl 0.5, 1.25 and 2.0 V, every corner.
+   * - DR16
+     - cml_div23 never swallowed at ss_cold, because its vref replica was a 1 um device copied from a
+       4 um reference.
+     - high
+     - The replica is built from the reference's unit device.
+     - Divider bench in make crossings (doc/crossings.md) and row divider_count at every corner.
+   * - DR17
+     - The short run judged eleven cycles that all had fb leading.
+     - medium
+     - The reference steps from a lag of fb to a lead inside the ten cycles, and the short run runs
+       at every corner.
+     - Loop bench's short run: row short_run_both_signs at every corner.
+   * - DR18
+     - Swapped min and max, a dropped abs(), reversed code bits, a flipped correction sign and a
+       count of M for 2M all left the tests passing.
+     - medium
+     - The measurements live in measure/ with tests that catch each of these slips and others of the
+       same kind (measure/README.md lists the slips tried).
+     - make test.
+   * - DR19
+     - Offsets that change at the handover move the final phase after the deadbeat has settled.
+     - high
+     - Narrow pump under 0.25 fC, relock pump under 4 fC and summer under 1 mV at zero error, and a
+       short detector reset overlap.
+     - Pump and relock benches at every corner: rows summer_offset and the pump rows.
+   * - DR20
+     - A narrower re-centred bank would leave the relock too little frequency headroom, while the
+       first bank reached 5.4 GHz at tt.
+     - high
+     - Spans of at least 450 MHz with half-span overlaps; the ring now spans 1.49 to 4.77 GHz at tt.
+       The top is re-centred once the ring is drawn and extracted.
+     - Ring bench: rows ring_span and ring_overlap_half at every corner.
+   * - DR21
+     - Six loop runs of 40 and 45 CPU minutes could not approach the 30-minute aim.
+     - medium
+     - Both loop runs start from the preset operating point, the settling run has no GHz node, and
+       the loop bench prints its wall and CPU minutes. .ci/run prints its own.
+     - Loop bench's cpu_minutes and wall_minutes; .ci/run's time line.
+   * - DR22
+     - The ring had only ever started from a 300 uA kick.
+     - medium
+     - The ring bench starts the ring from the supply ramp alone with one mismatch sample.
+     - Ring bench: row ring_start at every corner.
+   * - DR23
+     - A PTAT tail into an rppd load made the CML swing grow with temperature.
+     - medium
+     - The CML tails are resistor-referenced, and the ring and divider benches print every stage's
+       saturation margin.
+     - Rows ring_saturation and divider_saturation at every corner.
+   * - DR24
+     - The ring bench fed the ring from ideal sources set by a formula of the bias block.
+     - medium
+     - The ring bench takes its currents from the bias block on transistors and loads tap 0 with
+       cml_div2.
+     - Ring bench at every corner.
+   * - DR25
+     - The divider bench aborted at both crossings with a time step too small in cmos_to_cml's
+       cascode.
+     - high
+     - The bench starts from a supply ramp with gear integration and reruns a failed run with a
+       shorter step.
+     - Divider bench in make crossings (doc/crossings.md).
+   * - DR26
+     - At ff_hot_low the ring's lowest frequency was 2.16 GHz.
+     - high
+     - The re-centred bank reaches 1.82 GHz there.
+     - Ring bench in make crossings.
+   * - DR27
+     - At ss_cold ref_delay's calibration oscillator did not run.
+     - high
+     - The oscillator starts and runs at every corner and crossing.
+     - Relock bench: row delay_oscillator, and make crossings.
+   * - DR28
+     - At ff_hot_low the sample instant fell 1.61 ns after ref_out, and the gear put 1.01 fC into
+       vctrl.
+     - medium
+     - The model takes the sample instant measured at each corner; the gear charge is 0.83 fC there.
+     - Relock bench in make crossings; the model's DR6 sweep (make model-dr6).
