@@ -91,7 +91,7 @@ def codes(blocks, n):
     params = from_benches(blocks)
     _, found, gear = model_loop.design_point(params)
 
-    # The DAC's string hangs from avdd, so its ends move with the supply. Calibration finds the code
+    # The DAC's ladder hangs from avdd, so its ends move with the supply. Calibration finds the code
     # from counts, which comes to the same as reading the measured ends.
     scale = spicerun.supplies()[0] / 2.5
     low = blocks.get("dac_code0_v", DAC_LOW * scale)

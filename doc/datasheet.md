@@ -2,8 +2,10 @@
 
 Faiplace is an integer-N charge-pump PLL on IHP SG13G2 that multiplies a 125 MHz reference by
 N = 16 to 24 to 2.0 to 3.0 GHz and drives eight phases, 45 degrees apart, into four lanes. A
-deadbeat state feedback relocks it within a few reference cycles after a rate change, and the loop
-then runs as a narrow third-order loop.
+deadbeat state feedback is meant to relock it within a few reference cycles after a rate change, and
+the loop then runs as a narrow third-order loop. The model relocks from a 90 degree step in 5 to 7
+cycles at tt, ss_hot and ff_cold, but the transistor loop does not settle yet: at tt the relock rings
+with a period of five cycles (see the README's results and signoff/pending).
 
 ## Operating conditions
 
@@ -32,17 +34,18 @@ then runs as a narrow third-order loop.
 | p0, p1, p2 | in | dvdd | M - 8 |
 | k1_5..k1_0, k2_5..k2_0 | in | dvdd | feedback codes, two's complement |
 | boost5..boost0 | in | dvdd | relock pump, 64 uA a code |
+| ramp2..ramp0 | in | dvdd | relock pump handover ramp, current (8 - r)/8 of the boost code's |
 | icp6..icp0 | in | dvdd | narrow pump, 2 uA a code |
 | band3..band0 | in | dvdd | ring band, 15 is the fastest |
-| vr6..vr0 | in | dvdd | DAC code, 0.5 to 2.0 V |
+| vr6..vr0 | in | dvdd | DAC code, 0.5 to 2.0 V at avdd = 2.5 V, in proportion to avdd |
 | lane0_p/n .. lane15_p/n | out | CML | lane clocks; lane 4k+l carries phase k (k = 0 to 3) |
 
 ## Blocks
 
 | Block | Supply | Function |
 |---|---|---|
-| bias | avdd | PTAT currents for the CML blocks, Vbe-referenced currents for the pumps and the summer |
-| vref_dac | avdd | 7-bit R-2R DAC, 0.5 to 2.0 V, for V_R and the filter preset |
+| bias | avdd | resistor-referenced current for the ring and its buffers, PTAT currents for the CML dividers and converters, Vbe-referenced currents for the pumps and the summer |
+| vref_dac | avdd | 7-bit R-2R DAC from avdd, 0.5 to 2.0 V at 2.5 V, for V_R and the filter preset |
 | pfd | dvdd | tri-state detector with delayed reset and the wide flag |
 | level_shifter | both | dvdd to avdd levels for UP/DN and codes |
 | charge_pump | avdd | narrow steering pump into vctrl, relock pump into vc1 |
@@ -69,7 +72,7 @@ row that is not met or not built is in signoff/pending.
 | Lock detect | 4 | four cycles in a row with wide low |
 | Retake | 1 | V_R retaken from the held V_C1 |
 | Settle | 2 | codes held |
-| Ramp | 8 | k1, k2 and the relock pump step to zero, the gear opens at the step the model gives |
+| Ramp | 8 | k1 and k2 step to zero and the relock pump's reference current steps down by the ramp code, the gear opens at the step the model gives |
 | Monitor | | narrow loop, loss of lock after three wide cycles in any eight |
 
 After a loss of lock the next relock takes V_R from the DAC, never from the held V_C1.
