@@ -62,19 +62,45 @@ notes in doc/notes/).
 Rows that have no bench yet (phase spacing, jitter, reference spur, N step, firmware, logic bench and
 flow) stand in signoff/pending with their reasons.
 
+## Set-up
+
+The project runs on a Linux machine with these tools on the PATH:
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with OSDI | every transistor bench |
+| IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | models and the compiled OSDI devices |
+| Icarus Verilog (iverilog, vvp) | the relock control in d_cosim and its testbench |
+| Verilator | lint of the relock control in make test |
+| Yosys with read_slang built in | synthesis check of the RTL |
+| signoff | the project's sign-off (see below) |
+| GNU make, gcc, Python 3.11 | build, d_cosim's bridge, benches and model |
+
+The Python packages, with the lowest versions that work, are in requirements.txt:
+
+    python3 -m pip install -r requirements.txt
+
+`.ci/run --check` installs what is missing and checks every tool without running anything else.
+
 ## Running it
 
-The main job is the closed loop at the typical corner, which sets up the block benches, runs the
-sampled model and then the loop in ngspice:
+Each bench runs at one corner (tt, ss_hot or ff_cold, and the crossings ss_cold and ff_hot_low by
+hand), for example:
 
     make loop CORNER=tt
+    make short CORNER=ff_cold
+    make relock CORNER=ss_hot
 
 The tests (model, measurements, relock control) run with:
 
     make test
 
+`make model-sweeps` runs the model's design-review sweeps (doc/model_sweeps.md), and
+`make crossings` runs the block benches at the two crossings (doc/crossings.md).
+
 `.ci/run` installs what the project uses, builds the relock control, runs `make test`, then
-`signoff run` on each configuration in signoff/ and prints signoff/pending.
+`signoff run` on each configuration in signoff/, prints signoff/pending, and prints its wall and CPU
+time.
 
 ## Sign-off
 
