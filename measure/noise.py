@@ -80,57 +80,71 @@ def sensitivity(jumps, charge_step, period):
     return -2 * np.pi * jumps / (_positive(period, "period") * charge_step)
 
 
-def linearity_error(small, large, ratio):
-    """Worst relative departure of large / (ratio small) from one over the kicks.
+def periodic_interpolation(phases, values, at):
+    """values, taken as one period in phase (0 to 1), read at `at` along straight lines."""
+    phases = np.mod(_vector(phases, "phases", 2), 1.0)
+    values = _vector(values, "values", 2)
+    if len(phases) != len(values):
+        raise NoiseError("phases and values differ in length")
+    order = np.argsort(phases)
+    phases, values = phases[order], values[order]
+    if np.any(np.diff(phases) < 1e-9):
+        raise NoiseError("two points share a phase")
+    wrapped = np.concatenate(([phases[-1] - 1.0], phases, [phases[0] + 1.0]))
+    extended = np.concatenate(([values[-1]], values, [values[0]]))
+    return np.interp(np.mod(np.asarray(at, dtype=float), 1.0), wrapped, extended)
 
-    Kicks whose small response is under a fifth of the largest are left out, because there the
-    ratio measures only the run's numerical noise.
+
+def gain_error(measured, predicted):
+    """Median of measured / predicted, less one, over the points whose prediction is at least a
+    fifth of the largest.
+
+    It compares the sensitivity of a larger kick with that of a smaller one at nearly the same
+    phases. The median keeps a kick that lands on a steep edge of the sensitivity, where a phase
+    a few picoseconds apart reads differently, from standing in for the whole.
     """
-    small = _vector(small, "small")
-    large = _vector(large, "large")
-    if len(small) != len(large):
-        raise NoiseError("small and large differ in length")
-    kept = np.abs(small) >= 0.2 * np.max(np.abs(small))
-    if not np.any(kept) or np.max(np.abs(small)) == 0:
-        raise NoiseError("no kick moved the phase")
-    errors = large[kept] / (ratio * small[kept]) - 1.0
-    return float(errors[np.argmax(np.abs(errors))])
+    measured = _vector(measured, "measured")
+    predicted = _vector(predicted, "predicted")
+    if len(measured) != len(predicted):
+        raise NoiseError("measured and predicted differ in length")
+    largest = np.max(np.abs(predicted))
+    if largest == 0:
+        raise NoiseError("the prediction is zero everywhere")
+    kept = np.abs(predicted) >= 0.2 * largest
+    return float(np.median(measured[kept] / predicted[kept]) - 1.0)
 
 
 class Isf:
-    """Fourier fit of a sensitivity against phase: the mean, the rms of the odd harmonics and
-    of the even ones (without the mean), the whole rms, and the fit's residual rms."""
+    """Sensitivity against phase (0 to 1), taken as straight between the measured points.
 
-    def __init__(self, phases, values, harmonics=6):
-        phases = _vector(phases, "phases")
-        values = _vector(values, "values")
+    The mean, the rms of the odd harmonics and of the even ones (without the mean) and the whole
+    rms come from that periodic curve. A gap between neighbouring phases over twice the even
+    spacing raises, because the curve would then stand for a part of the cycle nobody kicked.
+    """
+
+    GRID = 4096
+
+    def __init__(self, phases, values):
+        phases = np.mod(_vector(phases, "phases", 8), 1.0)
+        values = _vector(values, "values", 8)
         if len(phases) != len(values):
             raise NoiseError("phases and values differ in length")
-        if len(phases) < 2 * harmonics + 2:
-            raise NoiseError(f"{len(phases)} points cannot carry {harmonics} harmonics")
-        columns = [np.ones_like(phases)]
-        for order in range(1, harmonics + 1):
-            columns += [np.cos(2 * np.pi * order * phases), np.sin(2 * np.pi * order * phases)]
-        matrix = np.column_stack(columns)
-        coefficients, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
-        if rank < matrix.shape[1]:
-            raise NoiseError("the phases do not spread over the cycle")
-        self.mean = float(coefficients[0])
-        power = (coefficients[1::2] ** 2 + coefficients[2::2] ** 2) / 2
-        orders = np.arange(1, harmonics + 1)
+        ordered = np.sort(phases)
+        gaps = np.diff(np.concatenate((ordered, [ordered[0] + 1.0])))
+        if np.max(gaps) > 2.0 / len(phases):
+            raise NoiseError(f"the phases leave a gap of {np.max(gaps):.3f} of a cycle")
+        self.phases, self.values = phases, values
+        curve = self(np.arange(self.GRID) / self.GRID)
+        harmonics = np.fft.rfft(curve) / self.GRID
+        power = 2 * np.abs(harmonics[1:]) ** 2
+        orders = np.arange(1, len(harmonics))
+        self.mean = float(harmonics[0].real)
         self.odd_rms = float(np.sqrt(np.sum(power[orders % 2 == 1])))
         self.even_rms = float(np.sqrt(np.sum(power[orders % 2 == 0])))
-        self.rms = float(np.sqrt(self.mean ** 2 + np.sum(power)))
-        self.residual = float(np.sqrt(np.mean((values - matrix @ coefficients) ** 2)))
-        self.coefficients = coefficients
+        self.rms = float(np.sqrt(np.mean(curve ** 2)))
 
     def __call__(self, phases):
-        phases = np.asarray(phases, dtype=float)
-        total = np.full_like(phases, self.coefficients[0])
-        for order in range(1, (len(self.coefficients) - 1) // 2 + 1):
-            total = total + self.coefficients[2 * order - 1] * np.cos(2 * np.pi * order * phases)
-            total = total + self.coefficients[2 * order] * np.sin(2 * np.pi * order * phases)
-        return total
+        return periodic_interpolation(self.phases, self.values, phases)
 
 
 def ring_phase_psd(frequency, isf, differential_f0, common_2f0, total, stages=4):

@@ -44,48 +44,60 @@ def test_sensitivity_sign_and_scale():
         noise.sensitivity([1e-12], 0.0, 400e-12)
 
 
-def test_linearity_error_picks_worst_in_either_order():
-    small = np.array([1.0, -2.0, 0.01])
-    large = np.array([2.2, -3.8, 0.5])   # +10 %, -5 %, and a kick too small to judge
-    assert noise.linearity_error(small, large, 2.0) == pytest.approx(0.10)
-    assert noise.linearity_error(small[::-1], large[::-1], 2.0) == pytest.approx(0.10)
-    large = np.array([2.1, -3.6, 0.5])   # +5 %, -10 %
-    assert noise.linearity_error(small, large, 2.0) == pytest.approx(-0.10)
-    assert noise.linearity_error(small[::-1], large[::-1], 2.0) == pytest.approx(-0.10)
+def test_gain_error():
+    predicted = np.array([1.0, -2.0, 0.5, 0.1])
+    assert noise.gain_error(1.1 * predicted, predicted) == pytest.approx(0.1)
+    assert noise.gain_error(-predicted, predicted) == pytest.approx(-2.0)
+    # one kick on a steep edge does not set the figure, and a tiny prediction is left out
+    assert noise.gain_error([1.1, -2.2, 0.1, 5.0], predicted) == pytest.approx(0.1)
+    assert noise.gain_error([0.1, -2.2, 0.55, 5.0], predicted) == pytest.approx(0.1)
     with pytest.raises(noise.NoiseError):
-        noise.linearity_error([0.0, 0.0], [1.0, 1.0], 2.0)
+        noise.gain_error([1.0, 1.0], [0.0, 0.0])
+    with pytest.raises(noise.NoiseError):
+        noise.gain_error([1.0], [1.0, 2.0])
 
 
-def test_isf_fit_splits_odd_even_and_mean():
-    phases = (np.arange(20) * 7 % 20) / 20
+def test_periodic_interpolation_wraps():
+    phases = [0.1, 0.4, 0.9]
+    values = [1.0, 4.0, -1.0]
+    assert noise.periodic_interpolation(phases, values, [0.25, 1.0, 0.95, 0.4]) == pytest.approx([2.5, 0.0, -0.5, 4.0])
+    with pytest.raises(noise.NoiseError):
+        noise.periodic_interpolation([0.1, 1.1], [1.0, 2.0], 0.5)
+
+
+def test_isf_splits_odd_even_and_mean():
+    phases = (np.arange(200) * 7 % 200) / 200
     values = 0.3 + 2.0 * np.cos(2 * np.pi * phases) + 0.5 * np.sin(4 * np.pi * phases + 0.2) \
         + 0.4 * np.cos(6 * np.pi * phases)
     isf = noise.Isf(phases, values)
-    assert isf.mean == pytest.approx(0.3)
-    assert isf.odd_rms == pytest.approx(np.sqrt((2.0 ** 2 + 0.4 ** 2) / 2))
-    assert isf.even_rms == pytest.approx(0.5 / np.sqrt(2))
-    assert isf.rms == pytest.approx(np.sqrt(np.mean(values ** 2)))
-    assert isf.residual < 1e-12
-    assert isf(0.25) == pytest.approx(0.3 - 0.5 * np.sin(0.2))
+    assert isf.mean == pytest.approx(0.3, rel=1e-3)
+    assert isf.odd_rms == pytest.approx(np.sqrt((2.0 ** 2 + 0.4 ** 2) / 2), rel=1e-3)
+    assert isf.even_rms == pytest.approx(0.5 / np.sqrt(2), rel=1e-3)
+    assert isf.rms ** 2 == pytest.approx(isf.mean ** 2 + isf.odd_rms ** 2 + isf.even_rms ** 2, rel=1e-6)
+    assert isf(0.25) == pytest.approx(0.3 - 0.5 * np.sin(0.2), rel=1e-3)
+    # twenty kicks carry the odd harmonics within 3 %
+    twenty = (np.arange(20) * 7 % 20) / 20
+    coarse = noise.Isf(twenty, 0.3 + 2.0 * np.cos(2 * np.pi * twenty) + 0.4 * np.cos(6 * np.pi * twenty))
+    assert coarse.odd_rms == pytest.approx(np.sqrt((2.0 ** 2 + 0.4 ** 2) / 2), rel=0.03)
 
 
 def test_isf_needs_spread_phases():
     with pytest.raises(noise.NoiseError):
-        noise.Isf(np.zeros(20), np.ones(20))
+        noise.Isf(np.linspace(0, 0.5, 20), np.ones(20))
     with pytest.raises(noise.NoiseError):
-        noise.Isf(np.linspace(0, 1, 8), np.ones(8))
+        noise.Isf(np.linspace(0, 1, 4, endpoint=False), np.ones(4))
     with pytest.raises(noise.NoiseError):
-        noise.Isf([0.1, 0.2, float("nan")] + [0.5] * 20, np.ones(23))
+        noise.Isf([0.1, 0.2, float("nan")] + list(np.linspace(0.3, 0.95, 20)), np.ones(23))
 
 
 def test_ring_phase_psd_against_the_formula():
-    phases = np.arange(24) / 24
+    phases = np.arange(400) / 400
     isf = noise.Isf(phases, 1e15 * (0.1 + np.cos(2 * np.pi * phases) + 0.2 * np.cos(4 * np.pi * phases)))
     frequency = np.array([1e6, 1e7])
     psd = noise.ring_phase_psd(frequency, isf, 4e-24, 2e-24, lambda f: 8e-24 * (1 + 1e6 / f))
     local = 4 * (1e30 * 0.5 * 4e-24 + 1e30 * 0.02 * 2e-24)
     shared = 1e28 * 8e-24 * np.array([2.0, 1.1])
-    assert psd == pytest.approx((local + shared) / (2 * np.pi * frequency) ** 2)
+    assert psd == pytest.approx((local + shared) / (2 * np.pi * frequency) ** 2, rel=1e-3)
     # one decade up, a white source falls by 20 dB
     assert psd[1] / psd[0] < 0.011
 

@@ -2,13 +2,12 @@
 .include header.spice
 .include cells.spice
 
-* The lock band and control voltage, the expected period, and one kick of q_kick every spacing
-* cycles plus 7/20 of a cycle, so that twenty kicks land on twenty phases a twentieth apart and any
-* first few of them already spread over the cycle.
-.param vctrl_lock=1.25 band=7 period=400p q_kick=3f kicks=20
-.param spacing={3.35 * period} first_kick=3n kick_edge=5p
+* The lock band and control voltage, the expected period, and a kick of q_kick every
+* spacing_cycles. With 2.35 cycles twenty kicks land on twenty phases a twentieth apart.
+.param vctrl_lock=1.25 band=7 period=400p q_kick=2f kicks=20 steps=50 spacing_cycles=2.35
+.param spacing={spacing_cycles * period} first_kick=1.5n kick_edge=5p kick_top=1p
 .param stop={first_kick + kicks * spacing}
-.param step={period / 100}
+.param step={period / steps}
 
 * SUPPLIES AND CONTROLS
 * cells.spice holds the ring, its loads and the lane load fixture, with the loaded ring of the ring
@@ -26,10 +25,11 @@ vband2 band2 0 {vdd * (floor(band / 4) - 2 * floor(band / 8))}
 vband3 band3 0 {vdd * floor(band / 8)}
 
 * START AND KICKS
-* The start pulse tips the ring off its balanced operating point. Each kick is a triangle of
-* 2 kick_edge at its base, so it carries q_kick.
+* The start pulse tips the ring off its balanced operating point. Each kick is a trapezoid with
+* kick_edge ramps and a kick_top top, so it carries q_kick. A zero top would make ngspice use its
+* default pulse width, the whole run.
 istart ph4 ph0 pulse(0 300u 20p 10p 10p 40p 1)
-ikick 0 ph0 pulse(0 {q_kick / kick_edge} {first_kick} {kick_edge} {kick_edge} 0 {spacing})
+ikick 0 ph0 pulse(0 {q_kick / (kick_edge + kick_top)} {first_kick} {kick_edge} {kick_edge} {kick_top} {spacing})
 
 .option method=trap
 .save v(ph0) v(ph4)
