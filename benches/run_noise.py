@@ -226,6 +226,7 @@ def main():
           ".noise of each block at its bias point, shaped by the model's narrow loop.")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU_SECONDS.items()), file=sys.stderr)
     folder = spicerun.run_folder("noise")
     (folder / "phase_noise.json").write_text(json.dumps(spectra, indent=1) + "\n")
     return 0

@@ -310,6 +310,19 @@ def spur_dbc(ripple, kvco, fref):
     return float(20 * np.log10(beta / 2))
 
 
+def edge_errors(reference, feedback, period):
+    """feedback minus reference for each reference edge, taking the nearest feedback edge, which
+    must lie within a quarter period of it."""
+    reference = _vector(reference, "reference")
+    feedback = _vector(feedback, "feedback")
+    period = _positive(period, "period")
+    nearest = feedback[np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)]
+    errors = nearest - reference
+    if np.max(np.abs(errors)) > period / 4:
+        raise NoiseError("a reference edge has no feedback edge within a quarter period")
+    return errors
+
+
 def zero_crossing(x, y):
     """x at which y, taken in the order of x, first changes sign, linearly interpolated."""
     x = _vector(x, "x", 2)

@@ -215,6 +215,16 @@ def test_spur_from_ripple():
         noise.spur_dbc(-1e-3, 500e6, 125e6)
 
 
+def test_edge_errors_lead_and_lag():
+    reference = 1e-9 + 8e-9 * np.arange(4)
+    assert noise.edge_errors(reference, reference + 12e-12, 8e-9) == pytest.approx(np.full(4, 12e-12))
+    # an extra feedback edge a period early does not shift the pairing
+    feedback = np.concatenate(([reference[0] - 8e-9 - 5e-12], reference - 5e-12))
+    assert noise.edge_errors(reference, feedback, 8e-9) == pytest.approx(np.full(4, -5e-12))
+    with pytest.raises(noise.NoiseError):
+        noise.edge_errors(reference, reference + 3e-9, 8e-9)
+
+
 def test_zero_crossing_either_order_and_sign():
     assert noise.zero_crossing([-20e-12, 0.0, 20e-12], [-2e-15, 1e-15, 3e-15]) == pytest.approx(-20e-12 / 3)
     assert noise.zero_crossing([20e-12, 0.0, -20e-12], [3e-15, 1e-15, -2e-15]) == pytest.approx(-20e-12 / 3)

@@ -42,7 +42,7 @@ vhold vctrl 0 {vctrl_lock}
 vhold1 vc1 0 {vctrl_lock}
 
 .option method=trap
-.tran 5p {first + 2n} 0 5p
+.tran 5p {first + 4n} 0 5p
 .control
 run
 let half = v(avdd)[0] / 2
