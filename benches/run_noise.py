@@ -224,6 +224,10 @@ def main():
     print("Random jitter is an estimate: ngspice has no periodic noise analysis and its devices are "
           "silent in a transient, so the jitter comes from the ring's impulse sensitivity and the "
           ".noise of each block at its bias point, shaped by the model's narrow loop.")
+    print("Counted: the ring's output-node noise at its balanced point (loads, HBT shot noise, tails) through "
+          "its impulse sensitivity, its control mirrors referred to vctrl, the narrow pump gated by the "
+          "detector's overlap, R1's thermal noise and ref_delay's starving currents. Not counted: the "
+          "reference source, the detector, the level shifters and the dividers.")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU_SECONDS.items()), file=sys.stderr)

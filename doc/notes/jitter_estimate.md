@@ -17,7 +17,7 @@ The noise of the balanced point is applied over the whole cycle. A transistor ca
 - **ref_delay.** With ref_in high, each of the three ramp nodes is held at mid-supply with its starved inverter's input high, which is the bias of the nmos discharges that carry the rising edge. The summer sits at its zero-code output and its hold tracks. .noise reads stage 1's current and the sum of all three, which splits the noise into a part common to the stages (the summer, istarve line and mirrors) and each stage's own. A stage's edge moves by its ramp time over its current times the mean noise current over the ramp, and the reference samples it once a cycle. The ramp time is the part of the delay that goes as 1/I in the relock bench's delay curve.
 - **R1.** Thermal noise of the filter's measured R1 at the corner's temperature, divided against C1 and C2 onto vctrl.
 
-The reference source, the detector and the dividers are not counted.
+The reference source, the detector, the level shifters and the dividers are not counted.
 
 ## Loop
 
@@ -39,7 +39,7 @@ Estimate from the schematic and the model, noise bench runs build/runs/CORNER/no
 | Sensitivity rms (rad/fC) | 0.0098 | 0.0122 | 0.0085 |
 | 4 fC against 2 fC kicks | -1.2 % | -0.9 % | -0.8 % |
 | Pump overlap (ps) | 894 | 1221 | 664 |
-| CPU minutes | 1.40 | 1.52 | 2.85 |
+| CPU minutes | 1.40 | 2.45 | 2.21 |
 
 The specification allows 8 ps. doc/phase_noise.png shows the tt spectra by source (benches/plot_phase_noise.py). The ring's devices lead above the loop bandwidth, and ref_delay's flicker leads in band. The starving devices are 0.5 um long for the hold's settling, which costs 1/f noise.
 
