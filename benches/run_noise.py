@@ -34,7 +34,7 @@ KICK_EDGE = 5e-12
 KICK_TOP = 1e-12
 SPACING_CYCLES = 2.35
 SETTLE_CYCLES = 1.0
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 100    # 50 read the sensitivity about 5 % low where it is smooth, 100 and 200 agree within 2 %
 LINEARITY_LIMIT = 0.1
 
 BAND_LOW, BAND_HIGH = 1e4, 62.5e6

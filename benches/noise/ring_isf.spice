@@ -4,7 +4,7 @@
 
 * The lock band and control voltage, the expected period, and a kick of q_kick every
 * spacing_cycles. With 2.35 cycles twenty kicks land on twenty phases a twentieth apart.
-.param vctrl_lock=1.25 band=7 period=400p q_kick=2f kicks=20 steps=50 spacing_cycles=2.35
+.param vctrl_lock=1.25 band=7 period=400p q_kick=2f kicks=20 steps=100 spacing_cycles=2.35
 .param spacing={spacing_cycles * period} first_kick=1.5n kick_edge=5p kick_top=1p
 .param stop={first_kick + kicks * spacing}
 .param step={period / steps}

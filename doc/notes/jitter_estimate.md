@@ -29,17 +29,17 @@ Estimate from the schematic and the model, noise bench runs build/runs/CORNER/no
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| jitter_rms_ps | 4.16 | 4.56 | 3.95 |
-| ring devices | 3.03 | 3.43 | 2.93 |
+| jitter_rms_ps | 4.40 | 4.64 | 4.11 |
+| ring devices | 3.35 | 3.53 | 3.14 |
 | ring control path | 1.36 | 1.23 | 1.43 |
 | narrow pump | 0.91 | 1.03 | 0.78 |
 | R1 | 0.45 | 0.42 | 0.44 |
 | ref_delay | 2.30 | 2.50 | 2.05 |
-| Ring alone at 1 MHz (dBc/Hz) | -82.7 | -82.0 | -82.8 |
-| Sensitivity rms (rad/fC) | 0.0098 | 0.0122 | 0.0085 |
-| 4 fC against 2 fC kicks | -1.2 % | -0.9 % | -0.8 % |
+| Ring alone at 1 MHz (dBc/Hz) | -82.1 | -81.8 | -82.4 |
+| Sensitivity rms (rad/fC) | 0.0108 | 0.0126 | 0.0091 |
+| 4 fC against 2 fC kicks | -0.5 % | +0.4 % | -0.4 % |
 | Pump overlap (ps) | 894 | 1221 | 664 |
-| CPU minutes | 1.40 | 2.45 | 2.21 |
+| CPU minutes | 2.98 | 3.16 | 3.19 |
 
 The specification allows 8 ps. doc/phase_noise.png shows the tt spectra by source (benches/plot_phase_noise.py). The ring's devices lead above the loop bandwidth, and ref_delay's flicker leads in band. The starving devices are 0.5 um long for the hold's settling, which costs 1/f noise.
 
@@ -47,4 +47,5 @@ The specification allows 8 ps. doc/phase_noise.png shows the tt spectra by sourc
 
 - A kick pulse with a zero top gave ngspice's default pulse width, the whole run, so the first kick left 0.6 mA flowing into ph0 and the period went from 399 to 456 ps (run noise_try_isf, tt). Each kick now has a 1 ps top.
 - Kicks of plus and minus q differenced against each other put the two runs' kicks at phases up to 11 ps apart, because each run's shifts add up. The sensitivity falls steeply just after each crossing, so 7 kicks of 2q read up to 37 % off. Each run is now read against a run without kicks, at its own phases, and the linearity check takes the median ratio.
-- Twenty kicks 3.35 cycles apart at 100 steps a cycle took 98 CPU seconds a run at tt. The swing recovers within one cycle (shifts read 1.0, 1.5 and 2.0 cycles after a kick agree within 10 fs), so the kicks are 2.35 cycles apart at 50 steps a cycle, each run being differenced against one with the same time steps.
+- Twenty kicks 3.35 cycles apart at 100 steps a cycle took 98 CPU seconds a run at tt. The swing recovers within one cycle (shifts read 1.0, 1.5 and 2.0 cycles after a kick agree within 10 fs), so the kicks are now 2.35 cycles apart.
+- At 50 steps a cycle the sensitivity read about 5 % low where it is smooth, against 100 and 200 steps, which agree within 2 % there (tt, runs build/runs/tt/steps100 and steps200). The rms over the cycle came to 0.0098, 0.0108 and 0.0101 rad/fC at 50, 100 and 200 steps, because the kicks land at slightly different phases and the sensitivity falls steeply just after each crossing. Twenty kicks therefore leave the ring's share uncertain by about 5 %. The bench runs 100 steps a cycle.
