@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Generates doc/phase_noise.png, the output phase noise by source, from the noise bench's phase_noise.json.
 import argparse
 import json

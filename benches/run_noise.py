@@ -170,8 +170,10 @@ def pump_noise(vctrl, icp):
 def delay_noise(vctrl, vr_code):
     cells = spicerun.cells_text(["bias", "vref_dac", "state_feedback", "ref_delay"])
     folder, figures = run("delay", "delay_noise.spice", cells, vctrl_lock=vctrl, vr_code=vr_code)
-    if "stage_current_a" not in figures:
-        raise BenchError("delay noise run printed no stage current")
+    # The holding sources reach ref_delay's ramps by their hierarchical names, so a renamed node
+    # would leave them on a node of their own with no current.
+    if abs(figures.get("stage_current_a", 0.0)) < 1e-6:
+        raise BenchError("the held ramp of ref_delay carries no current")
     frequency, stage = spectrum(folder / "delay_stage.txt")
     _, total = spectrum(folder / "delay_sum.txt")
     # The three stages share the summer's current and the istarve line (common, c) and each has

@@ -1,6 +1,6 @@
 # Random jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter row is an estimate. The noise bench (benches/run_noise.py, decks in benches/noise/) builds it from the ring's impulse sensitivity, the .noise of each block at its bias point, and the model's narrow loop. It prints `jitter_rms_ps` and each source's share, integrated from 10 kHz to 62.5 MHz at 2.5 GHz (N = 20), in lock with the feedback codes at zero.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter row is an estimate. The noise bench (benches/run_noise.py, decks in benches/noise/) builds it from the ring's impulse sensitivity, the .noise of each block at its bias point, and the model's narrow loop. It prints `jitter_rms_ps` and each source's share, integrated from 10 kHz to 62.5 MHz at 2.5 GHz (N = 20), in lock with the feedback codes at zero. Each run folder holds its deck with the corner's header and the cells beside it (header.spice, cells.spice), so `ngspice -b deck.spice` repeats it by hand.
 
 ## Ring
 

@@ -1,6 +1,6 @@
 # Reference spur
 
-The spur bench (benches/run_spur.py, decks in benches/spur/) puts the detector, both level shifters, the narrow pump at its lock code, the loop filter, ref_delay and the state feedback at its zero codes on transistors at the corner, with the bias block and the DAC at the lock code. The relock pump is off, the gear open and the preset off, as in lock. The ring is replaced by its load on vctrl, a capacitor of ring_vctrl_cap_f from the ring bench. The reference and fb come from 50 Ohm sources with 30 ps edges, and fb stands for the divider's output.
+The spur bench (benches/run_spur.py, decks in benches/spur/) puts the detector, both level shifters, the narrow pump at its lock code, the loop filter, ref_delay and the state feedback at its zero codes on transistors at the corner, with the bias block and the DAC at the lock code. The relock pump is off, the gear open and the preset off, as in lock. The ring is replaced by its load on vctrl, a capacitor of ring_vctrl_cap_f from the ring bench. The reference and fb come from 50 Ohm sources with 30 ps edges, and fb stands for the divider's output. Each run folder holds its deck with the corner's header and the cells beside it (header.spice, cells.spice), so `ngspice -b deck.spice` repeats it by hand.
 
 ## Lock condition
 
