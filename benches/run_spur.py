@@ -76,7 +76,8 @@ def lock_lag(common, nominal):
     if len(reference) < 2 or len(feedback) < 2:
         raise BenchError(f"{folder}: {len(reference)} ref_out and {len(feedback)} fb edges after the release")
     errors = noise.edge_errors(reference, feedback, PERIOD)
-    charges = measure_pump.cycle_charges(waves.time, waves["i(vhold)"], reference - WINDOW[0], reference + WINDOW[1])
+    held = waves["i(vhold)"] + waves["i(vhold1)"]
+    charges = measure_pump.cycle_charges(waves.time, held, reference - WINDOW[0], reference + WINDOW[1])
     slope = (charges[1] - charges[0]) / (errors[1] - errors[0])
     if not slope > 0:
         raise BenchError(f"net charge {charges * 1e15} fC does not rise with the error {errors * 1e12} ps")
@@ -103,9 +104,16 @@ def ripple(common, lag, c_ring, c1, c2):
     reference = edges_after(waves, "v(ref_out)", release)
     feedback = edges_after(waves, "v(fb)", release - PERIOD / 2)
     offset = float(np.mean(noise.edge_errors(reference[-TONE_CYCLES:], feedback, PERIOD)))
-    charge = c2 * waves["v(vctrl)"] + c1 * waves["v(vc1)"]
-    drift = float(np.polyfit(waves.time[last], charge[last], 1)[0] * PERIOD)
-    return amplitude, before, offset, drift
+    # The filter's charge at the same point of each cycle, just before the reference edge, where
+    # its ripple repeats, so that the change from cycle to cycle is the net charge alone.
+    quiet = end - PERIOD * np.arange(TONE_CYCLES + 1)
+    charge = c2 * np.interp(quiet, waves.time, waves["v(vctrl)"]) + c1 * np.interp(quiet, waves.time, waves["v(vc1)"])
+    drift = float((charge[0] - charge[-1]) / TONE_CYCLES)
+    pump = {}
+    for node in ("vctrl", "vc1"):
+        current = waves[f"i(vpump_{node})"]
+        pump[node] = float(np.mean(measure_pump.cycle_charges(waves.time, current, quiet[1:][::-1], quiet[:-1][::-1])))
+    return amplitude, before, offset, drift, pump
 
 
 def main():
@@ -120,7 +128,7 @@ def main():
         common = dict(vctrl_lock=params.v_lock_v, icp=icp, vr_code=vr_code, period=PERIOD, first=FIRST,
                       release_cycles=RELEASE_CYCLES)
         lag, error, errors, charges = lock_lag(common, float(blocks["delay_nominal_s"]))
-        amplitude, before, offset, drift = ripple(common, lag, float(blocks["ring_vctrl_cap_f"]), params.c1_f,
+        amplitude, before, offset, drift, pump = ripple(common, lag, float(blocks["ring_vctrl_cap_f"]), params.c1_f,
                                                   params.c2_f)
         spur = noise.spur_dbc(amplitude, params.kvco_hz_per_v, params.fref_hz)
     except (BenchError, spicerun.SpiceError, noise.NoiseError, wave.WaveError, measure_pump.ChargeError,
@@ -137,6 +145,8 @@ def main():
         "static_offset_ps": offset * 1e12,
         "static_offset_search_ps": error * 1e12,
         "net_charge_fc_per_cycle": drift * 1e15,
+        "pump_vctrl_fc_per_cycle": pump["vctrl"] * 1e15,
+        "pump_vc1_fc_per_cycle": pump["vc1"] * 1e15,
         "kvco_mhz_per_v": params.kvco_hz_per_v / 1e6,
         "cpu_minutes_spur": sum(CPU_SECONDS.values()) / 60,
     }

@@ -49,7 +49,10 @@ xls_dn dvdd avdd 0 dn dn_h dnb_h level_shifter
 
 * PUMP, FILTER AND STATE FEEDBACK
 * The relock pump is off with its codes at zero, the gear is open, the preset is off and the
-* feedback codes are zero, as in lock.
-xpump avdd 0 up_h upb_h dn_h dnb_h icp6 icp5 icp4 icp3 icp2 icp1 icp0 0 0 0 0 0 0 0 0 0 0 vctrl vc1 ib_cp charge_pump
+* feedback codes are zero, as in lock. The pump's two outputs pass through sense sources, so that
+* the charge it puts into each filter node can be read.
+xpump avdd 0 up_h upb_h dn_h dnb_h icp6 icp5 icp4 icp3 icp2 icp1 icp0 0 0 0 0 0 0 0 0 0 0 pump_vctrl pump_vc1 ib_cp charge_pump
+vpump_vctrl pump_vctrl vctrl 0
+vpump_vc1 pump_vc1 vc1 0
 xfilter vctrl vc1 vdac 0 0 avdd 0 loop_filter
 xfeedback vc1 vctrl vdac sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 istarve ib_sf avdd dvdd 0 state_feedback

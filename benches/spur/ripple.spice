@@ -21,7 +21,7 @@ cring vctrl 0 {c_ring}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt v(vctrl) v(vc1) v(ref_out) v(fb) v(up_h) v(dn_h)
+wrdata ripple.txt v(vctrl) v(vc1) i(vpump_vctrl) i(vpump_vc1) v(ref_out) v(fb)
 quit
 .endc
 .end
