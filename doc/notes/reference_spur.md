@@ -4,13 +4,13 @@ The spur bench (benches/run_spur.py, decks in benches/spur/) puts the detector, 
 
 ## Lock condition
 
-The loop is open, so fb must be placed where the net charge per cycle is zero. A held run (lock_search.spice) holds vctrl at the lock voltage and gives fb two lags in turn, 50 ps either side of the relock bench's nominal delay. With vctrl held every cycle starts from the same state, so one run gives the net charge at two detector errors. The secant through them gives the error of zero charge, and fb's lag follows the error one to one because ref_out does not depend on fb.
+The loop is open, so fb must be placed where the net charge per cycle is zero. A held run (lock_search.spice) holds both filter nodes at the lock voltage and gives fb two lags in turn, 50 ps either side of the relock bench's nominal delay. With both nodes held every cycle starts from the same state, so one run gives the net charge at two detector errors. The secant through them gives the error of zero charge, and fb's lag follows the error one to one because ref_out does not depend on fb. The pump's two outputs pass through sense sources, so the charge it puts into each filter node is read too.
 
 The detector is held in reset for the first 3.5 cycles in both decks, because the summer's hold starts empty at the operating point and ref_delay settles only by the fourth reference edge.
 
 ## Ripple
 
-The ripple run (ripple.spice) starts the filter at the lock voltage, places fb at the lag found, and runs ten cycles. The ripple repeats from the second cycle after the release. Its component at 125 MHz is fitted over the last three cycles together with a straight line and the harmonics, so that a slow drift of the filter's charge does not enter the tone, and the two cycles before are fitted again to show that it has settled. The spur is narrowband FM of the ring: beta = K V / fref, spur = 20 log10(beta / 2), with K the ring gain at the lock point.
+The ripple run (ripple.spice) starts the filter at the lock voltage, places fb at the lag found, and runs ten cycles. Its component at 125 MHz is fitted over the last three cycles together with a straight line and the harmonics, so that a slow drift of the filter's charge does not enter the tone, and the two cycles before are fitted again to show that it has settled. The spur is narrowband FM of the ring: beta = K V / fref, spur = 20 log10(beta / 2), with K the ring gain at the lock point. The net charge left on the filter is read from C1 and C2 at the same point of each of the last cycles.
 
 ## Results
 
@@ -18,23 +18,35 @@ Schematic (transistors), spur bench runs build/runs/CORNER/spur_search and spur_
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ref_spur_dbc | -44.0 | -42.7 | -43.7 |
-| Ripple at 125 MHz (mV) | 2.56 | 3.67 | 2.40 |
-| The two cycles before (mV) | 2.47 | 3.56 | 2.29 |
+| ref_spur_dbc | -44.0 | -42.7 | -43.5 |
+| Ripple at 125 MHz (mV) | 2.56 | 3.67 | 2.43 |
+| The two cycles before (mV) | 2.58 | 3.57 | 2.32 |
 | Ring gain (MHz/V) | 614 | 500 | 683 |
-| Static offset, fb after ref_out (ps) | 40.2 | 33.5 | 22.4 |
-| Net charge left per cycle (fC) | -0.39 | -0.40 | -0.38 |
-| CPU minutes | 2.53 | 1.84 | 2.62 |
+| Static offset, fb after ref_out (ps) | 40.3 | 33.2 | 21.7 |
+| Net charge left on the filter per cycle (fC) | -0.31 | -0.37 | -0.32 |
+| Pump's charge into vctrl per cycle (fC) | -1.23 | -1.41 | -1.36 |
+| Pump's charge into vc1 per cycle (fC) | +0.90 | +1.03 | +1.03 |
+| CPU minutes | 2.47 | 1.80 | 2.26 |
 
-The specification allows -32 dBc. The ripple within a cycle is about 26 mV peak to peak at tt, most of it in harmonics above 125 MHz.
+The specification allows -32 dBc. The ripple within a cycle is about 26 mV peak to peak at tt, most of it in harmonics above 125 MHz. Moving fb by 20 ps either way from the lag found (hand runs of the ripple deck at tt, build/runs/tt/spur_lag_minus and spur_lag_plus) gave -41.8 and -45.6 dBc.
 
 ## Static offset
 
-At zero detector error the held vctrl takes about -1.9 fC a cycle at tt (held run spur_search: -3.56 fC at -37.3 ps and +0.91 fC at +62.4 ps). It comes during the pump's pulses and their switching edges, 0.5 to 2.0 ns after ref_out, and nothing flows after them. About 0.44 fC of it is the narrow pump's up and dn mismatch at the lock voltage (0.50 uA net with both switches on, noise bench's pump run, over the 0.89 ns overlap). The rest is not yet apportioned between the level shifters' edges and the pump's switches. The loop therefore locks with fb 22 to 40 ps behind ref_out, against the 5 ps that the architecture allows the narrow pump, so the offset budget of the handover needs a look.
+With both filter nodes held, the pump takes about -1.9 fC a cycle at zero detector error at tt (held run spur_search: -3.55 fC at -37.4 ps and +0.86 fC at +61.4 ps, all of it through the vctrl port). It flows during the pump's pulses and their switching edges, 0.5 to 2.0 ns after ref_out, and nothing flows after them. About 0.44 fC of it is the narrow pump's up and dn mismatch at the lock voltage (0.50 uA net with both switches on, noise bench's pump run, over the 0.89 ns overlap). The rest is not yet apportioned between the level shifters' edges and the pump's switches. The loop therefore locks with fb 22 to 40 ps behind ref_out, against the 5 ps that the architecture allows the narrow pump, so the offset budget of the handover needs a look.
 
-The ripple run still shows -0.4 fC a cycle on the filter at the lag found (from C1 and C2 and the drift of their voltages), about 9 ps of error, because the held secant does not carry the filter's own ripple.
+## Free filter against held nodes
+
+With both filter nodes held, the pump's vc1 port carries under 0.02 fC a cycle, as it should with the relock pump off. With the filter free it carries about +0.9 fC a cycle, and it follows the detector error the opposite way to the vctrl port. Hand runs of the ripple deck for 24 cycles at tt, with fb 20 ps apart, reached a steady state within eight cycles after the release (not kept):
+
+| fb lag | Static offset | Into vctrl | Into vc1 | Sum |
+|---|---|---|---|---|
+| 2.2098 ns | 40 ps | -1.247 fC | +0.946 fC | -0.30 fC |
+| 2.2298 ns | 60 ps | -0.529 fC | +0.403 fC | -0.13 fC |
+
+The vctrl port moves with the error at 36 uA, near the 41 uA of the narrow pump at its code, but the vc1 port moves at -27 uA, so the filter as a whole sees about 9 uA against 45 uA with both nodes held. Charge into vc1 has no path through R1, so it acts on the narrow loop's integral path alone, which the model does not carry. The cause inside the pump was not traced. The ripple run also leaves -0.3 fC a cycle on the filter at the lag that the held run gives, because the held run cannot see this charge. Moving fb to null it would lower the spur, by the ±20 ps runs above.
 
 ## Bench faults met on the way
 
 - Without rshunt the operating point of the assembly ended in NaN in the bias block's HBTs and the transient did not start (run spur_search0, tt). The decks use rshunt = 1e12, as the relock bench's summer decks do.
 - The first search paired each ref_out edge with the fb edge of the same index, which counted one fb edge from before the release and gave -7956 ps of offset. Edges are now paired with the nearest one.
+- The first search held only vctrl, which would miss charge into vc1 because C1 keeps it for many cycles. Holding vc1 as well changed the search's charges by under 0.02 fC at tt.
