@@ -36,7 +36,7 @@ With both filter nodes held, the pump takes about -1.9 fC a cycle at zero detect
 
 ## Free filter against held nodes
 
-With both filter nodes held, the pump's vc1 port carries under 0.02 fC a cycle, as it should with the relock pump off. With the filter free it carries about +0.9 fC a cycle, and it follows the detector error the opposite way to the vctrl port. Hand runs of the ripple deck for 24 cycles at tt, with fb 20 ps apart, reached a steady state within eight cycles after the release (not kept):
+With both filter nodes held, the pump's vc1 port carries under 0.02 fC a cycle, as it should with the relock pump off. With the filter free it carries about +0.9 fC a cycle, and it follows the detector error the opposite way to the vctrl port. Hand runs of the ripple deck for 24 cycles at tt, with fb 20 ps apart, reached a steady state within eight cycles after the release (build/runs/tt/spur_free24_lag0 and spur_free24_lag20):
 
 | fb lag | Static offset | Into vctrl | Into vc1 | Sum |
 |---|---|---|---|---|
