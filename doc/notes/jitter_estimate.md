@@ -46,6 +46,6 @@ The specification allows 8 ps. doc/phase_noise.png shows the tt spectra by sourc
 ## Bench faults met on the way
 
 - A kick pulse with a zero top gave ngspice's default pulse width, the whole run, so the first kick left 0.6 mA flowing into ph0 and the period went from 399 to 456 ps (run noise_try_isf, tt). Each kick now has a 1 ps top.
-- Kicks of plus and minus q differenced against each other put the two runs' kicks at phases up to 11 ps apart, because each run's shifts add up. The sensitivity falls steeply just after each crossing, so 7 kicks of 2q read up to 37 % off. Each run is now read against a run without kicks, at its own phases, and the linearity check takes the median ratio.
+- Kicks of +3 fC and -3 fC differenced against each other put the two runs' kicks at phases up to 11 ps apart, because each run's shifts add up (runs noise_isf_plus and noise_isf_minus, tt). The sensitivity falls steeply just after each crossing, so the linearity check against 6 fC kicks read up to 37 % off at single kicks, with about 3 % elsewhere. Each run is now read against a run without kicks, at its own phases, and the linearity check takes the median ratio.
 - Twenty kicks 3.35 cycles apart at 100 steps a cycle took 98 CPU seconds a run at tt. The swing recovers within one cycle (shifts read 1.0, 1.5 and 2.0 cycles after a kick agree within 10 fs), so the kicks are now 2.35 cycles apart.
 - At 50 steps a cycle the sensitivity read about 5 % low where it is smooth, against 100 and 200 steps, which agree within 2 % there (tt, runs build/runs/tt/steps100 and steps200). The rms over the cycle came to 0.0098, 0.0108 and 0.0101 rad/fC at 50, 100 and 200 steps, because the kicks land at slightly different phases and the sensitivity falls steeply just after each crossing. Twenty kicks therefore leave the ring's share uncertain by about 5 %. The bench runs 100 steps a cycle.

@@ -43,7 +43,7 @@ With both filter nodes held, the pump's vc1 port carries under 0.02 fC a cycle, 
 | 2.2098 ns | 40 ps | -1.247 fC | +0.946 fC | -0.30 fC |
 | 2.2298 ns | 60 ps | -0.529 fC | +0.403 fC | -0.13 fC |
 
-The vctrl port moves with the error at 36 uA, near the 41 uA of the narrow pump at its code, but the vc1 port moves at -27 uA, so the filter as a whole sees about 9 uA against 45 uA with both nodes held. Charge into vc1 has no path through R1, so it acts on the narrow loop's integral path alone, which the model does not carry. The cause inside the pump was not traced. The ripple run also leaves -0.3 fC a cycle on the filter at the lag that the held run gives, because the held run cannot see this charge. Moving fb to null it would lower the spur, by the ±20 ps runs above.
+The vctrl port moves with the error at 36 uA, near the 41 uA of the narrow pump at its code, but the vc1 port moves at -27 uA, so the filter as a whole sees about 9 uA against 45 uA with both nodes held. Charge into vc1 has no path through R1, so it acts on the narrow loop's integral path alone, which the model does not carry. The cause inside the pump was not traced. The ripple run also leaves -0.3 fC a cycle on the filter at the lag that the held run gives, because with both nodes at one voltage the vc1 port carries almost nothing. Moving fb later to null it would lower the spur, as the runs 20 ps either side show.
 
 ## Bench faults met on the way
 
