@@ -85,14 +85,14 @@ def lock_lag(common, nominal):
     first_lag = lags[0] if int(np.floor((reference[0] - FIRST) / PERIOD)) % 2 == 0 else lags[1]
     if abs(error - errors[0]) > 0.5e-9:
         raise BenchError(f"the lock condition lies {abs(error - errors[0]) * 1e12:.0f} ps from the searched lags")
-    return first_lag + (error - errors[0]), error, errors, charges
+    return first_lag + (error - errors[0]), error, errors, charges, slope
 
 
 # RIPPLE
 
-def ripple(common, lag, c_ring, c1, c2):
+def ripple(common, lag, c_ring):
     """Tone at the reference frequency on vctrl over the last cycles and over the cycles before,
-    the detector error, and the net charge per cycle left on the filter (C)."""
+    the detector error, and the pump's charge per cycle into each filter node (C)."""
     folder = run("ripple", "ripple.spice", fb_lag=lag, c_ring=c_ring, cycles=RIPPLE_CYCLES, **common)
     waves = wave.read_wrdata(folder / "ripple.txt")
     end = waves.time[-1]
@@ -104,16 +104,13 @@ def ripple(common, lag, c_ring, c1, c2):
     reference = edges_after(waves, "v(ref_out)", release)
     feedback = edges_after(waves, "v(fb)", release - PERIOD / 2)
     offset = float(np.mean(noise.edge_errors(reference[-TONE_CYCLES:], feedback, PERIOD)))
-    # The filter's charge at the same point of each cycle, just before the reference edge, where
-    # its ripple repeats, so that the change from cycle to cycle is the net charge alone.
+    # whole cycles, each ending just before a reference edge
     quiet = end - PERIOD * np.arange(TONE_CYCLES + 1)
-    charge = c2 * np.interp(quiet, waves.time, waves["v(vctrl)"]) + c1 * np.interp(quiet, waves.time, waves["v(vc1)"])
-    drift = float((charge[0] - charge[-1]) / TONE_CYCLES)
     pump = {}
     for node in ("vctrl", "vc1"):
         current = waves[f"i(vpump_{node})"]
         pump[node] = float(np.mean(measure_pump.cycle_charges(waves.time, current, quiet[1:][::-1], quiet[:-1][::-1])))
-    return amplitude, before, offset, drift, pump
+    return amplitude, before, offset, pump
 
 
 def main():
@@ -127,9 +124,8 @@ def main():
         vr_code = int(min(max(round((params.v_lock_v - 0.5) / 1.5 * 127), 0), 127))
         common = dict(vctrl_lock=params.v_lock_v, icp=icp, vr_code=vr_code, period=PERIOD, first=FIRST,
                       release_cycles=RELEASE_CYCLES)
-        lag, error, errors, charges = lock_lag(common, float(blocks["delay_nominal_s"]))
-        amplitude, before, offset, drift, pump = ripple(common, lag, float(blocks["ring_vctrl_cap_f"]), params.c1_f,
-                                                  params.c2_f)
+        lag, error, errors, charges, slope = lock_lag(common, float(blocks["delay_nominal_s"]))
+        amplitude, before, offset, pump = ripple(common, lag, float(blocks["ring_vctrl_cap_f"]))
         spur = noise.spur_dbc(amplitude, params.kvco_hz_per_v, params.fref_hz)
     except (BenchError, spicerun.SpiceError, noise.NoiseError, wave.WaveError, measure_pump.ChargeError,
             ParameterError, OSError, KeyError, ValueError) as error:
@@ -144,9 +140,11 @@ def main():
         "ripple_before_mv": before * 1e3,
         "static_offset_ps": offset * 1e12,
         "static_offset_search_ps": error * 1e12,
-        "net_charge_fc_per_cycle": drift * 1e15,
         "pump_vctrl_fc_per_cycle": pump["vctrl"] * 1e15,
         "pump_vc1_fc_per_cycle": pump["vc1"] * 1e15,
+        # The vc1 port only carries the pump's own capacitance there as vc1 drifts, so the lock of
+        # the free filter lies where the vctrl port's charge is zero, here taken along the held slope.
+        "static_offset_free_estimate_ps": (offset - pump["vctrl"] / slope) * 1e12,
         "kvco_mhz_per_v": params.kvco_hz_per_v / 1e6,
         "cpu_minutes_spur": sum(CPU_SECONDS.values()) / 60,
     }

@@ -10,7 +10,7 @@ The detector is held in reset for the first 3.5 cycles in both decks, because th
 
 ## Ripple
 
-The ripple run (ripple.spice) starts the filter at the lock voltage, places fb at the lag found, and runs ten cycles. Its component at 125 MHz is fitted over the last three cycles together with a straight line and the harmonics, so that a slow drift of the filter's charge does not enter the tone, and the two cycles before are fitted again to show that it has settled. The spur is narrowband FM of the ring: beta = K V / fref, spur = 20 log10(beta / 2), with K the ring gain at the lock point. The net charge left on the filter is read from C1 and C2 at the same point of each of the last cycles.
+The ripple run (ripple.spice) starts the filter at the lock voltage, places fb at the lag found, and runs ten cycles. Its component at 125 MHz is fitted over the last three cycles together with a straight line and the harmonics, so that a slow drift of the filter's charge does not enter the tone, and the two cycles before are fitted again to show that it has settled. The spur is narrowband FM of the ring: beta = K V / fref, spur = 20 log10(beta / 2), with K the ring gain at the lock point. The pump's charge into each filter node is read over whole cycles at the end of the run.
 
 ## Results
 
@@ -23,10 +23,10 @@ Schematic (transistors), spur bench runs build/runs/CORNER/spur_search and spur_
 | The two cycles before (mV) | 2.58 | 3.57 | 2.32 |
 | Ring gain (MHz/V) | 614 | 500 | 683 |
 | Static offset, fb after ref_out (ps) | 40.3 | 33.2 | 21.7 |
-| Net charge left on the filter per cycle (fC) | -0.31 | -0.37 | -0.32 |
 | Pump's charge into vctrl per cycle (fC) | -1.23 | -1.41 | -1.36 |
 | Pump's charge into vc1 per cycle (fC) | +0.90 | +1.03 | +1.03 |
-| CPU minutes | 2.47 | 1.80 | 2.26 |
+| Lock of the free filter, estimate (ps) | 67.8 | 61.7 | 55.1 |
+| CPU minutes | 2.52 | 2.04 | 3.07 |
 
 The specification allows -32 dBc. The ripple within a cycle is about 26 mV peak to peak at tt, most of it in harmonics above 125 MHz. Moving fb by 20 ps either way from the lag found (hand runs of the ripple deck at tt, build/runs/tt/spur_lag_minus and spur_lag_plus) gave -41.8 and -45.6 dBc.
 
@@ -36,14 +36,16 @@ With both filter nodes held, the pump takes about -1.9 fC a cycle at zero detect
 
 ## Free filter against held nodes
 
-With both filter nodes held, the pump's vc1 port carries under 0.02 fC a cycle, as it should with the relock pump off. With the filter free it carries about +0.9 fC a cycle, and it follows the detector error the opposite way to the vctrl port. Hand runs of the ripple deck for 24 cycles at tt, with fb 20 ps apart, reached a steady state within eight cycles after the release (build/runs/tt/spur_free24_lag0 and spur_free24_lag20):
+With both filter nodes held, the pump's vc1 port carries under 0.02 fC a cycle. With the filter free it carries about +0.9 fC a cycle although the relock pump is off. That port is a capacitor of 10.7 pF at 0.1 and 1 MHz, 6.5 pF at 10 MHz and 0.37 pF at 100 MHz (AC run of charge_pump alone at tt, relock low, vctrl at 1.17 V, build/runs/tt/pump_vc1_port_ac), which matches rdump's two 4 pF MIMs resting on vc1 through Xrdz. As vc1 drifts, that capacitance gives its charge back through the port. In lock vc1 therefore carries about 14 pF instead of C1's 3.0 pF at the loop's lower frequencies, which neither the relock bench's c1_f nor the model includes.
 
-| fb lag | Static offset | Into vctrl | Into vc1 | Sum |
-|---|---|---|---|---|
-| 2.2098 ns | 40 ps | -1.247 fC | +0.946 fC | -0.30 fC |
-| 2.2298 ns | 60 ps | -0.529 fC | +0.403 fC | -0.13 fC |
+Hand runs of the ripple deck for 24 cycles at tt, with fb 20 ps apart, reached a steady state within eight cycles after the release (build/runs/tt/spur_free24_lag0 and spur_free24_lag20):
 
-The vctrl port moves with the error at 36 uA, near the 41 uA of the narrow pump at its code, but the vc1 port moves at -27 uA, so the filter as a whole sees about 9 uA against 45 uA with both nodes held. Charge into vc1 has no path through R1, so it acts on the narrow loop's integral path alone, which the model does not carry. The cause inside the pump was not traced. The ripple run also leaves -0.3 fC a cycle on the filter at the lag that the held run gives, because with both nodes at one voltage the vc1 port carries almost nothing. Moving fb later to null it would lower the spur, as the runs 20 ps either side show.
+| fb lag | Static offset | Into vctrl | Into vc1 |
+|---|---|---|---|
+| 2.2098 ns | 40 ps | -1.247 fC | +0.946 fC |
+| 2.2298 ns | 60 ps | -0.529 fC | +0.403 fC |
+
+Counting the port's 10.6 pF with C1, the filter's charge moves with the error at 35 uA, near the vctrl port's 36 uA, so the vc1 port adds no charge of its own. The vctrl port, however, takes 1.2 fC a cycle less with vctrl rippling than with vctrl held at the same error. The free filter would therefore lock about 35 ps later than the held search gives (75 ps at tt by these runs, 68 ps by the bench's estimate along the held slope), where the spur is lower, as the runs 20 ps either side show. The bench's spur is the figure at the held lock condition, and so on the high side.
 
 ## Bench faults met on the way
 
