@@ -32,7 +32,7 @@ The specification allows -32 dBc. The ripple within a cycle is about 26 mV peak 
 
 ## Static offset
 
-With both filter nodes held, the pump takes about -1.9 fC a cycle at zero detector error at tt (held run spur_search: -3.55 fC at -37.4 ps and +0.86 fC at +61.4 ps, all of it through the vctrl port). It flows during the pump's pulses and their switching edges, 0.5 to 2.0 ns after ref_out, and nothing flows after them. About 0.44 fC of it is the narrow pump's up and dn mismatch at the lock voltage (0.50 uA net with both switches on, noise bench's pump run, over the 0.89 ns overlap). The rest is not yet apportioned between the level shifters' edges and the pump's switches. The loop therefore locks with fb 22 to 40 ps behind ref_out, against the 5 ps that the architecture allows the narrow pump, so the offset budget of the handover needs a look.
+With both filter nodes held, the pump takes about -1.9 fC a cycle at zero detector error at tt (held run spur_search: -3.55 fC at -37.4 ps and +0.86 fC at +61.4 ps, all of it through the vctrl port). It flows during the pump's pulses and their switching edges, 0.5 to 2.0 ns after ref_out, and nothing flows after them. About 0.44 fC of it is the narrow pump's up and dn mismatch at the lock voltage (0.50 uA net with both switches on, noise bench's pump run, over the 0.89 ns overlap). The rest is not yet apportioned between the level shifters' edges and the pump's switches. The held search therefore puts fb 22 to 40 ps behind ref_out at lock, and the free filter about 55 to 68 ps (below), against the 5 ps that the architecture allows the narrow pump, so the offset budget of the handover needs a look.
 
 ## Free filter against held nodes
 
