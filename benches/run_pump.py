@@ -22,9 +22,8 @@ WINDOW = (3e-9, 5e-9)  # a cycle's charge window, before and after its reference
 RAMP_DELAY = 150e-12  # the relock control's clock to output after the reference edge
 PARALLEL = 2  # ngspice processes at once
 
-PTAT_OUTPUTS = (["ib_ring"] + [f"ib_tap{k}" for k in range(4)] + [f"ib_lane{k}" for k in range(16)]
-                + ["ib_div2", "ib_div23", "ib_c2c", "ib_m2c"])
-BIAS_OUTPUTS = PTAT_OUTPUTS + ["ib_cp", "ib_sf"]
+PTAT_OUTPUTS = ["ib_div2", "ib_div23", "ib_c2c", "ib_m2c"]
+BIAS_OUTPUTS = ["ib_ring"] + PTAT_OUTPUTS + ["ib_cp", "ib_sf"]  # in the bias block's port order
 
 ICP_CODE = 25
 BOOST_CODE = 31
