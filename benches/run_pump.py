@@ -33,10 +33,9 @@ MIDDLE = 1.25
 RELOCK_STEP = 500e-12
 WARMUP = [0.0, 0.0]
 NARROW_ERRORS = [0.0, -100e-12, -30e-12, -10e-12, 10e-12, 30e-12, 100e-12]
-RELOCK_ERRORS = [-500e-12, 500e-12, 0.0]
+GAIN_ERRORS = [500e-12, -500e-12, 1000e-12, -1000e-12]  # the charge per ns is the slope between the two sizes
+DEAD_ZONE_ERRORS = [200e-12, -200e-12, 100e-12, -100e-12]
 RAMP = list(range(8))
-END_ERRORS = [0.0, 1.0, -1.0]  # times the step of the pump
-FIRST_RELOCK_ERROR = 500e-12
 
 
 def deck(template, cells, **fields):
@@ -187,9 +186,14 @@ def run_pump_dc(vdd, folder=None, clock=CLOCK):
 
 
 def loop_parameters(folder):
-    """Pump figures the loop model needs, from the DC bench alone."""
-    vdd, _, _ = spicerun.supplies()
-    figures = run_pump_dc(vdd, Path(folder), clock=Clock())
+    """Pump figures the loop model needs: the DC bench and the relock pump's dead zone at 1.25 V."""
+    vdd, dvdd, _ = spicerun.supplies()
+    clock = Clock()
+    with ThreadPoolExecutor(2) as pool:
+        dc = pool.submit(run_pump_dc, vdd, Path(folder) / "dc", clock)
+        middle = pool.submit(middle_case().run, vdd, dvdd, Path(folder) / "relock", clock)
+        figures = dc.result()
+        figures.update(relock_middle_figures(middle.result()))
     return model_keys(figures)
 
 
@@ -204,6 +208,7 @@ def model_keys(figures):
         "up_dn_mismatch_pct": figures["cp_narrow_mismatch_pct"],
         "relock_mismatch_pct": figures["cp_relock_mismatch_pct"],
         "vctrl_cap_f": figures["cp_vctrl_cap_f"],
+        "relock_dead_zone_s": max(0.0, figures["relock_dead_zone_s"]),
     }
 
 
@@ -256,12 +261,11 @@ class Case:
     """One transient run: a phase error per reference cycle with the filter nodes held.
 
     Each measured cycle has its error, ramp step and boost code. With forced_cycle the run ends with a
-    cycle under force_up, and with cold the relock pump is then switched on 3 ns before the edge of
-    one more cycle of +500 ps.
+    cycle under force_up.
     """
 
     def __init__(self, name, errors, vctrl=MIDDLE, vc1=MIDDLE, relock=False, boosts=None,
-                 steps=None, forced_cycle=False, cold=False, warmup=WARMUP):
+                 steps=None, forced_cycle=False, warmup=WARMUP):
         self.name, self.vctrl, self.vc1, self.relock = name, vctrl, vc1, relock
         self.warmup = len(warmup)
         self.errors = list(warmup) + list(errors)
@@ -269,9 +273,6 @@ class Case:
         self.forced_cycle = forced_cycle
         if forced_cycle:
             self.errors += [0.0]
-        self.cold = len(self.errors) if cold else None
-        if cold:
-            self.errors += [FIRST_RELOCK_ERROR]
         extra = len(self.errors) - self.warmup - len(errors)
         self.steps = [0] * self.warmup + (list(steps) if steps else [0] * len(errors)) + [0] * extra
         boosts = list(boosts) if boosts else [BOOST_CODE] * len(errors)
@@ -281,9 +282,6 @@ class Case:
         self.edges = [FIRST_EDGE + k * PERIOD for k in range(len(self.errors))]
 
     def relock_level(self, vdd):
-        if self.cold is not None:
-            start = self.edges[self.cold] - 3e-9
-            return pwl([(0.0, 0.0), (start, 0.0), (start + 100e-12, vdd)])
         return f"{vdd}" if self.relock else "0"
 
     def ramp_drive(self, dvdd):
@@ -326,9 +324,9 @@ class Case:
                     step="5p", max_step="50p", tstop=f"{edges[-1] + WINDOW[1] + 0.3e-9:.6e}",
                     measures="\n".join(measures))
 
-    def run(self, vdd, dvdd):
-        folder = spicerun.run_folder(self.name)
-        values = CLOCK.run(self.text(vdd, dvdd), folder)
+    def run(self, vdd, dvdd, folder=None, clock=CLOCK):
+        folder = Path(folder) if folder else spicerun.run_folder(self.name)
+        values = clock.run(self.text(vdd, dvdd), folder)
         data = np.loadtxt(folder / "charge.txt")
         time = data[:, 0]
         starts = [t - WINDOW[0] for t in self.edges]
@@ -348,10 +346,10 @@ class Case:
     def pump_charges(self, pump):
         return (self.narrow if pump == "narrow" else self.charge)[self.measured]
 
-    def select(self, pump, code):
-        """Errors and charges of the measured cycles run at one boost code."""
-        chosen = np.array(self.boosts[self.measured]) == code
-        return self.measured_errors()[chosen], self.pump_charges(pump)[chosen]
+    def select(self, pump, cycles=None):
+        """Errors and charges of the measured cycles, or of a slice of them."""
+        cycles = cycles or slice(None)
+        return self.measured_errors()[cycles], self.pump_charges(pump)[cycles]
 
 
 def detail_figures(errors, charges, pump, small):
@@ -365,43 +363,66 @@ def detail_figures(errors, charges, pump, small):
     return figures, fit
 
 
-def end_figures(points, pump, step, references=None):
-    """Zero-error charge and UP and DN gains at every held voltage, and the worst of each.
+def end_figures(middle, ends, pump, reference_ratio=1.0):
+    """Charge per ns of UP and DN at 0.5, 1.25 and 2.0 V, zero-error charge, and the worst of each.
 
-    points maps (code, volts) to the errors and charges of the cycles run at that code and voltage,
-    and references gives the UP and DN gains at 1.25 V of a code not run there.
+    Code 63 is not run at 1.25 V, and its reference there is the code 31 gain times reference_ratio.
     """
-    figures, zero, deviation = {}, [], []
-    for code in sorted({code for code, _ in points}):
-        gains = {}
-        for volts in (ENDS[0], MIDDLE, ENDS[1]):
-            if (code, volts) not in points:
-                gains[volts] = references[code]
-                continue
-            errors, charges = points[code, volts]
-            near = (errors == 0) | (np.abs(np.abs(errors) - step) < 1e-15)
-            gains[volts] = measure.side_gains(errors[near], charges[near])
-            name = f"{pump}{code}_{tag(volts)}" if pump == "relock" else f"{pump}_{tag(volts)}"
-            figures[f"{name}_up_gain_a"], figures[f"{name}_dn_gain_a"] = gains[volts]
-            if code == BOOST_CODE:
-                figures[f"{name}_zero_fc"] = measure.zero_charge(errors, charges) * 1e15
-                zero.append(figures[f"{name}_zero_fc"])
+    runs = {(BOOST_CODE, MIDDLE): middle}
+    runs.update({(case.boosts[0], case.vc1): case for case in ends})
+    figures, gains, zero, lost = {}, {}, [], []
+    for (code, volts), case in sorted(runs.items()):
+        if pump == "narrow" and code != BOOST_CODE:
+            continue
+        errors, charges = case.select(pump)
+        gains[code, volts] = measure.side_slopes(errors, charges)
+        name = f"relock{code}_{tag(volts)}" if pump == "relock" else f"narrow_{tag(volts)}"
+        figures[f"{name}_up_gain_a"], figures[f"{name}_dn_gain_a"] = gains[code, volts]
+        if np.any(errors == 0):
+            figures[f"{name}_zero_fc"] = measure.zero_charge(errors, charges) * 1e15
+            zero.append(figures[f"{name}_zero_fc"])
+        if pump == "relock":
+            lost.append(measure.pulse_dead_zone(errors, charges, *gains[code, volts]))
+    if pump == "relock":
+        gains[BOOST_MAX, MIDDLE] = tuple(gain * reference_ratio for gain in gains[BOOST_CODE, MIDDLE])
+        figures["relock_dead_zone_s"] = max(lost)
+    deviation = []
+    for code in sorted({code for code, _ in gains}):
         for side in (0, 1):
-            deviation.append(measure.gain_deviation([gains[v][side] for v in ENDS], gains[MIDDLE][side]))
+            deviation.append(measure.gain_deviation([gains[code, v][side] for v in ENDS], gains[code, MIDDLE][side]))
     figures[f"{pump}_gain_dev_pct"] = 100 * measure.worst(deviation)
     figures[f"{pump}_zero_charge_fc"] = measure.worst(zero)
     return figures
 
 
-def ramp_figures(steps, zero, stepped):
-    """Zero-error charge and gain at each ramp step; stepped holds the charges with RELOCK_STEP of error."""
+def relock_middle_figures(middle):
+    """Relock gains and dead zone at 1.25 V, code 31, for the loop model."""
+    errors, charges = middle.select("relock")
+    up, dn = measure.side_slopes(errors, charges)
+    return {"relock31_1p25_up_gain_a": up, "relock31_1p25_dn_gain_a": dn,
+            "relock_dead_zone_s": measure.pulse_dead_zone(errors, charges, up, dn)}
+
+
+def ramp_figures(middle, ramp):
+    """Gain of the first cycle of each ramp step (RELOCK_STEP of error) and the zero-error charge of its second.
+
+    Step 0 is the relock run at 1.25 V, whose cycle without error comes before its RELOCK_STEP cycle.
+    """
+    errors, charges = ramp.select("relock")
+    if np.any(errors[0::2] != RELOCK_STEP) or np.any(errors[1::2] != 0):
+        raise measure.ChargeError("the ramp run must alternate the step error and zero error")
+    first_errors, first_charges = middle.select("relock")
+    full = [float(first_charges[list(first_errors).index(e)]) for e in (RELOCK_STEP, 0.0)]
+    stepped = np.concatenate(([full[0]], charges[0::2]))
+    zero = np.concatenate(([full[1]], charges[1::2]))
+    steps = np.concatenate(([0], ramp.steps[ramp.measured][0::2]))
     gains = (stepped - zero) / RELOCK_STEP
     errors = measure.ramp_errors(gains, steps)
     figures = {}
     for step, charge, error in zip(steps, zero, errors):
         figures[f"ramp{step}_zero_fc"] = charge * 1e15
-        figures[f"ramp{step}_gain_error_pct"] = 100 * error
-    figures["ramp_gain_error_pct"] = 100 * measure.worst(errors)
+        figures[f"ramp{step}_gain_err_pct"] = 100 * error
+    figures["ramp_gain_err_pct"] = 100 * measure.worst(errors)
     figures["ramp_zero_charge_fc"] = 1e15 * measure.worst(zero)
     return figures
 
@@ -414,32 +435,27 @@ def wide_figures(case, dvdd):
     return figures
 
 
+def middle_case():
+    return Case("pump2_relock_1p25", [0.0] + GAIN_ERRORS + DEAD_ZONE_ERRORS, relock=True, warmup=[0.0])
+
+
 def cases():
     """The transient runs of one corner, kept within 5 CPU minutes.
 
-    The narrow pump is measured in lock at 1.25 V, and at the ends of vctrl in the relock runs, with
-    vctrl held at vc1. The ramp's zero-error cycles follow the error sweep of the relock run at
-    1.25 V, which ends without error. Code 63 is not run at 1.25 V, and its reference there is the
-    code 31 gain scaled by the ratio of the two DC currents.
+    The narrow pump is measured in lock at 1.25 V, and in the relock runs with vctrl held at vc1,
+    which give its gain at all three voltages and its zero-error charge at the ends. Code 63 is not
+    run at 1.25 V, and has no cycle without error, because its zero-error charge is that of code 31
+    with twice the current.
     """
-    lock = Case("pump2_lock", NARROW_ERRORS, forced_cycle=True, cold=True, warmup=[0.0])
-    middle = Case("pump2_relock_1p25", RELOCK_ERRORS + [0.0] * len(RAMP), relock=True,
-                  steps=[0] * len(RELOCK_ERRORS) + RAMP, warmup=[0.0])
-    pair = [e * RELOCK_STEP for e in END_ERRORS]
-    ends = [Case(f"pump2_relock{code}_{tag(v)}", pair, vctrl=v, vc1=v, relock=True, boosts=[code] * 3,
-                 warmup=[0.0]) for code in (BOOST_CODE, BOOST_MAX) for v in ENDS]
-    stepped = Case("pump2_ramp_step", [RELOCK_STEP] * len(RAMP), relock=True, steps=RAMP, warmup=[0.0])
-    return lock, middle, ends, stepped
-
-
-def end_points(middle, ends, pump, codes=(BOOST_CODE, BOOST_MAX)):
-    points = {}
-    sweep = len(RELOCK_ERRORS)
-    points[BOOST_CODE, MIDDLE] = (middle.measured_errors()[:sweep], middle.pump_charges(pump)[:sweep])
-    for case in ends:
-        if case.boosts[0] in codes:
-            points[case.boosts[0], case.vc1] = case.select(pump, case.boosts[0])
-    return points
+    lock = Case("pump2_lock", NARROW_ERRORS, forced_cycle=True, warmup=[0.0])
+    ends = []
+    for code in (BOOST_CODE, BOOST_MAX):
+        errors = ([0.0] if code == BOOST_CODE else []) + GAIN_ERRORS
+        ends += [Case(f"pump2_relock{code}_{tag(v)}", errors, vctrl=v, vc1=v, relock=True,
+                      boosts=[code] * len(errors), warmup=[0.0]) for v in ENDS]
+    ramp = Case("pump2_ramp", [RELOCK_STEP, 0.0] * (len(RAMP) - 1), relock=True,
+                steps=[step for step in RAMP[1:] for _ in range(2)], warmup=[0.0])
+    return lock, middle_case(), ends, ramp
 
 
 def main():
@@ -448,16 +464,17 @@ def main():
     args = parser.parse_args()
     vdd, dvdd, temp = spicerun.supplies()
 
-    lock, middle, ends, stepped = cases()
+    lock, middle, ends, ramp = cases()
     with ThreadPoolExecutor(PARALLEL) as pool:
         blocks = [pool.submit(run_bias, vdd), pool.submit(run_vref_dac, vdd), pool.submit(run_pump_dc, vdd)]
-        runs = [pool.submit(case.run, vdd, dvdd) for case in [middle, stepped] + ends + [lock]]
+        runs = [pool.submit(case.run, vdd, dvdd) for case in [ramp, middle] + ends + [lock]]
         figures = {}
         for block in blocks:
             figures.update(block.result())
         for run in runs:
             run.result()
 
+    # NARROW PUMP AND DETECTOR
     detail, _ = detail_figures(lock.measured_errors(), lock.pump_charges("narrow"), "narrow", 10e-12)
     figures.update(detail)
     stop = lock.measured.stop
@@ -475,35 +492,42 @@ def main():
     figures["pump_lock_avdd_a"] = lock.avdd_a
     figures["pump_lock_dvdd_w"] = lock.dvdd_a * dvdd
     figures["narrow_lock_1p25_zero_fc"] = detail["narrow_zero_error_charge_c"] * 1e15
-    figures.update(end_figures(end_points(middle, ends, "narrow", (BOOST_CODE,)), "narrow", RELOCK_STEP))
+    figures.update(end_figures(middle, ends, "narrow"))
     figures["narrow_zero_charge_fc"] = measure.worst([figures["narrow_zero_charge_fc"],
                                                       figures["narrow_lock_1p25_zero_fc"]])
 
-    sweep = len(RELOCK_ERRORS)
-    errors, charges = middle.measured_errors()[:sweep], middle.pump_charges("relock")[:sweep]
-    fit = measure.linear_fit(errors, charges)
+    # RELOCK PUMP
+    errors, charges = middle.select("relock")
+    fit = measure.linear_fit(errors, charges, smallest=min(abs(e) for e in GAIN_ERRORS))
     figures.update({"relock_charge_per_s": fit.gain, "relock_charge_offset_c": fit.offset,
                     "relock_static_offset_s": fit.static_offset,
                     "relock_zero_error_charge_c": measure.zero_charge(errors, charges)})
     for e, q in zip(errors, charges):
         figures[f"relock_charge_{'m' if e < 0 else 'p'}{abs(e) * 1e12:.0f}ps_c"] = q
     figures["pump_relock_avdd_w"] = middle.avdd_a * vdd
-    points = end_points(middle, ends, "relock")
-    errors, charges = points[BOOST_CODE, MIDDLE]
-    near = (errors == 0) | (np.abs(np.abs(errors) - RELOCK_STEP) < 1e-15)
     ratio = ((figures["cp_relock63_source_1p25_a"] + figures["cp_relock63_sink_1p25_a"])
              / (figures["cp_relock_source_1p25_a"] + figures["cp_relock_sink_1p25_a"]))
-    reference = [gain * ratio for gain in measure.side_gains(errors[near], charges[near])]
-    figures.update(end_figures(points, "relock", RELOCK_STEP, {BOOST_MAX: reference}))
-    figures.update(ramp_figures(np.array(RAMP), middle.pump_charges("relock")[sweep:],
-                                stepped.pump_charges("relock")))
+    figures.update(end_figures(middle, ends, "relock", ratio))
+    figures.update(ramp_figures(middle, ramp))
 
-    steady = figures["relock_charge_per_s"] * FIRST_RELOCK_ERROR + figures["relock_charge_offset_c"]
-    figures["relock_first_cycle_ratio"] = lock.charge[lock.cold] / steady
+    # OFFSETS AT THE HANDOVER
+    # Inside the relock pump's dead zone only the narrow pump answers a phase error, so the relock
+    # pump's zero-error charge moves the relock settling point by its charge over the narrow gain.
+    narrow_gain = figures["narrow_charge_per_s"]
+    figures["narrow_offset_ps"] = 1e12 * measure.phase_offset(figures["narrow_zero_charge_fc"] * 1e-15, narrow_gain)
+    figures["relock_share_ps"] = 1e12 * measure.phase_offset(figures["relock_zero_charge_fc"] * 1e-15, narrow_gain)
+    figures["pump_offset_sum_ps"] = abs(figures["narrow_offset_ps"]) + abs(figures["relock_share_ps"])
 
+    # SIGN-OFF FIGURES
+    figures["relock_dead_zone_ps"] = figures["relock_dead_zone_s"] * 1e12
+    figures["reset_overlap_ps"] = max(figures["pfd_reset_s"], figures["pfd_reset_dn_s"]) * 1e12
+    figures["cp_vctrl_cap_ff"] = figures["cp_vctrl_cap_f"] * 1e15
+    figures["lock_supply_ma"] = 1e3 * (figures["pump_lock_avdd_a"] + figures["bias_supply_a"]
+                                       + figures["dac_supply_a"])
     figures["power_w"] = (figures["pump_lock_avdd_w"] + figures["pump_lock_dvdd_w"]
                           + figures["bias_supply_a"] * vdd + figures["dac_supply_a"] * vdd)
     figures["bench_cpu_s"] = CLOCK.seconds
+    figures["cpu_minutes"] = CLOCK.seconds / 60
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -523,8 +547,8 @@ def main():
             "vref_dac": {name: figures[name] for name in figures if name.startswith("dac_")},
             "charge_narrow": {"error_s": list(lock.measured_errors()),
                               "charge_c": list(lock.pump_charges("narrow"))},
-            "charge_relock": {"error_s": list(middle.measured_errors()[:sweep]),
-                              "charge_c": list(middle.pump_charges("relock")[:sweep])},
+            "charge_relock": {"error_s": list(middle.measured_errors()),
+                              "charge_c": list(middle.pump_charges("relock"))},
             "figures": figures,
         })
         args.json.parent.mkdir(parents=True, exist_ok=True)

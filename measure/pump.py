@@ -109,6 +109,47 @@ def side_gains(errors, charges):
     return gains[0], gains[1]
 
 
+def side_slopes(errors, charges):
+    """Charge per second of pulse for UP (error > 0) and DN (error < 0).
+
+    Each is the slope between the two largest errors of its sign, so a fixed charge per pulse, a
+    dead zone or the zero-error charge leaves it unchanged.
+    """
+    errors, charges = _pairs(errors, charges)
+    slopes = []
+    for side, sign in ((errors > 0, 1.0), (errors < 0, -1.0)):
+        magnitudes = np.unique(np.abs(errors[side]))
+        if len(magnitudes) < 2:
+            raise ChargeError("a slope needs two different errors of each sign")
+        large, next_large = magnitudes[-1], magnitudes[-2]
+        pick = lambda size: float(np.mean(charges[side][np.abs(errors[side]) == size]))
+        slopes.append(sign * (pick(large) - pick(next_large)) / (large - next_large))
+    if slopes[0] <= 0 or slopes[1] <= 0:
+        raise ChargeError("charge does not grow with the pulse on both sides")
+    return slopes[0], slopes[1]
+
+
+def pulse_dead_zone(errors, charges, up_gain, dn_gain):
+    """Largest part of a pulse that moved no charge, |e| - |q| / gain, over the cycles with an error.
+
+    A pulse that moved nothing gives its whole width, and one that moved extra charge a negative part.
+    """
+    errors, charges = _pairs(errors, charges)
+    if not (up_gain > 0 and dn_gain > 0):
+        raise ChargeError("the gains must be positive")
+    lost = [abs(e) - q / (up_gain if e > 0 else -dn_gain) for e, q in zip(errors, charges) if e != 0]
+    if not lost:
+        raise ChargeError("the dead zone needs a cycle with an error")
+    return float(max(lost))
+
+
+def phase_offset(charge, gain):
+    """Phase error (s) at which a pump of the given gain (A) cancels the charge (C) of a cycle without error."""
+    if not (np.isfinite(charge) and np.isfinite(gain)) or gain <= 0:
+        raise ChargeError("the offset needs a finite charge and a positive gain")
+    return -charge / gain
+
+
 def dead_zone(errors, charges, fit):
     """Largest error whose charge moved by less than half of what the fit predicts."""
     errors, charges = _pairs(errors, charges)

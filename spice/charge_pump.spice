@@ -68,30 +68,30 @@ Xsrc6 sp gp6 avdd avdd sg13_hv_pmos w=128u l=2u ng=13 as=27.569p ad=27.569p ps=1
 
 * INPUT BUFFERS
 * Each of up, upb, dn and dnb sees one small inverter, so the two level shifters carry equal loads.
-* The vctrl switches follow upb and dnb, the latch nodes of the level shifters, which switch one
-* stage ahead of up and dn on both edges. Each vctrl switch therefore closes before its dump switch
-* opens, and the source and sink nodes never float into vctrl. The dn side needs one more inverter
+* The vctrl switches follow upb and dnb, the latch nodes of the level shifters, and the dump switches
+* up and dn. The stages are sized so that g_up and g_dn cross together, and so that each dump switch
+* moves with its vctrl switch on both edges, as a steering pair. The dn side needs one more inverter
 * for its polarity.
-Xbupb1_p upb_1 upb avdd avdd sg13_hv_pmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u   ; about 4 fF on the level shifter
-Xbupb1_n upb_1 upb avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbupb2_p g_up upb_1 avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
-Xbupb2_n g_up upb_1 avss avss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
-Xbup1_p up_1 up avdd avdd sg13_hv_pmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
-Xbup1_n up_1 up avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbup2_p g_upd up_1 avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
-Xbup2_n g_upd up_1 avss avss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
-Xbdnb1_p dnb_1 dnb avdd avdd sg13_hv_pmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
-Xbdnb1_n dnb_1 dnb avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbdnb2_p dnb_2 dnb_1 avdd avdd sg13_hv_pmos w=2.4u l=0.45u as=0.96p ad=0.96p ps=5.6u pd=5.6u
-Xbdnb2_n dnb_2 dnb_1 avss avss sg13_hv_nmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
-Xbdnb3_p g_dn dnb_2 avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
-Xbdnb3_n g_dn dnb_2 avss avss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
-Xbdn1_p dn_1 dn avdd avdd sg13_hv_pmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
-Xbdn1_n dn_1 dn avss avss sg13_hv_nmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u
-Xbdn2_p dn_2 dn_1 avdd avdd sg13_hv_pmos w=2.4u l=0.45u as=0.96p ad=0.96p ps=5.6u pd=5.6u
-Xbdn2_n dn_2 dn_1 avss avss sg13_hv_nmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
-Xbdn3_p g_dnd dn_2 avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=12.8u pd=12.8u
-Xbdn3_n g_dnd dn_2 avss avss sg13_hv_nmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
+Xbu1_p upb_1 upb avdd avdd sg13_hv_pmos w=2.4u l=0.45u as=0.96p ad=0.96p ps=3.2u pd=3.2u   ; about 6 fF on the level shifter
+Xbu1_n upb_1 upb avss avss sg13_hv_nmos w=0.8u l=0.45u as=0.32p ad=0.32p ps=1.6u pd=1.6u
+Xbu2_p g_up upb_1 avdd avdd sg13_hv_pmos w=10.5u l=0.45u as=4.2p ad=4.2p ps=11.3u pd=11.3u
+Xbu2_n g_up upb_1 avss avss sg13_hv_nmos w=2.64u l=0.45u as=1.06p ad=1.06p ps=3.44u pd=3.44u
+Xbud1_p up_1 up avdd avdd sg13_hv_pmos w=2.4u l=0.45u as=0.96p ad=0.96p ps=3.2u pd=3.2u
+Xbud1_n up_1 up avss avss sg13_hv_nmos w=0.8u l=0.45u as=0.32p ad=0.32p ps=1.6u pd=1.6u
+Xbud2_p g_upd up_1 avdd avdd sg13_hv_pmos w=15.62u l=0.45u as=6.25p ad=6.25p ps=16.4u pd=16.4u
+Xbud2_n g_upd up_1 avss avss sg13_hv_nmos w=3.2u l=0.45u as=1.28p ad=1.28p ps=4u pd=4u
+Xbd1_p dnb_1 dnb avdd avdd sg13_hv_pmos w=2.4u l=0.45u as=0.96p ad=0.96p ps=3.2u pd=3.2u
+Xbd1_n dnb_1 dnb avss avss sg13_hv_nmos w=0.8u l=0.45u as=0.32p ad=0.32p ps=1.6u pd=1.6u
+Xbd2_p dnb_2 dnb_1 avdd avdd sg13_hv_pmos w=7.5u l=0.45u as=3p ad=3p ps=8.3u pd=8.3u
+Xbd2_n dnb_2 dnb_1 avss avss sg13_hv_nmos w=1.7u l=0.45u as=0.68p ad=0.68p ps=2.5u pd=2.5u
+Xbd3_p g_dn dnb_2 avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xbd3_n g_dn dnb_2 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
+Xbdd1_p dn_1 dn avdd avdd sg13_hv_pmos w=2.4u l=0.45u as=0.96p ad=0.96p ps=3.2u pd=3.2u
+Xbdd1_n dn_1 dn avss avss sg13_hv_nmos w=0.8u l=0.45u as=0.32p ad=0.32p ps=1.6u pd=1.6u
+Xbdd2_p dn_2 dn_1 avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
+Xbdd2_n dn_2 dn_1 avss avss sg13_hv_nmos w=1.7u l=0.45u as=0.68p ad=0.68p ps=2.5u pd=2.5u
+Xbdd3_p g_dnd dn_2 avdd avdd sg13_hv_pmos w=7.68u l=0.45u as=3.07p ad=3.07p ps=8.48u pd=8.48u
+Xbdd3_n g_dnd dn_2 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
 
 * NARROW STEERING
 * Off-state current goes to the dump node, which an amplifier holds at vctrl, so the source
@@ -198,63 +198,83 @@ Xota_off vs relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u 
 Xgp_off gp relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 Xgn_off gn relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
-* RELOCK SWITCH DRIVERS
-* Both dumps of the relock pump go to rdump, which is held at vc1, so overlap of a vc1 switch and its
-* dump switch is harmless and a gap is not. Each vc1 switch follows the early latch node and each
-* dump switch the later output. While relock is low the vc1 switches stay open and the dumps closed.
+* RELOCK GATING
+* The relock pump conducts only while exactly one of UP and DN is asserted, so a cycle without error
+* moves no charge into vc1. P (high for UP) and Q (low for DN) follow the narrow vctrl switch gates
+* through copies of their drivers and equal chains. The hv gates need about 0.1 ns a stage, so P and Q
+* are only combined in the nand that drives each switch. In that nand the pmos of the opening input is
+* weak, so that a short window pulls the switch gate down, and the pmos of the closing input strong,
+* so that the window shuts at once when the other side starts. At zero error the switch gate only
+* dips towards mid-rail, above the switch threshold. Through the reset a third input, which follows
+* the other side two stages later, holds each window shut.
 Xrlinv_p relockb relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 Xrlinv_n relockb relock avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xrup1_pa rup1_s g_up avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; first stage, equal on all four paths
-Xrup1_pb rup_1 relockb rup1_s avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xrup1_na rup_1 g_up avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-Xrup1_nb rup_1 relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-Xrup2_p rup_2 rup_1 avdd avdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
-Xrup2_n rup_2 rup_1 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
-Xrup3_p rup_3 rup_2 avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
-Xrup3_n rup_3 rup_2 avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xrup4_p rup_g rup_3 avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=48.8u pd=48.8u   ; drives the 160 um vc1 switch
-Xrup4_n rup_g rup_3 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-Xrupd1_pa rupd_1 g_upd avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xrupd1_pb rupd_1 relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xrupd1_na rupd_1 g_upd rupd1_s avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xrupd1_nb rupd1_s relock avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xrupd2_p rupd_2 rupd_1 avdd avdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
-Xrupd2_n rupd_2 rupd_1 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
-Xrupd3_p rupd_3 rupd_2 avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
-Xrupd3_n rupd_3 rupd_2 avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xrupd4_p rupd_g rupd_3 avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=48.8u pd=48.8u
-Xrupd4_n rupd_g rupd_3 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-Xrdn1_pa rdn_1 g_dn avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xrdn1_pb rdn_1 relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xrdn1_na rdn_1 g_dn rdn1_s avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xrdn1_nb rdn1_s relock avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xrdn2_p rdn_2 rdn_1 avdd avdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
-Xrdn2_n rdn_2 rdn_1 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
-Xrdn3_p rdn_3 rdn_2 avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
-Xrdn3_n rdn_3 rdn_2 avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xrdn4_p rdn_g rdn_3 avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=48.8u pd=48.8u   ; as large as the pmos side, so both edges line up
-Xrdn4_n rdn_g rdn_3 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u
-Xrdnd1_pa rdnd1_s g_dnd avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xrdnd1_pb rdnd_1 relockb rdnd1_s avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xrdnd1_na rdnd_1 g_dnd avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-Xrdnd1_nb rdnd_1 relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-Xrdnd2_p rdnd_2 rdnd_1 avdd avdd sg13_hv_pmos w=3u l=0.45u as=1.2p ad=1.2p ps=6.8u pd=6.8u
-Xrdnd2_n rdnd_2 rdnd_1 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=3.8u pd=3.8u
-Xrdnd3_p rdnd_3 rdnd_2 avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
-Xrdnd3_n rdnd_3 rdnd_2 avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xrdnd4_p rdnd_g rdnd_3 avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=48.8u pd=48.8u
-Xrdnd4_n rdnd_g rdnd_3 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+Xtu_p gur upb_1 avdd avdd sg13_hv_pmos w=10.5u l=0.45u as=4.2p ad=4.2p ps=11.3u pd=11.3u   ; copy of the g_up driver
+Xtu_n gur upb_1 avss avss sg13_hv_nmos w=2.64u l=0.45u as=1.06p ad=1.06p ps=3.44u pd=3.44u
+Xtd_p gdr dnb_2 avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u   ; copy of the g_dn driver
+Xtd_n gdr dnb_2 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
+Xpu1_pa pu1 gur avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
+Xpu1_pb pu1 relock avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; the chains rest while relock is low
+Xpu1_na pu1 gur pu1_s avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
+Xpu1_nb pu1_s relock avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
+Xpu2_p pu2 pu1 avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u
+Xpu2_n pu2 pu1 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
+Xpu3_p pp pu2 avdd avdd sg13_hv_pmos w=36u l=0.45u as=14.4p ad=14.4p ps=36.8u pd=36.8u   ; P
+Xpu3_n pp pu2 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xqd1_pa qd1_s relockb avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xqd1_pb qd1 gdr qd1_s avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xqd1_na qd1 gdr avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=2.8u pd=2.8u
+Xqd1_nb qd1 relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xqd2_p qd2 qd1 avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u
+Xqd2_n qd2 qd1 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
+Xqd3_p qq qd2 avdd avdd sg13_hv_pmos w=36u l=0.45u as=14.4p ad=14.4p ps=36.8u pd=36.8u   ; Q
+Xqd3_n qq qd2 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xppi_p ppb pp avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
+Xppi_n ppb pp avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xqqi_p qqb qq avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
+Xqqi_n qqb qq avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xppi2_p pp2 ppb avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
+Xppi2_n pp2 ppb avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=2.8u pd=2.8u
+Xgdn_pa gdn_s relockb avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xgdn_pb gdn qqb gdn_s avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u   ; high while DN idle and relock high, late at the reset
+Xgdn_na gdn qqb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
+Xgdn_nb gdn relockb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
+Xgup_pa gup_s relockb avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xgup_pb gup pp2 gup_s avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u   ; high while UP idle and relock high, late at the reset
+Xgup_na gup pp2 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
+Xgup_nb gup relockb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
+
+* RELOCK SWITCH DRIVERS
+* rup_g is low while P and Q are high (UP alone), and rdn_g is high while both are low (DN alone).
+* Each dump switch follows its vc1 switch one stage later on both edges. rdump is held at vc1, so the
+* overlap at the start of a pulse is harmless, and in the gap at its end the source or sink node only
+* moves until the dump switch takes the current.
+Xfu_na rup_g pp fu_s1 avss sg13_hv_nmos w=90u l=0.45u as=36p ad=36p ps=90.8u pd=90.8u   ; drives the 160 um vc1 switch
+Xfu_nb fu_s1 qq fu_s2 avss sg13_hv_nmos w=90u l=0.45u as=36p ad=36p ps=90.8u pd=90.8u
+Xfu_nc fu_s2 gdn avss avss sg13_hv_nmos w=90u l=0.45u as=36p ad=36p ps=90.8u pd=90.8u
+Xfu_pa rup_g pp avdd avdd sg13_hv_pmos w=3u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
+Xfu_pb rup_g qq avdd avdd sg13_hv_pmos w=30u l=0.45u as=12p ad=12p ps=30.8u pd=30.8u
+Xfu_pc rup_g gdn avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xfud_p rupd_g rup_g avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
+Xfud_n rupd_g rup_g avss avss sg13_hv_nmos w=48u l=0.45u as=19.2p ad=19.2p ps=48.8u pd=48.8u
+Xfd_na ndn qqb fd_s1 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u   ; low while DN alone
+Xfd_nb fd_s1 ppb fd_s2 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
+Xfd_nc fd_s2 gup avss avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
+Xfd_pa ndn qqb avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
+Xfd_pb ndn ppb avdd avdd sg13_hv_pmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8u
+Xfd_pc ndn gup avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xfdn_p rdn_g ndn avdd avdd sg13_hv_pmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u   ; drives the 60 um vc1 switch
+Xfdn_n rdn_g ndn avss avss sg13_hv_nmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8u
+Xfdd_p rdnd_g rdn_g avdd avdd sg13_hv_pmos w=96u l=0.45u as=38.4p ad=38.4p ps=96.8u pd=96.8u
+Xfdd_n rdnd_g rdn_g avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
 
 * RELOCK STEERING
+* Each side has one pmos or nmos switch to vc1 and an equal one to rdump, driven to the same rail. With
+* rdump at vc1 the source and sink nodes then sit at one voltage in both states.
 Xswr_up vc1 rup_g spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u   ; 2 mA within the 0.375 V headroom at 2.0 V
 Xswr_upd rdump rupd_g spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u
 Xswr_dn vc1 rdn_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
 Xswr_dnd rdump rdnd_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
-* The pmos dump switch cannot pass the source current into an rdump below about 1 V, while the
-* nmos one still sinks, so rdump latched low at power-up. Each dump switch has a complement that is
-* on whenever its vc1 switch is off, so the two currents meet at rdump at any voltage.
-Xswr_upn rdump rup_g spr avss sg13_hv_nmos w=20u l=0.45u ng=2 as=8p ad=4p ps=21.6u pd=10.8u     ; passes 2 mA with rdump near ground
-Xswr_dnp rdump rdn_g snr avdd sg13_hv_pmos w=40u l=0.45u ng=4 as=12p ad=8p ps=31.6u pd=20u
 
 * RELOCK DUMP BUFFER
 * The narrow pump's buffer, scaled. Its tails are quarters of the pump current, from the pump's own
@@ -287,6 +307,14 @@ Cw_spr spr avss 10f
 Cw_snr snr avss 10f
 Cw_gp gp avss 10f
 Cw_gn gn avss 10f
+Cw_gur gur avss 2f
+Cw_gdr gdr avss 2f
+Cw_pp pp avss 5f
+Cw_qq qq avss 5f
+Cw_rup_g rup_g avss 10f
+Cw_rupd_g rupd_g avss 10f
+Cw_rdn_g rdn_g avss 10f
+Cw_rdnd_g rdnd_g avss 10f
 Cw_vctrl vctrl avss 3f
 Cw_vc1 vc1 avss 5f
 Cw_ib ib avss 5f

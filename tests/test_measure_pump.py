@@ -82,6 +82,56 @@ def test_side_gains_keep_up_and_dn_apart():
     assert dn == pytest.approx(1e-3)
 
 
+def test_side_slopes_ignore_a_charge_per_pulse():
+    errors = np.array([0.0, 500, -500, 1000, -1000]) * PS
+    # UP 2 mA with 30 fC extra a pulse, DN 1 mA with a 40 ps dead zone
+    charges = np.array([0.0, 2e-3 * 500 * PS + 30 * FC, -1e-3 * 460 * PS, 2e-3 * 1000 * PS + 30 * FC,
+                        -1e-3 * 960 * PS])
+    up, dn = pump.side_slopes(errors, charges)
+    assert up == pytest.approx(2e-3)
+    assert dn == pytest.approx(1e-3)
+    swapped = pump.side_slopes(errors[[0, 3, 4, 1, 2]], charges[[0, 3, 4, 1, 2]])
+    assert swapped == pytest.approx((up, dn))
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([0.0, 500 * PS, -500 * PS], [0.0, 1 * FC, -1 * FC]),  # one error a side
+    ([500 * PS, 1000 * PS, -500 * PS, -1000 * PS], [2 * FC, 1 * FC, -1 * FC, -2 * FC]),  # UP falls with the pulse
+    ([500 * PS, 1000 * PS, -500 * PS], [1 * FC, 2 * FC, np.nan, -2 * FC]),
+])
+def test_side_slopes_reject_a_bad_sweep(errors, charges):
+    with pytest.raises(ChargeError):
+        pump.side_slopes(errors, charges)
+
+
+def test_pulse_dead_zone_takes_the_worst_side():
+    errors = np.array([0.0, 100, -100, 500, -500]) * PS
+    up_gain, dn_gain = 2e-3, 1e-3
+    charges = np.array([0.0, up_gain * 70 * PS, -dn_gain * 40 * PS, up_gain * 470 * PS, -dn_gain * 490 * PS])
+    assert pump.pulse_dead_zone(errors, charges, up_gain, dn_gain) == pytest.approx(60 * PS)
+    mirrored = -charges[[0, 2, 1, 4, 3]]
+    assert pump.pulse_dead_zone(errors, mirrored, dn_gain, up_gain) == pytest.approx(60 * PS)
+    # extra charge a pulse counts as a negative dead zone
+    assert pump.pulse_dead_zone(errors[[0, 3]], [0.0, up_gain * 520 * PS], up_gain, dn_gain) == \
+        pytest.approx(-20 * PS)
+
+
+def test_pulse_dead_zone_needs_gains_and_an_error():
+    with pytest.raises(ChargeError):
+        pump.pulse_dead_zone([0.0], [0.0], 1e-3, 1e-3)
+    with pytest.raises(ChargeError):
+        pump.pulse_dead_zone([100 * PS], [1 * FC], -1e-3, 1e-3)
+
+
+def test_phase_offset_sign_and_size():
+    assert pump.phase_offset(-1 * FC, 50e-6) == pytest.approx(20 * PS)
+    assert pump.phase_offset(2 * FC, 50e-6) == pytest.approx(-40 * PS)
+    with pytest.raises(ChargeError):
+        pump.phase_offset(1 * FC, 0.0)
+    with pytest.raises(ChargeError):
+        pump.phase_offset(np.nan, 50e-6)
+
+
 def test_zero_charge_is_the_last_cycle_without_error():
     assert pump.zero_charge([0.0, 1 * PS, 0.0], [5 * FC, 9 * FC, -2 * FC]) == pytest.approx(-2 * FC)
 
