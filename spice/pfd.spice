@@ -87,9 +87,9 @@ Xdnd_p dn dnb dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6
 Xdnd_n dn dnb dvss dvss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 
 * WIDE ERROR DETECT
-* The error pulse is anded with a copy of itself delayed by the threshold. A flag set by the
-* overlap is held until a clear pulse that starts 0.5 to 1 ns after the falling reference edge,
-* so the logic can sample it on that edge.
+* The error pulse and its copy two stages later pull the latch node down through an nmos stack,
+* which stays fast at the slow corner. The flag is held until a clear pulse that starts 0.5 to 1 ns
+* after the falling reference edge, so the logic can sample it on that edge.
 Xeup_pa eup_s up_qb dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xeup_pb err_up dn_q eup_s dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xeup_na err_up up_qb dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -102,18 +102,16 @@ Xeor_pa eor_s err_up dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u
 Xeor_pb errb err_dn eor_s dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xeor_na errb err_up dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xeor_nb errb err_dn dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xedly1_p errb_1 errb dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u   ; two stages set the threshold between 50 and 100 ps
+Xedly1_p errb_1 errb dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u   ; the two later stages set the threshold
 Xedly1_n errb_1 errb dvss dvss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xedly2_p errb_2 errb_1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-Xedly2_n errb_2 errb_1 dvss dvss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xeset_pa eset_s errb dvdd dvdd sg13_lv_pmos w=2.5u l=0.13u as=0.75p ad=0.75p ps=5.6u pd=5.6u   ; high while the error outlasts its delayed copy
-Xeset_pb wide_set errb_2 eset_s dvdd sg13_lv_pmos w=2.5u l=0.13u as=0.75p ad=0.75p ps=5.6u pd=5.6u
-Xeset_na wide_set errb dvss dvss sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
-Xeset_nb wide_set errb_2 dvss dvss sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
-Xwla_pa wla_s wide_set dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; strong so that a 50 ps set pulse latches at the slow corner
-Xwla_pb wide_a wide_b wla_s dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-Xwla_na wide_a wide_set dvss dvss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-Xwla_nb wide_a wide_b dvss dvss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+Xedly2_p errb_2 errb_1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xedly2_n errb_2 errb_1 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+Xedly3_p errb_3 errb_2 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+Xedly3_n errb_3 errb_2 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+Xwset_a wide_a errb_1 wset_s dvss sg13_lv_nmos w=3u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; sets the flag while the error outlasts its copy two stages later
+Xwset_b wset_s errb_3 dvss dvss sg13_lv_nmos w=3u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xwla_p wide_a wide_b dvdd dvdd sg13_lv_pmos w=0.3u l=0.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u   ; weak, so that the stack wins
+Xwla_n wide_a wide_b dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xwlb_pa wlb_s wide_clr dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 Xwlb_pb wide_b wide_a wlb_s dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 Xwlb_na wide_b wide_clr dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
