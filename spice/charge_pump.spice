@@ -249,10 +249,10 @@ Xgup_nb gup relockb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3
 * Each dump switch follows its vc1 switch one stage later on both edges. rdump is held at vc1, so the
 * overlap at the start of a pulse is harmless, and in the gap at its end the source or sink node only
 * moves until the dump switch takes the current.
-Xfu_na rup_g pp fu_s1 avss sg13_hv_nmos w=90u l=0.45u as=36p ad=36p ps=90.8u pd=90.8u   ; drives the 160 um vc1 switch
-Xfu_nb fu_s1 qq fu_s2 avss sg13_hv_nmos w=90u l=0.45u as=36p ad=36p ps=90.8u pd=90.8u
-Xfu_nc fu_s2 gdn avss avss sg13_hv_nmos w=90u l=0.45u as=36p ad=36p ps=90.8u pd=90.8u
-Xfu_pa rup_g pp avdd avdd sg13_hv_pmos w=3u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
+Xfu_na rup_g pp fu_s1 avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u   ; drives the 160 um vc1 switch
+Xfu_nb fu_s1 qq fu_s2 avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u
+Xfu_nc fu_s2 gdn avss avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u
+Xfu_pa rup_g pp avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
 Xfu_pb rup_g qq avdd avdd sg13_hv_pmos w=30u l=0.45u as=12p ad=12p ps=30.8u pd=30.8u
 Xfu_pc rup_g gdn avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
 Xfud_p rupd_g rup_g avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
