@@ -113,13 +113,13 @@ Xdm_dnd avdd g_dnd avdd avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6
 Xbn_tail tn ib avss avss sg13_hv_nmos w=36u l=2u ng=4 as=10.8p ad=7.2p ps=45.6u pd=28.8u   ; 72 uA
 Xbn_in dn1 vctrl tn avss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; small, its gate loads vctrl
 Xbn_fb dump dump tn avss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-Xbn_ld1 dn1 dn1 avdd avdd sg13_hv_pmos w=24u l=2u ng=2 as=9.6p ad=4.8p ps=49.6u pd=24.8u   ; mirror load
-Xbn_ld2 dump dn1 avdd avdd sg13_hv_pmos w=24u l=2u ng=2 as=9.6p ad=4.8p ps=49.6u pd=24.8u
+Xbn_ld1 dn1 dn1 avdd avdd sg13_hv_pmos w=72u l=2u ng=6 as=19.2p ad=14.4p ps=97.6u pd=72.8u   ; mirror load
+Xbn_ld2 dump dn1 avdd avdd sg13_hv_pmos w=72u l=2u ng=6 as=19.2p ad=14.4p ps=97.6u pd=72.8u
 Xbp_tail tp pb avdd avdd sg13_hv_pmos w=72u l=2u ng=8 as=19.8p ad=14.4p ps=97.8u pd=57.6u   ; 72 uA
 Xbp_in dp1 vctrl tp avdd sg13_hv_pmos w=4u l=0.5u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; small, its gate loads vctrl
 Xbp_fb dump dump tp avdd sg13_hv_pmos w=4u l=0.5u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xbp_ld1 dp1 dp1 avss avss sg13_hv_nmos w=6u l=2u as=2.4p ad=2.4p ps=12.8u pd=12.8u   ; mirror load
-Xbp_ld2 dump dp1 avss avss sg13_hv_nmos w=6u l=2u as=2.4p ad=2.4p ps=12.8u pd=12.8u
+Xbp_ld1 dp1 dp1 avss avss sg13_hv_nmos w=24u l=2u ng=2 as=9.6p ad=4.8p ps=49.6u pd=24.8u   ; mirror load
+Xbp_ld2 dump dp1 avss avss sg13_hv_nmos w=24u l=2u ng=2 as=9.6p ad=4.8p ps=49.6u pd=24.8u
 Xcdump dump avss cap_cmim w=26u l=26u   ; 1 pF holds the dump node through a pump pulse
 
 * RELOCK ENABLE AND DAC
@@ -229,6 +229,10 @@ Xqd2_p qd2 qd1 avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8
 Xqd2_n qd2 qd1 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
 Xqd3_p qq qd2 avdd avdd sg13_hv_pmos w=36u l=0.45u as=14.4p ad=14.4p ps=36.8u pd=36.8u   ; Q
 Xqd3_n qq qd2 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xpux_p pux pu1 avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u   ; DN gate inputs, one stage ahead of P and Q
+Xpux_n pux pu1 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
+Xqdx_p qdx qd1 avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u
+Xqdx_n qdx qd1 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
 Xppi_p ppb pp avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
 Xppi_n ppb pp avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
 Xqqi_p qqb qq avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
@@ -257,11 +261,11 @@ Xfu_pb rup_g qq avdd avdd sg13_hv_pmos w=30u l=0.45u as=12p ad=12p ps=30.8u pd=3
 Xfu_pc rup_g gdn avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
 Xfud_p rupd_g rup_g avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
 Xfud_n rupd_g rup_g avss avss sg13_hv_nmos w=48u l=0.45u as=19.2p ad=19.2p ps=48.8u pd=48.8u
-Xfd_na ndn qqb fd_s1 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u   ; low while DN alone
-Xfd_nb fd_s1 ppb fd_s2 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
+Xfd_na ndn qdx fd_s1 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u   ; low while DN alone
+Xfd_nb fd_s1 pux fd_s2 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
 Xfd_nc fd_s2 gup avss avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
-Xfd_pa ndn qqb avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
-Xfd_pb ndn ppb avdd avdd sg13_hv_pmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8u
+Xfd_pa ndn qdx avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
+Xfd_pb ndn pux avdd avdd sg13_hv_pmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8u
 Xfd_pc ndn gup avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
 Xfdn_p rdn_g ndn avdd avdd sg13_hv_pmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u   ; drives the 60 um vc1 switch
 Xfdn_n rdn_g ndn avss avss sg13_hv_nmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8u
