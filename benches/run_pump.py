@@ -63,10 +63,12 @@ class Clock:
 
     def __init__(self):
         self.seconds = 0.0
+        self.runs = {}
 
     def run(self, text, folder):
         values, seconds = spicerun.run_timed(text, folder)
         self.seconds += seconds
+        self.runs[Path(folder).name] = seconds
         return values
 
 
@@ -526,6 +528,7 @@ def main():
                                        + figures["dac_supply_a"])
     figures["power_w"] = (figures["pump_lock_avdd_w"] + figures["pump_lock_dvdd_w"]
                           + figures["bias_supply_a"] * vdd + figures["dac_supply_a"] * vdd)
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in sorted(CLOCK.runs.items())})
     figures["bench_cpu_s"] = CLOCK.seconds
     figures["cpu_minutes"] = CLOCK.seconds / 60
 

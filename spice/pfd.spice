@@ -87,29 +87,28 @@ Xdnd_p dn dnb dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6
 Xdnd_n dn dnb dvss dvss sg13_lv_nmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 
 * WIDE ERROR DETECT
-* The error pulse and its copy two stages later pull the latch node down through an nmos stack,
-* which stays fast at the slow corner. The flag is held until a clear pulse that starts 0.5 to 1 ns
-* after the falling reference edge, so the logic can sample it on that edge.
-Xeup_pa eup_s up_qb dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xeup_pb err_up dn_q eup_s dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The error pulse and a copy delayed through an rppd and MIM RC pull the latch node down through an
+* nmos stack. The RC spreads less over the corners than a chain of gates. The flag is held until a
+* clear pulse that starts 0.5 to 1 ns after the falling reference edge, so the logic can sample it on
+* that edge.
+Xeup_pa eup_s up_qb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; series pmos as strong as the nmos, so the pulse keeps its width
+Xeup_pb err_up dn_q eup_s dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xeup_na err_up up_qb dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xeup_nb err_up dn_q dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xedn_pa edn_s dn_qb dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xedn_pb err_dn up_q edn_s dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xedn_pa edn_s dn_qb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xedn_pb err_dn up_q edn_s dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xedn_na err_dn dn_qb dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xedn_nb err_dn up_q dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xeor_pa eor_s err_up dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xeor_pb errb err_dn eor_s dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xeor_pa eor_s err_up dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xeor_pb errb err_dn eor_s dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xeor_na errb err_up dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xeor_nb errb err_dn dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xedly1_p errb_1 errb dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u   ; the two later stages set the threshold
-Xedly1_n errb_1 errb dvss dvss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xedly2_p errb_2 errb_1 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-Xedly2_n errb_2 errb_1 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xedly3_p errb_3 errb_2 dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-Xedly3_n errb_3 errb_2 dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xwset_a wide_a errb_1 wset_s dvss sg13_lv_nmos w=3u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; sets the flag while the error outlasts its copy two stages later
-Xwset_b wset_s errb_3 dvss dvss sg13_lv_nmos w=3u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xedly1_p errb_1 errb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; drives the RC and the stack
+Xedly1_n errb_1 errb dvss dvss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xerc_r errb_1 erc dvss rppd w=0.5u l=9u   ; about 5 kOhm, with the MIM and the stack gate sets the threshold near 60 ps
+Xerc_c erc dvss cap_cmim w=2u l=2u   ; 6 fF
+Xwset_a wide_a errb_1 wset_s dvss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u   ; sets the flag while the error outlasts the RC
+Xwset_b wset_s erc dvss dvss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 Xwla_p wide_a wide_b dvdd dvdd sg13_lv_pmos w=0.3u l=0.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u   ; weak, so that the stack wins
 Xwla_n wide_a wide_b dvss dvss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xwlb_pa wlb_s wide_clr dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
@@ -153,5 +152,6 @@ Cw_upb upb dvss 3f
 Cw_dn dn dvss 3f
 Cw_dnb dnb dvss 3f
 Cw_errb errb dvss 1f
+Cw_erc erc dvss 0.5f
 Cw_wide wide dvss 2f
 .ends pfd

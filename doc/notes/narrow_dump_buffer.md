@@ -36,3 +36,30 @@ narrow pump sees the same pulses. At 1.25 V the two modes differ by 0.2 to 0.4 f
 The starvation is gone and the offset at 2.0 V is 10 to 20 times smaller, but the figure is still
 4 to 14 times the 0.25 fC limit. The buffer still needs a few millivolts to carry the pump's idle
 mismatch, which is 3 to 5 % at 0.5 V because the sinks are not cascoded.
+
+## Input pairs out of saturation at the ends
+
+At vctrl = 2.0 V and ss_hot the dump node sat 45 mV below vctrl, and 37 mV above it at 0.5 V
+(schematic, DC operating point of the pump alone with the switches idle, run dcoff at ss_hot). The
+nmos pair's input device had only 0.49 V across it, because the pmos mirror diode, 24 um by 2 um at
+36 uA, pulled its drain down to 1.23 V. In triode the pair had about 36 uS of transconductance, and
+the 1.6 uA of idle mismatch between source and sink took 45 mV to carry. Each time the source or
+the sink switches between dump and vctrl, its node (about 170 fF of mirror drains) then moves by
+that much, which gave -5.4 fC at 2.0 V (schematic, pump bench at ss_hot, run pump2_relock31_2p00).
+
+The mirror loads are now 72 um (pmos) and 24 um (nmos), still 2 um long. Their lower gate voltage
+keeps both input pairs saturated.
+
+| Corner | dump minus vctrl at 0.5 / 1.25 / 2.0 V, before (mV) | after (mV) |
+|---|---|---|
+| tt | | +23.5 / +3.9 / -14.1 |
+| ss_hot | +37.1 / -0.3 / -44.8 | +22.9 / +1.9 / -26.3 |
+| ff_cold | | +25.1 / +6.3 / -8.2 |
+| ss_cold | | +22.5 / +0.9 / -21.5 |
+| ff_hot_low | | +22.2 / +3.2 / -20.9 |
+
+Schematic, run dcoff at each corner. At ss_hot the narrow pump's zero-error charge in lock went to
+-1.03 / -1.76 / -3.17 fC at 0.5 / 1.25 / 2.0 V (runs nld_0p50, nld_1p25 and nld_2p00). What is
+left of the offset follows the idle mismatch, which changes sign across the range, over the
+buffer's transconductance. A smaller offset needs cascoded sinks, a buffer with more gain, or a
+slow loop that trims the sink to the source so that the buffer carries no current.

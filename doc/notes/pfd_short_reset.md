@@ -15,3 +15,12 @@ The level shifter latch rises through a weak pmos and needs about 0.5 ns to sett
 - The final run at tt gives 54.6 uC/s for the narrow pump (51.0 uA in DC), a fit residual of 0.12 fC and a small-error gain ratio of 0.94, so there is no dead zone.
 
 The longer overlap of UP and DN adds pump noise in proportion to the on time. A faster level shifter would let the reset shrink again.
+
+## Shorter reset tried with the gated relock pump
+
+The gated relock pump no longer needs the long reset, so the reset went back to four inverters
+(630 ps at tt). The narrow pump's zero-error charge in lock then grew from -1.16 fC to -3.06 fC,
+and its fitted gain from 57.5 to 63.9 uC/s (schematic, pump bench at tt, run pump2_lock of each
+version). The level shifter latch is still settling when the reset releases, and the UP and DN
+latches settle differently. The six-inverter reset was kept, so the overlap stays at 845 ps (tt)
+and 1.23 ns (ss_hot).

@@ -37,3 +37,34 @@ and minus 100 ps, and tt lost them as well (schematic, PFD with two level shifte
 
 The flag is also missed at ss_cold (plus and minus 100 ps stay low), and correct at tt, ff_cold and
 ff_hot_low (schematic, pump bench, run pump2_lock at each corner).
+
+## Threshold from an RC
+
+Two more versions were built on the same error pulse.
+
+- An nmos stack driven by the error pulse and its copy two inverters later, pulling the latch node
+  against a weak pmos. At ss_hot nothing set up to 100 ps, and 150 ps set; at ff_cold 50 ps set
+  (schematic, lock run with errors of 30 to 150 ps, runs wide_a at each corner).
+- The same with the two delay inverters three and two times wider set later at both corners
+  (ff_cold between 60 and 80 ps, ss_hot above 100 ps, runs wide_b).
+
+The probe at ss_hot (100 ps error) showed that the latch node only fell to 0.75 V, and that the
+error pulse reaching the stack was about 190 ps wide, stretched by one inverter because err_up
+takes up_qb and dn_q. So the set stack, not the delay, lost the margin.
+
+The kept version delays the error pulse through an rppd of about 5 kOhm into a 6 fF MIM, drives
+the stack with it and the undelayed pulse, and has a stack of 6 um devices. The error nors have
+series pmos of 2 um, so the pulse keeps its width. The threshold then spreads as follows
+(schematic, lock run with the errors shown, runs rc10 and rc8, the two lengths either side of the
+9 um kept):
+
+| Corner | rppd 10 um: low up to / high from (ps) | rppd 8 um: low up to / high from (ps) |
+|---|---|---|
+| tt | 40 / 80 (-60 set, +60 not) | |
+| ss_hot | 80 / 100 | 50 / 100 (-80 set, +80 not) |
+| ff_cold | 40 / 60 | 30 / 50 (-40 set, +40 not) |
+| ss_cold | 80 / 100 | 80 / 100 |
+| ff_hot_low | 40 / 60 | 40 / 50 (-50 set, +50 not) |
+
+The flag is right at every corner and crossing with either length, with 10 to 20 ps of margin
+at the slow corners and at ff_cold.
