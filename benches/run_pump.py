@@ -262,23 +262,18 @@ def code_levels(prefix, bits, codes, edges, vdd):
 class Case:
     """One transient run: a phase error per reference cycle with the filter nodes held.
 
-    Each measured cycle has its error, ramp step and boost code. With forced_cycle the run ends with a
-    cycle under force_up.
+    Each measured cycle has its error, ramp step and boost code.
     """
 
     def __init__(self, name, errors, vctrl=MIDDLE, vc1=MIDDLE, relock=False, boosts=None,
-                 steps=None, forced_cycle=False, warmup=WARMUP):
+                 steps=None, warmup=WARMUP):
         self.name, self.vctrl, self.vc1, self.relock = name, vctrl, vc1, relock
         self.warmup = len(warmup)
         self.errors = list(warmup) + list(errors)
         self.measured = slice(self.warmup, self.warmup + len(errors))
-        self.forced_cycle = forced_cycle
-        if forced_cycle:
-            self.errors += [0.0]
-        extra = len(self.errors) - self.warmup - len(errors)
-        self.steps = [0] * self.warmup + (list(steps) if steps else [0] * len(errors)) + [0] * extra
+        self.steps = [0] * self.warmup + (list(steps) if steps else [0] * len(errors))
         boosts = list(boosts) if boosts else [BOOST_CODE] * len(errors)
-        self.boosts = [boosts[0]] * self.warmup + boosts + [BOOST_CODE] * extra
+        self.boosts = [boosts[0]] * self.warmup + boosts
         if not len(self.steps) == len(self.boosts) == len(self.errors):
             raise ValueError("one ramp step and one boost code per cycle")
         self.edges = [FIRST_EDGE + k * PERIOD for k in range(len(self.errors))]
@@ -299,11 +294,6 @@ class Case:
     def text(self, vdd, dvdd):
         edges = self.edges
         fb_edges = [t + e for t, e in zip(edges, self.errors)]
-        forced = []
-        if self.forced_cycle:
-            fup_edge = edges[self.measured.stop]
-            forced = [(fup_edge - 1e-9, fup_edge + 5e-9)]
-            self.fup_seconds = 6e-9
         zero = edges[self.warmup] - 1e-9
         half_d, half_a = dvdd / 2, vdd / 2
         measures = []
@@ -321,7 +311,7 @@ class Case:
         return deck("charge_tb.spice", ["pfd", "level_shifter", "charge_pump"], vdd=vdd, dvdd=dvdd,
                     ref_pwl=pwl(clock_points(edges, dvdd)), fb_pwl=pwl(clock_points(fb_edges, dvdd)),
                     rst_pwl=pwl(level_points([], dvdd, start_high=True)),
-                    fup_pwl=pwl(level_points(forced, dvdd)), codes=codes, ramp=self.ramp_drive(dvdd),
+                    fup_pwl=pwl(level_points([], dvdd)), codes=codes, ramp=self.ramp_drive(dvdd),
                     relock=self.relock_level(vdd), vctrl=self.vctrl, vc1=self.vc1,
                     step="5p", max_step="50p", tstop=f"{edges[-1] + WINDOW[1] + 0.3e-9:.6e}",
                     measures="\n".join(measures))
@@ -449,12 +439,14 @@ def cases():
     run at 1.25 V, and has no cycle without error, because its zero-error charge is that of code 31
     with twice the current.
     """
-    lock = Case("pump2_lock", NARROW_ERRORS, forced_cycle=True, warmup=[0.0])
+    lock = Case("pump2_lock", NARROW_ERRORS, warmup=[0.0])  # the wide latch comes out of the operating point unset
     ends = []
     for code in (BOOST_CODE, BOOST_MAX):
-        errors = ([0.0] if code == BOOST_CODE else []) + GAIN_ERRORS
+        # A cycle without error needs one cycle to settle from the operating point before it.
+        zero = [0.0] if code == BOOST_CODE else []
+        errors = zero + GAIN_ERRORS
         ends += [Case(f"pump2_relock{code}_{tag(v)}", errors, vctrl=v, vc1=v, relock=True,
-                      boosts=[code] * len(errors), warmup=[0.0]) for v in ENDS]
+                      boosts=[code] * len(errors), warmup=zero) for v in ENDS]
     ramp = Case("pump2_ramp", [RELOCK_STEP, 0.0] * (len(RAMP) - 1), relock=True,
                 steps=[step for step in RAMP[1:] for _ in range(2)], warmup=[0.0])
     return lock, middle_case(), ends, ramp
@@ -479,8 +471,6 @@ def main():
     # NARROW PUMP AND DETECTOR
     detail, _ = detail_figures(lock.measured_errors(), lock.pump_charges("narrow"), "narrow", 10e-12)
     figures.update(detail)
-    stop = lock.measured.stop
-    figures["narrow_force_up_current_a"] = lock.narrow[stop] / lock.fup_seconds
     figures.update(wide_figures(lock, dvdd))
     values = lock.values
     figures["pfd_reset_s"] = need(values, "up_width")

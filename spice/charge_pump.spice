@@ -281,20 +281,20 @@ Xswr_dn vc1 rdn_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6
 Xswr_dnd rdump rdnd_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
 
 * RELOCK DUMP BUFFER
-* The narrow pump's buffer, scaled. Its tails are quarters of the pump current, from the pump's own
+* The narrow pump's buffer, scaled. Its tails are 3/8 of the pump current, from the pump's own
 * gates, so they scale with the code and the ramp and are off while relock is low. During a phase
 * error rdump carries the whole current of the lagging side, and the 8 pF keep its step small until
 * the buffer restores it.
-Xrn_tail rtn gn avss avss sg13_hv_nmos w=320u l=0.5u ng=32 as=68p ad=64p ps=353.6u pd=332.8u   ; 500 uA at code 31
-Xrn_in rdn1 vc1 rtn avss sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=8p ps=62.4u pd=41.6u
-Xrn_fb rdump rdump rtn avss sg13_hv_nmos w=40u l=0.5u ng=4 as=12p ad=8p ps=62.4u pd=41.6u
-Xrn_ld1 rdn1 rdn1 avdd avdd sg13_hv_pmos w=160u l=1.5u ng=16 as=36p ad=32p ps=187.2u pd=166.4u   ; mirror load
-Xrn_ld2 rdump rdn1 avdd avdd sg13_hv_pmos w=160u l=1.5u ng=16 as=36p ad=32p ps=187.2u pd=166.4u
-Xrp_tail rtp gp avdd avdd sg13_hv_pmos w=640u l=0.5u ng=64 as=132p ad=128p ps=675.2u pd=654.4u   ; 500 uA at code 31
-Xrp_in rdp1 vc1 rtp avdd sg13_hv_pmos w=80u l=0.5u ng=8 as=20p ad=16p ps=104u pd=83.2u
-Xrp_fb rdump rdump rtp avdd sg13_hv_pmos w=80u l=0.5u ng=8 as=20p ad=16p ps=104u pd=83.2u
-Xrp_ld1 rdp1 rdp1 avss avss sg13_hv_nmos w=80u l=2u ng=8 as=20p ad=16p ps=104u pd=83.2u   ; mirror load
-Xrp_ld2 rdump rdp1 avss avss sg13_hv_nmos w=80u l=2u ng=8 as=20p ad=16p ps=104u pd=83.2u
+Xrn_tail rtn gn avss avss sg13_hv_nmos w=480u l=0.5u ng=48 as=100p ad=96p ps=541.6u pd=499.2u   ; 750 uA at code 31, no larger because its gate slows the ramp steps
+Xrn_in rdn1 vc1 rtn avss sg13_hv_nmos w=60u l=0.5u ng=6 as=14.4p ad=12p ps=79.2u pd=62.4u
+Xrn_fb rdump rdump rtn avss sg13_hv_nmos w=60u l=0.5u ng=6 as=14.4p ad=12p ps=79.2u pd=62.4u
+Xrn_ld1 rdn1 rdn1 avdd avdd sg13_hv_pmos w=480u l=1.5u ng=48 as=100p ad=96p ps=541.6u pd=499.2u   ; mirror load, wide so that the input pairs stay saturated at the ends
+Xrn_ld2 rdump rdn1 avdd avdd sg13_hv_pmos w=480u l=1.5u ng=48 as=100p ad=96p ps=541.6u pd=499.2u
+Xrp_tail rtp gp avdd avdd sg13_hv_pmos w=960u l=0.5u ng=96 as=196p ad=192p ps=1013.6u pd=998.4u   ; 750 uA at code 31
+Xrp_in rdp1 vc1 rtp avdd sg13_hv_pmos w=120u l=0.5u ng=12 as=28p ad=24p ps=145.6u pd=124.8u
+Xrp_fb rdump rdump rtp avdd sg13_hv_pmos w=120u l=0.5u ng=12 as=28p ad=24p ps=145.6u pd=124.8u
+Xrp_ld1 rdp1 rdp1 avss avss sg13_hv_nmos w=320u l=2u ng=32 as=68p ad=64p ps=353.6u pd=332.8u   ; mirror load
+Xrp_ld2 rdump rdp1 avss avss sg13_hv_nmos w=320u l=2u ng=32 as=68p ad=64p ps=353.6u pd=332.8u
 * While relock is low the pump carries no current and rdump rests on vc1, so the first relock
 * cycle starts with both at one level.
 Xrdz_n rdump relockb vc1 avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
