@@ -200,13 +200,9 @@ Xgn_off gn relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u p
 
 * RELOCK GATING
 * The relock pump conducts only while exactly one of UP and DN is asserted, so a cycle without error
-* moves no charge into vc1. P (high for UP) and Q (low for DN) follow the narrow vctrl switch gates
-* through copies of their drivers and equal chains. The hv gates need about 0.1 ns a stage, so P and Q
-* are only combined in the nand that drives each switch. In that nand the pmos of the opening input is
-* weak, so that a short window pulls the switch gate down, and the pmos of the closing input strong,
-* so that the window shuts at once when the other side starts. At zero error the switch gate only
-* dips towards mid-rail, above the switch threshold. Through the reset a third input, which follows
-* the other side two stages later, holds each window shut.
+* switches nothing on vc1. P (high for UP) and Q (low for DN) follow copies of the narrow switch
+* drivers. A short window does not survive a chain of hv gates, so each window is formed only in the
+* gate that drives its switch. A late copy of the other side holds each window shut through the reset.
 Xrlinv_p relockb relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 Xrlinv_n relockb relock avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 Xtu_p gur upb_1 avdd avdd sg13_hv_pmos w=10.5u l=0.45u as=4.2p ad=4.2p ps=11.3u pd=11.3u   ; copy of the g_up driver
@@ -250,13 +246,13 @@ Xgup_nb gup relockb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3
 
 * RELOCK SWITCH DRIVERS
 * rup_g is low while P and Q are high (UP alone), and rdn_g is high while both are low (DN alone).
-* Each dump switch follows its vc1 switch one stage later on both edges. rdump is held at vc1, so the
-* overlap at the start of a pulse is harmless, and in the gap at its end the source or sink node only
-* moves until the dump switch takes the current.
+* Each dump switch follows its vc1 switch through an inverter skewed towards the edge that ends a
+* window, so that the dump takes the current back as the vc1 switch opens. A gap there pushed up to
+* 330 fC extra into vc1.
 Xfu_na rup_g pp fu_s1 avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u   ; drives the 160 um vc1 switch
 Xfu_nb fu_s1 qq fu_s2 avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u
 Xfu_nc fu_s2 gdn avss avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u
-Xfu_pa rup_g pp avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
+Xfu_pa rup_g pp avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u   ; holds the gate up through the P and Q skew at zero error
 Xfu_pb rup_g qq avdd avdd sg13_hv_pmos w=30u l=0.45u as=12p ad=12p ps=30.8u pd=30.8u
 Xfu_pc rup_g gdn avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
 Xfud_p rupd_g rup_g avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u

@@ -3,7 +3,6 @@
 * operating point starts with both pulses off. Where the ramp steps, its bits reach the pump through
 * level shifters, as from the relock control. The filter nodes are held, so each cycle's charge is
 * the integral of the holding source current.
-.option rshunt=1e12
 Vd dvdd 0 $dvdd
 Va avdd 0 $vdd
 Vref ref_src 0 $ref_pwl

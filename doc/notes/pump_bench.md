@@ -23,9 +23,7 @@ loop_parameters() now measures with the relock run at 1.25 V besides the DC benc
 
 Two ngspice processes run at a time. The narrow pump is measured at the ends of vctrl in the relock
 runs, with vctrl held at vc1. Code 63 is not run at 1.25 V, and its reference there is the code 31
-gain scaled by the ratio of the two DC currents (cp_relock63_*). The charge bench adds a 1 TOhm
-shunt on every node (rshunt), because its operating point failed at tt with three-high gate stacks
-in a version of the relock drivers.
+gain scaled by the ratio of the two DC currents (cp_relock63_*).
 
 ## Figures
 

@@ -61,8 +61,9 @@ transmission gates, the identical drivers and the dummies added 44 devices to th
 
 ## Status
 
-Open. The relock pump's zero-error charge is 50 to 200 times the 4 fC limit at the ends of vc1.
-What remains to try: a dump node that cannot move during a pulse (a class-AB rdump buffer that
-supplies the lagging side's whole current), and current steering in which the division between
-the two paths does not depend on the node voltages, for example cascodes that act as the switches,
-so that spr and snr stay where the cascodes put them.
+Closed by gating the relock pump with the detector difference (see the note on the gated relock
+pump). A cycle without error no longer switches the vc1 switches, and the zero-error charge fell
+from hundreds of fC to under 0.01 fC at 0.5, 1.25 and 2.0 V at tt (schematic, pump bench, runs
+pump2_relock31_0p50, pump2_relock_1p25 and pump2_relock31_2p00). Equal pmos (or nmos) switches to
+vc1 and to rdump, driven to the same rails, put spr and snr at one voltage in both states and
+removed the low gain at 0.5 V. The figures at every corner are in the note on the pump bench.
