@@ -191,11 +191,9 @@ def loop_parameters(folder):
     """Pump figures the loop model needs: the DC bench and the relock pump's dead zone at 1.25 V."""
     vdd, dvdd, _ = spicerun.supplies()
     clock = Clock()
-    with ThreadPoolExecutor(2) as pool:
-        dc = pool.submit(run_pump_dc, vdd, Path(folder) / "dc", clock)
-        middle = pool.submit(middle_case().run, vdd, dvdd, Path(folder) / "relock", clock)
-        figures = dc.result()
-        figures.update(relock_middle_figures(middle.result()))
+    # one run after the other, because the loop bench already runs its blocks side by side
+    figures = run_pump_dc(vdd, Path(folder) / "dc", clock)
+    figures.update(relock_middle_figures(middle_case().run(vdd, dvdd, Path(folder) / "relock", clock)))
     return model_keys(figures)
 
 
@@ -338,10 +336,9 @@ class Case:
     def pump_charges(self, pump):
         return (self.narrow if pump == "narrow" else self.charge)[self.measured]
 
-    def select(self, pump, cycles=None):
-        """Errors and charges of the measured cycles, or of a slice of them."""
-        cycles = cycles or slice(None)
-        return self.measured_errors()[cycles], self.pump_charges(pump)[cycles]
+    def select(self, pump):
+        """Errors and charges of the measured cycles."""
+        return self.measured_errors(), self.pump_charges(pump)
 
 
 def detail_figures(errors, charges, pump, small):
@@ -436,10 +433,9 @@ def cases():
 
     The narrow pump is measured in lock at 1.25 V, and in the relock runs with vctrl held at vc1,
     which give its gain at all three voltages and its zero-error charge at the ends. Code 63 is not
-    run at 1.25 V, and has no cycle without error, because its zero-error charge is that of code 31
-    with twice the current.
+    run at 1.25 V, and has no cycle without error, which is measured at code 31.
     """
-    lock = Case("pump2_lock", NARROW_ERRORS, warmup=[0.0])  # the wide latch comes out of the operating point unset
+    lock = Case("pump2_lock", NARROW_ERRORS, warmup=[0.0])  # the wide latch can come out of the operating point set
     ends = []
     for code in (BOOST_CODE, BOOST_MAX):
         # A cycle without error needs one cycle to settle from the operating point before it.

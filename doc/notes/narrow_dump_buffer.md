@@ -63,3 +63,19 @@ Schematic, run dcoff at each corner. At ss_hot the narrow pump's zero-error char
 left of the offset follows the idle mismatch, which changes sign across the range, over the
 buffer's transconductance. A smaller offset needs cascoded sinks, a buffer with more gain, or a
 slow loop that trims the sink to the source so that the buffer carries no current.
+
+The pump bench with the wider loads gives these zero-error charges (schematic, lock run pump2_lock
+at 1.25 V and relock runs pump2_relock31_0p50 and pump2_relock31_2p00 with vctrl held at vc1):
+
+| Corner | 0.5 / 1.25 / 2.0 V (fC) |
+|---|---|
+| tt | +0.14 / -1.00 / +0.54 |
+| ss_hot | -1.03 / -1.73 / -3.18 |
+| ff_cold | +1.07 / -0.31 / +1.48 |
+| ss_cold | +0.31 / -1.08 / -0.83 |
+| ff_hot_low | -0.91 / -0.78 / -0.94 |
+
+Open. The worst is still 4 to 13 times the 0.25 fC limit. Besides the dump offset, the switch edges
+leave about -1 fC at 1.25 V, where the offset is a few millivolts: the source node rises by about
+70 mV when its pmos switches hand over and settles through the switch for about a nanosecond
+(schematic, zero-error lock cycle at tt with probes, run wave2).

@@ -51,4 +51,43 @@ zero-error charge inside its dead zone).
 
 ## Results
 
-RESULTS_TABLE
+| Figure | Aim | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
+|---|---|---|---|---|---|---|
+| Relock gain, worst deviation from 1.25 V (%) | within 10 | +7.0 | -7.4 | +8.2 | +5.2 | +7.7 |
+| Relock charge without error, worst (fC) | under 4 | +0.002 | +0.006 | +0.002 | +0.001 | +0.037 |
+| Ramp gain, worst error (% of full scale) | within 5 | +3.4 | -2.9 | +4.3 | +2.5 | +4.1 |
+| Ramp charge without error, worst step (fC) | under 4 | +1.23 | +1.27 | -1.55 | +1.31 | +1.15 |
+| Relock dead zone (ps) | under 30 | 100 | 187 | 76 | 124 | 101 |
+| Narrow charge without error, worst (fC) | under 0.25 | -1.00 | -3.18 | +1.48 | -1.08 | -0.94 |
+| Narrow gain, worst deviation from 1.25 V (%) | within 10 | +4.8 | -4.3 | +5.7 | -4.8 | -3.3 |
+| Narrow offset (ps) | under 5 | +17.0 | +55.1 | -24.9 | +18.8 | +15.7 |
+| Relock share at the handover (ps) |  | -0.03 | -0.11 | -0.03 | -0.02 | -0.61 |
+| Pump offsets at the handover, sum (ps) | under 8 with the summer | 17.1 | 55.2 | 25.0 | 18.8 | 16.3 |
+| Narrow dead zone (ps) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Wide flag right (1) or wrong (0) | 1 | 1 | 1 | 1 | 1 | 1 |
+| Detector reset overlap (ps) | short | 850 | 1235 | 609 | 1013 | 893 |
+| Pump load on vctrl (fF) | under 30 | 19.5 | 19.7 | 18.7 | 19.6 | 19.7 |
+| Pump, bias and DAC current in lock (mA) | near 0.9 | 1.29 | 1.24 | 1.37 | 1.08 | 1.46 |
+| Pump current in lock (mA) |  | 0.485 | 0.445 | 0.528 | 0.437 | 0.488 |
+| Bench CPU (minutes) | at most 5 | 6.33 | 5.13 | 8.20 | 9.08 | 6.55 |
+
+Schematic, pump bench (benches/run_pump.py) at each corner and crossing, runs as listed above,
+design as committed with this note. The relock figures are for code 31 except the gain, which
+also covers code 63. The narrow pump's worst zero-error charge is at 2.0 V at ss_hot, ff_cold and
+ff_hot_low, and at 1.25 V at tt and ss_cold (see the note on the narrow dump buffer).
+
+The CPU figures were taken with a load average of 4 to 5 on the eight cores. The DC run, the
+same work in every run, took 7.8 to 16.4 s in them against 6.6 s in a quieter run, so they
+overstate the bench's own cost by up to about two (see the note on the bench's CPU time).
+
+The model key relock_dead_zone_s comes from loop_parameters(), which runs the DC bench and the
+relock run at 1.25 V one after the other (100 ps at tt, about 100 CPU seconds, run
+loop_pump_check at tt).
+
+Met at every corner and crossing: relock gain flatness, relock and ramp zero-error charge, ramp
+gain, narrow gain flatness, the narrow pump's lack of dead zone, the wide flag and the vctrl load.
+Not met: the relock dead zone (76 to 187 ps, see the note on the gated relock pump), the narrow
+zero-error charge and with it the offset sum (16 to 55 ps, see the note on the narrow dump buffer),
+the current in lock (1.08 to 1.46 mA, see the note on the pump current in lock) and the CPU time as
+measured. The reset overlap is 609 to 1235 ps, because a shorter reset made the narrow pump worse
+(see the note on the short detector reset).

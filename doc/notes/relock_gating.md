@@ -27,10 +27,11 @@ zero-error charge), never reaches vc1.
 
 Two figures stay out of reach with this gating.
 
-- The dead zone is about 100 ps at tt against about 30 ps. A window shorter than that never
-  pulls the switch gate far enough, because the hv gates need about 0.1 ns a stage and P and Q
-  rise and fall in 150 to 200 ps. Before the DN gate took its inputs a stage early it had two
-  stages more than the UP gate, and its dead zone was 185 ps.
+- The dead zone is 100 ps at tt and 187 ps at ss_hot against about 30 ps (figure
+  relock_dead_zone_ps). A shorter window never pulls the switch gate far enough, because the hv
+  gates need about 0.1 ns a stage and P and Q rise and fall in 150 to 200 ps. Before the DN gate
+  took its inputs a stage early it had two stages more than the UP gate, and its dead zone was
+  185 ps at tt.
 - Above the dead zone the charge is not a straight line through the origin. Where it reaches the
   large-pulse slope it carries a fixed charge per pulse of up to several hundred fC, depending on
   the side and on vc1.
@@ -53,12 +54,18 @@ means more charge than the slope predicts).
 | Both, with the chains gated on the opening edge | comb1_1p25 | 1.25 | 0.0 / -47 | -90 / +218 |
 | Both, chains gated on the other edge | comb2_2p00 | 2.0 | 249 / 0.0 | +438 / +14 |
 | As comb2 with the DN nand as first built | pump2_relock_1p25 (earlier run) | 1.25 | 109 / -0.3 | +77 / -146 |
-| UP nand back to its first strength, DN gate inputs a stage early (kept) | dnx_1p25 | 1.25 | 3.7 / -25 | -25 / +122 |
+| UP nand back to its first strength, DN gate inputs a stage early | dnx_1p25 | 1.25 | 3.7 / -25 | -25 / +122 |
+| As dnx with the UP gate's opening pmos at 24 um instead of 6 um (kept) | fupa24_1p25 | 1.25 | 0.1 / -33 | |
+
+The kept version's stronger opening pmos costs about 30 ps of UP dead zone at tt (+200 ps gives
+215 fC against 275 fC) and keeps the UP gate's dip at zero error off the switch at ff_hot_low, where
+the relock zero-error charge at 2.0 V fell from 1.36 fC (6 um) and 0.47 fC (12 um) to 0.03 fC
+(runs pump2_relock31_2p00, fupa_2p00 and fupa24_2p00 under build/runs/ff_hot_low).
 
 The three-input dump drivers left the dump switch on through much of each window, so up to half
 of the current went to rdump. Making the UP nand stronger shortens the UP dead zone to about 50 ps,
 but its dip at zero error then reaches the pmos switch threshold at vc1 = 2.0 V (see the note on the
-relock pump's zero-error charge inside its dead zone), so it was undone. The kept version gives
+relock pump's zero-error charge inside its dead zone), so it was undone. The dnx version gives
 -25 fC at -100 ps and -239 fC at -150 ps on the DN side, and 3.7 fC at +100 ps and 120 fC at
 +150 ps on the UP side, so the UP side now sets the dead zone (run dnx_1p25). At ss_hot the UP
 side still gives only 7.6 fC at +150 ps (run dnx_1p25 under build/runs/ss_hot).

@@ -26,8 +26,11 @@ stronger nand gave 0.00 fC in its first cycle without error at 2.0 V (run skew1_
 
 The UP nand went back to its first strength. The relock zero-error charge is then 0.0003 fC at
 2.0 V and 0.0013 fC at 0.5 V, so the relock pump's share at the handover is 0.02 ps (schematic,
-pump bench at tt, runs pump2_relock31_0p50 and pump2_relock31_2p00, figure relock_share_ps). The
-cost is a longer UP dead zone (see the note on the gated relock pump). The bench prints
+pump bench at tt, runs pump2_relock31_0p50 and pump2_relock31_2p00, figure relock_share_ps). At
+ff_hot_low the dip still reached the switch and gave 1.36 fC at 2.0 V (24 ps), so the UP gate's
+opening pmos went from 6 um to 24 um, which holds the switch gate up through the skew and brings
+the charge there to 0.03 fC (runs fupa24_2p00 at ff_hot_low). The cost is a longer UP dead zone
+(see the note on the gated relock pump). The bench prints
 narrow_offset_ps, relock_share_ps and their sum pump_offset_sum_ps, and takes the narrow gain as
 the only one near lock. The 4 fC limit on the relock pump's zero-error charge is not enough for
 the handover while the dead zone is wider than the phase residual, where about 0.4 fC is.

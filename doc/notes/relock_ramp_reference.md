@@ -48,3 +48,12 @@ every corner. The zero-error charge does not meet 4 fC. At tt it grows from -2 f
 -180 fC at r = 7, and at the other corners it starts from the relock pump's own zero-error charge
 (see the note on the relock pump's zero-error charge) and moves the same way. Why it grows as the
 current falls has not been traced.
+
+## Since then
+
+With the relock pump gated by the detector difference, a cycle without error switches nothing on
+vc1, and the zero-error charge of every ramp step is the tail of the 500 ps cycle before it, about
+1 to 1.5 fC (schematic, pump bench, run pump2_ramp at each corner). Ramp step 0 now comes from the
+relock run at 1.25 V (pump2_relock_1p25), and steps 1 to 7 from pump2_ramp. The relock dump
+buffer's larger tails load the gate lines and slow each step (see the note on the relock dump
+recovery), which took the worst ramp gain error at ff_cold from 3.8 to 4.4 % of full scale.
