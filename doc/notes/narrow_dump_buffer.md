@@ -79,3 +79,7 @@ Open. The worst is still 4 to 13 times the 0.25 fC limit. Besides the dump offse
 leave about -1 fC at 1.25 V, where the offset is a few millivolts: the source node rises by about
 70 mV when its pmos switches hand over and settles through the switch for about a nanosecond
 (schematic, zero-error lock cycle at tt with probes, run wave2).
+
+A nmos input pair twice as wide (4 um) only moved the offset at 2.0 V and ss_hot from -26.3 mV to
+-21.5 mV, and left the +23 mV at 0.5 V where it was (schematic, run dcoff at ss_hot), while adding
+gate load on vctrl, so it was not kept.

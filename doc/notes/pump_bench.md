@@ -15,11 +15,11 @@ loop_parameters() now measures with the relock run at 1.25 V besides the DC benc
 | Run | Mode | Held at | Cycles after warm-up | Gives |
 |---|---|---|---|---|
 | pump2_dc | DC and AC | 0.2 to 2.3 V | | currents, mismatch, compliance, vctrl load, model keys |
-| pump2_lock | lock | 1.25 V | 0, +-10, +-30, +-100 ps, force_up | narrow fit, dead zone, wide flag, reset overlap, lock supply |
+| pump2_lock | lock | 1.25 V | 0, +-10, +-30, +-100 ps | narrow fit, dead zone, wide flag, reset overlap, lock supply |
 | pump2_relock_1p25 | relock, code 31 | 1.25 V | 0, +-500, +-1000, +-200, +-100 ps | relock gain, dead zone, zero-error charge, ramp step 0 |
 | pump2_ramp | relock, code 31 | 1.25 V | 500 ps then 0 ps at each ramp step 1 to 7 | ramp gain and zero-error charge |
 | pump2_relock31_0p50, _2p00 | relock, code 31 | 0.5, 2.0 V | 0, +-500, +-1000 ps | both pumps at the ends |
-| pump2_relock63_0p50, _2p00 | relock, code 63 | 0.5, 2.0 V | +-500, +-1000 ps | relock gain at the largest code |
+| pump2_relock63_0p50, _2p00 | relock, code 63 | 0.5, 2.0 V | +-500, +-1000 ps, no warm-up | relock gain at the largest code |
 
 Two ngspice processes run at a time. The narrow pump is measured at the ends of vctrl in the relock
 runs, with vctrl held at vc1. Code 63 is not run at 1.25 V, and its reference there is the code 31
