@@ -196,6 +196,11 @@ Xota_off vs relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u 
 * With relock low and no current anywhere the gate lines only rested on leakage, and the operating
 * point failed at -40 C. They are held at the rails instead.
 Xgp_off gp relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* The source, off but 2560 um wide, leaked up to 130 nA at 125 C through spr and the switches into
+* vc1 while relock was low. spr now goes to ground and snr to avdd instead, with all four switches
+* off.
+Xspr_off spr relockb avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+Xsnr_off snr relock avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u   ; the sink's leakage likewise comes from avdd
 Xgn_off gn relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * RELOCK GATING
@@ -256,7 +261,9 @@ Xfu_pa rup_g pp avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd
 Xfu_pb rup_g qq avdd avdd sg13_hv_pmos w=30u l=0.45u as=12p ad=12p ps=30.8u pd=30.8u
 Xfu_pc rup_g gdn avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
 Xfud_p rupd_g rup_g avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
-Xfud_n rupd_g rup_g avss avss sg13_hv_nmos w=48u l=0.45u as=19.2p ad=19.2p ps=48.8u pd=48.8u
+Xfud_pr rupd_g relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; dump switch off while relock is low
+Xfud_n rupd_g rup_g fud_s avss sg13_hv_nmos w=48u l=0.45u as=19.2p ad=19.2p ps=48.8u pd=48.8u
+Xfud_nr fud_s relock avss avss sg13_hv_nmos w=96u l=0.45u as=38.4p ad=38.4p ps=96.8u pd=96.8u   ; wide, so the dump still closes fast
 Xfd_na ndn qdx fd_s1 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u   ; low while DN alone
 Xfd_nb fd_s1 pux fd_s2 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
 Xfd_nc fd_s2 gup avss avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
@@ -265,8 +272,10 @@ Xfd_pb ndn pux avdd avdd sg13_hv_pmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8
 Xfd_pc ndn gup avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
 Xfdn_p rdn_g ndn avdd avdd sg13_hv_pmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u   ; drives the 60 um vc1 switch
 Xfdn_n rdn_g ndn avss avss sg13_hv_nmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8u
-Xfdd_p rdnd_g rdn_g avdd avdd sg13_hv_pmos w=96u l=0.45u as=38.4p ad=38.4p ps=96.8u pd=96.8u
+Xfdd_p rdnd_g rdn_g fdd_s avdd sg13_hv_pmos w=96u l=0.45u as=38.4p ad=38.4p ps=96.8u pd=96.8u
+Xfdd_pr fdd_s relockb avdd avdd sg13_hv_pmos w=192u l=0.45u ng=2 as=57.6p ad=38.4p ps=194.4u pd=96.8u   ; wide, so the dump still closes fast
 Xfdd_n rdnd_g rdn_g avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xfdd_nr rdnd_g relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; dump switch off while relock is low
 
 * RELOCK STEERING
 * Each side has one pmos or nmos switch to vc1 and an equal one to rdump, driven to the same rail. With
