@@ -505,6 +505,9 @@ def main():
     figures["narrow_offset_ps"] = 1e12 * measure.phase_offset(figures["narrow_zero_charge_fc"] * 1e-15, narrow_gain)
     figures["relock_share_ps"] = 1e12 * measure.phase_offset(figures["relock_zero_charge_fc"] * 1e-15, narrow_gain)
     figures["pump_offset_sum_ps"] = abs(figures["narrow_offset_ps"]) + abs(figures["relock_share_ps"])
+    # In lock the relock pump must put nothing into vc1, or the narrow pump takes an offset to match.
+    figures["lock_vc1_charge_fc"] = 1e15 * measure.worst(lock.pump_charges("relock"))
+    figures["lock_vc1_offset_ps"] = 1e12 * measure.phase_offset(figures["lock_vc1_charge_fc"] * 1e-15, narrow_gain)
 
     # SIGN-OFF FIGURES
     figures["relock_dead_zone_ps"] = figures["relock_dead_zone_s"] * 1e12

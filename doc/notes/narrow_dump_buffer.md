@@ -69,11 +69,11 @@ at 1.25 V and relock runs pump2_relock31_0p50 and pump2_relock31_2p00 with vctrl
 
 | Corner | 0.5 / 1.25 / 2.0 V (fC) |
 |---|---|
-| tt | +0.14 / -1.00 / +0.54 |
-| ss_hot | -1.03 / -1.73 / -3.18 |
+| tt | +0.13 / -1.00 / +0.57 |
+| ss_hot | -1.03 / -1.74 / -3.18 |
 | ff_cold | +1.07 / -0.31 / +1.48 |
-| ss_cold | +0.31 / -1.08 / -0.83 |
-| ff_hot_low | -0.91 / -0.78 / -0.94 |
+| ss_cold | +0.32 / -1.09 / -0.83 |
+| ff_hot_low | -0.92 / -0.80 / -0.94 |
 
 Open. The worst is still 4 to 13 times the 0.25 fC limit. Besides the dump offset, the switch edges
 leave about -1 fC at 1.25 V, where the offset is a few millivolts: the source node rises by about

@@ -38,6 +38,7 @@ gain scaled by the ratio of the two DC currents (cp_relock63_*).
 | narrow_offset_ps | phase error that cancels narrow_zero_charge_fc at the narrow gain | under 5 |
 | relock_share_ps | phase error that cancels relock_zero_charge_fc at the narrow gain | |
 | pump_offset_sum_ps | the two above, in magnitude, added | under 8 with the summer |
+| lock_vc1_charge_fc, lock_vc1_offset_ps | worst charge into vc1 in a lock cycle, and the narrow pump's offset to balance it | 0 |
 | relock_dead_zone_ps | relock dead zone, worst over the relock runs at code 31 and 63 | under 30 |
 | wide_correct | 1 when wide is low at 0, 10 and 30 ps and high at 100 ps, both signs | 1 |
 | reset_overlap_ps | UP and DN pulse width at zero error, at the detector output | short |
@@ -53,23 +54,24 @@ zero-error charge inside its dead zone).
 
 | Figure | Aim | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
 |---|---|---|---|---|---|---|
-| Relock gain, worst deviation from 1.25 V (%) | within 10 | +7.0 | -7.4 | +8.2 | +5.2 | +7.7 |
-| Relock charge without error, worst (fC) | under 4 | +0.002 | +0.006 | +0.002 | +0.001 | +0.037 |
-| Ramp gain, worst error (% of full scale) | within 5 | +3.4 | -2.9 | +4.3 | +2.5 | +4.1 |
-| Ramp charge without error, worst step (fC) | under 4 | +1.23 | +1.27 | -1.55 | +1.31 | +1.15 |
-| Relock dead zone (ps) | under 30 | 100 | 187 | 76 | 124 | 101 |
-| Narrow charge without error, worst (fC) | under 0.25 | -1.00 | -3.18 | +1.48 | -1.08 | -0.94 |
-| Narrow gain, worst deviation from 1.25 V (%) | within 10 | +4.8 | -4.3 | +5.7 | -4.8 | -3.3 |
-| Narrow offset (ps) | under 5 | +17.0 | +55.1 | -24.9 | +18.8 | +15.7 |
-| Relock share at the handover (ps) |  | -0.03 | -0.11 | -0.03 | -0.02 | -0.61 |
-| Pump offsets at the handover, sum (ps) | under 8 with the summer | 17.1 | 55.2 | 25.0 | 18.8 | 16.3 |
+| Relock gain, worst deviation from 1.25 V (%) | within 10 | +7.0 | -7.4 | +7.9 | +5.4 | +7.7 |
+| Relock charge without error, worst (fC) | under 4 | +0.002 | +0.007 | +0.002 | +0.002 | +0.037 |
+| Ramp gain, worst error (% of full scale) | within 5 | +3.4 | -3.0 | +4.4 | +2.4 | +4.2 |
+| Ramp charge without error, worst step (fC) | under 4 | +1.23 | +1.20 | -1.61 | +1.32 | +1.17 |
+| Relock dead zone (ps) | under 30 | 100 | 189 | 76 | 127 | 104 |
+| Narrow charge without error, worst (fC) | under 0.25 | -1.00 | -3.18 | +1.48 | -1.09 | -0.94 |
+| Narrow gain, worst deviation from 1.25 V (%) | within 10 | +4.6 | -4.3 | +5.4 | -5.1 | -3.1 |
+| Narrow offset (ps) | under 5 | +17.1 | +55.0 | -24.9 | +18.9 | +15.7 |
+| Relock share at the handover (ps) |  | -0.04 | -0.13 | -0.03 | -0.03 | -0.62 |
+| Pump offsets at the handover, sum (ps) | under 8 with the summer | 17.1 | 55.2 | 24.9 | 18.9 | 16.4 |
+| Charge into vc1 in lock, worst (fC) | 0 | -0.000 | +0.016 | -0.000 | -0.000 | +0.014 |
 | Narrow dead zone (ps) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wide flag right (1) or wrong (0) | 1 | 1 | 1 | 1 | 1 | 1 |
 | Detector reset overlap (ps) | short | 850 | 1235 | 609 | 1013 | 893 |
 | Pump load on vctrl (fF) | under 30 | 19.5 | 19.7 | 18.7 | 19.6 | 19.7 |
 | Pump, bias and DAC current in lock (mA) | near 0.9 | 1.29 | 1.24 | 1.37 | 1.08 | 1.46 |
 | Pump current in lock (mA) |  | 0.485 | 0.445 | 0.528 | 0.437 | 0.488 |
-| Bench CPU (minutes) | at most 5 | 6.33 | 5.13 | 8.20 | 9.08 | 6.55 |
+| Bench CPU (minutes) | at most 5 | 6.39 | 6.02 | 8.20 | 9.28 | 6.25 |
 
 Schematic, pump bench (benches/run_pump.py) at each corner and crossing, runs as listed above,
 design as committed with this note. The relock figures are for code 31 except the gain, which
@@ -77,7 +79,7 @@ also covers code 63. The narrow pump's worst zero-error charge is at 2.0 V at ss
 ff_hot_low, and at 1.25 V at tt and ss_cold (see the note on the narrow dump buffer).
 
 The CPU figures were taken with a load average of 4 to 5 on the eight cores. The DC run, the
-same work in every run, took 7.8 to 16.4 s in them against 6.6 s in a quieter run, so they
+same work in every run, took 8.0 to 16.3 s in them against 6.6 s in a quieter run, so they
 overstate the bench's own cost by up to about two (see the note on the bench's CPU time).
 
 The model key relock_dead_zone_s comes from loop_parameters(), which runs the DC bench and the
@@ -85,8 +87,9 @@ relock run at 1.25 V one after the other (100 ps at tt, about 100 CPU seconds, r
 loop_pump_check at tt).
 
 Met at every corner and crossing: relock gain flatness, relock and ramp zero-error charge, ramp
-gain, narrow gain flatness, the narrow pump's lack of dead zone, the wide flag and the vctrl load.
-Not met: the relock dead zone (76 to 187 ps, see the note on the gated relock pump), the narrow
+gain, narrow gain flatness, the narrow pump's lack of dead zone, the wide flag, the vctrl load and
+a relock pump that puts nothing into vc1 in lock.
+Not met: the relock dead zone (76 to 189 ps, see the note on the gated relock pump), the narrow
 zero-error charge and with it the offset sum (16 to 55 ps, see the note on the narrow dump buffer),
 the current in lock (1.08 to 1.46 mA, see the note on the pump current in lock) and the CPU time as
 measured. The reset overlap is 609 to 1235 ps, because a shorter reset made the narrow pump worse

@@ -4,8 +4,8 @@
 
 The pump bench must stay within 5 CPU minutes per corner, summed over its ngspice processes. With
 the full coverage (the relock pump at 0.5, 1.25 and 2.0 V, codes 31 and 63, both signs, eight ramp
-steps, the dead zone) it took 5.1 to 6.6 minutes at tt and ff_cold on this machine (schematic, pump
-bench, figure cpu_minutes).
+steps, the dead zone) it took 6.0 to 9.3 minutes over the five corners and crossings on this machine,
+and 4.3 to 5.3 minutes in earlier runs with less load (schematic, pump bench, figure cpu_minutes).
 
 ## Cause
 

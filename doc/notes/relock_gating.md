@@ -27,7 +27,7 @@ zero-error charge), never reaches vc1.
 
 Two figures stay out of reach with this gating.
 
-- The dead zone is 100 ps at tt and 187 ps at ss_hot against about 30 ps (figure
+- The dead zone is 100 ps at tt and 189 ps at ss_hot against about 30 ps (figure
   relock_dead_zone_ps). A shorter window never pulls the switch gate far enough, because the hv
   gates need about 0.1 ns a stage and P and Q rise and fall in 150 to 200 ps. Before the DN gate
   took its inputs a stage early it had two stages more than the UP gate, and its dead zone was
