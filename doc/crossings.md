@@ -13,7 +13,7 @@ The sign-off corners pair slow transistors with heat and fast ones with cold. Th
 
 We ran each bench alone (`SIGNOFF_CORNER=CORNER python3 benches/run_BLOCK.py`, the command the target runs), with at most two ngspice processes at once. Every figure below is from the schematic (transistors with estimated wire loads). The ngspice runs of each bench are in build/runs/CORNER/, in the folders listed with each table. The runs were made from commit d134484; the benches have since moved their measurements into measure/ with the same printed figures (checked at tt, see the measurement README).
 
-The pump bench was not run at the crossings, because the pump is being redesigned and its bench with it. Its crossings are still open. The specification also names a third crossing, passives against transistors (for example ss transistors with bcs rppd and MIM). spicerun has no corner for it, and it was not run.
+The pump bench ran at both crossings after its redesign, and its figures at all five corners are in the results table of doc/notes/pump_bench.md. At the crossings it misses the same rows as at the sign-off corners (narrow zero-error charge, relock dead zone, current in lock) and meets the others. The specification also names a third crossing, passives against transistors (for example ss transistors with bcs rppd and MIM). spicerun has no corner for it, and it was not run.
 
 ## Ring
 
@@ -83,3 +83,7 @@ The rest is met, but three figures sit close to their limits at ss_cold: the k1 
 | relock (relock_cpu_s / 60) | 2.96 | 2.19 |
 
 Other work shared the eight cores during these runs, and one ngspice process takes longer on a loaded machine, so these figures can move by a fifth from run to run.
+
+## Pump and detector
+
+See the results table in doc/notes/pump_bench.md (runs build/runs/ss_cold/pump2_* and build/runs/ff_hot_low/pump2_*, schematic). At ss_cold the narrow pump nets -1.09 fC and at ff_hot_low -0.94 fC a cycle at zero error against 0.25 fC, the relock dead zone is 127 and 104 ps against 30 ps, and the current in lock is 1.08 and 1.46 mA against 0.9 mA. The relock gain, the relock and ramp zero-error charges, the ramp gain, the narrow gain and the wide flag are met at both.
