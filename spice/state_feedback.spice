@@ -73,10 +73,21 @@ Xrs2 b2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u 
 * REFERENCE PLATES
 * The other gate of each pair sits on a copy of its b node, reset by a copy of its switch, so the
 * reset charge and the leakage of the floating plates are common to both sides of the pair.
-Xcz1 z1 avss cap_cmim w=8.2u l=8.2u    ; copy of cr1
+* The copy's coupling MIM ends on az, which has copies of the four switches of its a plate, all
+* tied to vb. When rtrack falls, the a plate is held only through its switches, and a copy plate
+* on avss took up a different share of the reset charge (2.5 mV on z2 at ff_cold).
+Xcz1 z1 az1 cap_cmim w=8.2u l=8.2u    ; copy of cr1
+Xaz1in az1 rtdb vb avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; copies of the a1 switches
+Xaz1ip az1 rtd vb avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xaz1rn az1 rtd vb avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xaz1rp az1 rtdb vb avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xcbz1 z1 avss cap_cmim w=2.8u l=2.8u    ; copy of cb1
 Xrz1 z1 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xcz2 z2 avss cap_cmim w=4.5u l=4.5u    ; copy of cr2
+Xcz2 z2 az2 cap_cmim w=4.5u l=4.5u    ; copy of cr2
+Xaz2in az2 rtdb vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; copies of the a2 switches
+Xaz2ip az2 rtd vb avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xaz2rn az2 rtd vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xaz2rp az2 rtdb vb avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xrz2 z2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * GM CELL 1
@@ -211,7 +222,10 @@ Cw_b1 b1 avss 2f
 Cw_b2 b2 avss 2f
 Cw_z1 z1 avss 2f
 Cw_z2 z2 avss 2f
+Cw_a1 a1 avss 1f
+Cw_az1 az1 avss 1f
 Cw_a2 a2 avss 1f
+Cw_az2 az2 avss 1f
 Cw_sum sum avss 5f
 Cw_sumr sumr avss 5f
 Cw_snl snl avss 1f
