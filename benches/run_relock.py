@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
-from measure import relock  # noqa: E402
+from measure import edges, relock, wave  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent / "relock"
 
@@ -23,6 +23,12 @@ VCENTER = 1.25
 RANGE_LOW, RANGE_HIGH = 0.5, 2.0
 LIMIT_CODES = {"p": 31, "n": -32}
 RUN_PREFIX = "relock"
+
+# PRESET
+PRESET_TOLERANCE = 0.01
+PRESET_BY = 80e-9            # ten reference cycles after the preset edge
+PRESET_NODES = ("vc1", "vctrl")
+PRESET_DIRECTIONS = ("up", "down")
 
 # One ngspice time step bound for every transient here. Delays moved by under 1 ps against 20 ps.
 STEP = "50p"
@@ -234,6 +240,35 @@ def run_ref_delay(runs):
     return values, delays
 
 
+def run_preset(runs):
+    """vc1 and vctrl preset from both ends of the range, against V_R as the DAC gives it unloaded.
+
+    V_R is vr in the operating point, before the preset switches and driver touch it.
+    """
+    runs.run(deck_from_file("preset", ["loop_filter", "vref_dac", "state_feedback"]), "preset")
+    waves = wave.read_wrdata(spicerun.run_folder(f"{RUN_PREFIX}_preset") / "preset.txt")
+    vdd, _, _ = spicerun.supplies()
+    rises = edges.crossings(waves.time, waves["v(preset)"], 0.5 * vdd)
+    if len(rises) != 1:
+        raise relock.RelockError(f"preset rose {len(rises)} times")
+    start = rises[0]
+    figures, settles, errors = {}, [], []
+    for direction in PRESET_DIRECTIONS:
+        target = waves[f"v(vr_{direction})"][0]
+        figures[f"preset_{direction}_vr_v"] = target
+        for node in PRESET_NODES:
+            values = waves[f"v({node}_{direction})"]
+            settle = relock.settle_time(waves.time, values, target, PRESET_TOLERANCE, start)
+            error = relock.error_at(waves.time, values, target, start + PRESET_BY)
+            figures[f"preset_{direction}_{node}_settle_ns"] = settle * 1e9
+            figures[f"preset_{direction}_{node}_error_mv"] = error * 1e3
+            settles.append(settle)
+            errors.append(error)
+    figures["preset_settle_ns"] = relock.latest(settles) * 1e9
+    figures["preset_error_mv"] = abs(relock.worst_magnitude(errors)) * 1e3
+    return figures
+
+
 def run_summer(runs):
     values = runs.run(summer_deck(summer_cases()), "summer")
     values.update(runs.run(deck_from_file("sf_input_load", ["state_feedback"]), "sf_load"))
@@ -320,6 +355,10 @@ def measure(parts=("filter", "ref_delay", "summer")):
                              "period_s": [summer["osc_period_dv_minus_s"], summer["osc_period_dv_plus_s"]]},
         })
 
+    # PRESET FROM BOTH ENDS
+    if "preset" in parts:
+        figures.update(run_preset(runs))
+
     # HOLD MEMORY
     if "memory" in parts:
         figures.update(run_memory(runs))
@@ -337,9 +376,9 @@ def loop_parameters():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--json", help="write the model parameters to this file")
-    parser.add_argument("--only", choices=["filter", "ref_delay", "summer", "memory"], action="append")
+    parser.add_argument("--only", choices=["filter", "ref_delay", "summer", "preset", "memory"], action="append")
     args = parser.parse_args()
-    figures, model = measure(args.only or ["filter", "ref_delay", "summer", "memory"])
+    figures, model = measure(args.only or ["filter", "ref_delay", "summer", "preset", "memory"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.json:

@@ -2,6 +2,8 @@ import importlib.util
 import math
 from pathlib import Path
 
+import numpy as np
+
 _BUILD = Path(__file__).resolve().parent.parent / "benches" / "cosim" / "build.py"
 _spec = importlib.util.spec_from_file_location("faiplace_cosim_build", _BUILD)
 _build = importlib.util.module_from_spec(_spec)
@@ -83,3 +85,51 @@ def offset_volts(delay_engaged, delay_released, gain_s_per_v):
     if gain <= 0:
         raise RelockError("the delay gain must be positive")
     return (delay_engaged - delay_released) / gain
+
+
+# PRESET
+
+def _record(time, values):
+    time = np.asarray(_finite(time, "time"))
+    values = np.asarray(_finite(values, "values"))
+    if len(time) != len(values):
+        raise RelockError("time and values differ in length")
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise RelockError("time does not increase")
+    return time, values
+
+
+def settle_time(time, values, target, tolerance, start):
+    """Time from start (s) after which values stay within tolerance of target.
+
+    The last crossing out of the band is interpolated. A record that ends outside the band raises.
+    """
+    time, values = _record(time, values)
+    target, tolerance, start = _finite([target, tolerance, start], "settle inputs")
+    if tolerance <= 0:
+        raise RelockError("the tolerance must be positive")
+    if not time[0] <= start < time[-1]:
+        raise RelockError("start lies outside the record")
+    error = np.abs(values - target)
+    if error[-1] > tolerance:
+        raise RelockError("the record ends outside the band")
+    outside = np.flatnonzero((error > tolerance) & (time >= start))
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    share = (error[last] - tolerance) / (error[last] - error[last + 1])
+    return time[last] + share * (time[last + 1] - time[last]) - start
+
+
+def error_at(time, values, target, moment):
+    """values - target (signed) at moment, interpolated."""
+    time, values = _record(time, values)
+    target, moment = _finite([target, moment], "error inputs")
+    if not time[0] <= moment <= time[-1]:
+        raise RelockError("the moment lies outside the record")
+    return float(np.interp(moment, time, values)) - target
+
+
+def latest(times):
+    """The longest of several settling times."""
+    return max(_finite(times, "times"))

@@ -6,7 +6,7 @@ Xr1a vctrl tap avss rppd w=1u l=30.1u b=0    ; 7.8k, plus the closed gear switch
 Xr1b tap vc1 avss rppd w=1u l=100.2u b=0   ; 25.8k, so R1 = 33.6k with the gear open
 
 * CAPACITORS
-Xc1 vc1 avss cap_cmim w=44.6u l=44.6u      ; 3.0 pF
+Xc1 vc1 avss cap_cmim w=44.2u l=44.2u      ; 3.0 pF with the preset driver's 50 fF
 Xc2 vctrl avss cap_cmim w=9.1u l=9.1u      ; 0.13 pF device, the rest of C2 is parasitic
 
 * GEAR SWITCH
@@ -33,12 +33,71 @@ Xsp1 gp gear avdd avdd sg13_hv_pmos w=0.3u l=12u as=0.1p ad=0.1p ps=1.28u pd=1.2
 Xsp2 gp gear avss avss sg13_hv_nmos w=0.3u l=30u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * PRESET SWITCHES
+* The switches from vr close only once the driver's window has ended. Closed from the start, they
+* pulled vr down to C1's level and left the DAC to charge C1 through its own 4.4 kOhm.
 Xpb1 presetb preset avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpb2 presetb preset avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xp1n vr preset vc1 avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; C1 preset in a few tens of ns
-Xp1p vr presetb vc1 avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xp2n vr preset vctrl avss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u     ; smallest, it loads vctrl
-Xp2p vr presetb vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+Xp1n vr fin vc1 avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; takes the driver's last few mV out of C1
+Xp1p vr finb vc1 avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xp2n vr fin vctrl avss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u     ; smallest, it loads vctrl
+Xp2p vr finb vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+
+* PRESET WINDOW
+* drv is high for the first 26 to 46 ns of the preset (ff_cold to ss_hot), the time an rppd and MIM
+* ramp on wd takes to cross an inverter threshold. fin follows it to the end of the preset.
+Xpw1p pset presetb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpw1n pset presetb avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrw pset wd avss rppd w=0.5u l=150u b=0      ; 78k
+Xcw wd avss cap_cmim w=20u l=20u             ; 0.6 pF, 47 ns with the 78k
+Xwr wd presetb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; empties the ramp while preset is low
+Xwi1p wdb wd avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwi1n wdb wd avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xwi2p wdd wdb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwi2n wdd wdb avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xwd1p drvb preset avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwd2p drvb wdb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwd1n drvb preset wd1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwd2n wd1 wdb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwd3p drv drvb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwd3n drv drvb avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xwf1p finb preset avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwf2p finb wdd avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwf1n finb preset wf1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwf2n wf1 wdd avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwf3p fin finb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwf3n fin finb avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* PRESET DRIVER BIAS
+* About 50 uA from avdd through rppd while drv is high. Every gate of the driver is pulled to its
+* rail while drv is low, so it draws nothing in lock and leaves only junction leakage on vc1.
+Xbp pb pb avdd avdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xbr pb br avss rppd w=0.5u l=51u b=0         ; 27k
+Xbe br drv avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbpoff pb drv avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbm nb pb avdd avdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xbn nb nb avss avss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xbnoff nb drvb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PRESET DRIVER
+* Two transconductors in unity gain from vr onto C1, which is their compensation. The nmos pair
+* works from about 1.1 V up and the pmos pair up to about 1.3 V, and both slew C1 the same way, so
+* together they cover 0.5 to 2.0 V. Their offset is left to the switches from vr.
+Xtn tn nb avss avss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u        ; 250 uA tail, slews C1 over 1.5 V in about 25 ns
+Xin1 mp vr tn avss sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+Xin2 dout vc1 tn avss sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+Xlp1 mp mp avdd avdd sg13_hv_pmos w=60u l=1u as=20.4p ad=20.4p ps=120.7u pd=120.7u    ; wide, so the output stays saturated up to 2.0 V at 2.375 V
+Xlp2 dout mp avdd avdd sg13_hv_pmos w=60u l=1u as=20.4p ad=20.4p ps=120.7u pd=120.7u
+Xlpoff mp drv avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtp tp pb avdd avdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+Xip1 mn vr tp tp sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+Xip2 dout vc1 tp tp sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+Xln1 mn mn avss avss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.7u pd=80.7u      ; wide, so the output stays saturated down to 0.5 V
+Xln2 dout mn avss avss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+Xlnoff mn drvb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The output reaches vc1 through a switch. Without it the tail nodes emptied into C1 through the
+* input devices once the tails were off, about 20 mV that took the rest of the preset to remove.
+Xon dout drv vc1 avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xop dout drvb vc1 avdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * WIRE ESTIMATES
 Cw_vctrl vctrl avss 4f
@@ -46,5 +105,11 @@ Cw_vc1 vc1 avss 6f
 Cw_tap tap avss 3f
 Cw_gn gn avss 2f
 Cw_gp gp avss 2f
+Cw_wd wd avss 2f
+Cw_dout dout avss 5f
+Cw_tn tn avss 3f
+Cw_tp tp avss 3f
+Cw_mp mp avss 3f
+Cw_mn mn avss 3f
 
 .ends loop_filter

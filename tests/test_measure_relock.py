@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from measure import relock
@@ -112,3 +113,63 @@ def test_offset_volts_sign_and_scale():
 def test_offset_volts_bad_gain(gain):
     with pytest.raises(RelockError):
         relock.offset_volts(2.3e-9, 2.3e-9, gain)
+
+
+# PRESET
+
+def _exponential(start_level, target, tau, start=2e-9, stop=120e-9, points=2000):
+    time = np.linspace(0.0, stop, points)
+    values = np.where(time < start, start_level, target + (start_level - target) * np.exp(-(time - start) / tau))
+    return time, values
+
+
+def test_settle_time_exponential():
+    # 1.5 V to within 10 mV is tau ln(150), 50.1 ns at 10 ns
+    time, values = _exponential(0.5, 2.0, 10e-9)
+    assert relock.settle_time(time, values, 2.0, 0.01, 2e-9) == pytest.approx(10e-9 * math.log(150), rel=2e-3)
+
+
+def test_settle_time_falling_and_tolerance():
+    time, values = _exponential(2.0, 0.5, 10e-9)
+    assert relock.settle_time(time, values, 0.5, 0.01, 2e-9) == pytest.approx(10e-9 * math.log(150), rel=2e-3)
+    assert relock.settle_time(time, values, 0.5, 0.02, 2e-9) == pytest.approx(10e-9 * math.log(75), rel=2e-3)
+
+
+def test_settle_time_counts_the_last_exit():
+    # inside the band at 20 ns, out again at 40 ns, back in at 48 ns
+    time = np.array([0, 10, 20, 30, 40, 50, 60]) * 1e-9
+    values = np.array([0.5, 1.5, 1.995, 1.995, 1.97, 1.995, 2.0])
+    assert relock.settle_time(time, values, 2.0, 0.01, 0.0) == pytest.approx(48e-9)
+
+
+def test_settle_time_inside_from_the_start():
+    time = np.array([0.0, 1e-9, 2e-9])
+    assert relock.settle_time(time, [1.0, 1.001, 1.0], 1.0, 0.01, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("time, values, start", [
+    ([0.0, 1e-9, 2e-9], [0.5, 1.0, 1.5], 0.0),          # ends outside the band
+    ([0.0, 1e-9, 2e-9], [0.5, 2.0], 0.0),               # lengths differ
+    ([0.0, 2e-9, 1e-9], [0.5, 2.0, 2.0], 0.0),          # time goes back
+    ([0.0, 1e-9, 2e-9], [0.5, float("nan"), 2.0], 0.0),
+    ([0.0, 1e-9, 2e-9], [0.5, 2.0, 2.0], 5e-9),         # start after the record
+    ([], [], 0.0),
+])
+def test_settle_time_bad_input(time, values, start):
+    with pytest.raises(RelockError):
+        relock.settle_time(time, values, 2.0, 0.01, start)
+
+
+def test_error_at_sign_and_interpolation():
+    time = np.array([0.0, 80e-9, 100e-9])
+    assert relock.error_at(time, [0.5, 1.99, 2.0], 2.0, 80e-9) == pytest.approx(-0.01)
+    assert relock.error_at(time, [2.5, 0.51, 0.5], 0.5, 90e-9) == pytest.approx(0.005)
+    with pytest.raises(RelockError):
+        relock.error_at(time, [0.5, 1.99, 2.0], 2.0, 101e-9)
+
+
+def test_latest_either_order():
+    assert relock.latest([35e-9, 54e-9]) == 54e-9
+    assert relock.latest([54e-9, 35e-9]) == 54e-9
+    with pytest.raises(RelockError):
+        relock.latest([])
