@@ -44,39 +44,31 @@ Xp2p vr finb vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=
 
 * PRESET WINDOW
 * drv is high for the first 26 to 46 ns of the preset (ff_cold to ss_hot), the time an rppd and MIM
-* ramp on wd takes to cross an inverter threshold. fin follows it to the end of the preset.
+* ramp on wd takes to cross an inverter threshold. fin follows it to the end of the preset. wd is
+* emptied at once when preset falls, so fin falls with preset.
 Xpw1p pset presetb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpw1n pset presetb avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xrw pset wd avss rppd w=0.5u l=150u b=0      ; 78k
 Xcw wd avss cap_cmim w=20u l=20u             ; 0.6 pF, 47 ns with the 78k
-Xwr wd presetb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; empties the ramp while preset is low
-Xwi1p wdb wd avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwi1n wdb wd avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xwi2p wdd wdb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwi2n wdd wdb avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xwd1p drvb preset avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwd2p drvb wdb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwd1n drvb preset wd1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwd2n wd1 wdb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwd3p drv drvb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwd3n drv drvb avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xwf1p finb preset avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwf2p finb wdd avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwf1n finb preset wf1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwf2n wf1 wdd avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwf3p fin finb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xwf3n fin finb avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xwr wd presetb avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; empties the ramp in about 0.5 ns
+Xwi1p finb wd avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwi1n finb wd avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xwi2p fin finb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwi2n fin finb avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xwd1p drvb pset avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwd2p drvb finb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xwd1n drvb pset wd1 avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; also sinks the pmos bias current
+Xwd2n wd1 finb avss avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xwd3p drv drvb avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; also sources the nmos bias current
+Xwd3n drv drvb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PRESET DRIVER BIAS
-* About 50 uA from avdd through rppd while drv is high. Every gate of the driver is pulled to its
-* rail while drv is low, so it draws nothing in lock and leaves only junction leakage on vc1.
+* About 50 uA through rppd from drv and into drvb, so the bias is off while drv is low and draws
+* nothing in lock.
 Xbp pb pb avdd avdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xbr pb br avss rppd w=0.5u l=51u b=0         ; 27k
-Xbe br drv avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xbpoff pb drv avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xbm nb pb avdd avdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xbrp pb drvb avss rppd w=0.5u l=51u b=0      ; 27k
 Xbn nb nb avss avss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xbnoff nb drvb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbrn drv nb avss rppd w=0.5u l=51u b=0
 
 * PRESET DRIVER
 * Two transconductors in unity gain from vr onto C1, which is their compensation. The nmos pair
