@@ -44,13 +44,13 @@ Xp2p vr finb vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=
 
 * PRESET WINDOW
 * drv is high for the first 26 to 46 ns of the preset (ff_cold to ss_hot), the time an rppd and MIM
-* ramp on wd takes to cross an inverter threshold. fin follows it to the end of the preset. wd is
-* emptied at once when preset falls, so fin falls with preset.
+* ramp on wd takes to cross an inverter threshold. fin follows it to the end of the preset. A wide
+* nmos empties wd when preset falls, which opens the switches from vr.
 Xpw1p pset presetb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpw1n pset presetb avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xrw pset wd avss rppd w=0.5u l=150u b=0      ; 78k
 Xcw wd avss cap_cmim w=20u l=20u             ; 0.6 pF, 47 ns with the 78k
-Xwr wd presetb avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; empties the ramp in about 0.5 ns
+Xwr wd presetb avss avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; wide, 0.6 pF to empty
 Xwi1p finb wd avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xwi1n finb wd avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xwi2p fin finb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

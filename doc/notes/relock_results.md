@@ -2,8 +2,8 @@
 
 These are the figures of the relock bench (`SIGNOFF_CORNER=CORNER python3 benches/run_relock.py`)
 at the three sign-off corners and at the two crossings, all from the schematic. Each corner's runs
-are in build/runs/CORNER/relock_filter, relock_gear, relock_ref_delay, relock_summer, relock_sf_load
-and relock_memory. The summer and memory decks run at reltol 3e-4 (relock_bench_cpu).
+are in build/runs/CORNER/relock_filter, relock_gear, relock_ref_delay, relock_summer, relock_sf_load,
+relock_preset and relock_memory. The summer and memory decks run at reltol 3e-4 (relock_bench_cpu).
 
 The limits come from the four pairs driven at the largest codes (k1 and k2 both at +31 or both at
 -32) with vc1 and vctrl at 0.5 V against V_R at 2.0 V, and the other way round. The slopes either
@@ -11,55 +11,75 @@ side of zero are secants from -0.35 V to 0 and from 0 to +0.35 V of V_C1 - V_R a
 -0.75 V to 0 and 0 to +0.75 V of V_C2 - V_R at k2 = 31. Both sweeps carry k1 = 14 and k2 = 31, so
 they share their zero-input case. The mismatch is the larger slope over the smaller, less one. The
 summer offset is the delay engaged minus the delay released, at zero input, over the k1 gain. The
-oscillator periods are taken with the summer at -0.2 and +0.2 V and k1 = 14.
+oscillator runs closed through ref_delay alone at 18 and 22 uA, and through the summer at -0.2 and
++0.2 V with k1 = 14. The preset case starts vc1 and vctrl at 0.5 V with the DAC at its top code
+(V_R of 1.9 to 2.1 V), and at 2.0 V with the DAC at code 0, and gives the later of the two nodes to
+come within 10 mV of V_R for good, and the larger distance 80 ns after the preset edge. V_R is the
+DAC's output in the operating point, before the preset loads it.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | Target |
 |---|---|---|---|---|---|---|
 | Shortest delay, largest codes (ns) | 1.36 | 1.60 | 1.17 | 1.71 | 1.16 | at least 1.0 |
 | Longest delay, largest codes (ns) | 3.01 | 3.28 | 2.73 | 3.83 | 2.47 | at most 4.0 |
-| Delay at zero input (ns) | 2.18 | 2.45 | 1.92 | 2.70 | 1.84 | about 2.5 at tt |
-| k1 slope below zero, k1 = 14 (ns/V) | 1.60 | 1.34 | 1.79 | 1.97 | 1.17 |  |
-| k1 slope above zero, k1 = 14 (ns/V) | 1.67 | 1.35 | 1.90 | 2.17 | 1.16 |  |
-| k1 slope mismatch (%) | 4.3 | 0.6 | 6.1 | 9.7 | 1.3 | at most 10 |
-| k2 slope mismatch (%) | 0.8 | 1.4 | 3.2 | 1.2 | 2.8 | at most 10 |
-| k1 per LSB (ns/V) | 0.117 | 0.096 | 0.132 | 0.148 | 0.083 | near 0.125 at tt |
-| k2 per LSB (ns/V) | 0.0108 | 0.0100 | 0.0118 | 0.0083 | 0.0105 | near 0.0125 at tt |
-| Summer offset, engage high against low (mV) | 0.28 | 0.25 | 1.03 | 0.10 | 1.04 | under 1 |
-| Oscillator period, -0.2 V (ns) | 3.59 | 4.25 | 3.03 | 4.52 | 3.11 | runs |
-| Oscillator period, +0.2 V (ns) | 4.84 | 5.24 | 4.47 | 6.12 | 4.02 | moves |
-| Hold instant after ref_out (ns) | 2.41 | 3.15 | 1.85 | 3.27 | 2.04 | 2.0 to 3.0 if an RC allows |
-| Gear charge into vctrl, worst (fC) | 0.39 | 0.50 | 0.52 | 0.71 | 0.83 | at most 1 |
-| Gear charge into vc1, worst (fC) | 1.26 | 1.20 | 1.98 | 1.34 | 1.20 | at most 10 |
-| Hold pedestal at istarve (uA) | 1.11 | 0.55 | 0.50 | 0.89 | 1.14 |  |
-| Droop at istarve over 1.9 ns (uA) | -0.52 | -0.14 | 0.28 | 1.58 | -0.09 |  |
-| Hold node droop over 5 ns (uV) | 83 | 145 | 12 | 40 | 121 |  |
-| Kick into vctrl per hold (fC) | 0.00007 | 0.00002 | 0.00007 | 0.00007 | 0.00002 |  |
+| Delay at zero input (ns) | 2.18 | 2.45 | 1.92 | 2.71 | 1.84 | about 2.5 at tt |
+| k1 slope below zero, k1 = 14 (ns/V) | 1.60 | 1.33 | 1.81 | 2.01 | 1.16 |  |
+| k1 slope above zero, k1 = 14 (ns/V) | 1.67 | 1.35 | 1.91 | 2.17 | 1.15 |  |
+| k1 slope mismatch (%) | 4.3 | 1.2 | 5.5 | 7.6 | 0.9 | at most 10 |
+| k2 slope mismatch (%) | 1.1 | 0.2 | 1.9 | 4.0 | 4.1 | at most 10 |
+| k1 per LSB (ns/V) | 0.117 | 0.096 | 0.133 | 0.149 | 0.083 | near 0.125 at tt |
+| k2 per LSB (ns/V) | 0.0108 | 0.0101 | 0.0118 | 0.0083 | 0.0105 | near 0.0125 at tt |
+| Summer offset, engage high against low (mV) | -0.024 | 0.015 | 0.022 | 0.024 | 0.052 | at most 1 |
+| Oscillator period, 18 uA (ns) | 4.88 | 5.43 | 4.36 | 6.12 | 4.11 | runs |
+| Oscillator period, 22 uA (ns) | 4.22 | 4.73 | 3.75 | 5.30 | 3.55 | runs |
+| Oscillator period, -0.2 V (ns) | 3.65 | 4.27 | 3.03 | 4.52 | 3.12 | runs |
+| Oscillator period, +0.2 V (ns) | 4.84 | 5.22 | 4.47 | 6.13 | 4.00 | moves |
+| Hold instant after ref_out (ns) | 2.41 | 3.15 | 1.85 | 3.27 | 2.04 | 2.0 to 3.0 |
+| Preset within 10 mV, worst (ns) | 36.5 | 48.6 | 27.5 | 44.3 | 31.2 | under 80 |
+| Preset error at 80 ns, worst (mV) | 1.36 | 2.71 | 0.50 | 2.36 | 1.60 | under 10 |
+| Gear charge into vctrl, worst (fC) | 0.39 | 0.50 | 0.52 | 0.71 | 0.82 | at most 1 |
+| Gear charge into vc1, worst (fC) | 1.26 | 1.20 | 1.94 | 1.35 | 1.19 | at most 10 |
+| C1 (pF) | 3.038 | 3.332 | 2.745 | 3.329 | 2.748 | 3.0 at tt |
+| Hold pedestal at istarve (uA) | 0.71 | 0.30 | 0.37 | 1.08 | 1.12 |  |
+| Droop at istarve over 1.9 ns (uA) | -0.04 | 0.00 | 0.10 | 1.25 | 0.01 |  |
+| Hold node droop over 5 ns (uV) | 17 | 151 | 12 | 7 | 120 |  |
 | Load on vctrl (fF) | 7.0 | 6.7 | 7.2 | 6.5 | 7.1 | about 7 |
-| Step carried into the next cycle, worst (%) | 9.0 | 11.9 | 10.9 | 6.3 | 13.8 |  |
-| Bench CPU (s) | 208 | 171 | 233 | 176 | 209 | at most 300 |
+| Step carried into the next cycle, worst (%) | 9.0 | 11.8 | 11.0 | 6.1 | 13.9 |  |
+| Bench CPU (s) | 201 | 208 | 256 | 205 | 234 | at most 300 |
+
 ## Open points
 
-- The summer offset is 1.03 mV at ff_cold and 1.04 mV at ff_hot_low, just over 1 mV
-  (summer_offset_handover).
 - The hold instant sits outside 2.0 to 3.0 ns at ss_hot (3.15 ns), ss_cold (3.27 ns) and ff_cold
-  (1.85 ns). It comes from the rppd and MIM ramp in ref_delay and was not changed here; the model
-  takes the measured instant at each corner (sample_delay_s).
+  (1.85 ns). The ramp stage alone spans more than the window allows over the corners, and a
+  threshold that follows the nmos threshold lengthened the hot corners instead
+  (hold_instant_spread). The model takes the measured instant at each corner (sample_delay_s).
 - The usable delay range at tt is 1.36 to 3.01 ns, not 1.5 to 3.5 ns, because ss_cold must stay
   under 4.0 ns (relock_delay_limits). The delay at zero input is 2.18 ns at tt, the middle of that
   range.
 - At tt the k1 LSB is 0.117 ns/V and the k2 LSB 0.0108 ns/V, 6 % and 14 % under their planned
   values. Calibration sets the codes from the measured gain.
-- The pedestal at istarve is larger than in the first cut (1.1 uA at tt against 0.5 uA), but it is
-  now the same engaged and released, so it no longer moves the phase at the handover.
+- The summer offset is measured at V_R = 1.25 V only. A hand run at ff_cold at 0.5, 1.25 and 2.0 V
+  gave -0.18, -0.03 and -0.05 mV (summer_offset_handover).
+
+## Changes
+
+- The copy plates of the summer pairs end on copies of the a-plate switches, which brought the
+  summer offset from 1.03 mV (ff_cold) and 1.04 mV (ff_hot_low) to 0.05 mV or less at every corner
+  (summer_offset_handover).
+- loop_filter presets C1 with a driver for the first 26 to 46 ns and closes the switches from vr
+  after it. The preset now comes within 10 mV in 49 ns at worst (ss_hot), where it took over 100 ns
+  (preset_driver).
+- The calibration oscillator runs at all five corners in both of its forms (the rows above). In the
+  first cut it did not start at ss_cold.
 
 ## CPU seconds per run
 
 | CPU (s) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
 |---|---|---|---|---|---|
-| cpu_filter_s | 1 | 1 | 1 | 1 | 1 |
-| cpu_gear_s | 13 | 12 | 11 | 14 | 11 |
-| cpu_ref_delay_s | 36 | 20 | 30 | 29 | 30 |
-| cpu_summer_s | 136 | 113 | 161 | 115 | 145 |
-| cpu_sf_load_s | 5 | 6 | 5 | 4 | 4 |
-| cpu_memory_s | 17 | 20 | 25 | 15 | 18 |
-| relock_cpu_s | 208 | 171 | 233 | 176 | 209 |
+| cpu_filter_s | 1 | 1 | 1 | 6 | 1 |
+| cpu_gear_s | 12 | 19 | 15 | 15 | 14 |
+| cpu_memory_s | 20 | 15 | 15 | 15 | 20 |
+| cpu_preset_s | 13 | 14 | 9 | 12 | 14 |
+| cpu_ref_delay_s | 26 | 27 | 39 | 25 | 26 |
+| cpu_sf_load_s | 5 | 5 | 3 | 4 | 5 |
+| cpu_summer_s | 124 | 128 | 173 | 127 | 155 |
+| relock_cpu_s | 201 | 208 | 256 | 205 | 234 |

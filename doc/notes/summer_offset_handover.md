@@ -47,10 +47,56 @@ bench, codes k1 = 14 and k2 = 31 in both cases, runs relock_summer):
 | ss_cold | 0.10 |
 | ff_hot_low | 1.04 |
 
-The two fast corners stay just over 1 mV. Before the a plates were delayed the same measure gave
+The two fast corners stayed just over 1 mV. Before the a plates were delayed the same measure gave
 about 1.5 mV at tt and ff_cold (relock bench, earlier runs relock_summer), and halving the b1 and z1
-reset switches took off a little more. The rest is the mismatch of the plates' surroundings: b1 and
-b2 face a1 and a2, which are driven through switches, while z1 and z2 face avss.
+reset switches took off a little more. The rest was the mismatch of the plates' surroundings: b1 and
+b2 face a1 and a2, which are driven through switches, while z1 and z2 faced avss.
+
+## Copy plates on copies of the a-plate switches
+
+The 1.03 mV at ff_cold came from the k2 plates more than from the k1 plates. A hand run of one
+engaged and one released pair at ff_cold (k1 = 14, k2 = 31, zero input, plates read 24 ns in, run
+diag_offset_base) left b2 2.46 mV above z2 and b1 0.31 mV above z1. With 1 pF added from a1 and a2
+to avss in a trial copy of the netlist (run diag_offset_exp_acgnd) both differences fell under
+0.02 mV. When rtrack falls, a1 and a2 are held only through their switches to vsrc, so for the
+fast edge the coupling MIM looks much smaller from the b node than the copy MIM does from z, and the
+two nodes keep different shares of their reset switches' channel charge. b2 has no shunt MIM and
+the smallest switches, so it moved most.
+
+Attempts, all on the same two-pair deck at ff_cold (schematic):
+
+| Change | b1 - z1 (mV) | b2 - z2 (mV) | Offset (mV) |
+|---|---|---|---|
+| none | 0.31 | 2.46 | 0.57 |
+| a-plate reset switches and vsrc switches four times wider | 0.27 | 1.68 | 0.16 |
+| slow fall (about 1 ns) on the reset switch gates, plates changed over from rtrack | -0.97 | -1.63 | -0.74 |
+| the same, plates changed over from the slow signal | 0.64 | 4.54 | 1.00 |
+| copy MIMs on az, with copies of the a-plate switches tied to vb | -0.02 | 0.03 | -0.18 |
+
+The two-pair deck reads 0.57 mV where the bench's twelve-pair deck read 1.03 mV, because the time
+steps differ, so the plate voltages are the firmer measure here. With the slow edge and the plates
+changed over from rtrack, the plates moved while the reset switches still conducted. Why the slow
+edge also made the difference larger when the change-over waited for it was not found.
+
+The fix is the last row. cz1 and cz2 end on az1 and az2, each of which carries copies of the four
+switches of its a plate with the same gates, all tied to vb. az sits at vb at DC, so the copy plates
+still hold nothing of the input, and at the rtrack edge z sees the same switches and junctions
+behind its MIM as b does. On six pairs at ff_cold (engaged and released at V_R = 0.5, 1.25 and
+2.0 V, runs diag_levels_az and diag_levels_orig) the offset went from 0.40, 0.47 and 0.66 mV to
+-0.18, -0.03 and -0.05 mV.
+
+Relock bench after the change (schematic, runs relock_summer, codes k1 = 14 and k2 = 31):
+
+| Corner | Offset (mV) | k1 slope mismatch (%) | k2 slope mismatch (%) |
+|---|---|---|---|
+| tt | -0.024 | 4.3 | 1.1 |
+| ss_hot | 0.015 | 1.2 | 0.2 |
+| ff_cold | 0.022 | 5.5 | 1.9 |
+| ss_cold | 0.024 | 7.6 | 4.0 |
+| ff_hot_low | 0.052 | 0.9 | 4.1 |
+
+The offset is now under 0.06 mV at every corner, and the delay limits, slopes and gains stay within
+a few percent of their values before the change (relock_results).
 
 ## Code-dependent delay at zero input
 
