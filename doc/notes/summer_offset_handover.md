@@ -107,3 +107,22 @@ for k1 = 14 but by 148 ps for k1 = -14, where 62 uA crosses the mirror. Widening
 return mirror (16 um by 1 um) cut the worst of these to 50 ps. The codes in use are positive, where
 the shift is a few ps, but a shift that changes with the code also moves the phase as the codes ramp
 to zero. It is not yet a row of the bench; cascoding the branches would remove it.
+
+With the copy plates in place, hand runs of four engaged pairs at zero input against a released
+pair with zero codes (schematic, runs diag_codes_basex and diag_codes_base) give the shift of the
+delay at zero input with the codes, which the handover ramp passes through on its way to zero:
+
+| Codes (k1, k2) | tt (ps) | ss_hot (ps) | ff_cold (ps) | ss_cold (ps) | ff_hot_low (ps) |
+|---|---|---|---|---|---|
+| 14, 31 | 4.8 | 4.1 | 11.6 | 10.2 | 5.3 |
+| 12, 27 | 2.0 | 0.6 | 6.1 | 0.6 | 2.2 |
+| 7, 15 | -2.2 | -2.9 | -1.3 | -5.3 | -1.3 |
+| 0, 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+
+These decks resolve about 1.5 ps, judging by the same case in decks of different sizes. At
+(14, 31) sumr sits 79 mV below sum at ff_cold, so the return mirror's output and the a branches see
+other drain voltages than the b side. Doubling the width of the return mirror (32/1 um) lifted sumr
+24 mV above sum and gave -1.8, -3.2 and -4.6 ps at ff_cold, but -11.9, -11.6 and -11.3 ps at
+ss_cold and about -4.4 ps at tt, so it was not kept. 32/2 um made ff_cold worse (16.3 ps at
+(14, 31)). The shift is not yet a row of the bench. It adds to the handover's offsets at the fast
+and cold corners, and cascoding the branches and the return mirror is the fix that remains.
