@@ -41,3 +41,25 @@ CPU seconds of each ngspice run (relock bench, final runs, one ngspice process a
 | relock_sf_load | 5 | 6 | 5 | 4 | 4 |
 | relock_memory | 17 | 20 | 25 | 15 | 18 |
 | whole bench | 208 | 171 | 233 | 176 | 209 |
+
+## Preset case and the preset driver
+
+The preset driver and its window add about 30 devices to every loop_filter, which made the gear
+deck, with its three filters, about three times as long at 50 ps steps (hand runs at ff_cold, 1171 circuit equations against 472). The
+gear deck now bounds its steps at 100 ps instead of 50 ps. At ff_cold and ff_hot_low the charge
+into vctrl moved by under 0.01 fC and into vc1 by under 0.1 fC, and the run took half the time. The
+preset case (two DACs, filters and state_feedback loads for 120 ns at 100 ps steps) adds 9 to 14 s.
+
+CPU seconds of each ngspice run after these changes (relock bench, final runs, one ngspice process
+at a time on a shared machine, so the figures carry some spread from the load):
+
+| Run | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
+|---|---|---|---|---|---|
+| relock_filter | 1 | 1 | 1 | 6 | 1 |
+| relock_gear | 12 | 19 | 15 | 15 | 14 |
+| relock_ref_delay | 26 | 27 | 39 | 25 | 26 |
+| relock_summer | 124 | 128 | 173 | 127 | 155 |
+| relock_sf_load | 5 | 5 | 3 | 4 | 5 |
+| relock_preset | 13 | 14 | 9 | 12 | 14 |
+| relock_memory | 20 | 15 | 15 | 15 | 20 |
+| whole bench | 201 | 208 | 256 | 205 | 234 |
