@@ -7,13 +7,13 @@ take out the driver's last few millivolts, so the final level is the DAC's own.
 
 ## What failed
 
-In a loop run at ss_hot, vc1 was still at 1.03 V at the release, rising with a time constant of
-tens of ns. The relock bench's preset case (schematic, ss_hot, hand run diag_preset_base with the
-previous loop_filter) gave:
+A CI run of the loop at ss_hot reached the release with vc1 still at 1.03 V, rising with a time
+constant of tens of ns. The preset case of the relock bench (schematic, ss_hot, hand run
+diag_preset_base with the previous loop_filter, measured against vr at the same instant) gave:
 
-| Direction | vc1 - V_R at 80 ns | within 10 mV after |
+| Direction | vc1 - vr at 80 ns | within 10 mV after |
 |---|---|---|
-| vc1 0.5 V to V_R 1.9 V | -51 mV | 120 ns |
+| vc1 0.5 V to V_R 1.9 V | -51 mV | not within 120 ns |
 | vc1 2.0 V to V_R 0.48 V | +25 mV | 102 ns |
 
 ## Cause
