@@ -124,5 +124,16 @@ These decks resolve about 1.5 ps, judging by the same case in decks of different
 other drain voltages than the b side. Doubling the width of the return mirror (32/1 um) lifted sumr
 24 mV above sum and gave -1.8, -3.2 and -4.6 ps at ff_cold, but -11.9, -11.6 and -11.3 ps at
 ss_cold and about -4.4 ps at tt, so it was not kept. 32/2 um made ff_cold worse (16.3 ps at
-(14, 31)). The shift is not yet a row of the bench. It adds to the handover's offsets at the fast
-and cold corners, and cascoding the branches and the return mirror is the fix that remains.
+(14, 31)).
+
+Nmos cascodes between the branch switches and sum and sumr (8/0.45 um, gates on vcn) remove the
+shift. On the same decks it fell to 0.35, 0.15 and -0.08 ps at ff_cold, and to 1.05 ps or less at
+every corner (runs diag_codes_casn). The branch drains then sit near 0.74 V instead of at sum and
+sumr, and the branch mirrors lose the gain that the higher drain voltage had given them. At ff_cold
+the k1 gain fell from 1.86 to 1.64 ns/V, the k2 gain from 0.37 to 0.22 ns/V, and the k1 slope
+mismatch rose from 5.5 to 12.8 % (relock bench, summer and memory parts, run relock_summer of that
+trial). Lowering the reciprocal cell's emitter resistors to about 32 Ohm brought the mismatch to
+1.9 %, but the k1 gain fell to 1.53 ns/V (0.109 ns/V a code). That trial was not kept, because
+the code ranges at ss_hot would then need a new gain balance (the degeneration of both gm cells)
+and a check against the calibration's range, which was not done. The shift is not yet a row of the
+bench. It adds to the handover's offsets at the fast and cold corners.
