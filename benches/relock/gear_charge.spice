@@ -23,9 +23,9 @@ Xfilter_hi vctrl_hi vc1_hi vr gear low avdd 0 loop_filter
 
 .options method=trap
 .control
-* 100 ps steps. Against 50 ps the charge into vctrl moved by under 0.01 fC and into vc1 by under
-* 0.1 fC (ff_cold and ff_hot_low), and the run takes half the time.
-tran 100p 600n
+* 200 ps steps. Against 50 ps the charge into vctrl moved by under 0.01 fC and into vc1 by about
+* 0.1 fC at ff_cold, and the run takes a third of the time.
+tran 200p 600n
 
 * Positive charge flows from the block into the pin.
 meas tran q_vctrl_050 integ i(vctrl_lo) from=45n to=600n

@@ -31,7 +31,7 @@ Cpump_down vctrl_down 0 75f
 .ic v(xsf_up.hold)=0.9 v(xsf_down.hold)=0.9
 .options method=trap klu rshunt=1e12
 .control
-tran 100p 122n
+tran 200p 102n
 set wr_singlescale
 set wr_vecnames
 wrdata preset.txt v(preset) v(vr_up) v(vc1_up) v(vctrl_up) v(vr_down) v(vc1_down) v(vctrl_down)
