@@ -123,7 +123,7 @@ def summer_cases():
     return cases
 
 
-def summer_deck(cases):
+def summer_deck(cases, hold=True):
     lines = ["* state_feedback into ref_delay, delay against summer input", *pair_preamble(),
              f"Voscen oscen 0 pwl(0 0 {OSC_START:g} 0 {OSC_START + 0.1e-9:g} {{dvdd}})", "", "* CASES"]
     for case in cases:
@@ -141,6 +141,9 @@ def summer_deck(cases):
             lines += [f"meas tran d_{tag} trig v(ref_in) val=half rise={DELAY_EDGE} targ v(out_{tag}) val=half "
                       f"rise={DELAY_EDGE}",
                       f'echo "delay_{tag} = $&d_{tag}"']
+
+    if not hold:
+        return "\n".join(lines + [".endc", ".end", ""])
 
     # HOLD INSTANT AND HOLD ON THE ZERO-INPUT CASE
     # The late point is just before the next reference edge, ahead of the starved stages' kicks, and
@@ -270,7 +273,11 @@ def run_preset(runs):
 
 
 def run_summer(runs):
-    values = runs.run(summer_deck(summer_cases()), "summer")
+    """The oscillator pairs run in their own deck, so that their edges, out of step with the
+    reference, no longer set the time step of the other pairs."""
+    cases = summer_cases()
+    values = runs.run(summer_deck([case for case in cases if not case.get("osc")]), "summer")
+    values.update(runs.run(summer_deck([case for case in cases if case.get("osc")], hold=False), "summer_osc"))
     values.update(runs.run(deck_from_file("sf_input_load", ["state_feedback"]), "sf_load"))
     return values
 
