@@ -236,7 +236,9 @@ def run_filter(runs):
 
 
 def run_ref_delay(runs):
+    """The oscillator has its own deck, for the same reason as the summer's oscillator pairs."""
     values = runs.run(deck_from_file("ref_delay_sweep", ["ref_delay"]), "ref_delay")
+    values.update(runs.run(deck_from_file("ref_delay_osc", ["ref_delay"]), "ref_delay_osc"))
     delays = [values[f"delay_ist{current}u_s"] for current in ISTARVE_UA]
     low, high = ISTARVE_UA.index(18), ISTARVE_UA.index(22)
     values["delay_gain_s_per_a"] = (delays[high] - delays[low]) / ((ISTARVE_UA[high] - ISTARVE_UA[low]) * 1e-6)

@@ -1,4 +1,4 @@
-* ref_delay delay against istarve, sample delay and oscillator period
+* ref_delay delay against istarve and sample delay
 
 * SUPPLIES AND REFERENCE
 Vdvdd dvdd 0 {dvdd}
@@ -25,14 +25,6 @@ Ist4 dvdd ist4 50u
 Xdut4 ref_in out4 smp4 ist4 low osc4 dvdd 0 ref_delay
 Xload4 out4 smp4 dvdd 0 pfd_input_load
 
-* OSCILLATOR AT TWO CURRENTS
-Isto0 dvdd isto0 18u
-Xosc0 low oout0 osmp0 isto0 high ring0 dvdd 0 ref_delay
-Xoload0 oout0 osmp0 dvdd 0 pfd_input_load
-Isto1 dvdd isto1 22u
-Xosc1 low oout1 osmp1 isto1 high ring1 dvdd 0 ref_delay
-Xoload1 oout1 osmp1 dvdd 0 pfd_input_load
-
 .options method=trap
 .control
 tran 50p 21n
@@ -55,11 +47,5 @@ meas tran srise trig v(out2) val=half rise=2 targ v(smp2) val=half rise=2
 meas tran sfall trig v(out2) val=half rise=2 targ v(smp2) val=half fall=2
 echo "sample_rise_delay_s = $&srise"
 echo "sample_delay_s = $&sfall"
-
-* OSCILLATOR PERIOD, ONE CYCLE AFTER TWO
-meas tran p0 trig v(ring0) val=half rise=2 targ v(ring0) val=half rise=3
-echo "osc_period_ist18u_s = $&p0"
-meas tran p1 trig v(ring1) val=half rise=2 targ v(ring1) val=half rise=3
-echo "osc_period_ist22u_s = $&p1"
 .endc
 .end
