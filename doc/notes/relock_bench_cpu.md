@@ -45,21 +45,41 @@ CPU seconds of each ngspice run (relock bench, final runs, one ngspice process a
 ## Preset case and the preset driver
 
 The preset driver and its window add about 30 devices to every loop_filter, which made the gear
-deck, with its three filters, about three times as long at 50 ps steps (hand runs at ff_cold, 1171 circuit equations against 472). The
-gear deck now bounds its steps at 100 ps instead of 50 ps. At ff_cold and ff_hot_low the charge
-into vctrl moved by under 0.01 fC and into vc1 by under 0.1 fC, and the run took half the time. The
-preset case (two DACs, filters and state_feedback loads for 120 ns at 100 ps steps) adds 9 to 14 s.
+deck, with its three filters, about three times as long at 50 ps steps (hand runs at ff_cold, 1171
+circuit equations against 472). The gear deck now bounds its steps at 200 ps instead of 50 ps. At
+ff_cold and ff_hot_low the charge into vctrl moved by under 0.01 fC and into vc1 by under 0.1 fC,
+and the run took a third of the time. The preset case (two DACs, filters and state_feedback loads
+for 100 ns at 200 ps steps) adds about 10 s. Its figures moved by under 0.01 ns and 0.01 mV against
+120 ns at 100 ps steps (ff_cold and ss_hot).
 
-CPU seconds of each ngspice run after these changes (relock bench, final runs, one ngspice process
-at a time on a shared machine, so the figures carry some spread from the load):
+The CPU time of the same decks moves with the load on the shared machine. With the preset driver
+in place and before the two trims above, ff_cold took 256 s in one pass of the bench and 318 s in a
+later run of the same decks, with identical figures. Most of it is the summer deck (173 and 208 s).
+
+The two oscillator pairs therefore run in their own deck (relock_summer_osc). Their edges, out of
+step with the reference, had set the time step of all twelve pairs. At ff_cold the ten other pairs
+alone took 163 to 177 s and the oscillator deck 34 s, against 228 s for the shared deck in the run
+just before, and the summer offset and the oscillator periods stayed within 0.05 mV and 0.1 ps.
+
+ref_delay's own oscillator (two instances at 18 and 22 uA) now has its own deck as well
+(relock_ref_delay_osc). At ff_cold the two decks took 19 and 6 s against 43 s for the shared deck
+in the pass before, with the same delays and periods.
+
+The unchanged ref_delay deck took 43 s at ff_cold in that pass, against 30 s in the previous
+results, so the machine then ran about 1.4 times slower than when those were taken. The figures
+below are from one pass with one ngspice process of ours at a time.
+
+CPU seconds of each ngspice run after these changes (relock bench, final runs):
 
 | Run | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
 |---|---|---|---|---|---|
-| relock_filter | 1 | 1 | 1 | 6 | 1 |
-| relock_gear | 12 | 19 | 15 | 15 | 14 |
-| relock_ref_delay | 26 | 27 | 39 | 25 | 26 |
-| relock_summer | 124 | 128 | 173 | 127 | 155 |
-| relock_sf_load | 5 | 5 | 3 | 4 | 5 |
-| relock_preset | 13 | 14 | 9 | 12 | 14 |
-| relock_memory | 20 | 15 | 15 | 15 | 20 |
-| whole bench | 201 | 208 | 256 | 205 | 234 |
+| relock_filter | 1 | 1 | 1 | 8 | 1 |
+| relock_gear | 9 | 10 | 10 | 12 | 9 |
+| relock_ref_delay | 17 | 15 | 19 | 14 | 15 |
+| relock_ref_delay_osc | 5 | 4 | 7 | 5 | 6 |
+| relock_summer | 118 | 95 | 165 | 113 | 126 |
+| relock_summer_osc | 21 | 15 | 25 | 20 | 17 |
+| relock_sf_load | 6 | 6 | 6 | 6 | 5 |
+| relock_preset | 10 | 8 | 12 | 11 | 11 |
+| relock_memory | 26 | 19 | 31 | 22 | 21 |
+| whole bench | 214 | 174 | 276 | 211 | 211 |

@@ -89,13 +89,13 @@ Relock bench after the change (schematic, runs relock_summer, codes k1 = 14 and 
 
 | Corner | Offset (mV) | k1 slope mismatch (%) | k2 slope mismatch (%) |
 |---|---|---|---|
-| tt | -0.024 | 4.3 | 1.1 |
-| ss_hot | 0.015 | 1.2 | 0.2 |
-| ff_cold | 0.022 | 5.5 | 1.9 |
-| ss_cold | 0.024 | 7.6 | 4.0 |
-| ff_hot_low | 0.052 | 0.9 | 4.1 |
+| tt | 0.018 | 4.6 | 2.2 |
+| ss_hot | 0.007 | 1.6 | 2.9 |
+| ff_cold | -0.027 | 5.3 | 0.2 |
+| ss_cold | 0.014 | 9.3 | 3.0 |
+| ff_hot_low | 0.078 | 3.3 | 0.0 |
 
-The offset is now under 0.06 mV at every corner, and the delay limits, slopes and gains stay within
+The offset is now under 0.08 mV at every corner, and the delay limits, slopes and gains stay within
 a few percent of their values before the change (relock_results).
 
 ## Code-dependent delay at zero input
