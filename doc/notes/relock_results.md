@@ -61,8 +61,9 @@ DAC's output in the operating point, before the preset loads it.
 - The delay at zero input moves with the codes, by up to 11.6 ps at ff_cold between k1 = 14, k2 = 31
   and zero codes, which the handover ramp passes through. Cascoded branches remove it but cost gain
   and slope match, and were not kept (summer_offset_handover). It is not a row of the bench.
-- The k1 slope mismatch at ss_cold is 9.3 %, close to its 10 % target. It moved between 7.6 and
-  9.7 % over runs of the same circuit with differently composed decks.
+- The k1 slope mismatch at ss_cold is 9.3 %, close to its 10 % target. It was 9.7 % before the
+  copy plates changed, and 7.6 % in a run of this circuit before the oscillator pairs had their own
+  deck, so the deck's time steps alone move it by about 2 %.
 - The summer offset is measured at V_R = 1.25 V only. A hand run at ff_cold at 0.5, 1.25 and 2.0 V
   gave -0.18, -0.03 and -0.05 mV (summer_offset_handover).
 
