@@ -43,7 +43,7 @@ STEP_LEAD = 0.25 * PERIOD   # 90 degrees: ref_out leads fb by a quarter period a
 STEPS_PER_RING_CYCLE = 50
 FITTED_STEP = 50e-12        # no ring in the settling run: 160 steps a reference cycle at most
 KICK = 0.2e-9               # ring start-up kick
-ROOM = 27                   # operating point carried from here when it fails at the corner
+SWEEP_STARTS = (60, 27)     # operating point carried from these when it fails at the corner
 TEMPERATURE_STEP = 7.0
 
 BEHAVIOURAL = []            # blocks swapped for their stand-ins while a loop is being brought up
@@ -109,13 +109,23 @@ def operating_point(body, name):
     try:
         _, cpu = spicerun.run_timed(deck, folder)
     except spicerun.SpiceError:
-        # At -40 C the first Newton step of the lane loads' HBTs ends in NaN from any start, so the
-        # point is carried down from room temperature in steps of at most 7 K instead.
+        # The first Newton step of the lane loads' HBTs can end in NaN from any start (at -40 C, and at
+        # 27 C with some preset states), so the point is carried to the corner's temperature from one
+        # where it converges, in steps of at most 7 K.
         _, _, temperature = spicerun.supplies()
-        steps = max(1, math.ceil(abs(temperature - ROOM) / TEMPERATURE_STEP))
-        sweep = f"dc temp {ROOM} {temperature} {(temperature - ROOM) / steps:.6g}"
-        deck = body + f".options klu rshunt=1e9\n.control\n{sweep}\nwrite op.raw all\n.endc\n.end\n"
-        _, cpu = spicerun.run_timed(deck, folder)
+        cpu = 0.0
+        starts = [start for start in SWEEP_STARTS if start != temperature]
+        for attempt, start in enumerate(starts):
+            steps = max(1, math.ceil(abs(temperature - start) / TEMPERATURE_STEP))
+            sweep = f"dc temp {start} {temperature} {(temperature - start) / steps:.6g}"
+            deck = body + f".options klu rshunt=1e9\n.control\n{sweep}\nwrite op.raw all\n.endc\n.end\n"
+            try:
+                _, seconds = spicerun.run_timed(deck, folder)
+                cpu += seconds
+                break
+            except spicerun.SpiceError:
+                if attempt == len(starts) - 1:
+                    raise
     point = wave.read(folder / "op.raw")
     voltages = {}
     for vector in point.names:
