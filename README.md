@@ -23,44 +23,61 @@ the feedback codes ramp to zero over eight cycles once lock is detected.
 
 ## Results
 
-Every figure below is from the schematic (transistors), or from the model where it says so. The
-runs are the benches of `signoff run signoff/faiplace.toml` at each corner (tt 27 C, ss_hot 125 C at
-2.375/1.14 V, ff_cold -40 C at 2.625/1.26 V), whose figures land in build/signoff/faiplace/report.json.
-The loop figures come from the two runs that stand in for the whole transistor loop (see
-doc/notes/loop_run_time.md). signoff/pending lists every row that is not met or not built.
+Every figure below comes from the CI run of commit 1076b6f (`signoff run signoff/faiplace.toml`
+in .ci/run on a clean clone, 2026-12-21), read from each bench's printed figures under
+build/signoff/faiplace/spec/. All are from the schematic (transistors with estimated wire loads), except
+the N step, which comes from the model with block figures measured on the schematic at the same corner,
+and the jitter, which is an estimate from the ring's impulse sensitivity and the .noise of the blocks,
+shaped by the model's narrow loop. The corners are tt (27 C), ss_hot (125 C, 2.375 V and 1.14 V) and
+ff_cold (-40 C, 2.625 V and 1.26 V). signoff/pending lists every row that is not met or not built,
+with its cause.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.5 V | at most 2.0 GHz | 1.60 | 1.48 | 1.71 | ring bench |
-| Highest frequency, band 15 at 2.0 V | at least 3.0 GHz | 5.40 | 4.34 | 6.69 | ring bench |
-| Least band overlap | at least 15 % | 67.1 | 60.9 | 74.5 | ring bench |
-| Divider chain miscounts, M = 8 to 12 up to the top band | 0 | 0 | 0 | 0 | divider bench |
-| Gear charge into vctrl | under 1 fC | 0.49 | 0.65 | 0.62 | relock bench |
-| Gear charge into vc1 | under 10 fC | 1.82 | 1.68 | 2.47 | relock bench |
-| Divided phase residual, last 8 of 80 cycles (lock) | at most 15 ps | 1.56 | 208 | 7.49 | loop bench, settling run |
-| Cycles to settle within 15 ps from 90 degrees | at most 24 | 61 | not settled | 70 | loop bench, settling run |
-| Model against transistors on the step | at most 20 % | 59.8 | 87.2 | 106 | loop bench, settling run and model |
-| Ring cycles per fb period, N = 20 | 20 | 20 | 20 (earlier short run) | not run | loop bench, short run |
-| Filter charge with the sign of the error | every cycle over 20 ps | 11 of 11 | not run | not run | loop bench, short run |
-| Power, buffers and lane loads driven | at most 60 mW | 47.0 | | | loop bench, short run |
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.5 V (GHz) | at most 2.0 | 1.49 | 1.28 | 1.73 |
+| Highest frequency, band 15 at 2.0 V (GHz) | at least 3.0 | 4.77 | 3.78 | 5.87 |
+| Least band overlap (%) | at least 15 | 71.8 | 68.6 | 75.5 |
+| Least span of the bands in use (MHz) | at least 450 | 567 | 484 | 804 |
+| Ring gain at the lock point, N = 20 (MHz/V) | at least 300 | 601 | 477 | 738 |
+| Divider chain miscounts, M = 8 to 12 up to the top band | 0 | 0 | 0 | 0 |
+| Shortest and longest delay, largest codes (ns) | 1.0 to 4.0 | 1.37 / 3.01 | 1.60 / 3.28 | 1.17 / 2.73 |
+| Summer offset at the handover (mV) | within 1 | 0.018 | 0.007 | -0.027 |
+| Preset within 10 mV of V_R (ns) | at most 80 | 36.5 | 48.6 | 27.5 |
+| Gear charge into vctrl (fC) | at most 1 | 0.39 | 0.50 | 0.52 |
+| Relock pump gain, 0.5 and 2.0 V against 1.25 V (%) | within 10 | +7.0 | -7.4 | +7.9 |
+| Relock pump charge at zero error (fC) | within 4 | 0.002 | 0.007 | 0.002 |
+| Narrow pump charge at zero error (fC) | within 0.25 | -1.00 | -3.18 | +1.48 |
+| Relock pump dead zone (ps) | at most 30 | 100 | 189 | 76 |
+| Current in lock: narrow pump, bias, DAC (mA) | at most 0.9 | 1.29 | 1.24 | 1.37 |
+| Divided phase residual after the 90 degree relock (ps) | at most 15 | 1556 | 1549 | 1286 |
+| Cycles to settle within 15 ps from 90 degrees | at most 24 | not settled | not settled | not settled |
+| Model against transistors on the step (%) | at most 20 | 103 | 114 | 92 |
+| Ring cycles per fb period, short run | 20 | 20 | 20 | 20 |
+| Every judged cycle corrected with the error's sign | 1 | 0 | 1 | 1 |
+| Judged cycles of the rarer sign | at least 3 | 5 | 4 | 4 |
+| Power in lock, lanes driven (mW) | at most 60 (tt) | 43.1 | 36.8 | 51.7 |
+| N step 20 to 22, cycles to 1 % (model) | at most 16 | 22 | 21 | 21 |
+| Jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 8 | 4.40 | 4.63 | 4.11 |
+| Reference spur (dBc) | at most -32 | -45.6 | -44.2 | -43.4 |
 
-The loop figures come from hand runs of the loop bench's runs (benches/run_loop.py) with the block
-figures of a whole hand run of the bench at each corner. The settling run has the ring and dividers as
-the oscillator fitted to the ring bench and every other block on transistors, and runs 80 reference
-cycles after a 24-cycle preset. The short run has every block on transistors and is released after a
-20-cycle preset into the state the relock control holds in lock. Sign-off runs the short run at tt
-only. The ss_hot count comes from an earlier version of the short run, which released the loop into
-a relock with zero codes. The two runs take about 40 and 45 minutes of CPU at tt.
+The loop figures come from the loop bench's two runs. The settling run has the ring and dividers as
+the oscillator fitted to the ring bench and every other block on transistors, and runs 40 reference
+cycles after a 90 degree reference step. The short run has every block on transistors, starts in the
+lock state and runs ten reference cycles, in which the reference steps from a lag of fb to a lead.
+Power is stated at tt. That CI run ended SIGNOFF FAIL on one row that was not yet on the open list,
+the short run's correction at tt, where the narrow pump's zero-error charge outweighed a 22 ps error;
+it now stands in signoff/pending with the other unmet rows. CI took 42.8 minutes and 250 CPU minutes
+on 8 cores, over the 200 CPU minutes a 2-core machine allows.
 
-The relock does not yet behave as a deadbeat. At tt it rings with a period of about five cycles,
-because the state feedback drives the delay to the top of its 4 ns range in the third cycle, and the
-code ramp then puts charge of the wrong sign into vc1, so the handover leaves a 0.5 ns excursion that
-the narrow loop removes by cycle 61. At ff_cold the same excursion is 2 ns. At ss_hot the relock pump's
-charge drains from vc1 within each cycle and the loop pulls in only at the narrow loop's rate (see the
-notes in doc/notes/).
+The 90 degree relock does not settle at any corner yet. The divided phase rings with a period of five
+to seven cycles and about 1 ns, because the hold takes vc1 while the relock pump's UP pulse is still
+ramping it, so the held value lags vc1 by most of a cycle's move (doc/notes/relock_limit_cycle.md). The
+model, which samples vc1 at the hold instant exactly, follows the transistors for four cycles and then
+settles. The gated relock pump's dead zone (76 to 189 ps) also leaves every error under it to the
+narrow pump, which raises the model's N step from 6 to 21 or 22 cycles.
 
-Rows that have no bench yet (phase spacing, jitter, reference spur, N step, firmware, logic bench and
-flow) stand in signoff/pending with their reasons.
+Rows that have no bench yet (phase spacing, firmware, logic bench and flow) stand in signoff/pending
+with their reasons.
 
 ## Set-up
 
