@@ -32,7 +32,7 @@ PERIOD = loopdeck.PERIOD
 RESET_RELEASE = 1.5 * PERIOD  # the relock control's reset
 SYNC_AFTER = 1.0 * PERIOD   # the bench clock takes its phase from the first fb edge after this
 RELEASE = 2.75 * PERIOD     # end of the preset: the relock request, or the short run's release
-RUN_CYCLES = 40             # settling run, from the step: relock, handover and eight settled cycles
+RUN_CYCLES = 32             # settling run, from the step: the 24 cycles a relock may take and eight settled
 SHORT_CYCLES = 10           # short run, from the release
 SHORT_ERROR = 250e-12       # short run: fb lags ref_out by this, then leads by it
 SHORT_STEP_CYCLE = 5        # cycles after the release at which the reference steps
@@ -148,9 +148,12 @@ def transient(body, initial, stop, max_step, name, saved):
     """A run whose operating point holds the given node voltages."""
     # reltol goes back to ngspice's default after the corner header's 1e-4. At 1e-4 the loop bench
     # at tt did not finish within its limit in sign-off.
+    # The relock control's A devices make ngspice drop trtol to 1. xtrtol puts back the default of 7,
+    # which every block bench runs at, because the control's outputs change once a reference cycle.
+    # At trtol 1 the first 120 ns of the settling run took 1.6 times the CPU time.
     deck = (body + initial + ".options method=trap klu rshunt=1e12 reltol=1e-3 minbreak=1e-13\n"
             f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}\n"
-            ".control\nrun\n"
+            ".control\nset xtrtol=7\nrun\n"
             f"write {name}.raw {' '.join(saved)}\n"
             ".endc\n.end\n")
     folder = spicerun.run_folder(name)

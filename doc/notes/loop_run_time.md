@@ -55,3 +55,33 @@ the edge's breakpoints met a step that the solver could not take. The runs now s
 0.1 ps, so that breakpoints closer than that are merged. The failing case could not be run again with
 it, because the ring and pump had changed by then, so it is not shown that this alone avoids the
 failure.
+
+## Time-step tolerance under d_cosim
+
+An A device in a deck makes ngspice lower trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
+devices"), and the relock control and the bench clock are A devices. In the settling run most time
+points were then set by the truncation error, not by the 50 ps largest step, and a quarter of them
+were rejected. The first 120 ns of the CI settling deck at tt (schematic, hand runs with ngspice's
+rusage) gave:
+
+| trtol | Accepted points | Rejected points | CPU (s) |
+|---|---|---|---|
+| 1 | 4,784 | 1,689 | 245 |
+| 3 | 3,310 | 739 | 190 |
+| 7 | 2,709 | 274 | 150 |
+
+A largest step of 100 ps instead of 50 ps changed nothing at trtol 1, and vntol = 10 uV cut the
+iterations by 2 %. The loop decks now set xtrtol=7, the tolerance that every block bench, whose decks
+have no A device, runs at. The controller's outputs change once a reference cycle, so the tolerance
+does not reach them. Against trtol 1, ref_out edges moved by 15 to 35 ps, in the preset too, so the
+delay cell's slow ramp is where the tolerance shows. That is the accuracy at which the block benches
+measure the delay curve that the codes and the model take.
+
+The short run is held by its 8 ps largest step (two rejected points in 10 ns) and gains little. A
+16 ps step stopped within 3 ns on a time point that did not converge. About 180 s of each short run
+goes to the two operating points, one for the node voltages under the held controls and one in the
+transient from them, each with gmin stepping. Starting the transient with uic from the same node
+voltages stopped at its first point, because the devices' internal nodes start at zero.
+
+The settling run now also runs 32 cycles after the step instead of 40: 24 cycles for the relock row's
+limit and the eight after them that the settling measure needs.
