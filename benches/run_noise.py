@@ -49,17 +49,6 @@ class BenchError(RuntimeError):
 
 # DECKS
 
-def with_params(text, **values):
-    """The deck with the given .param defaults replaced."""
-    for name, value in values.items():
-        pattern = rf"(^\.param\b.*?\b{name}=)(\S+)"
-        text, count = re.subn(pattern, rf"\g<1>{value:.6g}" if isinstance(value, float) else rf"\g<1>{value}",
-                              text, count=1, flags=re.M)
-        if count != 1:
-            raise BenchError(f"no .param {name} in the deck")
-    return text
-
-
 def ring_cells():
     """The ring's cells with its loads, and the bias block when signoff's netlist lacks it."""
     text = spicerun.cells_text(RING_CELLS)
@@ -75,7 +64,7 @@ def run(name, deck, cells, **values):
     folder = spicerun.run_folder(f"noise_{name}")
     (folder / "header.spice").write_text(spicerun.header_text())
     (folder / "cells.spice").write_text(cells)
-    text = with_params((DECKS / deck).read_text(), **values)
+    text = spicerun.with_params((DECKS / deck).read_text(), **values)
     figures, seconds = spicerun.run_timed(text, folder)
     CPU_SECONDS[name] = seconds
     return folder, figures

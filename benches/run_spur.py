@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import re
 import shutil
 import sys
 from pathlib import Path
@@ -34,20 +33,12 @@ class BenchError(RuntimeError):
     pass
 
 
-def with_params(text, **values):
-    for name, value in values.items():
-        text, count = re.subn(rf"(^\.param\b.*?\b{name}=)(\S+)", rf"\g<1>{value:.6g}", text, count=1, flags=re.M)
-        if count != 1:
-            raise BenchError(f"no .param {name} in the deck")
-    return text
-
-
 def run(name, deck, **values):
     folder = spicerun.run_folder(f"spur_{name}")
     (folder / "header.spice").write_text(spicerun.header_text())
     (folder / "cells.spice").write_text(spicerun.cells_text(CELLS))
     shutil.copy(DECKS / "assembly.spice", folder / "assembly.spice")
-    _, seconds = spicerun.run_timed(with_params((DECKS / deck).read_text(), **values), folder)
+    _, seconds = spicerun.run_timed(spicerun.with_params((DECKS / deck).read_text(), **values), folder)
     CPU_SECONDS[name] = seconds
     return folder
 

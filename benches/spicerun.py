@@ -123,3 +123,13 @@ def run_timed(deck, folder):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values, usage.ru_utime + usage.ru_stime
+
+
+def with_params(text, **values):
+    """The deck with the given .param defaults replaced."""
+    for name, value in values.items():
+        replacement = f"{value:.6g}" if isinstance(value, float) else f"{value}"
+        text, count = re.subn(rf"(^\.param\b.*?\b{name}=)(\S+)", rf"\g<1>{replacement}", text, count=1, flags=re.M)
+        if count != 1:
+            raise SpiceError(f"no .param {name} in the deck")
+    return text

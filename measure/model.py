@@ -1,5 +1,7 @@
 import numpy as np
 
+from .series import finite_series
+
 FREQUENCY_TOLERANCE = 0.01  # settle band as a share of the frequency step
 FINAL_CYCLES = 8  # cycles that must lie in the band at the end of a run
 NEVER_SETTLED = 1000  # added to the cycle count of a run that never settles
@@ -10,12 +12,7 @@ class ModelFigureError(ValueError):
 
 
 def _series(values, name, least=1):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or len(values) < least:
-        raise ModelFigureError(f"{name} must be a list of at least {least} values")
-    if not np.all(np.isfinite(values)):
-        raise ModelFigureError(f"{name} holds a value that is not finite")
-    return values
+    return finite_series(values, name, ModelFigureError, least)
 
 
 def _step(initial_hz, final_hz):

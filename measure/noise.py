@@ -1,20 +1,14 @@
 import numpy as np
 
+from .series import finite_series
+
 
 class NoiseError(ValueError):
     pass
 
 
 def _vector(values, name, least=1):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise NoiseError(f"{name} holds a value that is not a number") from error
-    if array.ndim != 1 or len(array) < least:
-        raise NoiseError(f"{name} needs at least {least} values in one dimension")
-    if not np.all(np.isfinite(array)):
-        raise NoiseError(f"{name} holds a value that is not finite")
-    return array
+    return finite_series(values, name, NoiseError, least)
 
 
 def _positive(value, name):
