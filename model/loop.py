@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass
 
 import numpy as np
@@ -11,6 +12,8 @@ NARROW_REFERENCE_A = 50e-6  # narrow pump at N = 20 and 500 MHz/V
 RAMP_STEPS = 8
 NEVER_SETTLED = 1000
 CODE_BITS = 6
+DEADBEAT = (0.0, 0.0, 0.0)
+DESIGN_RADIUS = 0.25  # the two relock poles that the design places off the origin
 
 
 class DesignError(ValueError):
@@ -68,6 +71,19 @@ def pole_radius(matrix):
     return float(np.max(np.abs(np.linalg.eigvals(matrix))))
 
 
+def pole_miss(matrix, poles):
+    """Largest distance of the poles of matrix from the target set, at their best pairing.
+
+    Against the deadbeat set this is the pole radius.
+    """
+    placed = np.linalg.eigvals(matrix)
+    target = np.asarray(poles, dtype=complex)
+    if target.shape != placed.shape:
+        raise DesignError(f"{len(target)} target poles for a loop of order {len(placed)}")
+    return float(min(np.max(np.abs(placed - target[list(order)]))
+                     for order in itertools.permutations(range(len(target)))))
+
+
 # RELOCK DESIGN
 
 @dataclass(frozen=True)
@@ -77,7 +93,8 @@ class RelockDesign:
     relock_a: float
     narrow_a: float
     controllability_det: float
-    canonical_gains: np.ndarray  # deadbeat gains in controllable canonical order
+    canonical_gains: np.ndarray  # gains in controllable canonical order
+    poles: tuple  # closed-loop poles placed
 
 
 def narrow_current(params):
@@ -85,25 +102,42 @@ def narrow_current(params):
     return NARROW_REFERENCE_A * (params.n / 20) * (500e6 / params.kvco_hz_per_v)
 
 
-def design_relock(params, narrow_a=None, sample_delay_s=None):
-    """Relock pump and feedback gains that put all three sampled poles at z = 0.
+def target_poles(radius=None):
+    """One pole at z = 0 and a double pole at z = radius (DESIGN_RADIUS by default).
 
-    Ackermann's formula on the sampled plant gives the whole feedback row. Its
-    phase entry is fixed at one by the PFD itself, which the relock pump current
-    sets, so the current is solved first and k1, k2 follow.
+    The third pole is the filter's own (R1a against C1 and C2 in series, about z = 0.006), which
+    the feedback can move only with k2 far past its code range, so it stays at the origin. A
+    radius of zero is the deadbeat set.
+    """
+    radius = DESIGN_RADIUS if radius is None else radius
+    if not (np.isfinite(radius) and 0 <= radius < 1):
+        raise DesignError(f"pole radius must lie from 0 to below 1, got {radius}")
+    return (0.0, float(radius), float(radius))
+
+
+def design_relock(params, narrow_a=None, sample_delay_s=None, poles=None):
+    """Relock pump and feedback gains that put the three sampled poles at poles.
+
+    poles defaults to target_poles(DESIGN_RADIUS). Ackermann's formula on the
+    sampled plant gives the whole feedback row. Its phase entry is fixed at one
+    by the PFD itself, which the relock pump current sets, so the current is
+    solved first and k1, k2 follow.
     """
     narrow_a = narrow_current(params) if narrow_a is None else narrow_a
+    poles = tuple(target_poles() if poles is None else np.atleast_1d(poles).tolist())
+    if len(poles) != 3:
+        raise DesignError(f"the relock loop has three poles, {len(poles)} given")
 
     def row(relock_a):
         plant = sampled(params, relock_a, narrow_a, True, sample_delay_s)
-        return plant, deadbeat.ackermann(plant.state, plant.control)
+        return plant, deadbeat.ackermann(plant.state, plant.control, poles)
 
     def phase_entry(relock_a):
         return row(relock_a)[1][2] - 1.0
 
     low, high = 1e-7, 1.0
     if phase_entry(low) * phase_entry(high) > 0:
-        raise DesignError("no relock pump current gives deadbeat with the PFD gain")
+        raise DesignError(f"no relock pump current places the poles at {poles} with the PFD gain")
     relock_a = brentq(phase_entry, low, high, xtol=1e-15, rtol=1e-13)
 
     plant, gains = row(relock_a)
@@ -116,13 +150,18 @@ def design_relock(params, narrow_a=None, sample_delay_s=None):
         narrow_a=float(narrow_a),
         controllability_det=deadbeat.controllability_determinant(plant.state, plant.control),
         canonical_gains=gains @ np.linalg.inv(transform),
+        poles=poles,
     )
 
 
-def relock_radius(params, k1, k2, relock_a, narrow_a, gear_closed=True, sample_delay_s=None,
+def relock_matrix(params, k1, k2, relock_a, narrow_a, gear_closed=True, sample_delay_s=None,
                   loop_gain_error=1.0, delay_gain_error=1.0):
     plant = sampled(params, relock_a, narrow_a, gear_closed, sample_delay_s, loop_gain_error)
-    return pole_radius(plant.closed(k1, k2, delay_gain_error))
+    return plant.closed(k1, k2, delay_gain_error)
+
+
+def relock_radius(params, k1, k2, relock_a, narrow_a, **options):
+    return pole_radius(relock_matrix(params, k1, k2, relock_a, narrow_a, **options))
 
 
 # NARROW LOOP
@@ -211,11 +250,15 @@ def code_radius(params, codes, **options):
     return relock_radius(params, k1, k2, relock_a, narrow_a, **options)
 
 
+def code_pole_miss(params, codes, poles, **options):
+    return pole_miss(relock_matrix(params, *codes_to_gains(params, codes), **options), poles)
+
+
 def best_codes(params, design, clamp=False):
-    """Codes within one LSB of the nearest ones that give the least pole radius."""
+    """Codes within one LSB of the nearest ones whose poles come closest to the design's."""
     nearest = gains_to_codes(params, design.k1_s_per_v, design.k2_s_per_v, design.relock_a,
                              design.narrow_a, clamp)
-    best, radius = nearest, code_radius(params, nearest)
+    best, miss = nearest, code_pole_miss(params, nearest, design.poles)
     for step_k1 in (-1, 0, 1):
         for step_k2 in (-1, 0, 1):
             for step_boost in (-1, 0, 1):
@@ -228,9 +271,9 @@ def best_codes(params, design, clamp=False):
                     continue
                 if not 0 <= candidate.boost <= 63:
                     continue
-                value = code_radius(params, candidate)
-                if value < radius - 1e-12:
-                    best, radius = candidate, value
+                value = code_pole_miss(params, candidate, design.poles)
+                if value < miss - 1e-12:
+                    best, miss = candidate, value
     return best
 
 
@@ -285,9 +328,9 @@ def settle_index(values, tolerance, final_cycles=8):
     return first
 
 
-def design_point(params=None, clamp=False):
+def design_point(params=None, clamp=False, poles=None):
     """Design, codes and gear step of a parameter set, the nominal one by default."""
     params = params if params is not None else LoopParams()
-    design = design_relock(params)
+    design = design_relock(params, poles=poles)
     codes = best_codes(params, design, clamp)
     return design, codes, gear_step(params, codes)

@@ -12,6 +12,11 @@ def params():
 
 @pytest.fixture(scope="module")
 def design(params):
+    return loop.design_relock(params, poles=loop.DEADBEAT)
+
+
+@pytest.fixture(scope="module")
+def default_design(params):
     return loop.design_relock(params)
 
 
@@ -64,7 +69,7 @@ def test_relock_gains_in_canonical_order(params, design):
 
 
 def test_relock_scales_with_n_over_k(params, design):
-    wider = loop.design_relock(params.scaled(n=24, kvco_hz_per_v=400e6))
+    wider = loop.design_relock(params.scaled(n=24, kvco_hz_per_v=400e6), poles=loop.DEADBEAT)
     assert wider.relock_a / design.relock_a == pytest.approx(24 / 20 * 500 / 400, rel=1e-6)
     assert wider.k1_s_per_v / design.k1_s_per_v == pytest.approx(20 / 24 * 400 / 500, rel=1e-6)
     assert wider.k2_s_per_v / design.k2_s_per_v == pytest.approx(20 / 24 * 400 / 500, rel=1e-6)
@@ -82,6 +87,77 @@ def test_sample_instant_outside_cycle_raises(params, design):
         loop.sampled(params, design.relock_a, sample_delay_s=params.period_s)
 
 
+# DESIGN TARGET
+
+def test_default_target_is_the_design_radius(default_design):
+    assert loop.target_poles() == (0.0, loop.DESIGN_RADIUS, loop.DESIGN_RADIUS)
+    assert default_design.poles == loop.target_poles()
+    assert 0.2 <= loop.DESIGN_RADIUS <= 0.5
+
+
+@pytest.mark.parametrize("target", [
+    (0.0, 0.25, 0.25),
+    (0.0, 0.4, 0.4),
+    (0.0, 0.3 + 0.15j, 0.3 - 0.15j),
+], ids=["double_025", "double_040", "complex"])
+def test_closed_loop_poles_at_target(params, target):
+    design = loop.design_relock(params, poles=target)
+    closed = loop.relock_matrix(params, design.k1_s_per_v, design.k2_s_per_v, design.relock_a, design.narrow_a)
+    # (z)(z - 0.25)^2 is z^3 - 0.5 z^2 + 0.0625 z
+    assert np.allclose(np.poly(closed), np.poly(target).real, rtol=0, atol=1e-9)
+    placed = np.sort_complex(np.linalg.eigvals(closed))
+    assert np.allclose(placed, np.sort_complex(np.asarray(target, dtype=complex)), rtol=0, atol=1e-4)
+    assert loop.pole_miss(closed, target) < 1e-4
+    assert loop.pole_radius(closed) == pytest.approx(max(abs(np.asarray(target))), abs=1e-4)
+
+
+def test_double_pole_known_polynomial(params, default_design):
+    closed = loop.relock_matrix(params, default_design.k1_s_per_v, default_design.k2_s_per_v,
+                                default_design.relock_a, default_design.narrow_a)
+    radius = loop.DESIGN_RADIUS
+    assert np.allclose(np.poly(closed), [1.0, -2 * radius, radius ** 2, 0.0], rtol=0, atol=1e-9)
+
+
+def test_target_moves_the_gains(params, design, default_design):
+    # Poles off the origin need less relock pump, so more delay per volt for the same PFD gain.
+    assert default_design.relock_a < 0.7 * design.relock_a
+    assert default_design.k1_s_per_v > 1.3 * design.k1_s_per_v
+    plant = loop.sampled(params, default_design.relock_a, default_design.narrow_a)
+    expected = deadbeat.canonical_gains(np.poly(plant.state), default_design.poles)
+    assert np.allclose(default_design.canonical_gains, expected, atol=1e-9)
+
+
+@pytest.mark.parametrize("radius", [-0.1, 1.0, float("nan")])
+def test_bad_radius_raises(radius):
+    with pytest.raises(loop.DesignError):
+        loop.target_poles(radius)
+
+
+def test_wrong_number_of_poles_raises(params):
+    with pytest.raises(loop.DesignError):
+        loop.design_relock(params, poles=(0.2, 0.2))
+    with pytest.raises(loop.DesignError):
+        loop.pole_miss(np.diag([0.1, 0.3, 0.5]), (0.1, 0.3))
+
+
+def test_pole_miss_pairs_the_poles():
+    matrix = np.diag([0.1, 0.3, 0.5])
+    assert loop.pole_miss(matrix, (0.5, 0.1, 0.3)) == pytest.approx(0.0, abs=1e-12)
+    assert loop.pole_miss(matrix, (0.3, 0.5, 0.1)) == pytest.approx(0.0, abs=1e-12)
+    assert loop.pole_miss(matrix, (0.1, 0.3, 0.6)) == pytest.approx(0.1)
+    assert loop.pole_miss(matrix, (0.6, 0.3, 0.1)) == pytest.approx(0.1)
+    assert loop.pole_miss(matrix, loop.DEADBEAT) == pytest.approx(loop.pole_radius(matrix))
+
+
+def test_best_codes_near_target(params, default_design):
+    nearest = loop.gains_to_codes(params, default_design.k1_s_per_v, default_design.k2_s_per_v,
+                                  default_design.relock_a, default_design.narrow_a)
+    best = loop.best_codes(params, default_design)
+    assert loop.code_pole_miss(params, best, default_design.poles) \
+        <= loop.code_pole_miss(params, nearest, default_design.poles)
+    assert loop.code_pole_miss(params, best, default_design.poles) < 0.1
+
+
 # HANDOVER RAMP
 
 def test_ramp_radius_and_gear_step(params, design):
@@ -89,6 +165,14 @@ def test_ramp_radius_and_gear_step(params, design):
     step = loop.gear_step(params, codes)
     radii = loop.ramp_radii(params, codes, step)
     assert len(radii) == 8
+    assert max(radii) < 0.93
+    for other in range(1, 9):
+        assert max(loop.ramp_radii(params, codes, other)) >= max(radii) - 1e-6
+
+
+def test_ramp_at_the_default_target(params):
+    _, codes, step = loop.design_point(params)
+    radii = loop.ramp_radii(params, codes, step)
     assert max(radii) < 0.93
     for other in range(1, 9):
         assert max(loop.ramp_radii(params, codes, other)) >= max(radii) - 1e-6

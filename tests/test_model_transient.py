@@ -18,6 +18,11 @@ def point(params):
     return loop.design_point(params)
 
 
+@pytest.fixture(scope="module")
+def deadbeat_point(params):
+    return loop.design_point(params, poles=loop.DEADBEAT)
+
+
 @pytest.fixture(scope="module", params=[2e-9, -2e-9], ids=["ref_late", "ref_early"])
 def step(request, params, point):
     _, codes, _ = point
@@ -193,24 +198,40 @@ def test_limits_are_held(params, step):
 
 # AGAINST THE SAMPLED MODEL
 
-def test_small_step_follows_sampled_model(params, point):
+def sampled_errors(params, point, size, cycles):
+    """PFD errors of the simulator and of the sampled model after a small reference step."""
     design, codes, _ = point
     quiet = params.scaled(gear_charge_vc1_c=0.0, gear_charge_vctrl_c=0.0)
     gains = (design.k1_s_per_v, design.k2_s_per_v, design.relock_a, design.narrow_a)
-    size = 10e-12
-    trajectory = transient.Simulator(quiet, codes, gains=gains).run(12, reference_step_s=size)
+    trajectory = transient.Simulator(quiet, codes, gains=gains).run(2 * cycles, reference_step_s=size)
 
     plant = loop.sampled(quiet, design.relock_a, design.narrow_a)
     feedback = plant.phase_row + np.array([design.k1_s_per_v, design.k2_s_per_v, 0.0])
     state = np.array([0.0, 0.0, size])
     expected = []
-    for _ in range(6):
+    for _ in range(cycles):
         error = -feedback @ state
         expected.append(error)
         state = plant.state @ state + plant.control * error
-    assert np.allclose(trajectory.pfd_error[:6], expected, rtol=0, atol=0.02 * size)
+    return trajectory.pfd_error[:cycles], np.array(expected)
+
+
+def test_small_step_follows_sampled_model(params, deadbeat_point):
+    size = 10e-12
+    simulated, expected = sampled_errors(params, deadbeat_point, size, 6)
+    assert np.allclose(simulated, expected, rtol=0, atol=0.02 * size)
     assert expected[1] == pytest.approx(size, rel=0.05)
     assert np.all(np.abs(expected[3:]) < 1e-3 * size)
+
+
+def test_small_step_at_the_default_target(params, point):
+    size = 10e-12
+    simulated, expected = sampled_errors(params, point, size, 8)
+    # Lock is declared after four quiet cycles, and the V_R retake then moves the simulator away.
+    assert np.allclose(simulated[:4], expected[:4], rtol=0, atol=0.02 * size)
+    # A double pole at r leaves about k^2 r^k of the step after k cycles, not zero after three.
+    assert np.max(np.abs(expected[3:5])) > 1e-3 * size
+    assert np.all(np.abs(expected[6:]) < 0.05 * size)
 
 
 @pytest.mark.parametrize("instant", [1.5e-9, 2.5e-9, 3.2e-9])
@@ -230,8 +251,8 @@ def test_sample_taken_at_its_instant_after_ref_out(params, point, instant):
     assert held == pytest.approx(expected, rel=0.02)
 
 
-def test_sample_instant_moves_the_held_vctrl(params, point):
-    _, codes, gear = point
+def test_sample_instant_moves_the_held_vctrl(params, deadbeat_point):
+    _, codes, gear = deadbeat_point
     held = [transient.Simulator(params, codes, sample_delay_s=instant, gear_step=gear)
             .run(2, reference_step_s=-20e-12).held_vctrl[0] - params.v_lock_v for instant in (1.5e-9, 3.2e-9)]
     # vctrl follows vc1 up through R1a between the two instants
