@@ -1,3 +1,4 @@
+from collections import deque
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -97,7 +98,7 @@ class Simulator:
 
     def __init__(self, params, codes, steps_per_cycle=200, loop_gain_error=1.0,
                  delay_gain_error=1.0, sample_delay_s=None, gear_step=None, gains=None,
-                 hold_cycles=RETAKE_HOLD_CYCLES):
+                 hold_cycles=RETAKE_HOLD_CYCLES, pump_latency_s=(0.0, 0.0)):
         self.params = params
         self.hold_cycles = hold_cycles
         self.steps = steps_per_cycle
@@ -106,6 +107,12 @@ class Simulator:
         self.sample_delay = params.sample_delay_s if sample_delay_s is None else sample_delay_s
         self.gear_step = loop.gear_step(params, codes) if gear_step is None else gear_step
         self.dt = params.period_s / steps_per_cycle
+
+        # Detector to filter latency of the relock and the narrow pump, in whole time steps
+        if len(pump_latency_s) != 2 or not all(np.isfinite(value) and 0 <= value < params.period_s
+                                               for value in pump_latency_s):
+            raise SimulationError(f"pump latency {pump_latency_s} must be two values within a cycle")
+        self.latency_steps = tuple(int(round(value / self.dt)) for value in pump_latency_s)
 
         # Summer gains are the codes' nominal delay per volt. gains, when given,
         # replaces the codes with unquantized (k1, k2, relock pump, narrow pump).
@@ -165,6 +172,8 @@ class Simulator:
         down_since = None  # fb edge waiting for its ref_out edge
         pending_out = []
         pending_sample = []
+        late_vc1 = deque([0.0] * self.latency_steps[0])
+        late_vctrl = deque([0.0] * self.latency_steps[1])
         widths = []  # detector pulses closed since the last ref_in edge (s)
         lock_run = 0
         state = "relock" if engaged else "narrow"
@@ -295,6 +304,9 @@ class Simulator:
                                            - down_time * narrow_gain_down * _headroom(v2, -1, params))
             charge_vc1 += zero_vc1
             charge_vctrl += zero_vctrl
+            late_vc1.append(charge_vc1)
+            late_vctrl.append(charge_vctrl)
+            charge_vc1, charge_vctrl = late_vc1.popleft(), late_vctrl.popleft()
 
             # FILTER, CHARGE AT MID-STEP
             half = self.half_step[gear_closed]

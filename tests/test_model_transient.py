@@ -259,6 +259,39 @@ def test_sample_instant_moves_the_held_vctrl(params, deadbeat_point):
     assert held[1] > 1.15 * held[0] > 0
 
 
+@pytest.mark.parametrize("latency", [(2.2e-9, 0.0), (0.0, 2.2e-9), (2.2e-9, 1.1e-9)])
+def test_pump_latency_moves_the_charge_later(params, point, latency):
+    _, codes, gear = point
+    trajectory = transient.Simulator(params, codes, gear_step=gear, pump_latency_s=latency).run(
+        2, reference_step_s=-20e-12)
+    width = trajectory.pfd_error[0]
+
+    # each pump's charge shares out between C1 and C2 from its own landing time to the sample
+    state, _ = loop.continuous(params, 0.0, 0.0)
+    relock = np.array([codes.boost * params.boost_lsb_a / params.c1_f, 0.0, 0.0])
+    narrow = np.array([0.0, codes.icp * params.icp_lsb_a / params.c2_f, 0.0])
+    expected = width * (expm(state * (params.sample_delay_s - latency[0])) @ relock
+                        + expm(state * (params.sample_delay_s - latency[1])) @ narrow)[:2]
+    held = np.array([trajectory.held_vc1[0], trajectory.held_vctrl[0]]) - params.v_lock_v
+    assert held == pytest.approx(expected, rel=0.03)
+
+
+def test_pump_latency_past_the_sample_leaves_the_hold_alone(params, point):
+    _, codes, gear = point
+    late = (params.sample_delay_s + 0.5e-9, params.sample_delay_s + 0.5e-9)
+    trajectory = transient.Simulator(params, codes, gear_step=gear, pump_latency_s=late).run(
+        2, reference_step_s=-20e-12)
+    assert abs(trajectory.held_vc1[0] - params.v_lock_v) < 1e-9
+    assert abs(trajectory.held_vctrl[0] - params.v_lock_v) < 1e-9
+
+
+@pytest.mark.parametrize("latency", [(-1e-10, 0.0), (0.0, 9e-9), (1e-9,), (float("nan"), 0.0)])
+def test_bad_pump_latency_raises(params, point, latency):
+    _, codes, gear = point
+    with pytest.raises(transient.SimulationError):
+        transient.Simulator(params, codes, gear_step=gear, pump_latency_s=latency)
+
+
 def test_step_beyond_half_period_raises(params, point):
     _, codes, gear = point
     with pytest.raises(transient.SimulationError):
