@@ -10,7 +10,7 @@ from . import calibration, loop
 
 LOCK_WINDOW_S = 50e-12  # PFD wide threshold
 LOCK_CYCLES = 4
-RETAKE_HOLD_CYCLES = 3  # deadbeat cycles between the V_R retake and the ramp
+RETAKE_HOLD_CYCLES = 3  # relock cycles between the V_R retake and the ramp
 PHASE_TOLERANCE_S = 15e-12
 FREQUENCY_TOLERANCE = 0.01  # share of the frequency step
 
@@ -377,7 +377,7 @@ def n_step(params, n_from=20, n_to=22, cycles=64, lock_error_v=0.01, steps_per_c
     """N step with the band and the filter preset to the predicted lock voltage.
 
     The ring's lock voltage in the new band is lock_error_v above the DAC's
-    prediction, which is also V_R, so the deadbeat has that error to remove.
+    prediction, which is also V_R, so the relock loop has that error to remove.
     """
     new = params.scaled(n=n_to)
     design = loop.design_relock(new)
