@@ -13,7 +13,7 @@ RAMP_STEPS = 8
 NEVER_SETTLED = 1000
 CODE_BITS = 6
 DEADBEAT = (0.0, 0.0, 0.0)
-DESIGN_RADIUS = 0.25  # the two relock poles that the design places off the origin
+DESIGN_RADIUS = 0.0  # the double relock pole; zero is the deadbeat set
 
 
 class DesignError(ValueError):

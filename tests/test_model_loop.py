@@ -5,6 +5,9 @@ from model import deadbeat, loop
 from model.params import LoopParams
 
 
+OFFSET = 0.25  # a double pole off the origin
+
+
 @pytest.fixture(scope="module")
 def params():
     return LoopParams()
@@ -16,8 +19,8 @@ def design(params):
 
 
 @pytest.fixture(scope="module")
-def default_design(params):
-    return loop.design_relock(params)
+def offset_design(params):
+    return loop.design_relock(params, poles=loop.target_poles(OFFSET))
 
 
 # NARROW LOOP
@@ -89,10 +92,9 @@ def test_sample_instant_outside_cycle_raises(params, design):
 
 # DESIGN TARGET
 
-def test_default_target_is_the_design_radius(default_design):
-    assert loop.target_poles() == (0.0, loop.DESIGN_RADIUS, loop.DESIGN_RADIUS)
-    assert default_design.poles == loop.target_poles()
-    assert 0.2 <= loop.DESIGN_RADIUS <= 0.5
+def test_default_target_is_deadbeat(params, design):
+    assert loop.target_poles() == loop.DEADBEAT
+    assert loop.design_relock(params).poles == design.poles == loop.DEADBEAT
 
 
 @pytest.mark.parametrize("target", [
@@ -111,20 +113,20 @@ def test_closed_loop_poles_at_target(params, target):
     assert loop.pole_radius(closed) == pytest.approx(max(abs(np.asarray(target))), abs=1e-4)
 
 
-def test_double_pole_known_polynomial(params, default_design):
-    closed = loop.relock_matrix(params, default_design.k1_s_per_v, default_design.k2_s_per_v,
-                                default_design.relock_a, default_design.narrow_a)
-    radius = loop.DESIGN_RADIUS
+def test_double_pole_known_polynomial(params, offset_design):
+    closed = loop.relock_matrix(params, offset_design.k1_s_per_v, offset_design.k2_s_per_v,
+                                offset_design.relock_a, offset_design.narrow_a)
+    radius = OFFSET
     assert np.allclose(np.poly(closed), [1.0, -2 * radius, radius ** 2, 0.0], rtol=0, atol=1e-9)
 
 
-def test_target_moves_the_gains(params, design, default_design):
+def test_target_moves_the_gains(params, design, offset_design):
     # Poles off the origin need less relock pump, so more delay per volt for the same PFD gain.
-    assert default_design.relock_a < 0.7 * design.relock_a
-    assert default_design.k1_s_per_v > 1.3 * design.k1_s_per_v
-    plant = loop.sampled(params, default_design.relock_a, default_design.narrow_a)
-    expected = deadbeat.canonical_gains(np.poly(plant.state), default_design.poles)
-    assert np.allclose(default_design.canonical_gains, expected, atol=1e-9)
+    assert offset_design.relock_a < 0.7 * design.relock_a
+    assert offset_design.k1_s_per_v > 1.3 * design.k1_s_per_v
+    plant = loop.sampled(params, offset_design.relock_a, offset_design.narrow_a)
+    expected = deadbeat.canonical_gains(np.poly(plant.state), offset_design.poles)
+    assert np.allclose(offset_design.canonical_gains, expected, atol=1e-9)
 
 
 @pytest.mark.parametrize("radius", [-0.1, 1.0, float("nan")])
@@ -149,13 +151,13 @@ def test_pole_miss_pairs_the_poles():
     assert loop.pole_miss(matrix, loop.DEADBEAT) == pytest.approx(loop.pole_radius(matrix))
 
 
-def test_best_codes_near_target(params, default_design):
-    nearest = loop.gains_to_codes(params, default_design.k1_s_per_v, default_design.k2_s_per_v,
-                                  default_design.relock_a, default_design.narrow_a)
-    best = loop.best_codes(params, default_design)
-    assert loop.code_pole_miss(params, best, default_design.poles) \
-        <= loop.code_pole_miss(params, nearest, default_design.poles)
-    assert loop.code_pole_miss(params, best, default_design.poles) < 0.1
+def test_best_codes_near_target(params, offset_design):
+    nearest = loop.gains_to_codes(params, offset_design.k1_s_per_v, offset_design.k2_s_per_v,
+                                  offset_design.relock_a, offset_design.narrow_a)
+    best = loop.best_codes(params, offset_design)
+    assert loop.code_pole_miss(params, best, offset_design.poles) \
+        <= loop.code_pole_miss(params, nearest, offset_design.poles)
+    assert loop.code_pole_miss(params, best, offset_design.poles) < 0.1
 
 
 # HANDOVER RAMP

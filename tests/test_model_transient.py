@@ -23,6 +23,11 @@ def deadbeat_point(params):
     return loop.design_point(params, poles=loop.DEADBEAT)
 
 
+@pytest.fixture(scope="module")
+def offset_point(params):
+    return loop.design_point(params, poles=loop.target_poles(0.25))
+
+
 @pytest.fixture(scope="module", params=[2e-9, -2e-9], ids=["ref_late", "ref_early"])
 def step(request, params, point):
     _, codes, _ = point
@@ -224,9 +229,9 @@ def test_small_step_follows_sampled_model(params, deadbeat_point):
     assert np.all(np.abs(expected[3:]) < 1e-3 * size)
 
 
-def test_small_step_at_the_default_target(params, point):
+def test_small_step_off_the_origin(params, offset_point):
     size = 10e-12
-    simulated, expected = sampled_errors(params, point, size, 8)
+    simulated, expected = sampled_errors(params, offset_point, size, 8)
     # Lock is declared after four quiet cycles, and the V_R retake then moves the simulator away.
     assert np.allclose(simulated[:4], expected[:4], rtol=0, atol=0.02 * size)
     # A double pole at r leaves about k^2 r^k of the step after k cycles, not zero after three.
@@ -260,8 +265,8 @@ def test_sample_instant_moves_the_held_vctrl(params, deadbeat_point):
 
 
 @pytest.mark.parametrize("latency", [(2.2e-9, 0.0), (0.0, 2.2e-9), (2.2e-9, 1.1e-9)])
-def test_pump_latency_moves_the_charge_later(params, point, latency):
-    _, codes, gear = point
+def test_pump_latency_moves_the_charge_later(params, offset_point, latency):
+    _, codes, gear = offset_point
     trajectory = transient.Simulator(params, codes, gear_step=gear, pump_latency_s=latency).run(
         2, reference_step_s=-20e-12)
     width = trajectory.pfd_error[0]

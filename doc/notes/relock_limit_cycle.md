@@ -59,8 +59,8 @@ explains the deadbeat codes' limit cycle, but not all of what remains at a radiu
 
 ## Poles off the origin
 
-The relock design (model/loop.py, design_relock) takes a target pole set, and its default now
-places one pole at the origin and a double pole at z = 0.25. The third pole is the filter's own,
+The relock design (model/loop.py, design_relock) takes a target pole set. For this attempt it
+placed one pole at the origin and a double pole at z = 0.25. The third pole is the filter's own,
 R1a against C1 and C2 in series, which sits at z = 0.006 in the plant. Moving it needs k2 far past
 its code range (code 82 for three poles at 0.2 at tt), so it stays where it is. Ackermann's formula
 still gives the whole feedback row, and the PFD's unit phase gain still fixes the relock pump
@@ -88,7 +88,7 @@ described under Cause).
 | 0.35 | k1 out of range | | |
 
 Model, 64 cycles, worse of the two step signs. 0.25 gives nearly the least ringing and leaves k1
-three to five codes inside its range at all three corners, so it is the default. Its codes are
+three to five codes inside its range at all three corners, so it was the radius tried first. Its codes are
 27, 16, 19 at ss_hot and 26, 20, 11 at ff_cold.
 
 Other model figures at 0.25:
@@ -114,6 +114,11 @@ were taken with the clamp that calibration applies (design_point with clamp), wh
 bench does not set. Lock was never declared in any of the three runs, so the handover was not
 reached. Each radius that lowered the relock pump current lowered the ring, and the k1 code range
 allows no lower current at N = 20. ss_hot and ff_cold were not run, because tt did not settle.
+
+The design's default stays the deadbeat set (DESIGN_RADIUS = 0), as the plan has it. Poles off
+the origin halved the ring on transistors but did not remove it, and they cost a cycle of the N
+step and k1's range at N = 16 and 18. The target stays a parameter of design_relock for the next
+attempt.
 
 The short run is not affected. It starts in lock with k1, k2 and boost at zero, and the only
 design code it uses, the narrow pump code, does not depend on the pole target.
