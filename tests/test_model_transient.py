@@ -18,6 +18,16 @@ def point(params):
     return loop.design_point(params)
 
 
+@pytest.fixture(scope="module")
+def deadbeat_point(params):
+    return loop.design_point(params, poles=loop.DEADBEAT)
+
+
+@pytest.fixture(scope="module")
+def offset_point(params):
+    return loop.design_point(params, poles=loop.target_poles(0.25))
+
+
 @pytest.fixture(scope="module", params=[2e-9, -2e-9], ids=["ref_late", "ref_early"])
 def step(request, params, point):
     _, codes, _ = point
@@ -193,24 +203,40 @@ def test_limits_are_held(params, step):
 
 # AGAINST THE SAMPLED MODEL
 
-def test_small_step_follows_sampled_model(params, point):
+def sampled_errors(params, point, size, cycles):
+    """PFD errors of the simulator and of the sampled model after a small reference step."""
     design, codes, _ = point
     quiet = params.scaled(gear_charge_vc1_c=0.0, gear_charge_vctrl_c=0.0)
     gains = (design.k1_s_per_v, design.k2_s_per_v, design.relock_a, design.narrow_a)
-    size = 10e-12
-    trajectory = transient.Simulator(quiet, codes, gains=gains).run(12, reference_step_s=size)
+    trajectory = transient.Simulator(quiet, codes, gains=gains).run(2 * cycles, reference_step_s=size)
 
     plant = loop.sampled(quiet, design.relock_a, design.narrow_a)
     feedback = plant.phase_row + np.array([design.k1_s_per_v, design.k2_s_per_v, 0.0])
     state = np.array([0.0, 0.0, size])
     expected = []
-    for _ in range(6):
+    for _ in range(cycles):
         error = -feedback @ state
         expected.append(error)
         state = plant.state @ state + plant.control * error
-    assert np.allclose(trajectory.pfd_error[:6], expected, rtol=0, atol=0.02 * size)
+    return trajectory.pfd_error[:cycles], np.array(expected)
+
+
+def test_small_step_follows_sampled_model(params, deadbeat_point):
+    size = 10e-12
+    simulated, expected = sampled_errors(params, deadbeat_point, size, 6)
+    assert np.allclose(simulated, expected, rtol=0, atol=0.02 * size)
     assert expected[1] == pytest.approx(size, rel=0.05)
     assert np.all(np.abs(expected[3:]) < 1e-3 * size)
+
+
+def test_small_step_off_the_origin(params, offset_point):
+    size = 10e-12
+    simulated, expected = sampled_errors(params, offset_point, size, 8)
+    # Lock is declared after four quiet cycles, and the V_R retake then moves the simulator away.
+    assert np.allclose(simulated[:4], expected[:4], rtol=0, atol=0.02 * size)
+    # A double pole at r leaves about k^2 r^k of the step after k cycles, not zero after three.
+    assert np.max(np.abs(expected[3:5])) > 1e-3 * size
+    assert np.all(np.abs(expected[6:]) < 0.05 * size)
 
 
 @pytest.mark.parametrize("instant", [1.5e-9, 2.5e-9, 3.2e-9])
@@ -230,12 +256,45 @@ def test_sample_taken_at_its_instant_after_ref_out(params, point, instant):
     assert held == pytest.approx(expected, rel=0.02)
 
 
-def test_sample_instant_moves_the_held_vctrl(params, point):
-    _, codes, gear = point
+def test_sample_instant_moves_the_held_vctrl(params, deadbeat_point):
+    _, codes, gear = deadbeat_point
     held = [transient.Simulator(params, codes, sample_delay_s=instant, gear_step=gear)
             .run(2, reference_step_s=-20e-12).held_vctrl[0] - params.v_lock_v for instant in (1.5e-9, 3.2e-9)]
     # vctrl follows vc1 up through R1a between the two instants
     assert held[1] > 1.15 * held[0] > 0
+
+
+@pytest.mark.parametrize("latency", [(2.2e-9, 0.0), (0.0, 2.2e-9), (2.2e-9, 1.1e-9)])
+def test_pump_latency_moves_the_charge_later(params, offset_point, latency):
+    _, codes, gear = offset_point
+    trajectory = transient.Simulator(params, codes, gear_step=gear, pump_latency_s=latency).run(
+        2, reference_step_s=-20e-12)
+    width = trajectory.pfd_error[0]
+
+    # each pump's charge shares out between C1 and C2 from its own landing time to the sample
+    state, _ = loop.continuous(params, 0.0, 0.0)
+    relock = np.array([codes.boost * params.boost_lsb_a / params.c1_f, 0.0, 0.0])
+    narrow = np.array([0.0, codes.icp * params.icp_lsb_a / params.c2_f, 0.0])
+    expected = width * (expm(state * (params.sample_delay_s - latency[0])) @ relock
+                        + expm(state * (params.sample_delay_s - latency[1])) @ narrow)[:2]
+    held = np.array([trajectory.held_vc1[0], trajectory.held_vctrl[0]]) - params.v_lock_v
+    assert held == pytest.approx(expected, rel=0.03)
+
+
+def test_pump_latency_past_the_sample_leaves_the_hold_alone(params, point):
+    _, codes, gear = point
+    late = (params.sample_delay_s + 0.5e-9, params.sample_delay_s + 0.5e-9)
+    trajectory = transient.Simulator(params, codes, gear_step=gear, pump_latency_s=late).run(
+        2, reference_step_s=-20e-12)
+    assert abs(trajectory.held_vc1[0] - params.v_lock_v) < 1e-9
+    assert abs(trajectory.held_vctrl[0] - params.v_lock_v) < 1e-9
+
+
+@pytest.mark.parametrize("latency", [(-1e-10, 0.0), (0.0, 9e-9), (1e-9,), (float("nan"), 0.0)])
+def test_bad_pump_latency_raises(params, point, latency):
+    _, codes, gear = point
+    with pytest.raises(transient.SimulationError):
+        transient.Simulator(params, codes, gear_step=gear, pump_latency_s=latency)
 
 
 def test_step_beyond_half_period_raises(params, point):
