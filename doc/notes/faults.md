@@ -12,7 +12,7 @@ measurement, and the design files carry no switch for them.
 | narrow_up_switch.patch | charge_pump | narrow UP switch Xsw_up drawn 50 um wide instead of 10 um, five times its dump twin | ref_spur (model.ref_spur_dbc, at most -32 dBc) |
 
 The clean figures below are from the CI sign-off run of commit 1076b6f, which the README lists.
-spice/, benches/, measure/ and model/ have not changed since. The patched figures are from hand runs
+spice/, benches/, measure/ and model/ had not changed since when the patched runs were made. The patched figures are from hand runs
 of the bench on a patched copy of the current main, one corner at a time, with the corner headers of
 benches/spicerun.py.
 
