@@ -136,7 +136,8 @@ plant itself (states, signs, sample instant) matched the circuit.
        summer input and clips it at both ends (1.36 to 3.01 ns at tt, 1.17 to 3.83 ns over the
        corners and crossings). The model clips at the measured limits.
      - Relock bench at every corner: rows delay_low_limit, delay_high_limit, k1_symmetry and
-       k2_symmetry.
+       k2_symmetry. The planted fault summer_limit_replica (a narrow limit replica) must fail
+       delay_high_limit in sign-off.
    * - DR13
      - The handover ramp stepped boost by (7 - i)/8 and switched cold bits on, which put 150 to
        300 fC into vc1 each ramp cycle.
@@ -192,8 +193,10 @@ plant itself (states, signs, sample instant) matched the circuit.
    * - DR21
      - Six loop runs of 40 and 45 CPU minutes could not approach the 30-minute aim.
      - medium
-     - Both loop runs start from the preset operating point, the settling run has no GHz node, and
-       the loop bench prints its wall and CPU minutes. .ci/run prints its own.
+     - Both loop runs start from the preset operating point, the settling run has no GHz node and
+       runs 32 cycles after the step, the loop decks restore trtol 7 under d_cosim, and the loop
+       bench prints its wall and CPU minutes. .ci/run prints its own. CI's CPU time is still over
+       the 200 minutes that a 2-core machine allows (pending).
      - Loop bench's cpu_minutes and wall_minutes; .ci/run's time line.
    * - DR22
      - The ring had only ever started from a 300 uA kick.
