@@ -124,7 +124,10 @@ time.
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs
 the benches at the typical, slow and fast corners and holds each figure to the specification. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the list of open items in signoff/pending, which CI prints.
+failed is on the list of open items in signoff/pending, which CI prints. Sign-off also plants the
+two circuit faults in tests/faults/ (a slip in the summer limit and one in the narrow pump) in a
+copy of the project and requires the relock bench and the model bench to catch them
+(doc/notes/faults.md).
 
 ## Layout of the repository
 
@@ -135,6 +138,6 @@ failed is on the list of open items in signoff/pending, which CI prints.
 | rtl/ | relock control in SystemVerilog |
 | model/ | sampled loop model (numpy, scipy, python-control) |
 | measure/ | edge, phase, settling and power measurements |
-| tests/ | pytest tests and the relock control's testbench |
+| tests/ | pytest tests, the relock control's testbench, and the planted faults (tests/faults/) |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | datasheet, design review and design notes |
