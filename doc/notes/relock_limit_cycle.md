@@ -57,6 +57,22 @@ and codes of the CI run at tt). For the codes of the later runs the same latency
 has died out by cycle 24 (model residual 8 to 23 ps against 454 to 733 ps). The latency therefore
 explains the deadbeat codes' limit cycle, but not all of what remains at a radius of 0.25 to 0.4.
 
+How late the relock charge may land was swept in the model on the block figures and codes of the
+CI sign-off run, with the narrow charge 0.4 ns late and a 2 ns step of each sign (model, 40 cycles,
+settling cycles for the late and the early reference, "never" for a run that does not settle):
+
+| Relock latency (ns) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0.0 | 26 / 19 | 29 / 28 | 19 / 28 |
+| 0.4 | 27 / 25 | 29 / 28 | 30 / 28 |
+| 0.8 | 30 / 29 | never / 31 | 29 / 30 |
+| 1.2 | never / 31 | never / 29 | never / 32 |
+| 1.6 | never / 30 | never / never | never / never |
+| 2.0 | never / never | never / never | never / never |
+
+The ring dies out below about 0.5 ns at ss_hot and 0.8 ns at tt and ff_cold. What is left then is
+the slow tail that the relock pump's dead zone leaves to the narrow pump.
+
 ## Poles off the origin
 
 The relock design (model/loop.py, design_relock) takes a target pole set. For this attempt it
