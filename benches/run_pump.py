@@ -305,6 +305,7 @@ class Case:
                 f"targ v({path}) val={half_a} fall=1 td={zero:.6e}",
             ]
         measures.append("print " + " ".join(m.split()[2] for m in measures))
+        measures.append("wrdata detector.txt v(up_l) v(dn_l)")
         codes = (code_sources("icp", 7, ICP_CODE, vdd) + "\n" + code_levels("boost", 6, self.boosts, edges, vdd))
         return deck("charge_tb.spice", ["pfd", "level_shifter", "charge_pump"], vdd=vdd, dvdd=dvdd,
                     ref_pwl=pwl(clock_points(edges, dvdd)), fb_pwl=pwl(clock_points(fb_edges, dvdd)),
@@ -327,6 +328,9 @@ class Case:
         first, last = starts[self.warmup], stops[self.warmup]
         self.avdd_a = -np.mean(np.interp(np.linspace(first, last, 2001), time, data[:, 7]))
         self.dvdd_a = -np.mean(np.interp(np.linspace(first, last, 2001), time, data[:, 9]))
+        detector = np.loadtxt(folder / "detector.txt")
+        self.detector = detector[:, 0], detector[:, 1], detector[:, 3]
+        self.time, self.vc1_current = time, data[:, 3]
         self.values = values
         return self
 
@@ -416,6 +420,28 @@ def ramp_figures(middle, ramp):
     return figures
 
 
+def latency_figures(case, dvdd):
+    """Detector edge to the middle of the relock charge, for the RELOCK_STEP cycles of each sign.
+
+    relock_delay_ps takes half the error off, which leaves the pure delay that the loop model adds.
+    """
+    errors = case.measured_errors()
+    picked = np.flatnonzero(np.abs(errors) == RELOCK_STEP)
+    references = np.array(case.edges[case.measured])[picked]
+    latencies = measure.relock_latencies(case.time, case.vc1_current, *case.detector, dvdd / 2, errors[picked],
+                                         references - WINDOW[0], references + WINDOW[1])
+    figures = {}
+    for error, latency in zip(errors[picked], latencies):
+        side = "up" if error > 0 else "dn"
+        figures[f"relock_latency_{side}_ps"] = latency * 1e12
+        figures[f"relock_delay_{side}_ps"] = (latency - abs(error) / 2) * 1e12
+    if set(figures) != {"relock_latency_up_ps", "relock_latency_dn_ps", "relock_delay_up_ps", "relock_delay_dn_ps"}:
+        raise measure.ChargeError("the latency needs one cycle of each sign")
+    figures["relock_latency_ps"] = max(figures["relock_latency_up_ps"], figures["relock_latency_dn_ps"])
+    figures["relock_delay_ps"] = max(figures["relock_delay_up_ps"], figures["relock_delay_dn_ps"])
+    return figures
+
+
 def wide_figures(case, dvdd):
     errors = case.measured_errors()
     flags = case.wide[case.measured] > dvdd / 2
@@ -497,6 +523,7 @@ def main():
              / (figures["cp_relock_source_1p25_a"] + figures["cp_relock_sink_1p25_a"]))
     figures.update(end_figures(middle, ends, "relock", ratio))
     figures.update(ramp_figures(middle, ramp))
+    figures.update(latency_figures(middle, dvdd))
 
     # OFFSETS AT THE HANDOVER
     # Inside the relock pump's dead zone only the narrow pump answers a phase error, so the relock

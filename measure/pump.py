@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .edges import crossings
 from .wave import WaveError
 
 RAMP_STEPS = 8  # the relock pump runs at (RAMP_STEPS - r) / RAMP_STEPS of its current at ramp r
@@ -59,6 +60,69 @@ def cycle_charges(time, current, starts, stops):
         i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
         charges.append(float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2))
     return np.array(charges)
+
+
+def half_charge_time(time, current, start, stop):
+    """Instant (s) in [start, stop] at which the charge of current since start first reaches half its total.
+
+    A window whose total charge is not clear of the charge of the largest swing in it, so that half of
+    it means nothing, raises ChargeError.
+    """
+    total = cycle_charges(time, current, [start], [stop])[0]
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    running = np.concatenate(([0.0], np.cumsum((i[1:] + i[:-1]) * np.diff(t) / 2)))
+    if abs(total) <= 0.5 * np.max(np.abs(running)):
+        raise ChargeError(f"window {start:.4g} to {stop:.4g} s holds no clear charge ({total:.3g} C)")
+    k = int(np.flatnonzero(running / total >= 0.5)[0])
+
+    # The current is linear inside a step, so the charge there is quadratic in time.
+    need = (0.5 * total - running[k - 1]) / total
+    step = t[k] - t[k - 1]
+    first, slope = i[k - 1] / total, (i[k] - i[k - 1]) / step / total
+    if abs(slope) * step < 1e-9 * abs(first) or slope == 0:
+        return float(t[k - 1] + need / first)
+    root = np.sqrt(max(first * first + 2 * slope * need, 0.0))
+    tau = 2 * need / (first + root) if first >= 0 else (root - first) / slope
+    return float(t[k - 1] + min(max(tau, 0.0), step))
+
+
+def charge_latencies(edges, midpoints):
+    """Time from each detector edge (s) to the middle of its cycle's charge (s), which must come later."""
+    edges = _vector(edges, "edges")
+    midpoints = _vector(midpoints, "midpoints")
+    if edges.shape != midpoints.shape:
+        raise ChargeError(f"{len(edges)} edges against {len(midpoints)} charge midpoints")
+    latencies = midpoints - edges
+    if np.any(latencies <= 0):
+        raise ChargeError("a charge midpoint comes before its detector edge")
+    return latencies
+
+
+def relock_latencies(time, current, detector_time, up, dn, level, errors, starts, stops):
+    """Time (s) from the leading detector edge to the middle of the charge, one value a cycle.
+
+    The leading edge is UP's first rise through level in the window for a positive error and DN's
+    for a negative one. current is sampled on time, and up and dn on detector_time.
+    """
+    errors = _vector(errors, "errors")
+    starts, stops = _vector(starts, "starts"), _vector(stops, "stops")
+    if not errors.shape == starts.shape == stops.shape:
+        raise ChargeError("one error, start and stop a cycle")
+    if np.any(errors == 0):
+        raise ChargeError("a cycle without error has no leading edge")
+    rises = {sign: crossings(detector_time, wave, level, "rising") for sign, wave in ((1, up), (-1, dn))}
+    edges, middles = [], []
+    for error, start, stop in zip(errors, starts, stops):
+        inside = [t for t in rises[int(np.sign(error))] if start <= t <= stop]
+        if not inside:
+            raise ChargeError(f"no detector edge between {start:.4g} and {stop:.4g} s")
+        edges.append(inside[0])
+        middles.append(half_charge_time(time, current, start, stop))
+    return charge_latencies(edges, middles)
 
 
 # CHARGE AGAINST PHASE ERROR

@@ -211,3 +211,103 @@ def test_wide_flag_window():
         pump.wide_flag_correct(errors[:3], [False, True])
     with pytest.raises(ChargeError):
         pump.wide_flag_correct(errors[[0, 2, 3]], [False, False, False])
+
+
+# LATENCY
+
+def charge_ramp(amplitude, start, width, edge=40 * PS, end=8 * NS):
+    """A current pulse whose charge is symmetric about start + width / 2."""
+    time = np.array([0.0, start, start + edge, start + width, start + width + edge, end])
+    current = np.array([0.0, 0.0, amplitude, amplitude, 0.0, 0.0])
+    return time, current
+
+
+@pytest.mark.parametrize("amplitude", [1.8e-3, -1.8e-3])
+def test_half_charge_at_the_middle_of_the_pulse(amplitude):
+    time, current = charge_ramp(amplitude, 3.0 * NS, 0.5 * NS)
+    middle = pump.half_charge_time(time, current, 1 * NS, 7 * NS)
+    assert middle == pytest.approx(3.27 * NS, abs=0.1 * PS)
+
+
+def test_half_charge_of_a_ramp_is_not_its_middle():
+    # triangle rising from 2 ns to 4 ns: half of its charge has passed at 2 + 2 / sqrt(2) ns
+    time = np.array([0.0, 2 * NS, 4 * NS, 5 * NS])
+    current = np.array([0.0, 0.0, 1e-3, 0.0])
+    falling = 1e-3 * 1 * NS / 2
+    rising = 1e-3 * 2 * NS / 2
+    total = rising + falling
+    # the half point lies on the rising side, where the charge grows with the square of time
+    expected = 2 * NS + np.sqrt(total / 2 / rising) * 2 * NS
+    assert pump.half_charge_time(time, current, 0.0, 5 * NS) == pytest.approx(expected, rel=1e-9)
+
+
+def test_half_charge_needs_a_net_charge():
+    time = np.array([0.0, 1 * NS, 1.1 * NS, 2 * NS, 2.1 * NS, 3 * NS])
+    current = np.array([0.0, 1e-3, 0.0, -1e-3, 0.0, 0.0])
+    with pytest.raises(ChargeError):
+        pump.half_charge_time(time, current, 0.0, 3 * NS)
+    with pytest.raises(WaveError):
+        pump.half_charge_time([0.0, NS], [0.0, np.nan], 0.0, NS)
+
+
+def test_latencies_from_edges_of_both_signs():
+    up, dn = charge_ramp(1.8e-3, 3.6 * NS, 0.5 * NS), charge_ramp(-1.8e-3, 4.0 * NS, 0.5 * NS)
+    midpoints = [pump.half_charge_time(*wave, 1 * NS, 7 * NS) for wave in (up, dn)]
+    latencies = pump.charge_latencies([3.0 * NS, 3.0 * NS], midpoints)
+    np.testing.assert_allclose(latencies, [0.87 * NS, 1.27 * NS], atol=0.1 * PS)
+    assert pump.worst(latencies) == pytest.approx(1.27 * NS, abs=0.1 * PS)
+    assert pump.worst(latencies[::-1]) == pytest.approx(1.27 * NS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("edges, midpoints", [
+    ([3 * NS], [2.9 * NS]),  # charge ahead of its edge, a swapped edge
+    ([3 * NS, 4 * NS], [3.5 * NS]),
+    ([], []),
+])
+def test_latencies_reject_a_garbled_input(edges, midpoints):
+    with pytest.raises(ChargeError):
+        pump.charge_latencies(edges, midpoints)
+
+
+def detector_and_charge(errors, latency=0.9 * NS, gain=1.8e-3, period=8 * NS, first=3 * NS):
+    """Detector pulses a cycle, and the relock current as the lone pulse, delayed by latency."""
+    time = np.arange(0.0, first + len(errors) * period, 5 * PS)
+    up, dn, current = (np.zeros_like(time) for _ in range(3))
+    for k, error in enumerate(errors):
+        reference = first + k * period
+        up_edge, dn_edge = reference, reference + error
+        up[(time >= up_edge) & (time < reference + 2 * NS)] = 1.2
+        dn[(time >= dn_edge) & (time < reference + 2 * NS)] = 1.2
+        lead, lag = min(up_edge, dn_edge), max(up_edge, dn_edge)
+        window = (time >= lead + latency) & (time < lag + latency)
+        current[window] = gain * np.sign(error)
+    return time, current, up, dn
+
+
+def test_relock_latency_of_both_signs():
+    errors = [500 * PS, -500 * PS]
+    time, current, up, dn = detector_and_charge(errors)
+    starts = [0.0 * NS, 8 * NS]
+    latencies = pump.relock_latencies(time, current, time, up, dn, 0.6, errors, starts, [s + 8 * NS for s in starts])
+    # the pulse starts 0.9 ns after the leading edge and its charge is centred 0.25 ns later
+    np.testing.assert_allclose(latencies, [1.15 * NS, 1.15 * NS], atol=6 * PS)
+
+
+def test_relock_latency_uses_the_leading_edge():
+    errors = [-500 * PS]
+    time, current, up, dn = detector_and_charge(errors)
+    # with UP and DN swapped the lagging edge is taken, 0.5 ns late
+    right = pump.relock_latencies(time, current, time, up, dn, 0.6, errors, [0.0], [8 * NS])
+    wrong = pump.relock_latencies(time, current, time, dn, up, 0.6, errors, [0.0], [8 * NS])
+    assert right[0] - wrong[0] == pytest.approx(0.5 * NS, abs=6 * PS)
+
+
+@pytest.mark.parametrize("errors, starts, stops", [
+    ([0.0], [0.0], [8 * NS]),  # no leading edge without an error
+    ([500 * PS], [4 * NS], [8 * NS]),  # the edge lies outside the window
+    ([500 * PS, -500 * PS], [0.0], [8 * NS]),
+])
+def test_relock_latency_rejects_a_garbled_cycle(errors, starts, stops):
+    time, current, up, dn = detector_and_charge([500 * PS])
+    with pytest.raises(ChargeError):
+        pump.relock_latencies(time, current, time, up, dn, 0.6, errors, starts, stops)
