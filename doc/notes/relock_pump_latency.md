@@ -16,8 +16,9 @@ cycle of each sign.
 The cycle's window is the bench's charge window (3 ns before to 5 ns after the reference edge).
 The half-charge instant takes the current as linear between time points
 (measure/pump.py, relock_latencies). For a pulse that the pump passed unchanged but late,
-relock_delay_ps is that lateness. The model's sweep on the CI block figures asks for about
-0.8 ns at tt and ff_cold and 0.5 ns at ss_hot before the limit cycle dies out.
+relock_delay_ps is that lateness. A model sweep of the relock pump latency on the CI block
+figures (model, not repeated for this note) settles both signs of a 2 ns step only up to about
+0.8 ns at tt and ff_cold and 0.5 ns at ss_hot, and those are the aims used here.
 
 ## Where the time goes
 
