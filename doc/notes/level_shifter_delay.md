@@ -29,4 +29,4 @@ The 18 devices of every instance, 46 times over, weighed on the loop deck, and t
 | ss_hot | 567 | 566 | 2.2 |
 | ff_cold | 192 | 252 | 0.5 |
 
-The figures come from the schematic, charge bench (pump2_charge_narrow at each corner). The aim of 200 ps is not met. The later pump bench, with the relock pump's gating on the latch nodes, gives 0.64 ns for the up rise at ss_hot (ls_up_rise_s, see the relock pump latency note), so the table above is the lighter load of that earlier run. The delay itself does not enter the loop, because both paths are the same, but the longer latch rise widens every pulse, and the PFD reset still has to cover it.
+The figures come from the schematic, charge bench (pump2_charge_narrow at each corner). The aim of 200 ps is not met. The later pump bench, with the relock pump's gating on the latch nodes, gives 0.64 ns for the up rise at ss_hot (ls_up_rise_s, see the relock pump latency note). The two runs differ in the pump around the shifter and in the stimulus, and which of these makes the 74 ps was not separated. The delay itself does not enter the loop, because both paths are the same, but the longer latch rise widens every pulse, and the PFD reset still has to cover it.
