@@ -94,3 +94,20 @@ zero-error charge and with it the offset sum (16 to 55 ps, see the note on the n
 the current in lock (1.08 to 1.46 mA, see the note on the pump current in lock) and the CPU time as
 measured. The reset overlap is 609 to 1235 ps, because a shorter reset made the narrow pump worse
 (see the note on the short detector reset).
+
+## Relock latency
+
+The bench also prints the time from the detector's edge to the instant when half of a cycle's relock
+charge has reached vc1 (relock_latency_ps), and the same less half the error (relock_delay_ps), the
+pure delay that the loop model's pump latency stands for. Both come from the ±500 ps cycles of the
+1.25 V run at code 31 (schematic, pump bench, hand runs):
+
+| Corner | relock_latency_ps, UP / DN | relock_delay_ps, UP / DN |
+|---|---|---|
+| tt | 1782 / 1743 | 1532 / 1493 |
+| ss_hot | 2529 / 2472 | 2279 / 2222 |
+| ff_cold | 1366 / 1341 | 1116 / 1091 |
+
+The relock charge therefore lands around the hold instant, which is what keeps the transistor
+relock ringing (see the notes on the relock limit cycle and on the relock pump's latency). No row
+holds the latency yet, because no pump design meets what the model asks of it.
