@@ -23,8 +23,8 @@ the feedback codes ramp to zero over eight cycles once lock is detected.
 
 ## Results
 
-Every figure below comes from the CI run of commit 1076b6f (`signoff run signoff/faiplace.toml`
-in .ci/run on a clean clone, 2026-12-21), read from each bench's printed figures under
+Every figure below comes from the CI run of commit ea442cc (`signoff run signoff/faiplace.toml`
+in .ci/run on a clean clone, 21 December 2026), read from each bench's printed figures under
 build/signoff/faiplace/spec/. All are from the schematic (transistors with estimated wire loads), except
 the N step, which comes from the model with block figures measured on the schematic at the same corner,
 and the jitter, which is an estimate from the ring's impulse sensitivity and the .noise of the blocks,
@@ -49,9 +49,9 @@ with its cause.
 | Narrow pump charge at zero error (fC) | within 0.25 | -1.00 | -3.18 | +1.48 |
 | Relock pump dead zone (ps) | at most 30 | 100 | 189 | 76 |
 | Current in lock: narrow pump, bias, DAC (mA) | at most 0.9 | 1.29 | 1.24 | 1.37 |
-| Divided phase residual after the 90 degree relock (ps) | at most 15 | 1556 | 1549 | 1286 |
+| Divided phase residual after the 90 degree relock (ps) | at most 15 | 1583 | 1490 | 1590 |
 | Cycles to settle within 15 ps from 90 degrees | at most 24 | not settled | not settled | not settled |
-| Model against transistors on the step (%) | at most 20 | 103 | 114 | 92 |
+| Model against transistors on the step (%) | at most 20 | 83 | 111 | 130 |
 | Ring cycles per fb period, short run | 20 | 20 | 20 | 20 |
 | Every judged cycle corrected with the error's sign | 1 | 0 | 1 | 1 |
 | Judged cycles of the rarer sign | at least 3 | 5 | 4 | 4 |
@@ -61,20 +61,23 @@ with its cause.
 | Reference spur (dBc) | at most -32 | -45.6 | -44.2 | -43.4 |
 
 The loop figures come from the loop bench's two runs. The settling run has the ring and dividers as
-the oscillator fitted to the ring bench and every other block on transistors, and runs 40 reference
+the oscillator fitted to the ring bench and every other block on transistors, and runs 32 reference
 cycles after a 90 degree reference step. The short run has every block on transistors, starts in the
 lock state and runs ten reference cycles, in which the reference steps from a lag of fb to a lead.
-Power is stated at tt. That CI run ended SIGNOFF FAIL on one row that was not yet on the open list,
-the short run's correction at tt, where the narrow pump's zero-error charge outweighed a 22 ps error;
-it now stands in signoff/pending with the other unmet rows. CI took 42.8 minutes and 250 CPU minutes
-on 8 cores, over the 200 CPU minutes a 2-core machine allows.
+Power is stated at tt. The run ended SIGNOFF OPEN: every row that failed is on the open list, and
+both planted circuit faults were caught (the summer limit fault by delay_high_limit, the narrow pump
+fault by ref_spur). CI took 41.3 minutes and 220 CPU minutes on 8 cores, still over the 200 CPU
+minutes that a 2-core machine allows.
 
 The 90 degree relock does not settle at any corner yet. The divided phase rings with a period of five
-to seven cycles and about 1 ns, because the hold takes vc1 while the relock pump's UP pulse is still
-ramping it, so the held value lags vc1 by most of a cycle's move (doc/notes/relock_limit_cycle.md). The
-model, which samples vc1 at the hold instant exactly, follows the transistors for four cycles and then
-settles. The gated relock pump's dead zone (76 to 189 ps) also leaves every error under it to the
-narrow pump, which raises the model's N step from 6 to 21 or 22 cycles.
+to seven cycles and about 1.5 ns. The relock pump's charge reaches vc1 1.1 to 2.3 ns after the
+detector decides (relock_delay_ps of the pump bench, ff_cold to ss_hot), so it lands around the hold
+instant, and the held value lags vc1 by most of a cycle's move. In the model the ring dies out once
+that delay is under about 0.8 ns at tt and 0.5 ns at ss_hot. Poles placed off the origin and
+fourteen variants of the relock pump's gating were tried and are recorded
+(doc/notes/relock_limit_cycle.md, doc/notes/relock_pump_latency.md). The gated relock pump's dead
+zone (76 to 189 ps) also leaves every error under it to the narrow pump, which raises the model's N
+step from 6 to 21 or 22 cycles.
 
 Rows that have no bench yet (phase spacing, firmware, logic bench and flow) stand in signoff/pending
 with their reasons.
