@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .edges import crossings
+from .series import finite_series
 from .wave import WaveError
 
 RAMP_STEPS = 8  # the relock pump runs at (RAMP_STEPS - r) / RAMP_STEPS of its current at ramp r
@@ -13,12 +14,7 @@ class ChargeError(ValueError):
 
 
 def _vector(values, name):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or len(values) == 0:
-        raise ChargeError(f"{name} must be a non-empty one-dimensional list")
-    if not np.all(np.isfinite(values)):
-        raise ChargeError(f"{name} contains a value that is not finite")
-    return values
+    return finite_series(values, name, ChargeError)
 
 
 def _pairs(errors, charges):
