@@ -23,7 +23,7 @@ the feedback codes ramp to zero over eight cycles once lock is detected.
 
 ## Results
 
-Every figure below comes from the CI run of commit ea442cc (`signoff run signoff/faiplace.toml`
+Every figure below comes from the CI run of commit b799d57 (`signoff run signoff/faiplace.toml`
 in .ci/run on a clean clone, 21 December 2026), read from each bench's printed figures under
 build/signoff/faiplace/spec/. All are from the schematic (transistors with estimated wire loads), except
 the N step, which comes from the model with block figures measured on the schematic at the same corner,
@@ -66,7 +66,7 @@ cycles after a 90 degree reference step. The short run has every block on transi
 lock state and runs ten reference cycles, in which the reference steps from a lag of fb to a lead.
 Power is stated at tt. The run ended SIGNOFF OPEN: every row that failed is on the open list, and
 both planted circuit faults were caught (the summer limit fault by delay_high_limit, the narrow pump
-fault by ref_spur). CI took 41.3 minutes and 220 CPU minutes on 8 cores, still over the 200 CPU
+fault by ref_spur). CI took 38.0 minutes and 208 CPU minutes on 8 cores, still over the 200 CPU
 minutes that a 2-core machine allows.
 
 The 90 degree relock does not settle at any corner yet. The divided phase rings with a period of five
