@@ -5,15 +5,28 @@ BUILD := build
 .PHONY: build test loop ring divider relock pump signoff crossings short settling clean
 
 # BUILD
-build: $(BUILD)/rtl/faiplace_relock.vvp $(BUILD)/rtl/synth.log
+# Every tool reads rtl/ from the project root, where the constants include is found (read_slang
+# needs -I . for it).
+RTL := $(wildcard rtl/*.sv rtl/*.svh)
+LATCHES := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*
+LOGIC_SYNTH := read_slang -I . --top faiplace_logic rtl/*.sv; synth -top faiplace_logic; check -assert; \
+  select -assert-none $(LATCHES); stat
 
-$(BUILD)/rtl/faiplace_relock.vvp: $(wildcard rtl/*.sv)
+build: $(BUILD)/rtl/faiplace_relock.vvp $(BUILD)/rtl/synth.log $(BUILD)/rtl/faiplace_logic_synth.log
+
+$(BUILD)/rtl/faiplace_relock.vvp: $(RTL)
 	mkdir -p $(BUILD)/rtl
 	$(PYTHON) benches/cosim/build.py $(BUILD)/rtl
 
-$(BUILD)/rtl/synth.log: $(wildcard rtl/*.sv)
+$(BUILD)/rtl/synth.log: $(RTL)
 	mkdir -p $(BUILD)/rtl
-	yosys -q -l $@ -p 'read_slang rtl/*.sv; synth -top faiplace_relock; check -assert'
+	yosys -q -l $@ -p 'read_slang -I . --top faiplace_relock rtl/*.sv; synth -top faiplace_relock; check -assert'
+
+# A latch fails the build, and so does any problem check finds.
+$(BUILD)/rtl/faiplace_logic_synth.log: $(RTL)
+	mkdir -p $(BUILD)/rtl
+	yosys -q -l $@.part -p '$(LOGIC_SYNTH)'
+	mv $@.part $@
 
 # TESTS
 test:
