@@ -1,5 +1,6 @@
 import importlib.util
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 TESTBENCH = ROOT / "tests" / "rtl" / "faiplace_relock_tb.sv"
+LOGIC_TESTBENCH = ROOT / "tests" / "rtl" / "faiplace_logic_tb.sv"
+RESET_TEST = ROOT / "benches" / "logic" / "reset_tb.sv"
+LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*"
 
 # Loaded by path under its own name, because "build" is also the name of a PyPI package.
 _spec = importlib.util.spec_from_file_location("faiplace_cosim_build", ROOT / "benches" / "cosim" / "build.py")
@@ -16,8 +20,8 @@ build = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(build)
 
 
-def run(command, **options):
-    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, **options)
+def run(command, cwd=ROOT):
+    return subprocess.run(command, capture_output=True, text=True, cwd=cwd)
 
 
 # TESTBENCH
@@ -41,9 +45,8 @@ def test_testbench(tmp_path, settle_cycles):
 # SYNTHESIS
 
 def test_synthesis_has_no_latch():
-    script = ("read_slang rtl/*.sv; synth -top faiplace_relock; check -assert; "
-              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*; "
-              "select -assert-min 60 t:$_DFF*")
+    script = ("read_slang -I . --top faiplace_relock rtl/*.sv; synth -top faiplace_relock; check -assert; "
+              f"select -assert-none {LATCHES}; select -assert-min 60 t:$_DFF*")
     result = run(["yosys", "-p", script])
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     assert "Latch inferred" not in result.stdout
@@ -53,6 +56,89 @@ def test_lint():
     result = run(["verilator", "--lint-only", "-Wall", "--top-module", "faiplace_relock", *SOURCES])
     assert result.returncode == 0, result.stdout + result.stderr
     assert "%Warning" not in result.stderr, result.stderr
+
+
+# WHOLE LOGIC
+
+def test_logic_lint():
+    result = run(["verilator", "--lint-only", "-Wall", "--top-module", "faiplace_logic", *SOURCES])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "%Warning" not in result.stderr, result.stderr
+
+
+def test_logic_synthesis_has_no_latch():
+    script = ("read_slang -I . --top faiplace_logic rtl/*.sv; synth -top faiplace_logic; check -assert; "
+              f"select -assert-none {LATCHES}; select -assert-min 1500 t:$_DFF*; "
+              "select -assert-count 3 t:$_DFF_N*")
+    result = run(["yosys", "-p", script])
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    assert "Latch inferred" not in result.stdout
+
+
+def reset_test(folder, sources):
+    compiled = folder / "reset.vvp"
+    result = run(["iverilog", "-g2012", "-Wall", "-s", "reset_tb", "-o", str(compiled), *sources, str(RESET_TEST)],
+                 cwd=folder)
+    assert result.returncode == 0, result.stderr
+    assert "warning" not in result.stderr.lower(), result.stderr
+    result = run(["vvp", "-n", str(compiled)], cwd=folder)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_reset_test(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    output = reset_test(tmp_path, sorted(str(path) for path in (tmp_path / "rtl").glob("*.sv")))
+    assert output == "unknown_outputs = 0\n", output
+
+
+def test_reset_test_sees_a_missing_reset(tmp_path):
+    # The active V_R code has no reset here, so vr_code stays unknown after reset.
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    sequencer = tmp_path / "rtl" / "faiplace_sequencer.sv"
+    text = sequencer.read_text()
+    assert text.count("      vr_active    <= 7'd64;\n") == 1
+    sequencer.write_text(text.replace("      vr_active    <= 7'd64;\n", ""))
+    output = reset_test(tmp_path, sorted(str(path) for path in (tmp_path / "rtl").glob("*.sv")))
+    assert output == "unknown_outputs = 1\n", output
+
+
+@pytest.fixture(scope="module")
+def logic_run(tmp_path_factory):
+    compiled = tmp_path_factory.mktemp("logic") / "tb.vvp"
+    result = run(["iverilog", "-g2012", "-Wall", "-s", "faiplace_logic_tb", "-o", str(compiled), *SOURCES,
+                  str(LOGIC_TESTBENCH)])
+    assert result.returncode == 0, result.stderr
+    assert "warning" not in result.stderr.lower(), result.stderr
+    result = run(["vvp", "-n", str(compiled)])
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_logic_testbench(logic_run):
+    closing = re.findall(r"^(\d+) passed, (\d+) failed$", logic_run, re.M)
+    assert len(closing) == 1, logic_run
+    passed, failed = map(int, closing[0])
+    assert failed == 0, logic_run
+    assert passed > 250, logic_run
+
+
+def test_logic_codes_match_model(logic_run):
+    from model.calibration import CalibrationCounts, codes_from_counts
+
+    pattern = (r"^calibration (\w+) n = (\d+) ring = (\d+) (\d+) (\d+) preset = (\d+) pump = (-?\d+) "
+               r"delay = (\d+) (\d+)$")
+    runs = re.findall(pattern, logic_run, re.M)
+    codes = dict((name, dict(zip(("icp", "boost", "k1", "k2", "vr"), map(int, values))))
+                 for name, *values in re.findall(r"^codes (\w+) icp = (-?\d+) boost = (-?\d+) k1 = (-?\d+) "
+                                                 r"k2 = (-?\d+) vr = (-?\d+)$", logic_run, re.M))
+    assert len(runs) == 2 and set(codes) == {name for name, *_ in runs}, logic_run
+    for name, n, low, mid, high, preset, pump, delay_low, delay_high in runs:
+        counts = CalibrationCounts(ring=(int(low), int(mid), int(high)), preset=int(preset), pump=int(pump),
+                                   delay=(int(delay_low), int(delay_high)))
+        model = codes_from_counts(counts, int(n))
+        for field, value in codes[name].items():
+            assert abs(value - getattr(model, field)) <= 1, (name, field, value, model)
 
 
 # SNIPPET
