@@ -1,10 +1,165 @@
-# Relock control
+# Logic
 
-faiplace_relock is the part of the logic that acts while the loop relocks. It presets the filter, engages the state feedback, declares lock from the PFD's wide flag, retakes V_R, ramps the feedback codes to zero and then watches for a loss of lock. It runs on the rising edge of the 125 MHz reference with an asynchronous active-low reset. The lock detector (faiplace_lock_detect) is a module of its own so that the full controller can reuse it.
+faiplace_logic is the digital part of Faiplace. It holds the register block, the start-up sequencer, band search, the gain calibration and the relock control, and it drives every code and switch of the analog blocks. It runs on the rising edge of ref_clk, the 125 MHz reference that the PFD sees, with an asynchronous active-low reset and no latches. Three flip-flops use the falling edge of the same clock (the PFD reset and the lock detector's wide sample). fb and osc each clock a 14-bit Gray counter of their own, which the reference domain reads through two flip-flops.
+
+Every output comes from a flip-flop that is loaded from the active codes, the band search, the calibration or the relock control, so each output follows its source one reference cycle later. The output flip-flops are in the sequencer.
+
+| File | Module | Contents |
+|---|---|---|
+| faiplace_logic.sv | faiplace_logic | top, the constants and the wiring |
+| faiplace_regs.sv | faiplace_regs | registers, shadow and held banks, range checks, status, read data |
+| faiplace_sequencer.sv | faiplace_sequencer | states IDLE to FAIL, active codes, relock requests, output flip-flops |
+| faiplace_band_search.sv | faiplace_band_search | band search and its counts |
+| faiplace_calibration.sv | faiplace_calibration | ring gain, loop gain, delay gain and the codes, the results of every band |
+| faiplace_count.sv | faiplace_count | Gray counter, synchroniser and windowed count, one for fb and one for osc |
+| faiplace_multiply.sv | faiplace_multiply | shift-and-add multiplier shared by the calibration |
+| faiplace_divide.sv | faiplace_divide | restoring divider shared by the calibration, quotient rounded half up |
+| faiplace_relock.sv | faiplace_relock | relock control (below) |
+| faiplace_lock_detect.sv | faiplace_lock_detect | lock and loss of lock from wide |
+| faiplace_cal_constants.svh | | constants of the calibration, written by `python3 -m model.calibration --constants` |
+
+The constants include is read once, in faiplace_logic, and passed down as parameters. Its path is given from the project root, so Icarus and Verilator must be run there (or given `-I` with the root) and read_slang needs `-I .`.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| ref_clk | in | 1 | reference clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| fb | in | 1 | divider output, clocks the fb counter |
+| osc | in | 1 | ref_delay oscillator output, clocks the osc counter |
+| wide | in | 1 | PFD flag, sampled on the falling edge |
+| reg_addr | in | 5 | register address |
+| reg_wdata | in | 8 | write data |
+| reg_write | in | 1 | write strobe, one reference cycle a write |
+| reg_rdata | out | 8 | the register at reg_addr of the previous cycle |
+| bias_en | out | 1 | bias block on |
+| nsel | out | 3 | active M - 8 (N = 2M) |
+| band | out | 4 | active band |
+| icp | out | 7 | narrow pump code, 2 uA a code |
+| boost | out | 6 | relock pump code, 64 uA a code |
+| ramp | out | 3 | relock pump reference at (8 - ramp)/8 |
+| k1, k2 | out | 6 | feedback codes, two's complement |
+| vr_code | out | 7 | DAC code for V_R and the filter preset |
+| preset | out | 1 | filter held at the DAC |
+| pfd_rst | out | 1 | PFD held reset |
+| engage | out | 1 | state feedback on, V_R held |
+| relock | out | 1 | relock pump on |
+| gear | out | 1 | gear switch closed |
+| retake | out | 1 | one-cycle pulse, V_R retaken |
+| vr_sel | out | 1 | 1 takes V_R from the DAC, 0 from V_C1 |
+| force_up | out | 1 | narrow pump forced up, whatever pfd_rst says |
+| osc_en | out | 1 | ref_delay closed into its oscillator |
+| locked | out | 1 | lock declared |
+| cal_fail | out | 1 | the sequencer is in FAIL |
+| state | out | 4 | sequencer state |
+
+Register writes are taken at the rising edge that ends the cycle of reg_write. The register map, the shadow and held banks and the status bits are described in the Registers document.
+
+## Sequence
+
+| Code | State | Outputs | Leaves for |
+|---|---|---|---|
+| 0 | IDLE | bias_en 0, preset 1, pfd_rst 1, vr_code at the active VR, every other output 0 | BIAS when enable rises, after committing the shadows |
+| 1 | BIAS | bias_en 1, preset 1, pfd_rst 1, vr_sel 1, active nsel, band, icp and vr_code | SEARCH after 64 cycles |
+| 2 | SEARCH | as BIAS, band from the search, vr_code MID_CODE | CALIBRATE |
+| 3 | CALIBRATE | as BIAS, icp ICP_CAL, band, vr_code, preset, force_up, engage, k1 and osc_en from the calibration | RELOCK on success, FAIL on failure |
+| 4 | RELOCK | bias_en 1, active nsel, band, icp and vr_code, every other output from the relock control | MONITOR and LOST follow the relock control |
+| 5 | MONITOR | as RELOCK, locked 1 | SEARCH on start calibration |
+| 6 | LOST | as RELOCK | RELOCK in the next cycle |
+| 7 | FAIL | as BIAS, cal_fail 1, the codes held before the calibration | SEARCH on start calibration |
+
+Enable low or a soft reset takes every state to IDLE and holds the relock control in reset. Start calibration from MONITOR, LOST or FAIL commits the shadows, so NSEL is the target of the calibration.
+
+In RELOCK the relock control leaves reset. It sits in its own PRESET for 24 cycles, with the relock pump warm and the boost code applied, and is then requested with vr_from_dac set. The sequencer shows RELOCK for the whole relock and handover, and MONITOR and LOST as the relock control reaches them. A loss of lock is followed by a request in the next cycle, which takes V_R from the DAC.
+
+A relock request from MONITOR or LOST commits every shadow to the active codes at the edge where the relock control enters RELOCK. The relock control latches its presets (K1, K2, BOOST, GEAR) at the same edge, so the new N, band and pump codes reach the pins together with engage. vr_from_dac is 1 when NSEL, BAND or VR changes at the commit and 0 for a phase step at the same N.
+
+A successful calibration writes ICP, BOOST, K1, K2, VR, GEAR (GEAR_REF) and BAND to both the shadows and the active codes. A failed one leaves both as they were and goes to FAIL, where the filter is held at the active VR, the PFD is held reset and no lock is claimed.
+
+## Band search
+
+The filter is held at MID_CODE with the PFD reset, and the active NSEL divides. For each band in rising order the band is set, SETTLE cycles pass, and fb is counted over SEARCH_WINDOW cycles. The band whose count is nearest SEARCH_WINDOW is chosen, the lower band on a tie. A search takes 16 (SETTLE + SEARCH_WINDOW + 1) + 2 = 4370 cycles. The chosen band reads in SEARCH_SEL.
+
+## Calibration
+
+Every measurement sets its codes, waits SETTLE cycles and counts over WINDOW cycles. The outputs follow one cycle after the calibration sets them, and the synchroniser adds three more, so the ring has 12 cycles of settling before its first edge is counted.
+
+| Step | What is done | Result |
+|---|---|---|
+| 1 | Estimate of each band from its search count (below). A band whose estimate lies in -16 to 143 is reachable. | |
+| 2 | Each reachable band in rising order: preset at the estimate clamped to 16 to 111, count (ca), then p1 from ca (below). Counts at p1 - 16, p1 and p1 + 16. | CAL_COUNT0 to CAL_COUNT2, CAL_PRESET = p1 with bit 7 set |
+| 3 | The band of the search must have been calibrated, with dR = CAL_COUNT2 - CAL_COUNT0 above 0 and no count at 0 or 16383. The lock code VR (below) must lie in 0 to 127. | VR |
+| 4 | In the band of the search, icp ICP_CAL and the preset at p1 - 16 for SETTLE cycles, then preset off for 2 cycles, force_up for FORCE_CYCLES cycles, then count cf. cf must not be 0 or 16383, and CAL_PUMP = cf - CAL_COUNT0 must be above 0. The preset returns. | CAL_PUMP |
+| 5 | Preset at MID_CODE with vr_sel 1 and engage 0 for SETTLE cycles. Then engage 1, k1 K1_CAL and osc_en 1, and one cycle later the DAC moves to MID_CODE - DELAY_STEP. Count osc, then the same at MID_CODE + DELAY_STEP. engage, k1 and osc_en then return to 0. CAL_DELAY0 must exceed CAL_DELAY1, neither 0 nor 16383. | CAL_DELAY0, CAL_DELAY1 |
+| 6 | Arithmetic (below). K1 and K2 must not exceed 31, BOOST must lie in 1 to 63 and ICP in 1 to 127. | ICP, BOOST, K1, K2 |
+
+Any check that fails ends the calibration in FAIL. The results measured up to that point stay readable.
+
+The arithmetic is integer, with M = NSEL + 8, round(x) = floor(x + 1/2) and `>>>` an arithmetic shift (floor):
+
+```
+p0 = MID_CODE + (((SEARCH_WINDOW - search_count) * (WINDOW / SEARCH_WINDOW) * M * CODES_PER_COUNT_Q) >>> 13)
+p1 = clamp(preset + (((WINDOW - ca) * M * CODES_PER_COUNT_Q) >>> 13), RING_STEP, 127 - RING_STEP)
+VR = p1 + round((WINDOW - CAL_COUNT1) * 2 * RING_STEP / dR), halves away from zero
+D = round(CAL_DELAY0 * CAL_DELAY1 / (CAL_DELAY0 - CAL_DELAY1))
+K1 = round(K1_NUM * dR * D / 2^SHIFT), K2 = round(K2_NUM * dR * D / 2^SHIFT)
+BOOST = round(BOOST_NUM / CAL_PUMP), ICP = round(ICP_NUM / CAL_PUMP), GEAR = GEAR_REF
+```
+
+One multiplier and one divider do all of it, one bit a cycle. dR D is refused at 2^22 and above (the width follows K1_NUM, K2_NUM and SHIFT), where K1 and K2 would exceed 63, so the products by K1_NUM and K2_NUM stay 39 bits wide. K1_NUM and K2_NUM must not be negative. The estimate, the centre and the arithmetic add about 40 cycles to each reachable band, 19 to each band out of reach and 220 to the end of the calibration. A cold start at N = 20 on the testbench's ring, with five reachable bands, locks 29 099 cycles after the enable write.
+
+## Counters
+
+The fb and osc counters are binary counters in their own clock domain whose Gray code is held in a register, so one bit moves at a time. The reference domain samples that register through two flip-flops, converts it to binary and adds the change since the previous cycle to the windowed count. The sum equals the difference of the samples taken WINDOW cycles apart, but it stops at 16383 instead of wrapping, so a saturated count is seen as one. The latency is the same at both ends of a window, so a count is exact to one edge.
+
+The counters are reset by rst_n and run freely. In Icarus a reset that is low from time zero has no edge, and a counter whose clock does not run during the reset then stays unknown. A testbench must therefore give rst_n a falling edge, or run fb and osc through the reset.
+
+## Output timing
+
+The relock control's outputs reach the pins one cycle after it sets them, as every other output does. The PFD reset at the pins is a falling-edge flip-flop and follows the relock control's own, so it still falls half a cycle after preset.
+
+Because of that cycle, the PFD is still held reset at the pins during the relock control's first RELOCK cycle, and the lock detector's first two samples would both be taken with the PFD reset. The wide input of the relock control is therefore forced high while its own PFD reset is high, which makes the first sample count as wide. Lock is then declared after one sample taken in reset and three real comparisons, as the relock control does on its own, and RETAKE reaches the pins five cycles after engage with wide low throughout (four for the relock control alone).
+
+## Behaviour at the edges
+
+These follow what a PLL user would expect where the sequence above leaves a choice.
+
+- A soft reset keeps the register bank, enable included. The sequencer then waits in IDLE until enable rises again (write 0, then 1).
+- Enable rising in the same write as a soft reset starts the sequence.
+- Start calibration is taken in MONITOR, LOST and FAIL only, and a relock request in MONITOR and LOST only. Elsewhere the command is dropped without a flag.
+- The automatic relock after a loss of lock commits nothing. Shadows written since the last commit wait for the next relock request.
+- Writes to CTRL, STATUS and CAL_BAND take effect at once, also during a relock.
+- cal_fail and STATUS bit 2 are high exactly while the sequencer is in FAIL. cal_done is set by a successful calibration and cleared when the next one starts, and a soft reset keeps it.
+- The active codes and the calibration results are kept through a soft reset and enable low. IDLE shows the active VR on vr_code.
+- BIAS, SEARCH, CALIBRATE and FAIL drive vr_sel 1, so V_R follows the DAC, and gear 0.
+- The loop-gain step also fails on a forced count of 0 or 16383, as the model does.
+
+## Verification
+
+| Check | Command | Result |
+|---|---|---|
+| lint | `verilator --lint-only -Wall --top-module faiplace_logic rtl/*.sv` | no warning, no waiver |
+| synthesis without latch | `make build` (log in build/rtl/faiplace_logic_synth.log) | 8777 cells, 1992 flip-flops, no latch, `check -assert` clean |
+| reset test in Icarus | `pytest tests/test_rtl.py -k reset` | unknown_outputs = 0; a mutated copy with the active VR unreset gives 1 |
+| testbench in Icarus | `pytest tests/test_rtl.py -k logic_testbench` | 324 passed, 0 failed |
+| codes against the model | `pytest tests/test_rtl.py -k codes_match_model` | every code of both calibrations within one LSB of codes_from_counts |
+
+The testbench (tests/rtl/faiplace_logic_tb.sv) runs the logic on a linear ring with 16 bands, a filter that the preset holds and the forced pump raises, and a delay oscillator whose period grows with k1 times the summer input. It checks:
+
+- the reset value of every register, every range refusal with the value on each side of the limit, and a refused write to each read-only and unused address, with write_error cleared by writing 1;
+- a cold start at N = 20: the length of BIAS and SEARCH, the band of the search, which bands were calibrated, every count within one edge of the plant's, and ICP, BOOST, K1, K2, VR, GEAR and BAND against the arithmetic above computed apart from the RTL;
+- a rate change whose codes and engage reach the pins at one edge, with vr_sel 1, then a write during the relock that is held, flagged and moved into the shadow at MONITOR (the latest of two), a phase step with vr_sel 0 that commits it, and a loss of lock with the relock from the DAC;
+- four calibrations that fail (a ring with no gain, a pump with no effect, a delay that shrinks with the summer input, and a delay gain too small for K1), each ending in FAIL with the codes and shadows kept;
+- a calibration at N = 22 from FAIL, a soft reset that waits for enable, and enable low.
+
+## Relock control
+
+faiplace_relock is the part of the logic that acts while the loop relocks. It presets the filter, engages the state feedback, declares lock from the PFD's wide flag, retakes V_R, ramps the feedback codes to zero and then watches for a loss of lock. It runs on the rising edge of the 125 MHz reference with an asynchronous active-low reset. The lock detector (faiplace_lock_detect) is a module of its own.
 
 Every output comes straight from a flip-flop, so the analog blocks see one clean edge per reference cycle and no glitch from the decoding.
 
-## Ports
+### Ports
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
@@ -27,7 +182,7 @@ Every output comes straight from a flip-flop, so the analog blocks see one clean
 
 The codes are latched from the presets at the start of each relock, so the inputs may change during a relock without effect.
 
-## Sequence
+### Sequence
 
 | state | code | preset, pfd_rst | engage, relock | gear | vr_sel | codes | locked |
 |---|---|---|---|---|---|---|---|
@@ -59,24 +214,24 @@ The ramp lasts eight cycles. At step i (0 to 7) each code is (7 - i)/8 of its pr
 
 From a 90 degree step the sequence therefore takes the settling cycles plus 4 for the lock detect, 3 for the retake and settle, and 8 for the ramp.
 
-## Loss of lock
+### Loss of lock
 
 In MONITOR the last eight wide samples are kept, starting empty at the entry. Three wide cycles among them clear locked and move the controller to LOST, where the feedback stays off and the loop runs as the narrow loop until the next request.
 
 After a loss of lock V_R must come from the DAC at the calibrated code, never from the held V_C1, because V_C1 is then not a lock voltage and retaking it would steer the deadbeat to the wrong frequency. The controller enforces this: a relock requested from LOST, or on the cycle where the loss is declared, sets vr_sel to 1 whatever vr_from_dac says.
 
-## Verification
+### Verification
 
 | Check | Command | Result |
 |---|---|---|
 | testbench in Icarus | `pytest tests/test_rtl.py -k testbench` | 340 passed, 0 failed |
-| synthesis without latch | `yosys -p 'read_slang rtl/*.sv; synth -top faiplace_relock'` | 62 flip-flops, no latch, `check -assert` clean |
+| synthesis without latch | `yosys -p 'read_slang -I . --top faiplace_relock rtl/*.sv; synth -top faiplace_relock'` | 62 flip-flops, no latch, `check -assert` clean |
 | lint | `verilator --lint-only -Wall --top-module faiplace_relock rtl/*.sv` | no warning |
 | sequence through d_cosim | `python3 benches/cosim/run_cosim.py` | every figure as expected |
 
 The testbench checks every output on every cycle of six relocks: from preset with a run of three low cycles that must not count, after a loss of lock with negative codes at the ends of their range, a phase step with a second request during the hunt, a level request held through lock, a request on the cycle of a loss, and a reset in the middle of the ramp. The ramp is compared with integer division and with the typed-in table above. Loss of lock is checked with three wide cycles spread over nine cycles, which must keep lock, and over eight, which must lose it at that exact cycle. Any unknown output after reset counts as a failure, and a watchdog of 1000 reference cycles fails a scenario that stalls. The bench ends with the line `N passed, N failed`.
 
-## Co-simulation in ngspice
+### Co-simulation in ngspice
 
 benches/cosim/build.py compiles rtl/*.sv with Icarus into a .vvp (`python3 benches/cosim/build.py FOLDER`) and its controller_text function returns the deck lines that place the controller in a transistor deck:
 
