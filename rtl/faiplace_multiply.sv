@@ -11,39 +11,39 @@ module faiplace_multiply #(
     input  logic signed [MULTIPLICAND_WIDTH-1:0]                multiplicand,
     input  logic        [MULTIPLIER_WIDTH-1:0]                  multiplier,
     output logic                                                done,     // one cycle
-    output logic signed [MULTIPLICAND_WIDTH+MULTIPLIER_WIDTH-1:0] product
+    output logic signed [MULTIPLICAND_WIDTH+MULTIPLIER_WIDTH-1:0] product   // from done on
 );
 
-  localparam int PRODUCT_WIDTH = MULTIPLICAND_WIDTH + MULTIPLIER_WIDTH;
   localparam int STEP_WIDTH = $clog2(MULTIPLIER_WIDTH + 1);
 
+  // The multiplier goes in least significant bit first, so the adder is only as wide as the
+  // multiplicand and the product shifts down past it.
   logic signed [MULTIPLICAND_WIDTH-1:0] multiplicand_held;
-  logic [MULTIPLIER_WIDTH-1:0]          bits_left;      // multiplier, most significant bit first
+  logic signed [MULTIPLICAND_WIDTH:0]   high, sum;
+  logic [MULTIPLIER_WIDTH-1:0]          low;       // multiplier bits still to use, then the product
   logic [STEP_WIDTH-1:0]                step;
-  logic [PRODUCT_WIDTH-1:0]             addend;
 
-  assign addend = bits_left[MULTIPLIER_WIDTH-1]
-                  ? {{MULTIPLIER_WIDTH{multiplicand_held[MULTIPLICAND_WIDTH-1]}}, multiplicand_held}
-                  : '0;
+  assign sum     = high + (low[0] ? (MULTIPLICAND_WIDTH + 1)'(multiplicand_held) : '0);
+  assign product = {high[MULTIPLICAND_WIDTH-1:0], low};
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       multiplicand_held <= '0;
-      bits_left         <= '0;
+      high              <= '0;
+      low               <= '0;
       step              <= '0;
-      product           <= '0;
       done              <= 1'b0;
     end else if (start) begin
       multiplicand_held <= multiplicand;
-      bits_left         <= multiplier;
+      high              <= '0;
+      low               <= multiplier;
       step              <= STEP_WIDTH'(MULTIPLIER_WIDTH);
-      product           <= '0;
       done              <= 1'b0;
     end else if (step != '0) begin
-      product   <= $signed({product[PRODUCT_WIDTH-2:0], 1'b0} + addend);
-      bits_left <= {bits_left[MULTIPLIER_WIDTH-2:0], 1'b0};
-      step      <= step - STEP_WIDTH'(1);
-      done      <= step == STEP_WIDTH'(1);
+      high <= sum >>> 1;
+      low  <= {sum[0], low[MULTIPLIER_WIDTH-1:1]};
+      step <= step - STEP_WIDTH'(1);
+      done <= step == STEP_WIDTH'(1);
     end else begin
       done <= 1'b0;
     end

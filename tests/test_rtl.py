@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 TESTBENCH = ROOT / "tests" / "rtl" / "faiplace_relock_tb.sv"
 LOGIC_TESTBENCH = ROOT / "tests" / "rtl" / "faiplace_logic_tb.sv"
+ARITHMETIC_TESTBENCH = ROOT / "tests" / "rtl" / "faiplace_arithmetic_tb.sv"
 RESET_TEST = ROOT / "benches" / "logic" / "reset_tb.sv"
 LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*"
 
@@ -121,6 +122,17 @@ def test_logic_testbench(logic_run):
     passed, failed = map(int, closing[0])
     assert failed == 0, logic_run
     assert passed > 250, logic_run
+
+
+def test_arithmetic_testbench(tmp_path):
+    compiled = tmp_path / "arithmetic.vvp"
+    result = run(["iverilog", "-g2012", "-Wall", "-s", "faiplace_arithmetic_tb", "-o", str(compiled),
+                  "rtl/faiplace_multiply.sv", "rtl/faiplace_divide.sv", str(ARITHMETIC_TESTBENCH)])
+    assert result.returncode == 0, result.stderr
+    assert "warning" not in result.stderr.lower(), result.stderr
+    result = run(["vvp", "-n", str(compiled)])
+    assert result.returncode == 0, result.stderr
+    assert re.findall(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M) == [("1226", "0")], result.stdout
 
 
 def test_logic_codes_match_model(logic_run):
