@@ -140,10 +140,11 @@ These follow what a PLL user would expect where the sequence above leaves a choi
 | Check | Command | Result |
 |---|---|---|
 | lint | `verilator --lint-only -Wall --top-module faiplace_logic rtl/*.sv` | no warning, no waiver |
-| synthesis without latch | `make build` (log in build/rtl/faiplace_logic_synth.log) | 8777 cells, 1992 flip-flops, no latch, `check -assert` clean |
+| synthesis without latch | `make build` (log in build/rtl/faiplace_logic_synth.log) | 8599 cells, 1975 flip-flops, no latch, `check -assert` clean |
 | reset test in Icarus | `pytest tests/test_rtl.py -k reset` | unknown_outputs = 0; a mutated copy with the active VR unreset gives 1 |
 | testbench in Icarus | `pytest tests/test_rtl.py -k logic_testbench` | 324 passed, 0 failed |
 | codes against the model | `pytest tests/test_rtl.py -k codes_match_model` | every code of both calibrations within one LSB of codes_from_counts |
+| multiplier and divider | `pytest tests/test_rtl.py -k arithmetic` | 1226 passed, 0 failed |
 
 The testbench (tests/rtl/faiplace_logic_tb.sv) runs the logic on a linear ring with 16 bands, a filter that the preset holds and the forced pump raises, and a delay oscillator whose period grows with k1 times the summer input. It checks:
 
@@ -152,6 +153,19 @@ The testbench (tests/rtl/faiplace_logic_tb.sv) runs the logic on a linear ring w
 - a rate change whose codes and engage reach the pins at one edge, with vr_sel 1, then a write during the relock that is held, flagged and moved into the shadow at MONITOR (the latest of two), a phase step with vr_sel 0 that commits it, and a loss of lock with the relock from the DAC;
 - four calibrations that fail (a ring with no gain, a pump with no effect, a delay that shrinks with the summer input, and a delay gain too small for K1), each ending in FAIL with the codes and shadows kept;
 - a calibration at N = 22 from FAIL, a soft reset that waits for enable, and enable low.
+
+The arithmetic testbench (tests/rtl/faiplace_arithmetic_tb.sv) checks the multiplier and the divider at the ends of their operand ranges, on halves that must round up, and on 300 random pairs of each (fixed seed), with the number of cycles each takes.
+
+## Timing before the flow
+
+We mapped the logic by hand onto the kit's slow library (sg13g2_stdcell_slow_1p08V_125C, `abc -D 8000` in yosys) and timed it with OpenSTA at 8 ns, with ideal clocks and no buffering or sizing. Two groups of paths miss the period:
+
+| Path | Slack |
+|---|---|
+| a CAL_BAND bit, one flip-flop driving 220 inputs of the 16-band selection, to the read data and back to itself | -5.6 ns |
+| relock control, falling-edge wide sample through the loss-of-lock count, next state and ramp scaling to k1 and k2 | -1.8 ns |
+
+The first is a fanout that the flow's buffering removes (the gates behind it take under 1.5 ns). The second is logic depth, 5.6 ns of gates in the half period of 4 ns, inside the relock control, which is not changed here. The multiplier adds only the width of its multiplicand each cycle, and its own paths meet 8 ns.
 
 ## Relock control
 
