@@ -35,7 +35,9 @@ module faiplace_logic_bench;
   always @(posedge fb) fb_edges = fb_edges + 1;
 
   // BENCH INPUTS
-  logic       rst_n = 1'b0;
+  // rst_n starts high so that the bench's reset is a falling edge. Icarus takes no edge from a
+  // reset that is low from time zero, and the fb and osc counters see no clock while the bias is off.
+  logic       rst_n = 1'b1;
   logic       wide = 1'b1;
   logic [4:0] reg_addr = 5'd0;
   logic [7:0] reg_wdata = 8'd0;

@@ -62,6 +62,7 @@ FREQUENCY_SETTLE_LIMIT = 16
 AFTER_LOCK_CYCLES = 48  # run on in lock to judge the final phase
 LOSS_CYCLES = 8 + 1  # loss-of-lock window, then the request
 PAUSE_CYCLES = 100
+STABLE_CYCLES = 32  # in MONITOR, for a case that carries on from the last one's lock
 
 
 def lock_bound(reachable):
@@ -459,12 +460,18 @@ async def run_case(top, case, body):
 
 
 
-async def ensure_lock(bench, case, divide):
-    """Carry on from the lock the last case left at this N, or start cold."""
+async def ensure_lock(bench, case, divides):
+    """Carry on from a lock that the last case left at one of divides, or start cold at the last of them.
+
+    The lock counts when the sequencer stays in MONITOR for STABLE_CYCLES.
+    """
     if (bench.driver is not None and not bench.driver.done() and bench.ring_scale == 1.0
-            and bench.pin("locked") == 1 and bench.pin("nsel") == divide // 2 - 8):
-        return True
-    enabled, _, counts, bound = await cold_start(bench, case, divide)
+            and bench.pin("nsel") in [divide // 2 - 8 for divide in divides]):
+        since = now_ps()
+        await bench.edges(STABLE_CYCLES)
+        if bench.pin("state") == MONITOR and not bench.history(since):
+            return True
+    enabled, _, counts, bound = await cold_start(bench, case, divides[-1])
     return bound is not None
 
 
@@ -498,7 +505,7 @@ async def firmware_codes(bench, band, old, new):
 
 
 async def rate_change(bench, case):
-    if not await ensure_lock(bench, case, 20):
+    if not await ensure_lock(bench, case, (20,)):
         return
     band = await bench.read(BAND)
     chosen, codes, refused = await firmware_codes(bench, band, 20, 22)
@@ -525,7 +532,8 @@ async def rate_change(bench, case):
     status = await bench.read(STATUS)
     CHECKS.add(case, "write_held_flag", engaged and bool(status & HELD_BIT), f"STATUS = {status:#04x}")
     bound = RELOCK_CYCLES + WINDOW_SLACK
-    locked = await bench.wait_for([bench.top.locked], bound)
+    left = bound - (now_ps() - requested) / PERIOD_PS
+    locked = left > 0 and await bench.wait_for([bench.top.locked], left)
     CHECKS.add(case, "locks_within_bound", locked,
                f"locked {(now_ps() - requested) / PERIOD_PS:.0f} cycles after the request, bound {bound}")
     await bench.edges(AFTER_LOCK_CYCLES)
@@ -566,7 +574,7 @@ async def rate_change(bench, case):
 
 
 async def reference_pause(bench, case):
-    if not await ensure_lock(bench, case, 22) and not await ensure_lock(bench, case, 20):
+    if not await ensure_lock(bench, case, (22, 20)):
         return
     await bench.write(STATUS, LOSS_BIT | HELD_BIT | ERROR_BIT)
 
