@@ -1,7 +1,7 @@
 import bisect
 import json
 import math
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -204,6 +204,7 @@ class Plant:
         self.down_since = None  # fb edge of an open DN pulse
         self.pending_sample = []
         self.gear = 1
+        self._record = None
 
     @classmethod
     def from_case(cls, case, ring_scale=1.0, steps_per_cycle=STEPS_PER_CYCLE):
@@ -278,8 +279,20 @@ class Plant:
 
     # ONE CYCLE
 
-    def cycle(self, pins, reference=True):
-        """Advance one reference cycle from self.time; reference False is a cycle with no ref_in edge."""
+    def cycle(self, pins, reference=True, late_pins=None):
+        """Advance one reference cycle from self.time; reference False is a cycle with no ref_in edge.
+
+        late_pins are the pins after the falling reference edge, where only pfd_rst may differ.
+        """
+        self.begin(pins, reference)
+        return self.finish(pins if late_pins is None else late_pins)
+
+    def begin(self, pins, reference=True):
+        """First half of a cycle, up to the falling reference edge; returns the record with wide set.
+
+        The logic samples wide on the falling edge, and every ref_out edge comes before it, so wide
+        is known here.
+        """
         pins = Pins.of(pins)
         params = self.params
         start = self.time
@@ -304,23 +317,41 @@ class Plant:
         else:
             self.delay = params.delay_nominal_s
         passes = reference and not pins.osc_en
-        reference_out = start + self.delay if passes else None
-        record.reference_out_s = reference_out
+        record.reference_out_s = start + self.delay if passes else None
         if passes:
-            self.pending_sample.append(reference_out + params.sample_delay_s)
+            self.pending_sample.append(record.reference_out_s + params.sample_delay_s)
         if pins.pfd_rst:
             self.up_since = self.down_since = None
 
-        # Oscillator runs from the summer input at the start of the cycle
-        oscillator = self.oscillator_running_period_s(pins)
+        self._pins = pins
+        self._record = record
+        self._waiting = record.reference_out_s
+        self._count_start = self.count
+        self._oscillator = self.oscillator_running_period_s(pins)
+        widths = self._advance(pins, 0, self.steps // 2)
 
-        count_start = self.count
-        if pins.preset:
-            widths = self._preset_cycle(pins, record, reference_out)
-        else:
-            widths = self._free_cycle(pins, record, reference_out)
+        # Wide on a long pulse, on a pulse already long at the falling edge, or with no comparison
+        middle = start + self.steps // 2 * self.dt
+        opened = self.up_since[1] if self.up_since is not None else self.down_since
+        record.wide = bool(not widths or max(widths) > LOCK_WINDOW_S
+                           or (opened is not None and middle - opened > LOCK_WINDOW_S))
+        return record
+
+    def finish(self, late_pins):
+        """Second half of the cycle begun last, with the detector reset as the late pins have it."""
+        if self._record is None:
+            raise PlantError("finish needs a cycle begun")
+        late = Pins.of(late_pins)
+        pins, record = self._pins, self._record
+        if late.pfd_rst != pins.pfd_rst:
+            pins = replace(pins, pfd_rst=late.pfd_rst)
+            if pins.pfd_rst:
+                self.up_since = self.down_since = None
+        self._advance(pins, self.steps // 2, self.steps)
 
         # Oscillator edges
+        start = record.start_s
+        oscillator = self._oscillator
         if oscillator is None:
             self.oscillator_count = 0.0
         else:
@@ -331,30 +362,32 @@ class Plant:
                 edge += 1
             self.oscillator_count = end_count
 
-        # Wide on a long pulse, on a pulse still open, or on a cycle with no comparison
-        end = start + self.period
-        opened = self.up_since[1] if self.up_since is not None else self.down_since
-        record.wide = bool(not widths or max(widths) > LOCK_WINDOW_S
-                           or (opened is not None and end - opened > LOCK_WINDOW_S))
-        record.frequency_hz = pins.divide * (self.count - count_start) / self.period
+        record.frequency_hz = pins.divide * (self.count - self._count_start) / self.period
         record.vc1_v, record.vctrl_v, record.v_r = self.vc1, self.vctrl, self.v_r
-        self.time = end
+        self.time = start + self.period
+        self._record = None
         return record
 
+    def _advance(self, pins, first, last):
+        """Steps first to last of the cycle; returns the widths of the pulses that closed."""
+        if pins.preset:
+            return self._preset_steps(pins, first, last)
+        return self._free_steps(pins, first, last)
+
     def _compare(self, pins, events, record, widths):
-        """Tri-state detector on the sorted events of a stretch; returns (up, down) on-times."""
+        """Tri-state detector on the sorted events of a stretch."""
         for when, kind in events:
+            when = float(when)
             if kind == "ref":
                 if pins.pfd_rst:
                     continue
                 if self.down_since is not None:
                     widths.append(when - self.down_since)
-                    record.comparisons.append(Comparison(record.start_s, float(when), self.down_since))
+                    record.comparisons.append(Comparison(record.start_s, when, self.down_since))
                     self.down_since = None
                 elif self.up_since is None:
-                    self.up_since = (record.start_s, float(when))
+                    self.up_since = (record.start_s, when)
             else:
-                when = float(when)
                 record.feedback_s.append(when)
                 if pins.pfd_rst:
                     continue
@@ -365,34 +398,36 @@ class Plant:
                 elif self.down_since is None:
                     self.down_since = when
 
-    def _preset_cycle(self, pins, record, reference_out):
-        """Filter held at the DAC (or the ring stopped), so the cycle is exact in closed form."""
-        start = record.start_s
-        if pins.preset:
-            self.vc1 = self.vctrl = self.dac(pins.vr_code)
+    def _preset_steps(self, pins, first, last):
+        """Filter held at the DAC, so the stretch is exact in closed form."""
+        record = self._record
+        begin = record.start_s + first * self.dt
+        end = record.start_s + last * self.dt if last < self.steps else record.start_s + self.period
+        self.vc1 = self.vctrl = self.dac(pins.vr_code)
         rate = self.ring_hz(pins, self.vctrl) / pins.divide
-        end_count = self.count + rate * self.period
+        end_count = self.count + rate * (end - begin)
         events = []
         while self.next_feedback <= end_count:
-            events.append((start + (self.next_feedback - self.count) / rate, "fb"))
+            events.append((begin + (self.next_feedback - self.count) / rate, "fb"))
             self.next_feedback += 1
-        if reference_out is not None:
-            events.append((reference_out, "ref"))
+        if self._waiting is not None and self._waiting < end:
+            events.append((self._waiting, "ref"))
+            self._waiting = None
         events.sort()
         widths = []
         self._compare(pins, events, record, widths)
         self.count = end_count
         if rate == 0:
             self.next_feedback = math.floor(self.count) + 1
-        end = start + self.period
         while self.pending_sample and self.pending_sample[0] < end:
             self.pending_sample.pop(0)
             self.held = (self.vc1, self.vctrl)
         return widths
 
-    def _free_cycle(self, pins, record, reference_out):
+    def _free_steps(self, pins, first, last):
         """Filter integrated on a fine grid, with each pump's charge the real overlap of its pulse."""
         params = self.params
+        record = self._record
         dead_zone = params.relock_dead_zone_s
         relock_share = self._relock_share(pins)
         narrow_share = pins.icp * params.icp_lsb_a / params.icp_narrow_a
@@ -402,19 +437,18 @@ class Plant:
         divide = pins.divide
         dt = self.dt
         start = record.start_s
-        waiting = reference_out
         widths = []
         v1, v2 = self.vc1, self.vctrl
-        for step in range(self.steps):
+        for step in range(first, last):
             time = start + step * dt
             end = time + dt
             rate = self.ring_hz(pins, v2) / divide
 
             # EDGES IN THIS STEP
             events = []
-            if waiting is not None and waiting < end:
-                events.append((waiting, "ref"))
-                waiting = None
+            if self._waiting is not None and self._waiting < end:
+                events.append((self._waiting, "ref"))
+                self._waiting = None
             if rate > 0 and self.count + rate * dt >= self.next_feedback:
                 events.append((time + (self.next_feedback - self.count) / rate, "fb"))
                 self.next_feedback += 1
@@ -500,8 +534,8 @@ class Plant:
             raise PlantError(f"cycles must be a whole number of zero or more, got {cycles!r}")
         if cycles == 0:
             return
-        if not self.static(pins):
-            raise PlantError("skip needs pins at which the plant stands still")
+        if not self.static(pins) or self._record is not None:
+            raise PlantError("skip needs pins at which the plant stands still, between cycles")
         if pins.preset:
             self.vc1 = self.vctrl = self.dac(pins.vr_code)
         if self.gear and not pins.gear and not pins.preset:

@@ -238,3 +238,19 @@ def test_skip_needs_standing_pins(plant):
         plant.skip(-1, pins(**IDLE))
     with pytest.raises(PlantError):
         plant.place_feedback(plant.time + 1e-6, pins(**IDLE))
+
+
+def test_detector_released_at_the_falling_edge_sees_fb_first(plant):
+    """fb in the second half of the release cycle opens DN, which the next ref_out closes."""
+    held = dict(IDLE, preset=0, relock=1)
+    plant.cycle(pins(**IDLE))
+    released = pins(**dict(held, pfd_rst=0))
+    plant.place_feedback(plant.time + 6e-9, pins(**held))
+    first = plant.cycle(pins(**held), late_pins=released)
+    assert first.feedback_s == [pytest.approx(plant.time - 2e-9)]
+    assert first.wide and not first.comparisons
+    start = plant.vctrl
+    second = plant.cycle(released)
+    assert second.comparisons[0].feedback_s == first.feedback_s[0]
+    assert second.comparisons[0].error_s < -3e-9
+    assert second.wide and plant.vctrl < start

@@ -168,19 +168,24 @@ class Bench:
             pins, flags = self.read_pins()
             running = bool(flags["ref_run"])
             self.note(edge, flags)
-            record = self.plant.cycle(pins, reference=running)
+            record = self.plant.begin(pins, reference=running)
             self.top.wide.value = int(record.wide)
             self.set_clocks(pins)
+
+            # pfd_rst follows the relock control on the falling edge, so the cycle ends on the pins after it.
+            await Timer(PERIOD_PS // 2, "ps")
+            late, _ = self.read_pins()
+            self.plant.finish(late)
             self.cycles.append((edge, pins, record, flags))
-            if not (running and self.plant.static(pins)):
-                await Timer(PERIOD_PS, "ps")
+            if not (running and self.plant.static(late)):
+                await Timer(PERIOD_PS // 2, "ps")
                 continue
 
             # Nothing moves until a pin changes, so the plant waits for that at once.
             await changed(self.top.pins)
             await self.edges(1)
             skipped = self.cycle_of(now_ps() - 1) - self.cycle_of(edge) - 1
-            self.plant.skip(skipped, pins)
+            self.plant.skip(skipped, late)
 
     def note(self, time_ps, flags):
         if not self.states or self.states[-1][1] != flags["state"]:
@@ -535,7 +540,8 @@ async def rate_change(bench, case):
     left = bound - (now_ps() - requested) / PERIOD_PS
     locked = left > 0 and await bench.wait_for([bench.top.locked], left)
     CHECKS.add(case, "locks_within_bound", locked,
-               f"locked {(now_ps() - requested) / PERIOD_PS:.0f} cycles after the request, bound {bound}")
+               f"{'locked' if locked else 'no lock'} {(now_ps() - requested) / PERIOD_PS:.0f} cycles after "
+               f"the request, bound {bound}")
     await bench.edges(AFTER_LOCK_CYCLES)
 
     # Commit in one cycle, and the held write kept off the pins
@@ -589,9 +595,10 @@ async def reference_pause(bench, case):
     lost = await bench.wait_for([bench.top.lost_flag], LOSS_CYCLES + WINDOW_SLACK)
     locked = lost and await bench.wait_for([bench.top.locked], bound)
     locked = locked and bench.state_seen(LOST, resumed)
+    waited = f"{(now_ps() - resumed) / PERIOD_PS:.0f} cycles after the reference returned"
     CHECKS.add(case, "loss_then_lock_within_bound", locked,
-               f"locked again {(now_ps() - resumed) / PERIOD_PS:.0f} cycles after the reference returned, "
-               f"bound {bound}, vctrl drained to {drained:.3f} V, states {bench.history(resumed)}")
+               f"{'locked again' if locked else 'no lock'} {waited}, bound {bound}, vctrl drained to "
+               f"{drained:.3f} V, states {bench.history(resumed)}")
     await bench.edges(AFTER_LOCK_CYCLES)
     status = await bench.read(STATUS)
     CHECKS.add(case, "loss_of_lock_flag", bool(status & LOSS_BIT) and bench.state_seen(LOST, resumed),
