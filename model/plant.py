@@ -1,7 +1,7 @@
 import bisect
 import json
 import math
-from dataclasses import dataclass, field, fields, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -567,7 +567,3 @@ def _oscillator(figures):
     if not (low_v < high_v and low_s > 0 and high_s > 0 and code != 0):
         raise PlantError("osc_period_s needs two rising inputs, positive periods and a k1 code")
     return (low_v, high_v), (low_s, high_s), code
-
-
-def pin_names():
-    return tuple(item.name for item in fields(Pins))

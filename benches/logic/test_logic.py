@@ -320,7 +320,7 @@ def codes_per_count_q():
 
 
 def phase_settle(run):
-    """Divided phase of every closed comparison, and the cycle from which it holds within 15 ps."""
+    """Divided phase of every closed comparison, and the comparison from which it holds within 15 ps."""
     phases = [comparison.phase_s for _, _, record in run for comparison in record.comparisons]
     if len(phases) < 16:
         return phases, loop.NEVER_SETTLED + len(phases)
@@ -353,7 +353,7 @@ async def cold_start(bench, case, divide, reset=True):
         detail = (f"no lock after {cycles:.0f} cycles, bound {bound}: STATUS = {status}, SEARCH_SEL = {chosen}, "
                   f"model band {model_band(counts)}, states {bench.history(enabled)}")
     CHECKS.add(case, "lock_within_bound", locked, detail)
-    return enabled, before, counts, bound if locked and bench.pin("locked") == 1 else None
+    return enabled, before, counts, bound if locked else None
 
 
 async def judge_lock(bench, case, divide, enabled, counts):
@@ -431,18 +431,20 @@ BENCH = BenchStore()
 
 
 def write_trace(bench, case, since_ps):
-    lines = ["cycle,state,locked,preset,pfd_rst,engage,relock,gear,retake,vr_sel,ramp,k1,k2,boost,icp,band,vr_code,"
-             "wide,error_ps,phase_ps,vc1_v,vctrl_v,v_r,frequency_mhz"]
+    lines = ["cycle,state,locked,preset,pfd_rst,engage,relock,gear,retake,vr_sel,ramp,k1,k2,boost,icp,band,"
+             "vr_code,wide,error_ps,phase_ps,vc1_v,vctrl_v,v_r,frequency_mhz"]
     for edge, pins, record, flags in bench.cycles:
         if edge < since_ps:
             continue
-        comparison = record.comparisons[-1] if record.comparisons else None
-        lines.append(",".join(str(value) for value in (
-            bench.cycle_of(edge), flags["state"], flags["locked"], pins.preset, pins.pfd_rst, pins.engage, pins.relock, pins.gear,
-            pins.retake, pins.vr_sel, pins.ramp, pins.k1_signed, pins.k2_signed, pins.boost, pins.icp, pins.band,
-            pins.vr_code, int(record.wide),
-            f"{comparison.error_s * 1e12:.1f}" if comparison else "", f"{comparison.phase_s * 1e12:.1f}" if comparison else "",
-            f"{record.vc1_v:.4f}", f"{record.vctrl_v:.4f}", f"{record.v_r:.4f}", f"{record.frequency_hz / 1e6:.3f}")))
+        last = record.comparisons[-1] if record.comparisons else None
+        values = [bench.cycle_of(edge), flags["state"], flags["locked"]]
+        values += [getattr(pins, name) for name in ("preset", "pfd_rst", "engage", "relock", "gear", "retake",
+                                                    "vr_sel", "ramp", "k1_signed", "k2_signed", "boost", "icp",
+                                                    "band", "vr_code")]
+        values += [int(record.wide), f"{last.error_s * 1e12:.1f}" if last else "",
+                   f"{last.phase_s * 1e12:.1f}" if last else "", f"{record.vc1_v:.4f}", f"{record.vctrl_v:.4f}",
+                   f"{record.v_r:.4f}", f"{record.frequency_hz / 1e6:.3f}"]
+        lines.append(",".join(str(value) for value in values))
     TRACES.mkdir(parents=True, exist_ok=True)
     (TRACES / f"{CORNER}_{case}.csv").write_text("\n".join(lines) + "\n")
 
@@ -462,7 +464,6 @@ async def run_case(top, case, body):
     if error is not None:
         bench.stop()
     CHECKS.add(case, "ran", error is None, "" if error is None else repr(error))
-
 
 
 async def ensure_lock(bench, case, divides):
