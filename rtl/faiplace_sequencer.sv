@@ -126,7 +126,7 @@ module faiplace_sequencer #(
   logic [6:0] timer;
   logic       enable_last, enable_rise;
   logic       settled;
-  logic       first_request, lost_request, user_request;
+  logic       first_request, user_request, step_request, restart;
   logic       commit, changes;
 
   logic [3:0] band_active;
@@ -148,28 +148,32 @@ module faiplace_sequencer #(
   assign cal_failed = phase == FAIL;
 
   // REQUESTS
-  // The first relock after calibration is requested in the last of PRESET_CYCLES preset cycles,
-  // and a loss of lock is followed by a request in the next cycle.
+  // The state feedback takes V_R when engage rises, from whatever vr_sel selects then. A relock
+  // whose V_R must come from the DAC (new N, band or V_R, and every relock after a loss of lock)
+  // therefore restarts the relock control in its preset, where V_R tracks the DAC and the filter
+  // sits at the new code. It is requested in the last of PRESET_CYCLES preset cycles, as after
+  // calibration. Only a phase step at the same N goes straight to RELOCK from the held V_C1.
   assign enable_rise   = enable && !enable_last;
-  assign first_request = phase == RELOCK && relock_state == HANDOVER_PRESET && timer == 7'(PRESET_CYCLES - 1);
-  assign lost_request  = state_now == LOST;
   assign user_request  = relock_request && settled;
-  assign relock_req    = first_request || lost_request || user_request;
+  assign changes       = shadow_nsel != nsel_active || shadow_band != band_active || shadow_vr != vr_active;
+  assign restart       = loss || (user_request && changes);
+  assign step_request  = user_request && !restart;
+  assign first_request = phase == RELOCK && relock_state == HANDOVER_PRESET && timer == 7'(PRESET_CYCLES - 1);
+  assign relock_req    = first_request || step_request;
+  assign vr_from_dac   = !step_request;
   assign commit        = enable_rise || user_request || (start_cal && (settled || phase == FAIL));
 
-  // A relock from the held V_C1 only for a phase step, with N, band and V_R unchanged.
-  assign changes     = shadow_nsel != nsel_active || shadow_band != band_active || shadow_vr != vr_active;
-  assign vr_from_dac = !user_request || changes;
-
-  // The relock control latches its presets as it enters RELOCK, in the cycle of the commit.
-  assign k1_preset    = user_request ? shadow_k1 : k1_active;
-  assign k2_preset    = user_request ? shadow_k2 : k2_active;
-  assign boost_preset = user_request ? shadow_boost : boost_active;
-  assign gear_step    = user_request ? shadow_gear : gear_active;
+  // The relock control latches its presets as it enters RELOCK. A phase step commits in that same
+  // cycle, so it takes the shadows.
+  assign k1_preset    = step_request ? shadow_k1 : k1_active;
+  assign k2_preset    = step_request ? shadow_k2 : k2_active;
+  assign boost_preset = step_request ? shadow_boost : boost_active;
+  assign gear_step    = step_request ? shadow_gear : gear_active;
 
   // WRITES HELD
+  // From the request to MONITOR, the preset included
   assign hold  = phase == SEARCH || phase == CALIBRATE ||
-                 (phase == RELOCK && (relock_req || (relock_state != HANDOVER_PRESET && !settled)));
+                 (phase == RELOCK && (step_request || restart || !settled));
   assign drain = state_now == IDLE || state_now == MONITOR || state_now == LOST || state_now == FAIL;
 
   // PHASE
@@ -204,9 +208,9 @@ module faiplace_sequencer #(
     end else begin
       phase        <= phase_next;
       enable_last  <= enable;
-      relock_rst_n <= phase_next == RELOCK;
-      if (phase_next != phase)   timer <= '0;
-      else if (timer != '1)      timer <= timer + 7'd1;
+      relock_rst_n <= phase_next == RELOCK && !restart;
+      if (phase_next != phase || restart) timer <= '0;
+      else if (timer != '1)               timer <= timer + 7'd1;
       if (cal_write)                                 cal_done <= 1'b1;
       else if (phase_next == SEARCH && phase != SEARCH) cal_done <= 1'b0;
     end

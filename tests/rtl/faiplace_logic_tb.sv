@@ -286,13 +286,15 @@ module faiplace_logic_tb;
   endtask
 
   // PIN RECORD
-  // Pins of every cycle of a relock, from the edge where engage rises.
+  // Pins of every cycle of a relock, from the edge where engage rises, and the run of preset
+  // cycles (preset and pfd_rst high, engage low, V_R on the DAC) that ends there.
   logic [2:0] engaged_nsel;
   logic [3:0] engaged_band;
   logic [6:0] engaged_icp, engaged_vr;
   logic [5:0] engaged_k1, engaged_boost;
   logic       engaged_vr_sel;
   int         engage_cycle, codes_cycle;
+  int         preset_run = 0, engaged_preset_run;
   logic [2:0] nsel_last;
   logic [3:0] band_last;
   logic [6:0] icp_last, vr_last;
@@ -301,15 +303,18 @@ module faiplace_logic_tb;
   always @(posedge ref_clk) begin
     #1;
     if (engage && !engage_last && state >= 4'(RELOCK)) begin
-      engaged_nsel   = nsel;
-      engaged_band   = band;
-      engaged_icp    = icp;
-      engaged_vr     = vr_code;
-      engaged_k1     = k1;
-      engaged_boost  = boost;
-      engaged_vr_sel = vr_sel;
-      engage_cycle   = cycle_count;
+      engaged_nsel       = nsel;
+      engaged_band       = band;
+      engaged_icp        = icp;
+      engaged_vr         = vr_code;
+      engaged_k1         = k1;
+      engaged_boost      = boost;
+      engaged_vr_sel     = vr_sel;
+      engage_cycle       = cycle_count;
+      engaged_preset_run = preset_run;
     end
+    if (preset && pfd_rst && !engage && vr_sel && state == 4'(RELOCK)) preset_run++;
+    else preset_run = 0;
     if (nsel != nsel_last || band != band_last || icp != icp_last || vr_code != vr_last)
       codes_cycle = cycle_count;
     engage_last = engage;
@@ -330,7 +335,7 @@ module faiplace_logic_tb;
 
   // SCENARIOS
   logic [7:0] value, previous;
-  int from_cycle;
+  int from_cycle, request_cycle;
   int fail_delay_low, fail_delay_high;
 
   initial begin
@@ -427,6 +432,7 @@ module faiplace_logic_tb;
     check("locked", locked, 1);
     check("first relock from the DAC", engaged_vr_sel, 1);
     check("preset cycles", engage_cycle - state_entry[RELOCK], 24);
+    check("first relock preset run", engaged_preset_run, 24);
     read(STATUS, value);
     check("STATUS locked and cal_done", value, 8'h03);
     read(STATE, value);
@@ -434,7 +440,9 @@ module faiplace_logic_tb;
     $display("cold start locked after %0d cycles", cycle_count - from_cycle);
     check_calibration("n20", 2);
 
-    // COMMIT IN ONE CYCLE
+    // RATE CHANGE THROUGH THE PRESET
+    // The codes reach the pins in one cycle at the start of the preset, and the filter sits at the
+    // new VR with V_R on the DAC for 24 cycles before engage.
     write(NSEL, 8'd3);
     write(BAND, 8'd5);
     write(ICP, 8'd30);
@@ -445,9 +453,28 @@ module faiplace_logic_tb;
     check("pins keep the active NSEL", nsel, 2);
     check("pins keep the active ICP", icp != 30, 1);
     write(CTRL, ENABLE | RELOCK_REQUEST);
-    wait_state(RELOCK, 4, "relock on request");
+    request_cycle = cycle_count;
     tick(4);
-    check("codes and engage at one edge", codes_cycle, engage_cycle);
+    check("rate change preset", preset, 1);
+    check("rate change preset pfd_rst", pfd_rst, 1);
+    check("rate change preset engage", engage, 0);
+    check("rate change preset vr_sel", vr_sel, 1);
+    check("rate change preset relock pump warm", relock, 1);
+    check("rate change preset at the new VR", vr_code, 80);
+    check("rate change preset boost", boost, 40);
+    check("rate change state", state, RELOCK);
+    check("codes at the start of the preset", codes_cycle - request_cycle, 2);
+
+    // HELD BANK
+    write(ICP, 8'd33);
+    read(STATUS, value);
+    check("write during the preset flagged", value[4], 1);
+    read(ICP, value);
+    check("shadow unchanged during the preset", value, 30);
+    wait_state(MONITOR, 100, "monitor after request");
+    check("rate change preset run", engaged_preset_run, 24);
+    check("rate change engage after the preset", engage_cycle - request_cycle, 24 + 2);
+    check("codes held through the preset", engage_cycle - codes_cycle, 24);
     check("committed nsel", engaged_nsel, 3);
     check("committed band", engaged_band, 5);
     check("committed icp", engaged_icp, 30);
@@ -455,27 +482,43 @@ module faiplace_logic_tb;
     check("committed k1", $signed(engaged_k1), -5);
     check("committed boost", engaged_boost, 40);
     check("new N relocks from the DAC", engaged_vr_sel, 1);
-
-    // HELD BANK
-    write(ICP, 8'd33);
-    read(STATUS, value);
-    check("write during relock flagged", value[4], 1);
-    read(ICP, value);
-    check("shadow unchanged during relock", value, 30);
-    write(ICP, 8'd34);
-    wait_state(MONITOR, 100, "monitor after request");
     tick();
     read(ICP, value);
-    check("held write lands at monitor, latest wins", value, 34);
+    check("held write lands at monitor", value, 33);
     check("held write not committed", icp, 30);
     write(STATUS, 8'h10);
     read(STATUS, value);
     check("write_held cleared", value[4], 0);
 
+    // A write during the relock itself, then a later one that wins
+    write(VR, 8'd82);
+    write(CTRL, ENABLE | RELOCK_REQUEST);
+    wait_state(RELOCK, 4, "relock on a new VR");
+    wait_state(MONITOR, 100, "monitor after a new VR");
+    check("new VR relocks through the preset", engaged_preset_run, 24);
+    check("new VR committed", engaged_vr, 82);
+    write(VR, 8'd80);
+    write(CTRL, ENABLE | RELOCK_REQUEST);
+    tick(24 + 4);
+    check("relock from the DAC engaged", engage, 1);
+    write(ICP, 8'd33);
+    read(STATUS, value);
+    check("write during relock flagged", value[4], 1);
+    write(ICP, 8'd34);
+    wait_state(MONITOR, 100, "monitor after the VR back");
+    tick();
+    read(ICP, value);
+    check("held write lands at monitor, latest wins", value, 34);
+    check("second held write not committed", icp, 33);
+    write(STATUS, 8'h10);
+
     // PHASE STEP
     write(CTRL, ENABLE | RELOCK_REQUEST);
+    request_cycle = cycle_count;
     wait_state(RELOCK, 4, "phase step relock");
     tick(2);
+    check("phase step straight to RELOCK", engage_cycle - request_cycle, 2);
+    check("phase step has no preset", engaged_preset_run, 0);
     check("phase step holds V_C1", engaged_vr_sel, 0);
     check("phase step commits the held ICP", engaged_icp, 34);
     wait_state(MONITOR, 100, "monitor after phase step");
@@ -485,13 +528,26 @@ module faiplace_logic_tb;
     tick(3);
     wide = 1'b0;
     wait_state(LOST, 4, "lost");
+    request_cycle = cycle_count;
     wait_state(RELOCK, 4, "relock after loss");
     tick(3);
-    check("relock after loss from the DAC", engaged_vr_sel, 1);
+    check("relock after loss preset", preset, 1);
+    check("relock after loss preset vr_sel", vr_sel, 1);
+    check("relock after loss preset engage", engage, 0);
+    write(ICP, 8'd36);
     read(STATUS, value);
     check("loss_of_lock sticky", value[3], 1);
+    check("write during the preset after loss held", value[4], 1);
     wait_state(MONITOR, 100, "monitor after loss");
-    write(STATUS, 8'h08);
+    check("relock after loss from the DAC", engaged_vr_sel, 1);
+    check("relock after loss preset run", engaged_preset_run, 24);
+    check("relock after loss engages after the preset", engage_cycle - request_cycle, 24 + 1);
+    check("relock after loss at the active VR", engaged_vr, 80);
+    tick();
+    read(ICP, value);
+    check("write held after loss lands at monitor", value, 36);
+    check("relock after loss commits nothing", icp, 34);
+    write(STATUS, 8'h18);
     read(STATUS, value);
     check("loss_of_lock cleared", value[3], 0);
 

@@ -41,13 +41,13 @@ The CTRL pulses act at the edge after the write, and the pins follow one cycle l
 | enable low | every state | IDLE |
 | soft reset | every state | IDLE; the register bank, enable included, is kept, so enable must rise again |
 | start calibration | MONITOR, LOST, FAIL | commits the shadows (NSEL is the target) and starts SEARCH |
-| relock request | MONITOR, LOST | commits the shadows and starts a relock |
+| relock request | MONITOR, LOST | commits the shadows and starts a relock, through 24 cycles of preset when NSEL, BAND or VR changes or the loop was in LOST |
 
 A command outside the states listed is dropped without a flag. The firmware waits for MONITOR (STATUS bit 0) before a relock request.
 
 ## Held writes
 
-A write to a code register (NSEL to GEAR) while a relock or its handover is under way is held in a second bank and sets write_held. That is the case in SEARCH and CALIBRATE, in a cycle where the relock control is being requested, and while the relock control is in RELOCK, RETAKE, SETTLE or RAMP. The bank has one entry a register, and a later write replaces an earlier one. The held values move into the shadows in the cycle the sequencer is in MONITOR, LOST, FAIL or IDLE, and a commit in that cycle already takes them. A write outside these times goes straight to the shadow and drops any held value of its register.
+A write to a code register (NSEL to GEAR) while a relock or its handover is under way is held in a second bank and sets write_held. That is the case in SEARCH and CALIBRATE, in the cycle of a relock request, and from then until the sequencer reaches MONITOR or LOST. The preset that comes before a relock from the DAC (after calibration, after a loss of lock, and at a request that changes NSEL, BAND or VR) is part of that time, and so are RELOCK, RETAKE, SETTLE and RAMP. The bank has one entry a register, and a later write replaces an earlier one. The held values move into the shadows in the cycle the sequencer is in MONITOR, LOST, FAIL or IDLE, and a commit in that cycle already takes them. A write outside these times goes straight to the shadow and drops any held value of its register.
 
 Writes to CTRL, STATUS and CAL_BAND are never held.
 
@@ -63,4 +63,4 @@ loss_of_lock is set whenever the sequencer is in LOST. write_held and write_erro
 
 The firmware recomputes ICP, BOOST, K1, K2 and VR for a new N from what the calibration measured, so every measurement it needs is readable. It takes its inputs only through these registers, and the comparison of its codes with the model's reads them the same way.
 
-After a loss of lock, V_R is taken from the DAC at the calibrated lock code, never from the held V_C1, because the filter has drifted by the time loss of lock is declared.
+After a loss of lock, V_R is taken from the DAC at the calibrated lock code, never from the held V_C1, because the filter has drifted by the time loss of lock is declared. The relock then starts with 24 cycles of preset at the active VR, as does a relock request that changes NSEL, BAND or VR.

@@ -66,14 +66,29 @@ Register writes are taken at the rising edge that ends the cycle of reg_write. T
 | 3 | CALIBRATE | as BIAS, icp ICP_CAL, band, vr_code, preset, force_up, engage, k1 and osc_en from the calibration | RELOCK on success, FAIL on failure |
 | 4 | RELOCK | bias_en 1, active nsel, band, icp and vr_code, every other output from the relock control | MONITOR and LOST follow the relock control |
 | 5 | MONITOR | as RELOCK, locked 1 | SEARCH on start calibration |
-| 6 | LOST | as RELOCK | RELOCK in the next cycle |
+| 6 | LOST | as RELOCK | RELOCK, through the relock control's preset, in the next cycle |
 | 7 | FAIL | as BIAS, cal_fail 1, the codes held before the calibration | SEARCH on start calibration |
 
 Enable low or a soft reset takes every state to IDLE and holds the relock control in reset. Start calibration from MONITOR, LOST or FAIL commits the shadows, so NSEL is the target of the calibration.
 
-In RELOCK the relock control leaves reset. It sits in its own PRESET for 24 cycles, with the relock pump warm and the boost code applied, and is then requested with vr_from_dac set. The sequencer shows RELOCK for the whole relock and handover, and MONITOR and LOST as the relock control reaches them. A loss of lock is followed by a request in the next cycle, which takes V_R from the DAC.
+In RELOCK the relock control leaves reset. It sits in its own PRESET for PRESET_CYCLES (24) cycles, with the filter held at the active VR, V_R tracking the DAC, the PFD reset, and the relock pump warm at its boost code. It is then requested with vr_from_dac set, and engage rises. The sequencer shows RELOCK for the whole relock and handover, and MONITOR and LOST as the relock control reaches them.
 
-A relock request from MONITOR or LOST commits every shadow to the active codes at the edge where the relock control enters RELOCK. The relock control latches its presets (K1, K2, BOOST, GEAR) at the same edge, so the new N, band and pump codes reach the pins together with engage. vr_from_dac is 1 when NSEL, BAND or VR changes at the commit and 0 for a phase step at the same N.
+The state feedback takes V_R at the edge where engage rises, from whichever source vr_sel selects then. A relock whose V_R must come from the DAC therefore always passes through that preset. These are:
+
+- the first relock after calibration;
+- a relock request from MONITOR or LOST that changes NSEL, BAND or VR at its commit;
+- the relock after a loss of lock, which follows LOST in the next cycle.
+
+For the last two the sequencer resets the relock control for one cycle, which puts it back in PRESET, and restarts the preset count. The shadows are committed at the edge of the request, so the new N, band, ICP and VR reach the pins at one edge, together with preset, 24 cycles before engage. The relock control latches K1, K2, BOOST and GEAR from the active codes when it is requested at the end of the preset.
+
+A relock request that changes none of NSEL, BAND and VR is a phase step at the same N. It goes straight from MONITOR to RELOCK with vr_from_dac 0, so V_R is the V_C1 held since the last retake. Its commit and the latching of the presets happen at the edge where the relock control enters RELOCK, so the codes reach the pins together with engage.
+
+| Relock | Preset cycles before engage | vr_sel at engage | engage on the pins |
+|---|---|---|---|
+| after calibration | 24 | 1 | 24 cycles after RELOCK on the state pins |
+| new NSEL, BAND or VR | 24 | 1 | 26 cycles after the edge that takes the CTRL write |
+| after a loss of lock | 24 | 1 | 25 cycles after LOST on the state pins |
+| phase step at the same N | 0 | 0 | 2 cycles after the edge that takes the CTRL write |
 
 A successful calibration writes ICP, BOOST, K1, K2, VR, GEAR (GEAR_REF) and BAND to both the shadows and the active codes. A failed one leaves both as they were and goes to FAIL, where the filter is held at the active VR, the PFD is held reset and no lock is claimed.
 
@@ -128,7 +143,7 @@ These follow what a PLL user would expect where the sequence above leaves a choi
 - A soft reset keeps the register bank, enable included. The sequencer then waits in IDLE until enable rises again (write 0, then 1).
 - Enable rising in the same write as a soft reset starts the sequence.
 - Start calibration is taken in MONITOR, LOST and FAIL only, and a relock request in MONITOR and LOST only. Elsewhere the command is dropped without a flag.
-- The automatic relock after a loss of lock commits nothing. Shadows written since the last commit wait for the next relock request.
+- The automatic relock after a loss of lock commits nothing. Shadows written since the last commit wait for the next relock request. A relock request in the LOST cycle itself commits and relocks from the DAC.
 - Writes to CTRL, STATUS and CAL_BAND take effect at once, also during a relock.
 - cal_fail and STATUS bit 2 are high exactly while the sequencer is in FAIL. cal_done is set by a successful calibration and cleared when the next one starts, and a soft reset keeps it.
 - The active codes and the calibration results are kept through a soft reset and enable low. IDLE shows the active VR on vr_code.
@@ -140,9 +155,9 @@ These follow what a PLL user would expect where the sequence above leaves a choi
 | Check | Command | Result |
 |---|---|---|
 | lint | `verilator --lint-only -Wall --top-module faiplace_logic rtl/*.sv` | no warning, no waiver |
-| synthesis without latch | `make build` (log in build/rtl/faiplace_logic_synth.log) | 8599 cells, 1975 flip-flops, no latch, `check -assert` clean |
+| synthesis without latch | `make build` (log in build/rtl/faiplace_logic_synth.log) | 8653 cells, 1975 flip-flops, no latch, `check -assert` clean |
 | reset test in Icarus | `pytest tests/test_rtl.py -k reset` | unknown_outputs = 0; a mutated copy with the active VR unreset gives 1 |
-| testbench in Icarus | `pytest tests/test_rtl.py -k logic_testbench` | 324 passed, 0 failed |
+| testbench in Icarus | `pytest tests/test_rtl.py -k logic_testbench` | 355 passed, 0 failed |
 | codes against the model | `pytest tests/test_rtl.py -k codes_match_model` | every code of both calibrations within one LSB of codes_from_counts |
 | multiplier and divider | `pytest tests/test_rtl.py -k arithmetic` | 1226 passed, 0 failed |
 
@@ -150,7 +165,10 @@ The testbench (tests/rtl/faiplace_logic_tb.sv) runs the logic on a linear ring w
 
 - the reset value of every register, every range refusal with the value on each side of the limit, and a refused write to each read-only and unused address, with write_error cleared by writing 1;
 - a cold start at N = 20: the length of BIAS and SEARCH, the band of the search, which bands were calibrated, every count within one edge of the plant's, and ICP, BOOST, K1, K2, VR, GEAR and BAND against the arithmetic above computed apart from the RTL;
-- a rate change whose codes and engage reach the pins at one edge, with vr_sel 1, then a write during the relock that is held, flagged and moved into the shadow at MONITOR (the latest of two), a phase step with vr_sel 0 that commits it, and a loss of lock with the relock from the DAC;
+- a rate change whose codes reach the pins at one edge, the edge that starts 24 cycles of preset with pfd_rst high, engage low and vr_sel high at the new VR, and then engage with vr_sel 1;
+- a write during that preset, held, flagged and moved into the shadow at MONITOR, a new VR alone that also relocks through the preset, and two writes during a relock, of which the later lands;
+- a phase step that goes straight to RELOCK two cycles after the request, with no preset and vr_sel 0, and commits the held write;
+- a loss of lock, followed by the preset (a write during it held) and a relock from the DAC at the active VR that commits nothing;
 - four calibrations that fail (a ring with no gain, a pump with no effect, a delay that shrinks with the summer input, and a delay gain too small for K1), each ending in FAIL with the codes and shadows kept;
 - a calibration at N = 22 from FAIL, a soft reset that waits for enable, and enable low.
 
@@ -233,6 +251,8 @@ From a 90 degree step the sequence therefore takes the settling cycles plus 4 fo
 In MONITOR the last eight wide samples are kept, starting empty at the entry. Three wide cycles among them clear locked and move the controller to LOST, where the feedback stays off and the loop runs as the narrow loop until the next request.
 
 After a loss of lock V_R must come from the DAC at the calibrated code, never from the held V_C1, because V_C1 is then not a lock voltage and retaking it would steer the deadbeat to the wrong frequency. The controller enforces this: a relock requested from LOST, or on the cycle where the loss is declared, sets vr_sel to 1 whatever vr_from_dac says.
+
+vr_sel set at the request is not enough on its own. The state feedback takes V_R when engage rises, and engage rises at the same edge as vr_sel, so V_R is still the V_C1 it tracked since the last retake. In faiplace_logic the relock after a loss of lock, and every relock to a new N, band or VR, therefore starts from PRESET, where V_R tracks the DAC (see Sequence above).
 
 ### Verification
 
