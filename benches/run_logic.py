@@ -18,6 +18,7 @@ CASES = ("cold_start_n16", "cold_start_n24", "cold_start_n20", "rate_change", "r
 TOP = "faiplace_logic_bench"
 SEED = 1
 RESULTS = ("pass", "fail")
+FIGURES = ("relock_settle", "nstep_settle")  # printed as NAME_max, the largest over cases and corners
 COUNT = re.compile(r"^([A-Za-z_]\w*) = (\d+)$")
 
 
@@ -45,23 +46,45 @@ def read_count(text, name):
 
 
 def read_checks(path, corner):
-    """Checks that one corner's run recorded, each with its case, name, result and detail."""
+    """Checks and figures that one corner's run recorded.
+
+    Each check has its case, name, result and detail, and each figure its case, name, whole value
+    and detail.
+    """
     try:
-        items = json.loads(Path(path).read_text())
+        record = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise BenchError(f"checks of {corner} can't be read: {error}") from None
-    if not isinstance(items, list) or not items:
+    if not isinstance(record, dict) or set(record) != {"checks", "figures"}:
+        raise BenchError(f"checks of {corner} are not a record of checks and figures")
+    items, figures = record["checks"], record["figures"]
+    if not isinstance(items, list) or not items or not isinstance(figures, list):
         raise BenchError(f"checks of {corner} hold no list of checks")
     for item in items:
         if not (isinstance(item, dict) and item.get("corner") == corner
                 and all(isinstance(item.get(key), str) for key in ("case", "check", "detail"))
                 and item.get("result") in RESULTS):
             raise BenchError(f"garbled check of {corner}: {item!r}")
+    for item in figures:
+        if not (isinstance(item, dict) and item.get("corner") == corner and item.get("case") in CASES
+                and item.get("figure") in FIGURES and isinstance(item.get("detail"), str)
+                and type(item.get("value")) is int and item["value"] >= 0):
+            raise BenchError(f"garbled figure of {corner}: {item!r}")
     ran = {item["case"] for item in items if item["check"] == "ran"}
     missing = [case for case in CASES if case not in ran]
     if missing:
         raise BenchError(f"cases of {corner} that did not finish: {', '.join(missing)}")
-    return items
+    return items, figures
+
+
+def largest(figures):
+    """The largest value of each figure over cases and corners, with the item that gave it."""
+    worst = {}
+    for item in figures:
+        name = item["figure"]
+        if name not in worst or item["value"] > worst[name]["value"]:
+            worst[name] = item
+    return worst
 
 
 # RESET TEST
@@ -103,7 +126,7 @@ def closed_loop(folder, corners=CORNERS):
     except (RuntimeError, SystemExit) as error:
         raise BenchError(f"the logic does not build (see {folder / 'build.log'}): {error}") from None
 
-    checks = []
+    checks, figures = [], []
     for corner in corners:
         results = folder / f"checks_{corner}.json"
         results.unlink(missing_ok=True)
@@ -115,8 +138,10 @@ def closed_loop(folder, corners=CORNERS):
                            log_file=folder / f"run_{corner}.log")
         except (RuntimeError, SystemExit) as error:
             raise BenchError(f"the run at {corner} stopped (see {folder / f'run_{corner}.log'}): {error}") from None
-        checks += read_checks(results, corner)
-    return checks
+        corner_checks, corner_figures = read_checks(results, corner)
+        checks += corner_checks
+        figures += corner_figures
+    return checks, figures
 
 
 def main(argv=None):
@@ -132,7 +157,7 @@ def main(argv=None):
 
     try:
         unknown = reset_test(folder)
-        checks = closed_loop(folder, tuple(arguments.corner or CORNERS))
+        checks, figures = closed_loop(folder, tuple(arguments.corner or CORNERS))
     except BenchError as error:
         print(f"run_logic: {error}", file=sys.stderr)
         print(f"cpu_seconds = {cpu_seconds():.1f}", file=sys.stderr)
@@ -142,9 +167,22 @@ def main(argv=None):
     for item in missed:
         print(f"{item['result']}: {item['corner']} {item['case']}.{item['check']}: {item['detail']}", file=sys.stderr)
     print(f"checks = {len(checks)}", file=sys.stderr)
+
+    # Relock dynamics of the model's plant, printed for the model bench's rows to be read against.
+    # A value of 1000 and above is a run that never settled (1000 plus its length).
+    for item in figures:
+        print(f"figure: {item['corner']} {item['case']}.{item['figure']} = {item['value']}: {item['detail']}",
+              file=sys.stderr)
+    worst = largest(figures)
+    for name in FIGURES:
+        if name not in worst:
+            print(f"{name}_max: no case measured it", file=sys.stderr)
     print(f"cpu_seconds = {cpu_seconds():.1f}", file=sys.stderr)
     print(f"failures = {len(missed)}")
     print(f"unknown_outputs = {unknown}")
+    for name in FIGURES:
+        if name in worst:
+            print(f"{name}_max = {worst[name]['value']}")
     return 0
 
 

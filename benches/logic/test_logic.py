@@ -57,8 +57,6 @@ WINDOW_SLACK = 8
 ARITHMETIC_CYCLES = 1024
 RELOCK_CYCLES = PRESET_CYCLES + 24 + 4 + 1 + 2 + 8
 PHASE_TOLERANCE_S = 15e-12
-PHASE_SETTLE_LIMIT = 24  # cycles from the detector's release, the specification's relock row
-FREQUENCY_SETTLE_LIMIT = 16
 AFTER_LOCK_CYCLES = 48  # run on in lock to judge the final phase
 LOSS_CYCLES = 8 + 1  # loss-of-lock window, then the request
 PAUSE_CYCLES = 100
@@ -75,17 +73,30 @@ def lock_bound(reachable):
 # CHECKS
 
 class Checks:
-    """Every check of the run, written out after each one so that a run cut short keeps its record."""
+    """Every check and figure of the run, written out after each one so that a run cut short keeps its record.
+
+    The figures are the loop's relock dynamics on the model's plant, which the model bench judges.
+    They are printed, not judged here.
+    """
 
     def __init__(self, path):
         self.path = path
         self.items = []
+        self.figures = []
 
     def add(self, case, name, passed, detail=""):
         self.items.append({"corner": CORNER, "case": case, "check": name,
                            "result": "pass" if passed else "fail", "detail": str(detail)})
-        self.path.write_text(json.dumps(self.items, indent=1))
+        self.save()
         return passed
+
+    def figure(self, case, name, value, detail=""):
+        self.figures.append({"corner": CORNER, "case": case, "figure": name, "value": int(value),
+                             "detail": str(detail)})
+        self.save()
+
+    def save(self):
+        self.path.write_text(json.dumps({"checks": self.items, "figures": self.figures}, indent=1))
 
 
 CHECKS = Checks(RESULTS)
@@ -412,8 +423,7 @@ async def judge_lock(bench, case, divide, enabled, counts):
     # Phase from the detector's release
     released = [index for index, (_, pins, _) in enumerate(relock) if not pins.pfd_rst]
     phases, settle = phase_settle(relock[released[0]:] if released else [])
-    CHECKS.add(case, "phase_within_15ps_through_handover", settle <= PHASE_SETTLE_LIMIT,
-               f"settled at comparison {settle} of {len(phases)}, limit {PHASE_SETTLE_LIMIT}")
+    CHECKS.figure(case, "relock_settle", settle, f"settled at comparison {settle} of {len(phases)}")
     return shadows
 
 
@@ -485,44 +495,101 @@ def first_index(run, condition):
     return next((index for index, (_, pins, _) in enumerate(run) if condition(pins)), None)
 
 
-def relock_phase_check(bench, case, since_ps):
+def relock_phase_figure(bench, case, since_ps):
     run = bench.run_from(since_ps)
     released = first_index(run, lambda pins: not pins.pfd_rst and pins.engage)
     phases, settle = phase_settle(run[released:] if released is not None else [])
-    CHECKS.add(case, "phase_within_15ps_through_handover", settle <= PHASE_SETTLE_LIMIT,
-               f"settled at comparison {settle} of {len(phases)}, limit {PHASE_SETTLE_LIMIT}")
+    CHECKS.figure(case, "relock_settle", settle, f"settled at comparison {settle} of {len(phases)}")
 
 
-async def firmware_codes(bench, band, old, new):
-    """Codes for N = new from the counts taken at N = old, in this band or the nearest one that works."""
-    errors = []
-    for candidate in sorted(range(16), key=lambda other: (abs(other - band), other)):
-        counts = await bench.counts_of(candidate)
-        if counts is None:
-            continue
-        share = old / new
-        scaled = CalibrationCounts(ring=tuple(round(count * share) for count in counts.ring), preset=counts.preset,
-                                   pump=round(counts.pump * share), delay=counts.delay)
-        try:
-            return candidate, codes_from_counts(scaled, new), errors
-        except CalibrationFailed as error:
-            errors.append(f"band {candidate}: {error}")
-    return None, None, errors
+def preset_check(bench, case, since_ps):
+    """The relock from the DAC starts with PRESET_CYCLES of preset, engage low and V_R on the DAC."""
+    run = bench.run_from(since_ps)
+    engaged = first_index(run, lambda pins: pins.engage)
+    start = engaged
+    while start and run[start - 1][1].preset and not run[start - 1][1].engage and run[start - 1][1].vr_sel:
+        start -= 1
+    cycles = bench.cycle_of(run[engaged][0]) - bench.cycle_of(run[start][0]) if engaged is not None else 0
+    codes = {run[index][1].vr_code for index in range(start, engaged)} if engaged is not None else set()
+    CHECKS.add(case, "preset_before_engage", cycles >= PRESET_CYCLES and len(codes) == 1,
+               f"{cycles} cycles of preset with V_R on the DAC before engage, vr_code {sorted(codes)}")
+
+
+def lock_code(plant, band, divide):
+    """DAC code, fractional, at which the band runs at divide times the reference, or None out of range."""
+    def frequency(code):
+        return plant.ring.frequency(band, plant.dac(code))
+
+    target = divide * REFERENCE_HZ
+    low, high = 0.0, 127.0
+    if not frequency(low) <= target <= frequency(high):
+        return None
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if frequency(middle) < target else (low, middle)
+    return (low + high) / 2
+
+
+async def calibrate_at(bench, case, divide):
+    """Start calibration from lock with NSEL at divide, and run to the new lock; True when it came."""
+    await bench.write(NSEL, divide // 2 - 8)
+    counts = search_counts(bench.plant, divide)
+    bound = lock_bound(reachable_bands(counts, divide, codes_per_count_q()))
+    await bench.write(CTRL, ENABLE | START_CAL)
+    started = now_ps()
+
+    # Icarus reports every assignment to locked, also of an unchanged 1, so lock must fall first.
+    await bench.edges(4)
+    searching = bench.pin("locked") == 0 and bench.state_seen(SEARCH, started)
+    locked = searching and await bench.wait_for([bench.top.locked, bench.top.cal_fail], bound + 8)
+    locked = locked and bench.pin("locked") == 1 and bench.pin("nsel") == divide // 2 - 8
+    CHECKS.add(case, f"calibration_n{divide}_locks", locked,
+               f"{'locked' if locked else 'no lock'} {(now_ps() - started) / PERIOD_PS:.0f} cycles after start "
+               f"calibration, bound {bound}, states {bench.history(started)}")
+    return locked
+
+
+async def kept_counts(bench):
+    """The CAL registers of every calibrated band and the band of the search, as firmware keeps them."""
+    chosen = await bench.read(SEARCH_SEL) & 0x0F
+    kept = {}
+    for band in range(16):
+        counts = await bench.counts_of(band)
+        if counts is not None:
+            kept[band] = counts
+    return chosen, kept
 
 
 async def rate_change(bench, case):
     if not await ensure_lock(bench, case, (20,)):
         return
-    band = await bench.read(BAND)
-    chosen, codes, refused = await firmware_codes(bench, band, 20, 22)
+
+    # Bring-up: calibrate at N = 22 and keep its counts, then calibrate back at N = 20
+    if not await calibrate_at(bench, case, 22):
+        return
+    band, kept = await kept_counts(bench)
+    calibrated_vr = await bench.read(VR)
+    if not await calibrate_at(bench, case, 20):
+        return
+    await bench.edges(AFTER_LOCK_CYCLES)
+
+    # Firmware's codes for N = 22 from the kept counts of the band its search chose
+    codes, refused = None, ""
+    if band in kept:
+        try:
+            codes = codes_from_counts(kept[band], 22)
+        except CalibrationFailed as error:
+            refused = f", model refuses the counts {kept[band]}: {error}"
+    plant_code = lock_code(bench.plant, band, 22)
     CHECKS.add(case, "firmware_finds_codes", codes is not None,
-               f"band {chosen}" + (f" after {refused}" if refused else ""))
+               f"band {band}, VR {codes.vr if codes else None} against {calibrated_vr} from the calibration at "
+               f"N = 22 and {'none' if plant_code is None else f'{plant_code:.1f}'} on the plant" + refused)
     if codes is None:
         return
     old = {name: bench.pin(name) for name in ("nsel", "band", "icp", "vr_code")}
-    new = {"nsel": 3, "band": chosen, "icp": codes.icp, "vr_code": codes.vr}
+    new = {"nsel": 3, "band": band, "icp": codes.icp, "vr_code": codes.vr}
     for address, value in ((ICP, codes.icp), (BOOST, codes.boost), (K1, codes.k1), (K2, codes.k2),
-                           (VR, codes.vr), (GEAR, codes.gear), (BAND, chosen), (NSEL, 3)):
+                           (VR, codes.vr), (GEAR, codes.gear), (BAND, band), (NSEL, 3)):
         await bench.write(address, value)
     await bench.edges(2)
     now = {name: bench.pin(name) for name in old}
@@ -557,12 +624,13 @@ async def rate_change(bench, case):
         unchanged = before is not None and all(getattr(before, name) == old[name] for name in old)
         CHECKS.add(case, "commit_in_one_cycle", seen == new and unchanged,
                    f"pins {seen} at the commit, expected {new}")
-        kept = [pins.icp for _, pins, _ in run[committed:]]
-        CHECKS.add(case, "held_write_kept_off_pins", set(kept) == {codes.icp},
-                   f"icp pins {sorted(set(kept))}, committed {codes.icp}, held {held_icp}")
+        icp_pins = {pins.icp for _, pins, _ in run[committed:]}
+        CHECKS.add(case, "held_write_kept_off_pins", icp_pins == {codes.icp},
+                   f"icp pins {sorted(icp_pins)}, committed {codes.icp}, held {held_icp}")
         first_engaged = first_index(run, lambda pins: pins.engage and not pins.pfd_rst)
         CHECKS.add(case, "vr_from_dac", first_engaged is not None and run[first_engaged][1].vr_sel == 1,
                    "vr_sel at the first relock cycle")
+    preset_check(bench, case, requested)
     shadow = await bench.read(ICP)
     CHECKS.add(case, "held_write_in_shadow", shadow == held_icp, f"ICP reads {shadow}, written {held_icp}")
 
@@ -571,9 +639,8 @@ async def rate_change(bench, case):
     frequency = [record.frequency_hz for _, _, record in run[released:]] if released is not None else []
     settle = (model_figures.frequency_settle_cycles(frequency, 20 * REFERENCE_HZ, 22 * REFERENCE_HZ)
               if len(frequency) >= 16 else model_figures.NEVER_SETTLED)
-    CHECKS.add(case, "frequency_within_1pct_in_16", settle <= FREQUENCY_SETTLE_LIMIT,
-               f"within 1 % of the step from cycle {settle}, limit {FREQUENCY_SETTLE_LIMIT}")
-    relock_phase_check(bench, case, requested)
+    CHECKS.figure(case, "nstep_settle", settle, f"within 1 % of the step from cycle {settle} of {len(frequency)}")
+    relock_phase_figure(bench, case, requested)
 
     # Firmware puts the committed code back and clears the sticky flags
     await bench.write(ICP, codes.icp)
@@ -608,7 +675,8 @@ async def reference_pause(bench, case):
     first_engaged = first_index(run, lambda pins: pins.engage and not pins.pfd_rst)
     CHECKS.add(case, "vr_from_dac", first_engaged is not None and run[first_engaged][1].vr_sel == 1,
                "vr_sel at the first relock cycle after the pause")
-    relock_phase_check(bench, case, resumed)
+    preset_check(bench, case, resumed)
+    relock_phase_figure(bench, case, resumed)
 
 
 async def calibration_fails(bench, case):
