@@ -19,18 +19,26 @@ A relock after calibration does not show this, because the relock control sits i
 
 ## Fix
 
-A request with vr_from_dac (a new NSEL, BAND or VR, and every relock after a loss of lock) should pass through the relock control's PRESET for PRESET_CYCLES, as after calibration. The filter then sits at the new code and V_R follows the DAC before engage rises. Only a phase step at the same N, V_R taken from the held V_C1, can go straight to RELOCK. The sequencer can do this by resetting faiplace_relock for one cycle and requesting at the end of the preset, so faiplace_relock itself stays as it is. The register block should hold writes through that preset too.
+A relock whose V_R must come from the DAC now passes through the relock control's PRESET for PRESET_CYCLES (24), as after calibration. These are a relock request that changes NSEL, BAND or VR at its commit, and every relock after a loss of lock. In rtl/faiplace_sequencer.sv such a request, or the LOST cycle, resets faiplace_relock for one cycle and restarts the preset count, and the request to the relock control comes in the last preset cycle with vr_from_dac set. The shadows are committed at the edge of the user's request, so the filter is preset at the new VR, the ring runs at the new N and band, and V_R tracks the DAC for 24 cycles before engage rises. Writes are held from the request to MONITOR, the preset included. A phase step at the same N still goes straight to RELOCK and keeps V_R at the held V_C1. faiplace_relock.sv and faiplace_lock_detect.sv are unchanged.
 
-This is a change to rtl/faiplace_sequencer.sv, which was not made here.
+The logic testbench (tests/rtl/faiplace_logic_tb.sv, 355 passed, 0 failed) checks that preset, pfd_rst and vr_sel are high and engage low for exactly 24 cycles before engage at the first relock, at a rate change, at a change of VR alone and after a loss of lock, that the rate change's codes reach the pins at the first of those cycles, and that a phase step engages two cycles after its request with no preset and vr_sel 0. The logic bench checks the preset before engage in the rate change and the reference pause (preset_before_engage).
 
 ## Result
 
-The same bench was run on a copy of the tree whose sequencer resets the relock control on such a request and restarts its preset timer. The copy is not in the repository.
+Logic bench (`python3 benches/run_logic.py`), model plant from the schematic block figures of the CI sign-off run of b799d57 and the ring bench at 5ae4559. The run at bf6b79e has the sequencer change alone, with the firmware still designing the N = 22 codes from the counts of N = 20. The run at 52bb43b has the firmware's counts taken at N = 22 (doc/notes/rate_change_lock_code.md), and prints the settling counts as figures instead of judging them.
 
-| Case | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Reference paused: lock again (cycles, at most 80) | 58 | 60 | 50 |
-| Reference paused: divided phase within 15 ps from comparison (at most 24) | 27 | 27 | 37 |
-| Rate change: cycles to 1 % of the step (at most 16) | not in the 67 run | 60 | 4 |
+| Case | Run | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Reference paused: lock again (cycles, bound 80) | bf6b79e | 58 | 60 | 50 |
+| Reference paused: lock again (cycles, bound 80) | 52bb43b | 62 | 62 | 62 |
+| Reference paused: comparison from which the divided phase stays within 15 ps | bf6b79e | 27 | 27 | 37 |
+| Reference paused: comparison from which the divided phase stays within 15 ps | 52bb43b | 32 | 21 | 32 |
+| Rate change 20 to 22: lock after the request (cycles, bound 71) | bf6b79e | 68 | 69 | 47 |
+| Rate change 20 to 22: lock after the request (cycles, bound 71) | 52bb43b | 56 | 60 | 55 |
+| Rate change: cycle from which the frequency stays within 1 % of the step | bf6b79e | not in the 67 run | 60 | 4 |
+| Rate change: cycle from which the frequency stays within 1 % of the step | 52bb43b | 18 | 20 | 21 |
+| Rate change: comparison from which the divided phase stays within 15 ps | 52bb43b | 25 | 20 | 28 |
 
-The pause now relocks at every corner. Its settling misses 24 cycles by the same margin as a cold start, which is the relock pump's dead zone (76 to 189 ps) leaving every error under it to the narrow pump. The rate change still fails at tt and ss_hot, because the firmware's lock code for N = 22 is several codes off (doc/notes/rate_change_lock_code.md).
+At bf6b79e the bench gave 15 failures, all of them settling counts: the phase in 13 of the 15 relocks over cases and corners, and the rate change's frequency at tt and ss_hot. At 52bb43b it gives `failures = 0`, `relock_settle_max = 33` and `nstep_settle_max = 21`.
+
+The pause now relocks at every corner, with V_R at the DAC's lock code. Its settling runs past 24 comparisons by the same margin as a cold start (21 to 33 comparisons). That is the relock pump's dead zone (76 to 189 ps), which leaves every error under it to the narrow pump. The model bench's rows relock_90deg and nstep_settle judge these dynamics, and they are open items there.
