@@ -1,17 +1,18 @@
-# Planted circuit faults
+# Planted faults
 
-Two patches in tests/faults/ plant a designer's slip in a circuit. Sign-off applies each one to a
-copy of the project with `patch -p1` from the root and reruns the row that must catch it at tt,
-ss_hot and ff_cold. The row must pass on the clean project and fail on the copy, and the bench must
-still exit 0, because a bench that stops catches nothing. Neither patch touches a bench or a
-measurement, and the design files carry no switch for them.
+Three patches in tests/faults/ plant a designer's slip, two in a circuit and one in the logic.
+Sign-off applies each one to a copy of the project with `patch -p1` from the root and reruns the
+row that must catch it at tt, ss_hot and ff_cold. The row must pass on the clean project and fail
+on the copy, and the bench must still exit 0, because a bench that stops catches nothing. No patch
+touches a bench or a measurement, and the design files carry no switch for them.
 
 | Patch | Block | Slip | Row that catches it |
 |---|---|---|---|
 | summer_limit_replica.patch | state_feedback | replica diode Xld of the summer limit drawn 12 um wide instead of mol's 20 um | delay_high_limit (relock.delay_max_s, at most 4.0 ns) |
 | narrow_up_switch.patch | charge_pump | narrow UP switch Xsw_up drawn 50 um wide instead of 10 um, five times its dump twin | ref_spur (model.ref_spur_dbc, at most -32 dBc) |
+| commit_on_write.patch | faiplace_sequencer | active codes follow the shadows whenever the loop is in lock, not only at a relock request | logic_bench (logic.failures, at most 0) |
 
-The clean figures below are from the CI sign-off run of commit 1076b6f, which the README lists.
+The clean figures of the two circuit faults are from the CI sign-off run of commit 1076b6f, which the README lists.
 spice/, benches/, measure/ and model/ had not changed since when the patched runs were made. The patched figures are from hand runs
 of the bench on a patched copy of the current main, one corner at a time, with the corner headers of
 benches/spicerun.py.
@@ -95,3 +96,37 @@ The spur bench runs (`python3 benches/run_spur.py --blocks FILE`) took the block
 bit 4 model bench run at tt, with the narrow pump current of the clean pump. The ff_cold run of the
 100 um switch took block figures of an earlier model bench run at ff_cold, which was not repeated
 here.
+
+## Commit on write
+
+The sequencer commits the shadows to the active codes only at a relock request, so firmware can
+write NSEL, BAND and the gains in any order while the loop stays locked at the old N. The patch
+adds locked_now to the commit condition, so every write in MONITOR reaches the pins one cycle
+later. NSEL and BAND then move the divider and the band bank before the request, and the request
+finds no change and relocks as a phase step from the held V_C1, with no preset.
+
+The logic bench has no corners of its own. It runs its three plant cases (tt, ss_hot, ff_cold)
+in one run, so sign-off's rerun at each corner repeats the same run. Logic bench
+(`python3 benches/run_logic.py`), model plant from the schematic block figures of the CI sign-off
+run of b799d57, on the clean tree at 52bb43b and on a copy of it with the patch applied:
+
+| Figure | Clean | Patched |
+|---|---|---|
+| logic.failures | 0 | 12 |
+| logic.unknown_outputs | 0 | 0 |
+| relock_settle_max (not judged) | 33 | 39 |
+| nstep_settle_max (not judged) | 21 | 43 |
+| Bench exit status | 0 | 0 |
+| Bench CPU (s) | 123 | 119 |
+
+The twelve failures are four checks of the rate change at each of the three plant cases:
+
+- shadow_writes_leave_pins: the pins show N = 22, the new band and the new ICP and VR before the
+  request;
+- commit_in_one_cycle: the codes reach the pins one write at a time, not in one cycle at the
+  request;
+- held_write_kept_off_pins: the ICP written during the relock reaches the pins at MONITOR;
+- preset_before_engage: no preset comes before engage, because the request sees no change.
+
+The loop still relocks within its bound at every corner, so the lock checks alone would not have
+caught the slip.
