@@ -108,7 +108,8 @@ finds no change and relocks as a phase step from the held V_C1, with no preset.
 The logic bench has no corners of its own. It runs its three plant cases (tt, ss_hot, ff_cold)
 in one run, so sign-off's rerun at each corner repeats the same run. Logic bench
 (`python3 benches/run_logic.py`), model plant from the schematic block figures of the CI sign-off
-run of b799d57, on the clean tree at 52bb43b and on a copy of it with the patch applied:
+run of b799d57, on the clean tree at 34bccc8 and on a copy of e5faa4b, which has the same RTL and
+bench, with the patch applied:
 
 | Figure | Clean | Patched |
 |---|---|---|
@@ -117,7 +118,7 @@ run of b799d57, on the clean tree at 52bb43b and on a copy of it with the patch 
 | relock_settle_max (not judged) | 33 | 39 |
 | nstep_settle_max (not judged) | 21 | 43 |
 | Bench exit status | 0 | 0 |
-| Bench CPU (s) | 123 | 119 |
+| Bench CPU (s) | 94 | 119 |
 
 The twelve failures are four checks of the rate change at each of the three plant cases:
 
