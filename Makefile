@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/faiplace.toml
 BUILD := build
 
-.PHONY: build test loop ring divider relock pump signoff crossings short settling clean
+.PHONY: build test loop ring divider relock pump logic signoff crossings short settling clean
 
 # BUILD
 # Every tool reads rtl/ from the project root, where the constants include is found (read_slang
@@ -36,6 +36,10 @@ test:
 CORNER ?= tt
 loop ring divider relock pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The logic bench has no corner: it runs the plant at tt, ss_hot and ff_cold in one process.
+logic:
+	$(PYTHON) benches/run_logic.py
 
 signoff:
 	signoff run $(CONFIG)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Self-checking bench of the logic: its loops closed around the model's plant, and its reset test."""
 
 import argparse
 import json

@@ -26,8 +26,10 @@ not built yet, the row says so and the item stands in signoff/pending.
        1024 cycles at three presets around the lock point and measures the loop gain with forced
        pump periods. The pumps take a resistor-referenced current.
      - Model sweep of the loop-gain error from 0.8 to 1.2 with integer counts at presets 4 and 16
-       DAC steps from the lock point (make model-dr1, doc/model_sweeps.md). The calibration logic
-       is not built yet (pending).
+       DAC steps from the lock point (make model-dr1, doc/model_sweeps.md). The logic counts 1024
+       cycles at 16 steps either side. The logic bench's cold starts at N = 16, 20 and 24 at every
+       corner check its codes against the model's design from the same counts (codes_match_model)
+       and lock on them.
    * - DR2
      - With the charge into vctrl, C2 reaches the pump's compliance after about 80 ps of pulse, so a
        90 degree step slews for 11 to 38 cycles.
@@ -45,7 +47,9 @@ not built yet, the row says so and the item stands in signoff/pending.
        new N. The retake then trims only the prediction error.
      - The relock control implements both sources of V_R. Model N steps 20 to 22 and 22 to 20 and a
        relock from loss of lock (make model-dr3), and the model bench's row nstep_settle at every
-       corner.
+       corner. Logic bench, rate change from N = 20 to 22: the commit takes V_R from the DAC at the
+       code computed from the calibration counts (vr_from_dac), and the plant's frequency is judged
+       against the 1 % band (frequency_within_1pct_in_16).
    * - DR4
      - Opening the gear switch after the ramp puts 20 to 80 fC into the filter, and each fC on C2
        moves the divided phase by about 2.6 ps.
@@ -77,14 +81,19 @@ not built yet, the row says so and the item stands in signoff/pending.
        calibration measures the gain through the delay's oscillator.
      - Relock bench gives delay against summer input at each corner. Model runs at 0.7 and 1.3
        times the gain (make model-dr7), and the calibration accuracy that follows from them
-       (make model-accuracy). The calibration logic is not built yet (pending).
+       (make model-accuracy). The logic bench's cold starts run the calibration of the delay gain
+       through the plant's oscillator at each corner's measured periods.
    * - DR8
      - A rate change needs six register writes with no commit, so the loop can drift at the old N
        or the gains can change inside the deadbeat.
      - medium
      - Shadow registers committed in one reference cycle by the relock request, and a write during
        relock or handover is held and flagged.
-     - Register block and its bench are not built yet (pending).
+     - Logic bench, rate change from N = 20 to 22: the shadow writes leave the pins alone
+       (shadow_writes_leave_pins), the request commits them in one cycle (commit_in_one_cycle), and a
+       write in the middle of the relock is held off the pins and lands in its shadow after the
+       handover (write_held_flag, held_write_kept_off_pins, held_write_in_shadow). The logic's own
+       testbench (tests/rtl/faiplace_logic_tb.sv) writes during every phase of a relock.
    * - DR9
      - The CI plan added up to 49 minutes, and the transistor loop had no margin at 25 minutes a
        corner.
@@ -100,7 +109,9 @@ not built yet, the row says so and the item stands in signoff/pending.
      - After a loss of lock V_R comes from the DAC at the calibrated lock code. The held V_C1 serves
        only a relock requested while the loop is still locked.
      - The relock control's testbench checks the source of V_R after a loss of lock. Model run of
-       the paused reference (make model-dr10). A transistor run is not built yet (pending).
+       the paused reference (make model-dr10). Logic bench, reference paused for 100 cycles: loss
+       of lock, then a relock with V_R from the DAC (vr_from_dac) and lock again. A transistor run is
+       not built yet (pending).
    * - DR11
      - The firmware must recompute the codes for a new N from the calibration results, but the
        register map offered one count per band. The presets, the loop gain and the delay gain had no
@@ -109,7 +120,10 @@ not built yet, the row says so and the item stands in signoff/pending.
      - The register map gets read-only registers for the three counts and the preset code of each
        band, the forced-pump result and both delay-oscillator counts. The firmware comparison takes
        its inputs only through the register map.
-     - Register block and firmware are not built yet (pending).
+     - The register block has CAL_COUNT0 to CAL_COUNT2 and CAL_PRESET per band, CAL_PUMP and
+       CAL_DELAY0 and CAL_DELAY1 (doc/registers.md). In the logic bench's rate change the bench reads
+       them over the bus and computes the codes for N = 22 with the model (firmware_finds_codes).
+       The firmware itself is not built yet (pending).
 
 Review of the first transistor loop
 -----------------------------------

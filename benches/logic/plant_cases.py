@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plant cases of the logic bench, from one corner's block figures and its ring bench record."""
 
 import argparse
 import json

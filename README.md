@@ -17,7 +17,7 @@ the feedback codes ramp to zero over eight cycles once lock is detected.
               |                                 cmos_to_cml -> (modulus back to cml_div23)
               +-- state_feedback (S/H of vc1 and vctrl, gm summer against V_R) <- vref_dac
  vctrl -> ring_vco -> tap_buffer x4 -> lane_buffer x16 -> lanes
- relock control (SystemVerilog): preset, engage, lock detect, V_R retake, code ramp, gear
+ logic (SystemVerilog): registers, start-up sequencer, band search, calibration, relock control
  bias -> currents for every analog block
 ```
 
@@ -79,8 +79,8 @@ fourteen variants of the relock pump's gating were tried and are recorded
 zone (76 to 189 ps) also leaves every error under it to the narrow pump, which raises the model's N
 step from 6 to 21 or 22 cycles.
 
-Rows that have no bench yet (phase spacing, firmware, logic bench and flow) stand in signoff/pending
-with their reasons.
+Rows that have no bench yet (phase spacing, firmware and flow) stand in signoff/pending with their
+reasons.
 
 ## Set-up
 
@@ -90,9 +90,9 @@ The project runs on a Linux machine with these tools on the PATH:
 |---|---|
 | ngspice 45 with OSDI | every transistor bench |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | models and the compiled OSDI devices |
-| Icarus Verilog (iverilog, vvp) | the relock control in d_cosim and its testbench |
-| Verilator | lint of the relock control in make test |
-| Yosys with read_slang built in | synthesis check of the RTL |
+| Icarus Verilog (iverilog, vvp) | the relock control in d_cosim, the logic's testbenches, the logic bench (through cocotb) and the reset test |
+| Verilator | lint of the logic in make test |
+| Yosys with read_slang built in | synthesis of the logic in make build, which fails on a latch |
 | signoff | the project's sign-off (see below) |
 | GNU make, gcc, Python 3.11 | build, d_cosim's bridge, benches and model |
 
@@ -111,14 +111,19 @@ hand), for example:
     make short CORNER=ff_cold
     make relock CORNER=ss_hot
 
-The tests (model, measurements, relock control) run with:
+The tests (model, measurements, logic) run with:
 
     make test
+
+The logic bench has no corner. It runs the RTL in Icarus, through cocotb, around the model's plant
+with the block figures of tt, ss_hot and ff_cold, and ends with the reset test:
+
+    make logic
 
 `make model-sweeps` runs the model's design-review sweeps (doc/model_sweeps.md), and
 `make crossings` runs the block benches at the two crossings (doc/crossings.md).
 
-`.ci/run` installs what the project uses, builds the relock control, runs `make test`, then
+`.ci/run` installs what the project uses, builds and synthesises the logic, runs `make test`, then
 `signoff run` on each configuration in signoff/, prints signoff/pending, and prints its wall and CPU
 time.
 
@@ -128,9 +133,9 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 the benches at the typical, slow and fast corners and holds each figure to the specification. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items in signoff/pending, which CI prints. Sign-off also plants the
-two circuit faults in tests/faults/ (a slip in the summer limit and one in the narrow pump) in a
-copy of the project and requires the relock bench and the model bench to catch them
-(doc/notes/faults.md).
+three faults in tests/faults/ (a slip in the summer limit, one in the narrow pump and one in the
+logic's commit of the shadow registers) in a copy of the project and requires the relock bench, the
+model bench and the logic bench to catch them (doc/notes/faults.md).
 
 ## Layout of the repository
 
@@ -138,9 +143,9 @@ copy of the project and requires the relock bench and the model bench to catch t
 |---|---|
 | spice/ | one leaf block a file, and the top level faiplace_pll.spice |
 | benches/ | ngspice benches and their runners, fixtures and behavioural stand-ins |
-| rtl/ | relock control in SystemVerilog |
+| rtl/ | the logic in SystemVerilog: registers, sequencer, band search, calibration, relock control |
 | model/ | sampled loop model (numpy, scipy, python-control) |
 | measure/ | edge, phase, settling and power measurements |
-| tests/ | pytest tests, the relock control's testbench, and the planted faults (tests/faults/) |
+| tests/ | pytest tests, the logic's testbenches, the logic bench's plant cases (tests/cases/) and the planted faults (tests/faults/) |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | datasheet, design review and design notes |
