@@ -160,7 +160,7 @@ module faiplace_logic_tb;
   end
 
   // CALIBRATION REFERENCE
-  // The contract's integer arithmetic, written apart from the RTL, from the counts the bus reads.
+  // The calibration's integer arithmetic, written apart from the RTL, from the counts the bus reads.
   function automatic longint round_half_up(input longint numerator, input longint denominator);
     return (2 * numerator + denominator) / (2 * denominator);
   endfunction
