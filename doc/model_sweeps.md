@@ -188,6 +188,28 @@ over-correct (see the note Relock settling with the delay gain off). The 1024-cy
 loop gain error of up to 10 % with presets 4 DAC steps either side of the lock point, and under 3 %
 with 16.
 
+The logic counts 1024 cycles at 16 DAC steps either side of the middle preset, 1024 cycles after
+three forced narrow-pump periods, and 1024 reference cycles of the delay's oscillator at 17 DAC steps
+either side (doc/registers.md). Two counts of error in a difference give the worst quantisation
+below, worked out from the logic bench's plant cases (tests/cases/logic_plant_*.json, the schematic
+block figures of the CI sign-off run of b799d57) in the band band search picks.
+
+| Corner | Ring count difference, N = 16 / 20 / 24 | Ring gain (%) | Forced-pump count | Loop gain (%) | Oscillator counts | Delay gain (%) |
+|---|---|---|---|---|---|---|
+| tt | 95 / 98 / 99 | 2.1 | 96 / 99 / 100 | 2.1 | 2218 and 1690 | 0.4 |
+| ss_hot | 75 / 78 / 77 | 2.7 | 73 / 76 / 75 | 2.7 | 1907 and 1574 | 0.6 |
+| ff_cold | 129 / 113 / 115 | 1.8 | 137 / 120 / 122 | 1.7 | 2738 and 1816 | 0.2 |
+
+Quantisation therefore takes at most 3 % of the 20 % that both gains may be off at once. The larger
+error is the method's own. The oscillator's period moves 1.78 times the delay at tt and ss_hot but
+1.94 times at ff_cold, and the logic scales the delay gain by the tt ratio, so at ff_cold it reads
+the delay gain about 9 % high. The DAC step is taken at its tt size at every corner. With counts
+worked out the same way at N = 20, the codes that the model designs from them are k1 18, k2 13, boost
+24, icp 20 at tt (equal to the design from the block figures), 17, 12, 33, 26 at ss_hot (18, 14, 33,
+25 from the block figures) and 17, 12, 20, 16 at ff_cold (16, 12, 21, 18). On each corner's own
+block figures these codes put the relock poles at |z| = 0.06, 0.26 and 0.12, against 0.06, 0.08 and
+0.06 for the designed codes (model, hand run).
+
 ## With the hold's memory
 
 The memory part of the relock bench runs in 23 to 27 CPU seconds a corner, apart from the model
