@@ -36,7 +36,9 @@ STEP = "50p"
 # The decks of summer pairs loosen reltol from the corner header's 1e-4 to 3e-4, which halves their CPU
 # time. On six pairs at ff_cold the delays moved by 13 ps at most, the slopes either side of zero by
 # 1 % and the summer offset by 0.2 ps. At 1e-3 the delays moved by up to 40 ps.
-PAIR_OPTIONS = ".options method=trap klu rshunt=1e12 reltol=3e-4"
+# Their operating point needs gmin stepping at every corner, and noopiter skips the direct attempt
+# that fails before it.
+PAIR_OPTIONS = ".options method=trap klu rshunt=1e12 reltol=3e-4 noopiter"
 
 # SUMMER DECK TIMING
 # engage rises before the first reference edge. The hold starts empty, and the fourth edge (25 ns)
