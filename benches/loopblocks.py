@@ -23,45 +23,71 @@ CONTROL_NETS = {name: name for name in CONTROL}
 
 DAC_LOW, DAC_HIGH, DAC_CODES = 0.5, 2.0, 127
 TUNING_VCTRL = [0.5, 0.875, 1.25, 1.625, 2.0]
+MIDDLE_VCTRL = 1.25      # where the band walk reads each band
 K1_LSB_NOMINAL = 0.125e-9
 
+# Band that held the lock point at N = 20 at each sign-off corner in the CI run of b799d57. The
+# walk ends at the band nearest the target from any start, and starting here saves the steps from
+# the typical frequency plan's guess, band 8 (four at ff_cold, one at tt and ss_hot).
+LOCK_BANDS_N20 = {"tt": 7, "ss_hot": 10, "ff_cold": 3}
 
-def ring_parameters(target_hz):
-    """Band whose mid-range frequency is nearest the target, and its tuning curve there."""
+
+def ring_parameters(target_hz, control=True, start=None):
+    """Band whose mid-range frequency is nearest the target, and its tuning curve there.
+
+    control adds the time constant of the ring's frequency after a vctrl step, which only the
+    loop bench's fitted oscillator takes. The walk starts at the band start, or at the typical
+    frequency plan's guess.
+    """
     import run_ring
 
-    # Walk from the guessed band towards the target until the mid-range frequency passes it, then
+    # Walk from the first band towards the target until the mid-range frequency passes it, then
     # take the nearer of the last two bands.
-    band = min(range(16), key=lambda guess: abs(run_ring.typical_frequency(guess) - target_hz))
+    if start is None:
+        start = min(range(16), key=lambda guess: abs(run_ring.typical_frequency(guess) - target_hz))
+    band = start
     middle = {}
     while True:
-        middle[band] = run_ring.run_points([(band, 1.25)], f"loop_ring_band{band:02d}")[0][0]
+        middle[band] = run_ring.run_points([(band, MIDDLE_VCTRL)], f"loop_ring_band{band:02d}")[0][0]
         step = 1 if middle[band] < target_hz else -1
         neighbour = band + step
         if neighbour in middle or not 0 <= neighbour <= 15:
             break
         band = neighbour
     band = min(middle, key=lambda key: abs(middle[key] - target_hz))
-    curve = run_ring.run_points([(band, vctrl) for vctrl in TUNING_VCTRL], "loop_ring_curve")
-    frequencies = [frequency for frequency, _ in curve]
+
+    # The walk has already run the middle point of this band, with the same deck, step and stop time.
+    others = [vctrl for vctrl in TUNING_VCTRL if vctrl != MIDDLE_VCTRL]
+    points = run_ring.run_points([(band, vctrl) for vctrl in others], "loop_ring_curve")
+    curve = {vctrl: frequency for vctrl, (frequency, _) in zip(others, points)}
+    curve[MIDDLE_VCTRL] = middle[band]
+    frequencies = [curve[vctrl] for vctrl in TUNING_VCTRL]
     if np.any(np.diff(frequencies) <= 0):
         raise spicerun.SpiceError(f"band {band}: tuning curve not monotonic {frequencies}")
-    tau = run_ring.control_step(band, "loop_ring_control", (frequencies[0], frequencies[-1]))
     vctrl_cap = max(run_ring.run_vctrl_cap().values())
-    return {"band": band, "tuning": {"vctrl_v": TUNING_VCTRL, "freq_hz": frequencies},
-            "ring_control_tau_s": tau, "ring_vctrl_cap_f": vctrl_cap}
+    ring = {"band": band, "tuning": {"vctrl_v": TUNING_VCTRL, "freq_hz": frequencies}, "ring_vctrl_cap_f": vctrl_cap}
+    if control:
+        ring["ring_control_tau_s"] = run_ring.control_step(band, "loop_ring_control", (frequencies[0], frequencies[-1]))
+    return ring
 
 
-def measure(n):
-    """Block parameters at the corner, each from its own bench run here, four ngspice runs at a time."""
+def measure(n, ring_control=True, delay_sweep=True):
+    """Block parameters at the corner, each from its own bench run here, four ngspice runs at a time.
+
+    The loop bench needs the ring's control time constant and the model bench ref_delay's
+    delay against istarve (for the noise estimate). Neither bench takes anything from the
+    calibration oscillators.
+    """
     import run_pump
     import run_relock
 
     folder = spicerun.run_folder("loop_blocks")
+    relock_parts = ("filter", "ref_delay", "summer") if delay_sweep else ("filter", "summer")
     with ThreadPoolExecutor(4) as pool:
-        ring = pool.submit(ring_parameters, n * 125e6)
+        start = LOCK_BANDS_N20.get(spicerun.corner_name()) if n == 20 else None
+        ring = pool.submit(ring_parameters, n * 125e6, ring_control, start)
         pump = pool.submit(run_pump.loop_parameters, folder / "pump")
-        parts = [pool.submit(run_relock.measure, (part,)) for part in ("filter", "ref_delay", "summer")]
+        parts = [pool.submit(run_relock.measure, (part,), oscillators=False) for part in relock_parts]
         dac = pool.submit(run_pump.run_vref_dac, spicerun.supplies()[0])
         memory = pool.submit(run_relock.measure, ("memory",))
     results = {"n": n}
@@ -103,7 +129,7 @@ def codes(blocks, n):
         "icp": found.icp, "boost": found.boost, "k1": found.k1, "k2": found.k2, "gear_step": gear,
         "v_lock": params.v_lock_v, "params": params, "model_codes": found,
         "tuning_vctrl": blocks["tuning"]["vctrl_v"], "tuning_hz": blocks["tuning"]["freq_hz"],
-        "ring_tau_s": blocks["ring_control_tau_s"], "delay_s": params.delay_nominal_s,
+        "ring_tau_s": blocks.get("ring_control_tau_s"), "delay_s": params.delay_nominal_s,
     }
 
 

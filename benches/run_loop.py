@@ -98,34 +98,32 @@ def preset_stimulus(codes, control, dvdd):
     return "\n".join(lines) + "\n"
 
 
-def operating_point(body, name):
+def operating_point(body, name, sweep_first=False):
     """Node voltages of the deck's operating point, internal device nodes left out.
 
     The divider chain's latches and dynamic TSPC nodes leave Newton wandering between states, and 1 GOhm
     on every node lets it converge. The run that starts from these voltages has its own 1 TOhm.
     """
-    folder = spicerun.run_folder(name)
-    deck = body + ".options klu rshunt=1e9\n.control\nop\nwrite op.raw all\n.endc\n.end\n"
-    try:
-        _, cpu = spicerun.run_timed(deck, folder)
-    except spicerun.SpiceError:
-        # The first Newton step of the lane loads' HBTs can end in NaN from any start (at -40 C, and at
-        # 27 C with some preset states), so the point is carried to the corner's temperature from one
-        # where it converges, in steps of at most 7 K.
-        _, _, temperature = spicerun.supplies()
-        cpu = 0.0
-        starts = [start for start in SWEEP_STARTS if start != temperature]
-        for attempt, start in enumerate(starts):
+    # The first Newton step of the lane loads' HBTs can end in NaN from any start (at -40 C, and at
+    # 27 C with some preset states), so the point is carried to the corner's temperature from one
+    # where it converges, in steps of at most 7 K. With sweep_first that comes before the direct
+    # attempt, which then only serves as the last resort.
+    _, _, temperature = spicerun.supplies()
+    sweeps = []
+    for start in SWEEP_STARTS:
+        if start != temperature:
             steps = max(1, math.ceil(abs(temperature - start) / TEMPERATURE_STEP))
-            sweep = f"dc temp {start} {temperature} {(temperature - start) / steps:.6g}"
-            deck = body + f".options klu rshunt=1e9\n.control\n{sweep}\nwrite op.raw all\n.endc\n.end\n"
-            try:
-                _, seconds = spicerun.run_timed(deck, folder)
-                cpu += seconds
-                break
-            except spicerun.SpiceError:
-                if attempt == len(starts) - 1:
-                    raise
+            sweeps.append(f"dc temp {start} {temperature} {(temperature - start) / steps:.6g}")
+    analyses = sweeps + ["op"] if sweep_first else ["op"] + sweeps
+    folder = spicerun.run_folder(name)
+    for attempt, analysis in enumerate(analyses):
+        deck = body + f".options klu rshunt=1e9\n.control\n{analysis}\nwrite op.raw all\n.endc\n.end\n"
+        try:
+            _, cpu = spicerun.run_timed(deck, folder)
+            break
+        except spicerun.SpiceError:
+            if attempt == len(analyses) - 1:
+                raise
     point = wave.read(folder / "op.raw")
     voltages = {}
     for vector in point.names:
@@ -144,14 +142,14 @@ def initial_conditions(voltages, skip=()):
     return "\n".join(lines) + "\n"
 
 
-def transient(body, initial, stop, max_step, name, saved):
+def transient(body, initial, stop, max_step, name, saved, options=""):
     """A run whose operating point holds the given node voltages."""
     # reltol goes back to ngspice's default after the corner header's 1e-4. At 1e-4 the loop bench
     # at tt did not finish within its limit in sign-off.
     # The relock control's A devices make ngspice drop trtol to 1. xtrtol puts back the default of 7,
     # which every block bench runs at, because the control's outputs change once a reference cycle.
     # At trtol 1 the first 120 ns of the settling run took 1.6 times the CPU time.
-    deck = (body + initial + ".options method=trap klu rshunt=1e12 reltol=1e-3 minbreak=1e-13\n"
+    deck = (body + initial + f".options method=trap klu rshunt=1e12 reltol=1e-3 minbreak=1e-13 {options}\n"
             f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}\n"
             ".control\nset xtrtol=7\nrun\n"
             f"write {name}.raw {' '.join(saved)}\n"
@@ -161,7 +159,8 @@ def transient(body, initial, stop, max_step, name, saved):
     return wave.read(folder / f"{name}.raw"), cpu
 
 
-def started_run(codes, fitted, supplies, control, controller, reference, stop, max_step, name, saved):
+def started_run(codes, fitted, supplies, control, controller, reference, stop, max_step, name, saved,
+                sweep_first=False, options=""):
     """Operating point under preset, then the transient from it.
 
     The controls come from the relock control in d_cosim, whose outputs are undefined until its
@@ -170,12 +169,12 @@ def started_run(codes, fitted, supplies, control, controller, reference, stop, m
     """
     _, dvdd = supplies
     frozen = deck_body(codes, fitted, supplies, preset_stimulus(codes, control, dvdd), control, frozen=True)
-    voltages, cpu_op = operating_point(frozen, f"{name}_op")
+    voltages, cpu_op = operating_point(frozen, f"{name}_op", sweep_first)
     initial = initial_conditions(voltages)
     if fitted:
         initial += f".ic v(xpll.xfitted.phase)={loopdeck.START_PHASE}\n"
     body = deck_body(codes, fitted, supplies, controller + reference, control)
-    waves, cpu = transient(body, initial, stop, max_step, name, saved)
+    waves, cpu = transient(body, initial, stop, max_step, name, saved, options)
     return waves, cpu + cpu_op
 
 
@@ -245,10 +244,18 @@ def short_run(codes, supplies, cycles):
     controller = loopblocks.controller(quiet, dvdd, RELEASE, vvp, RESET_RELEASE)
     reference = loopdeck.reference_source("refclk_src")
 
+    # OPERATING POINTS
+    # Below the first sweep start the direct operating point of the whole deck ends in NaN (tt and
+    # ff_cold), so the temperature sweep goes first. The transient's own operating point, with
+    # the device-internal nodes starting from zero, takes gmin stepping: at tt and ss_hot the direct
+    # attempt fails after its 100 iterations, which took 38 s, and noopiter goes straight to the
+    # stepping.
+    _, _, temperature = spicerun.supplies()
     max_step = 1 / (N * loopdeck.FREF) / STEPS_PER_RING_CYCLE
     stop = RELEASE + (cycles + 1.5) * PERIOD
     waves, cpu = started_run(quiet, False, supplies, control, controller, reference, stop, max_step, "short",
-                             SAVED + ["v(xpll.ph0)", "v(xpll.ph4)"])
+                             SAVED + ["v(xpll.ph0)", "v(xpll.ph4)"], sweep_first=temperature < SWEEP_STARTS[0],
+                             options="noopiter")
 
     # count of ring cycles in each fb period after the release
     ring = edges.differential_crossings(waves.time, waves["v(xpll.ph0)"], waves["v(xpll.ph4)"], "rising")
@@ -294,9 +301,11 @@ def main(argv=None):
 
     # BLOCKS AND MODEL
     started = time.monotonic()
-    blocks = json.loads(arguments.blocks.read_text()) if arguments.blocks else loopblocks.measure(N)
+    blocks = json.loads(arguments.blocks.read_text()) if arguments.blocks else loopblocks.measure(N, delay_sweep=False)
     (spicerun.run_folder("loop") / "blocks.json").write_text(json.dumps(blocks, indent=1, default=str))
     codes = loopblocks.codes(blocks, N)
+    if codes["ring_tau_s"] is None and not arguments.skip_settling:
+        raise LoopError("the block figures hold no ring_control_tau_s, which the settling run's oscillator needs")
 
     # SETTLING AND SHORT RUNS, SIDE BY SIDE
     with ThreadPoolExecutor(2) as pool:

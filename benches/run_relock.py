@@ -237,10 +237,11 @@ def run_filter(runs):
     return values
 
 
-def run_ref_delay(runs):
+def run_ref_delay(runs, oscillators=True):
     """The oscillator has its own deck, for the same reason as the summer's oscillator pairs."""
     values = runs.run(deck_from_file("ref_delay_sweep", ["ref_delay"]), "ref_delay")
-    values.update(runs.run(deck_from_file("ref_delay_osc", ["ref_delay"]), "ref_delay_osc"))
+    if oscillators:
+        values.update(runs.run(deck_from_file("ref_delay_osc", ["ref_delay"]), "ref_delay_osc"))
     delays = [values[f"delay_ist{current}u_s"] for current in ISTARVE_UA]
     low, high = ISTARVE_UA.index(18), ISTARVE_UA.index(22)
     values["delay_gain_s_per_a"] = (delays[high] - delays[low]) / ((ISTARVE_UA[high] - ISTARVE_UA[low]) * 1e-6)
@@ -276,12 +277,13 @@ def run_preset(runs):
     return figures
 
 
-def run_summer(runs):
+def run_summer(runs, oscillators=True):
     """The oscillator pairs run in their own deck, so that their edges, out of step with the
     reference, no longer set the time step of the other pairs."""
     cases = summer_cases()
     values = runs.run(summer_deck([case for case in cases if not case.get("osc")]), "summer")
-    values.update(runs.run(summer_deck([case for case in cases if case.get("osc")], hold=False), "summer_osc"))
+    if oscillators:
+        values.update(runs.run(summer_deck([case for case in cases if case.get("osc")], hold=False), "summer_osc"))
     values.update(runs.run(deck_from_file("sf_input_load", ["state_feedback"]), "sf_load"))
     return values
 
@@ -314,18 +316,25 @@ def summer_figures(summer):
         "k2_full_code_s_per_v": k2_gain,
         "k1_s_per_v_per_lsb": k1_gain / K1_NOMINAL,
         "k2_s_per_v_per_lsb": k2_gain / K2_SWEEP,
-        "osc_period_dv_minus_s": summer["period_o0"],
-        "osc_period_dv_plus_s": summer["period_o1"],
-        "osc_period_change_s": relock.period_change(OSC_STEPS, [summer["period_o0"], summer["period_o1"]]),
     })
+    if "period_o0" in summer or "period_o1" in summer:
+        figures.update({
+            "osc_period_dv_minus_s": summer["period_o0"],
+            "osc_period_dv_plus_s": summer["period_o1"],
+            "osc_period_change_s": relock.period_change(OSC_STEPS, [summer["period_o0"], summer["period_o1"]]),
+        })
     for key in ("sh_pedestal_a", "sh_droop_a", "sh_droop_cycle_v", "sh_kick_vctrl_fc", "istarve_nominal_a",
                 "hold_delay_s", "sf_c_vctrl_f", "sf_c_vc1_f"):
         figures[key] = summer[key]
     return figures, k1_delays, k2_delays
 
 
-def measure(parts=("filter", "ref_delay", "summer")):
-    """Printed figures and the model's parameters of the chosen parts."""
+def measure(parts=("filter", "ref_delay", "summer"), oscillators=True):
+    """Printed figures and the model's parameters of the chosen parts.
+
+    Without oscillators the calibration oscillators of ref_delay and of the summer are not run,
+    for the loop and model benches, which take nothing from them.
+    """
     figures = {}
     model = {"corner": spicerun.corner_name(), "source": "schematic (transistors)"}
     runs = Runs()
@@ -343,7 +352,7 @@ def measure(parts=("filter", "ref_delay", "summer")):
 
     # DELAY AGAINST ISTARVE
     if "ref_delay" in parts:
-        delay_values, delays = run_ref_delay(runs)
+        delay_values, delays = run_ref_delay(runs, oscillators)
         figures.update(delay_values)
         model["delay_vs_istarve"] = {"istarve_a": [current * 1e-6 for current in ISTARVE_UA], "delay_s": delays}
         model["sample_delay_s"] = delay_values["sample_delay_s"]
@@ -351,7 +360,7 @@ def measure(parts=("filter", "ref_delay", "summer")):
 
     # DELAY AGAINST SUMMER INPUT
     if "summer" in parts:
-        summer, k1_delays, k2_delays = summer_figures(run_summer(runs))
+        summer, k1_delays, k2_delays = summer_figures(run_summer(runs, oscillators))
         figures.update(summer)
         model.update({
             "delay_vs_dv": {"dv_v": K1_STEPS, "delay_s": k1_delays, "k1_code": K1_NOMINAL, "k2_code": K2_SWEEP},
@@ -363,9 +372,10 @@ def measure(parts=("filter", "ref_delay", "summer")):
             "k1_s_per_v_per_lsb": summer["k1_s_per_v_per_lsb"],
             "k2_s_per_v_per_lsb": summer["k2_s_per_v_per_lsb"],
             "sf_c_vctrl_f": summer["sf_c_vctrl_f"],
-            "osc_period_s": {"dv_v": OSC_STEPS, "k1_code": K1_NOMINAL,
-                             "period_s": [summer["osc_period_dv_minus_s"], summer["osc_period_dv_plus_s"]]},
         })
+        if oscillators:
+            model["osc_period_s"] = {"dv_v": OSC_STEPS, "k1_code": K1_NOMINAL,
+                                     "period_s": [summer["osc_period_dv_minus_s"], summer["osc_period_dv_plus_s"]]}
 
     # PRESET FROM BOTH ENDS
     if "preset" in parts:
