@@ -84,7 +84,7 @@ def main(argv=None):
     folder = spicerun.run_folder("model")
 
     # BLOCKS
-    blocks = json.loads(arguments.blocks.read_text()) if arguments.blocks else loopblocks.measure(N)
+    blocks = json.loads(arguments.blocks.read_text()) if arguments.blocks else loopblocks.measure(N, ring_control=False)
     blocks_path = folder / "blocks.json"
     blocks_path.write_text(json.dumps(blocks, indent=1))
     codes = loopblocks.codes(blocks, N)

@@ -59,12 +59,16 @@ def ring_cells():
     return text + f".include {benches / 'fixtures' / 'lane_load.spice'}\n.include {benches / 'ring' / 'ring_loaded.spice'}\n"
 
 
-def run(name, deck, cells, **values):
-    """One deck in its own folder, with the corner's header and the cells beside it."""
+def run(name, deck, cells, options="", **values):
+    """One deck in its own folder, with the corner's header and the cells beside it, and options
+    after its title line."""
     folder = spicerun.run_folder(f"noise_{name}")
     (folder / "header.spice").write_text(spicerun.header_text())
     (folder / "cells.spice").write_text(cells)
     text = spicerun.with_params((DECKS / deck).read_text(), **values)
+    if options:
+        title, rest = text.split("\n", 1)
+        text = f"{title}\n{options}\n{rest}"
     figures, seconds = spicerun.run_timed(text, folder)
     CPU_SECONDS[name] = seconds
     return folder, figures
@@ -81,7 +85,9 @@ def isf_runs(band, vctrl, period, steps=STEPS_PER_CYCLE):
 
     def one(name):
         charge, kicks = runs[name]
-        folder, _ = run(f"isf_{name}", "ring_isf.spice", ring_cells(), q_kick=charge, kicks=kicks, **common)
+        # KLU takes the ring's transients 7 % faster than the default solver, with the same edges.
+        folder, _ = run(f"isf_{name}", "ring_isf.spice", ring_cells(), ".option klu", q_kick=charge, kicks=kicks,
+                        **common)
         waves = wave.read_wrdata(folder / "isf.txt")
         difference = waves["v(ph0)"] - waves["v(ph4)"]
         window = waves.time > FIRST_KICK - 2 * period
