@@ -71,12 +71,13 @@ def ring_parameters(target_hz, control=True, start=None):
     return ring
 
 
-def measure(n, ring_control=True, delay_sweep=True):
+def measure(n, ring_control=True, delay_sweep=True, summer_oscillator=True):
     """Block parameters at the corner, each from its own bench run here, four ngspice runs at a time.
 
     The loop bench needs the ring's control time constant and the model bench ref_delay's
-    delay against istarve (for the noise estimate). Neither bench takes anything from the
-    calibration oscillators.
+    delay against istarve (for the noise estimate). The model bench's blocks also keep the summer's
+    calibration oscillator, whose periods the logic's calibration constants and the logic bench's
+    plant cases are made from. The loop bench takes nothing from the oscillators.
     """
     import run_pump
     import run_relock
@@ -87,7 +88,8 @@ def measure(n, ring_control=True, delay_sweep=True):
         start = LOCK_BANDS_N20.get(spicerun.corner_name()) if n == 20 else None
         ring = pool.submit(ring_parameters, n * 125e6, ring_control, start)
         pump = pool.submit(run_pump.loop_parameters, folder / "pump")
-        parts = [pool.submit(run_relock.measure, (part,), oscillators=False) for part in relock_parts]
+        parts = [pool.submit(run_relock.measure, (part,), oscillators=summer_oscillator and part == "summer")
+                 for part in relock_parts]
         dac = pool.submit(run_pump.run_vref_dac, spicerun.supplies()[0])
         memory = pool.submit(run_relock.measure, ("memory",))
     results = {"n": n}

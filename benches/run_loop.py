@@ -301,7 +301,7 @@ def main(argv=None):
 
     # BLOCKS AND MODEL
     started = time.monotonic()
-    blocks = json.loads(arguments.blocks.read_text()) if arguments.blocks else loopblocks.measure(N, delay_sweep=False)
+    blocks = json.loads(arguments.blocks.read_text()) if arguments.blocks else loopblocks.measure(N, delay_sweep=False, summer_oscillator=False)
     (spicerun.run_folder("loop") / "blocks.json").write_text(json.dumps(blocks, indent=1, default=str))
     codes = loopblocks.codes(blocks, N)
     if codes["ring_tau_s"] is None and not arguments.skip_settling:

@@ -333,7 +333,7 @@ def measure(parts=("filter", "ref_delay", "summer"), oscillators=True):
     """Printed figures and the model's parameters of the chosen parts.
 
     Without oscillators the calibration oscillators of ref_delay and of the summer are not run,
-    for the loop and model benches, which take nothing from them.
+    for the loop and model benches, which take no more than the summer's (see loopblocks.measure).
     """
     figures = {}
     model = {"corner": spicerun.corner_name(), "source": "schematic (transistors)"}
