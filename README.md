@@ -23,7 +23,7 @@ the feedback codes ramp to zero over eight cycles once lock is detected.
 
 ## Results
 
-Every figure below comes from the CI run of commit b799d57 (`signoff run signoff/faiplace.toml`
+Every figure below comes from the CI run of commit 752e04e (`signoff run signoff/faiplace.toml`
 in .ci/run on a clean clone, 21 December 2026), read from each bench's printed figures under
 build/signoff/faiplace/spec/. All are from the schematic (transistors with estimated wire loads), except
 the N step, which comes from the model with block figures measured on the schematic at the same corner,
@@ -60,14 +60,28 @@ with its cause.
 | Jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 8 | 4.40 | 4.63 | 4.11 |
 | Reference spur (dBc) | at most -32 | -45.6 | -44.2 | -43.4 |
 
-The loop figures come from the loop bench's two runs. The settling run has the ring and dividers as
-the oscillator fitted to the ring bench and every other block on transistors, and runs 32 reference
-cycles after a 90 degree reference step. The short run has every block on transistors, starts in the
-lock state and runs ten reference cycles, in which the reference steps from a lag of fb to a lead.
-Power is stated at tt. The run ended SIGNOFF OPEN: every row that failed is on the open list, and
-both planted circuit faults were caught (the summer limit fault by delay_high_limit, the narrow pump
-fault by ref_spur). CI took 38.0 minutes and 208 CPU minutes on 8 cores, still over the 200 CPU
-minutes that a 2-core machine allows.
+The logic bench has no corner. It runs the RTL in Icarus, through cocotb, around the model's plant
+with the block figures of tt, ss_hot and ff_cold (the CI sign-off run of b799d57, typed into
+tests/cases/), and it ends with the reset test. The loop figures it prints come from the model's
+plant, and the model bench's rows judge the same dynamics.
+
+| Logic bench | Limit | Figure |
+|---|---|---|
+| Failed checks (cold starts at N = 16, 20 and 24, rate change, reference pause, calibration that can't succeed, writes out of range, reset in calibration) | 0 | 0 |
+| Outputs unknown after reset, Icarus | 0 | 0 |
+| Comparisons to stay within 15 ps after the relock's release, worst case (model's plant) | 24, not judged here | 33 |
+| Cycles to 1 % of the step from N = 20 to 22, worst corner (model's plant) | 16, not judged here | 21 |
+
+The loop figures come from the loop bench's two runs. The settling run has the ring and dividers as the
+oscillator fitted to the ring bench and every other block on transistors, and runs 32 reference cycles
+after a 90 degree reference step. The short run has every block on transistors, starts in the lock
+state and runs ten reference cycles, in which the reference steps from a lag of fb to a lead. Power is
+stated at tt. The run ended SIGNOFF OPEN: every row that failed is on the open list, and the three
+planted faults were caught (the summer limit fault by delay_high_limit, the narrow pump fault by
+ref_spur, the logic's commit fault by logic_bench). CI took 31.3 minutes and 134 CPU minutes on 8
+cores, under the 200 CPU minutes that a 2-core machine allows. The loop, model and relock benches now
+skip runs whose figures nothing reads and operating point attempts that always failed, with every
+figure equal to the run before, and the benches that did not change also ran faster than in that run.
 
 The 90 degree relock does not settle at any corner yet. The divided phase rings with a period of five
 to seven cycles and about 1.5 ns. The relock pump's charge reaches vc1 1.1 to 2.3 ns after the
