@@ -85,3 +85,19 @@ voltages stopped at its first point, because the devices' internal nodes start a
 
 The settling run now also runs 32 cycles after the step instead of 40: 24 cycles for the relock row's
 limit and the eight after them that the settling measure needs.
+
+## Operating points and unused block runs
+
+The short run's two operating points now skip the attempts that always failed. Below the first start
+of the temperature sweep the direct operating point of the whole deck ended in NaN at tt and ff_cold,
+so the sweep goes first there, and the transient's own operating point starts with gmin stepping
+(noopiter), because its direct attempt failed after 100 iterations (38 s at tt). The loop bench's
+block stage no longer runs ref_delay's sweep against istarve or the two calibration oscillators,
+which nothing in the loop bench reads, and it takes the tuning curve's middle point from the band
+walk. The model bench drops the ring's control step, which only the fitted oscillator of the loop
+bench takes, and keeps the summer's oscillator, whose periods the logic's calibration is made from.
+
+In the CI sign-off run of 752e04e the loop bench took 16.9, 15.8 and 21.7 CPU minutes at tt, ss_hot
+and ff_cold (the short run 9.3, 8.7 and 12.8), against 27.2, 24.1 and 34.2 in the run of b799d57,
+with every figure the same. The benches whose decks did not change ran 20 to 40 % faster in the same
+run, so part of that is the machine's. CI took 134.1 CPU minutes in all.
