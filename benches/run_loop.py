@@ -214,8 +214,7 @@ def settling_run(codes, supplies, cycles):
 
 def preset_error(waves):
     """Distance of vc1 from V_R when the preset ends."""
-    offset = waves["v(xpll.vc1)"] - waves["v(xpll.vdac)"]
-    return abs(float(np.interp(RELEASE, waves.time, offset)))
+    return phase.preset_error(waves.time, waves["v(xpll.vc1)"], waves["v(xpll.vdac)"], RELEASE)
 
 
 # SHORT RUN
@@ -340,8 +339,8 @@ def main(argv=None):
         print(f"judged_leading = {leading}")
         print(f"judged_each_sign_min = {fewer}")
         print(f"short_cpu_minutes = {cpu_short / 60:.2f}")
-    presets = [error for error in (settling_preset, short and short["preset_error_v"]) if error is not None]
-    print(f"preset_error_mv = {max(presets) * 1e3:.3f}")
+    preset = phase.worst_preset_error([settling_preset, short and short["preset_error_v"]])
+    print(f"preset_error_mv = {preset * 1e3:.3f}")
     print(f"wall_minutes = {wall / 60:.2f}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")

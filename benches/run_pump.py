@@ -208,7 +208,7 @@ def model_keys(figures):
         "up_dn_mismatch_pct": figures["cp_narrow_mismatch_pct"],
         "relock_mismatch_pct": figures["cp_relock_mismatch_pct"],
         "vctrl_cap_f": figures["cp_vctrl_cap_f"],
-        "relock_dead_zone_s": max(0.0, figures["relock_dead_zone_s"]),
+        "relock_dead_zone_s": measure.model_dead_zone(figures["relock_dead_zone_s"]),
     }
 
 
@@ -378,7 +378,7 @@ def end_figures(middle, ends, pump, reference_ratio=1.0):
             lost.append(measure.pulse_dead_zone(errors, charges, *gains[code, volts]))
     if pump == "relock":
         gains[BOOST_MAX, MIDDLE] = tuple(gain * reference_ratio for gain in gains[BOOST_CODE, MIDDLE])
-        figures["relock_dead_zone_s"] = max(lost)
+        figures["relock_dead_zone_s"] = measure.worst_dead_zone(lost)
     deviation = []
     for code in sorted({code for code, _ in gains}):
         for side in (0, 1):
@@ -430,15 +430,13 @@ def latency_figures(case, dvdd):
     references = np.array(case.edges[case.measured])[picked]
     latencies = measure.relock_latencies(case.time, case.vc1_current, *case.detector, dvdd / 2, errors[picked],
                                          references - WINDOW[0], references + WINDOW[1])
+    delay = measure.relock_delay(errors[picked], latencies)
     figures = {}
-    for error, latency in zip(errors[picked], latencies):
-        side = "up" if error > 0 else "dn"
-        figures[f"relock_latency_{side}_ps"] = latency * 1e12
-        figures[f"relock_delay_{side}_ps"] = (latency - abs(error) / 2) * 1e12
-    if set(figures) != {"relock_latency_up_ps", "relock_latency_dn_ps", "relock_delay_up_ps", "relock_delay_dn_ps"}:
-        raise measure.ChargeError("the latency needs one cycle of each sign")
-    figures["relock_latency_ps"] = max(figures["relock_latency_up_ps"], figures["relock_latency_dn_ps"])
-    figures["relock_delay_ps"] = max(figures["relock_delay_up_ps"], figures["relock_delay_dn_ps"])
+    for side in delay.latency:
+        figures[f"relock_latency_{side}_ps"] = delay.latency[side] * 1e12
+        figures[f"relock_delay_{side}_ps"] = delay.delay[side] * 1e12
+    figures["relock_latency_ps"] = delay.worst_latency * 1e12
+    figures["relock_delay_ps"] = delay.worst_delay * 1e12
     return figures
 
 

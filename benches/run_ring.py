@@ -269,9 +269,8 @@ def analyse_waves(waves, begin=0.0, end=np.inf):
     if np.count_nonzero(window) < 0.98 * STEPS_PER_CYCLE * AVERAGE_CYCLES:
         raise wave.WaveError(f"{waves.source}: fewer than {STEPS_PER_CYCLE} time steps a cycle")
     values = {"f_hz": frequency, "swing_diff": float(np.ptp(diff[window]))}
-    span = time[window][-1] - time[window][0]
     for name in SUPPLIES:
-        values[name] = float(-np.trapezoid(waves[f"i({name})"][window], time[window]) / span)
+        values[name] = measure_ring.supply_current(time, waves[f"i({name})"], start, stop)
     for name, node in SWINGS.items():
         values[f"swing_{name}"] = float(np.ptp(waves[node][window]))
     vbc = {}

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .series import finite_series
 from .wave import WaveError
 
 TOLERANCE = 15e-12  # settle band of the relock row (s)
@@ -276,6 +277,37 @@ def average_power(time, supplies, period, cycles=None, end=None):
     power = np.interp(grid, time, total)
     energy = np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2
     return float(energy / (end - start))
+
+
+# PRESET
+
+def preset_error(time, vc1, v_r, release):
+    """Distance (V) of vc1 from V_R at the release (s) that ends the preset."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)):
+        raise WaveError("time must be a finite one-dimensional waveform")
+    if np.any(np.diff(time) < 0):
+        raise WaveError("time goes backwards")
+    offset = []
+    for name, values in (("vc1", vc1), ("V_R", v_r)):
+        values = np.asarray(values, dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise WaveError(f"{name} must be finite, one value a time point")
+        offset.append(values)
+    if not time[0] <= release <= time[-1]:
+        raise WaveError(f"release at {release:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return abs(float(np.interp(release, time, offset[0] - offset[1])))
+
+
+def worst_preset_error(errors):
+    """Largest preset error (V) of the runs made. A run that was not made is given as None."""
+    made = [error for error in errors if error is not None]
+    if not made:
+        raise PhaseError("no run has a preset error")
+    made = finite_series(made, "preset errors", PhaseError)
+    if np.any(made < 0):
+        raise PhaseError("a preset error is a distance and can't be negative")
+    return float(np.max(made))
 
 
 # AGREEMENT

@@ -7,6 +7,7 @@ from .series import finite_series
 from .wave import WaveError
 
 RAMP_STEPS = 8  # the relock pump runs at (RAMP_STEPS - r) / RAMP_STEPS of its current at ramp r
+DEAD_SHARE = 0.5  # a cycle that moved less than this share of the fitted charge is dead
 
 
 class ChargeError(ValueError):
@@ -121,6 +122,48 @@ def relock_latencies(time, current, detector_time, up, dn, level, errors, starts
     return charge_latencies(edges, middles)
 
 
+# RELOCK DELAY
+
+def side_of(error):
+    """Pump that leads a cycle of the given phase error, "up" when fb lags and "dn" when it leads."""
+    if not np.isfinite(error) or error == 0:
+        raise ChargeError("a cycle without a finite, nonzero error has no leading side")
+    return "up" if error > 0 else "dn"
+
+
+@dataclass
+class RelockDelay:
+    latency: dict  # side to detector edge to the middle of the charge (s)
+    delay: dict  # side to latency less half the pulse (s)
+
+    @property
+    def worst_latency(self):
+        return max(self.latency.values())
+
+    @property
+    def worst_delay(self):
+        return max(self.delay.values())
+
+
+def relock_delay(errors, latencies):
+    """Latency and pure delay of one UP cycle and one DN cycle, in the order of the errors.
+
+    The charge of a pulse |e| wide is centred |e| / 2 after its leading edge, so half the error
+    comes off the latency and leaves the delay that the loop model adds.
+    """
+    errors, latencies = _vector(errors, "errors"), _vector(latencies, "latencies")
+    if errors.shape != latencies.shape:
+        raise ChargeError(f"{len(errors)} errors against {len(latencies)} latencies")
+    sides = [side_of(error) for error in errors]
+    if sorted(sides) != ["dn", "up"]:
+        raise ChargeError(f"the delay needs one cycle of each sign, not {', '.join(sides)}")
+    result = RelockDelay({}, {})
+    for side, error, latency in zip(sides, errors, latencies):
+        result.latency[side] = float(latency)
+        result.delay[side] = float(latency - abs(error) / 2)
+    return result
+
+
 # CHARGE AGAINST PHASE ERROR
 
 @dataclass
@@ -211,10 +254,10 @@ def phase_offset(charge, gain):
 
 
 def dead_zone(errors, charges, fit):
-    """Largest error whose charge moved by less than half of what the fit predicts."""
+    """Largest error whose charge moved by less than DEAD_SHARE of what the fit predicts."""
     errors, charges = _pairs(errors, charges)
     dead = [abs(e) for e, q in zip(errors, charges)
-            if e != 0 and abs(q - fit.offset) < 0.5 * abs(fit.gain * e)]
+            if e != 0 and abs(q - fit.offset) < DEAD_SHARE * abs(fit.gain * e)]
     return max(dead) if dead else 0.0
 
 
@@ -241,6 +284,18 @@ def gain_deviation(gains, reference):
     if not np.isfinite(reference) or reference == 0:
         raise ChargeError("the reference gain must be finite and nonzero")
     return worst(gains / reference - 1)
+
+
+def worst_dead_zone(zones):
+    """Largest of the dead zones (s) of several runs, such as every code and voltage of a pump."""
+    zones = _vector(zones, "dead zones")
+    return float(np.max(zones))
+
+
+def model_dead_zone(zone):
+    """Dead zone (s) as the loop model takes it, where a pump that moves extra charge has none."""
+    zone = _vector([zone], "dead zone")[0]
+    return max(0.0, float(zone))
 
 
 def ramp_errors(gains, steps):

@@ -138,6 +138,27 @@ def saturation_margin(vbc, limit):
     return limit - vbc[worst], worst
 
 
+def supply_current(time, current, start, stop):
+    """Mean current (A) that a supply delivers over the time points from start to stop (s).
+
+    ngspice gives the current through a supply source as negative while the source delivers,
+    so the mean of the waveform is negated.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1:
+        raise WaveError("time and current must be equal one-dimensional vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise WaveError("time or current is not finite")
+    if np.any(np.diff(time) < 0):
+        raise WaveError("time goes backwards")
+    window = (time >= start) & (time <= stop)
+    time, current = time[window], current[window]
+    if len(time) < 2 or time[-1] == time[0]:
+        raise WaveError(f"fewer than two time points from {start:.4g} to {stop:.4g} s")
+    return float(-np.trapezoid(current, time) / (time[-1] - time[0]))
+
+
 def nearest_point(points, target):
     """Key of the point whose frequency is nearest target (Hz). points maps a key to a tuple
     whose first entry is the frequency."""

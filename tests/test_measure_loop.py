@@ -449,6 +449,47 @@ def test_power_rejects_broken_current():
         loop.average_power(time, supplies, T)
 
 
+# PRESET
+
+NS = 1e-9
+MV = 1e-3
+
+
+@pytest.mark.parametrize("release, expected", [(22 * NS, 18 * MV), (5 * NS, 40 * MV)])
+def test_preset_error_known_answer(tmp_path, release, expected):
+    path = tmp_path / "preset.txt"
+    path.write_text("time v(xpll.vc1) v(xpll.vdac)\n"
+                    "0 1.30 1.25\n10e-9 1.28 1.25\n20e-9 1.24 1.25\n30e-9 1.20 1.25\n")
+    waves = wave.read_wrdata(path)
+    error = loop.preset_error(waves.time, waves["v(xpll.vc1)"], waves["v(xpll.vdac)"], release)
+    assert error == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ([3 * MV, 7 * MV], 7 * MV), ([7 * MV, 3 * MV], 7 * MV),
+    ([None, 4 * MV], 4 * MV), ([4 * MV, None], 4 * MV),
+])
+def test_worst_preset_error_in_both_orders(errors, expected):
+    assert loop.worst_preset_error(errors) == pytest.approx(expected)
+
+
+def test_preset_error_rejects_a_garbled_input():
+    time = np.array([0.0, 10.0, 20.0, 30.0]) * NS
+    vc1 = np.array([1.30, 1.28, 1.24, 1.20])
+    v_r = np.full(4, 1.25)
+    with pytest.raises(WaveError):
+        loop.preset_error(time, vc1, v_r, 31 * NS)
+    with pytest.raises(WaveError):
+        loop.preset_error(time, vc1[:3], v_r, 22 * NS)
+    with pytest.raises(WaveError):
+        loop.preset_error(time, np.where(time > 15 * NS, np.nan, vc1), v_r, 22 * NS)
+    with pytest.raises(WaveError):
+        loop.preset_error(time[::-1], vc1, v_r, 22 * NS)
+    for errors in ([None, None], [], [np.nan, 3 * MV], [-3 * MV], ["high"]):
+        with pytest.raises(PhaseError):
+            loop.worst_preset_error(errors)
+
+
 # AGREEMENT
 
 STEP = 2e-9

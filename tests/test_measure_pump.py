@@ -311,3 +311,70 @@ def test_relock_latency_rejects_a_garbled_cycle(errors, starts, stops):
     time, current, up, dn = detector_and_charge([500 * PS])
     with pytest.raises(ChargeError):
         pump.relock_latencies(time, current, time, up, dn, 0.6, errors, starts, stops)
+
+
+def test_relock_delay_takes_half_the_error_off_each_side():
+    delay = pump.relock_delay([500 * PS, -300 * PS], [1.40 * NS, 1.10 * NS])
+    assert list(delay.latency) == ["up", "dn"]
+    assert delay.latency["up"] == pytest.approx(1.40 * NS, abs=0.1 * PS)
+    assert delay.latency["dn"] == pytest.approx(1.10 * NS, abs=0.1 * PS)
+    assert delay.delay["up"] == pytest.approx(1.15 * NS, abs=0.1 * PS)
+    assert delay.delay["dn"] == pytest.approx(0.95 * NS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("errors, latencies, latency, delay", [
+    ([500 * PS, -500 * PS], [1.20 * NS, 1.70 * NS], 1.70 * NS, 1.45 * NS),
+    ([-500 * PS, 500 * PS], [1.70 * NS, 1.20 * NS], 1.70 * NS, 1.45 * NS),
+    ([500 * PS, -500 * PS], [1.70 * NS, 1.20 * NS], 1.70 * NS, 1.45 * NS),
+    ([-500 * PS, 500 * PS], [1.20 * NS, 1.70 * NS], 1.70 * NS, 1.45 * NS),
+])
+def test_relock_delay_worst_side_in_both_orders(errors, latencies, latency, delay):
+    result = pump.relock_delay(errors, latencies)
+    assert result.worst_latency == pytest.approx(latency, abs=0.1 * PS)
+    assert result.worst_delay == pytest.approx(delay, abs=0.1 * PS)
+    assert list(result.latency) == [pump.side_of(error) for error in errors]
+
+
+@pytest.mark.parametrize("errors, latencies", [
+    ([500 * PS, 300 * PS], [1 * NS, 1 * NS]),  # two UP cycles
+    ([500 * PS, 0.0], [1 * NS, 1 * NS]),
+    ([500 * PS, -500 * PS], [1 * NS]),
+    ([500 * PS, -500 * PS], [1 * NS, np.nan]),
+    ([], []),
+])
+def test_relock_delay_rejects_a_garbled_input(errors, latencies):
+    with pytest.raises(ChargeError):
+        pump.relock_delay(errors, latencies)
+
+
+# DEAD ZONE OF THE RUNS
+
+@pytest.mark.parametrize("zones", [[40 * PS, 100 * PS, -20 * PS], [-20 * PS, 100 * PS, 40 * PS],
+                                   [100 * PS, -20 * PS], [-20 * PS, 100 * PS]])
+def test_worst_dead_zone_in_both_orders(zones):
+    assert pump.worst_dead_zone(zones) == pytest.approx(100 * PS)
+
+
+@pytest.mark.parametrize("zones", [[], [40 * PS, np.nan], [None], [[40 * PS], [100 * PS]]])
+def test_worst_dead_zone_rejects_a_garbled_list(zones):
+    with pytest.raises(ChargeError):
+        pump.worst_dead_zone(zones)
+
+
+def test_model_dead_zone_drops_extra_charge():
+    assert pump.model_dead_zone(40 * PS) == pytest.approx(40 * PS)
+    assert pump.model_dead_zone(-20 * PS) == 0.0
+    with pytest.raises(ChargeError):
+        pump.model_dead_zone(np.nan)
+    with pytest.raises(ChargeError):
+        pump.model_dead_zone(None)
+
+
+def test_dead_zone_threshold_on_a_charge_ramp():
+    # The pump loses the first 20 ps of every pulse. The 30 ps cycle moves a third of the fitted
+    # charge and the 100 ps cycle 0.8 of it, so the threshold share decides which is reported.
+    gain = 50e-6
+    errors = np.array([0.0, 10, -10, 30, -30, 100, -100, 200, -200]) * PS
+    charges = np.sign(errors) * gain * np.maximum(np.abs(errors) - 20 * PS, 0.0)
+    assert pump.dead_zone(errors, charges, pump.Fit(gain, 0.0, 0.0)) == pytest.approx(30 * PS)
+    assert pump.pulse_dead_zone(errors, charges, gain, gain) == pytest.approx(20 * PS)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import ring
+from measure import ring, wave
 from measure.wave import WaveError
 
 STEP = 3.1e-12  # not a divisor of any period below
@@ -207,6 +207,39 @@ def test_saturation_margin_without_devices_raises():
         ring.saturation_margin({}, 0.45)
     with pytest.raises(WaveError):
         ring.base_collector_max([1.0, 2.0], [1.0])
+
+
+# SUPPLY CURRENT
+
+def supply_file(path):
+    """A wrdata file as the ring bench writes it. vring delivers 3 mA rising by 0.2 mA a ns, and
+    vtap sinks 1 mA with a 50 mA spike before 1 ns."""
+    time = np.linspace(0.0, 10e-9, 101)
+    ring_a = -(3e-3 + 0.2e-3 * time / 1e-9)
+    tap_a = np.where(time < 1e-9, 50e-3, 1e-3)
+    rows = "".join(f"{t:.6e} {0.0:.6e} {a:.6e} {b:.6e}\n" for t, a, b in zip(time, ring_a, tap_a))
+    path.write_text("time diff i(vring) i(vtap)\n" + rows)
+    return wave.read_wrdata(path)
+
+
+def test_supply_current_is_positive_while_delivering(tmp_path):
+    waves = supply_file(tmp_path / "point0.txt")
+    # the window holds the time points from 2 to 8 ns, whose mean is 3 mA + 5 ns of the rise
+    delivered = ring.supply_current(waves.time, waves["i(vring)"], 1.95e-9, 8.05e-9)
+    assert delivered == pytest.approx(4.0e-3, rel=1e-6)
+    assert ring.supply_current(waves.time, waves["i(vtap)"], 1.95e-9, 8.05e-9) == pytest.approx(-1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("time, current, start, stop", [
+    ([0.0, 1e-9, 2e-9], [1e-3, 1e-3], 0.0, 2e-9),
+    ([0.0, 1e-9, 2e-9], [1e-3, np.nan, 1e-3], 0.0, 2e-9),
+    ([0.0, 2e-9, 1e-9], [1e-3, 1e-3, 1e-3], 0.0, 2e-9),
+    ([0.0, 1e-9, 2e-9], [1e-3, 1e-3, 1e-3], 0.5e-9, 0.9e-9),  # no time point inside
+    ([0.0, 1e-9, 2e-9], [1e-3, 1e-3, 1e-3], 3e-9, 4e-9),
+])
+def test_supply_current_rejects_a_garbled_wave(time, current, start, stop):
+    with pytest.raises(WaveError):
+        ring.supply_current(time, current, start, stop)
 
 
 # START-UP

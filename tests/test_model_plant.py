@@ -254,3 +254,13 @@ def test_detector_released_at_the_falling_edge_sees_fb_first(plant):
     assert second.comparisons[0].feedback_s == first.feedback_s[0]
     assert second.comparisons[0].error_s < -3e-9
     assert second.wide and plant.vctrl < start
+
+
+def test_phase_is_positive_when_fb_lags(plant):
+    record = release(plant, 300e-12)
+    comparison = record.comparisons[0]
+    assert comparison.reference_in_s == pytest.approx(record.start_s, abs=1e-15)
+    # fb lags ref_in by the delay of ref_delay and the 300 ps it was placed late, less what the
+    # UP pulse gained back
+    expected = plant.params.delay_nominal_s + 300e-12
+    assert comparison.phase_s == pytest.approx(expected, abs=6e-12)

@@ -2,7 +2,7 @@
 
 The benches turn ngspice output into figures with this package. It reads `wrdata` text and raw files (binary or ascii), finds threshold crossings (`edges`, the edge finder of every bench that reads waveforms), and reduces waveforms and ngspice's printed values to the figures that the sign-off rows judge. Every quantity is in SI units (seconds, volts, amperes, watts) until the figure is printed. A bench keeps its decks, its run schedule and its printing, and everything that turns numbers into a figure lives here with a test.
 
-The ring, divider and relock benches printed the same names and values after their measurements moved here as before (one run of each at tt, schematic, compared line by line). Only their CPU times differed.
+The ring, divider, relock and pump benches printed the same names and values after their measurements moved here as before (one run of each at tt, schematic, compared line by line). Only their CPU times differed. The ring bench's supply currents and the loop bench's preset error moved later, without a whole run of either bench. Their old and new lines gave identical values on hand-made wrdata files, read through the benches' own `analyse` and `preset_error`.
 
 ## Ring figures
 
@@ -16,6 +16,7 @@ The ring, divider and relock benches printed the same names and values after the
 | `ring.start_ns` | `ring.start_time` | first rising edge from which every cycle swings more than half the settled swing, with at least three such cycles |
 | `ring.saturation_margin_v` | `devices.highest_by_device`, `ring.base_collector_max`, `ring.saturation_margin` | 0.45 V less the most forward base-collector voltage of any HBT in the ring, tap and lane buffers over every point run |
 | `ring.lane_swing_3ghz_v` | `ring.nearest_point` | peak-to-peak swing at the far end of lane load 0, at the point whose frequency is nearest 3.0 GHz |
+| `ring.ring_ma`, `ring.tap_ma`, `ring.lane_ma`, `ring.bias_ma` | `ring.supply_current` | mean current delivered by the supply of each block at the lock band and 1.25 V, over the time points of the last three periods |
 
 A frequency is the mean over the last three periods of the rising zero crossings of ph0 - ph4 (`ring.period_edges`, `ring.frequency`), and a point whose first and last of those periods differ by more than 0.5 % raises an error.
 
@@ -42,6 +43,24 @@ The fb edges are shifted by one amount that puts them halfway between tap edges,
 
 The codes reach the state_feedback pins MSB first in two's complement (`relock.code_pins`).
 
+## Charge pump figures
+
+| figure | function | definition |
+|---|---|---|
+| `pump.relock_dead_zone_ps` | `pump.side_slopes`, `pump.pulse_dead_zone`, `pump.worst_dead_zone` | largest part of a relock pulse that moved no charge, \|e\| - \|q\| / gain against the UP or DN slope of its own run, over codes 31 and 63 at 0.5 and 2.0 V and code 31 at 1.25 V |
+| `pump.relock_latency_ps` | `pump.relock_latencies`, `pump.half_charge_time`, `pump.relock_delay` | time from the leading detector edge to the instant at which half of the cycle's relock charge has passed, at +500 and -500 ps and 1.25 V, the later of the two sides |
+| `pump.relock_delay_ps` | `pump.relock_delay` | latency of each side less half its error, the later of the two sides |
+| `pump.narrow_dead_zone_s` | `pump.linear_fit`, `pump.dead_zone` | largest error whose charge moved by less than `DEAD_SHARE` (0.5) of the line fitted through the errors of 30 ps and more |
+| `pump.narrow_gain_dev_pct`, `pump.relock_gain_dev_pct` | `pump.side_slopes`, `pump.gain_deviation`, `pump.worst` | UP and DN slopes at 0.5 and 2.0 V against those at 1.25 V, the largest deviation with its sign |
+| `pump.narrow_zero_charge_fc`, `pump.relock_zero_charge_fc` | `pump.zero_charge`, `pump.worst` | charge of a cycle without error, the largest over the runs with its sign |
+| `pump.ramp_gain_err_pct`, `pump.ramp_zero_charge_fc` | `pump.ramp_errors`, `pump.worst` | gain of each ramp step against (8 - r) / 8 of full scale, and the zero-error charge of each step, the largest of each with its sign |
+| `pump.pump_offset_sum_ps` | `pump.phase_offset` | phase errors at which the narrow pump cancels the narrow and relock zero-error charges, added in magnitude |
+| `pump.wide_correct` | `pump.wide_flag_correct` | 1 when the wide flag is low for every error up to 30 ps and high for every error from 100 ps |
+
+Code 63 is not run at 1.25 V. Its gain deviation is taken against the code 31 slope there, scaled by the DC currents of the two codes. The loop model takes the relock dead zone through `pump.model_dead_zone`, which sets a negative one (a pump that moves extra charge) to zero. The bench still forms `pump.lock_supply_ma` and `pump.cp_vctrl_cap_ff` itself from ngspice's measures.
+
+The relock delay is the figure behind the ring of the 90 degree relock. Half the error comes off the latency because the charge of a pulse |e| wide is centred |e| / 2 after its leading edge, and what is left is the delay that the loop model adds.
+
 ## Loop figures
 
 | figure | function | definition |
@@ -53,6 +72,7 @@ The codes reach the state_feedback pins MSB first in two's complement (`relock.c
 | `loop.count_min`, `loop.count_max` | `loop.cycles_per_period`, `loop.count_range` | fewest and most ring rising edges in one fb period after the release, an edge on an fb edge counting in the period it closes |
 | `loop.correction_right_sign` | `loop.filter_charge`, `loop.correction_signs` | 1 when, in every cycle with more than 20 ps of error, the filter's charge C1 V_C1 + C2 V_C2 moves across the detector pulse with the sign of the error |
 | `loop.judged_each_sign_min` | `loop.judged_signs` | the fewer of the judged cycles with fb lagging and with fb leading |
+| `loop.preset_error_mv` | `loop.preset_error`, `loop.worst_preset_error` | distance of vc1 from V_R at the release, the larger of the settling and short runs (a run that was skipped is left out) |
 
 The final value is the mean of the last eight reference cycles. A run whose last eight cycles are not all inside the 15 ps band has not settled, and `settle_cycles` then returns 1000 plus the number of cycles, so it fails any limit while still showing the run length. Fewer than 16 cycles raise an error.
 
@@ -61,8 +81,6 @@ The divided phase of a cycle is the fb rising edge minus its reference edge, so 
 The correction window opens 0.2 ns before the earlier of ref_out and fb and closes 0.2 ns plus the detector's reset width (1.5 ns, the slowest corner's with margin) after the later one. Only windows that lie inside the run are judged, and fewer than three judged cycles raise an error.
 
 For `agreement`, each response is taken relative to its own final value by default, so a static phase offset of the transistors does not count.
-
-The loop bench does not call `count_range`, `filter_charge` and `judged_signs` yet. It computes the same three things inline, so the tests below cover the functions but not the bench's own lines.
 
 ## Slips the tests catch
 
@@ -113,28 +131,41 @@ Each slip was planted as a one-line patch in a copy of the repository, and `pyth
 | `relock.summer_offset_v` | `relock.offset_volts` | none (see below) | engaged and released swapped at the call | passed | passed |
 | `relock.osc_period_change_s` | `relock.period_change` | `test_period_change_is_high_input_less_low` | low input less high | passed | caught |
 | `loop.correction_right_sign` | `loop.Corrections.right` | `test_corrections_all_right` | correction judged right against the error's sign | caught | caught |
-| `loop.correction_right_sign` | `loop.filter_charge` | `test_filter_charge_known_answer` | sign of the filter charge | passed | caught in the function |
+| `loop.correction_right_sign` | `loop.filter_charge` | `test_filter_charge_known_answer` | sign of the filter charge | passed | caught |
 | `loop.correction_right_sign` | `loop.divided_phase` | `test_loop_figures` | reference less fb | caught | caught |
 | `loop.judged_each_sign_min` | `loop.correction_signs` | `test_corrections_all_right` | only lagging cycles judged | caught | caught |
-| `loop.judged_each_sign_min` | `loop.judged_signs` | `test_judged_signs_in_both_orders` | lagging counted twice, leading never | passed | caught in the function |
-| `loop.judged_each_sign_min` | `loop.judged_signs` | `test_judged_signs_in_both_orders` | max for min | passed | caught in the function |
-| `loop.count_min` | `loop.count_range` | `test_count_range_in_both_orders` | max for min | passed | caught in the function |
+| `loop.judged_each_sign_min` | `loop.judged_signs` | `test_judged_signs_in_both_orders` | lagging counted twice, leading never | passed | caught |
+| `loop.judged_each_sign_min` | `loop.judged_signs` | `test_judged_signs_in_both_orders` | max for min | passed | caught |
+| `loop.count_min` | `loop.count_range` | `test_count_range_in_both_orders` | max for min | passed | caught |
 | `loop.count_min`, `loop.count_max` | `loop.cycles_per_period` | `test_edge_on_fb_edge_counts_in_the_period_it_closes` | an edge on an fb edge counted in the next period | caught | caught |
 | `loop.residual_ps` | `loop.residual` | `test_residual_picks_worst_in_either_order` | abs() dropped | caught | caught |
 | `loop.settle_cycles` | `loop.settle_cycles` | `test_loop_figures` | one cycle early | caught | caught |
 | `loop.agreement_pct` | `loop.agreement` | `test_loop_figures` | abs() dropped | caught | caught |
 | `loop.power_mw` | `loop.average_power` | `test_loop_figures` | sign of -V I | caught | caught |
 | `loop.power_mw` | `loop.average_power` | `test_loop_figures` | trapezoid without its half (a factor of 2) | caught | caught |
+| `loop.preset_error_mv` | `loop.worst_preset_error` | `test_worst_preset_error_in_both_orders` | min for max | passed | caught |
+| `loop.preset_error_mv` | `loop.preset_error` | `test_preset_error_known_answer` | abs() dropped | passed | caught |
+| `loop.preset_error_mv` | `loop.preset_error` | `test_preset_error_known_answer` | half the distance | passed | caught |
+| `ring.ring_ma` and the other currents | `ring.supply_current` | `test_supply_current_is_positive_while_delivering` | sign of the mean | passed | caught |
+| `ring.ring_ma` and the other currents | `ring.supply_current` | `test_supply_current_is_positive_while_delivering` | whole run for the window | passed | caught |
+| `ring.ring_ma` and the other currents | `ring.supply_current` | `test_supply_current_is_positive_while_delivering` | half the mean | passed | caught |
+| `pump.relock_dead_zone_ps` | `pump.worst_dead_zone` | `test_worst_dead_zone_in_both_orders` | min for max over the runs | passed | caught |
+| `pump.relock_dead_zone_ps` | `pump.pulse_dead_zone` | `test_dead_zone_threshold_on_a_charge_ramp` | twice the gain | caught | caught |
+| model's relock dead zone | `pump.model_dead_zone` | `test_model_dead_zone_drops_extra_charge` | min for max against zero | passed | caught |
+| `pump.relock_delay_ps` | `pump.relock_delay` | `test_relock_delay_takes_half_the_error_off_each_side` | whole error taken off | passed | caught |
+| `pump.relock_delay_ps`, `pump.relock_latency_ps` | `pump.side_of` | `test_relock_delay_takes_half_the_error_off_each_side` | UP and DN swapped | passed | caught |
+| `pump.relock_latency_ps` | `pump.RelockDelay.worst_latency` | `test_relock_delay_worst_side_in_both_orders` | min for max | passed | caught |
+| `pump.relock_delay_ps` | `pump.RelockDelay.worst_delay` | `test_relock_delay_worst_side_in_both_orders` | min for max | passed | caught |
+| `pump.narrow_dead_zone_s` | `pump.dead_zone` | `test_dead_zone_threshold_on_a_charge_ramp` | `DEAD_SHARE` doubled | passed | caught |
+| `pump.narrow_dead_zone_s` | `pump.dead_zone` | `test_dead_zone_threshold_on_a_charge_ramp` | `DEAD_SHARE` halved | passed | caught |
 
 The summer offset row is symmetric (plus or minus 1 mV), so a sign slip can't change its verdict, but the model takes the offset with its sign. A swap at the call can't be caught by a test, so `offset_volts` takes both delays by name and a positional call raises.
-
-"Caught in the function" marks the loop figures whose functions the loop bench does not call yet. In the bench itself those slips still pass every test.
 
 The rows of the spacing, model, logic and flow benches have no bench yet, so there is no measurement code of theirs to check.
 
 ## Conventions
 
-- ngspice reports a source current as positive when it flows into the source's + terminal. A supply that delivers power therefore shows a negative current, and `average_power` sums -V I.
+- ngspice reports a source current as positive when it flows into the source's + terminal. A supply that delivers power therefore shows a negative current, so `average_power` sums -V I and `ring.supply_current` negates the mean.
 - Edge times are linearly interpolated. With hysteresis, an edge counts only after the signal has gone from one side of the band to the other, and its time is the last crossing of the threshold itself.
 - A missing file, a truncated or garbled file, a missing vector, time that goes backwards and a value that is not finite all raise `WaveError`.
 
