@@ -108,8 +108,8 @@ Xdm_dnd avdd g_dnd avdd avdd sg13_hv_pmos w=10u l=0.45u ng=2 as=4p ad=2p ps=21.6
 
 * DUMP BUFFER
 * Complementary input pairs with their outputs tied cover 0.5 to 2.0 V. Whichever pair runs out of
-* headroom only loses its share of the transconductance. The long mirror loads keep both sides of
-* each mirror equal at any dump voltage, which the first cut with 1 um loads did not above 1.6 V.
+* headroom only loses its share of the transconductance. The mirror loads are 2 um long, which
+* keeps both sides of each mirror equal at any dump voltage.
 Xbn_tail tn ib avss avss sg13_hv_nmos w=36u l=2u ng=4 as=10.8p ad=7.2p ps=45.6u pd=28.8u   ; 72 uA
 Xbn_in dn1 vctrl tn avss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; small, its gate loads vctrl
 Xbn_fb dump dump tn avss sg13_hv_nmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
@@ -193,12 +193,11 @@ Xota_2 vs ar ot avdd sg13_hv_pmos w=8u l=1u as=3.2p ad=3.2p ps=16.8u pd=16.8u
 Xota_l1 o1 o1 avss avss sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 Xota_l2 vs o1 avss avss sg13_hv_nmos w=2u l=1u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 Xota_off vs relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; holds vs while relock is low
-* With relock low and no current anywhere the gate lines only rested on leakage, and the operating
-* point failed at -40 C. They are held at the rails instead.
+* While relock is low the gate lines are held at the rails. Left on leakage alone, the operating
+* point fails at -40 C.
 Xgp_off gp relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
-* The source, off but 2560 um wide, leaked up to 130 nA at 125 C through spr and the switches into
-* vc1 while relock was low. spr now goes to ground and snr to avdd instead, with all four switches
-* off.
+* While relock is low spr is tied to ground and snr to avdd, with all four switches off. The source
+* is off but 2560 um wide, and its leakage (up to 130 nA at 125 C) would otherwise reach vc1.
 Xspr_off spr relockb avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 Xsnr_off snr relock avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u   ; the sink's leakage likewise comes from avdd
 Xgn_off gn relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
@@ -252,8 +251,8 @@ Xgup_nb gup relockb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3
 * RELOCK SWITCH DRIVERS
 * rup_g is low while P and Q are high (UP alone), and rdn_g is high while both are low (DN alone).
 * Each dump switch follows its vc1 switch through an inverter skewed towards the edge that ends a
-* window, so that the dump takes the current back as the vc1 switch opens. A gap there pushed up to
-* 330 fC extra into vc1.
+* window, so that the dump takes the current back as the vc1 switch opens. A gap between the two
+* puts up to 330 fC extra into vc1.
 Xfu_na rup_g pp fu_s1 avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u   ; drives the 160 um vc1 switch
 Xfu_nb fu_s1 qq fu_s2 avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u
 Xfu_nc fu_s2 gdn avss avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u

@@ -1,8 +1,5 @@
 .subckt cml_div23 clk_p clk_n p mod_in_p mod_in_n mod_out out_p out_n ib avdd avss
 
-* The two AND/NOR gates of the cell are single-ended wired-OR data stages against vref, so each
-* latch keeps two levels of series gating. mod_out is M and p, which no cell uses in this chain.
-
 * BIAS
 Xref     ib     ib avss avss sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u          ; 50 uA reference
 Xtail_am tail_am ib avss avss sg13_hv_nmos w=4u l=1u m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; 200 uA per latch
@@ -14,7 +11,9 @@ Xsink_n  ck_n   ib avss avss sg13_hv_nmos w=4u l=1u m=2 as=1.2p ad=1.2p ps=8.6u 
 Xsink_r  vref   ib avss avss sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u        ; one unit, as the reference, so the ratio holds at every corner
 
 * REFERENCE LEVEL
-* vref sits half a swing below avdd: a quarter of the latch current through two load units.
+* The two AND/NOR gates of the cell are single-ended wired-OR data stages against vref, so each
+* latch keeps two levels of series gating. vref sits half a swing below avdd, a quarter of the
+* latch current through two load units.
 Xr_ref1 avdd  vref1 avss rppd w=1u l=5.4u
 Xr_ref2 vref1 vref  avss rppd w=1u l=5.4u
 Xc_ref  avdd  vref  cap_cmim w=8u l=8u                                                      ; holds vref against emitter kicks
@@ -68,6 +67,7 @@ Xmm_rp  avdd  mm_p  avss rppd w=1u l=5.4u
 Xmm_rn  avdd  mm_n  avss rppd w=1u l=5.4u
 
 * MP SLAVE
+* mod_out is M and p, which no cell of this chain uses.
 Xms_ct  ms_e  ck_p  tail_ms avss npn13G2 Nx=1
 Xms_ch  ms_h  ck_n  tail_ms avss npn13G2 Nx=1
 Xms_dp  mp_n  mm_p  ms_e    avss npn13G2 Nx=1

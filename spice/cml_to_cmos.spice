@@ -1,14 +1,12 @@
 .subckt cml_to_cmos in_p in_n out ib avdd dvdd avss
 
-* Each input is dropped one Vbe by a follower and another 0.75 V by an rppd with a speed-up capacitor,
-* which brings the pair to the common mode of an lv nmos comparator on dvdd.
-
 * BIAS
 Xref    ib    ib avss avss sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u           ; 50 uA reference
 Xsink_p g_p   ib avss avss sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u         ; 50 uA follower and shift
 Xsink_n g_n   ib avss avss sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * LEVEL SHIFT
+* One Vbe and 0.75 V down brings the inputs to the common mode of the lv comparator on dvdd.
 Xef_p avdd in_p sh_p avss npn13G2 Nx=1
 Xef_n avdd in_n sh_n avss npn13G2 Nx=1
 Xrs_p sh_p g_p avss rppd w=0.5u l=29u                                                      ; 0.75 V at 50 uA

@@ -1,16 +1,16 @@
 .subckt cmos_to_cml in out_p out_n ib avdd dvdd avss
 
-* The pair bases take dvdd levels directly, so the tail node sits about 0.3 V above avss and the tail is a wide lv device.
-
 * BIAS
+* The pair bases take dvdd levels directly, so the tail node sits about 0.3 V above avss and the
+* tail is a wide lv device.
 Xref  ib   ib avss avss sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u             ; 50 uA reference, pin near 0.55 V
 Xtail tail ib avss avss sg13_lv_nmos w=4u l=0.5u m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u       ; 200 uA, matches the swing of cell 1
 
 * CASCODE BIAS
 * The pair alone would see 2.2 V from collector to emitter, above the npn BVceo, so cascodes hold
 * its collectors near 1 V. Their bases sit at three quarters of avdd.
-* The capacitors divide in the same ratio as the resistors, so cas follows avdd as it ramps. With a
-* cap to avss alone, cas lagged by a few ns at power-up and the cascodes saw over 2 V.
+* The capacitors divide in the same ratio as the resistors, so cas follows avdd as it ramps. A cap
+* to avss alone would let cas lag by a few ns at power-up, and the cascodes would see over 2 V.
 Xrb_up avdd cas  avss rppd w=0.5u l=50u
 Xrb_dn cas  avss avss rppd w=0.5u l=150u
 Xcb_up avdd cas  cap_cmim w=6u l=9u                                                        ; three times Xcb_dn, as Xrb_dn is three times Xrb_up

@@ -1,8 +1,10 @@
 .subckt loop_filter vctrl vc1 vr gear preset avdd avss
 
 * RESISTORS
-* R1 = 33.6k at 260 Ohm/sq, split as R1/4 and 3R1/4 at the tap
-Xr1a vctrl tap avss rppd w=1u l=30.1u b=0    ; 7.8k, plus the closed gear switch gives R1/4
+* R1 = 33.6k at 260 Ohm/sq, split 7.8k and 25.8k at the tap. The closed gear switch shunts R1b,
+* which leaves 8.8k (R1/3.8) at tt and 1.25 V, R1/3.4 at ss_hot and R1/4.0 at ff_cold. At tt the
+* gear runs from 8.2k at 0.5 V to 9.3k at 2.0 V.
+Xr1a vctrl tap avss rppd w=1u l=30.1u b=0    ; 7.8k
 Xr1b tap vc1 avss rppd w=1u l=100.2u b=0   ; 25.8k, so R1 = 33.6k with the gear open
 
 * CAPACITORS
@@ -14,7 +16,7 @@ Xc2 vctrl avss cap_cmim w=9.1u l=9.1u      ; 0.13 pF device, the rest of C2 is p
 * into C1 while it still conducts, so the vc1 side carries the half-size dummy units and the tap
 * side carries only small trim dummies. The trim sizes null the charge through R1a into vctrl
 * over the 0.5 to 2.0 V range.
-Xgn tap gn vc1 avss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; about 2k at mid-range, narrow enough to keep the charge under 1 fC at the crossings
+Xgn tap gn vc1 avss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; with Xgp 1.05k at tt and 2.4k at ss_hot at 1.25 V, narrow enough to keep the charge under 1 fC at the crossings
 Xgp tap gp vc1 avdd sg13_hv_pmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; equal overlap to the nmos, so the gate kicks cancel
 Xdn1 vc1 gp vc1 avss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u       ; half-size dummy unit
 Xdn2 vc1 gp vc1 avss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; quarter unit, nulls the nmos charge at 0.5 V
@@ -33,8 +35,8 @@ Xsp1 gp gear avdd avdd sg13_hv_pmos w=0.3u l=12u as=0.1p ad=0.1p ps=1.28u pd=1.2
 Xsp2 gp gear avss avss sg13_hv_nmos w=0.3u l=30u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * PRESET SWITCHES
-* The switches from vr close only once the driver's window has ended. Closed from the start, they
-* pulled vr down to C1's level and left the DAC to charge C1 through its own 4.4 kOhm.
+* The switches from vr close only once the driver's window has ended. Closed during the window,
+* they would pull vr down to C1's level and leave the DAC to charge C1 through its own 4.4 kOhm.
 Xpb1 presetb preset avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpb2 presetb preset avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp1n vr fin vc1 avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; takes the driver's last few mV out of C1
@@ -86,8 +88,9 @@ Xip2 dout vc1 tp tp sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7
 Xln1 mn mn avss avss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.7u pd=80.7u      ; wide, so the output stays saturated down to 0.5 V
 Xln2 dout mn avss avss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.7u pd=80.7u
 Xlnoff mn drvb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The output reaches vc1 through a switch. Without it the tail nodes emptied into C1 through the
-* input devices once the tails were off, about 20 mV that took the rest of the preset to remove.
+* The output reaches vc1 through a switch, so that the tail nodes cannot empty into C1 through the
+* input devices once the tails are off. That charge is about 20 mV on C1 and would take the rest of
+* the preset to remove.
 Xon dout drv vc1 avss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xop dout drvb vc1 avdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 

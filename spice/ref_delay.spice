@@ -22,8 +22,8 @@ Xnc2n nc1 sel_osc dvss dvss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 
 * STARVED STAGES
 * Three starved inverters, each with a ramp MIM and a restoring inverter. Both edges are starved,
-* by an nmos and a pmos copy of istarve, so ref_out keeps the reference duty. Three short ramps
-* instead of one long one let every ramp reach its rail within a half period at 4 ns of delay.
+* by an nmos and a pmos copy of istarve, so ref_out keeps the reference duty. The delay is split
+* over three short ramps, so that every ramp reaches its rail within a half period at 4 ns of delay.
 * The starving devices carry 2.5 times istarve. They are 0.5 um long so that istarve and pmirror settle
 * within the cycle after each hold, at the cost of more 1/f noise than a 1 um mirror.
 Xmc pmirror istarve dvss dvss sg13_lv_nmos w=5u l=0.5u ng=4 as=0.85p ad=0.85p ps=7.72u pd=7.72u   ; x2.5 copy for the pmos side, so pmirror settles within a cycle

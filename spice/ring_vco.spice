@@ -2,7 +2,7 @@
 
 * STANDING CURRENTS
 * Small fixed currents from ib keep both control mirrors conducting at the ends of the vctrl range.
-* A mirror that turns off recovers only at its diode's weak-inversion rate, which took nanoseconds.
+* A mirror that turns off recovers only at its diode's weak-inversion rate, which takes nanoseconds.
 xmref ib ib avss avss sg13_hv_nmos w=4u l=0.9u as=1.6e-12 ad=1.6e-12 ps=8.8e-6 pd=8.8e-6 ; 50 uA from the bias block
 xmst itp ib avss avss sg13_hv_nmos w=0.6u l=0.9u as=0.24e-12 ad=0.24e-12 ps=2.0e-6 pd=2.0e-6 ; about 10 uA through the track fold
 xmsl isl ib avss avss sg13_hv_nmos w=0.35u l=0.9u as=0.14e-12 ad=0.14e-12 ps=1.5e-6 pd=1.5e-6 ; about 5 uA for the latch mirror

@@ -75,7 +75,7 @@ Xrs2 b2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u 
 * reset charge and the leakage of the floating plates are common to both sides of the pair.
 * The copy's coupling MIM ends on az, which has copies of the four switches of its a plate, all
 * tied to vb. When rtrack falls, the a plate is held only through its switches, and a copy plate
-* on avss took up a different share of the reset charge (2.5 mV on z2 at ff_cold).
+* on avss would take up a different share of the reset charge (2.5 mV on z2 at ff_cold).
 Xcz1 z1 az1 cap_cmim w=8.2u l=8.2u    ; copy of cr1
 Xaz1in az1 rtdb vb avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; copies of the a1 switches
 Xaz1ip az1 rtd vb avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -170,8 +170,8 @@ Xmdd sum sum avdd avdd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16
 * SUMMER COPY AND LIMIT
 * The copy's diode sits on a current source, and the held device on a half-size copy of it (mol).
 * Below the limit both are a small degeneration. Above it mol saturates and the held current stops,
-* which sets the longest delay. Only the copy side has the overflow diode, which pins sn above the
-* limit instead of letting the excess charge it over several cycles.
+* which sets the longest delay. Only the copy side has the overflow diode. It pins sn above the
+* limit, so that the excess cannot charge sn over several cycles.
 Xmc sn sum avdd avdd sg13_hv_pmos w=5.6u l=0.5u ng=2 as=0.95p ad=0.95p ps=7.68u pd=7.68u    ; sets the share of I0 in the held current, and the delay at zero input
 Xsn sn sn snl avss sg13_hv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u    ; twice mo, so sn is stiff enough to settle the hold in the track window
 Xsl snl vlim avss avss sg13_hv_nmos w=42u l=1u ng=4 as=7.14p ad=7.14p ps=49.6u pd=49.6u    ; a little over twice mol, so mol sets the limit

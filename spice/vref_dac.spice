@@ -1,11 +1,11 @@
 .subckt vref_dac avdd avss code6 code5 code4 code3 code2 code1 code0 vr
 
 * R-2R LADDER
-* A 7-bit R-2R ladder switched between avdd and avss replaces the 211-unit string and its switch tree,
-* which took 736 devices and dominated the matrix of the loop deck. The rails are stiff references,
-* so the code-dependent ladder current needs no buffered taps, and vr keeps scaling with avdd as the
-* string did. Each leg resistor is 1.5 um shorter than the 2R unit to make up for the on resistance
-* of its driver (about 0.4 kOhm), which would otherwise leave the code 63 to 64 step short by one LSB.
+* A 7-bit R-2R ladder switched between avdd and avss keeps the DAC small (44 instances) in the
+* matrix of the loop deck. The rails are stiff references, so the code-dependent ladder current
+* needs no buffered taps, and vr scales with avdd. Each leg resistor is 1.5 um shorter than the 2R
+* unit to make up for the on resistance of its driver (about 0.4 kOhm), which would otherwise leave
+* the code 63 to 64 step short by one LSB.
 Xterm n0 avss avss rppd w=1u l=57u   ; 2R unit, 14.7 kOhm
 Xleg0 n0 leg0 avss rppd w=1u l=55.5u   ; 2R less the driver
 Xser0 n0 n1 avss rppd w=1u l=57u m=2   ; R as two units in parallel
