@@ -204,85 +204,87 @@ Xgn_off gn relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u p
 
 * RELOCK GATING
 * The relock pump conducts only while exactly one of UP and DN is asserted, so a cycle without error
-* switches nothing on vc1. P (high for UP) and Q (low for DN) follow copies of the narrow switch
-* drivers. A short window does not survive a chain of hv gates, so each window is formed only in the
-* gate that drives its switch. A late copy of the other side holds each window shut through the reset.
-Xrlinv_p relockb relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-Xrlinv_n relockb relock avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-Xtu_p gur upb_1 avdd avdd sg13_hv_pmos w=10.5u l=0.45u as=4.2p ad=4.2p ps=11.3u pd=11.3u   ; copy of the g_up driver
-Xtu_n gur upb_1 avss avss sg13_hv_nmos w=2.64u l=0.45u as=1.06p ad=1.06p ps=3.44u pd=3.44u
-Xtd_p gdr dnb_2 avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u   ; copy of the g_dn driver
-Xtd_n gdr dnb_2 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
-Xpu1_pa pu1 gur avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
-Xpu1_pb pu1 relock avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; the chains rest while relock is low
-Xpu1_na pu1 gur pu1_s avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
-Xpu1_nb pu1_s relock avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
-Xpu2_p pu2 pu1 avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u
-Xpu2_n pu2 pu1 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
-Xpu3_p pp pu2 avdd avdd sg13_hv_pmos w=36u l=0.45u as=14.4p ad=14.4p ps=36.8u pd=36.8u   ; P
-Xpu3_n pp pu2 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
-Xqd1_pa qd1_s relockb avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
-Xqd1_pb qd1 gdr qd1_s avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
-Xqd1_na qd1 gdr avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=2.8u pd=2.8u
-Xqd1_nb qd1 relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
-Xqd2_p qd2 qd1 avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u
-Xqd2_n qd2 qd1 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
-Xqd3_p qq qd2 avdd avdd sg13_hv_pmos w=36u l=0.45u as=14.4p ad=14.4p ps=36.8u pd=36.8u   ; Q
-Xqd3_n qq qd2 avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
-Xpux_p pux pu1 avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u   ; DN gate inputs, one stage ahead of P and Q
-Xpux_n pux pu1 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
-Xqdx_p qdx qd1 avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u
-Xqdx_n qdx qd1 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
-Xppi_p ppb pp avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
-Xppi_n ppb pp avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
-Xqqi_p qqb qq avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
-Xqqi_n qqb qq avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
-Xppi2_p pp2 ppb avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
-Xppi2_n pp2 ppb avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=2.8u pd=2.8u
-Xgdn_pa gdn_s relockb avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
-Xgdn_pb gdn qqb gdn_s avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u   ; high while DN idle and relock high, late at the reset
-Xgdn_na gdn qqb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
-Xgdn_nb gdn relockb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
-Xgup_pa gup_s relockb avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
-Xgup_pb gup pp2 gup_s avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u   ; high while UP idle and relock high, late at the reset
-Xgup_na gup pp2 avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
-Xgup_nb gup relockb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
+* switches nothing on vc1. P (p_up, high for UP) and Q (q_dn, low for DN) follow copies of the
+* narrow switch drivers. A short window does not survive a chain of hv gates, so each window is
+* formed only in the gate that drives its switch. A late copy of the other side holds each window
+* shut through the reset.
+Xrelockb_p relockb relock avdd avdd sg13_hv_pmos w=0.5u l=0.45u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+Xrelockb_n relockb relock avss avss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+Xup_gate_copy_p up_gate_copy upb_1 avdd avdd sg13_hv_pmos w=10.5u l=0.45u as=4.2p ad=4.2p ps=11.3u pd=11.3u   ; copy of the g_up driver
+Xup_gate_copy_n up_gate_copy upb_1 avss avss sg13_hv_nmos w=2.64u l=0.45u as=1.06p ad=1.06p ps=3.44u pd=3.44u
+Xdn_gate_copy_p dn_gate_copy dnb_2 avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u   ; copy of the g_dn driver
+Xdn_gate_copy_n dn_gate_copy dnb_2 avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
+Xup_asserted_pa up_asserted up_gate_copy avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
+Xup_asserted_pb up_asserted relock avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; the chains rest while relock is low
+Xup_asserted_na up_asserted up_gate_copy up_asserted_stack avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
+Xup_asserted_nb up_asserted_stack relock avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
+Xup_asserted_bar_p up_asserted_bar up_asserted avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u
+Xup_asserted_bar_n up_asserted_bar up_asserted avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
+Xp_up_p p_up up_asserted_bar avdd avdd sg13_hv_pmos w=36u l=0.45u as=14.4p ad=14.4p ps=36.8u pd=36.8u   ; P
+Xp_up_n p_up up_asserted_bar avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xdn_idle_pa dn_idle_stack relockb avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xdn_idle_pb dn_idle dn_gate_copy dn_idle_stack avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xdn_idle_na dn_idle dn_gate_copy avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=2.8u pd=2.8u
+Xdn_idle_nb dn_idle relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+Xdn_idle_bar_p dn_idle_bar dn_idle avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u
+Xdn_idle_bar_n dn_idle_bar dn_idle avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
+Xq_dn_p q_dn dn_idle_bar avdd avdd sg13_hv_pmos w=36u l=0.45u as=14.4p ad=14.4p ps=36.8u pd=36.8u   ; Q
+Xq_dn_n q_dn dn_idle_bar avss avss sg13_hv_nmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xup_idle_early_p up_idle_early up_asserted avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u   ; DN gate inputs, one stage ahead of P and Q
+Xup_idle_early_n up_idle_early up_asserted avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
+Xdn_asserted_early_p dn_asserted_early dn_idle avdd avdd sg13_hv_pmos w=15u l=0.45u as=6p ad=6p ps=15.8u pd=15.8u
+Xdn_asserted_early_n dn_asserted_early dn_idle avss avss sg13_hv_nmos w=5u l=0.45u as=2p ad=2p ps=5.8u pd=5.8u
+Xp_up_bar_p p_up_bar p_up avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
+Xp_up_bar_n p_up_bar p_up avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xq_dn_bar_p q_dn_bar q_dn avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
+Xq_dn_bar_n q_dn_bar q_dn avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xp_up_delayed_p p_up_delayed p_up_bar avdd avdd sg13_hv_pmos w=6u l=0.45u as=2.4p ad=2.4p ps=6.8u pd=6.8u
+Xp_up_delayed_n p_up_delayed p_up_bar avss avss sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=2.8u pd=2.8u
+Xdn_idle_late_pa dn_idle_late_stack relockb avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xdn_idle_late_pb dn_idle_late q_dn_bar dn_idle_late_stack avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u   ; high while DN idle and relock high, late at the reset
+Xdn_idle_late_na dn_idle_late q_dn_bar avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
+Xdn_idle_late_nb dn_idle_late relockb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
+Xup_idle_late_pa up_idle_late_stack relockb avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xup_idle_late_pb up_idle_late p_up_delayed up_idle_late_stack avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u   ; high while UP idle and relock high, late at the reset
+Xup_idle_late_na up_idle_late p_up_delayed avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
+Xup_idle_late_nb up_idle_late relockb avss avss sg13_hv_nmos w=1.5u l=0.45u as=0.6p ad=0.6p ps=2.3u pd=2.3u
 
 * RELOCK SWITCH DRIVERS
-* rup_g is low while P and Q are high (UP alone), and rdn_g is high while both are low (DN alone).
+* relock_up_gate is low while P and Q are high (UP alone), and relock_dn_gate is high while both
+* are low (DN alone).
 * Each dump switch follows its vc1 switch through an inverter skewed towards the edge that ends a
 * window, so that the dump takes the current back as the vc1 switch opens. A gap between the two
 * puts up to 330 fC extra into vc1.
-Xfu_na rup_g pp fu_s1 avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u   ; drives the 160 um vc1 switch
-Xfu_nb fu_s1 qq fu_s2 avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u
-Xfu_nc fu_s2 gdn avss avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u
-Xfu_pa rup_g pp avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u   ; holds the gate up through the P and Q skew at zero error
-Xfu_pb rup_g qq avdd avdd sg13_hv_pmos w=30u l=0.45u as=12p ad=12p ps=30.8u pd=30.8u
-Xfu_pc rup_g gdn avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
-Xfud_p rupd_g rup_g avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
-Xfud_pr rupd_g relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; dump switch off while relock is low
-Xfud_n rupd_g rup_g fud_s avss sg13_hv_nmos w=48u l=0.45u as=19.2p ad=19.2p ps=48.8u pd=48.8u
-Xfud_nr fud_s relock avss avss sg13_hv_nmos w=96u l=0.45u as=38.4p ad=38.4p ps=96.8u pd=96.8u   ; wide, so the dump still closes fast
-Xfd_na ndn qdx fd_s1 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u   ; low while DN alone
-Xfd_nb fd_s1 pux fd_s2 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
-Xfd_nc fd_s2 gup avss avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
-Xfd_pa ndn qdx avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
-Xfd_pb ndn pux avdd avdd sg13_hv_pmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8u
-Xfd_pc ndn gup avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
-Xfdn_p rdn_g ndn avdd avdd sg13_hv_pmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u   ; drives the 60 um vc1 switch
-Xfdn_n rdn_g ndn avss avss sg13_hv_nmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8u
-Xfdd_p rdnd_g rdn_g fdd_s avdd sg13_hv_pmos w=96u l=0.45u as=38.4p ad=38.4p ps=96.8u pd=96.8u
-Xfdd_pr fdd_s relockb avdd avdd sg13_hv_pmos w=192u l=0.45u ng=2 as=57.6p ad=38.4p ps=194.4u pd=96.8u   ; wide, so the dump still closes fast
-Xfdd_n rdnd_g rdn_g avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
-Xfdd_nr rdnd_g relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; dump switch off while relock is low
+Xrelock_up_gate_na relock_up_gate p_up relock_up_stack1 avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u   ; drives the 160 um vc1 switch
+Xrelock_up_gate_nb relock_up_stack1 q_dn relock_up_stack2 avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u
+Xrelock_up_gate_nc relock_up_stack2 dn_idle_late avss avss sg13_hv_nmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u
+Xrelock_up_gate_pa relock_up_gate p_up avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u   ; holds the gate up through the P and Q skew at zero error
+Xrelock_up_gate_pb relock_up_gate q_dn avdd avdd sg13_hv_pmos w=30u l=0.45u as=12p ad=12p ps=30.8u pd=30.8u
+Xrelock_up_gate_pc relock_up_gate dn_idle_late avdd avdd sg13_hv_pmos w=12u l=0.45u as=4.8p ad=4.8p ps=12.8u pd=12.8u
+Xrelock_up_dump_gate_p relock_up_dump_gate relock_up_gate avdd avdd sg13_hv_pmos w=24u l=0.45u as=9.6p ad=9.6p ps=24.8u pd=24.8u
+Xrelock_up_dump_gate_p_relock relock_up_dump_gate relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; dump switch off while relock is low
+Xrelock_up_dump_gate_n relock_up_dump_gate relock_up_gate relock_up_dump_stack avss sg13_hv_nmos w=48u l=0.45u as=19.2p ad=19.2p ps=48.8u pd=48.8u
+Xrelock_up_dump_gate_n_relock relock_up_dump_stack relock avss avss sg13_hv_nmos w=96u l=0.45u as=38.4p ad=38.4p ps=96.8u pd=96.8u   ; wide, so the dump still closes fast
+Xrelock_dn_gate_bar_na relock_dn_gate_bar dn_asserted_early relock_dn_stack1 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u   ; low while DN alone
+Xrelock_dn_gate_bar_nb relock_dn_stack1 up_idle_early relock_dn_stack2 avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
+Xrelock_dn_gate_bar_nc relock_dn_stack2 up_idle_late avss avss sg13_hv_nmos w=40u l=0.45u as=16p ad=16p ps=40.8u pd=40.8u
+Xrelock_dn_gate_bar_pa relock_dn_gate_bar dn_asserted_early avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.6p ad=1.6p ps=4.8u pd=4.8u
+Xrelock_dn_gate_bar_pb relock_dn_gate_bar up_idle_early avdd avdd sg13_hv_pmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8u
+Xrelock_dn_gate_bar_pc relock_dn_gate_bar up_idle_late avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xrelock_dn_gate_p relock_dn_gate relock_dn_gate_bar avdd avdd sg13_hv_pmos w=60u l=0.45u as=24p ad=24p ps=60.8u pd=60.8u   ; drives the 60 um vc1 switch
+Xrelock_dn_gate_n relock_dn_gate relock_dn_gate_bar avss avss sg13_hv_nmos w=20u l=0.45u as=8p ad=8p ps=20.8u pd=20.8u
+Xrelock_dn_dump_gate_p relock_dn_dump_gate relock_dn_gate relock_dn_dump_stack avdd sg13_hv_pmos w=96u l=0.45u as=38.4p ad=38.4p ps=96.8u pd=96.8u
+Xrelock_dn_dump_gate_p_relock relock_dn_dump_stack relockb avdd avdd sg13_hv_pmos w=192u l=0.45u ng=2 as=57.6p ad=38.4p ps=194.4u pd=96.8u   ; wide, so the dump still closes fast
+Xrelock_dn_dump_gate_n relock_dn_dump_gate relock_dn_gate avss avss sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u
+Xrelock_dn_dump_gate_n_relock relock_dn_dump_gate relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u   ; dump switch off while relock is low
 
 * RELOCK STEERING
 * Each side has one pmos or nmos switch to vc1 and an equal one to rdump, driven to the same rail. With
 * rdump at vc1 the source and sink nodes then sit at one voltage in both states.
-Xswr_up vc1 rup_g spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u   ; 2 mA within the 0.375 V headroom at 2.0 V
-Xswr_upd rdump rupd_g spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u
-Xswr_dn vc1 rdn_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
-Xswr_dnd rdump rdnd_g snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
+Xswr_up vc1 relock_up_gate spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u   ; 2 mA within the 0.375 V headroom at 2.0 V
+Xswr_upd rdump relock_up_dump_gate spr avdd sg13_hv_pmos w=160u l=0.45u ng=6 as=42.667p ad=32p ps=216.533u pd=162.4u
+Xswr_dn vc1 relock_dn_gate snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
+Xswr_dnd rdump relock_dn_dump_gate snr avss sg13_hv_nmos w=60u l=0.45u ng=3 as=16p ad=16p ps=81.6u pd=81.6u
 
 * RELOCK DUMP BUFFER
 * The narrow pump's buffer, scaled. Its tails are 3/8 of the pump current, from the pump's own
@@ -315,14 +317,14 @@ Cw_spr spr avss 10f
 Cw_snr snr avss 10f
 Cw_gp gp avss 10f
 Cw_gn gn avss 10f
-Cw_gur gur avss 2f
-Cw_gdr gdr avss 2f
-Cw_pp pp avss 5f
-Cw_qq qq avss 5f
-Cw_rup_g rup_g avss 10f
-Cw_rupd_g rupd_g avss 10f
-Cw_rdn_g rdn_g avss 10f
-Cw_rdnd_g rdnd_g avss 10f
+Cw_up_gate_copy up_gate_copy avss 2f
+Cw_dn_gate_copy dn_gate_copy avss 2f
+Cw_p_up p_up avss 5f
+Cw_q_dn q_dn avss 5f
+Cw_relock_up_gate relock_up_gate avss 10f
+Cw_relock_up_dump_gate relock_up_dump_gate avss 10f
+Cw_relock_dn_gate relock_dn_gate avss 10f
+Cw_relock_dn_dump_gate relock_dn_dump_gate avss 10f
 Cw_vctrl vctrl avss 3f
 Cw_vc1 vc1 avss 5f
 Cw_ib ib avss 5f

@@ -14,8 +14,8 @@ Xup_xb   outb x    avdd avdd sg13_hv_pmos w=1.6u l=0.45u as=0.64p ad=0.64p ps=4.
 
 * OUTPUT
 * Sized for the pump's input inverters on up and dn (7 to 8 fF). The relock instance drives about
-* 0.28 pF of relock pump gates, most of it the 96 um Xfud_nr, so its output takes about 5.5 ns from
-* 10 to 90 % at tt and 9 ns at ss_hot.
+* 0.28 pF of relock pump gates, most of it the 96 um Xrelock_up_dump_gate_n_relock, so its output
+* takes about 5.5 ns from 10 to 90 % at tt and 9 ns at ss_hot.
 Xout_p out outb avdd avdd sg13_hv_pmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 Xout_n out outb avss avss sg13_hv_nmos w=1.2u l=0.45u as=0.48p ad=0.48p ps=3.2u pd=3.2u   ; strong, trips early on the slow rise of outb
 

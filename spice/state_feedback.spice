@@ -13,60 +13,60 @@ Xccs vcas avss cap_cmim w=8.2u l=8.2u    ; 100 fF, absorbs the kicks from istarv
 * CONTROL
 * rtrack is high while engage is low and during retake. While it is high the summer inputs are
 * reset and V_R follows its source, so V_R is the value at the falling edge of rtrack.
-Xiretp retakeb retake avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xiretn retakeb retake avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xnr1p rtrack engage avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xnr2p rtrack retakeb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xnr1n rtrack engage nr1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xnr2n nr1 retakeb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xirtp rtrackb rtrack avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xirtn rtrackb rtrack avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xretakeb_p retakeb retake avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xretakeb_n retakeb retake avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrtrack_pa rtrack engage avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrtrack_pb rtrack retakeb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrtrack_na rtrack engage rtrack_stack avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrtrack_nb rtrack_stack retakeb avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrtrackb_p rtrackb rtrack avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrtrackb_n rtrackb rtrack avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * The input plates a1 and a2 change over about 0.5 ns after the b and z plates are released, so
 * their switching kick returns once they settle and leaves no charge on the floating plates.
-Xdl1p rtdb rtrack avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdl1n rtdb rtrack avss avss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-Xdl2p rtd rtdb avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xdl2n rtd rtdb avss avss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-Xiselp vr_selb vr_sel avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xiseln vr_selb vr_sel avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrtrack_bar_delayed_p rtrack_bar_delayed rtrack avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrtrack_bar_delayed_n rtrack_bar_delayed rtrack avss avss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+Xrtrack_delayed_p rtrack_delayed rtrack_bar_delayed avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrtrack_delayed_n rtrack_delayed rtrack_bar_delayed avss avss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+Xvr_selb_p vr_selb vr_sel avdd avdd sg13_hv_pmos w=1.0u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xvr_selb_n vr_selb vr_sel avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SAMPLE LEVEL SHIFT
-Xsi1p sampleb sample dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xsi1n sampleb sample avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlsa lsb sample avss avss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; wide, the gate sees only dvdd, and lsa falling is the hold edge
-Xlsb lsa sampleb avss avss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-Xlsc lsb lsa avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xlsd lsa lsb avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* lsa falls on the hold edge and drives only a small inverter, so the weak pull-up of the level
-* shifter starts the track early. The hold samples in every cycle, engaged or not, so that its
-* pedestal does not change when engage falls at the end of the handover.
-Xlbp lsab lsa avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xlbn lsab lsa avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xtkp1 track lsab avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xtkn1 track lsab avss avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xitk2p trackb track avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xitk2n trackb track avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsampleb_p sampleb sample dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsampleb_n sampleb sample avss avss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsample_level_bar_down sample_level_bar sample avss avss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; wide, the gate sees only dvdd, and sample_level falling is the hold edge
+Xsample_level_down sample_level sampleb avss avss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+Xsample_level_bar_up sample_level_bar sample_level avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsample_level_up sample_level sample_level_bar avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sample_level falls on the hold edge and drives only a small inverter, so the weak pull-up of the
+* level shifter starts the track early. The hold samples in every cycle, engaged or not, so that
+* its pedestal does not change when engage falls at the end of the handover.
+Xtrack_drive_p track_drive sample_level avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xtrack_drive_n track_drive sample_level avss avss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xtrack_p track track_drive avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xtrack_n track track_drive avss avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xtrackb_p trackb track avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xtrackb_n trackb track avss avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * V_R SOURCE
-Xsv1n vsrc vr_sel vr avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xsv1p vsrc vr_selb vr avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xsv2n vsrc vr_selb vc1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xsv2p vsrc vr_sel vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xvsrc_vr_n vsrc vr_sel vr avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xvsrc_vr_p vsrc vr_selb vr avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xvsrc_vc1_n vsrc vr_selb vc1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xvsrc_vc1_p vsrc vr_sel vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INPUT COUPLING
 * The coupling MIMs hold V_R as charge on the floating b nodes, so b = vb + alpha (V - V_R)
 * follows the input with no switch on vctrl at the sample instant.
-Xa1in a1 rtdb vc1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xa1ip a1 rtd vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xa1rn a1 rtd vsrc avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xa1rp a1 rtdb vsrc avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xa1in a1 rtrack_bar_delayed vc1 avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xa1ip a1 rtrack_delayed vc1 avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xa1rn a1 rtrack_delayed vsrc avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xa1rp a1 rtrack_bar_delayed vsrc avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xcr1 a1 b1 cap_cmim w=8.2u l=8.2u    ; 100 fF
 Xcb1 b1 avss cap_cmim w=2.8u l=2.8u    ; 12 fF, alpha about 0.8
 Xrs1 b1 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest, its reset charge sets the offset
-Xa2in a2 rtdb vctrl avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest, it loads vctrl
-Xa2ip a2 rtd vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xa2rn a2 rtd vsrc avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xa2rp a2 rtdb vsrc avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xa2in a2 rtrack_bar_delayed vctrl avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; smallest, it loads vctrl
+Xa2ip a2 rtrack_delayed vctrl avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xa2rn a2 rtrack_delayed vsrc avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xa2rp a2 rtrack_bar_delayed vsrc avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xcr2 a2 b2 cap_cmim w=4.5u l=4.5u    ; 30 fF, about 8 fF in series on vctrl
 Xrs2 b2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -77,17 +77,17 @@ Xrs2 b2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u 
 * tied to vb. When rtrack falls, the a plate is held only through its switches, and a copy plate
 * on avss would take up a different share of the reset charge (2.5 mV on z2 at ff_cold).
 Xcz1 z1 az1 cap_cmim w=8.2u l=8.2u    ; copy of cr1
-Xaz1in az1 rtdb vb avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; copies of the a1 switches
-Xaz1ip az1 rtd vb avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xaz1rn az1 rtd vb avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xaz1rp az1 rtdb vb avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xaz1in az1 rtrack_bar_delayed vb avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; copies of the a1 switches
+Xaz1ip az1 rtrack_delayed vb avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xaz1rn az1 rtrack_delayed vb avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xaz1rp az1 rtrack_bar_delayed vb avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xcbz1 z1 avss cap_cmim w=2.8u l=2.8u    ; copy of cb1
 Xrz1 z1 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xcz2 z2 az2 cap_cmim w=4.5u l=4.5u    ; copy of cr2
-Xaz2in az2 rtdb vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; copies of the a2 switches
-Xaz2ip az2 rtd vb avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xaz2rn az2 rtd vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xaz2rp az2 rtdb vb avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xaz2in az2 rtrack_bar_delayed vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; copies of the a2 switches
+Xaz2ip az2 rtrack_delayed vb avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xaz2rn az2 rtrack_delayed vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xaz2rp az2 rtrack_bar_delayed vb avdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xrz2 z2 rtrack vb avss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * GM CELL 1
@@ -192,8 +192,8 @@ Xhsp sn trackb hold avdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd
 Xhdn hold trackb hold avss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half-size dummies
 Xhdp hold track hold avdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xch hold avss cap_cmim w=3.2u l=3.2u    ; 16 fF, with the gate of mo
-Xmo mod hold mol avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; half of sn
-Xmoc2 x1 vcn mod avss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; cascode, holds mo's drain near sn so the copy stays exact up to the limit
+Xmo mo_drain hold mol avss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; half of sn
+Xmo_cascode x1 vcn mo_drain avss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; cascode, holds mo's drain near sn so the copy stays exact up to the limit
 Xmol mol vlim avss avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.4p ps=24.7u pd=24.7u    ; half of sl
 
 * RECIPROCAL
@@ -215,7 +215,7 @@ Xtail ge ib avss avss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u 
 * OUTPUT
 Xpo po po avdd avdd sg13_hv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=38.7u pd=38.7u    ; wide, so q3's collector stays near its base
 Xpout om po avdd avdd sg13_hv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=38.7u pd=38.7u
-Xmoc istarve vcas om avdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; cascode, keeps the ref_delay switching off po
+Xout_cascode istarve vcas om avdd sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u    ; cascode, keeps the ref_delay switching off po
 
 * WIRE ESTIMATES
 Cw_b1 b1 avss 2f
@@ -231,7 +231,7 @@ Cw_sumr sumr avss 5f
 Cw_snl snl avss 1f
 Cw_vlim vlim avss 2f
 Cw_mol mol avss 1f
-Cw_mod mod avss 1f
+Cw_mo_drain mo_drain avss 1f
 Cw_sn sn avss 2f
 Cw_hold hold avss 2f
 Cw_d1a d1a avss 3f

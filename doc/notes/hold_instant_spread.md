@@ -11,7 +11,7 @@ The sample chain in ref_delay was two RC stages driven by minimum inverters. The
 ## Fix
 
 - sample rises with ref_out, through a NAND of ref_out and the delayed edge. The delay is a single ramp, rc discharged through 24.7 kOhm of rppd into 84 fF and reset by a pmos while ref_out is low. Its time is set by the rppd and the MIM, and neither istarve nor the reference duty reaches it.
-- The level shifter nmos are 8 um and the track logic is a NAND behind a small inverter, so lsa falling (the hold edge) drives little load.
+- The level shifter nmos are 8 um and the track logic is a NAND behind a small inverter, so sample_level falling (the hold edge) drives little load.
 
 ## Result
 

@@ -29,9 +29,9 @@ The opening path is the leading side's own, and the closing path starts at the o
 | Stage | UP opens | UP closes (from DN) | DN opens | DN closes (from UP) |
 |---|---|---|---|---|
 | Level shifter latch node (upb or dnb falls) | 151 | 151 | 151 | 151 |
-| Narrow input buffer and its copy (gur or gdr) | 520 | 545 | 545 | 520 |
-| Gating chains (P, Q, pux, qdx) | 555 | 550 | 366 | 438 |
-| Switch gate (rup_g, or ndn and rdn_g) | 126 | 347 | 210 | 430 |
+| Narrow input buffer and its copy (up_gate_copy or dn_gate_copy) | 520 | 545 | 545 | 520 |
+| Gating chains (P, Q, up_idle_early, dn_asserted_early) | 555 | 550 | 366 | 438 |
+| Switch gate (relock_up_gate, or relock_dn_gate_bar and relock_dn_gate) | 126 | 347 | 210 | 430 |
 | Gate crossing | 1352 | 1593 | 1272 | 1539 |
 
 The charge's middle then falls at 1782 ps (UP) and 1743 ps (DN), which is a delay of 1532 and
@@ -50,9 +50,9 @@ zero-error charges (schematic, folders under build/runs/tt). Only H was run as a
 |---|---|---|---|---|---|
 | Design as committed | 1532 / 1493 | 955 / -1180 | 100 | -1.00 / +0.13 / +0.57 | +0.001 |
 | A: gating from the latch nodes, the copies left as loads | 1331 / 1307 | 762 / -1368 | | | |
-| B: three stages for P and qdx, two for Q and pux, each from the other | 1145 / 1225 | 566 / -691 | over 100 | | |
+| B: three stages for P and dn_asserted_early, two for Q and up_idle_early, each from the other | 1145 / 1225 | 566 / -691 | over 100 | | |
 | C: opening from the latch nodes, closing from the level shifter outputs | 1205 / 1246 | 1480 / -1676 | | P about 280 ps ahead of Q at zero error | |
-| F2: as B with a separate slow branch for Q and pux | 1126 / 1151 | 1173 / -1257 | about 60, from the 100 ps cycles | | |
+| F2: as B with a separate slow branch for Q and up_idle_early | 1126 / 1151 | 1173 / -1257 | about 60, from the 100 ps cycles | | |
 | G: F2 with a 90 um switch gate stack | 1228 / 1241 | 1502 / -1595 | | | |
 | H: F2 with wire loads (whole bench) | 1132 / 1166 | 1176 / -1277 | 64 | +0.45 / +2.79 / +0.17 | +1.56 |
 | H3: H with 5 um taps on the latch nodes | 1194 / 1225 | | 41 | -0.08 / +1.54 / +0.90 | +7.95 |
@@ -76,7 +76,7 @@ The lesson of each group:
 - An opening and a closing path that differ by one stage either leave a window open at zero error
   (C) or cut the window below the error (B), because the pmos switch needs its gate far down.
   P and Q must cross together at zero error, and the slower final pull-up then provides the
-  excess. A separate slow branch for Q and pux does that (F2, H).
+  excess. A separate slow branch for Q and up_idle_early does that (F2, H).
 - Tapping the narrow buffer nodes instead, with the copies' gate area (I3), still moved the narrow
   pump by up to 1.5 fC, and its late Q opened the UP switch at zero error at 2.0 V.
 - Keeping the copies and driving the switch gates one stage after them (J) leaves the narrow pump
