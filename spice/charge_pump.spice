@@ -199,7 +199,7 @@ Xgp_off gp relock avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd
 * While relock is low spr is tied to ground and snr to avdd, with all four switches off. The source
 * is off but 2560 um wide, and its leakage (up to 130 nA at 125 C) would otherwise reach vc1.
 Xspr_off spr relockb avss avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xsnr_off snr relock avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=8.8u pd=8.8u   ; the sink's leakage likewise comes from avdd
+Xsnr_off snr relock avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u   ; the sink's leakage likewise comes from avdd
 Xgn_off gn relockb avss avss sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * RELOCK GATING
