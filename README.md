@@ -114,25 +114,49 @@ The Python packages, with the lowest versions that work, are in requirements.txt
 
     python3 -m pip install -r requirements.txt
 
-`.ci/run --check` installs what is missing and checks every tool without running anything else.
+`.ci/run --check` first installs what is missing: the Debian package of any tool that is not on the
+PATH, through apt-get, and the packages of requirements.txt, through pip. It then checks every tool
+and runs nothing else. signoff has no package, so a machine without it fails the check.
 
 ## Running it
 
-Each bench runs at one corner (tt, ss_hot or ff_cold, and the crossings ss_cold and ff_hot_low by
-hand), for example:
+The loop and model benches take the longest, about 17 and 12 CPU minutes at one corner, because they
+run the block benches before their own runs. A new user should start with the logic bench and the
+block benches below, which take a few minutes each. Each bench runs at one corner (tt, ss_hot or
+ff_cold, and the crossings ss_cold and ff_hot_low by hand) and prints its figures as name = value
+lines, for example:
 
-    make loop CORNER=tt
-    make short CORNER=ff_cold
     make relock CORNER=ss_hot
+
+| Bench | Command | CPU minutes at tt | What it prints |
+|---|---|---|---|
+| logic | `make logic` | 1.6 | failed checks and unknown outputs after reset, relock and N step settling on the model's plant |
+| ring | `make ring` | 3.6 | band ends, overlap and span, ring gain at the lock point, start-up time, saturation margin, lane swing |
+| relock | `make relock` | 3.6 | R1, R1a, C1, C2, gear charge, delay range and slopes against the codes, summer offset, preset settling |
+| divider | `make divider` | 3.8 | miscounts for M = 8 to 12, modulus setup slack, saturation margin, largest Vce |
+| pump | `make pump` | 6.4 | pump gains and zero-error charges, dead zones, wide flag, current in lock, relock latency |
+| model | `signoff sim signoff/faiplace.toml model --corner tt` | 11.5 | relock and N step settling on the model, codes, jitter estimate, reference spur |
+| loop | `make loop` | 16.9 | settling run residual and cycles, agreement with the model, short run counts, corrections and power |
+
+The CPU minutes are those recorded in the notes, each from its own run on the schematic: the logic
+bench on the clean tree at 34bccc8 (doc/notes/faults.md, 94 s, all three plant cases in one run),
+the ring bench (doc/notes/ring_bench_cpu.md), the relock bench (doc/notes/relock_results.md, 214 s),
+the divider bench (doc/notes/divider_chain_results.md), the pump bench (doc/notes/pump_bench.md),
+the model bench on the copy with the planted narrow pump fault (doc/notes/faults.md), and the loop
+bench in the CI sign-off run of 752e04e (doc/notes/loop_run_time.md). They vary by up to a half with
+the load on the machine. The logic bench has no corner. It runs the RTL in Icarus, through cocotb,
+around the model's plant with the block figures of tt, ss_hot and ff_cold, and ends with the reset
+test.
+
+The loop bench's two runs can also run alone, each after the same block stage. In the run of
+752e04e the short run took 9.3 of the loop bench's 16.9 CPU minutes at tt.
+
+    make short CORNER=ff_cold
+    make settling CORNER=tt
 
 The tests (model, measurements, logic) run with:
 
     make test
-
-The logic bench has no corner. It runs the RTL in Icarus, through cocotb, around the model's plant
-with the block figures of tt, ss_hot and ff_cold, and ends with the reset test:
-
-    make logic
 
 `make model-sweeps` runs the model's design-review sweeps (doc/model_sweeps.md), and
 `make crossings` runs the block benches at the two crossings (doc/crossings.md).

@@ -3,11 +3,35 @@
 Faiplace is an integer-N charge-pump PLL on IHP SG13G2 that multiplies a 125 MHz reference by
 N = 16 to 24 to 2.0 to 3.0 GHz and drives eight phases, 45 degrees apart, into four lanes. A
 deadbeat state feedback is meant to relock it within a few reference cycles after a rate change, and
-the loop then runs as a narrow third-order loop. The model relocks from a 90 degree step in 5 to 7
-cycles at tt, ss_hot and ff_cold, but the transistor loop does not settle yet: at tt the relock rings
-with a period of five cycles (see the README's results and signoff/pending).
+the loop then runs as a narrow third-order loop.
+
+The relock does not meet that aim yet. On transistors the 90 degree relock has not settled after 32
+reference cycles at any corner, and the divided phase rings with a period of five to seven cycles
+and about 1.5 ns. The model settles the same step, but only in 29 to 39 cycles, because the relock
+pump's dead zone (76 to 189 ps) leaves the last part of the error to the narrow pump.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| Cycles to settle within 15 ps from 90 degrees, schematic | at most 24 | not settled in 32 | not settled in 32 | not settled in 32 | loop bench, settling run, CI runs of b799d57 and 752e04e |
+| Divided phase residual after the relock, schematic (ps) | at most 15 | 1583 | 1490 | 1590 | loop bench, settling run, CI runs of b799d57 and 752e04e |
+| Cycles to settle within 15 ps from 90 degrees, model | at most 24 | 29 | 34 | 39 | model bench, CI run of b799d57 |
+| Relock pump dead zone, schematic (ps) | at most 30 | 100 | 189 | 76 | pump bench, CI runs of b799d57 and 752e04e |
+
+The CI runs are the sign-off runs of the two commits. signoff/pending records the figures of
+b799d57 and the README's results table those of 752e04e, and the two agree wherever both give a
+figure. The README states that the run of 752e04e repeated the model bench's figures. The settling
+run has the ring and dividers as an oscillator fitted to the ring bench and every other block on
+transistors. The model bench takes its block figures from the schematic at the same corner. With no
+dead zone, the model settles in 6 to 9 cycles (signoff/pending, relock_90deg).
+
+No figure in this datasheet comes from an extracted layout, because the ring and its band bank are
+not drawn yet. The other measured rows, with the run behind each figure, are in the results table of
+README.md, and every row that is not met or not built is in signoff/pending.
 
 ## Operating conditions
+
+These are the conditions the design is made for: the supplies, temperature, reference and N of the
+specification, and the narrow loop of the plan's Narrow loop section. None is a measured figure.
 
 | Parameter | Value |
 |---|---|
@@ -18,14 +42,19 @@ with a period of five cycles (see the README's results and signoff/pending).
 | N | 16 to 24 in steps of 2 (M = N/2 = 8 to 12) |
 | Narrow loop | 6.25 MHz unity gain, 60 degrees of phase margin, at N = 20 and 500 MHz/V |
 
+The ring gain at the lock point for N = 20 is 601, 477 and 738 MHz/V at tt, ss_hot and ff_cold
+(schematic, ring bench, CI sign-off run of 752e04e, README.md).
+
 ## Ports
+
+Currents and voltages in this table and the next are nominal design values of the netlists.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | avdd, dvdd, avss | supply | | analog and logic supplies, common ground |
 | ref_in | in | dvdd | reference clock |
 | fb | out | dvdd | divided clock to the logic |
-| wide | out | dvdd | detector error over 50 ps in this cycle, valid at the falling reference edge |
+| wide | out | dvdd | detector error over the wide threshold in this cycle, valid at the falling reference edge |
 | osc_out | out | dvdd | ref_delay oscillator for calibration |
 | bias_en | in | dvdd | bias enable |
 | preset, pfd_rst, force_up | in | dvdd | filter preset to V_R, detector reset, forced UP |
@@ -39,6 +68,10 @@ with a period of five cycles (see the README's results and signoff/pending).
 | band3..band0 | in | dvdd | ring band, 15 is the fastest |
 | vr6..vr0 | in | dvdd | DAC code, 0.5 to 2.0 V at avdd = 2.5 V, in proportion to avdd |
 | lane0_p/n .. lane15_p/n | out | CML | lane clocks; lane 4k+l carries phase k (k = 0 to 3) |
+
+The wide threshold lies between 30 and 100 ps. The flag is low at 0, 10 and 30 ps and high at
+100 ps of error of either sign at tt, ss_hot and ff_cold (schematic, pump bench, row wide_flag, met
+in the CI sign-off run of 752e04e).
 
 ## Blocks
 
@@ -58,11 +91,6 @@ with a period of five cycles (see the README's results and signoff/pending).
 | cml_to_cmos, cmos_to_cml | both | clock down to TSPC, modulus up to CML |
 | tspc_div23 | dvdd | second and third divide-by-2/3 cells |
 
-## Results
-
-The measured rows, with the run behind each figure, are in the results table of the README, and every
-row that is not met or not built is in signoff/pending.
-
 ## Relock sequence
 
 | Step | Reference cycles | What happens |
@@ -77,5 +105,9 @@ row that is not met or not built is in signoff/pending.
 
 After a loss of lock the next relock takes V_R from the DAC, never from the held V_C1.
 
+The cycle counts are those of the relock control in rtl/.
+
 After power-up the preset must last at least 24 reference cycles, because the pumps' pmos mirrors
-and C1 settle about 190 ns after the supplies at ss_hot.
+settle about 190 ns after the supplies at ss_hot (150 ns at tt). These figures come from hand runs
+of the loop bench's settling run on the schematic, recorded in doc/notes/loop_preset_length.md with
+5c1a427.

@@ -23,7 +23,18 @@ that cost. The same slow gates make each step of the code ramp late where a bit 
 ## With the pump ramped by its reference
 
 The relock pump no longer switches its output devices with the boost bits, but while relock is low
-its gate lines are held at the rails and the DAC draws nothing, so relock still starts it cold. In
-the pump bench relock rises 3 ns before a reference edge with 500 ps of error, after the lock sweep,
-and the first cycle delivers between -7 % and -2 % of the charge of a warm pump (schematic, run pump2_lock,
-figure relock_first_cycle_ratio at the five corners). This case is reported and not required.
+its gate lines are held at the rails and the DAC draws nothing, so relock still starts it cold.
+
+The pump bench of ab938e2 measured this case. Its lock run (pump2_lock) raised relock 3 ns before a
+reference edge with 500 ps of error, after the lock sweep, and the first cycle delivered between
+-7 % and -2 % of the charge of a warm pump (schematic, figure relock_first_cycle_ratio at the five
+corners). That pump was not yet gated by the detector's difference. The cold relock cycle was taken
+out of the pump bench in ac37798, the commit that brought in the gating, to keep the bench's CPU
+time down (see the note on the pump bench's CPU time). The present bench's pump2_lock keeps relock low, so the cold
+start of the gated pump has not been measured.
+
+The relock input is slow in itself. Its level shifter drives about 0.28 pF of pump gates and takes
+about 5.5 ns from 10 to 90 % at tt and 9 ns at ss_hot, and it crosses half supply 2.6 ns (tt) and
+4.0 ns (ss_hot) after its dvdd input (schematic, hand runs of the level shifter driving the pump's
+relock input alone, netlists of 3617505). A relock raised 3 ns before a reference edge therefore
+reaches the pump's gating only around that edge.
