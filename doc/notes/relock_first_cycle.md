@@ -30,8 +30,8 @@ reference edge with 500 ps of error, after the lock sweep, and the first cycle d
 -7 % and -2 % of the charge of a warm pump (schematic, figure relock_first_cycle_ratio at the five
 corners). That pump was not yet gated by the detector's difference. The cold relock cycle was taken
 out of the pump bench in ac37798, the commit that brought in the gating, to keep the bench's CPU
-time down (see the note on the pump bench's CPU time). The present bench's pump2_lock keeps relock low, so the cold
-start of the gated pump has not been measured.
+time down (see the note on the pump bench's CPU time). The present bench's pump2_lock keeps relock
+low, so the cold start of the gated pump has not been measured.
 
 The relock input is slow in itself. Its level shifter drives about 0.28 pF of pump gates and takes
 about 5.5 ns from 10 to 90 % at tt and 9 ns at ss_hot, and it crosses half supply 2.6 ns (tt) and
