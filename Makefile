@@ -9,8 +9,13 @@ BUILD := build
 # needs -I . for it).
 RTL := $(wildcard rtl/*.sv rtl/*.svh)
 LATCHES := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*
+# Flip-flops without an asynchronous reset, as synth maps them
+UNRESET := t:$$_DFF_P_ t:$$_DFF_N_ t:$$_DFFE_PP_ t:$$_DFFE_PN_ t:$$_DFFE_NP_ t:$$_DFFE_NN_ \
+  t:$$_SDFF_* t:$$_SDFFE_* t:$$_SDFFCE_* t:$$_ALDFF_* t:$$_ALDFFE_*
+RELOCK_SYNTH := read_slang -I . --top faiplace_relock rtl/*.sv; synth -top faiplace_relock; check -assert; \
+  select -assert-none $(LATCHES); select -assert-none $(UNRESET); stat
 LOGIC_SYNTH := read_slang -I . --top faiplace_logic rtl/*.sv; synth -top faiplace_logic; check -assert; \
-  select -assert-none $(LATCHES); stat
+  select -assert-none $(LATCHES); select -assert-none $(UNRESET); stat
 
 build: $(BUILD)/rtl/faiplace_relock.vvp $(BUILD)/rtl/synth.log $(BUILD)/rtl/faiplace_logic_synth.log
 
@@ -18,11 +23,13 @@ $(BUILD)/rtl/faiplace_relock.vvp: $(RTL)
 	mkdir -p $(BUILD)/rtl
 	$(PYTHON) benches/cosim/build.py $(BUILD)/rtl
 
+# A latch or a flip-flop without reset fails the build, and so does any problem check finds. The
+# log is written aside and moved in place only on success, so a failed run is not taken as built.
 $(BUILD)/rtl/synth.log: $(RTL)
 	mkdir -p $(BUILD)/rtl
-	yosys -q -l $@ -p 'read_slang -I . --top faiplace_relock rtl/*.sv; synth -top faiplace_relock; check -assert'
+	yosys -q -l $@.part -p '$(RELOCK_SYNTH)'
+	mv $@.part $@
 
-# A latch fails the build, and so does any problem check finds.
 $(BUILD)/rtl/faiplace_logic_synth.log: $(RTL)
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $@.part -p '$(LOGIC_SYNTH)'

@@ -175,6 +175,7 @@ class Simulator:
         late_vc1 = deque([0.0] * self.latency_steps[0])
         late_vctrl = deque([0.0] * self.latency_steps[1])
         widths = []  # detector pulses closed since the last ref_in edge (s)
+        wide_registered = True  # the logic judges each cycle's wide at the second edge after it
         lock_run = 0
         state = "relock" if engaged else "narrow"
         ramp_step = 0
@@ -198,9 +199,10 @@ class Simulator:
                 wide = (not widths or max(widths) > LOCK_WINDOW_S
                         or (opened is not None and next_in - opened > LOCK_WINDOW_S))
                 widths = []
+                judged, wide_registered = wide_registered, wide
 
                 if state == "relock":
-                    lock_run = 0 if wide else lock_run + 1
+                    lock_run = 0 if judged else lock_run + 1
                     if lock_run >= LOCK_CYCLES:
                         state = "hold"
                         record.lock_cycle = cycle

@@ -120,6 +120,7 @@ module faiplace_calibration #(
   logic [TIMER_WIDTH-1:0] timer;
   logic                   measure_osc;
   logic [13:0]            measured;
+  logic [13:0]            window_count;
   logic [3:0]             band;
   logic [6:0]             centre;                // p1 of band
 
@@ -235,8 +236,9 @@ module faiplace_calibration #(
   assign k_code        = 6'((k_twice + PRODUCT_WIDTH'(1)) >>> 1);
 
   // MEASUREMENT
-  assign fb_clear  = step == MEASURE_WAIT && timer == TIMER_WIDTH'(SETTLE - 1) && !measure_osc;
-  assign osc_clear = step == MEASURE_WAIT && timer == TIMER_WIDTH'(SETTLE - 1) && measure_osc;
+  assign window_count = measure_osc ? osc_count : fb_count;
+  assign fb_clear     = step == MEASURE_WAIT && timer == TIMER_WIDTH'(SETTLE - 1) && !measure_osc;
+  assign osc_clear    = step == MEASURE_WAIT && timer == TIMER_WIDTH'(SETTLE - 1) && measure_osc;
 
   assign done   = step == DONE;
   assign failed = step == FAILED;
@@ -341,11 +343,17 @@ module faiplace_calibration #(
           end
         end
 
+        // A count of all ones comes from a paused reference or a glitch, never from the ring or the
+        // delay in range, so every window of the calibration fails on it.
         MEASURE_COUNT: begin
           if (timer == TIMER_WIDTH'(WINDOW)) begin
-            measured       <= measure_osc ? osc_count : fb_count;
-            step           <= resume;
-            multiply_start <= resume == CENTRE;
+            measured <= window_count;
+            if (window_count == FULL) begin
+              step <= FAILED;
+            end else begin
+              step           <= resume;
+              multiply_start <= resume == CENTRE;
+            end
           end else begin
             timer <= timer + TIMER_WIDTH'(1);
           end
@@ -400,8 +408,7 @@ module faiplace_calibration #(
         LOCK_CHECK: begin
           ring_gain <= chosen_high - chosen_low;
           if (!chosen_valid || chosen_high <= chosen_low ||
-              chosen_low == '0 || chosen_mid == '0 || chosen_high == '0 ||
-              chosen_low == FULL || chosen_mid == FULL || chosen_high == FULL) begin
+              chosen_low == '0 || chosen_mid == '0 || chosen_high == '0) begin
             step <= FAILED;
           end else begin
             step           <= LOCK_PRODUCT;
@@ -469,8 +476,8 @@ module faiplace_calibration #(
           drive_preset <= 1'b1;
           drive_vr     <= 7'(MID_CODE);
           timer        <= '0;
-          if (measured == '0 || measured == FULL || pump_value <= 0) step <= FAILED;
-          else                                                      step <= DELAY_TRACK;
+          if (measured == '0 || pump_value <= 0) step <= FAILED;
+          else                                   step <= DELAY_TRACK;
         end
 
         // DELAY GAIN
@@ -506,7 +513,7 @@ module faiplace_calibration #(
           drive_engage <= 1'b0;
           drive_osc_en <= 1'b0;
           drive_vr     <= 7'(MID_CODE);
-          if (delay_low <= measured || delay_low == FULL || measured == '0) begin
+          if (delay_low <= measured || measured == '0) begin
             step <= FAILED;
           end else begin
             step           <= GAIN_PRODUCT;

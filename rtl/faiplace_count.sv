@@ -2,7 +2,8 @@
 `timescale 1ps / 1ps
 
 module faiplace_count #(
-    parameter int WIDTH = 14
+    parameter int WIDTH = 14,
+    parameter int LIMIT = 2    // largest move of the sample in one reference cycle
 ) (
     input  logic             ref_clk,
     input  logic             rst_n,
@@ -13,7 +14,7 @@ module faiplace_count #(
 
   logic [WIDTH-1:0] binary, binary_next, gray;
   logic [WIDTH-1:0] sync_first, sync_second;
-  logic [WIDTH-1:0] sample, sample_last;
+  logic [WIDTH-1:0] sample, sample_last, move;
   logic [WIDTH:0]   sum;
 
   function automatic logic [WIDTH-1:0] to_binary(input logic [WIDTH-1:0] code);
@@ -52,7 +53,10 @@ module faiplace_count #(
   // WINDOWED COUNT
   // Adding up the change of the sample in every cycle gives the difference of the samples at both
   // ends of the window, but a count that reaches all ones stays there instead of wrapping.
-  assign sum = {1'b0, count} + {1'b0, sample - sample_last};
+  // The counted clock keeps running while the reference pauses, so a move above LIMIT in one
+  // reference cycle also sets the count to all ones, which the calibration refuses.
+  assign move = sample - sample_last;
+  assign sum  = {1'b0, count} + {1'b0, move};
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -62,9 +66,9 @@ module faiplace_count #(
     end else begin
       sample      <= to_binary(sync_second);
       sample_last <= sample;
-      if (clear)           count <= '0;
-      else if (sum[WIDTH]) count <= '1;
-      else                 count <= sum[WIDTH-1:0];
+      if (clear)                                   count <= '0;
+      else if (sum[WIDTH] || move > WIDTH'(LIMIT)) count <= '1;
+      else                                         count <= sum[WIDTH-1:0];
     end
   end
 

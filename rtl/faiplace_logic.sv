@@ -43,7 +43,7 @@ module faiplace_logic (
   logic [3:0] shadow_band;
   logic [6:0] shadow_icp, shadow_vr;
   logic [5:0] shadow_boost, shadow_k1, shadow_k2;
-  logic       hold, drain, cal_write, cal_done, cal_failed, loss, locked_now;
+  logic       hold, drain, cal_write, cal_done, cal_failed, loss, timeout, locked_now;
   logic [3:0] state_now;
   logic [3:0] result_band;
 
@@ -111,6 +111,7 @@ module faiplace_logic (
       .cal_done         (cal_done),
       .cal_fail         (cal_failed),
       .loss             (loss),
+      .timeout          (timeout),
       .state            (state_now),
       .relock_state     (relock_state),
       .result_band      (result_band),
@@ -154,6 +155,7 @@ module faiplace_logic (
       .cal_done      (cal_done),
       .cal_failed    (cal_failed),
       .loss          (loss),
+      .timeout       (timeout),
       .locked_now    (locked_now),
       .state_now     (state_now),
       .search_run    (search_run),
@@ -219,7 +221,9 @@ module faiplace_logic (
   );
 
   // COUNTERS
-  faiplace_count fb_counter (
+  // fb stays under 1.7 edges a reference cycle at every preset the calibration counts, so a move
+  // of 3 can only come from a paused reference.
+  faiplace_count #(.LIMIT(2)) fb_counter (
       .ref_clk  (ref_clk),
       .rst_n    (rst_n),
       .count_clk(fb),
@@ -227,7 +231,9 @@ module faiplace_logic (
       .count    (fb_count)
   );
 
-  faiplace_count osc_counter (
+  // ref_delay spans 1.0 to 4.0 ns and the oscillator period is twice the delay, so at most 4 edges
+  // fall in a reference cycle, and one more where the two samples straddle edges.
+  faiplace_count #(.LIMIT(5)) osc_counter (
       .ref_clk  (ref_clk),
       .rst_n    (rst_n),
       .count_clk(osc),

@@ -47,6 +47,7 @@ module faiplace_regs #(
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        loss,             // loss of lock seen this cycle
+    input  logic        timeout,          // relock timeout seen this cycle
     input  logic [3:0]  state,
     input  logic [2:0]  relock_state,
 
@@ -111,7 +112,7 @@ module faiplace_regs #(
   logic [7:0][7:0] shadow, held, view;
   logic [7:0]      held_valid;
   logic [7:0][7:0] calibrated;
-  logic            loss_of_lock, write_held, write_error;
+  logic            loss_of_lock, write_held, write_error, relock_timeout;
   logic            accepted, code_write;
   logic [2:0]      entry;
   logic [7:0]      data;
@@ -190,6 +191,7 @@ module faiplace_regs #(
       loss_of_lock   <= 1'b0;
       write_held     <= 1'b0;
       write_error    <= 1'b0;
+      relock_timeout <= 1'b0;
       reg_rdata      <= '0;
     end else begin
       soft_reset     <= 1'b0;
@@ -209,6 +211,8 @@ module faiplace_regs #(
       else if (accepted && reg_addr == STATUS && reg_wdata[4])  write_held <= 1'b0;
       if (reg_write && !accepted)                               write_error <= 1'b1;
       else if (accepted && reg_addr == STATUS && reg_wdata[5])  write_error <= 1'b0;
+      if (timeout)                                              relock_timeout <= 1'b1;
+      else if (accepted && reg_addr == STATUS && reg_wdata[6])  relock_timeout <= 1'b0;
 
       reg_rdata <= read_value;
     end
@@ -241,8 +245,8 @@ module faiplace_regs #(
   always_comb begin
     case (reg_addr)
       CTRL:                             read_value = {7'd0, enable};
-      STATUS:                           read_value = {2'd0, write_error, write_held, loss_of_lock,
-                                                      cal_fail, cal_done, locked};
+      STATUS:                           read_value = {1'b0, relock_timeout, write_error, write_held,
+                                                      loss_of_lock, cal_fail, cal_done, locked};
       STATE:                            read_value = {1'b0, relock_state, state};
       NSEL, BAND, ICP, BOOST, VR, GEAR: read_value = code_read;
       K1:                               read_value = k1_read;

@@ -2,7 +2,8 @@
 `timescale 1ps / 1ps
 
 module faiplace_relock #(
-    parameter int SETTLE_CYCLES = 2   // cycles between the V_R retake and the ramp
+    parameter int SETTLE_CYCLES = 2,  // cycles between the V_R retake and the ramp
+    parameter int HUNT_CYCLES   = 64  // relock cycles without lock before the feedback is released
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -35,17 +36,21 @@ module faiplace_relock #(
   localparam logic [2:0] RAMP    = 3'd4;
   localparam logic [2:0] MONITOR = 3'd5;
   localparam logic [2:0] LOST    = 3'd6;
+  localparam logic [2:0] NARROW  = 3'd7;  // relock timed out, narrow loop alone
 
-  logic [2:0] state_next;
-  logic [2:0] count, count_next;  // settle wait, then ramp step
-  logic       request_seen;
-  logic       request;
-  logic       found;
-  logic       lost;
-  logic       from_dac;
-  logic       active_next;
-  logic [5:0] k1_base, k2_base;
-  logic [2:0] gear_base;
+  localparam int HUNT_WIDTH = $clog2(HUNT_CYCLES);
+
+  logic [2:0]            state_next;
+  logic [2:0]            count, count_next;  // settle wait, then ramp step
+  logic [HUNT_WIDTH-1:0] hunt_count, hunt_count_next;
+  logic                  request_seen;
+  logic                  request;
+  logic                  found;
+  logic                  lost;
+  logic                  from_dac;
+  logic                  active_next;
+  logic [5:0]            k1_base, k2_base;
+  logic [2:0]            gear_base;
 
   // RAMP SCALING
   // Step i of the ramp holds (7 - i)/8 of the feedback codes, truncated toward
@@ -60,11 +65,13 @@ module faiplace_relock #(
   endfunction
 
   // LOCK DETECT
+  // The hunt carries on from RELOCK into NARROW, but a request in NARROW starts a new one, so the
+  // cycle of the request does not count towards it.
   faiplace_lock_detect detect (
       .ref_clk(ref_clk),
       .rst_n  (rst_n),
       .wide   (wide),
-      .hunt   (state == RELOCK),
+      .hunt   (state == RELOCK || (state == NARROW && !request)),
       .watch  (state == MONITOR),
       .found  (found),
       .lost   (lost)
@@ -80,17 +87,22 @@ module faiplace_relock #(
 
   assign request = relock_req && !request_seen;
 
-  // After a loss of lock the held V_C1 is not a lock voltage, so V_R is taken
-  // from the DAC whatever vr_from_dac says.
-  assign from_dac = vr_from_dac || state == LOST || (state == MONITOR && lost);
+  // After a loss of lock or a timeout the held V_C1 is not a lock voltage, so V_R
+  // is taken from the DAC whatever vr_from_dac says.
+  assign from_dac = vr_from_dac || state == LOST || state == NARROW || (state == MONITOR && lost);
 
   // NEXT STATE
   always_comb begin
     state_next = state;
     count_next = count;
+    hunt_count_next = hunt_count;
     case (state)
       PRESET: if (request) state_next = RELOCK;
-      RELOCK: if (found) state_next = RETAKE;
+      RELOCK: begin
+        if (found) state_next = RETAKE;
+        else if (hunt_count == HUNT_WIDTH'(HUNT_CYCLES - 1)) state_next = NARROW;
+        hunt_count_next = hunt_count + HUNT_WIDTH'(1);
+      end
       RETAKE: begin
         count_next = 3'd0;
         state_next = SETTLE_CYCLES == 0 ? RAMP : SETTLE;
@@ -112,9 +124,16 @@ module faiplace_relock #(
         else if (lost) state_next = LOST;
       end
       LOST: if (request) state_next = RELOCK;
-      default: state_next = PRESET;
+      // The feedback is already off, so a lock found here needs no retake or ramp.
+      NARROW: begin
+        if (request) state_next = RELOCK;
+        else if (found) state_next = MONITOR;
+      end
     endcase
-    if (state_next == RELOCK && state != RELOCK) count_next = 3'd0;
+    if (state_next == RELOCK && state != RELOCK) begin
+      count_next = 3'd0;
+      hunt_count_next = '0;
+    end
   end
 
   assign active_next = state_next == RELOCK || state_next == RETAKE ||
@@ -123,27 +142,29 @@ module faiplace_relock #(
   // STATE AND CONTROLS
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state   <= PRESET;
-      count   <= 3'd0;
-      preset  <= 1'b1;
-      engage  <= 1'b0;
-      relock  <= 1'b1;
-      gear    <= 1'b1;
-      retake  <= 1'b0;
-      vr_sel  <= 1'b1;
-      locked  <= 1'b0;
+      state      <= PRESET;
+      count      <= 3'd0;
+      hunt_count <= '0;
+      preset     <= 1'b1;
+      engage     <= 1'b0;
+      relock     <= 1'b1;
+      gear       <= 1'b1;
+      retake     <= 1'b0;
+      vr_sel     <= 1'b1;
+      locked     <= 1'b0;
     end else begin
-      state   <= state_next;
-      count   <= count_next;
-      preset  <= state_next == PRESET;
-      engage  <= active_next;
+      state      <= state_next;
+      count      <= count_next;
+      hunt_count <= hunt_count_next;
+      preset     <= state_next == PRESET;
+      engage     <= active_next;
       // warm through the preset, off at the last ramp step
-      relock  <= state_next == PRESET || (active_next && !(state_next == RAMP && count_next == 3'd7));
-      gear    <= state_next == PRESET || (active_next && !(state_next == RAMP && count_next >= gear_base));
-      retake  <= state_next == RETAKE;
-      locked  <= state_next == MONITOR;
-      if (state_next == RELOCK && state != RELOCK) vr_sel <= from_dac;
-      else if (state_next == RETAKE)               vr_sel <= 1'b0;
+      relock     <= state_next == PRESET || (active_next && !(state_next == RAMP && count_next == 3'd7));
+      gear       <= state_next == PRESET || (active_next && !(state_next == RAMP && count_next >= gear_base));
+      retake     <= state_next == RETAKE;
+      locked     <= state_next == MONITOR;
+      if (state_next == RELOCK && state != RELOCK)           vr_sel <= from_dac;
+      else if (state_next == RETAKE || state_next == NARROW) vr_sel <= 1'b0;
     end
   end
 

@@ -35,6 +35,7 @@ module faiplace_sequencer #(
     output logic       cal_done,
     output logic       cal_failed,
     output logic       loss,
+    output logic       timeout,         // the relock control has just released the feedback
     output logic       locked_now,
     output logic [3:0] state_now,
 
@@ -120,14 +121,15 @@ module faiplace_sequencer #(
   localparam logic [2:0] HANDOVER_PRESET  = 3'd0;
   localparam logic [2:0] HANDOVER_MONITOR = 3'd5;
   localparam logic [2:0] HANDOVER_LOST    = 3'd6;
+  localparam logic [2:0] HANDOVER_NARROW  = 3'd7;
 
   // phase holds IDLE to CALIBRATE, FAIL, or RELOCK for the whole time the relock control runs
   logic [3:0] phase, phase_next;
   logic [6:0] timer;
   logic       enable_last, enable_rise;
-  logic       settled;
+  logic       settled, released, released_last;
   logic       first_request, user_request, step_request, restart;
-  logic       commit, changes;
+  logic       commit, changes, start_taken, search_again;
 
   logic [3:0] band_active;
   logic [6:0] icp_active;
@@ -142,8 +144,10 @@ module faiplace_sequencer #(
     if (phase == RELOCK && relock_state == HANDOVER_LOST)    state_now = LOST;
   end
 
-  assign settled    = state_now == MONITOR || state_now == LOST;
+  assign released   = phase == RELOCK && relock_state == HANDOVER_NARROW;
+  assign settled    = state_now == MONITOR || state_now == LOST || released;
   assign loss       = state_now == LOST;
+  assign timeout    = released && !released_last;
   assign locked_now = phase == RELOCK && relock_locked;
   assign cal_failed = phase == FAIL;
 
@@ -152,16 +156,18 @@ module faiplace_sequencer #(
   // whose V_R must come from the DAC (new N, band or V_R, and every relock after a loss of lock)
   // therefore restarts the relock control in its preset, where V_R tracks the DAC and the filter
   // sits at the new code. It is requested in the last of PRESET_CYCLES preset cycles, as after
-  // calibration. Only a phase step at the same N goes straight to RELOCK from the held V_C1.
+  // calibration. Only a phase step at the same N goes straight to RELOCK from the held V_C1. A
+  // request after a relock timeout is taken as after a loss of lock.
   assign enable_rise   = enable && !enable_last;
   assign user_request  = relock_request && settled;
   assign changes       = shadow_nsel != nsel_active || shadow_band != band_active || shadow_vr != vr_active;
-  assign restart       = loss || (user_request && changes);
+  assign restart       = loss || (user_request && (changes || released));
   assign step_request  = user_request && !restart;
   assign first_request = phase == RELOCK && relock_state == HANDOVER_PRESET && timer == 7'(PRESET_CYCLES - 1);
   assign relock_req    = first_request || step_request;
   assign vr_from_dac   = !step_request;
-  assign commit        = enable_rise || user_request || (start_cal && (settled || phase == FAIL));
+  assign start_taken   = start_cal && phase != IDLE;
+  assign commit        = enable_rise || user_request || start_taken;
 
   // The relock control latches its presets as it enters RELOCK. A phase step commits in that same
   // cycle, so it takes the shadows.
@@ -171,12 +177,16 @@ module faiplace_sequencer #(
   assign gear_step    = step_request ? shadow_gear : gear_active;
 
   // WRITES HELD
-  // From the request to MONITOR, the preset included
+  // From the request to MONITOR, the preset included. A start of calibration abandons whatever
+  // the held writes waited for, so it drains them into the codes it commits.
   assign hold  = phase == SEARCH || phase == CALIBRATE ||
                  (phase == RELOCK && (step_request || restart || !settled));
-  assign drain = state_now == IDLE || state_now == MONITOR || state_now == LOST || state_now == FAIL;
+  assign drain = state_now == IDLE || state_now == MONITOR || state_now == LOST || state_now == FAIL ||
+                 released || start_taken;
 
   // PHASE
+  // A start of calibration in BIAS only commits, because the calibration follows the bias wait
+  // anyway. In SEARCH it drops the band search for one cycle, so the search starts again.
   always_comb begin
     phase_next = phase;
     if (enable_rise) phase_next = BIAS;
@@ -184,10 +194,11 @@ module faiplace_sequencer #(
     else begin
       case (phase)
         BIAS:      if (timer == 7'(BIAS_CYCLES - 1)) phase_next = SEARCH;
-        SEARCH:    if (search_done) phase_next = CALIBRATE;
-        CALIBRATE: if (cal_ok) phase_next = RELOCK;
+        SEARCH:    if (search_done && !start_cal) phase_next = CALIBRATE;
+        CALIBRATE: if (start_cal) phase_next = SEARCH;
+                   else if (cal_ok) phase_next = RELOCK;
                    else if (cal_bad) phase_next = FAIL;
-        RELOCK:    if (start_cal && settled) phase_next = SEARCH;
+        RELOCK:    if (start_cal) phase_next = SEARCH;
         FAIL:      if (start_cal) phase_next = SEARCH;
         default: ;
       endcase
@@ -195,23 +206,27 @@ module faiplace_sequencer #(
   end
 
   assign cal_write  = phase == CALIBRATE && phase_next == RELOCK;
-  assign search_run = phase == SEARCH;
+  assign search_run = phase == SEARCH && !search_again;
   assign cal_run    = phase == CALIBRATE;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase        <= IDLE;
-      timer        <= '0;
-      enable_last  <= 1'b0;
-      relock_rst_n <= 1'b0;
-      cal_done     <= 1'b0;
+      phase         <= IDLE;
+      timer         <= '0;
+      enable_last   <= 1'b0;
+      relock_rst_n  <= 1'b0;
+      cal_done      <= 1'b0;
+      search_again  <= 1'b0;
+      released_last <= 1'b0;
     end else begin
-      phase        <= phase_next;
-      enable_last  <= enable;
-      relock_rst_n <= phase_next == RELOCK && !restart;
+      phase         <= phase_next;
+      enable_last   <= enable;
+      relock_rst_n  <= phase_next == RELOCK && !restart;
+      search_again  <= phase == SEARCH && phase_next == SEARCH && start_cal;
+      released_last <= released;
       if (phase_next != phase || restart) timer <= '0;
       else if (timer != '1)               timer <= timer + 7'd1;
-      if (cal_write)                                 cal_done <= 1'b1;
+      if (cal_write)                                    cal_done <= 1'b1;
       else if (phase_next == SEARCH && phase != SEARCH) cal_done <= 1'b0;
     end
   end

@@ -177,6 +177,14 @@ def test_hold_memory_slows_the_relock_but_it_settles(params, point):
     assert memory.settle_cycles <= 24
 
 
+def test_lock_declared_an_edge_after_four_quiet_cycles(params, point):
+    _, codes, gear = point
+    # No step: edge 0 has no comparison, cycles 0 to 3 are quiet, and the logic judges cycle 3 at edge 5.
+    trajectory = transient.Simulator(params, codes, gear_step=gear).run(12)
+    assert trajectory.lock_cycle == trajectory.retake_cycle == 5
+    assert trajectory.ramp_start_cycle == 5 + transient.RETAKE_HOLD_CYCLES
+
+
 def test_handover_sequence(step, point):
     _, result = step
     _, _, gear = point
@@ -232,8 +240,9 @@ def test_small_step_follows_sampled_model(params, deadbeat_point):
 def test_small_step_off_the_origin(params, offset_point):
     size = 10e-12
     simulated, expected = sampled_errors(params, offset_point, size, 8)
-    # Lock is declared after four quiet cycles, and the V_R retake then moves the simulator away.
-    assert np.allclose(simulated[:4], expected[:4], rtol=0, atol=0.02 * size)
+    # Lock is declared at the edge after the fourth quiet cycle, and the V_R retake then moves the
+    # simulator away.
+    assert np.allclose(simulated[:5], expected[:5], rtol=0, atol=0.02 * size)
     # A double pole at r leaves about k^2 r^k of the step after k cycles, not zero after three.
     assert np.max(np.abs(expected[3:5])) > 1e-3 * size
     assert np.all(np.abs(expected[6:]) < 0.05 * size)

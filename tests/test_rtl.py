@@ -14,6 +14,8 @@ LOGIC_TESTBENCH = ROOT / "tests" / "rtl" / "faiplace_logic_tb.sv"
 ARITHMETIC_TESTBENCH = ROOT / "tests" / "rtl" / "faiplace_arithmetic_tb.sv"
 RESET_TEST = ROOT / "benches" / "logic" / "reset_tb.sv"
 LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*"
+UNRESET = ("t:$_DFF_P_ t:$_DFF_N_ t:$_DFFE_PP_ t:$_DFFE_PN_ t:$_DFFE_NP_ t:$_DFFE_NN_ "
+           "t:$_SDFF_* t:$_SDFFE_* t:$_SDFFCE_* t:$_ALDFF_* t:$_ALDFFE_*")
 
 # Loaded by path under its own name, because "build" is also the name of a PyPI package.
 _spec = importlib.util.spec_from_file_location("faiplace_cosim_build", ROOT / "benches" / "cosim" / "build.py")
@@ -47,7 +49,7 @@ def test_testbench(tmp_path, settle_cycles):
 
 def test_synthesis_has_no_latch():
     script = ("read_slang -I . --top faiplace_relock rtl/*.sv; synth -top faiplace_relock; check -assert; "
-              f"select -assert-none {LATCHES}; select -assert-min 60 t:$_DFF*")
+              f"select -assert-none {LATCHES}; select -assert-none {UNRESET}; select -assert-min 60 t:$_DFF*")
     result = run(["yosys", "-p", script])
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     assert "Latch inferred" not in result.stdout
@@ -69,11 +71,28 @@ def test_logic_lint():
 
 def test_logic_synthesis_has_no_latch():
     script = ("read_slang -I . --top faiplace_logic rtl/*.sv; synth -top faiplace_logic; check -assert; "
-              f"select -assert-none {LATCHES}; select -assert-min 1500 t:$_DFF*; "
+              f"select -assert-none {LATCHES}; select -assert-none {UNRESET}; select -assert-min 1500 t:$_DFF*; "
               "select -assert-count 3 t:$_DFF_N*")
     result = run(["yosys", "-p", script])
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     assert "Latch inferred" not in result.stdout
+
+
+def test_build_sees_a_missing_reset(tmp_path):
+    # make build on a copy whose active V_R code has no reset must stop at the logic's synthesis.
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    (tmp_path / "benches" / "cosim").mkdir(parents=True)
+    shutil.copy(ROOT / "benches" / "cosim" / "build.py", tmp_path / "benches" / "cosim" / "build.py")
+    sequencer = tmp_path / "rtl" / "faiplace_sequencer.sv"
+    text = sequencer.read_text()
+    assert text.count("      vr_active    <= 7'd64;\n") == 1
+    sequencer.write_text(text.replace("      vr_active    <= 7'd64;\n", ""))
+    result = run(["make", "build", f"PYTHON={sys.executable}"], cwd=tmp_path)
+    assert result.returncode != 0, result.stdout[-3000:]
+    log = (tmp_path / "build" / "rtl" / "faiplace_logic_synth.log.part").read_text()
+    assert "Assertion failed: selection is not empty: t:$_DFF_P_" in log, log[-3000:]
+    assert not (tmp_path / "build" / "rtl" / "faiplace_logic_synth.log").exists()
 
 
 def reset_test(folder, sources):
@@ -205,4 +224,4 @@ def test_snippet_request_after_reset(tmp_path):
 def test_cosim_sequence():
     result = run([sys.executable, "benches/cosim/run_cosim.py"])
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "cosim_locked_cycle = 24" in result.stdout
+    assert "cosim_locked_cycle = 25" in result.stdout

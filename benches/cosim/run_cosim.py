@@ -18,7 +18,7 @@ REQUESTS = (3, 33)          # request set just after these edges, for one cycle
 WIDE_CYCLES = (4, 5, 6, 7, 8, 26, 28, 30)
 DAC_UNTIL = 26              # vr_from_dac low from this cycle on
 
-STATES = {0: "preset", 1: "relock", 2: "retake", 3: "settle", 4: "ramp", 5: "monitor", 6: "lost"}
+STATES = {0: "preset", 1: "relock", 2: "retake", 3: "settle", 4: "ramp", 5: "monitor", 6: "lost", 7: "narrow"}
 SAVED = build.OUTPUTS[:-3] + [f"relock_ctl_state{bit}" for bit in (2, 1, 0)]
 
 
@@ -165,8 +165,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:g}")
 
-    expected = {"cosim_relock_start_cycle": 4, "cosim_retake_cycle": 13, "cosim_ramp_start_cycle": 16,
-                "cosim_gear_open_step": GEAR_STEP, "cosim_locked_cycle": 24, "cosim_lost_cycle": 31,
+    expected = {"cosim_relock_start_cycle": 4, "cosim_retake_cycle": 14, "cosim_ramp_start_cycle": 17,
+                "cosim_gear_open_step": GEAR_STEP, "cosim_locked_cycle": 25, "cosim_lost_cycle": 32,
                 "cosim_relock_after_loss_vr_sel": 1, "cosim_output_mismatches": 0}
     misses = [name for name, value in expected.items() if figures[name] != value]
     # A cycle may add the output edge and the end of its ramp. More points mean the

@@ -53,7 +53,9 @@ module faiplace_logic_tb;
 
   faiplace_logic dut (.*);
 
-  always #(PERIOD / 2) ref_clk = !ref_clk;
+  // The reference stops low while ref_run is low, and fb and osc run on.
+  logic ref_run = 1'b1;
+  always #(PERIOD / 2) if (ref_run) ref_clk = !ref_clk;
 
   function automatic real dac(input int code);
     return 0.5 + code * 1.5 / 127.0;
@@ -295,13 +297,15 @@ module faiplace_logic_tb;
   logic       engaged_vr_sel;
   int         engage_cycle, codes_cycle;
   int         preset_run = 0, engaged_preset_run;
+  int         retake_pulses = 0;
   logic [2:0] nsel_last;
   logic [3:0] band_last;
   logic [6:0] icp_last, vr_last;
   logic       engage_last = 1'b0;
 
+  // The record runs after the state log, so that both read the same cycle_count.
   always @(posedge ref_clk) begin
-    #1;
+    #2;
     if (engage && !engage_last && state >= 4'(RELOCK)) begin
       engaged_nsel       = nsel;
       engaged_band       = band;
@@ -317,12 +321,78 @@ module faiplace_logic_tb;
     else preset_run = 0;
     if (nsel != nsel_last || band != band_last || icp != icp_last || vr_code != vr_last)
       codes_cycle = cycle_count;
+    if (retake) retake_pulses++;
     engage_last = engage;
     nsel_last = nsel;
     band_last = band;
     icp_last = icp;
     vr_last = vr_code;
   end
+
+  // RELOCK TIMEOUT
+  task automatic wait_release(input int limit, input string name);
+    int cycles;
+    cycles = 0;
+    while (engage && cycles < limit) begin
+      tick();
+      cycles++;
+    end
+    check({name, " feedback released"}, engage, 0);
+  endtask
+
+  // PAUSED REFERENCE
+  // The reference stops for some cycles inside one count window of the calibration under way. The
+  // count saturates, and the calibration fails at the end of that window with the codes as they
+  // were. The window is found from the calibration's own step, and chosen_band picks the band of
+  // the search rather than the first one counted.
+  localparam logic [4:0] MEASURE_COUNT = 5'd3, CENTRE_STEP = 5'd4, RING_MID_STEP = 5'd6,
+                         DELAY_LOW_STEP = 5'd17, DELAY_HIGH_STEP = 5'd18;
+
+  task automatic paused_calibration(input string name, input logic [4:0] window, input bit chosen_band,
+                                    input int cycles, input bit command);
+    logic [7:0] codes_before[8];
+    logic [7:0] code;
+    logic [13:0] count;
+    int waited;
+
+    if (command) begin
+      write(CTRL, ENABLE | START_CAL);
+      wait_state(SEARCH, 4, {name, " search"});
+    end
+    for (int i = 0; i < 8; i++) begin
+      read(NSEL + 5'(i), code);
+      codes_before[i] = code;
+    end
+
+    waited = 0;
+    while (!(dut.calibration.step == MEASURE_COUNT && dut.calibration.resume == window &&
+             dut.calibration.timer == 500 && (!chosen_band || dut.calibration.band == dut.search_chosen))
+           && waited < 40000) begin
+      tick();
+      waited++;
+    end
+    check_true({name, " window reached"}, waited < 40000);
+    @(negedge ref_clk);
+    #1000 ref_run = 1'b0;
+    #(cycles * PERIOD) ref_run = 1'b1;
+    tick(6);
+    count = window == DELAY_LOW_STEP || window == DELAY_HIGH_STEP ? dut.osc_count : dut.fb_count;
+    check({name, " count saturated"}, count, 14'h3FFF);
+
+    wait_state(FAIL, WINDOW, {name, " fail at the end of the window"});
+    tick();
+    check({name, " cal_fail pin"}, cal_fail, 1);
+    read(STATUS, code);
+    check({name, " STATUS"}, code & 8'h07, 8'h04);
+    for (int i = 0; i < 8; i++) begin
+      read(NSEL + 5'(i), code);
+      check($sformatf("%s register %0h unchanged", name, NSEL + 5'(i)), code, codes_before[i]);
+    end
+    check({name, " nsel pins"}, nsel, codes_before[0]);
+    check({name, " band pins"}, band, codes_before[1]);
+    check({name, " icp pins"}, icp, codes_before[2]);
+    check({name, " vr_code pins"}, vr_code, codes_before[6]);
+  endtask
 
   // WATCHDOG
   initial begin
@@ -336,6 +406,7 @@ module faiplace_logic_tb;
   // SCENARIOS
   logic [7:0] value, previous;
   int from_cycle, request_cycle;
+  int cycles_waited = 0;
   int fail_delay_low, fail_delay_high;
 
   initial begin
@@ -551,6 +622,98 @@ module faiplace_logic_tb;
     read(STATUS, value);
     check("loss_of_lock cleared", value[3], 0);
 
+    // RELOCK TIMEOUT
+    // Wide stays high from a phase step on. After 64 hunting cycles the relock control releases
+    // the feedback, and the loop is left to the narrow loop, with writes no longer held.
+    wide = 1'b1;
+    write(CTRL, ENABLE | RELOCK_REQUEST);
+    tick(2);
+    check("timeout hunt engaged", engage, 1);
+    wait_release(80, "timeout");
+    check("timeout after 64 hunting cycles", cycle_count - engage_cycle, 64);
+    check("timeout relock pump off", relock, 0);
+    check("timeout gear open", gear, 0);
+    check("timeout codes zero", {k1, k2, boost, ramp}, 0);
+    check("timeout pfd_rst low", pfd_rst, 0);
+    check("timeout preset low", preset, 0);
+    check("timeout vr_sel low", vr_sel, 0);
+    check("timeout no lock", locked, 0);
+    check("timeout state pins", state, RELOCK);
+    read(STATE, value);
+    check("timeout STATE register", value, {1'b0, 3'd7, 4'd4});
+    read(STATUS, value);
+    check("timeout STATUS", value, 8'h42);
+    write(ICP, 8'd37);
+    read(STATUS, value);
+    check("write after timeout not held", value[4], 0);
+    read(ICP, value);
+    check("write after timeout in the shadow", value, 37);
+    check("write after timeout not committed", icp, 36);
+    write(STATUS, 8'h40);
+    read(STATUS, value);
+    check("relock_timeout cleared", value[6], 0);
+
+    // Four quiet cycles lock the narrow loop, with no retake and no ramp.
+    retake_pulses = 0;
+    wide = 1'b0;
+    from_cycle = cycle_count;
+    wait_state(MONITOR, 20, "lock without the feedback");
+    check("lock six edges after wide falls", state_entry[MONITOR] - from_cycle, 6);
+    check("lock without a retake", retake_pulses, 0);
+    check("locked after timeout", locked, 1);
+    read(STATUS, value);
+    check("STATUS locked after timeout", value, 8'h03);
+
+    // A request in NARROW relocks through the preset from the DAC, as after a loss of lock, and
+    // commits the shadows.
+    wide = 1'b1;
+    write(CTRL, ENABLE | RELOCK_REQUEST);
+    tick(2);
+    wait_release(80, "second timeout");
+    write(ICP, 8'd38);
+    wide = 1'b0;
+    write(CTRL, ENABLE | RELOCK_REQUEST);
+    request_cycle = cycle_count;
+    wait_state(MONITOR, 100, "monitor after a request in narrow");
+    check("request in narrow goes through the preset", engaged_preset_run, 24);
+    check("request in narrow from the DAC", engaged_vr_sel, 1);
+    check("request in narrow engages after the preset", engage_cycle - request_cycle, 24 + 2);
+    check("request in narrow commits the shadows", engaged_icp, 38);
+    read(STATUS, value);
+    check("relock_timeout set again", value, 8'h43);
+    write(STATUS, 8'h40);
+
+    // START CALIBRATION DURING A RELOCK
+    // The command is taken while the relock hunts, and it commits the write held meanwhile.
+    wide = 1'b1;
+    write(CTRL, ENABLE | RELOCK_REQUEST);
+    tick(10);
+    read(STATE, value);
+    check("hunting before start calibration", value, {1'b0, 3'd1, 4'd4});
+    write(ICP, 8'd39);
+    write(CTRL, ENABLE | START_CAL);
+    wait_state(SEARCH, 4, "start calibration while hunting");
+    wide = 1'b0;
+    check("hunt abandoned", engage, 0);
+    check("held write committed by start calibration", icp, 39);
+    write(STATUS, 8'h10);
+
+    // A second command restarts the band search, and one in CALIBRATE goes back to SEARCH.
+    tick(100);
+    write(CTRL, ENABLE | START_CAL);
+    from_cycle = cycle_count;
+    wait_state(CALIBRATE, 16 * (SETTLE + SEARCH_WINDOW + 2), "calibrate after a restarted search");
+    check("restarted search length", state_entry[CALIBRATE] - from_cycle, 16 * (SETTLE + SEARCH_WINDOW + 1) + 2 + 3);
+    tick(100);
+    write(CTRL, ENABLE | START_CAL);
+    wait_state(SEARCH, 4, "start calibration in calibrate");
+
+    // PAUSED REFERENCE
+    paused_calibration("fb centre count, 3 cycles", CENTRE_STEP, 0, 3, 0);
+    paused_calibration("fb count of the chosen band, 8 cycles", RING_MID_STEP, 1, 8, 1);
+    paused_calibration("osc count, 3 cycles", DELAY_LOW_STEP, 0, 3, 1);
+    paused_calibration("osc count, 8 cycles", DELAY_HIGH_STEP, 0, 8, 1);
+
     // FAILED CALIBRATIONS
     // A ring that does not move with its control voltage fails at the ring gain, a pump that does
     // not move it at the loop gain, a delay that shrinks with the summer input at the delay gain,
@@ -599,6 +762,31 @@ module faiplace_logic_tb;
     wait_state(MONITOR, 100000, "monitor after recalibration");
     check_calibration("n22", 3);
 
+    // START CALIBRATION IN NARROW
+    wide = 1'b1;
+    write(CTRL, ENABLE | RELOCK_REQUEST);
+    tick(2);
+    wait_release(80, "timeout before start calibration");
+    write(CTRL, ENABLE | START_CAL);
+    wait_state(SEARCH, 4, "start calibration in narrow");
+    wide = 1'b0;
+    wait_state(MONITOR, 100000, "monitor after start calibration in narrow");
+    read(STATUS, value);
+    check("STATUS after start calibration in narrow", value, 8'h43);
+    write(STATUS, 8'h40);
+
+    // START CALIBRATION IN THE HANDOVER
+    write(CTRL, ENABLE | RELOCK_REQUEST);
+    while (dut.relock_state != 3'd4 && cycles_waited < 40) begin
+      tick();
+      cycles_waited++;
+    end
+    write(ICP, 8'd40);
+    write(CTRL, ENABLE | START_CAL);
+    check("start calibration taken in the ramp", dut.relock_state, 4);
+    wait_state(SEARCH, 4, "start calibration in the ramp");
+    check("held write committed in the ramp", icp, 40);
+
     // SOFT RESET AND ENABLE
     // A command acts at the edge after its write, and the pins follow one cycle later.
     write(CTRL, ENABLE | SOFT_RESET);
@@ -614,6 +802,15 @@ module faiplace_logic_tb;
     write(CTRL, 8'h00);
     write(CTRL, ENABLE);
     wait_state(BIAS, 4, "bias after enable");
+
+    // Start calibration in BIAS commits at once and keeps the bias wait.
+    write(NSEL, 8'd4);
+    write(CTRL, ENABLE | START_CAL);
+    tick(2);
+    check("start calibration in bias commits", nsel, 4);
+    check("start calibration in bias stays", state, BIAS);
+    wait_state(SEARCH, 80, "search after bias");
+    check("bias length with start calibration", state_entry[SEARCH] - state_entry[BIAS], 64);
     write(CTRL, 8'h00);
     tick(2);
     check("enable low to idle", state, IDLE);

@@ -14,6 +14,9 @@ module faiplace_relock_tb #(
   localparam logic [2:0] RAMP    = 3'd4;
   localparam logic [2:0] MONITOR = 3'd5;
   localparam logic [2:0] LOST    = 3'd6;
+  localparam logic [2:0] NARROW  = 3'd7;
+
+  localparam int HUNT_CYCLES = 64;
 
   logic       ref_clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -102,14 +105,17 @@ module faiplace_relock_tb #(
   // RELOCK SEQUENCE
   // The request is set in the cycle before the call. Wide follows hunt_pattern
   // (bit 0 first) and stays low afterwards. With disturb set, a second request
-  // with other presets arrives during the hunt and must be ignored.
+  // with other presets arrives during the hunt and must be ignored. The detector
+  // judges each cycle's wide at the second rising edge after it, so lock is found
+  // at the edge after the one that ends the fourth low cycle.
   task automatic relock_sequence(input string name, input logic [5:0] k1_code,
                                  input logic [5:0] k2_code, input logic [5:0] boost_code,
                                  input logic [2:0] gear_code, input logic want_vr_sel,
-                                 input logic [31:0] hunt_pattern, input int hunt_length,
+                                 input logic [63:0] hunt_pattern, input int hunt_length,
                                  input int want_detect_cycle, input bit hold_request,
                                  input bit disturb);
     int   low_run;
+    int   judged_run;  // low run up to the cycle before last
     int   cycle;
     logic level;
 
@@ -121,6 +127,7 @@ module faiplace_relock_tb #(
     expect_outputs({name, " relock start"}, RELOCK, 1'b1, 1'b0, want_vr_sel, k1_code, k2_code, boost_code);
 
     forever begin
+      judged_run = low_run;
       low_run = level ? 0 : low_run + 1;
       cycle++;
       level = cycle < hunt_length ? hunt_pattern[cycle] : 1'b0;
@@ -133,7 +140,7 @@ module faiplace_relock_tb #(
         boost_preset = ~boost_code;
       end
       if (disturb && cycle == 2) relock_req = 1'b0;
-      if (low_run == 4) break;
+      if (judged_run == 4) break;
       expect_outputs({name, " hunting"}, RELOCK, 1'b1, 1'b0, want_vr_sel, k1_code, k2_code, boost_code);
     end
     check({name, " lock detect cycle"}, cycle, want_detect_cycle);
@@ -158,7 +165,8 @@ module faiplace_relock_tb #(
 
   // LOSS OF LOCK
   // Runs a wide pattern from the start of MONITOR and checks the cycle where the
-  // loss is declared (-1 for none).
+  // loss is declared (-1 for none). A cycle's wide counts from the second edge
+  // after it.
   task automatic monitor_pattern(input string name, input logic [63:0] pattern, input int length,
                                  input int want_loss_cycle);
     int count;
@@ -168,7 +176,7 @@ module faiplace_relock_tb #(
     for (int cycle = 1; cycle <= length; cycle++) begin
       tick(cycle < length ? pattern[cycle] : 1'b0);
       count = 0;
-      for (int j = cycle - 8; j < cycle; j++) if (j >= 0) count += pattern[j];
+      for (int j = cycle - 9; j < cycle - 1; j++) if (j >= 0) count += pattern[j];
       if (count >= 3) begin
         loss_cycle = cycle;
         expect_outputs({name, " lost"}, LOST, 1'b0, 1'b0, 1'b0, 6'd0, 6'd0, 6'd0);
@@ -177,6 +185,45 @@ module faiplace_relock_tb #(
       expect_outputs({name, " monitoring"}, MONITOR, 1'b0, 1'b0, 1'b0, 6'd0, 6'd0, 6'd0);
     end
     check({name, " loss cycle"}, loss_cycle, want_loss_cycle);
+  endtask
+
+  // RELOCK TIMEOUT
+  // The request is set in the cycle before the call. Wide is high up to cycle
+  // quiet_from of the relock and low from there. The feedback is released at
+  // edge HUNT_CYCLES, and a lock found after that goes straight to MONITOR at
+  // want_lock_cycle (-1 for none). The task returns at lock or at edge last_cycle.
+  task automatic timeout_sequence(input string name, input logic [5:0] k1_code,
+                                  input logic [5:0] k2_code, input logic [5:0] boost_code,
+                                  input logic want_vr_sel, input int quiet_from, input int last_cycle,
+                                  input int want_lock_cycle);
+    int   low_run;
+    int   judged_run;
+    int   lock_cycle;
+    logic level;
+
+    low_run = 0;
+    lock_cycle = -1;
+    level = quiet_from > 0;
+    tick(level);
+    relock_req = 1'b0;
+    expect_outputs({name, " relock start"}, RELOCK, 1'b1, 1'b0, want_vr_sel, k1_code, k2_code, boost_code);
+
+    for (int cycle = 1; cycle <= last_cycle; cycle++) begin
+      judged_run = low_run;
+      low_run = level ? 0 : low_run + 1;
+      level = cycle < quiet_from;
+      tick(level);
+      if (judged_run >= 4) begin
+        lock_cycle = cycle;
+        expect_outputs({name, " lock without the feedback"}, MONITOR, 1'b0, 1'b0, 1'b0, 6'd0, 6'd0, 6'd0);
+        break;
+      end
+      if (cycle < HUNT_CYCLES)
+        expect_outputs({name, " hunting"}, RELOCK, 1'b1, 1'b0, want_vr_sel, k1_code, k2_code, boost_code);
+      else
+        expect_outputs({name, " narrow loop"}, NARROW, 1'b0, 1'b0, 1'b0, 6'd0, 6'd0, 6'd0);
+    end
+    check({name, " lock cycle"}, lock_cycle, want_lock_cycle);
   endtask
 
   task automatic request(input logic dac, input logic [5:0] k1_code, input logic [5:0] k2_code,
@@ -209,9 +256,9 @@ module faiplace_relock_tb #(
 
   // WATCHDOG
   initial begin
-    repeat (1000) @(posedge ref_clk);
+    repeat (2000) @(posedge ref_clk);
     failed++;
-    $display("FAIL watchdog: the scenarios did not finish in 1000 reference cycles");
+    $display("FAIL watchdog: the scenarios did not finish in 2000 reference cycles");
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
@@ -237,14 +284,14 @@ module faiplace_relock_tb #(
 
     // new N from preset, a run of three lows must not count
     request(1'b1, 6'd14, 6'd10, 6'd31, 3'd3);
-    relock_sequence("new N", 6'd14, 6'd10, 6'd31, 3'd3, 1'b1, 32'b0100_0110_0111, 12, 15, 0, 0);
+    relock_sequence("new N", 6'd14, 6'd10, 6'd31, 3'd3, 1'b1, 64'b0100_0110_0111, 12, 16, 0, 0);
 
     // three wides spread over nine cycles keep lock, over eight they lose it
-    monitor_pattern("loss", 64'h0910_0111, 40, 28);
+    monitor_pattern("loss", 64'h0910_0111, 40, 29);
 
     // relock after the loss takes V_R from the DAC even when asked for the held V_C1
     request(1'b0, -6'sd13, -6'sd32, 6'd63, 3'd0);
-    relock_sequence("after loss", -6'sd13, -6'sd32, 6'd63, 3'd0, 1'b1, 32'b1, 1, 5, 0, 0);
+    relock_sequence("after loss", -6'sd13, -6'sd32, 6'd63, 3'd0, 1'b1, 64'b1, 1, 6, 0, 0);
     for (int i = 0; i < 8; i++) begin
       check($sformatf("k1 table step %0d", i), {26'd0, ramp_k1[i]}, {26'd0, 6'(k1_table[i])});
       check($sformatf("ramp table step %0d", i), {29'd0, ramp_reference[i]}, {29'd0, 3'(reference_table[i])});
@@ -253,11 +300,11 @@ module faiplace_relock_tb #(
 
     // phase step while locked, held V_C1, gear opens at the last step
     request(1'b0, 6'd20, -6'sd5, 6'd40, 3'd7);
-    relock_sequence("phase step", 6'd20, -6'sd5, 6'd40, 3'd7, 1'b0, 32'b1111, 4, 8, 0, 1);
+    relock_sequence("phase step", 6'd20, -6'sd5, 6'd40, 3'd7, 1'b0, 64'b1111, 4, 9, 0, 1);
 
     // a level request counts once
     request(1'b1, 6'd31, 6'd1, 6'd1, 3'd5);
-    relock_sequence("level request", 6'd31, 6'd1, 6'd1, 3'd5, 1'b1, 32'b0, 0, 4, 1, 0);
+    relock_sequence("level request", 6'd31, 6'd1, 6'd1, 3'd5, 1'b1, 64'b0, 0, 5, 1, 0);
     monitor_pattern("level held", 64'h0, 10, -1);
     relock_req = 1'b0;
     tick(1'b0);
@@ -266,9 +313,28 @@ module faiplace_relock_tb #(
     wide = 1'b1;
     tick(1'b1);
     tick(1'b1);
+    tick(1'b0);
     expect_outputs("two wides", MONITOR, 1'b0, 1'b0, 1'b0, 6'd0, 6'd0, 6'd0);
     request(1'b0, 6'd9, -6'sd9, 6'd20, 3'd2);
-    relock_sequence("loss and request", 6'd9, -6'sd9, 6'd20, 3'd2, 1'b1, 32'b0, 0, 4, 0, 0);
+    relock_sequence("loss and request", 6'd9, -6'sd9, 6'd20, 3'd2, 1'b1, 64'b0, 0, 5, 0, 0);
+
+    // no lock in 64 cycles releases the feedback, and the hunt carries on into
+    // NARROW: quiet from cycle 60 is judged complete at edge 65
+    request(1'b0, 6'd12, -6'sd7, 6'd25, 3'd1);
+    timeout_sequence("timeout", 6'd12, -6'sd7, 6'd25, 1'b0, 60, 200, 65);
+    monitor_pattern("after timeout", 64'h0, 12, -1);
+
+    // quiet from cycle 59 finds lock at edge 64, which wins over the timeout
+    request(1'b1, 6'd12, -6'sd7, 6'd25, 3'd1);
+    relock_sequence("last hunting edge", 6'd12, -6'sd7, 6'd25, 3'd1, 1'b1, 64'h07FF_FFFF_FFFF_FFFF, 59, 64,
+                    0, 0);
+
+    // a request in NARROW takes V_R from the DAC, and the three quiet cycles of
+    // NARROW before it do not count towards the new lock
+    request(1'b0, -6'sd20, 6'd3, 6'd50, 3'd6);
+    timeout_sequence("timeout held", -6'sd20, 6'd3, 6'd50, 1'b0, 67, 69, -1);
+    request(1'b0, 6'd8, 6'd4, 6'd30, 3'd2);
+    relock_sequence("request in narrow", 6'd8, 6'd4, 6'd30, 3'd2, 1'b1, 64'b0, 0, 5, 0, 0);
 
     // reset in the middle of the ramp
     request(1'b1, 6'd14, 6'd10, 6'd31, 3'd3);
