@@ -222,7 +222,8 @@ module faiplace_logic (
 
   // COUNTERS
   // fb stays under 1.7 edges a reference cycle at every preset the calibration counts, so a move
-  // of 3 can only come from a paused reference.
+  // of 3 there comes from a paused reference. The top bands pass 2 in the band search at N = 16,
+  // which only takes them out of the choice.
   faiplace_count #(.LIMIT(2)) fb_counter (
       .ref_clk  (ref_clk),
       .rst_n    (rst_n),
