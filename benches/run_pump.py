@@ -101,8 +101,8 @@ def run_bias(vdd):
         "bias_ib_sf_a": need(values, "ib_sf_a"),
         "bias_pin_v": need(values, "pin_v"),
         "bias_off_max_a": off,
-        "bias_supply_a": -need(values, "supply_a"),
-        "bias_supply_off_a": -need(values, "supply_off_a"),
+        "bias_supply_a": measure.delivered(need(values, "supply_a")),
+        "bias_supply_off_a": measure.delivered(need(values, "supply_off_a")),
     }
 
 
@@ -113,7 +113,7 @@ def run_vref_dac(vdd):
     levels = []
     for value in range(128):
         levels += [f"alter Vcode{k} dc={vdd if (value >> k) & 1 else 0}" for k in range(7)]
-        levels += ["op", f"let dac_code{value}_v = v(vr)", f"let dac_code{value}_a = -i(Va)",
+        levels += ["op", f"let dac_code{value}_v = v(vr)", f"let dac_code{value}_a = i(Va)",
                    f"print dac_code{value}_v dac_code{value}_a"]
     # 1 % of the full-scale step below the final level
     settle = 2.0 * vdd / 2.5 - 0.01 * 1.5 * vdd / 2.5
@@ -121,7 +121,7 @@ def run_vref_dac(vdd):
                 settle_level=f"{settle:.4f}", levels="\n".join(levels))
     values = CLOCK.run(text, spicerun.run_folder("pump2_vref_dac"))
     volts = np.array([need(values, f"dac_code{value}_v") for value in range(128)])
-    amps = np.array([need(values, f"dac_code{value}_a") for value in range(128)])
+    amps = measure.delivered([need(values, f"dac_code{value}_a") for value in range(128)])
     lsb = (volts[-1] - volts[0]) / 127
     steps = np.diff(volts) / lsb - 1
     return {
@@ -160,14 +160,13 @@ def run_pump_dc(vdd, folder=None, clock=CLOCK):
     values = clock.run(text, folder)
     result = {}
     for pump in ("narrow", "relock"):
-        mismatch = []
+        sources, sinks = [], []
         for volts in (ENDS[0], MIDDLE, ENDS[1]):
-            source = need(values, f"{pump}_up_{tag(volts)}")
-            sink = -need(values, f"{pump}_dn_{tag(volts)}")
-            result[f"cp_{pump}_source_{tag(volts)}_a"] = source
-            result[f"cp_{pump}_sink_{tag(volts)}_a"] = sink
-            mismatch.append(200.0 * abs(source - sink) / (source + sink))
-        result[f"cp_{pump}_mismatch_pct"] = max(mismatch)
+            sources.append(need(values, f"{pump}_up_{tag(volts)}"))
+            sinks.append(-need(values, f"{pump}_dn_{tag(volts)}"))
+            result[f"cp_{pump}_source_{tag(volts)}_a"] = sources[-1]
+            result[f"cp_{pump}_sink_{tag(volts)}_a"] = sinks[-1]
+        result[f"cp_{pump}_mismatch_pct"] = 100 * measure.source_sink_mismatch(sources, sinks)
     result["cp_relock63_source_1p25_a"] = need(values, "relock63_up")
     result["cp_relock63_sink_1p25_a"] = -need(values, "relock63_dn")
     result["cp_vctrl_cap_f"] = need(values, "pump_vctrl_cap_f")
@@ -178,12 +177,13 @@ def run_pump_dc(vdd, folder=None, clock=CLOCK):
     for pump, column in (("narrow", 1), ("relock", 3)):
         source, sink = up[:, column], -dn[:, column]
         try:
-            low_source, high_source = measure.compliance(up[:, 0], source, result[f"cp_{pump}_source_1p25_a"])
-            low_sink, high_sink = measure.compliance(dn[:, 0], sink, result[f"cp_{pump}_sink_1p25_a"])
+            low, high = measure.common_range([
+                measure.compliance(up[:, 0], source, result[f"cp_{pump}_source_1p25_a"]),
+                measure.compliance(dn[:, 0], sink, result[f"cp_{pump}_sink_1p25_a"])])
         except measure.ChargeError as error:
             raise spicerun.SpiceError(f"{pump} pump: {error}") from error
-        result[f"cp_{pump}_compliance_low_v"] = max(low_source, low_sink)
-        result[f"cp_{pump}_compliance_high_v"] = min(high_source, high_sink)
+        result[f"cp_{pump}_compliance_low_v"] = low
+        result[f"cp_{pump}_compliance_high_v"] = high
     return result
 
 
@@ -198,13 +198,16 @@ def loop_parameters(folder):
 
 
 def model_keys(figures):
+    ranges = [(figures[f"cp_{pump}_compliance_low_v"], figures[f"cp_{pump}_compliance_high_v"])
+              for pump in ("narrow", "relock")]
+    low, high = measure.common_range(ranges)
     return {
         "icp_narrow_a": (figures["cp_narrow_source_1p25_a"] + figures["cp_narrow_sink_1p25_a"]) / 2,
         "icp_code": ICP_CODE,
         "icp_relock_a": (figures["cp_relock_source_1p25_a"] + figures["cp_relock_sink_1p25_a"]) / 2,
         "boost_code": BOOST_CODE,
-        "compliance_low_v": max(figures["cp_narrow_compliance_low_v"], figures["cp_relock_compliance_low_v"]),
-        "compliance_high_v": min(figures["cp_narrow_compliance_high_v"], figures["cp_relock_compliance_high_v"]),
+        "compliance_low_v": low,
+        "compliance_high_v": high,
         "up_dn_mismatch_pct": figures["cp_narrow_mismatch_pct"],
         "relock_mismatch_pct": figures["cp_relock_mismatch_pct"],
         "vctrl_cap_f": figures["cp_vctrl_cap_f"],
@@ -326,8 +329,8 @@ class Case:
         self.charge = measure.cycle_charges(time, data[:, 3], starts, stops)
         self.wide = np.interp([t + PERIOD / 2 + EDGE / 2 for t in self.edges], time, data[:, 5])
         first, last = starts[self.warmup], stops[self.warmup]
-        self.avdd_a = -np.mean(np.interp(np.linspace(first, last, 2001), time, data[:, 7]))
-        self.dvdd_a = -np.mean(np.interp(np.linspace(first, last, 2001), time, data[:, 9]))
+        self.avdd_a = measure.mean_supply_current(time, data[:, 7], first, last)
+        self.dvdd_a = measure.mean_supply_current(time, data[:, 9], first, last)
         detector = np.loadtxt(folder / "detector.txt")
         self.detector = detector[:, 0], detector[:, 1], detector[:, 3]
         self.time, self.vc1_current = time, data[:, 3]
@@ -536,10 +539,10 @@ def main():
 
     # SIGN-OFF FIGURES
     figures["relock_dead_zone_ps"] = figures["relock_dead_zone_s"] * 1e12
-    figures["reset_overlap_ps"] = max(figures["pfd_reset_s"], figures["pfd_reset_dn_s"]) * 1e12
+    figures["reset_overlap_ps"] = measure.reset_overlap(figures["pfd_reset_s"], figures["pfd_reset_dn_s"]) * 1e12
     figures["cp_vctrl_cap_ff"] = figures["cp_vctrl_cap_f"] * 1e15
-    figures["lock_supply_ma"] = 1e3 * (figures["pump_lock_avdd_a"] + figures["bias_supply_a"]
-                                       + figures["dac_supply_a"])
+    figures["lock_supply_ma"] = 1e3 * measure.lock_supply_current({
+        "pump": figures["pump_lock_avdd_a"], "bias": figures["bias_supply_a"], "dac": figures["dac_supply_a"]})
     figures["power_w"] = (figures["pump_lock_avdd_w"] + figures["pump_lock_dvdd_w"]
                           + figures["bias_supply_a"] * vdd + figures["dac_supply_a"] * vdd)
     figures.update({f"cpu_{name}_s": seconds for name, seconds in sorted(CLOCK.runs.items())})

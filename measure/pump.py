@@ -26,14 +26,7 @@ def _pairs(errors, charges):
     return errors, charges
 
 
-# CHARGE PER CYCLE
-
-def cycle_charges(time, current, starts, stops):
-    """Charge (C) of current (A) over each window [start, stop] (s), by the trapezoid rule.
-
-    The window ends are interpolated, so the result does not depend on where the simulator put
-    its time points. A window outside the waveform raises WaveError.
-    """
+def _waveform(time, current):
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
@@ -42,6 +35,18 @@ def cycle_charges(time, current, starts, stops):
         raise WaveError("time or current is not finite")
     if np.any(np.diff(time) <= 0):
         raise WaveError("time does not increase")
+    return time, current
+
+
+# CHARGE PER CYCLE
+
+def cycle_charges(time, current, starts, stops):
+    """Charge (C) of current (A) over each window [start, stop] (s), by the trapezoid rule.
+
+    The window ends are interpolated, so the result does not depend on where the simulator put
+    its time points. A window outside the waveform raises WaveError.
+    """
+    time, current = _waveform(time, current)
     starts, stops = np.atleast_1d(np.asarray(starts, dtype=float)), np.atleast_1d(np.asarray(stops, dtype=float))
     if starts.shape != stops.shape:
         raise WaveError("windows need as many starts as stops")
@@ -312,6 +317,22 @@ def ramp_errors(gains, steps):
     return gains / full[0] - (RAMP_STEPS - steps) / RAMP_STEPS
 
 
+# SOURCE AND SINK CURRENTS
+
+def source_sink_mismatch(sources, sinks):
+    """Largest difference of source and sink current over their mean, one source and one sink a point.
+
+    Both are magnitudes (A). A sink that still has the sign of its ngspice current raises
+    ChargeError, because the mean would then be the difference.
+    """
+    sources, sinks = _vector(sources, "sources"), _vector(sinks, "sinks")
+    if sources.shape != sinks.shape:
+        raise ChargeError(f"{len(sources)} sources against {len(sinks)} sinks")
+    if np.any(sources <= 0) or np.any(sinks <= 0):
+        raise ChargeError("source and sink currents must be positive magnitudes")
+    return float(np.max(2 * np.abs(sources - sinks) / (sources + sinks)))
+
+
 # OUTPUT RANGE
 
 def compliance(volts, current, reference, tolerance=0.05, middle=1.25):
@@ -331,6 +352,77 @@ def compliance(volts, current, reference, tolerance=0.05, middle=1.25):
     while high < len(volts) - 1 and inside[high + 1]:
         high += 1
     return float(volts[low]), float(volts[high])
+
+
+def common_range(ranges):
+    """Voltage range (V) inside every (low, high) range, from the highest low end to the lowest high end."""
+    try:
+        ends = np.asarray(ranges, dtype=float)
+    except (TypeError, ValueError) as cause:
+        raise ChargeError("a range holds a value that is not a number") from cause
+    if ends.ndim != 2 or ends.shape[1] != 2 or len(ends) == 0:
+        raise ChargeError("ranges must be one or more (low, high) pairs")
+    if not np.all(np.isfinite(ends)):
+        raise ChargeError("a range end is not finite")
+    if np.any(ends[:, 0] > ends[:, 1]):
+        raise ChargeError("a range has its low end above its high end")
+    low, high = float(np.max(ends[:, 0])), float(np.min(ends[:, 1]))
+    if low > high:
+        raise ChargeError(f"the ranges share no voltage ({low:.3g} V above {high:.3g} V)")
+    return low, high
+
+
+# SUPPLY CURRENT
+
+LOCK_BLOCKS = ("pump", "bias", "dac")  # blocks on avdd that the lock budget holds
+
+
+def delivered(current):
+    """Current (A) delivered by a supply, from its source current as ngspice gives it.
+
+    ngspice counts the current into the + terminal, so a source that delivers shows a negative one.
+    """
+    values = _vector(np.atleast_1d(current), "supply current")
+    return float(-values[0]) if np.ndim(current) == 0 else -values
+
+
+def mean_supply_current(time, current, start, stop, points=2001):
+    """Mean current (A) delivered by a supply from start to stop (s), over evenly spaced samples.
+
+    current is the source current as ngspice gives it. A window outside the run raises WaveError
+    rather than holding the end value.
+    """
+    time, current = _waveform(time, current)
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise WaveError(f"window {start:.4g} to {stop:.4g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise WaveError(f"window {start:.4g} to {stop:.4g} s lies outside the run "
+                        f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    return delivered(np.mean(np.interp(np.linspace(start, stop, points), time, current)))
+
+
+def lock_supply_current(currents):
+    """Current (A) delivered by avdd in lock to the blocks of LOCK_BLOCKS, summed in that order.
+
+    currents maps each block to its delivered current. A block missing or outside the budget, or a
+    current that is not positive, raises ChargeError.
+    """
+    if not isinstance(currents, dict) or sorted(currents) != sorted(LOCK_BLOCKS):
+        raise ChargeError(f"the lock current needs exactly the blocks {', '.join(LOCK_BLOCKS)}")
+    values = _vector([currents[block] for block in LOCK_BLOCKS], "lock currents")
+    if np.any(values <= 0):
+        raise ChargeError("a block's supply current in lock is not positive")
+    return sum(float(value) for value in values)
+
+
+# DETECTOR
+
+def reset_overlap(up_width, dn_width):
+    """Reset overlap (s) of the detector, the longer of the UP and DN pulses of a cycle without error."""
+    widths = _vector([up_width, dn_width], "pulse widths")
+    if np.any(widths <= 0):
+        raise ChargeError("a detector pulse width is not positive")
+    return float(np.max(widths))
 
 
 # LOCK WINDOW FLAG

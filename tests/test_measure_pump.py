@@ -186,6 +186,36 @@ def test_ramp_steps_must_be_whole_and_hold_zero(steps):
         pump.ramp_errors(np.ones(len(steps)), steps)
 
 
+# SOURCE AND SINK CURRENTS
+
+def test_mismatch_over_the_mean_current():
+    # 2.04 and 1.96 mA differ by 4 % of their 2.0 mA mean
+    assert pump.source_sink_mismatch([2.04e-3], [1.96e-3]) == pytest.approx(0.04, rel=1e-9)
+    assert pump.source_sink_mismatch([1.96e-3], [2.04e-3]) == pytest.approx(0.04, rel=1e-9)
+
+
+@pytest.mark.parametrize("sources, sinks", [
+    ([2.04e-3, 2.01e-3, 1.98e-3], [1.96e-3, 1.99e-3, 2.00e-3]),
+    ([1.98e-3, 2.01e-3, 2.04e-3], [2.00e-3, 1.99e-3, 1.96e-3]),
+    ([2.01e-3, 1.96e-3], [1.99e-3, 2.04e-3]),
+    ([1.96e-3, 2.01e-3], [2.04e-3, 1.99e-3]),
+])
+def test_mismatch_takes_the_worst_point_in_both_orders(sources, sinks):
+    assert pump.source_sink_mismatch(sources, sinks) == pytest.approx(0.04, rel=1e-9)
+
+
+@pytest.mark.parametrize("sources, sinks", [
+    ([2.04e-3], [-1.96e-3]),  # sink with the sign of its ngspice current
+    ([2.04e-3, 2.0e-3], [1.96e-3]),
+    ([2.04e-3], [np.nan]),
+    ([], []),
+    (None, [1.96e-3]),
+])
+def test_mismatch_rejects_a_garbled_input(sources, sinks):
+    with pytest.raises(ChargeError):
+        pump.source_sink_mismatch(sources, sinks)
+
+
 # OUTPUT RANGE
 
 def test_compliance_finds_the_edges():
@@ -198,6 +228,91 @@ def test_compliance_fails_when_the_middle_is_out():
     volts = np.arange(0.2, 2.31, 0.05)
     with pytest.raises(ChargeError):
         pump.compliance(volts, np.full(len(volts), 1e-3), 2e-3)
+
+
+@pytest.mark.parametrize("ranges", [
+    [(0.45, 2.15), (0.35, 2.05)],
+    [(0.35, 2.05), (0.45, 2.15)],
+    [(0.35, 2.15), (0.45, 2.05), (0.40, 2.10)],
+    [(0.40, 2.10), (0.45, 2.05), (0.35, 2.15)],
+])
+def test_common_range_in_both_orders(ranges):
+    assert pump.common_range(ranges) == pytest.approx((0.45, 2.05))
+
+
+@pytest.mark.parametrize("ranges", [
+    [],
+    [(0.45, 2.05), (np.nan, 2.1)],
+    [(2.05, 0.45)],  # ends swapped
+    [(0.2, 0.8), (1.0, 2.0)],  # nothing shared
+    [(0.45,), (0.35,)],
+    [(0.45, None)],
+    None,
+])
+def test_common_range_rejects_a_garbled_input(ranges):
+    with pytest.raises(ChargeError):
+        pump.common_range(ranges)
+
+
+# SUPPLY CURRENT
+
+def test_delivered_turns_the_ngspice_sign():
+    assert pump.delivered(-0.4e-3) == pytest.approx(0.4e-3)
+    np.testing.assert_allclose(pump.delivered([-0.4e-3, 0.1e-3]), [0.4e-3, -0.1e-3])
+
+
+@pytest.mark.parametrize("current", [np.nan, None, "high", [], [-0.4e-3, np.inf], [[-0.4e-3]]])
+def test_delivered_rejects_a_garbled_current(current):
+    with pytest.raises(ChargeError):
+        pump.delivered(current)
+
+
+def test_mean_supply_current_over_its_window():
+    # 0.4 mA delivered from 3 to 11 ns, and 5 mA on either side
+    time = np.array([0.0, 2.9, 3.0, 11.0, 11.1, 14.0]) * NS
+    current = np.array([-5e-3, -5e-3, -0.4e-3, -0.4e-3, -5e-3, -5e-3])
+    assert pump.mean_supply_current(time, current, 3 * NS, 11 * NS) == pytest.approx(0.4e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("time, current, start, stop", [
+    ([0.0, 10 * NS], [-1e-3, -1e-3], 5 * NS, 12 * NS),  # window past the end
+    ([0.0, 10 * NS], [-1e-3, -1e-3], 6 * NS, 4 * NS),
+    ([0.0, 10 * NS, 5 * NS], [-1e-3, -1e-3, -1e-3], 1 * NS, 2 * NS),
+    ([0.0, 10 * NS], [-1e-3, np.nan], 1 * NS, 2 * NS),
+])
+def test_mean_supply_current_rejects_a_broken_waveform(time, current, start, stop):
+    with pytest.raises(WaveError):
+        pump.mean_supply_current(time, current, start, stop)
+
+
+def test_lock_supply_current_sums_every_block():
+    currents = {"pump": 0.7e-3, "bias": 0.4e-3, "dac": 0.2e-3}
+    assert pump.lock_supply_current(currents) == pytest.approx(1.3e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("currents", [
+    {"pump": 0.7e-3, "bias": 0.4e-3, "dac": -0.2e-3},  # a source current left with its sign
+    {"pump": 0.7e-3, "bias": 0.4e-3},
+    {"pump": 0.7e-3, "bias": 0.4e-3, "dac": 0.2e-3, "dvdd": 0.1e-3},
+    {"pump": 0.7e-3, "bias": np.nan, "dac": 0.2e-3},
+    [0.7e-3, 0.4e-3, 0.2e-3],
+])
+def test_lock_supply_current_rejects_a_garbled_budget(currents):
+    with pytest.raises(ChargeError):
+        pump.lock_supply_current(currents)
+
+
+# DETECTOR
+
+@pytest.mark.parametrize("up, dn", [(0.9 * NS, 0.6 * NS), (0.6 * NS, 0.9 * NS)])
+def test_reset_overlap_is_the_longer_pulse(up, dn):
+    assert pump.reset_overlap(up, dn) == pytest.approx(0.9 * NS)
+
+
+@pytest.mark.parametrize("up, dn", [(0.9 * NS, np.nan), (None, 0.6 * NS), (0.9 * NS, -0.6 * NS), (0.0, 0.0)])
+def test_reset_overlap_rejects_a_garbled_width(up, dn):
+    with pytest.raises(ChargeError):
+        pump.reset_overlap(up, dn)
 
 
 # LOCK WINDOW FLAG

@@ -2,7 +2,7 @@
 
 The benches turn ngspice output into figures with this package. It reads `wrdata` text and raw files (binary or ascii), finds threshold crossings (`edges`, the edge finder of every bench that reads waveforms), and reduces waveforms and ngspice's printed values to the figures that the sign-off rows judge. Every quantity is in SI units (seconds, volts, amperes, watts) until the figure is printed. A bench keeps its decks, its run schedule and its printing, and everything that turns numbers into a figure lives here with a test.
 
-The ring, divider, relock and pump benches printed the same names and values after their measurements moved here as before (one run of each at tt, schematic, compared line by line). Only their CPU times differed. The ring bench's supply currents and the loop bench's preset error moved later, without a whole run of either bench. Their old and new lines gave identical values on hand-made wrdata files, read through the benches' own `analyse` and `preset_error`.
+The ring, divider, relock and pump benches printed the same names and values after their measurements moved here as before (one run of each at tt, schematic, compared line by line). Only their CPU times differed. The ring bench's supply currents and the loop bench's preset error moved later, without a whole run of either bench. Their old and new lines gave identical values on hand-made wrdata files, read through the benches' own `analyse` and `preset_error`. The pump bench's lock current, source and sink mismatch, compliance ranges and reset overlap moved last, and one run of that bench at tt printed the same values before and after.
 
 ## Ring figures
 
@@ -56,8 +56,12 @@ The codes reach the state_feedback pins MSB first in two's complement (`relock.c
 | `pump.ramp_gain_err_pct`, `pump.ramp_zero_charge_fc` | `pump.ramp_errors`, `pump.worst` | gain of each ramp step against (8 - r) / 8 of full scale, and the zero-error charge of each step, the largest of each with its sign |
 | `pump.pump_offset_sum_ps` | `pump.phase_offset` | phase errors at which the narrow pump cancels the narrow and relock zero-error charges, added in magnitude |
 | `pump.wide_correct` | `pump.wide_flag_correct` | 1 when the wide flag is low for every error up to 30 ps and high for every error from 100 ps |
+| `pump.cp_narrow_mismatch_pct`, `pump.cp_relock_mismatch_pct` | `pump.source_sink_mismatch` | largest difference of the DC source and sink currents over their mean, at 0.5, 1.25 and 2.0 V |
+| `pump.cp_narrow_compliance_low_v`, `pump.cp_narrow_compliance_high_v` and the relock pair | `pump.compliance`, `pump.common_range` | output range over which both the source and the sink current stay within 5 % of their value at 1.25 V |
+| `pump.reset_overlap_ps` | `pump.reset_overlap` | the longer of the UP and DN pulses in the cycle without error of the lock run |
+| `pump.lock_supply_ma` | `pump.delivered`, `pump.mean_supply_current`, `pump.lock_supply_current` | current delivered by avdd in lock to the narrow pump (over the cycle without error of the lock run), the bias block and the DAC (mean over its 128 codes) |
 
-Code 63 is not run at 1.25 V. Its gain deviation is taken against the code 31 slope there, scaled by the DC currents of the two codes. The loop model takes the relock dead zone through `pump.model_dead_zone`, which sets a negative one (a pump that moves extra charge) to zero. The bench still forms `pump.lock_supply_ma` and `pump.cp_vctrl_cap_ff` itself from ngspice's measures.
+Code 63 is not run at 1.25 V. Its gain deviation is taken against the code 31 slope there, scaled by the DC currents of the two codes. The loop model takes the relock dead zone through `pump.model_dead_zone`, which sets a negative one (a pump that moves extra charge) to zero, and its compliance range through `pump.common_range` over the narrow and relock pumps. The bench still takes `pump.cp_vctrl_cap_ff` directly from ngspice's measure.
 
 The relock delay is the figure behind the ring of the 90 degree relock. Half the error comes off the latency because the charge of a pulse |e| wide is centred |e| / 2 after its leading edge, and what is left is the delay that the loop model adds.
 
@@ -158,14 +162,28 @@ Each slip was planted as a one-line patch in a copy of the repository, and `pyth
 | `pump.relock_delay_ps` | `pump.RelockDelay.worst_delay` | `test_relock_delay_worst_side_in_both_orders` | min for max | passed | caught |
 | `pump.narrow_dead_zone_s` | `pump.dead_zone` | `test_dead_zone_threshold_on_a_charge_ramp` | `DEAD_SHARE` doubled | passed | caught |
 | `pump.narrow_dead_zone_s` | `pump.dead_zone` | `test_dead_zone_threshold_on_a_charge_ramp` | `DEAD_SHARE` halved | passed | caught |
+| `pump.lock_supply_ma` | `pump.lock_supply_current` | `test_lock_supply_current_sums_every_block` | DAC current subtracted | passed | caught |
+| `pump.lock_supply_ma` | `pump.lock_supply_current` | `test_lock_supply_current_sums_every_block` | DAC current left out | passed | caught |
+| `pump.lock_supply_ma`, `pump.bias_supply_a` | `pump.delivered` | `test_delivered_turns_the_ngspice_sign` | source current left with the ngspice sign | passed | caught |
+| `pump.lock_supply_ma`, `pump.pump_lock_avdd_a` | `pump.mean_supply_current` | `test_mean_supply_current_over_its_window` | sign of the mean | passed | caught |
+| `pump.lock_supply_ma`, `pump.pump_lock_avdd_a` | `pump.mean_supply_current` | `test_mean_supply_current_over_its_window` | whole run for the window | passed | caught |
+| `pump.lock_supply_ma`, `pump.pump_lock_avdd_a` | `pump.mean_supply_current` | none (see below) | dvdd column read for avdd at the call | passed | passed |
+| `pump.cp_*_mismatch_pct` | `pump.source_sink_mismatch` | `test_mismatch_takes_the_worst_point_in_both_orders` | min for max over the voltages | passed | caught |
+| `pump.cp_*_mismatch_pct` | `pump.source_sink_mismatch` | `test_mismatch_over_the_mean_current` | over the sum, not the mean (a factor of 2) | passed | caught |
+| `pump.cp_*_mismatch_pct` | `pump.source_sink_mismatch` | `test_mismatch_over_the_mean_current` | abs() dropped | passed | caught |
+| `pump.cp_*_compliance_low_v`, `pump.cp_*_compliance_high_v` | `pump.common_range` | `test_common_range_in_both_orders` | lowest low end for highest | passed | caught |
+| model's compliance range | `pump.common_range` | `test_common_range_in_both_orders` | lowest low end of the two pumps for highest | passed | caught |
+| `pump.reset_overlap_ps` | `pump.reset_overlap` | `test_reset_overlap_is_the_longer_pulse` | min for max | passed | caught |
 
 The summer offset row is symmetric (plus or minus 1 mV), so a sign slip can't change its verdict, but the model takes the offset with its sign. A swap at the call can't be caught by a test, so `offset_volts` takes both delays by name and a positional call raises.
+
+The pump's avdd and dvdd currents come from fixed columns of the lock run's wrdata file. Reading the dvdd column for avdd lowers `pump.lock_supply_ma` at tt from 1.29 mA to about 0.88 mA, under its 0.9 mA limit, and no test fails. The bench prints `pump_lock_avdd_a` (0.485 mA at tt) and `pump_lock_dvdd_w`, where such a swap shows.
 
 The rows of the spacing, model, logic and flow benches have no bench yet, so there is no measurement code of theirs to check.
 
 ## Conventions
 
-- ngspice reports a source current as positive when it flows into the source's + terminal. A supply that delivers power therefore shows a negative current, so `average_power` sums -V I and `ring.supply_current` negates the mean.
+- ngspice reports a source current as positive when it flows into the source's + terminal. A supply that delivers power therefore shows a negative current, so `average_power` sums -V I, `ring.supply_current` negates the mean and the pump bench passes every supply current through `pump.delivered`. Its decks print the source currents unchanged.
 - Edge times are linearly interpolated. With hysteresis, an edge counts only after the signal has gone from one side of the band to the other, and its time is the last crossing of the threshold itself.
 - A missing file, a truncated or garbled file, a missing vector, time that goes backwards and a value that is not finite all raise `WaveError`.
 
