@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/faiplace.toml
 BUILD := build
 
-.PHONY: build test loop ring divider relock pump logic signoff crossings short settling clean
+.PHONY: build test loop ring divider relock pump logic signoff crossings short settling narrow clean
 
 # BUILD
 # Every tool reads rtl/ from the project root, where the constants include is found (read_slang
@@ -50,6 +50,11 @@ short:
 
 settling:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --skip-short
+
+# The settling run's step with the state feedback off, outside sign-off. The narrow loop needs about
+# 45 cycles in the model, so the run is twice that.
+narrow:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --narrow-only --cycles 96
 
 # CROSSINGS OUTSIDE SIGN-OFF
 # Each bench's figures go to build/crossings/CORNER/BLOCK.txt. A bench that fails does not stop the

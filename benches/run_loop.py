@@ -26,6 +26,7 @@ import loopdeck  # noqa: E402
 import spicerun  # noqa: E402
 from cosim import build as cosim  # noqa: E402
 from measure import edges, loop as phase, wave  # noqa: E402
+from model import transient  # noqa: E402
 
 N = 20
 PERIOD = loopdeck.PERIOD
@@ -191,15 +192,26 @@ def bench_logic(name, lag, steps=()):
 
 # SETTLING RUN
 
-def settling_run(codes, supplies, cycles):
-    """90 degree relock through the handover, ring and dividers fitted."""
+def settling_run(codes, supplies, cycles, narrow=False):
+    """90 degree relock through the handover, ring and dividers fitted.
+
+    With narrow, the same preset and step go to the narrow loop alone.
+    """
     _, dvdd = supplies
-    vvp = bench_logic("settling", codes["delay_s"] + STEP_LEAD)
+    name, control = "settling", loopblocks.CONTROL_NETS
+    if narrow:
+        # The relock control still ends the preset and releases the detector, but with zero codes,
+        # and its state feedback outputs are tied off: engage and relock low, codes zero, and the
+        # gear following preset, so that it opens at the release.
+        name, codes = "narrow", dict(codes, k1=0, k2=0, boost=0)
+        control = dict(loopblocks.CONTROL_NETS, engage="0", relock="0", retake="0", gear="preset")
+        control.update({port: "0" for port in loopblocks.CONTROL if port[:2] in ("k1", "k2", "bo", "ra")})
+    vvp = bench_logic(name, codes["delay_s"] + STEP_LEAD)
     controller = loopblocks.controller(codes, dvdd, RELEASE, vvp, RESET_RELEASE)
     reference = loopdeck.reference_source("refclk_src")
     stop = RELEASE + (cycles + 1.5) * PERIOD
-    waves, cpu = started_run(codes, True, supplies, loopblocks.CONTROL_NETS, controller, reference, stop,
-                             FITTED_STEP, "settling", SAVED)
+    waves, cpu = started_run(codes, True, supplies, control, controller, reference, stop,
+                             FITTED_STEP, name, SAVED)
 
     # The bench clock jumps to its synced phase before the release, so the pairing starts there.
     reference = edges.crossings(waves.time, waves["v(ref_in)"], dvdd / 2)
@@ -208,7 +220,7 @@ def settling_run(codes, supplies, cycles):
     divided = phase.divided_phase(reference, feedback, lag=codes["delay_s"])
     errors = divided.after(RELEASE)[:cycles]
     if len(errors) < cycles:
-        raise LoopError(f"settling run: {len(errors)} cycles after the step, {cycles} expected")
+        raise LoopError(f"{name} run: {len(errors)} cycles after the step, {cycles} expected")
     return errors, preset_error(waves), cpu
 
 
@@ -287,6 +299,36 @@ def short_run(codes, supplies, cycles):
             "preset_error_v": preset_error(waves)}, cpu
 
 
+# NARROW LOOP ALONE
+
+def narrow_only(codes, supplies, cycles):
+    """The settling run's step acquired by the narrow loop alone, beside the model's narrow loop."""
+    errors, preset, cpu = settling_run(codes, supplies, cycles, narrow=True)
+    initial = float(errors[0] - np.mean(errors[-8:]))
+    simulator = transient.Simulator(codes["params"], codes["model_codes"])
+    model_errors = simulator.run(len(errors), reference_step_s=-initial, engaged=False).phase
+    model_errors = model_errors[:len(errors)] - codes["params"].delay_nominal_s
+
+    folder = spicerun.run_folder("narrow")
+    rows = ["cycle,phase_ps,model_ps"]
+    rows += [f"{cycle},{error * 1e12:.3f},{model * 1e12:.3f}"
+             for cycle, (error, model) in enumerate(zip(errors, model_errors))]
+    (folder / "phase.csv").write_text("\n".join(rows) + "\n")
+
+    settle = phase.settle_cycles(errors)
+    residual = phase.residual(errors)
+    figures = {"settle_cycles": settle, "residual_ps": residual * 1e12,
+               "model_settle_cycles": phase.settle_cycles(model_errors),
+               "preset_error_mv": preset * 1e3, "narrow_cpu_minutes": cpu / 60}
+    (folder / "narrow.json").write_text(json.dumps(dict(figures, phase_s=list(map(float, errors)),
+                                                        model_phase_s=list(map(float, model_errors))), indent=1))
+    print(f"narrow_settle_cycles = {settle}")
+    print(f"narrow_residual_ps = {residual * 1e12:.3f}")
+    print(f"model_narrow_settle_cycles = {figures['model_settle_cycles']}")
+    print(f"preset_error_mv = {preset * 1e3:.3f}")
+    print(f"narrow_cpu_minutes = {cpu / 60:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
@@ -294,6 +336,8 @@ def main(argv=None):
     parser.add_argument("--skip-settling", action="store_true", help="short run alone, while designing")
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as stand-ins")
     parser.add_argument("--blocks", type=Path, help="block figures of an earlier run, while designing")
+    parser.add_argument("--narrow-only", action="store_true",
+                        help="the settling run's step with the state feedback off, outside sign-off")
     arguments = parser.parse_args(argv)
     BEHAVIOURAL[:] = [name for name in arguments.behavioural.split(",") if name]
     vdd, dvdd, _ = spicerun.supplies()
@@ -306,6 +350,13 @@ def main(argv=None):
     codes = loopblocks.codes(blocks, N)
     if codes["ring_tau_s"] is None and not arguments.skip_settling:
         raise LoopError("the block figures hold no ring_control_tau_s, which the settling run's oscillator needs")
+
+    if arguments.narrow_only:
+        narrow_only(codes, supplies, arguments.cycles)
+        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        print(f"wall_minutes = {(time.monotonic() - started) / 60:.2f}")
+        print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
+        return 0
 
     # SETTLING AND SHORT RUNS, SIDE BY SIDE
     with ThreadPoolExecutor(2) as pool:
