@@ -51,10 +51,10 @@ short:
 settling:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --skip-short
 
-# The settling run's step with the state feedback off, outside sign-off. The narrow loop needs about
-# 45 cycles in the model, so the run is twice that.
+# The settling run's step with the state feedback off, outside sign-off. The model settles it in
+# about 45 cycles, but the tail on transistors is slower (doc/notes/narrow_acquisition.md).
 narrow:
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --narrow-only --cycles 96
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --narrow-only --cycles 192
 
 # CROSSINGS OUTSIDE SIGN-OFF
 # Each bench's figures go to build/crossings/CORNER/BLOCK.txt. A bench that fails does not stop the

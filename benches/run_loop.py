@@ -26,7 +26,7 @@ import loopdeck  # noqa: E402
 import spicerun  # noqa: E402
 from cosim import build as cosim  # noqa: E402
 from measure import edges, loop as phase, wave  # noqa: E402
-from model import transient  # noqa: E402
+from model.transient import Simulator  # noqa: E402
 
 N = 20
 PERIOD = loopdeck.PERIOD
@@ -198,7 +198,7 @@ def settling_run(codes, supplies, cycles, narrow=False):
     With narrow, the same preset and step go to the narrow loop alone.
     """
     _, dvdd = supplies
-    name, control = "settling", loopblocks.CONTROL_NETS
+    name, control, saved = "settling", loopblocks.CONTROL_NETS, SAVED
     if narrow:
         # The relock control still ends the preset and releases the detector, but with zero codes,
         # and its state feedback outputs are tied off: engage and relock low, codes zero, and the
@@ -206,12 +206,13 @@ def settling_run(codes, supplies, cycles, narrow=False):
         name, codes = "narrow", dict(codes, k1=0, k2=0, boost=0)
         control = dict(loopblocks.CONTROL_NETS, engage="0", relock="0", retake="0", gear="preset")
         control.update({port: "0" for port in loopblocks.CONTROL if port[:2] in ("k1", "k2", "bo", "ra")})
+        saved = SAVED + ["v(xpll.xfilter.tap)", "v(xpll.up)", "v(xpll.dn)"]
     vvp = bench_logic(name, codes["delay_s"] + STEP_LEAD)
     controller = loopblocks.controller(codes, dvdd, RELEASE, vvp, RESET_RELEASE)
     reference = loopdeck.reference_source("refclk_src")
     stop = RELEASE + (cycles + 1.5) * PERIOD
     waves, cpu = started_run(codes, True, supplies, control, controller, reference, stop,
-                             FITTED_STEP, name, SAVED)
+                             FITTED_STEP, name, saved)
 
     # The bench clock jumps to its synced phase before the release, so the pairing starts there.
     reference = edges.crossings(waves.time, waves["v(ref_in)"], dvdd / 2)
@@ -304,15 +305,17 @@ def short_run(codes, supplies, cycles):
 def narrow_only(codes, supplies, cycles):
     """The settling run's step acquired by the narrow loop alone, beside the model's narrow loop."""
     errors, preset, cpu = settling_run(codes, supplies, cycles, narrow=True)
-    initial = float(errors[0] - np.mean(errors[-8:]))
-    simulator = transient.Simulator(codes["params"], codes["model_codes"])
-    model_errors = simulator.run(len(errors), reference_step_s=-initial, engaged=False).phase
+    settled = errors - np.mean(errors[-8:])
+    simulator = Simulator(codes["params"], codes["model_codes"])
+    model_errors = simulator.run(len(errors), reference_step_s=-float(settled[0]), engaged=False).phase
     model_errors = model_errors[:len(errors)] - codes["params"].delay_nominal_s
 
+    # phase as measured, then each response less the mean of its last eight cycles
     folder = spicerun.run_folder("narrow")
-    rows = ["cycle,phase_ps,model_ps"]
-    rows += [f"{cycle},{error * 1e12:.3f},{model * 1e12:.3f}"
-             for cycle, (error, model) in enumerate(zip(errors, model_errors))]
+    model_settled = model_errors - np.mean(model_errors[-8:])
+    rows = ["cycle,phase_ps,from_final_ps,model_from_final_ps"]
+    rows += [f"{cycle},{errors[cycle] * 1e12:.3f},{settled[cycle] * 1e12:.3f},{model_settled[cycle] * 1e12:.3f}"
+             for cycle in range(len(errors))]
     (folder / "phase.csv").write_text("\n".join(rows) + "\n")
 
     settle = phase.settle_cycles(errors)
