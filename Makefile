@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/faiplace.toml
 BUILD := build
 
-.PHONY: build test loop ring divider relock pump logic signoff crossings short settling clean
+.PHONY: build test loop ring divider relock pump logic signoff crossings short settling narrow clean
 
 # BUILD
 # Every tool reads rtl/ from the project root, where the constants include is found (read_slang
@@ -57,6 +57,11 @@ short:
 
 settling:
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --skip-short
+
+# The settling run's step with the state feedback off, outside sign-off. The model settles it in
+# about 45 cycles, but the tail on transistors is slower (doc/notes/narrow_acquisition.md).
+narrow:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/run_loop.py --narrow-only --cycles 192
 
 # CROSSINGS OUTSIDE SIGN-OFF
 # Each bench's figures go to build/crossings/CORNER/BLOCK.txt. A bench that fails does not stop the
