@@ -48,6 +48,12 @@ loop ring divider relock pump:
 logic:
 	$(PYTHON) benches/run_logic.py
 
+# Each patch in tests/faults/logic_slips goes into its own scratch copy under build/slips, which
+# then runs make build and the logic bench. The table at the end is the one in doc/logic_bench.md.
+.PHONY: logic-slips
+logic-slips:
+	$(PYTHON) benches/run_slips.py
+
 signoff:
 	signoff run $(CONFIG)
 

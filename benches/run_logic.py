@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CASES = ("cold_start_n16", "cold_start_n24", "cold_start_n20", "rate_change", "reference_pause",
-         "calibration_fails", "writes_and_reset")
+         "relock_timeout", "calibration_pause", "search_tie", "calibration_fails", "writes_and_reset")
 TOP = "faiplace_logic_bench"
 SEED = 1
 RESULTS = ("pass", "fail")

@@ -166,24 +166,29 @@ def measured_plant(counts, n, ref=None):
                         delay_max_s=max(plant.delay_max_s, delay[-1]), tuning_v=(), tuning_hz=())
 
 
-def codes_from_counts(counts, n, ref=None):
-    """Codes the model designs from the calibration counts, with the logic's own range checks."""
+def exact_codes(counts, n, ref=None):
+    """ICP, BOOST, K1, K2 and VR before rounding, with the ratios they come from, and no range check."""
     ref = reference() if ref is None else ref
     plant = measured_plant(counts, n, ref)
     design = loop.design_relock(plant)
     ring = counts.ring[2] - counts.ring[0]
-    vr = counts.preset + (WINDOW - counts.ring[1]) * 2 * RING_STEP / ring
     gain = plant.delay_gain
-    exact = {
+    return {
         "k1": design.k1_s_per_v / gain / plant.k1_lsb_s_per_v,
         "k2": design.k2_s_per_v / gain / plant.k2_lsb_s_per_v,
         "boost": design.relock_a / plant.boost_lsb_a,
         "icp": design.narrow_a / plant.icp_lsb_a,
-        "vr": vr,
+        "vr": counts.preset + (WINDOW - counts.ring[1]) * 2 * RING_STEP / ring,
         "kvco_hz_per_v": plant.kvco_hz_per_v,
         "pump_scale": plant.icp_narrow_a / ref.params.icp_narrow_a,
         "delay_scale": gain / ref.params.delay_gain,
     }
+
+
+def codes_from_counts(counts, n, ref=None):
+    """Codes the model designs from the calibration counts, with the logic's own range checks."""
+    ref = reference() if ref is None else ref
+    exact = exact_codes(counts, n, ref)
     nearest = {name: int(np.floor(exact[name] + 0.5)) for name in ("k1", "k2", "boost", "icp", "vr")}
     limits = {"k1": (-32, 31), "k2": (-32, 31), "boost": (1, 63), "icp": (1, 127), "vr": (0, DAC_CODES)}
     for name, (low, high) in limits.items():

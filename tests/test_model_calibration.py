@@ -61,6 +61,48 @@ def test_lock_code_from_the_middle_count(reference):
     assert result.exact["vr"] == pytest.approx(64 - 16)
 
 
+# UNROUNDED CODES
+
+def test_exact_codes_round_to_the_codes(reference):
+    exact = calibration.exact_codes(counts(middle=1024 - 45), 20, reference)
+    result = calibration.codes_from_counts(counts(middle=1024 - 45), 20, reference)
+    assert exact["vr"] == pytest.approx(80.0, abs=1e-12)
+    for name in ("icp", "boost", "k1", "k2", "vr"):
+        assert getattr(result, name) == int(exact[name] + 0.5)
+        assert exact[name] == result.exact[name]
+
+
+def test_exact_codes_keep_the_fraction(reference):
+    # 27 counts short over a 90-count step of 32 codes is 9.6 codes up, which rounds to 10
+    exact = calibration.exact_codes(counts(middle=1024 - 27), 20, reference)
+    assert exact["vr"] == pytest.approx(64 + 9.6, abs=1e-12)
+    assert calibration.codes_from_counts(counts(middle=1024 - 27), 20, reference).vr == 74
+
+
+def test_exact_codes_out_of_range(reference):
+    # 600 counts of ring step puts K1 far above 31, which codes_from_counts refuses
+    exact = calibration.exact_codes(counts(ring=600), 20, reference)
+    assert exact["k1"] > 31
+    with pytest.raises(calibration.CalibrationFailed):
+        calibration.codes_from_counts(counts(ring=600), 20, reference)
+
+
+@pytest.mark.parametrize("ring, delay", [(60, (2400, 1800)), (150, (1800, 1400)), (90, (2217, 1690))])
+def test_exact_k_is_the_numerator_times_ring_and_delay(reference, ring, delay):
+    values = calibration.constants(reference)
+    exact = calibration.exact_codes(counts(ring=ring, delay=delay), 20, reference)
+    low, high = delay
+    scale = ring * low * high / (low - high) / (1 << values["SHIFT"])
+    assert exact["k1"] == pytest.approx(values["K1_NUM"] * scale, rel=0.5 / values["K1_NUM"])
+    assert exact["k2"] == pytest.approx(values["K2_NUM"] * scale, rel=0.5 / values["K2_NUM"])
+
+
+@pytest.mark.parametrize("change", [dict(ring=0), dict(pump=0), dict(delay=(1690, 2217))])
+def test_exact_codes_refuse_bad_counts(reference, change):
+    with pytest.raises(calibration.CalibrationFailed):
+        calibration.exact_codes(counts(**change), 20, reference)
+
+
 # INTEGER ARITHMETIC OF THE LOGIC
 
 @pytest.mark.parametrize("ring, pump, delay", [(60, 40, (2400, 1800)), (150, 110, (1800, 1400)),

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import Edge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -12,10 +13,13 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from model import loop  # noqa: E402
+from model.transient import LOCK_WINDOW_S  # noqa: E402
 from model.calibration import (FORCE_CYCLES, MID_CODE, RING_STEP, SEARCH_WINDOW, SETTLE, WINDOW,  # noqa: E402
-                               CalibrationCounts, CalibrationFailed, codes_from_counts, constants)
+                               CalibrationCounts, CalibrationFailed, codes_from_counts, constants, exact_codes)
 from model.plant import Pins, Plant  # noqa: E402
 from measure import model as model_figures  # noqa: E402
+
+import expect  # noqa: E402
 
 CORNER = os.environ.get("LOGIC_CORNER", "tt")
 CASE = ROOT / "tests" / "cases" / f"logic_plant_{CORNER}.json"
@@ -35,7 +39,9 @@ CAL_COUNT = (0x0C, 0x0E, 0x10)
 CAL_PRESET, CAL_PUMP, CAL_DELAY, SEARCH_SEL = 0x12, 0x13, (0x15, 0x17), 0x19
 REGISTERS = range(0x1A)
 ENABLE, SOFT_RESET, START_CAL, RELOCK_REQUEST = 1, 2, 4, 8
-LOCKED_BIT, CAL_DONE_BIT, CAL_FAIL_BIT, LOSS_BIT, HELD_BIT, ERROR_BIT = (1 << bit for bit in range(6))
+LOCKED_BIT, CAL_DONE_BIT, CAL_FAIL_BIT, LOSS_BIT, HELD_BIT, ERROR_BIT, TIMEOUT_BIT = (1 << bit for bit in range(7))
+STICKY_BITS = LOSS_BIT | HELD_BIT | ERROR_BIT | TIMEOUT_BIT
+NARROW = 7  # relock control state after a relock timeout, STATE bits 6:4
 
 # Pin vector of the bench top, most significant first
 PIN_FIELDS = (("ref_run", 1), ("locked", 1), ("cal_fail", 1), ("state", 4), ("preset", 1), ("pfd_rst", 1),
@@ -50,16 +56,21 @@ OUTPUTS = ("reg_rdata", "bias_en", "nsel", "band", "icp", "boost", "ramp", "k1",
 # Lock from the enable write, in reference cycles: the sequence of the calibration as specified,
 # with every count window given 8 cycles for its synchroniser and state changes and 1024 cycles for
 # the arithmetic, then the relock preset, the specification's 24 cycles of relock settling, lock
-# detect, retake, settle and the ramp.
+# detect with its registered sample, retake, settle and the ramp.
 BIAS_CYCLES = 64
 PRESET_CYCLES = 24
 WINDOW_SLACK = 8
 ARITHMETIC_CYCLES = 1024
-RELOCK_CYCLES = PRESET_CYCLES + 24 + 4 + 1 + 2 + 8
+RELOCK_CYCLES = PRESET_CYCLES + 24 + expect.LOCK_QUIET + expect.COPY_DELAY + 1 + 2 + 8
 PHASE_TOLERANCE_S = 15e-12
 AFTER_LOCK_CYCLES = 48  # run on in lock to judge the final phase
-LOSS_CYCLES = 8 + 1  # loss-of-lock window, then the request
+LOSS_CYCLES = expect.LOSS_SPAN + expect.COPY_DELAY + 1  # loss-of-lock window, then the request
 PAUSE_CYCLES = 100
+SEARCH_CYCLES = BIAS_CYCLES + 16 * (SETTLE + SEARCH_WINDOW + 1) + 2 + WINDOW_SLACK
+HUNT_CYCLES = 64  # relock cycles without lock before the feedback is released
+TIMEOUT_VR_STEP = 16  # DAC codes
+NARROW_MODEL_CYCLES = 400
+PAUSED_WINDOWS = (("fb_pause_3", 3, False), ("fb_pause_8", 8, False), ("osc_pause_3", 3, True))
 STABLE_CYCLES = 32  # in MONITOR, for a case that carries on from the last one's lock
 
 
@@ -133,6 +144,7 @@ class Bench:
         self.states = []  # (ps, sequencer state)
         self.locked_rises = []
         self.fault = None
+        self.force_wide = False  # wide held high whatever the plant gives
 
     # TIME
 
@@ -180,11 +192,12 @@ class Bench:
             running = bool(flags["ref_run"])
             self.note(edge, flags)
             record = self.plant.begin(pins, reference=running)
-            self.top.wide.value = int(record.wide)
+            self.top.wide.value = 1 if self.force_wide else int(record.wide)
             self.set_clocks(pins)
 
             # pfd_rst follows the relock control on the falling edge, so the cycle ends on the pins after it.
             await Timer(PERIOD_PS // 2, "ps")
+            flags["wide"] = int(self.top.wide.value)
             late, _ = self.read_pins()
             self.plant.finish(late)
             self.cycles.append((edge, pins, record, flags))
@@ -226,11 +239,18 @@ class Bench:
         self.top.reg_write.value = 0
         self.top.ref_run.value = 1
         self.top.wide.value = 1
+        self.force_wide = False
         await self.edges(2)
         self.top.rst_n.value = 1
         self.cycles, self.states, self.locked_rises, self.fault = [], [], [], None
         self.start(ring_scale)
         await self.edges(1)
+
+    def hold_wide(self, high):
+        """Hold the logic's wide input high from now on, or give it back to the plant at the next cycle."""
+        self.force_wide = high
+        if high:
+            self.top.wide.value = 1
 
     # REGISTERS
 
@@ -257,6 +277,11 @@ class Bench:
 
     async def read16(self, address):
         return await self.read(address) | await self.read(address + 1) << 8
+
+    async def shadows(self):
+        return {name: await self.read(address) for name, address in
+                (("nsel", NSEL), ("band", BAND), ("icp", ICP), ("boost", BOOST), ("k1", K1), ("k2", K2),
+                 ("vr", VR), ("gear", GEAR))}
 
     async def registers(self):
         return {address: await self.read(address) for address in REGISTERS}
@@ -296,6 +321,21 @@ class Bench:
     def run_from(self, since_ps):
         return [(edge, pins, record) for edge, pins, record, _ in self.cycles if edge >= since_ps]
 
+    def timeline(self):
+        """(cycle, pins, flags) of every cycle the logic was clocked in since the reset.
+
+        The plant skips cycles in which no pin moves, and those cycles repeat the pins and the wide
+        flag of the one before. Cycles of a paused reference are left out.
+        """
+        rows = []
+        for edge, pins, _, flags in self.cycles:
+            cycle = self.cycle_of(edge)
+            if rows:
+                last_cycle, last_pins, last_flags = rows[-1]
+                rows += [(gap, last_pins, last_flags) for gap in range(last_cycle + 1, cycle)]
+            rows.append((cycle, pins, flags))
+        return [row for row in rows if row[2]["ref_run"]]
+
 
 # MODEL EXPECTATIONS
 
@@ -330,12 +370,110 @@ def codes_per_count_q():
     return constants()["CODES_PER_COUNT_Q"]
 
 
+def logic_search_counts(bench):
+    """fb counts of the last band search, read from the band search's own registers.
+
+    No register shows them, so they are read through the simulator.
+    """
+    value = bench.top.dut.band_search.counts.value
+    if not value.is_resolvable:
+        raise RuntimeError(f"band search counts are unknown: {value}")
+    word = int(value)
+    return [(word >> (14 * band)) & 0x3FFF for band in range(16)]
+
+
+async def search_check(bench, case, counts, name="search_band"):
+    """The band of the search against the rule on the logic's own counts, each as the plant's would give.
+
+    Returns the band that SEARCH_SEL reads.
+    """
+    chosen = await bench.read(SEARCH_SEL) & 0x0F
+    logic = logic_search_counts(bench)
+    expected = expect.search_choice(logic, SEARCH_WINDOW)
+    off = {band: (logic[band], round(counts[band], 2)) for band in range(16)
+           if not expect.count_fits(logic[band], counts[band], SEARCH_WINDOW)}
+    CHECKS.add(case, name, chosen == expected and not off,
+               f"logic {chosen}, rule {expected} on counts {logic}, plant's choice {model_band(counts)}"
+               + (f", counts that the plant would not give {off}" if off else ""))
+    return chosen
+
+
+async def codes_check(bench, case, divide, band, shadows, name="codes_match_model"):
+    """Codes over the bus against the model's exact values from the counts read back."""
+    measured = await bench.counts_of(band)
+    if measured is None:
+        CHECKS.add(case, name, False, f"band {band} has no calibration counts")
+        return
+    try:
+        exact = exact_codes(measured, divide)
+    except CalibrationFailed as error:
+        CHECKS.add(case, name, False, f"model refuses the counts {measured}: {error}")
+        return
+    allowance = expect.allowances(exact, constants(), measured.delay)
+    bus = {"icp": shadows["icp"], "boost": shadows["boost"], "k1": signed8(shadows["k1"]),
+           "k2": signed8(shadows["k2"]), "vr": shadows["vr"]}
+    misses = expect.code_misses(bus, exact, allowance)
+    CHECKS.add(case, name, not misses,
+               ", ".join(f"{name} {value} against {exact[name]:.4f} +- {0.5 + allowance[name]:.4f}"
+                         for name, value in bus.items()))
+
+
 def phase_settle(run):
     """Divided phase of every closed comparison, and the comparison from which it holds within 15 ps."""
     phases = [comparison.phase_s for _, _, record in run for comparison in record.comparisons]
     if len(phases) < 16:
         return phases, loop.NEVER_SETTLED + len(phases)
     return phases, loop.settle_index(phases, PHASE_TOLERANCE_S)
+
+
+# LOCK DETECTOR
+
+def hunts_and_watches(rows):
+    """Each hunt and each watch of the relock control, as (first cycle, cycle that ended it or None).
+
+    A hunt starts in the cycle before engage rises on the pins with the sequencer in RELOCK, and a
+    watch in the cycle before locked rises. Both end in the cycle before their pins show the change.
+    """
+    hunts, watches = [], []
+    for index in range(1, len(rows)):
+        pins, flags = rows[index][1], rows[index][2]
+        before, before_flags = rows[index - 1][1], rows[index - 1][2]
+        if pins.engage and not before.engage and flags["state"] == RELOCK:
+            end = next((later for later in range(index + 1, len(rows))
+                        if rows[later][1].retake or rows[later][2]["locked"] or rows[later][1].preset
+                        or rows[later][2]["state"] != RELOCK), None)
+            hunts.append((index - 1, end))
+        if flags["locked"] and not before_flags["locked"]:
+            end = next((later for later in range(index + 1, len(rows)) if not rows[later][2]["locked"]), None)
+            watches.append((index - 1, end))
+    return hunts, watches
+
+
+def detector_checks(bench, case, since_ps):
+    """Lock and loss of lock on exactly the cycle that the detector's rule gives on the recorded wide flags."""
+    rows = bench.timeline()
+    flags = [row[2]["wide"] for row in rows]
+    since = bench.cycle_of(since_ps)
+    first = next((index for index, row in enumerate(rows) if row[0] >= since), len(rows))
+    hunts, watches = hunts_and_watches(rows)
+
+    def judge(start, end, expected, declared):
+        # seen: the edge at which the logic declared it, or None when the hunt or watch ended otherwise
+        seen = end - 1 if end is not None and declared(end) else None
+        if seen is not None:
+            return expected == seen, f"from cycle {start}: edge {seen}, rule {expected}"
+        last = (end - 1) if end is not None else len(rows) - 1
+        passed = expected is None or expected > last
+        return passed, f"from cycle {start}: none up to edge {last}, rule {expected}"
+
+    lock_results = [judge(start, end, expect.lock_edge(flags, start),
+                          lambda end: rows[end][1].retake or rows[end][2]["locked"])
+                    for start, end in hunts if end is None or end >= first]
+    loss_results = [judge(start, end, expect.loss_edge(flags, start), lambda end: rows[end][2]["state"] == LOST)
+                    for start, end in watches if end is None or end >= first]
+    for name, results in (("lock_on_cycle", lock_results), ("loss_on_cycle", loss_results)):
+        if results:
+            CHECKS.add(case, name, all(passed for passed, _ in results), "; ".join(text for _, text in results))
 
 
 # CASES
@@ -373,23 +511,14 @@ async def judge_lock(bench, case, divide, enabled, counts):
     status = await bench.read(STATUS)
     CHECKS.add(case, "cal_done", bool(status & CAL_DONE_BIT), f"STATUS = {status:#04x}")
 
-    # Band against the model's choice. One count of quantisation can swap two bands that lie
-    # within two counts of each other, so that is allowed.
-    chosen = await bench.read(SEARCH_SEL) & 0x0F
-    best = model_band(counts)
-    margin = abs(counts[chosen] - SEARCH_WINDOW) - abs(counts[best] - SEARCH_WINDOW)
-    CHECKS.add(case, "search_band", chosen == best or margin <= 2,
-               f"logic {chosen}, model {best}, distances {abs(counts[chosen] - SEARCH_WINDOW):.2f} "
-               f"and {abs(counts[best] - SEARCH_WINDOW):.2f} counts")
+    chosen = await search_check(bench, case, counts)
     active_band = bench.pin("band")
     CHECKS.add(case, "band_in_use", active_band == chosen, f"band pin {active_band}, search {chosen}")
 
     # Codes over the bus against the pins at the start of the relock
     relock = bench.run_from(enabled)
     engaged = [pins for _, pins, _ in relock if pins.engage and not pins.pfd_rst]
-    shadows = {name: await bench.read(address) for name, address in
-               (("nsel", NSEL), ("band", BAND), ("icp", ICP), ("boost", BOOST), ("k1", K1), ("k2", K2),
-                ("vr", VR), ("gear", GEAR))}
+    shadows = await bench.shadows()
     if engaged:
         first = engaged[0]
         active = {"nsel": first.nsel, "band": first.band, "icp": first.icp, "boost": first.boost,
@@ -403,22 +532,7 @@ async def judge_lock(bench, case, divide, enabled, counts):
     else:
         CHECKS.add(case, "bus_codes_equal_pins", False, "no engaged cycle was seen")
 
-    # Codes against the model's design from the same counts
-    measured = await bench.counts_of(chosen)
-    if measured is None:
-        CHECKS.add(case, "codes_match_model", False, f"band {chosen} has no calibration counts")
-    else:
-        try:
-            model = codes_from_counts(measured, divide)
-            bus = {"icp": shadows["icp"], "boost": shadows["boost"], "k1": signed8(shadows["k1"]),
-                   "k2": signed8(shadows["k2"]), "vr": shadows["vr"]}
-            misses = {name: (value, getattr(model, name)) for name, value in bus.items()
-                      if abs(value - getattr(model, name)) > 1}
-            CHECKS.add(case, "codes_match_model", not misses,
-                       f"logic, model: {misses}" if misses else
-                       ", ".join(f"{name} {value}/{getattr(model, name)}" for name, value in bus.items()))
-        except CalibrationFailed as error:
-            CHECKS.add(case, "codes_match_model", False, f"model refuses the counts {measured}: {error}")
+    await codes_check(bench, case, divide, chosen, shadows)
 
     # Phase from the detector's release
     released = [index for index, (_, pins, _) in enumerate(relock) if not pins.pfd_rst]
@@ -442,7 +556,7 @@ BENCH = BenchStore()
 
 def write_trace(bench, case, since_ps):
     lines = ["cycle,state,locked,preset,pfd_rst,engage,relock,gear,retake,vr_sel,ramp,k1,k2,boost,icp,band,"
-             "vr_code,wide,error_ps,phase_ps,vc1_v,vctrl_v,v_r,frequency_mhz"]
+             "vr_code,wide,error_ps,phase_ps,vc1_v,vctrl_v,v_r,frequency_mhz,wide_in"]
     for edge, pins, record, flags in bench.cycles:
         if edge < since_ps:
             continue
@@ -453,7 +567,7 @@ def write_trace(bench, case, since_ps):
                                                     "band", "vr_code")]
         values += [int(record.wide), f"{last.error_s * 1e12:.1f}" if last else "",
                    f"{last.phase_s * 1e12:.1f}" if last else "", f"{record.vc1_v:.4f}", f"{record.vctrl_v:.4f}",
-                   f"{record.v_r:.4f}", f"{record.frequency_hz / 1e6:.3f}"]
+                   f"{record.v_r:.4f}", f"{record.frequency_hz / 1e6:.3f}", flags.get("wide", "")]
         lines.append(",".join(str(value) for value in values))
     TRACES.mkdir(parents=True, exist_ok=True)
     (TRACES / f"{CORNER}_{case}.csv").write_text("\n".join(lines) + "\n")
@@ -466,6 +580,8 @@ async def run_case(top, case, body):
     started = now_ps()
     try:
         await body(bench, case)
+        if bench.fault is None:
+            detector_checks(bench, case, started)
     except Exception as raised:
         error = raised
     if TRACES is not None:
@@ -546,6 +662,10 @@ async def calibrate_at(bench, case, divide):
     CHECKS.add(case, f"calibration_n{divide}_locks", locked,
                f"{'locked' if locked else 'no lock'} {(now_ps() - started) / PERIOD_PS:.0f} cycles after start "
                f"calibration, bound {bound}, states {bench.history(started)}")
+    if locked:
+        chosen = await search_check(bench, case, counts, f"search_band_n{divide}")
+        shadows = await bench.shadows()
+        await codes_check(bench, case, divide, chosen, shadows, f"codes_match_model_n{divide}")
     return locked
 
 
@@ -644,13 +764,13 @@ async def rate_change(bench, case):
 
     # Firmware puts the committed code back and clears the sticky flags
     await bench.write(ICP, codes.icp)
-    await bench.write(STATUS, LOSS_BIT | HELD_BIT | ERROR_BIT)
+    await bench.write(STATUS, STICKY_BITS)
 
 
 async def reference_pause(bench, case):
     if not await ensure_lock(bench, case, (22, 20)):
         return
-    await bench.write(STATUS, LOSS_BIT | HELD_BIT | ERROR_BIT)
+    await bench.write(STATUS, STICKY_BITS)
 
     # ref_run changes only while the reference is low
     await Timer(PERIOD_PS // 2, "ps")
@@ -677,6 +797,192 @@ async def reference_pause(bench, case):
                "vr_sel at the first relock cycle after the pause")
     preset_check(bench, case, resumed)
     relock_phase_figure(bench, case, resumed)
+
+
+def hunt_from(bench, since_ps):
+    """Timeline, and the first hunt that starts after since_ps as (start, end), or None."""
+    rows = bench.timeline()
+    since = bench.cycle_of(since_ps)
+    hunts, _ = hunts_and_watches(rows)
+    return rows, next(((start, end) for start, end in hunts if rows[start][0] >= since), None)
+
+
+async def relock_timeout(bench, case):
+    if not await ensure_lock(bench, case, (22, 20)):
+        return
+    divide = 2 * (bench.pin("nsel") + 8)
+    await bench.write(STATUS, STICKY_BITS)
+
+    # Relock to a new VR, so that the released feedback leaves the narrow loop a phase error, with
+    # wide held high from the request to the timeout
+    vr = await bench.read(VR)
+    await bench.write(VR, vr + TIMEOUT_VR_STEP if vr + TIMEOUT_VR_STEP <= 127 else vr - TIMEOUT_VR_STEP)
+    await bench.write(CTRL, ENABLE | RELOCK_REQUEST)
+    requested = now_ps()
+    bench.hold_wide(True)
+    await bench.edges(PRESET_CYCLES + HUNT_CYCLES - WINDOW_SLACK)
+    for _ in range(4 * WINDOW_SLACK):
+        if bench.pin("engage") == 0:
+            break
+        await bench.edges(1)
+    bench.hold_wide(False)
+    given_back = now_ps()
+    status, state = await bench.read(STATUS), await bench.read(STATE)
+    CHECKS.add(case, "relock_timeout_flag", bool(status & TIMEOUT_BIT) and not status & LOCKED_BIT
+               and state >> 4 == NARROW, f"STATUS = {status:#04x}, STATE = {state:#04x}")
+
+    # The narrow loop alone acquires once the plant has wide again
+    bound = narrow_bound(bench.plant, bench.pin("icp"))
+    locked = await bench.wait_for([bench.top.locked], bound)
+    CHECKS.add(case, "narrow_lock_within_bound", locked,
+               f"{'locked' if locked else 'no lock'} {(now_ps() - given_back) / PERIOD_PS:.0f} cycles after wide "
+               f"was given back, {(given_back - requested) / PERIOD_PS:.0f} after the request, bound {bound}")
+    await bench.edges(WINDOW_SLACK)
+
+    # Feedback released HUNT_CYCLES after the hunt started, on the pins one cycle later
+    rows, hunt = hunt_from(bench, requested)
+    start = hunt[0] if hunt is not None else None
+    released = next((index for index in range(start + 1, len(rows)) if not rows[index][1].engage), None) \
+        if start is not None else None
+    CHECKS.add(case, "timeout_on_cycle", start is not None and released == start + HUNT_CYCLES + 1,
+               f"hunt from cycle {start}, engage low at cycle {released}, expected "
+               f"{None if start is None else start + HUNT_CYCLES + 1}")
+    after = rows[released:] if released is not None else []
+    fields = ("engage", "k1", "k2", "boost", "relock", "gear", "retake", "preset", "pfd_rst", "vr_sel")
+    raised = sorted({name for _, pins, _ in after for name in fields if getattr(pins, name)})
+    CHECKS.add(case, "feedback_released", bool(after) and not raised,
+               f"{len(after)} cycles from the timeout, through lock, nonzero {raised}")
+    await bench.write(STATUS, TIMEOUT_BIT)
+    status = await bench.read(STATUS)
+    CHECKS.add(case, "relock_timeout_cleared", not status & TIMEOUT_BIT, f"STATUS = {status:#04x}")
+    if not locked:
+        return
+    await bench.edges(STABLE_CYCLES)
+
+    # Start of calibration written in the middle of a relock with wide held high
+    await bench.write(CTRL, ENABLE | RELOCK_REQUEST)
+    requested = now_ps()
+    bench.hold_wide(True)
+    await bench.edges(HUNT_CYCLES // 2)
+    hunting = bench.pin("state") == RELOCK and bench.pin("engage") == 1
+    counts = search_counts(bench.plant, divide)
+    bound = lock_bound(reachable_bands(counts, divide, codes_per_count_q()))
+    await bench.write(CTRL, ENABLE | START_CAL)
+    written = now_ps()
+    await bench.edges(4)
+    taken = bench.state_seen(SEARCH, written) and bench.pin("engage") == 0
+    bench.hold_wide(False)
+    CHECKS.add(case, "start_calibration_in_relock", hunting and taken,
+               f"{'hunting' if hunting else 'not hunting'} at the write, states {bench.history(requested)}")
+    locked = taken and await bench.wait_for([bench.top.locked, bench.top.cal_fail], bound)
+    locked = locked and bench.pin("locked") == 1
+    CHECKS.add(case, "calibration_from_relock_locks", locked,
+               f"{'locked' if locked else 'no lock'} {(now_ps() - written) / PERIOD_PS:.0f} cycles after start "
+               f"calibration, bound {bound}")
+    if locked:
+        await search_check(bench, case, counts)
+        await codes_check(bench, case, divide, bench.pin("band"), await bench.shadows())
+
+
+def narrow_bound(plant, icp):
+    """Cycles to lock once wide is given back after a relock timeout.
+
+    The model's linear narrow loop, with the gear open and the pump at icp, starts from the largest
+    phase step that releasing the delay can leave. Twice the cycles until it stays inside the lock
+    window, then the lock detection and the pins.
+    """
+    params = plant.params
+    sampled = loop.sampled(params, 0.0, icp * params.icp_lsb_a, gear_closed=False)
+    closed = sampled.closed(0.0, 0.0)
+    step = max(params.delay_max_s - params.delay_nominal_s, params.delay_nominal_s - params.delay_min_s)
+    state = np.array([0.0, 0.0, step])
+    outside = 0
+    for cycle in range(1, NARROW_MODEL_CYCLES):
+        if abs(sampled.phase_row @ state) > LOCK_WINDOW_S:
+            outside = cycle
+        state = closed @ state
+    return 2 * outside + expect.LOCK_QUIET + expect.COPY_DELAY + 2
+
+
+async def paused_window(bench, case, name, pause, oscillator):
+    """Start calibration, pause the reference in the middle of a count window, and expect cal_fail.
+
+    The window is the first fb window, or the first delay oscillator window. The pins, the codes and
+    the shadows must stay as they were.
+    """
+    before = await bench.registers()
+    pins = {field: bench.pin(field) for field in ("nsel", "band", "icp", "vr_code")}
+    divide = 2 * (pins["nsel"] + 8)
+    bound = lock_bound(reachable_bands(search_counts(bench.plant, divide), divide, codes_per_count_q()))
+    await bench.write(CTRL, ENABLE | START_CAL)
+    started = now_ps()
+
+    def elapsed():
+        return (now_ps() - started) / PERIOD_PS
+
+    while elapsed() < bound and not (bench.pin("state") == CALIBRATE and (bench.pin("osc_en") or not oscillator)):
+        await bench.edges(SETTLE)
+
+    # Only a count window holds the codes for SETTLE + WINDOW cycles, so a still half window is inside
+    # one. Icarus reports every assignment as a change, so the pins are compared cycle by cycle.
+    codes, still = None, 0
+    while still < SETTLE + WINDOW // 2 and elapsed() < bound:
+        await bench.edges(1)
+        now = (bench.pin("state"), bench.pin("band"), bench.pin("vr_code"))
+        still = still + 1 if now == codes else 0
+        codes = now
+    if not (still >= SETTLE + WINDOW // 2 and bench.pin("state") == CALIBRATE):
+        CHECKS.add(case, f"{name}_cal_fail", False, f"no count window found, states {bench.history(started)}")
+        return False
+
+    await Timer(PERIOD_PS // 2, "ps")
+    bench.top.ref_run.value = 0
+    await Timer(pause * PERIOD_PS, "ps")
+    bench.top.ref_run.value = 1
+    failed = await bench.wait_for([bench.top.cal_fail, bench.top.locked], WINDOW + SETTLE + WINDOW_SLACK)
+    await bench.edges(4)
+    status = await bench.read(STATUS)
+    CHECKS.add(case, f"{name}_cal_fail", failed and bench.pin("cal_fail") == 1 and bool(status & CAL_FAIL_BIT)
+               and not status & LOCKED_BIT, f"cal_fail pin {bench.pin('cal_fail')}, STATUS = {status:#04x}, "
+               f"paused {elapsed():.0f} cycles after start calibration, states {bench.history(started)}")
+    active = {field: bench.pin(field) for field in pins}
+    after = await bench.registers()
+    shadows = {address: (before[address], after[address]) for address in range(NSEL, CAL_BAND)
+               if before[address] != after[address]}
+    CHECKS.add(case, f"{name}_codes_unchanged", active == pins and not shadows,
+               f"pins {active} against {pins}, shadows changed {shadows}")
+    return failed
+
+
+async def calibration_pause(bench, case):
+    if not await ensure_lock(bench, case, (22, 20)):
+        return
+    for name, pause, oscillator in PAUSED_WINDOWS:
+        if not await paused_window(bench, case, name, pause, oscillator):
+            return
+
+
+async def search_tie(bench, case):
+    """Ring scaled so that the two bands either side of the search target lie a quarter count from a tie.
+
+    Their counts then differ from a tie by at most one count, where the target and the tie rule
+    decide the band.
+    """
+    counts = search_counts(Plant.from_case(CASE), 20)
+    below = max(band for band in range(15) if counts[band] < SEARCH_WINDOW)
+    scale = (2 * SEARCH_WINDOW + 0.5) / (counts[below] + counts[below + 1])
+    await bench.reset(ring_scale=scale)
+    await bench.write(NSEL, 2)
+    counts = search_counts(bench.plant, 20)
+    await bench.write(CTRL, ENABLE)
+    enabled = now_ps()
+    while bench.pin("state") in (IDLE, BIAS, SEARCH) and (now_ps() - enabled) / PERIOD_PS < SEARCH_CYCLES:
+        await bench.edges(SETTLE)
+    CHECKS.add(case, "search_done", bench.pin("state") == CALIBRATE,
+               f"ring scaled by {scale:.4f}, bands {below} and {below + 1} at {counts[below]:.2f} and "
+               f"{counts[below + 1]:.2f} counts, states {bench.history(enabled)}")
+    await search_check(bench, case, counts)
+    await bench.write(CTRL, 0)
 
 
 async def calibration_fails(bench, case):
@@ -773,6 +1079,9 @@ async def logic_cases(top):
         await run_case(top, f"cold_start_n{divide}", start)
     await run_case(top, "rate_change", rate_change)
     await run_case(top, "reference_pause", reference_pause)
+    await run_case(top, "relock_timeout", relock_timeout)
+    await run_case(top, "calibration_pause", calibration_pause)
+    await run_case(top, "search_tie", search_tie)
     await run_case(top, "calibration_fails", calibration_fails)
     await run_case(top, "writes_and_reset", writes_and_reset)
     BENCH.get(top).stop()
