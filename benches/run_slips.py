@@ -13,7 +13,7 @@ SLIPS = ROOT / "tests" / "faults" / "logic_slips"
 SCRATCH = ROOT / "build" / "slips"
 FAILED_CHECK = re.compile(r"^fail: (\S+) (\S+?)\.(\S+): ")
 COUNT = re.compile(r"^(failures|unknown_outputs) = (\d+)$", re.MULTILINE)
-BUILD_MESSAGE = re.compile(r"error|assert|fail", re.IGNORECASE)
+BUILD_MESSAGE = re.compile(r"error", re.IGNORECASE)
 
 
 class SlipError(RuntimeError):
@@ -54,7 +54,8 @@ def build(folder, log):
     log.write_text(text)
     if run.returncode == 0:
         return None
-    lines = [line.strip() for line in text.splitlines() if BUILD_MESSAGE.search(line) and "make:" not in line]
+    lines = [line.strip() for line in text.splitlines() if line.startswith("ERROR")]
+    lines += [line.strip() for line in text.splitlines() if BUILD_MESSAGE.search(line)]
     return lines[0] if lines else f"make build exited {run.returncode}"
 
 

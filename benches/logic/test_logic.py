@@ -878,7 +878,7 @@ async def relock_timeout(bench, case):
     locked = locked and bench.pin("locked") == 1
     CHECKS.add(case, "calibration_from_relock_locks", locked,
                f"{'locked' if locked else 'no lock'} {(now_ps() - written) / PERIOD_PS:.0f} cycles after start "
-               f"calibration, bound {bound}")
+               f"calibration, bound {bound}, states {bench.history(written)}")
     if locked:
         await search_check(bench, case, counts)
         await codes_check(bench, case, divide, bench.pin("band"), await bench.shadows())
@@ -965,8 +965,8 @@ async def calibration_pause(bench, case):
 async def search_tie(bench, case):
     """Ring scaled so that the two bands either side of the search target lie a quarter count from a tie.
 
-    Their counts then differ from a tie by at most one count, where the target and the tie rule
-    decide the band.
+    Their distances from the target differ by half a count, so the integer counts leave the choice
+    to the target and the tie rule.
     """
     counts = search_counts(Plant.from_case(CASE), 20)
     below = max(band for band in range(15) if counts[band] < SEARCH_WINDOW)
