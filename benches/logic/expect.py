@@ -39,8 +39,8 @@ def loss_edge(flags, start, wide=LOSS_WIDE, span=LOSS_SPAN, delay=COPY_DELAY):
 #   ICP      ICP_NUM = round(ICP CAL_PUMP), half a unit
 #   BOOST    BOOST_NUM = round(BOOST CAL_PUMP), half a unit
 #   VR       none, the quotient is rounded once, halves away from zero
-# The shift by SHIFT - 1 before (k + 1) >> 1 rounds exactly, so it adds nothing. A relative error of
-# half a unit in a number X scales the value by at most 1/(2 X).
+# The shift by SHIFT - 1 before (k + 1) >> 1 rounds exactly, so it adds nothing. Half a unit of error
+# in a number X changes a product of it by at most 1/(2 X) of that product.
 
 def delay_product(delay):
     """D0 D1 / (D0 - D1), unrounded."""
