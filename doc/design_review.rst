@@ -54,8 +54,10 @@ not built yet, the row says so and the item stands in signoff/pending.
      - Opening the gear switch after the ramp puts 20 to 80 fC into the filter, and each fC on C2
        moves the divided phase by about 2.6 ps.
      - high
-     - Gear is R1/4, its switch sits on the vc1 side of R1b with half-size dummies and a slow gate
-       edge, and it opens at the ramp step of least pole radius.
+     - Gear is R1a with the closed switch across R1b, about R1/3.8 at tt (R1/3.4 at ss_hot and
+       R1/4.0 at ff_cold, from the switch's on-resistance). The switch sits on the vc1 side of R1b
+       with half-size dummies and a slow gate edge, and it opens at the ramp step of least pole
+       radius.
      - Relock bench: charge into vctrl and vc1 at vctrl 0.5, 1.25 and 2.0 V, rows gear_charge_vctrl
        (1 fC) and gear_charge_vc1 (10 fC) at every corner.
    * - DR5
@@ -252,3 +254,75 @@ plant itself (states, signs, sample instant) matched the circuit.
      - medium
      - The model takes the sample instant measured at each corner; the gear charge is 0.83 fC there.
      - Relock bench in make crossings; the model's DR6 sweep (make model-dr6).
+
+Review of the relock, the handover and the logic
+------------------------------------------------
+
+The relock still rang on transistors at every corner after the delay limits and the pump's
+compliance were mended. The pump's measured latency was worked through one reference cycle with the
+model, the netlists around the relock edges were read, and the logic was read and run with slips
+planted in copies of it. The logic's findings are mended and listed here. The relock's findings
+(DR29 to DR34 and DR40 to DR42) change the pump, the detector and the model, and they stand in
+signoff/pending until that work is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR35
+     - A relock that never declared lock could not be left. With wide held high the logic stayed in
+       relock for 2000 cycles and ignored a start of calibration and a relock request.
+     - high
+     - A relock without lock after 64 cycles enters the relock control's NARROW state, which
+       releases the state feedback (engage, k1, k2, boost and relock at zero, the gear open) and lets
+       the narrow loop acquire alone. STATUS bit 6 (relock_timeout) is sticky. A start of calibration
+       is taken in every state but IDLE.
+     - Relock control and logic testbenches (make test). Logic bench case relock_timeout. The
+       narrow loop alone acquires the settling run's 90 degree step on transistors at tt in 91
+       cycles (make narrow, doc/notes/narrow_acquisition.md).
+   * - DR36
+     - fb and the delay oscillator kept counting while the reference paused, so a 10-cycle pause
+       raised K1 and K2 by 13 % with nothing flagged.
+     - medium
+     - A reference cycle in which the fb count moves by more than 2 edges, or the oscillator count
+       by more than 5, saturates the window, and the calibration fails with its codes kept.
+     - Logic testbench, pauses of 3 and 8 cycles in fb and osc windows. Logic bench case
+       calibration_pause.
+   * - DR37
+     - The falling-edge wide sample reached the k1 and k2 flip-flops through lock detect, the next
+       state and the ramp scaling, about 5.6 ns of slow-library gates in a 4 ns half cycle.
+     - high
+     - The sample is registered again on the rising edge and the lock detector runs from that copy,
+       so lock and loss come one cycle later. The relock control's testbench, the co-simulation
+       check and the model's transient simulator moved by that cycle.
+     - A hand mapping onto the slow library gives the sample +3.6 ns of slack (rtl/README.md). The
+       flow's slack at the slow corner is not built yet (pending).
+   * - DR38
+     - The logic bench caught one of eight planted slips. It took codes within one LSB of the
+       model's rounded codes, a band within two counts and lock within a window of cycles, and a
+       flip-flop without reset passed synthesis and the reset test.
+     - high
+     - Codes against the model's unrounded values within half an LSB and a stated allowance, the
+       band exactly, lock and loss on the cycle replayed from the recorded wide flags. make build
+       fails on a flip-flop without reset.
+     - Logic bench (row logic_bench) and make build. The slips run with make logic-slips, and
+       their table is in doc/logic_bench.md.
+   * - DR39
+     - Measurement code left in the bench scripts had no test: the worst dead zone, the relock delay
+       arithmetic, the preset error's worst pick and the ring's supply current all took a planted
+       slip without a failing test.
+     - medium
+     - Each moved into measure/ with known-answer, both-order and garbled-input tests, and so did
+       the pump bench's lock current, mismatch, compliance and reset overlap.
+     - make test. measure/README.md lists the slips planted and the test that catches each.
+   * - DR43
+     - A pause threshold of about eight fb edges a cycle let an eight-cycle pause through.
+     - medium
+     - The fb count saturates at more than two edges in one reference cycle, and the oscillator's
+       at more than its largest count a cycle (4) plus one.
+     - As DR36.
