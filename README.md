@@ -23,8 +23,8 @@ the feedback codes ramp to zero over eight cycles once lock is detected.
 
 ## Results
 
-Every figure below comes from the CI run of commit 752e04e (`signoff run signoff/faiplace.toml`
-in .ci/run on a clean clone, 21 December 2026), read from each bench's printed figures under
+Every figure below comes from the CI run of commit 790b5ba (`signoff run signoff/faiplace.toml`
+in .ci/run on a clean clone, 22 December 2026), read from each bench's printed figures under
 build/signoff/faiplace/spec/. All are from the schematic (transistors with estimated wire loads), except
 the N step, which comes from the model with block figures measured on the schematic at the same corner,
 and the jitter, which is an estimate from the ring's impulse sensitivity and the .noise of the blocks,
@@ -49,28 +49,30 @@ with its cause.
 | Narrow pump charge at zero error (fC) | within 0.25 | -1.00 | -3.18 | +1.48 |
 | Relock pump dead zone (ps) | at most 30 | 100 | 189 | 76 |
 | Current in lock: narrow pump, bias, DAC (mA) | at most 0.9 | 1.29 | 1.24 | 1.37 |
-| Divided phase residual after the 90 degree relock (ps) | at most 15 | 1583 | 1490 | 1590 |
+| Divided phase residual after the 90 degree relock (ps) | at most 15 | 1589 | 1489 | 1589 |
 | Cycles to settle within 15 ps from 90 degrees | at most 24 | not settled | not settled | not settled |
 | Model against transistors on the step (%) | at most 20 | 83 | 111 | 130 |
 | Ring cycles per fb period, short run | 20 | 20 | 20 | 20 |
 | Every judged cycle corrected with the error's sign | 1 | 0 | 1 | 1 |
 | Judged cycles of the rarer sign | at least 3 | 5 | 4 | 4 |
 | Power in lock, lanes driven (mW) | at most 60 (tt) | 43.1 | 36.8 | 51.7 |
-| N step 20 to 22, cycles to 1 % (model) | at most 16 | 22 | 21 | 21 |
+| N step 20 to 22, cycles to 1 % (model) | at most 16 | 23 | 22 | 22 |
 | Jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 8 | 4.40 | 4.63 | 4.11 |
-| Reference spur (dBc) | at most -32 | -45.6 | -44.2 | -43.4 |
+| Reference spur (dBc) | at most -32 | -45.4 | -44.3 | -43.6 |
 
 The logic bench has no corner. It runs the RTL in Icarus, through cocotb, around the model's plant
 with the block figures of tt, ss_hot and ff_cold (the CI sign-off run of b799d57, typed into
-tests/cases/), and it ends with the reset test. The loop figures it prints come from the model's
-plant, and the model bench's rows judge the same dynamics.
+tests/cases/), and it ends with the reset test. It checks the codes against the model's unrounded
+values from the same counts, the band of the search exactly, and lock and loss of lock on the cycle
+replayed from the wide flags it recorded (doc/logic_bench.md). The loop figures it prints come from
+the model's plant, and the model bench's rows judge the same dynamics.
 
 | Logic bench | Limit | Figure |
 |---|---|---|
-| Failed checks (cold starts at N = 16, 20 and 24, rate change, reference pause, calibration that can't succeed, writes out of range, reset in calibration) | 0 | 0 |
+| Failed checks (cold starts at N = 16, 20 and 24, rate change, reference pause, relock timeout, reference paused in a count window, search tie, calibration that can't succeed, writes out of range, reset in calibration) | 0 | 0 |
 | Outputs unknown after reset, Icarus | 0 | 0 |
-| Comparisons to stay within 15 ps after the relock's release, worst case (model's plant) | 24, not judged here | 33 |
-| Cycles to 1 % of the step from N = 20 to 22, worst corner (model's plant) | 16, not judged here | 21 |
+| Comparisons to stay within 15 ps after the relock's release, worst case (model's plant) | 24, not judged here | 37 |
+| Cycles to 1 % of the step from N = 20 to 22, worst corner (model's plant) | 16, not judged here | 20 |
 
 The loop figures come from the loop bench's two runs. The settling run has the ring and dividers as the
 oscillator fitted to the ring bench and every other block on transistors, and runs 32 reference cycles
@@ -78,10 +80,11 @@ after a 90 degree reference step. The short run has every block on transistors, 
 state and runs ten reference cycles, in which the reference steps from a lag of fb to a lead. Power is
 stated at tt. The run ended SIGNOFF OPEN: every row that failed is on the open list, and the three
 planted faults were caught (the summer limit fault by delay_high_limit, the narrow pump fault by
-ref_spur, the logic's commit fault by logic_bench). CI took 31.3 minutes and 134 CPU minutes on 8
-cores, under the 200 CPU minutes that a 2-core machine allows. The loop, model and relock benches now
-skip runs whose figures nothing reads and operating point attempts that always failed, with every
-figure equal to the run before, and the benches that did not change also ran faster than in that run.
+ref_spur, the logic's commit fault by logic_bench). CI took 31.6 minutes and 148 CPU minutes on 8
+cores, under the 200 CPU minutes that a 2-core machine allows. Every circuit figure equals the CI run
+of 752e04e to the digits shown, except the settling run's residual (1583, 1490 and 1590 ps there) and
+the spur, which moved by up to 0.3 dB. The model now declares lock one cycle later, as the logic
+does, which adds one cycle to the N step (22, 21 and 21 in that run).
 
 The 90 degree relock does not settle at any corner yet. The divided phase rings with a period of five
 to seven cycles and about 1.5 ns. The relock pump's charge reaches vc1 1.1 to 2.3 ns after the
@@ -91,7 +94,14 @@ that delay is under about 0.8 ns at tt and 0.5 ns at ss_hot. Poles placed off th
 fourteen variants of the relock pump's gating were tried and are recorded
 (doc/notes/relock_limit_cycle.md, doc/notes/relock_pump_latency.md). The gated relock pump's dead
 zone (76 to 189 ps) also leaves every error under it to the narrow pump, which raises the model's N
-step from 6 to 21 or 22 cycles.
+step from 6 to 22 or 23 cycles.
+
+A relock that has not declared lock after 64 reference cycles now releases the state feedback and lets
+the narrow loop acquire alone, and STATUS bit 6 (relock_timeout) says so. On transistors at tt the
+narrow loop alone acquires the settling run's 90 degree step and stays within 15 ps from cycle 91
+(`make narrow`, a hand run on the schematic outside CI at 6f527e8, doc/notes/narrow_acquisition.md).
+The model's narrow loop takes 42 cycles on the same block figures, because vc1 carries about 12 pF
+in lock against C1's 3 pF (signoff/pending, vc1_lock_capacitance).
 
 Rows that have no bench yet (phase spacing, firmware and flow) stand in signoff/pending with their
 reasons.
@@ -120,7 +130,7 @@ and runs nothing else. signoff has no package, so a machine without it fails the
 
 ## Running it
 
-The loop and model benches take the longest, about 17 and 12 CPU minutes at one corner, because they
+The loop and model benches take the longest, about 19 and 12 CPU minutes at one corner, because they
 run the block benches before their own runs. A new user should start with the logic bench and the
 block benches below, which take a few minutes each. Each bench runs at one corner (tt, ss_hot or
 ff_cold, and the crossings ss_cold and ff_hot_low by hand) and prints its figures as name = value
@@ -130,33 +140,38 @@ lines, for example:
 
 | Bench | Command | CPU minutes at tt | What it prints |
 |---|---|---|---|
-| logic | `make logic` | 1.6 | failed checks and unknown outputs after reset, relock and N step settling on the model's plant |
+| logic | `make logic` | 2.1 | failed checks and unknown outputs after reset, relock and N step settling on the model's plant |
 | ring | `make ring` | 3.6 | band ends, overlap and span, ring gain at the lock point, start-up time, saturation margin, lane swing |
 | relock | `make relock` | 3.6 | R1, R1a, C1, C2, gear charge, delay range and slopes against the codes, summer offset, preset settling |
 | divider | `make divider` | 3.8 | miscounts for M = 8 to 12, modulus setup slack, saturation margin, largest Vce |
 | pump | `make pump` | 6.4 | pump gains and zero-error charges, dead zones, wide flag, current in lock, relock latency |
 | model | `signoff sim signoff/faiplace.toml model --corner tt` | 11.5 | relock and N step settling on the model, codes, jitter estimate, reference spur |
-| loop | `make loop` | 16.9 | settling run residual and cycles, agreement with the model, short run counts, corrections and power |
+| loop | `make loop` | 18.5 | settling run residual and cycles, agreement with the model, short run counts, corrections and power |
 
-The CPU minutes are those recorded in the notes, each from its own run on the schematic: the logic
-bench on the clean tree at 34bccc8 (doc/notes/faults.md, 94 s, all three plant cases in one run),
-the ring bench (doc/notes/ring_bench_cpu.md), the relock bench (doc/notes/relock_results.md, 214 s),
+The logic and loop benches' CPU minutes come from the CI sign-off run of 790b5ba (the logic bench's
+cpu_seconds of 125.5, all three plant cases in one run, and the loop bench's cpu_minutes). The others
+are those recorded in the notes, each from its own run on the schematic: the ring bench (doc/notes/ring_bench_cpu.md), the relock bench (doc/notes/relock_results.md, 214 s),
 the divider bench (doc/notes/divider_chain_results.md), the pump bench (doc/notes/pump_bench.md),
-the model bench on the copy with the planted narrow pump fault (doc/notes/faults.md), and the loop
-bench in the CI sign-off run of 752e04e (doc/notes/loop_run_time.md). They vary by up to a half with
+and the model bench on the copy with the planted narrow pump fault (doc/notes/faults.md). They vary by up to a half with
 the load on the machine. The logic bench has no corner. It runs the RTL in Icarus, through cocotb,
 around the model's plant with the block figures of tt, ss_hot and ff_cold, and ends with the reset
 test.
 
 The loop bench's two runs can also run alone, each after the same block stage. In the run of
-752e04e the short run took 9.3 of the loop bench's 16.9 CPU minutes at tt.
+790b5ba the short run took 11.2 of the loop bench's 18.5 CPU minutes at tt. `make narrow` runs the
+settling run's step with the state feedback released, as after a relock timeout, for 192 cycles
+(about 19 CPU minutes at tt).
 
     make short CORNER=ff_cold
     make settling CORNER=tt
+    make narrow CORNER=tt
 
 The tests (model, measurements, logic) run with:
 
     make test
+
+`make logic-slips` runs the logic bench on six planted slips of the RTL, each in a scratch copy, and
+prints which check caught each (about 9 minutes, doc/logic_bench.md).
 
 `make model-sweeps` runs the model's design-review sweeps (doc/model_sweeps.md), and
 `make crossings` runs the block benches at the two crossings (doc/crossings.md).
@@ -184,6 +199,6 @@ model bench and the logic bench to catch them (doc/notes/faults.md).
 | rtl/ | the logic in SystemVerilog: registers, sequencer, band search, calibration, relock control |
 | model/ | sampled loop model (numpy, scipy, python-control) |
 | measure/ | edge, phase, settling and power measurements |
-| tests/ | pytest tests, the logic's testbenches, the logic bench's plant cases (tests/cases/) and the planted faults (tests/faults/) |
+| tests/ | pytest tests, the logic's testbenches, the logic bench's plant cases (tests/cases/), the planted faults (tests/faults/) and the logic's planted slips (tests/faults/logic_slips/) |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | datasheet, design review and design notes |

@@ -12,17 +12,16 @@ pump's dead zone (76 to 189 ps) leaves the last part of the error to the narrow 
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Cycles to settle within 15 ps from 90 degrees, schematic | at most 24 | not settled in 32 | not settled in 32 | not settled in 32 | loop bench, settling run, CI runs of b799d57 and 752e04e |
-| Divided phase residual after the relock, schematic (ps) | at most 15 | 1583 | 1490 | 1590 | loop bench, settling run, CI runs of b799d57 and 752e04e |
-| Cycles to settle within 15 ps from 90 degrees, model | at most 24 | 29 | 34 | 39 | model bench, CI run of b799d57 |
-| Relock pump dead zone, schematic (ps) | at most 30 | 100 | 189 | 76 | pump bench, CI runs of b799d57 and 752e04e |
+| Cycles to settle within 15 ps from 90 degrees, schematic | at most 24 | not settled in 32 | not settled in 32 | not settled in 32 | loop bench, settling run |
+| Divided phase residual after the relock, schematic (ps) | at most 15 | 1589 | 1489 | 1589 | loop bench, settling run |
+| Cycles to settle within 15 ps from 90 degrees, model | at most 24 | 29 | 34 | 39 | model bench |
+| N step from 20 to 22, cycles to 1 %, model | at most 16 | 23 | 22 | 22 | model bench |
+| Relock pump dead zone, schematic (ps) | at most 30 | 100 | 189 | 76 | pump bench |
 
-The CI runs are the sign-off runs of the two commits. signoff/pending records the figures of
-b799d57 and the README's results table those of 752e04e, and the two agree wherever both give a
-figure. The README states that the run of 752e04e repeated the model bench's figures. The settling
-run has the ring and dividers as an oscillator fitted to the ring bench and every other block on
-transistors. The model bench takes its block figures from the schematic at the same corner. With no
-dead zone, the model settles in 6 to 9 cycles (signoff/pending, relock_90deg).
+Every figure in this datasheet comes from the CI sign-off run of 790b5ba (22 December 2026), the
+same run as the README's results table and signoff/pending. The settling run has the ring and
+dividers as an oscillator fitted to the ring bench and every other block on transistors. The model
+bench takes its block figures from the schematic at the same corner.
 
 No figure in this datasheet comes from an extracted layout, because the ring and its band bank are
 not drawn yet. The other measured rows, with the run behind each figure, are in the results table of
@@ -43,7 +42,7 @@ specification, and the narrow loop of the plan's Narrow loop section. None is a 
 | Narrow loop | 6.25 MHz unity gain, 60 degrees of phase margin, at N = 20 and 500 MHz/V |
 
 The ring gain at the lock point for N = 20 is 601, 477 and 738 MHz/V at tt, ss_hot and ff_cold
-(schematic, ring bench, CI sign-off run of 752e04e, README.md).
+(schematic, ring bench).
 
 ## Ports
 
@@ -70,8 +69,7 @@ Currents and voltages in this table and the next are nominal design values of th
 | lane0_p/n .. lane15_p/n | out | CML | lane clocks; lane 4k+l carries phase k (k = 0 to 3) |
 
 The wide threshold lies between 30 and 100 ps. The flag is low at 0, 10 and 30 ps and high at
-100 ps of error of either sign at tt, ss_hot and ff_cold (schematic, pump bench, row wide_flag, met
-in the CI sign-off run of 752e04e).
+100 ps of error of either sign at tt, ss_hot and ff_cold (schematic, pump bench, row wide_flag).
 
 ## Blocks
 
@@ -97,17 +95,20 @@ in the CI sign-off run of 752e04e).
 |---|---|---|
 | Preset | from reset, at least 24 after power-up | filter held at the DAC's V_R, detector held reset, relock pump at its boost code but idle |
 | Relock | until lock | relock pump into vc1, gear closed, state feedback on with the preset codes |
-| Lock detect | 4 | four cycles in a row with wide low |
+| Lock detect | 5 | four cycles in a row with wide low, judged one cycle later from a rising-edge copy of the sample |
 | Retake | 1 | V_R retaken from the held V_C1 |
 | Settle | 2 | codes held |
 | Ramp | 8 | k1 and k2 step to zero and the relock pump's reference current steps down by the ramp code, the gear opens at the step the model gives |
 | Monitor | | narrow loop, loss of lock after three wide cycles in any eight |
 
-After a loss of lock the next relock takes V_R from the DAC, never from the held V_C1.
+A relock that has not declared lock after 64 reference cycles releases the state feedback (engage,
+k1, k2 and the relock pump at zero, the gear open), and the narrow loop acquires alone. Lock is then
+declared after four quiet cycles with no retake or ramp, and STATUS bit 6 (relock_timeout) stays set
+until it is cleared.
+
+After a loss of lock or a timeout the next relock takes V_R from the DAC, never from the held V_C1.
 
 The cycle counts are those of the relock control in rtl/.
 
 After power-up the preset must last at least 24 reference cycles, because the pumps' pmos mirrors
-settle about 190 ns after the supplies at ss_hot (150 ns at tt). These figures come from hand runs
-of the loop bench's settling run on the schematic, recorded in doc/notes/loop_preset_length.md with
-5c1a427.
+settle slowly after the supplies at ss_hot (doc/notes/loop_preset_length.md).
