@@ -83,8 +83,10 @@ planted faults were caught (the summer limit fault by delay_high_limit, the narr
 ref_spur, the logic's commit fault by logic_bench). CI took 31.6 minutes and 148 CPU minutes on 8
 cores, under the 200 CPU minutes that a 2-core machine allows. Every circuit figure equals the CI run
 of 752e04e to the digits shown, except the settling run's residual (1583, 1490 and 1590 ps there) and
-the spur, which moved by up to 0.3 dB. The model now declares lock one cycle later, as the logic
-does, which adds one cycle to the N step (22, 21 and 21 in that run).
+the spur, which moved by up to 0.3 dB. Between the two runs the relock pump's Xsnr_off got the
+junction perimeter of its own width and the relock control that the settling run simulates in
+d_cosim judges wide one cycle later, and the two were not run apart. The model now declares lock one
+cycle later, as the logic does, which adds one cycle to the N step (22, 21 and 21 in that run).
 
 The 90 degree relock does not settle at any corner yet. The divided phase rings with a period of five
 to seven cycles and about 1.5 ns. The relock pump's charge reaches vc1 1.1 to 2.3 ns after the
