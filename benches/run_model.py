@@ -23,7 +23,7 @@ N = 20
 N_STEP = (20, 22)
 PHASE_STEPS_S = (2e-9, -2e-9)  # 90 degrees, reference late and early
 CYCLES = 64
-FOLLOWERS = ("run_noise.py", "run_spur.py")  # estimates that take this bench's block figures
+FOLLOWERS = ("run_noise.py", "run_spur.py", "run_calibration.py")  # runs that take this bench's block figures
 FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.eE]+\s*$")
 
 
@@ -55,7 +55,7 @@ def relock(params, codes):
     return int(model_figures.worst([result.settle_cycles for result in results])), results
 
 
-# ESTIMATES THAT FOLLOW
+# RUNS THAT FOLLOW
 
 def follow(script, blocks):
     """Run one follower on the block figures and hand its figures on unchanged."""
@@ -129,7 +129,7 @@ def main(argv=None):
     (folder / "model.json").write_text(json.dumps(record, indent=1))
     (folder / "relock_ref_late.csv").write_text(relock_results[0].trajectory.csv())
 
-    # JITTER AND SPUR ESTIMATES
+    # JITTER AND SPUR ESTIMATES, CALIBRATION STEP
     followed = [follow(script, blocks_path) for script in FOLLOWERS]
     return 0 if all(followed) else 1
 

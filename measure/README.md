@@ -86,9 +86,21 @@ The correction window opens 0.2 ns before the earlier of ref_out and fb and clos
 
 For `agreement`, each response is taken relative to its own final value by default, so a static phase offset of the transistors does not count.
 
+## Calibration step figures
+
+The model bench's calibration run (benches/run_calibration.py) puts the vctrl step of the forced-UP periods through the logic's arithmetic, with the constants that rtl/faiplace_cal_constants.svh gives the logic (`calibration.constants`).
+
+| figure | function | definition |
+|---|---|---|
+| `model.cal_pump_count` | `calibration.fb_count`, `calibration.pump_count` | fb edges over WINDOW cycles at vctrl after the forced periods, less those at the preset, on the ring bench's curve of the band in use, rounded to a whole edge |
+| `model.cal_boost_code`, `model.cal_icp_code` | `calibration.divided_code` | round(BOOST_NUM / CAL_PUMP) and round(ICP_NUM / CAL_PUMP), with round(x) = floor(x + 1/2) |
+| `model.cal_boost_error_pct`, `model.cal_icp_error_pct` | `calibration.error_pct` | the code less the model's unrounded design value at the corner, over the design value |
+
+The curve is piecewise linear between the ring bench's five points and goes on along its end segments, as the loop model takes it.
+
 ## Slips the tests catch
 
-Each slip was planted as a one-line patch in a copy of the repository, and `python3 -m pytest -q tests` was run there. "Before" is the tree before these functions moved out of the benches, "now" is the tree with the moved code and its tests. A slip that was in a bench before is planted in the same way in the function that took its place.
+Each slip was planted as a one-line patch in a copy of the repository, and `python3 -m pytest -q tests` was run there. "Before" is the tree before these functions moved out of the benches, "now" is the tree with the moved code and its tests. The calibration step's functions were written with their tests, so they have no "before" ("new"). A slip that was in a bench before is planted in the same way in the function that took its place.
 
 | figure | measurement function | test that catches the slip | slip tried | before | now |
 |---|---|---|---|---|---|
@@ -174,12 +186,17 @@ Each slip was planted as a one-line patch in a copy of the repository, and `pyth
 | `pump.cp_*_compliance_low_v`, `pump.cp_*_compliance_high_v` | `pump.common_range` | `test_common_range_in_both_orders` | lowest low end for highest | passed | caught |
 | model's compliance range | `pump.common_range` | `test_common_range_in_both_orders` | lowest low end of the two pumps for highest | passed | caught |
 | `pump.reset_overlap_ps` | `pump.reset_overlap` | `test_reset_overlap_is_the_longer_pulse` | min for max | passed | caught |
+| `model.cal_pump_count` | `calibration.fb_count` | `test_fb_count_known_answer` | N for M = N/2 in the count (a factor of 2) | new | caught |
+| `model.cal_pump_count` | `calibration.fb_count` | `test_fb_count_follows_the_segment_and_extends_its_ends` | slope not divided by the segment's voltage | new | caught |
+| `model.cal_pump_count` | `calibration.pump_count` | `test_pump_count_rounds_the_difference_and_keeps_its_sign` | preset less after (sign) | new | caught |
+| `model.cal_boost_code`, `model.cal_icp_code` | `calibration.divided_code` | `test_divided_code_rounds_half_up` | floor for round | new | caught |
+| `model.cal_boost_code`, `model.cal_icp_code` | `calibration.divided_code` | `test_divided_code_fails_without_a_positive_count` | a count of zero let through | new | caught |
 
 The summer offset row is symmetric (plus or minus 1 mV), so a sign slip can't change its verdict, but the model takes the offset with its sign. A swap at the call can't be caught by a test, so `offset_volts` takes both delays by name and a positional call raises.
 
 The pump's avdd and dvdd currents come from fixed columns of the lock run's wrdata file. Reading the dvdd column for avdd lowers `pump.lock_supply_ma` at tt from 1.29 mA to about 0.88 mA, under its 0.9 mA limit, and no test fails. The bench prints `pump_lock_avdd_a` (0.485 mA at tt) and `pump_lock_dvdd_w`, where such a swap shows.
 
-The rows of the spacing, model, logic and flow benches have no bench yet, so there is no measurement code of theirs to check.
+The spacing and flow benches are not built yet, so there is no measurement code of theirs to check.
 
 ## Conventions
 
