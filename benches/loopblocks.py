@@ -110,6 +110,8 @@ def measure(n, ring_control=True, delay_sweep=True, summer_oscillator=True):
     results["k2_lsb_s_per_v"] = relock["k2_s_per_v_per_lsb"] * K1_LSB_NOMINAL / relock["k1_s_per_v_per_lsb"]
     # everything on vctrl: the filter's C2, the pump's output, the summer's input and the ring's gates
     results["c2_f"] = relock["c2_f"] + results["vctrl_cap_f"] + relock["sf_c_vctrl_f"] + results["ring_vctrl_cap_f"]
+    # everything on vc1: the filter's C1, the pump's relock port and the summer's input
+    results["c1_f"] = relock["c1_f"] + results["vc1_cap_f"] + relock["sf_c_vc1_f"]
     (folder / "blocks.json").write_text(json.dumps(results, indent=1))
     return results
 

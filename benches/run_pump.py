@@ -170,6 +170,7 @@ def run_pump_dc(vdd, folder=None, clock=CLOCK):
     result["cp_relock63_source_1p25_a"] = need(values, "relock63_up")
     result["cp_relock63_sink_1p25_a"] = -need(values, "relock63_dn")
     result["cp_vctrl_cap_f"] = need(values, "pump_vctrl_cap_f")
+    result["cp_vc1_cap_f"] = need(values, "pump_vc1_cap_f")
 
     # wrdata writes the sweep voltage before every vector
     up = np.loadtxt(Path(folder) / "sweep_up.txt")
@@ -211,6 +212,7 @@ def model_keys(figures):
         "up_dn_mismatch_pct": figures["cp_narrow_mismatch_pct"],
         "relock_mismatch_pct": figures["cp_relock_mismatch_pct"],
         "vctrl_cap_f": figures["cp_vctrl_cap_f"],
+        "vc1_cap_f": figures["cp_vc1_cap_f"],
         "relock_dead_zone_s": measure.model_dead_zone(figures["relock_dead_zone_s"]),
     }
 
@@ -541,6 +543,7 @@ def main():
     figures["relock_dead_zone_ps"] = figures["relock_dead_zone_s"] * 1e12
     figures["reset_overlap_ps"] = measure.reset_overlap(figures["pfd_reset_s"], figures["pfd_reset_dn_s"]) * 1e12
     figures["cp_vctrl_cap_ff"] = figures["cp_vctrl_cap_f"] * 1e15
+    figures["cp_vc1_cap_ff"] = figures["cp_vc1_cap_f"] * 1e15
     figures["lock_supply_ma"] = 1e3 * measure.lock_supply_current({
         "pump": figures["pump_lock_avdd_a"], "bias": figures["bias_supply_a"], "dac": figures["dac_supply_a"]})
     figures["power_w"] = (figures["pump_lock_avdd_w"] + figures["pump_lock_dvdd_w"]

@@ -372,6 +372,7 @@ def measure(parts=("filter", "ref_delay", "summer"), oscillators=True):
             "k1_s_per_v_per_lsb": summer["k1_s_per_v_per_lsb"],
             "k2_s_per_v_per_lsb": summer["k2_s_per_v_per_lsb"],
             "sf_c_vctrl_f": summer["sf_c_vctrl_f"],
+            "sf_c_vc1_f": summer["sf_c_vc1_f"],
         })
         if oscillators:
             model["osc_period_s"] = {"dv_v": OSC_STEPS, "k1_code": K1_NOMINAL,

@@ -228,7 +228,7 @@ REQUIRED = {
     "icp_relock_a": "relock pump current at boost_code (A), pump bench",
     "r1_ohm": "R1a plus R1b (Ohm), relock bench",
     "r1a_ohm": "R1a, left in place when the gear is closed (Ohm), relock bench",
-    "c1_f": "C1 with its parasitics (F), relock bench",
+    "c1_f": "everything on vc1 (F): the relock bench's C1, the pump's vc1 port and the summer's input",
     "c2_f": "everything on vctrl (F), relock bench",
     "delay_vs_dv": "ref_delay against summer input (see delay_from_bench), relock bench",
     "sample_delay_s": "ref_out to the sample instant (s), relock bench",

@@ -301,10 +301,12 @@ Xrp_in rdp1 vc1 rtp avdd sg13_hv_pmos w=120u l=0.5u ng=12 as=28p ad=24p ps=145.6
 Xrp_fb rdump rdump rtp avdd sg13_hv_pmos w=120u l=0.5u ng=12 as=28p ad=24p ps=145.6u pd=124.8u
 Xrp_ld1 rdp1 rdp1 avss avss sg13_hv_nmos w=320u l=2u ng=32 as=68p ad=64p ps=353.6u pd=332.8u   ; mirror load
 Xrp_ld2 rdump rdp1 avss avss sg13_hv_nmos w=320u l=2u ng=32 as=68p ad=64p ps=353.6u pd=332.8u
-* While relock is low the pump carries no current and rdump rests on vc1, so the first relock
-* cycle starts with both at one level.
-Xrdz_n rdump relockb vc1 avss sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-Xrdz_p rdump relock vc1 avdd sg13_hv_pmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+* While relock is low the tails above are off, and two small tails from the narrow pump's
+* references keep the buffer running, so rdump follows vc1 and the first relock cycle starts with
+* both at one level. No switch joins the two: it would put the 8 pF on C1 in lock and under the
+* calibration's forced pulse.
+Xrn_keep rtn ib avss avss sg13_hv_nmos w=2u l=2u as=0.8p ad=0.8p ps=4.8u pd=4.8u   ; 4 uA, slews rdump at 0.5 V/us
+Xrp_keep rtp pb avdd avdd sg13_hv_pmos w=4u l=2u as=1.6p ad=1.6p ps=8.8u pd=8.8u   ; 4 uA
 Xcrdump1 rdump avss cap_cmim w=52u l=52u   ; 4 pF each
 Xcrdump2 rdump avss cap_cmim w=52u l=52u
 

@@ -38,6 +38,9 @@ hout nout 0 vhold 1
 
 xcp avdd 0 up upb dn dnb icp6 icp5 icp4 icp3 icp2 icp1 icp0 0 0 0 0 0 0 0 0 0 relock vctrl vc1 ib_cp charge_pump
 
+* Without rshunt the second operating point, both switches off, ends in NaN in the bias block's
+* HBTs at tt, as in the spur decks.
+.option rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

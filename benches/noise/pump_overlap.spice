@@ -41,7 +41,9 @@ xcp avdd 0 up_h upb_h dn_h dnb_h icp6 icp5 icp4 icp3 icp2 icp1 icp0 0 0 0 0 0 0 
 vhold vctrl 0 {vctrl_lock}
 vhold1 vc1 0 {vctrl_lock}
 
-.option method=trap
+* Without rshunt the operating point ends in NaN in the bias block's HBTs at tt, as in the spur
+* decks.
+.option method=trap rshunt=1e12
 .tran 5p {first + 4n} 0 5p
 .control
 run

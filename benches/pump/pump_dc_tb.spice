@@ -1,5 +1,7 @@
-* CHARGE PUMP DC CURRENTS AND VCTRL LOAD
+* CHARGE PUMP DC CURRENTS AND FILTER LOADS
 * vctrl is swept, and vc1 follows it through a unity VCVS whose current is the relock current.
+* The loads are taken with relock low, as in lock and calibration: vctrl's at 100 MHz, and vc1's
+* at 1 MHz, where the filter bench takes C1.
 Va avdd 0 $vdd
 Ib avdd ib 50u
 Vup up 0 0
@@ -21,5 +23,8 @@ alter Vrl dc=0
 ac lin 1 100meg 100meg
 let pump_vctrl_cap_f = abs(imag(i(Vc))) / (2 * 3.14159265 * 100e6)
 print pump_vctrl_cap_f
+ac lin 1 1meg 1meg
+let pump_vc1_cap_f = abs(imag(i(Ec1))) / (2 * 3.14159265 * 1e6)
+print pump_vc1_cap_f
 .endc
 .end

@@ -61,7 +61,7 @@ The codes reach the state_feedback pins MSB first in two's complement (`relock.c
 | `pump.reset_overlap_ps` | `pump.reset_overlap` | the longer of the UP and DN pulses in the cycle without error of the lock run |
 | `pump.lock_supply_ma` | `pump.delivered`, `pump.mean_supply_current`, `pump.lock_supply_current` | current delivered by avdd in lock to the narrow pump (over the cycle without error of the lock run), the bias block and the DAC (mean over its 128 codes) |
 
-Code 63 is not run at 1.25 V. Its gain deviation is taken against the code 31 slope there, scaled by the DC currents of the two codes. The loop model takes the relock dead zone through `pump.model_dead_zone`, which sets a negative one (a pump that moves extra charge) to zero, and its compliance range through `pump.common_range` over the narrow and relock pumps. The bench still takes `pump.cp_vctrl_cap_ff` directly from ngspice's measure.
+Code 63 is not run at 1.25 V. Its gain deviation is taken against the code 31 slope there, scaled by the DC currents of the two codes. The loop model takes the relock dead zone through `pump.model_dead_zone`, which sets a negative one (a pump that moves extra charge) to zero, and its compliance range through `pump.common_range` over the narrow and relock pumps. The bench still takes `pump.cp_vctrl_cap_ff` and `pump.cp_vc1_cap_ff` directly from ngspice's measure.
 
 The relock delay is the figure behind the ring of the 90 degree relock. Half the error comes off the latency because the charge of a pulse |e| wide is centred |e| / 2 after its leading edge, and what is left is the delay that the loop model adds.
 
