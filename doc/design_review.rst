@@ -326,3 +326,9 @@ signoff/pending until that work is built.
      - The fb count saturates at more than two edges in one reference cycle, and the oscillator's
        at more than its largest count a cycle (4) plus one.
      - As DR36.
+   * - Cal. step
+     - Calibration's forced-UP charge spread over rdump's 8 pF on vc1, so BOOST read 108 at tt
+       against its top of 63.
+     - high
+     - rdump left vc1, and small tails keep its buffer following vc1.
+     - Model bench's calibration rows.

@@ -100,10 +100,9 @@ step from 6 to 22 or 23 cycles.
 
 A relock that has not declared lock after 64 reference cycles now releases the state feedback and lets
 the narrow loop acquire alone, and STATUS bit 6 (relock_timeout) says so. On transistors at tt the
-narrow loop alone acquires the settling run's 90 degree step and stays within 15 ps from cycle 91
-(`make narrow`, a hand run on the schematic outside CI at 6f527e8, doc/notes/narrow_acquisition.md).
-The model's narrow loop takes 42 cycles on the same block figures, because vc1 carries about 12 pF
-in lock against C1's 3 pF (signoff/pending, vc1_lock_capacitance).
+narrow loop alone acquires the settling run's 90 degree step and stays within 15 ps from cycle 45,
+as the model's narrow loop does on the same block figures (`make narrow`, a hand run on the
+schematic outside CI at d9557ef, doc/notes/narrow_acquisition.md).
 
 Rows that have no bench yet (phase spacing, firmware and flow) stand in signoff/pending with their
 reasons.
@@ -162,7 +161,7 @@ test.
 The loop bench's two runs can also run alone, each after the same block stage. In the run of
 790b5ba the short run took 11.2 of the loop bench's 18.5 CPU minutes at tt. `make narrow` runs the
 settling run's step with the state feedback released, as after a relock timeout, for 192 cycles
-(about 19 CPU minutes at tt).
+(about 22 CPU minutes at tt).
 
     make short CORNER=ff_cold
     make settling CORNER=tt

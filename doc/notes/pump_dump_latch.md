@@ -30,8 +30,8 @@ the sinks pulled the dump node down, the sources could then not push it back, an
 ## Since then
 
 The narrow dump buffer's mirror loads were lengthened to 2 um, which removed its starvation above
-1.6 V (see the note on the narrow dump buffer). While relock is low, rdump rests on vc1 through a
-transmission gate. The relock pump's complement dump switches were removed when its vc1 and dump
+1.6 V (see the note on the narrow dump buffer). While relock is low, two small
+tails keep the dump buffer running, so rdump follows vc1 with no switch between them. The relock pump's complement dump switches were removed when its vc1 and dump
 switches became equal pairs (see the note on the gated relock pump). The source's pmos switches then
 pass the current into rdump at 0.5 V as they do into vc1, because spr rises to about 1.2 V, so the
 dump node no longer latches (schematic, pump bench at every corner, runs pump2_relock31_0p50).

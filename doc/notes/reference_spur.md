@@ -36,7 +36,7 @@ With both filter nodes held, the pump takes about -1.9 fC a cycle at zero detect
 
 ## Free filter against held nodes
 
-With both filter nodes held, the pump's vc1 port carries under 0.02 fC a cycle. With the filter free it carries about +0.9 fC a cycle although the relock pump is off. That port is a capacitor of 10.7 pF at 0.1 and 1 MHz, 6.5 pF at 10 MHz and 0.37 pF at 100 MHz (AC run of charge_pump alone at tt, relock low, vctrl at 1.17 V, build/runs/tt/pump_vc1_port_ac), which matches rdump's two 4 pF MIMs resting on vc1 through Xrdz. As vc1 drifts, that capacitance gives its charge back through the port. In lock vc1 therefore carries about 14 pF instead of C1's 3.0 pF at the loop's lower frequencies, which neither the relock bench's c1_f nor the model includes.
+With both filter nodes held, the pump's vc1 port carries under 0.02 fC a cycle. With the filter free it carried about +0.9 fC a cycle although the relock pump was off. That port was then a capacitor of 10.7 pF at 0.1 and 1 MHz, 6.5 pF at 10 MHz and 0.37 pF at 100 MHz (AC run of charge_pump alone at tt, relock low, vctrl at 1.17 V, build/runs/tt/pump_vc1_port_ac), which matched rdump's two 4 pF MIMs resting on vc1 through Xrdz, and as vc1 drifted that capacitance gave its charge back through the port. The MIMs have since left vc1 (doc/notes/calibration_dump_capacitance.md). The port is now 0.24 pF at 1 MHz at tt (pump bench, cp_vc1_cap_ff), the model's C1 includes it, and the spur run of the model bench at tt on d9557ef gives 0.08 fC a cycle through it. The runs below are those of the port at 10.7 pF.
 
 Hand runs of the ripple deck for 24 cycles at tt, with fb 20 ps apart, reached a steady state within eight cycles after the release (build/runs/tt/spur_free24_lag0 and spur_free24_lag20):
 

@@ -12,7 +12,7 @@ over each cycle). At tt, ff_cold and ss_cold it was under 0.001 fC.
 
 The source, 2560 um wide, is off in lock with its gate at avdd, but at 125 C its subthreshold
 current is about 130 nA. With nowhere else to go it raised spr and flowed through the dump switch,
-which stays on, into rdump, which rests on vc1 through a transmission gate. The sink did the same
+which stays on, into rdump, which then rested on vc1 through a transmission gate. The sink did the same
 the other way at a smaller current.
 
 ## Fix
