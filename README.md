@@ -100,9 +100,11 @@ step from 6 to 22 or 23 cycles.
 
 A relock that has not declared lock after 64 reference cycles now releases the state feedback and lets
 the narrow loop acquire alone, and STATUS bit 6 (relock_timeout) says so. On transistors at tt the
-narrow loop alone acquires the settling run's 90 degree step and stays within 15 ps from cycle 45,
-as the model's narrow loop does on the same block figures (`make narrow`, a hand run on the
-schematic outside CI at d9557ef, doc/notes/narrow_acquisition.md).
+narrow loop alone, run as after a relock timeout but with relock and boost low from the start, so
+without the charge that their fall puts into vc1 at a real timeout, acquires the settling run's 90
+degree step and stays within 15 ps from cycle 45, as the model's narrow loop does on the same block
+figures (`make narrow`, a hand run on the schematic outside CI at d9557ef,
+doc/notes/narrow_acquisition.md).
 
 Rows that have no bench yet (phase spacing, firmware and flow) stand in signoff/pending with their
 reasons.
@@ -160,8 +162,9 @@ test.
 
 The loop bench's two runs can also run alone, each after the same block stage. In the run of
 790b5ba the short run took 11.2 of the loop bench's 18.5 CPU minutes at tt. `make narrow` runs the
-settling run's step with the state feedback released, as after a relock timeout, for 192 cycles
-(about 22 CPU minutes at tt).
+settling run's step with the state feedback released, as after a relock timeout but with relock and
+boost low from the start, so without the charge that their fall puts into vc1 at a real timeout, for
+192 cycles (about 22 CPU minutes at tt).
 
     make short CORNER=ff_cold
     make settling CORNER=tt

@@ -55,7 +55,7 @@ Currents and voltages in this table and the next are nominal design values of th
 | fb | out | dvdd | divided clock to the logic |
 | wide | out | dvdd | detector error over the wide threshold in this cycle, valid at the falling reference edge |
 | osc_out | out | dvdd | ref_delay oscillator for calibration |
-| bias_en | in | dvdd | bias enable |
+| bias_en | in | dvdd | bias enable; low switches off the PTAT currents only, and the ring, pump and summer currents stay on |
 | preset, pfd_rst, force_up | in | dvdd | filter preset to V_R, detector reset, forced UP |
 | engage, relock, gear, retake, vr_sel | in | dvdd | state feedback, relock pump, gear switch, V_R retake, V_R source (1 = DAC) |
 | osc_en | in | dvdd | closes ref_delay into an oscillator |
@@ -75,7 +75,7 @@ The wide threshold lies between 30 and 100 ps. The flag is low at 0, 10 and 30 p
 
 | Block | Supply | Function |
 |---|---|---|
-| bias | avdd | resistor-referenced current for the ring and its buffers, PTAT currents for the CML dividers and converters, Vbe-referenced currents for the pumps and the summer |
+| bias | avdd | resistor-referenced current for the ring and its buffers, PTAT currents for the CML dividers and converters, Vbe-referenced currents for the pumps and the summer, and bias_en switches off the PTAT currents only |
 | vref_dac | avdd | 7-bit R-2R DAC from avdd, 0.5 to 2.0 V at 2.5 V, for V_R and the filter preset |
 | pfd | dvdd | tri-state detector with delayed reset and the wide flag |
 | level_shifter | both | dvdd to avdd levels for UP/DN and codes |

@@ -33,7 +33,7 @@ The constants include is read once, in faiplace_logic, and passed down as parame
 | reg_wdata | in | 8 | write data |
 | reg_write | in | 1 | write strobe, one reference cycle a write |
 | reg_rdata | out | 8 | the register at reg_addr of the previous cycle |
-| bias_en | out | 1 | bias block on |
+| bias_en | out | 1 | PTAT currents on (the ring, pump and summer currents stay on when low) |
 | nsel | out | 3 | active M - 8 (N = 2M) |
 | band | out | 4 | active band |
 | icp | out | 7 | narrow pump code, 2 uA a code |
@@ -69,7 +69,7 @@ Register writes are taken at the rising edge that ends the cycle of reg_write. T
 | 6 | LOST | as RELOCK | RELOCK, through the relock control's preset, in the next cycle |
 | 7 | FAIL | as BIAS, cal_fail 1, the codes held before the calibration | SEARCH on start calibration |
 
-Enable low or a soft reset takes every state to IDLE and holds the relock control in reset. Start calibration is taken in every state but IDLE, where only enable starts the sequence. It commits the shadows, so NSEL is the target of the calibration, and it first moves any held write into its shadow, because whatever the write waited for has been abandoned. In BIAS the command only commits, and the bias wait runs to its end before the search. In SEARCH the band search is dropped for one cycle and starts again, so CALIBRATE comes one cycle later than after the same command in another state. In CALIBRATE and in every part of RELOCK (preset, hunt, handover, timeout, MONITOR, LOST) the sequencer moves to SEARCH at the next edge.
+Enable low or a soft reset takes every state to IDLE and holds the relock control in reset, and the ring keeps running in IDLE. Start calibration is taken in every state but IDLE, where only enable starts the sequence. It commits the shadows, so NSEL is the target of the calibration, and it first moves any held write into its shadow, because whatever the write waited for has been abandoned. In BIAS the command only commits, and the bias wait runs to its end before the search. In SEARCH the band search is dropped for one cycle and starts again, so CALIBRATE comes one cycle later than after the same command in another state. In CALIBRATE and in every part of RELOCK (preset, hunt, handover, timeout, MONITOR, LOST) the sequencer moves to SEARCH at the next edge.
 
 In RELOCK the relock control leaves reset. It sits in its own PRESET for PRESET_CYCLES (24) cycles, with the filter held at the active VR, V_R tracking the DAC, the PFD reset, and the relock pump warm at its boost code. It is then requested with vr_from_dac set, and engage rises. The sequencer shows RELOCK for the whole relock and handover, and MONITOR and LOST as the relock control reaches them. It also shows RELOCK after a relock timeout, while the relock control sits in NARROW (STATE bits 6:4 read 7).
 
