@@ -148,7 +148,7 @@ lines, for example:
 | relock | `make relock` | 3.6 | R1, R1a, C1, C2, gear charge, delay range and slopes against the codes, summer offset, preset settling |
 | divider | `make divider` | 3.8 | miscounts for M = 8 to 12, modulus setup slack, saturation margin, largest Vce |
 | pump | `make pump` | 6.4 | pump gains and zero-error charges, dead zones, wide flag, current in lock, relock latency |
-| model | `signoff sim signoff/faiplace.toml model --corner tt` | 11.5 | relock and N step settling on the model, codes, jitter estimate, reference spur |
+| model | `signoff sim signoff/faiplace.toml model --corner tt` | 11.5 | relock and N step settling on the model, codes, jitter estimate, reference spur, the calibration's forced step on transistors and the BOOST and ICP it gives |
 | loop | `make loop` | 18.5 | settling run residual and cycles, agreement with the model, short run counts, corrections and power |
 
 The logic and loop benches' CPU minutes come from the CI sign-off run of 790b5ba (the logic bench's
