@@ -23,11 +23,11 @@ the feedback codes ramp to zero over eight cycles once lock is detected.
 
 ## Results
 
-Every figure below comes from the CI run of commit 790b5ba (`signoff run signoff/faiplace.toml`
+Every figure below comes from the CI run of commit 6438472 (`signoff run signoff/faiplace.toml`
 in .ci/run on a clean clone, 22 December 2026), read from each bench's printed figures under
 build/signoff/faiplace/spec/. All are from the schematic (transistors with estimated wire loads), except
 the N step, which comes from the model with block figures measured on the schematic at the same corner,
-and the jitter, which is an estimate from the ring's impulse sensitivity and the .noise of the blocks,
+the calibration's design values, which are the model's on those block figures, and the jitter, which is an estimate from the ring's impulse sensitivity and the .noise of the blocks,
 shaped by the model's narrow loop. The corners are tt (27 C), ss_hot (125 C, 2.375 V and 1.14 V) and
 ff_cold (-40 C, 2.625 V and 1.26 V). signoff/pending lists every row that is not met or not built,
 with its cause.
@@ -48,17 +48,20 @@ with its cause.
 | Relock pump charge at zero error (fC) | within 4 | 0.002 | 0.007 | 0.002 |
 | Narrow pump charge at zero error (fC) | within 0.25 | -1.00 | -3.18 | +1.48 |
 | Relock pump dead zone (ps) | at most 30 | 100 | 189 | 76 |
-| Current in lock: narrow pump, bias, DAC (mA) | at most 0.9 | 1.29 | 1.24 | 1.37 |
-| Divided phase residual after the 90 degree relock (ps) | at most 15 | 1589 | 1489 | 1589 |
+| Current in lock: narrow pump, bias, DAC (mA) | at most 0.9 | 1.30 | 1.25 | 1.38 |
+| Divided phase residual after the 90 degree relock (ps) | at most 15 | 1606 | 1643 | 1738 |
 | Cycles to settle within 15 ps from 90 degrees | at most 24 | not settled | not settled | not settled |
-| Model against transistors on the step (%) | at most 20 | 83 | 111 | 130 |
+| Model against transistors on the step (%) | at most 20 | 113 | 110 | 131 |
 | Ring cycles per fb period, short run | 20 | 20 | 20 | 20 |
 | Every judged cycle corrected with the error's sign | 1 | 0 | 1 | 1 |
-| Judged cycles of the rarer sign | at least 3 | 5 | 4 | 4 |
+| Judged cycles of the rarer sign | at least 3 | 5 | 4 | 5 |
 | Power in lock, lanes driven (mW) | at most 60 (tt) | 43.1 | 36.8 | 51.7 |
-| N step 20 to 22, cycles to 1 % (model) | at most 16 | 23 | 22 | 22 |
-| Jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 8 | 4.40 | 4.63 | 4.11 |
-| Reference spur (dBc) | at most -32 | -45.4 | -44.3 | -43.6 |
+| N step 20 to 22, cycles to 1 % (model) | at most 16 | 24 | 23 | 22 |
+| Jitter, 10 kHz to 62.5 MHz, estimate (ps rms) | at most 8 | 4.38 | 4.61 | 4.08 |
+| Reference spur (dBc) | at most -32 | -45.6 | -44.2 | -43.7 |
+| Calibration's forced step, capacitance it sees against the model's C1 + C2 (pF) | none | 3.46 / 3.50 | 3.77 / 3.82 | 3.16 / 3.19 |
+| Calibration's BOOST from that step, against the model's design (code) | 1 to 63, within 20 % | 31 / 27.1 | 47 / 37.0 | 25 / 21.8 |
+| Calibration's ICP from that step, against the model's design (code) | 1 to 127, within 20 % | 25 / 19.95 | 37 / 24.6 | 20 / 17.8 |
 
 The logic bench has no corner. It runs the RTL in Icarus, through cocotb, around the model's plant
 with the block figures of tt, ss_hot and ff_cold (the CI sign-off run of b799d57, typed into
@@ -80,13 +83,23 @@ after a 90 degree reference step. The short run has every block on transistors, 
 state and runs ten reference cycles, in which the reference steps from a lag of fb to a lead. Power is
 stated at tt. The run ended SIGNOFF OPEN: every row that failed is on the open list, and the three
 planted faults were caught (the summer limit fault by delay_high_limit, the narrow pump fault by
-ref_spur, the logic's commit fault by logic_bench). CI took 31.6 minutes and 148 CPU minutes on 8
-cores, under the 200 CPU minutes that a 2-core machine allows. Every circuit figure equals the CI run
-of 752e04e to the digits shown, except the settling run's residual (1583, 1490 and 1590 ps there) and
-the spur, which moved by up to 0.3 dB. Between the two runs the relock pump's Xsnr_off got the
-junction perimeter of its own width and the relock control that the settling run simulates in
-d_cosim judges wide one cycle later, and the two were not run apart. The model now declares lock one
-cycle later, as the logic does, which adds one cycle to the N step (22, 21 and 21 in that run).
+ref_spur, the logic's commit fault by logic_bench). CI took 39.7 minutes and 163 CPU minutes on 8
+cores, under the 200 CPU minutes that a 2-core machine allows.
+
+The calibration rows come from the model bench's calibration run. It puts calibration step 4 on
+transistors (bias, DAC, ref_delay, detector, level shifters, charge pump, loop filter and state
+feedback as the top level wires them, relock low), and the vctrl step goes through the ring bench's
+curve to CAL_PUMP and through the logic's constants to BOOST and ICP. The step used to spread over
+the relock dump node's 8 pF, which Xrdz_n and Xrdz_p held on vc1 while relock was low, so BOOST came
+out 108, 158 and 82 and every calibration would have ended in FAIL (hand runs before the fix,
+doc/notes/calibration_dump_capacitance.md). rdump has left vc1, and the model's C1 now includes the
+pump's vc1 port (236 fF at tt) and the summer's input. BOOST at ss_hot and ICP at tt and ss_hot are
+still more than 20 % high, because the forced pulse drives vctrl past the narrow pump's compliance
+through R1, and the calibration constants still come from the reference plant of b799d57
+(signoff/pending). Between the CI runs of 790b5ba and 6438472 the pump's change moved the model's C1
+by 9 %, which moved the model's relock, N step, jitter and spur and the model's agreement at tt, and
+the settling run's residual moved by up to 150 ps, still unsettled. The pump's rows are unchanged but
+for the lock current (8 uA more).
 
 The 90 degree relock does not settle at any corner yet. The divided phase rings with a period of five
 to seven cycles and about 1.5 ns. The relock pump's charge reaches vc1 1.1 to 2.3 ns after the
@@ -96,7 +109,7 @@ that delay is under about 0.8 ns at tt and 0.5 ns at ss_hot. Poles placed off th
 fourteen variants of the relock pump's gating were tried and are recorded
 (doc/notes/relock_limit_cycle.md, doc/notes/relock_pump_latency.md). The gated relock pump's dead
 zone (76 to 189 ps) also leaves every error under it to the narrow pump, which raises the model's N
-step from 6 to 22 or 23 cycles.
+step from 6 to 22 to 24 cycles.
 
 A relock that has not declared lock after 64 reference cycles now releases the state feedback and lets
 the narrow loop acquire alone, and STATUS bit 6 (relock_timeout) says so. On transistors at tt the
@@ -143,16 +156,18 @@ lines, for example:
 
 | Bench | Command | CPU minutes at tt | What it prints |
 |---|---|---|---|
-| logic | `make logic` | 2.1 | failed checks and unknown outputs after reset, relock and N step settling on the model's plant |
+| logic | `make logic` | 2.0 | failed checks and unknown outputs after reset, relock and N step settling on the model's plant |
 | ring | `make ring` | 3.6 | band ends, overlap and span, ring gain at the lock point, start-up time, saturation margin, lane swing |
 | relock | `make relock` | 3.6 | R1, R1a, C1, C2, gear charge, delay range and slopes against the codes, summer offset, preset settling |
 | divider | `make divider` | 3.8 | miscounts for M = 8 to 12, modulus setup slack, saturation margin, largest Vce |
 | pump | `make pump` | 6.4 | pump gains and zero-error charges, dead zones, wide flag, current in lock, relock latency |
-| model | `signoff sim signoff/faiplace.toml model --corner tt` | 11.5 | relock and N step settling on the model, codes, jitter estimate, reference spur, the calibration's forced step on transistors and the BOOST and ICP it gives |
-| loop | `make loop` | 18.5 | settling run residual and cycles, agreement with the model, short run counts, corrections and power |
+| model | `signoff sim signoff/faiplace.toml model --corner tt` | 14.1 | relock and N step settling on the model, codes, jitter estimate, reference spur, the calibration's forced step on transistors and the BOOST and ICP it gives |
+| loop | `make loop` | 17.3 | settling run residual and cycles, agreement with the model, short run counts, corrections and power |
 
-The logic and loop benches' CPU minutes come from the CI sign-off run of 790b5ba (the logic bench's
-cpu_seconds of 125.5, all three plant cases in one run, and the loop bench's cpu_minutes). The others
+The logic and loop benches' CPU minutes come from the CI sign-off run of 6438472 (the logic bench's
+cpu_seconds of 119.0, all three plant cases in one run, and the loop bench's cpu_minutes). The model
+bench's are the 11.5 of its note and the 2.6 that its calibration step took in the same CI run
+(cpu_minutes_calibration). The others
 are those recorded in the notes, each from its own run on the schematic: the ring bench (doc/notes/ring_bench_cpu.md), the relock bench (doc/notes/relock_results.md, 214 s),
 the divider bench (doc/notes/divider_chain_results.md), the pump bench (doc/notes/pump_bench.md),
 and the model bench on the copy with the planted narrow pump fault (doc/notes/faults.md). They vary by up to a half with
@@ -161,7 +176,7 @@ around the model's plant with the block figures of tt, ss_hot and ff_cold, and e
 test.
 
 The loop bench's two runs can also run alone, each after the same block stage. In the run of
-790b5ba the short run took 11.2 of the loop bench's 18.5 CPU minutes at tt. `make narrow` runs the
+6438472 the short run took 10.0 of the loop bench's 17.3 CPU minutes at tt. `make narrow` runs the
 settling run's step with the state feedback released, as after a relock timeout but with relock and
 boost low from the start, so without the charge that their fall puts into vc1 at a real timeout, for
 192 cycles (about 22 CPU minutes at tt).

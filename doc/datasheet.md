@@ -7,18 +7,24 @@ the loop then runs as a narrow third-order loop.
 
 The relock does not meet that aim yet. On transistors the 90 degree relock has not settled after 32
 reference cycles at any corner, and the divided phase rings with a period of five to seven cycles
-and about 1.5 ns. The model settles the same step, but only in 29 to 39 cycles, because the relock
+and about 1.5 ns. The model settles the same step, but only in 30 to 39 cycles, because the relock
 pump's dead zone (76 to 189 ps) leaves the last part of the error to the narrow pump.
+
+The calibration's forced step gives BOOST and ICP inside their ranges at every corner, but BOOST
+at ss_hot and ICP at tt and ss_hot lie more than 20 % over the model's design values (27.1 and 19.95
+at tt, 37.0 and 24.6 at ss_hot, 21.8 and 17.8 at ff_cold), because the forced pulse drives vctrl past
+the narrow pump's compliance through R1.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Cycles to settle within 15 ps from 90 degrees, schematic | at most 24 | not settled in 32 | not settled in 32 | not settled in 32 | loop bench, settling run |
-| Divided phase residual after the relock, schematic (ps) | at most 15 | 1589 | 1489 | 1589 | loop bench, settling run |
-| Cycles to settle within 15 ps from 90 degrees, model | at most 24 | 29 | 34 | 39 | model bench |
-| N step from 20 to 22, cycles to 1 %, model | at most 16 | 23 | 22 | 22 | model bench |
+| Divided phase residual after the relock, schematic (ps) | at most 15 | 1606 | 1643 | 1738 | loop bench, settling run |
+| Cycles to settle within 15 ps from 90 degrees, model | at most 24 | 30 | 33 | 39 | model bench |
+| N step from 20 to 22, cycles to 1 %, model | at most 16 | 24 | 23 | 22 | model bench |
+| Calibration's BOOST and ICP from the forced step, schematic (code) | 1 to 63 and 1 to 127, within 20 % of the model's design | 31 and 25 | 47 and 37 | 25 and 20 | model bench, calibration run |
 | Relock pump dead zone, schematic (ps) | at most 30 | 100 | 189 | 76 | pump bench |
 
-Every figure in this datasheet comes from the CI sign-off run of 790b5ba (22 December 2026), the
+Every figure in this datasheet comes from the CI sign-off run of 6438472 (22 December 2026), the
 same run as the README's results table and signoff/pending. The settling run has the ring and
 dividers as an oscillator fitted to the ring bench and every other block on transistors. The model
 bench takes its block figures from the schematic at the same corner.
