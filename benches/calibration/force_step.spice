@@ -3,9 +3,9 @@
 .include cells.spice
 
 * The filter is preset at preset_code with the detector held reset, as the calibration leaves it.
-* Two cycles after the preset falls, force_up holds UP for force_cycles, and vctrl is read
-* read_cycles later. Register outputs change 150 ps after a reference edge. The ring is its load on
-* vctrl, c_ring, and the relock pump is off, as in every state but relock.
+* The preset falls at release, force_up holds UP from force_on to force_off, and vctrl is read at
+* read; benches/run_calibration.py sets these times from the logic's constants. The ring is its load
+* on vctrl, c_ring, and relock is low, as in calibration.
 .param icp=$icp preset_code=$preset_code c_ring=$c_ring
 .param period=$period first=$first edge=30p
 .param release=$release force_on=$force_on force_off=$force_off read=$read
